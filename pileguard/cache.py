@@ -1,0 +1,115 @@
+# Result cache keyed by deck content
+import difflib
+import hashlib
+import json
+import os
+import re
+import tempfile
+from pathlib import Path
+
+from .config import project_root
+
+INCLUDE = re.compile(r"""(?i)^\s*\.(lib|include|inc)\s+["']?([^"'\s]+)["']?(?:\s+(\S+))?""")
+
+
+class CacheError(Exception):
+    """A stale or unreadable entry, or a model file that cannot be hashed."""
+
+
+def cache_folder():
+    folder = os.environ.get("PILEGUARD_CACHE")
+    return Path(folder) if folder else project_root() / "build" / "cache"
+
+
+def section_lines(text, section):
+    match = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", text)
+    if not match:
+        raise CacheError(f"no section {section}")
+    return match[1].splitlines()
+
+
+def file_digest(path, section=None, seen=None):
+    """SHA-256 of a model file's content and of every file that it, or its named section, includes."""
+    # Memoize within one deck only, so that a file edited between two decks is read again
+    seen = {} if seen is None else seen
+    if (path, section) in seen:
+        return seen[path, section]
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError:
+        raise CacheError(f"model file not found: {path}") from None
+    text = data.decode(errors="replace")
+    if section is not None:
+        try:
+            lines = section_lines(text, section)
+        except CacheError:
+            raise CacheError(f"{path} has no section {section}") from None
+    else:
+        lines = text.splitlines()
+    digest = hashlib.sha256(data)
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match:
+            included = (path.parent / match[2]).resolve()
+            part = match[3] if match[1].lower() == "lib" else None
+            digest.update(f"\n{match[2]} {part or ''} {file_digest(str(included), part, seen)}".encode())
+    seen[str(path), section] = digest.hexdigest()
+    return seen[str(path), section]
+
+
+def expanded(deck_text, folder=None):
+    """Deck text in which each .lib and .include line is followed by the digest of what it names."""
+    lines, seen = [], {}
+    for line in deck_text.splitlines():
+        lines.append(line)
+        match = INCLUDE.match(line)
+        if match:
+            target = Path(match[2])
+            if not target.is_absolute():
+                target = Path(folder or project_root()) / target
+            part = match[3] if match[1].lower() == "lib" else None
+            lines.append(f"* sha256 {file_digest(str(target.resolve()), part, seen)}")
+    return "\n".join(lines) + "\n"
+
+
+def deck_key(deck_text, spiceinit, version):
+    material = f"{version}\n--- spiceinit\n{spiceinit}\n--- deck\n{expanded(deck_text)}"
+    return hashlib.sha256(material.encode()).hexdigest()
+
+
+class Cache:
+    def __init__(self, folder=None):
+        self.folder = Path(folder) if folder else cache_folder()
+
+    def path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key, deck_text):
+        """Stored values, None on a miss; a stored deck unlike the requested one stops the run."""
+        path = self.path(key)
+        if not path.is_file():
+            return None
+        try:
+            entry = json.loads(path.read_text())
+            stored, values = entry["deck"], entry["values"]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise CacheError(f"unreadable cache entry {path}: {error}") from None
+        if stored != deck_text:
+            first = next((f"-{old}\n+{new}" for old, new in zip(stored.splitlines(), deck_text.splitlines()) if old != new),
+                         "\n".join(list(difflib.unified_diff(stored.splitlines(), deck_text.splitlines(), lineterm=""))[2:4]))
+            raise CacheError(f"stale cache entry {path}: its deck differs from the requested deck, first at\n{first}")
+        return {name: float(value) for name, value in values.items()}
+
+    def put(self, key, deck_text, values):
+        """Write an entry under a temporary name and rename it, so an interrupted write leaves none."""
+        path = self.path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".", suffix=".part")
+        try:
+            with os.fdopen(handle, "w") as stream:
+                json.dump({"deck": deck_text, "values": values}, stream)
+            os.replace(temporary, path)
+        except BaseException:
+            Path(temporary).unlink(missing_ok=True)
+            raise

@@ -1,0 +1,80 @@
+# Convergence sample: single-instance decks at tight options against the main run
+import dataclasses
+
+import numpy as np
+
+from . import cells as cellmod
+from . import config as configmod
+from . import decks, pool, states
+
+FINE_OPTIONS = "gmin=1e-21 reltol=1e-6"
+# Every state of every cell at tt, and the all-off stack of nand2_1 at the skewed sections
+SAMPLE_SECTIONS = {"tt": None, "ff": {"nand2_1": ["00"]}, "ss": {"nand2_1": ["00"]}}
+SAMPLE_TEMPERATURES = (-40.0, 25.0, 100.0)
+
+
+def within(main, fine, relative, floor):
+    """True or False where the fine current exceeds the floor, None where it lies at or below it."""
+    if not (np.isfinite(main) and np.isfinite(fine)):
+        raise ValueError(f"current {main!r} or {fine!r} is not finite")
+    if abs(fine) <= floor:
+        return None
+    return abs(main - fine) <= relative * abs(fine)
+
+
+def sample(config, cells):
+    """(cell, vector, section) of every sample deck that the configuration runs."""
+    chosen = []
+    for section, subset in SAMPLE_SECTIONS.items():
+        if section not in config.sections:
+            continue
+        for cell in cells:
+            vectors = cell.vectors() if subset is None else subset.get(cell.name, [])
+            chosen += [(cell, vector, section) for vector in vectors]
+    if not chosen:
+        raise pool.StudyError("the configuration runs none of the sample's sections")
+    return chosen
+
+
+def fine_config(config):
+    temperatures = tuple(temp for temp in config.temperatures if temp in SAMPLE_TEMPERATURES) or config.temperatures
+    return dataclasses.replace(config, options=FINE_OPTIONS, temperatures=temperatures)
+
+
+def run(config, frame, cache=None):
+    """Rows of (cell, vector, section, supply, temp, main, fine, verdict) for every sample point."""
+    bound = configmod.tolerances()["convergence"]
+    cells = cellmod.load_cells(config.cells)
+    fine = fine_config(config)
+    chosen = sample(config, cells)
+    planned = []
+    for cell, vector, section in chosen:
+        instance = states.cell_instance("i0", cell, vector)
+        deck = states.leakage_deck(fine, section, [cell], 0, [instance])
+        planned.append((cell, vector, section, instance, dataclasses.replace(deck, name=f"fine-{section}-{cell.name}-{vector}")))
+    outcomes = pool.run_decks([deck for *_, deck in planned], config.workers, cache, label="convergence sample")
+    table = frame.set_index(["subject", "vector", "section", "supply_v", "temp_c", "quantity"])["value"]
+    compared = []
+    for (cell, vector, section, instance, _), outcome in zip(planned, outcomes):
+        for index, (temp, supply) in enumerate(fine.points()):
+            fine_leak = outcome.values[f"i0_i_vpwr_a_p{index}"] + outcome.values[f"i0_i_vpb_a_p{index}"]
+            key = (cell.name, vector, section, supply, temp, "i_leak_a")
+            if key not in table.index:
+                raise pool.StudyError(f"the main run lacks {cell.name} {vector} at {section}, {supply:g} V, {temp:g} C")
+            main = float(table[key])
+            verdict = within(main, fine_leak, bound["relative"], bound["floor_a"])
+            compared.append((cell.name, vector, section, supply, temp, main, fine_leak, verdict))
+    return compared
+
+
+def report(compared):
+    lines = [f"Convergence sample at {FINE_OPTIONS}: state leakage against the main run",
+             f"{'cell':10} {'vector':>6} {'section':7} {'supply_v':>8} {'temp_c':>6} {'main_fA':>12} {'fine_fA':>12} {'error':>9}  verdict"]
+    for name, vector, section, supply, temp, main, fine, verdict in compared:
+        error = abs(main - fine) / abs(fine) if fine else float("inf")
+        word = "not judged (below the floor)" if verdict is None else ("pass" if verdict else "FAIL")
+        lines.append(f"{name:10} {vector:>6} {section:7} {supply:8.2f} {temp:6g} {main * 1e15:12.5g} {fine * 1e15:12.5g} {error:9.2e}  {word}")
+    failed = sum(verdict is False for *_, verdict in compared)
+    judged = sum(verdict is not None for *_, verdict in compared)
+    lines.append(f"{judged} of {len(compared)} points judged, {failed} outside the bound")
+    return "\n".join(lines) + "\n"

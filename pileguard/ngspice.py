@@ -1,0 +1,105 @@
+# ngspice runner and log parser
+import functools
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+set numdgt=10
+"""
+
+# Lines that make a run worthless whatever ngspice's exit status. A normal ff log warns of a
+# negative Eta0, so warnings as such are not refused.
+FAILURES = [
+    (re.compile(r"(?i)^\s*(error|fatal)\b|\berror:|\berror on line\b"), "error"),
+    (re.compile(r"(?i)singular matrix"), "singular matrix"),
+    (re.compile(r"(?i)time\s*step too small"), "time step too small"),
+    (re.compile(r"(?i)gmin stepping failed"), "gmin stepping failed"),
+    (re.compile(r"(?i)source stepping failed"), "source stepping failed"),
+    (re.compile(r"(?i)transient op"), "transient op in place of a DC operating point"),
+    (re.compile(r"(?i)redefinition"), "subcircuit redefinition"),
+    (re.compile(r"(?i)no convergence|not converge|convergence (problem|failure)|too many iterations|iteration limit"), "convergence failure"),
+    (re.compile(r"(?i)simulation\(s\) aborted|analysis aborted|interrupted"), "analysis aborted"),
+    (re.compile(r"(?i)no such command|unknown command|is not a valid|unknown subckt|unknown model|could not find|undefined"), "deck not understood"),
+    (re.compile(r"(?i)\bfailed!?\s*$|measure.*\bfailed\b"), "failed measurement"),
+    (re.compile(r"(?i)cannot open|can't open|unable to open|no such file"), "file not found"),
+]
+PG_LINE = re.compile(r"^pg ([a-z][a-z0-9_]*) = (\S+)\s*$")
+
+
+class RunError(Exception):
+    """A deck whose log shows a failure; holds every reason found."""
+
+    def __init__(self, reasons):
+        self.reasons = list(reasons)
+        super().__init__("; ".join(self.reasons[:6]) + (f" and {len(self.reasons) - 6} more" if len(self.reasons) > 6 else ""))
+
+
+@functools.lru_cache(maxsize=None)
+def version_line():
+    if not shutil.which("ngspice"):
+        raise RunError(["ngspice is not on PATH"])
+    done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    for line in done.stdout.splitlines():
+        if re.search(r"ngspice-\d+", line):
+            return line.strip()
+    raise RunError([f"ngspice --version printed no version line: {done.stdout.strip()[:200]}"])
+
+
+def parse_log(text, expected, returncode=0):
+    """The pg values of a log, or RunError naming every failure rule that it breaks."""
+    reasons = []
+    if returncode != 0:
+        reasons.append(f"ngspice exited with status {returncode}")
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        for pattern, label in FAILURES:
+            if pattern.search(line):
+                reasons.append(f"{label} (log line {number}: {line.strip()[:120]})")
+                break
+        if line.startswith("pg"):
+            match = PG_LINE.match(line)
+            if not match:
+                reasons.append(f"unparsed pg line {number}: {line.strip()[:120]}")
+                continue
+            key, raw = match[1], match[2]
+            try:
+                value = float(raw)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                reasons.append(f"garbled value on pg line {number}: {line.strip()[:120]}")
+            elif key in values:
+                reasons.append(f"key {key} printed twice (log line {number})")
+            else:
+                values[key] = value
+    missing = [key for key in expected if key not in values]
+    if missing:
+        reasons.append(f"{len(missing)} expected keys missing, first {missing[0]}")
+    unexpected = sorted(set(values) - set(expected))
+    if unexpected:
+        reasons.append(f"{len(unexpected)} keys not asked for, first {unexpected[0]}")
+    if reasons:
+        raise RunError(reasons)
+    return {key: values[key] for key in expected}
+
+
+def run(text, expected, folder):
+    """Run one deck in its own folder with one thread, and return its pg values."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
+    if not shutil.which("ngspice"):
+        raise RunError(["ngspice is not on PATH"])
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                          text=True, errors="replace", stdin=subprocess.DEVNULL)
+    log = done.stdout + ("\n" + done.stderr if done.stderr else "")
+    (folder / "ngspice.log").write_text(log)
+    return parse_log(log, expected, done.returncode)

@@ -1,0 +1,79 @@
+# Deck pool: cache first, then two ngspice workers
+import sys
+import time
+from dataclasses import dataclass
+
+from joblib import Parallel, delayed
+
+from . import ngspice
+from .cache import Cache, deck_key
+from .config import project_root
+
+
+class StudyError(Exception):
+    """One or more decks of a study failed; names every failed deck."""
+
+
+@dataclass
+class Outcome:
+    deck: object
+    key: str
+    values: dict = None
+    error: str = None
+    cached: bool = False
+    seconds: float = 0.0
+
+
+def say(text):
+    print(text, file=sys.stdout, flush=True)
+
+
+def simulate(index, text, expected, folder):
+    # Worker body: one run folder and one ngspice thread per job
+    start = time.monotonic()
+    try:
+        return index, ngspice.run(text, expected, folder), None, time.monotonic() - start
+    except ngspice.RunError as error:
+        return index, None, str(error), time.monotonic() - start
+    except OSError as error:
+        return index, None, f"cannot run ngspice: {error}", time.monotonic() - start
+
+
+def run_decks(decks, workers=2, cache=None, label="decks"):
+    """Values of each deck, in input order. Every deck runs before any failure is raised."""
+    cache = cache or Cache()
+    runs = project_root() / "build" / "runs"
+    version = ngspice.version_line()
+    outcomes = [Outcome(deck, deck_key(deck.text, ngspice.SPICEINIT, version)) for deck in decks]
+
+    # Serve what the cache holds
+    for outcome in outcomes:
+        stored = cache.get(outcome.key, outcome.deck.text)
+        if stored is not None:
+            if set(stored) != set(outcome.deck.expected):
+                raise StudyError(f"cache entry of {outcome.deck.name} holds other keys than its deck prints")
+            outcome.values, outcome.cached = stored, True
+    waiting = [outcome for outcome in outcomes if not outcome.cached]
+    say(f"{label}: {len(outcomes)} decks, {len(outcomes) - len(waiting)} from the cache, {len(waiting)} to run on {workers} workers")
+
+    # Run the rest, storing each result as it arrives
+    done = len(outcomes) - len(waiting)
+    if waiting:
+        jobs = (delayed(simulate)(index, outcome.deck.text, outcome.deck.expected, runs / outcome.key[:16])
+                for index, outcome in enumerate(waiting))
+        results = Parallel(n_jobs=min(workers, len(waiting)), return_as="generator_unordered")(jobs)
+        for index, values, error, seconds in results:
+            outcome = waiting[index]
+            outcome.values, outcome.error, outcome.seconds = values, error, seconds
+            done += 1
+            if error is None:
+                cache.put(outcome.key, outcome.deck.text, values)
+                say(f"  [{done}/{len(outcomes)}] {outcome.deck.name}: {len(values)} values in {seconds:.1f} s")
+            else:
+                say(f"  [{done}/{len(outcomes)}] {outcome.deck.name}: FAILED after {seconds:.1f} s: {error}")
+
+    failed = [outcome for outcome in outcomes if outcome.error is not None]
+    if failed:
+        lines = "\n".join(f"  {outcome.deck.name} (run folder build/runs/{outcome.key[:16]}): {outcome.error}" for outcome in failed)
+        raise StudyError(f"{len(failed)} of {len(outcomes)} decks failed:\n{lines}")
+    return outcomes

@@ -1,0 +1,45 @@
+# Long results table
+from pathlib import Path
+
+import pandas as pd
+
+COLUMNS = ["study", "subject", "vector", "section", "supply_v", "temp_c", "quantity", "value", "class"]
+CLASSES = {"i": "current", "p": "power", "v": "voltage", "c": "capacitance"}
+
+
+def quantity_class(quantity):
+    if quantity in ("xs", "s_n") or quantity.startswith(("xs_", "s_")):
+        return "ratio"
+    prefix = quantity.split("_", 1)[0]
+    if prefix not in CLASSES:
+        raise ValueError(f"quantity {quantity!r} has no class")
+    return CLASSES[prefix]
+
+
+def row(study, subject, vector, section, supply, temp, quantity, value):
+    return {"study": study, "subject": subject, "vector": vector, "section": section, "supply_v": float(supply),
+            "temp_c": float(temp), "quantity": quantity, "value": float(value), "class": quantity_class(quantity)}
+
+
+def table(rows):
+    frame = pd.DataFrame(rows, columns=COLUMNS)
+    frame["vector"] = frame["vector"].astype(str)
+    return frame
+
+
+def write(frame, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    frame.to_csv(path, index=False, columns=COLUMNS, lineterminator="\n")
+    return path
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"results table not found: {path}; run the study first")
+    frame = pd.read_csv(path, dtype={"vector": str, "subject": str, "section": str})
+    missing = set(COLUMNS) - set(frame.columns)
+    if missing:
+        raise ValueError(f"{path} lacks columns {sorted(missing)}")
+    return frame
