@@ -115,6 +115,13 @@ def plan(config, cells):
     return planned
 
 
+def output_settled(volts, level, supply):
+    """True when an output lies within OUTPUT_MARGIN of the supply from the rail of its logic level."""
+    if level not in (0, 1) or not np.isfinite(volts) or not supply > 0:
+        raise ValueError(f"cannot judge an output of {volts!r} V at level {level!r} on {supply!r} V")
+    return abs(volts - level * supply) <= OUTPUT_MARGIN * supply
+
+
 def pick_extremes(values):
     """(vector, value) of the least and of the greatest value; the first in vector order wins a tie."""
     if not values:
@@ -179,7 +186,7 @@ def analyse(config, cells, planned, outcomes):
                 currents.setdefault(cell.name, {})[instance.vector] = leak
                 expected = cell.output_level(instance.vector)
                 output = value(instance, "v_out_v")
-                if abs(output - expected * supply) > OUTPUT_MARGIN * supply:
+                if not output_settled(output, expected, supply):
                     problems.append(f"{cell.name} state {instance.vector} at {section}, {supply:g} V, {temp:g} C: "
                                     f"output at {output:.4g} V where the function gives {expected}")
 

@@ -1,0 +1,39 @@
+# pileguard
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+# Run the package of this tree, also in a patched copy whose editable install points elsewhere
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all venv cells lib convergence samples test signoff clean
+
+all: lib
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+cells: venv
+	$(PY) -m pileguard cells
+
+lib: venv
+	$(PY) -m pileguard lib
+
+convergence: venv
+	$(PY) -m pileguard convergence
+
+# Refresh the committed Liberty samples from the built libraries
+samples: lib
+	cp build/lib/pileguard_*.lib lib/
+
+test: venv
+	$(PY) -m pytest
+
+signoff: lib
+	signoff run signoff/pileguard.toml
+
+clean:
+	rm -rf build

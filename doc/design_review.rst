@@ -1,0 +1,89 @@
+Design review
+=============
+
+The design review of the bench found eight faults before any code was written, each shown with a run on this machine. This page gives each fault, the fix that the bench carries and the test or run that covers it. The failing cases are the design review's runs, except where a file of this project is named. Where that test belongs to a part that is not built yet, the entry says so, and the part stands on ``signoff/pending``.
+
+=====  =============================================================  ========  ==========================================
+ No.    Fault                                                          Severity  Covered by
+=====  =============================================================  ========  ==========================================
+ 1      tight tolerances turn a large deck into a transient op         high      ``tests/test_ngspice_log.py``, ``tests/test_convergence.py``
+ 2      an nfet stack's bulk source summed with its drain              high      ``tests/test_states.py`` now; the stack test comes with the stack matrix
+ 3      two subcircuits of one name in the twin deck                   high      ``tests/test_ngspice_log.py`` now; the twin check is not built
+ 4      the kit median cannot pass at the hot corners                  high      not built (kit comparison)
+ 5      one adder copy per vector needs about 60 GB                    high      not built (block estimate)
+ 6      the 1 pA floor decides almost every playback comparison        medium    not built (playback)
+ 7      cold hvt stacks lie below the simulator's resolution           medium    not built (stack matrix)
+ 8      an operating point costs about 0.5 s                           medium    the run time printed by ``pileguard cells``
+=====  =============================================================  ========  ==========================================
+
+1. Transient-op fallback
+------------------------
+
+Failing case: 54 cell states in one tt deck at 25 C and 1.8 V with ``abstol=1e-18 reltol=1e-6``. Dynamic gmin, true gmin and source stepping all fail, ngspice falls back to a transient operating point, exits 0 and reports nanoamperes where the states leak femtoamperes.
+
+Fix: the default options are ``gmin=1e-18 reltol=1e-4`` with ngspice's own ``abstol``. The log parser fails a run on any stepping failure, transient op, subcircuit redefinition, time-step error or convergence failure, whatever the exit status, and on a missing or unparsed ``pg`` line. Leakage decks carry at most ``deck.max_instances`` instances.
+
+Covered by: ``tests/test_ngspice_log.py`` feeds the recorded fallback log ``tests/cases/logs/states_x9_transient_op.out`` (54 states, recorded by ``record.py`` beside it) to the parser and expects a failed run. ``tests/test_convergence.py`` re-runs every state of inv_1 and nand2_1 at tt, and nand2_1 at 00 at ff and ss, as single-instance decks at ``gmin=1e-21 reltol=1e-6``, and holds each to the locked ``[convergence]`` bound of 0.5% above 100 aA.
+
+2. Bulk source of the nfet stack
+--------------------------------
+
+Failing case: an all-off nfet_01v8 four-stack at tt and 25 C. The top drain delivers 30.94 fA and the bulk returns 30.49 fA, so a sum over every source reads 0.45 fA and Xs reads 1009 in place of about 16.
+
+Fix: leakage is the sum of the currents delivered by the sources at the supply. In a cell these are VPWR and VPB; VGND and VNB are recorded apart as ``i_vgnd_a`` and ``i_vnb_a``. A reference nfet counts its drain alone and records its bulk as ``i_bulk_a``.
+
+Covered by: ``tests/test_states.py::test_leakage_sums_supply_terminals`` holds ``i_leak_a`` to VPWR plus VPB. The comparison of nand2_1 at 00 with the all-off nfet_01v8 two-stack comes with the stack matrix, which is not built yet.
+
+3. Name collision in the twin deck
+----------------------------------
+
+Failing case: the generated nand4_1 carries the kit's name, and a deck that also includes the kit's SPICE holds two subcircuits of that name. ngspice warns, keeps the first and exits 0, so both instances are the same cell and a doubled L goes unseen.
+
+Fix: a subcircuit redefinition fails the run. The twin deck will rename the kit's subcircuits with a ``kit_`` prefix, and the structural match against the kit stays a test, not a build step, so that a planted size fault still builds.
+
+Covered by: ``tests/test_ngspice_log.py::test_redefinition`` on the recorded log ``tests/cases/logs/nand2_1_redefinition.out``, and ``tests/test_cells.py``, which matches each generated subcircuit to the kit's and refuses copies with one L, one W or one gate changed. The twin check and its planted doubled L are not built yet.
+
+4. Kit median at the planned corners
+------------------------------------
+
+Failing case: with the kit's own cell SPICE the median state error against the shipped leakage is 45.7% at tt_025C_1v80 and above 90% at ff_100C_1v95 and ss_100C_1v60, and the kit ships no tt library at 1.28 V.
+
+Fix: the kit comparison applies only at written corners that the kit ships, tt_025C_1v80 on the class bound with its measured split by supply terminal and flavour. The hot corners stay out of the written library.
+
+Covered by: not built. The hot corners are not characterised yet, and stand on ``signoff/pending`` as ``pileguard:liberty:ff_100C_1v95/present`` and ``pileguard:liberty:ss_100C_1v60/present``.
+
+5. Memory of the block deck
+---------------------------
+
+Failing case: the mapped adder has about 180 devices, and each device costs about 0.67 MB, so 512 copies in one deck need about 60 GB.
+
+Fix: one instance of the block is stepped through its vectors by ``alter`` of its input sources, over two decks.
+
+Covered by: not built. The block study will report its peak memory and run time.
+
+6. The 1 pA floor
+-----------------
+
+Failing case: at tt_025C_1v28 every state lies below 1 pA, so playback at 5% or 1 pA passes a table of zeros.
+
+Fix: playback is also held to 5% or 10 fA, and the report counts the comparisons that each term decided.
+
+Covered by: not built. Playback comes with the leakage table.
+
+7. Resolution of cold hvt stacks
+--------------------------------
+
+Failing case: a pfet_01v8_hvt four-stack at -40 C has its nodes within 3 uV of the supply, and their order changes with gmin.
+
+Fix: node order is judged only where every step is at least 10 uV and the current above 100 aA. Other stacks are reported as not judged with their steps and current.
+
+Covered by: not built. The tests just past and just short of each limit come with the stack matrix.
+
+8. Time per operating point
+---------------------------
+
+Failing case: a deck of 54 states took 17.7 s over 21 temperatures, 7.6 s of it loading the models, so an ``op`` costs about 0.5 s.
+
+Fix: one deck carries every instance and operating point of a section, and the budgets are stated per operating point and per device.
+
+Covered by: ``pileguard cells`` prints each deck's run time and the number of decks and operating points. On the default configuration, ``make lib`` on an empty cache ran three leakage decks of eight instances and six operating points each in about 7 s per deck on two workers.

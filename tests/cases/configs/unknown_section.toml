@@ -1,0 +1,2 @@
+# Section that the model file lacks
+sections = ["zz"]

@@ -1,0 +1,79 @@
+# Cell description tests
+import re
+from dataclasses import replace
+
+import pytest
+
+from pileguard import cells, kit
+from pileguard.cells import CellError
+
+
+def generated(name):
+    cell = cells.load_cells([name])[0]
+    return kit.parse_subckts(cells.subckt_text(cell))[cell.full]
+
+
+def altered(subckt, **changes):
+    # Change the first device only
+    first, *rest = subckt.devices
+    return replace(subckt, devices=(replace(first, **changes), *rest))
+
+
+# Structural match
+
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1"])
+def test_matches_kit(name):
+    assert cells.matches_kit(generated(name), kit.kit_cell(name))
+
+
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1"])
+def test_changed_length(name):
+    subckt = generated(name)
+    assert subckt.devices[0].l == pytest.approx(0.15)
+    assert not cells.matches_kit(altered(subckt, l=0.3), kit.kit_cell(name))
+
+
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1"])
+def test_changed_width(name):
+    subckt = generated(name)
+    assert not cells.matches_kit(altered(subckt, w=subckt.devices[0].w + 0.21), kit.kit_cell(name))
+
+
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1"])
+def test_swapped_gate(name):
+    subckt = generated(name)
+    first = subckt.devices[0]
+    assert first.gate != first.drain
+    assert not cells.matches_kit(altered(subckt, gate=first.drain, drain=first.gate), kit.kit_cell(name))
+
+
+# Function and network checks
+
+def test_function_against_network():
+    with pytest.raises(CellError, match="function A&B gives"):
+        cells.make_cell("nand2_1", {"function": "A&B", "pull_down": "A * B"})
+
+
+def test_pin_the_kit_lacks():
+    with pytest.raises(CellError, match="names pin C"):
+        cells.make_cell("nand2_1", {"function": "!(A&C)", "pull_down": "A * C"})
+
+
+@pytest.mark.parametrize("network", ["A * * B", "(A"])
+def test_garbled_network(network):
+    with pytest.raises(CellError, match=re.escape(f"network {network!r}")):
+        cells.make_cell("nand2_1", {"function": "!(A&B)", "pull_down": network})
+
+
+# Verilog and when strings
+
+def test_nand2_verilog():
+    cell = cells.load_cells(["nand2_1"])[0]
+    assert "  assign Y = ~(A & B);\n" in cells.verilog_text(cell)
+
+
+def test_nand2_when():
+    cell = cells.load_cells(["nand2_1"])[0]
+    assert cell.inputs == ("A", "B")
+    assert cell.vectors() == ["00", "01", "10", "11"]
+    assert [cell.when(vector) for vector in cell.vectors()] == ["!A&!B", "!A&B", "A&!B", "A&B"]
