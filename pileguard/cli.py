@@ -29,7 +29,7 @@ def characterise(config):
     (folder / "report.txt").write_text(text)
     print(text, end="")
     ran = sum(not outcome.cached for outcome in outcomes)
-    points = len(config.points()) * len(outcomes)
+    points = len(config.points()) * len(config.sections)
     print(f"cells: {len(outcomes)} decks ({ran} run, {len(outcomes) - ran} from the cache), {points} operating points, "
           f"{time.monotonic() - start:.1f} s; tables in build/cells/")
     return cell_list, frame

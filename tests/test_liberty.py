@@ -1,0 +1,64 @@
+# Liberty writer
+import pytest
+from liberty.parser import parse_liberty
+
+from pileguard import cells, kit, liberty, pincap, results
+from pileguard.config import ConfigError
+
+CORNER = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
+
+
+def capacitance_table(chosen, farads=2.0e-15):
+    rows = [results.row(pincap.STUDY, f"{cell.name}/{pin}", "0", "tt", 1.8, 25, "c_in_f", farads)
+            for cell in chosen for pin in cell.inputs]
+    return results.table(rows)
+
+
+def written(quick_run):
+    _, chosen, frame, _ = quick_run
+    text = liberty.library_text(CORNER, chosen, frame, capacitance_table(chosen), "a test")
+    return chosen, frame, parse_liberty(text)
+
+
+def test_states_in_nanowatts(quick_run):
+    chosen, frame, library = written(quick_run)
+    nand2 = library.get_group("cell", "sky130_fd_sc_hd__nand2_1")
+    groups = {group["when"].value: group["value"] for group in nand2.get_groups("leakage_power")}
+    assert sorted(groups) == ["!A&!B", "!A&B", "A&!B", "A&B"]
+
+    # Each state's value is its p_leak_w in nW, and the cell's figure is their mean
+    state = frame[(frame.subject == "nand2_1") & (frame.quantity == "p_leak_w")].set_index("vector")["value"]
+    for vector, when in zip(["00", "01", "10", "11"], ["!A&!B", "!A&B", "A&!B", "A&B"]):
+        assert groups[when] == pytest.approx(state[vector] / 1e-9, rel=1e-5)
+    assert nand2["cell_leakage_power"] == pytest.approx(sum(state) / 4 / 1e-9, rel=1e-5)
+
+
+def test_one_group_per_state_on_vpwr(quick_run):
+    chosen, _, library = written(quick_run)
+    for cell in chosen:
+        group = library.get_group("cell", cell.full)
+        powers = group.get_groups("leakage_power")
+        assert len(powers) == 2 ** len(cell.inputs)
+        assert {power["related_pg_pin"].value for power in powers} == {"VPWR"}
+        assert group["area"] == pytest.approx(kit.cell_area(cell.name))
+
+
+def test_missing_state_refused(quick_run):
+    _, chosen, frame, _ = quick_run
+    short = frame[~((frame.subject == "nand2_1") & (frame.vector == "10"))]
+    with pytest.raises(ConfigError, match="state 10"):
+        liberty.library_text(CORNER, chosen, short, capacitance_table(chosen), "a test")
+
+
+def test_missing_capacitance_refused(quick_run):
+    _, chosen, frame, _ = quick_run
+    table = capacitance_table(chosen)
+    with pytest.raises(ConfigError, match="pin B"):
+        liberty.library_text(CORNER, chosen, frame, table[table.subject != "nand2_1/B"], "a test")
+
+
+def test_side_state_sensitises():
+    nand2, inv = cells.load_cells(["nand2_1", "inv_1"])
+    assert pincap.side_state(nand2, "A") == {"A": 0, "B": 1}
+    assert pincap.side_state(nand2, "B") == {"A": 1, "B": 0}
+    assert pincap.side_state(inv, "A") == {"A": 0}
