@@ -86,11 +86,11 @@ Failing case: a deck of 54 states took 17.7 s over 21 temperatures, 7.6 s of it 
 
 Fix: one deck carries every instance and operating point of a section, and the budgets are stated per operating point and per device.
 
-Covered by: ``pileguard cells`` prints each deck's run time and the number of decks and operating points. On the default configuration, ``make lib`` on an empty cache ran three leakage decks of eight instances and six operating points each in about 7 s per deck on two workers.
+Covered by: ``pileguard cells`` prints each deck's run time and the number of decks and operating points. In ``bash .ci/run`` on a fresh clone, ``make lib`` on an empty cache ran the three leakage decks of the default configuration (eight instances, 22 devices and six operating points each) in 7.4 to 8.3 s per deck, 16.2 s in all on two workers, and the rerun from the cache took 0.5 s.
 
 Second review
 -------------
 
-A second reading of the plan, with no simulation, found one more case. It holds for the plan as written and is the rule that the diff must follow when it is built.
+A second reading of the architecture, with no simulation, found one more case. It holds for the architecture as written and is the rule that the diff must follow when it is built.
 
 Case 1, the diff's join. Two configurations differ in their kit, and the later kit's lowest hd header voltage is 1.35 V, so its supplies are 1.80 and 1.35 V where the earlier run has 1.80 and 1.28 V. A join on every key column but the changed one keeps ``supply_v`` as a key, so no reduced-supply row finds a partner, those rows vanish, and the diff exits 0 when the 1.80 V rows agree. Leaving ``supply_v`` out of the join instead pairs each quantity four ways, 1.80 V against 1.35 V among them. One changed entry in the lists of sections or temperatures does the same, and a test with one value per list cannot see it. The diff must pair the values of the changed key one to one, join on every other key with an outer join, refuse a duplicate match, and exit non-zero with a list of every unpaired row. The diff is not built yet, and the case stands in the ``unbuilt:diff`` row of ``signoff/pending``.
