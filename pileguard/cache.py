@@ -21,6 +21,14 @@ def cache_folder():
     return Path(folder) if folder else project_root() / "build" / "cache"
 
 
+def reference(line):
+    """The match of a line that names another file; a one-word .lib line opens a section and names none."""
+    match = INCLUDE.match(line)
+    if match and match[1].lower() == "lib" and not match[3]:
+        return None
+    return match
+
+
 def section_lines(text, section):
     match = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", text)
     if not match:
@@ -33,7 +41,10 @@ def file_digest(path, section=None, seen=None):
     # Memoize within one deck only, so that a file edited between two decks is read again
     seen = {} if seen is None else seen
     if (path, section) in seen:
+        if seen[path, section] is None:
+            raise CacheError(f"model file {path} includes itself")
         return seen[path, section]
+    seen[path, section] = None
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -49,7 +60,7 @@ def file_digest(path, section=None, seen=None):
         lines = text.splitlines()
     digest = hashlib.sha256(data)
     for line in lines:
-        match = INCLUDE.match(line)
+        match = reference(line)
         if match:
             included = (path.parent / match[2]).resolve()
             part = match[3] if match[1].lower() == "lib" else None
@@ -63,7 +74,7 @@ def expanded(deck_text, folder=None):
     lines, seen = [], {}
     for line in deck_text.splitlines():
         lines.append(line)
-        match = INCLUDE.match(line)
+        match = reference(line)
         if match:
             target = Path(match[2])
             if not target.is_absolute():

@@ -126,3 +126,10 @@ def test_garbled_entry(model, cache, content):
     with pytest.raises(CacheError, match="unreadable cache entry"):
         cache.get(key(text), text)
 
+
+
+def test_model_file_including_itself(tmp_path):
+    looped = tmp_path / "looped.lib.spice"
+    looped.write_text('.lib tt\n.include "looped.lib.spice"\n.endl tt\n')
+    with pytest.raises(CacheError, match="includes itself"):
+        key(deck(looped))

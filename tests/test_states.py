@@ -3,8 +3,7 @@ import re
 
 import pytest
 
-from pileguard import config, results, states
-from pileguard.pool import StudyError
+from pileguard import results, states
 
 
 def test_rerun_is_served_from_cache(quick_run, session_cache, tmp_path):
