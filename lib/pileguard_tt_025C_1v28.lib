@@ -1,4 +1,5 @@
-/* pileguard_tt_025C_1v28: written by pileguard lib from its own ngspice runs (configs/default.toml). Do not edit; run make lib. */
+/* pileguard_tt_025C_1v28: written by pileguard lib from its own ngspice runs (configs/default.toml, configuration sha256 114265d75f313944e3d3977294bafda878f4deb0fade779cc1b84e4e3d6ffe77).
+   Do not edit; run make lib. */
 library ("pileguard_tt_025C_1v28") {
   technology ("cmos");
   delay_model : "table_lookup";

@@ -2,6 +2,7 @@
 import difflib
 import hashlib
 import json
+import math
 import os
 import re
 import tempfile
@@ -96,21 +97,48 @@ class Cache:
     def path(self, key):
         return self.folder / key[:2] / f"{key}.json"
 
+    def check(self):
+        """Refuse a cache folder that cannot be made or written, before any deck runs."""
+        try:
+            self.folder.mkdir(parents=True, exist_ok=True)
+            handle, probe = tempfile.mkstemp(dir=self.folder, prefix=".", suffix=".probe")
+            os.close(handle)
+            os.unlink(probe)
+        except OSError as error:
+            raise CacheError(f"cache folder {self.folder} cannot be written: {error.strerror or error}") from None
+
     def get(self, key, deck_text):
-        """Stored values, None on a miss; a stored deck unlike the requested one stops the run."""
+        """Stored values, None on a miss; a damaged entry, or a stored deck unlike the requested one, stops the run."""
         path = self.path(key)
         if not path.is_file():
             return None
         try:
             entry = json.loads(path.read_text())
-            stored, values = entry["deck"], entry["values"]
-        except (OSError, ValueError, KeyError, TypeError) as error:
+        except (OSError, ValueError) as error:
             raise CacheError(f"unreadable cache entry {path}: {error}") from None
+        stored, values = self.fields(path, entry)
         if stored != deck_text:
             first = next((f"-{old}\n+{new}" for old, new in zip(stored.splitlines(), deck_text.splitlines()) if old != new),
                          "\n".join(list(difflib.unified_diff(stored.splitlines(), deck_text.splitlines(), lineterm=""))[2:4]))
             raise CacheError(f"stale cache entry {path}: its deck differs from the requested deck, first at\n{first}")
-        return {name: float(value) for name, value in values.items()}
+        return values
+
+    @staticmethod
+    def fields(path, entry):
+        """The deck text and the values of an entry, each checked for its type."""
+        if not isinstance(entry, dict) or set(entry) != {"deck", "values"}:
+            raise CacheError(f"unreadable cache entry {path}: it is not an object of deck and values")
+        stored, values = entry["deck"], entry["values"]
+        if not isinstance(stored, str):
+            raise CacheError(f"unreadable cache entry {path}: its deck is not text")
+        if not isinstance(values, dict) or not values:
+            raise CacheError(f"unreadable cache entry {path}: its values are not a table of names and numbers")
+        checked = {}
+        for name, value in values.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CacheError(f"unreadable cache entry {path}: value {name} is {value!r}, not a finite number")
+            checked[name] = float(value)
+        return stored, checked
 
     def put(self, key, deck_text, values):
         """Write an entry under a temporary name and rename it, so an interrupted write leaves none."""

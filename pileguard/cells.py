@@ -324,16 +324,14 @@ def verilog_text(cell):
     return "\n".join(lines) + "\n"
 
 
-def write_views(cells, root=None):
-    """build/cells/CELL.sp and build/verilog/CELL.v for each cell."""
-    root = Path(root or project_root())
+def write_views(cells, netlists, models):
+    """CELL.sp into the folder netlists and CELL.v into the folder models, for each cell."""
     written = []
     for cell in cells:
-        for folder, text, suffix in (("cells", subckt_text(cell), ".sp"), ("verilog", verilog_text(cell), ".v")):
-            path = root / "build" / folder / f"{cell.full}{suffix}"
+        for folder, text, suffix in ((netlists, subckt_text(cell), ".sp"), (models, verilog_text(cell), ".v")):
+            path = Path(folder) / f"{cell.full}{suffix}"
             path.parent.mkdir(parents=True, exist_ok=True)
-            if not path.is_file() or path.read_text() != text:
-                path.write_text(text)
+            path.write_text(text)
             written.append(path)
     return written
 

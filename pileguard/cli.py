@@ -5,65 +5,75 @@ import time
 
 from . import config as configmod
 from .cache import CacheError
-from .config import ConfigError, project_root
+from .config import ConfigError
 from .ngspice import RunError
+from .outputs import Outputs, configuration_digest
 from .pool import StudyError
 
 
-def cells_study(arguments):
-    characterise(configmod.load(arguments.config))
+def cells_study(arguments, outputs):
+    characterise(configmod.load(arguments.config), outputs)
     return 0
 
 
-def characterise(config):
+def characterise(config, outputs):
     from . import cells, liberty, results, states
 
     start = time.monotonic()
     cell_list, frame, outcomes = states.run(config)
-    cells.write_views(cell_list)
-    folder = project_root() / "build" / "cells"
-    results.write(frame, folder / "states.csv")
+    digest = configuration_digest(config)
+    stamp = f"configuration {config.name}, sha256 {digest}"
+    folder = outputs.folder("cells")
+    cells.write_views(cell_list, folder, outputs.folder("verilog"))
+    results.write(frame, folder / "states.csv", [f"pileguard cells, {stamp}"])
     detail = [(corner["process"], corner["vdd"], corner["temp"]) for corner in liberty.signoff_corners().values()
               if corner["name"] in config.lib_corners]
-    text = states.report(frame, cell_list, detail)
+    text = f"pileguard cells, {stamp}\n\n" + states.report(frame, cell_list, detail)
     (folder / "report.txt").write_text(text)
     print(text, end="")
     ran = sum(not outcome.cached for outcome in outcomes)
     points = len(config.points()) * len(config.sections)
     print(f"cells: {len(outcomes)} decks ({ran} run, {len(outcomes) - ran} from the cache), {points} operating points, "
           f"{time.monotonic() - start:.1f} s; tables in build/cells/")
-    return cell_list, frame
+    return cell_list, frame, digest
 
 
-def lib_study(arguments):
+def lib_study(arguments, outputs):
     from . import liberty, pincap, results
 
     config = configmod.load(arguments.config)
+    if not config.lib_corners:
+        raise ConfigError("lib_corners is empty, so pileguard lib has no library to write")
     corners = liberty.written_corners(config)
-    cell_list, frame = characterise(config)
+    cell_list, frame, digest = characterise(config, outputs)
     capacitance = pincap.run(config, corners, cell_list)
-    results.write(capacitance, project_root() / "build" / "lib" / "pincap.csv")
+    folder = outputs.folder("lib")
+    results.write(capacitance, folder / "pincap.csv", [f"pileguard lib, configuration {config.name}, sha256 {digest}"])
     source = ", ".join(arguments.config) or "configs/default.toml"
     for corner in corners:
-        path = liberty.write(corner, cell_list, frame, capacitance, source)
-        print(f"lib: wrote {path.relative_to(project_root())}")
+        path = liberty.write(corner, cell_list, frame, capacitance, source, digest, folder)
+        print(f"lib: wrote build/lib/{path.name}")
     return 0
 
 
-def convergence_study(arguments):
+def convergence_study(arguments, outputs):
     from . import convergence
 
     config = configmod.load(arguments.config)
-    _, frame = characterise(config)
+    _, frame, _ = characterise(config, outputs)
     compared = convergence.run(config, frame)
     text = convergence.report(compared)
-    folder = project_root() / "build" / "cells"
-    (folder / "convergence.txt").write_text(text)
+    (outputs.folder("cells") / "convergence.txt").write_text(text)
     print(text, end="")
     return 1 if any(verdict is False for *_, verdict in compared) else 0
 
 
-STUDIES = {"cells": cells_study, "lib": lib_study, "convergence": convergence_study}
+# Each study owns these folders under build/; they are removed before it runs
+STUDIES = {
+    "cells": (cells_study, ("cells", "verilog")),
+    "lib": (lib_study, ("cells", "verilog", "lib")),
+    "convergence": (convergence_study, ("cells", "verilog")),
+}
 
 
 def main(argv=None):
@@ -72,9 +82,11 @@ def main(argv=None):
     parser.add_argument("--config", action="append", default=[], metavar="FILE",
                         help="configuration laid over configs/default.toml; may be given more than once")
     arguments = parser.parse_args(argv)
+    study, folders = STUDIES[arguments.study]
     try:
-        return STUDIES[arguments.study](arguments)
-    except (ConfigError, CacheError, RunError, StudyError, FileNotFoundError, ValueError) as error:
+        with Outputs(arguments.study, folders) as outputs:
+            return study(arguments, outputs)
+    except (ConfigError, CacheError, RunError, StudyError, OSError, ValueError) as error:
         print(f"pileguard {arguments.study}: error: {error}", file=sys.stderr)
         return 1 if isinstance(error, (RunError, StudyError)) else 2
 

@@ -6,14 +6,21 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-
-class ConfigError(Exception):
-    """A configuration that cannot be run, with the reason."""
-
+from . import kit
+from .errors import ConfigError
 
 KEYS = {"model_file", "sections", "supplies", "temperatures", "options", "cells", "devices", "lib_corners", "deck", "pool"}
 DECK_KEYS = {"max_instances"}
 POOL_KEYS = {"workers"}
+
+# ngspice takes any .options name without a word, so a misspelt one would be dropped unseen.
+# Only these numeric options are passed on; names are matched in any case, as ngspice does.
+OPTION_NAMES = {"abstol", "chgtol", "gmin", "gminsteps", "itl1", "itl2", "itl4", "itl5", "pivrel", "pivtol",
+                "reltol", "srcsteps", "trtol", "vntol"}
+WHOLE_OPTIONS = {"gminsteps", "itl1", "itl2", "itl4", "itl5", "srcsteps"}
+GMIN_LIMIT = 1e-18
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumkg])?", re.IGNORECASE)
+PLAIN_NAME = re.compile(r"[A-Za-z0-9_]+")
 
 
 def project_root():
@@ -62,7 +69,6 @@ class RunConfig:
     temperatures: tuple
     options: str
     cells: tuple
-    devices: tuple
     lib_corners: tuple
     max_instances: int
     workers: int
@@ -101,28 +107,111 @@ def load(paths=(), overrides=None, root=None):
     return build(data, name, root)
 
 
-def number_list(data, key):
+def option_pairs(text):
+    """The ngspice options of a configuration as {name: value}, refused unless they form one line of name=value pairs."""
+    if not isinstance(text, str):
+        raise ConfigError(f"options must be a string of name=value pairs, not {text!r}")
+    # Refuse anything that could end the .options line or start a comment in it
+    bad = sorted({character for character in text if not (character.isalnum() or character in " =.+-_")})
+    if bad:
+        raise ConfigError(f"options {text!r} holds {bad[0]!r}; it must be one line of name=value pairs")
+    pairs = {}
+    for word in text.split():
+        name, equals, value = word.partition("=")
+        if not equals or not name or not value:
+            raise ConfigError(f"options {text!r}: {word!r} is not a name=value pair")
+        key = name.lower()
+        if key not in OPTION_NAMES:
+            raise ConfigError(f"options {text!r}: {name!r} is not one of the ngspice options the bench passes on "
+                              f"({', '.join(sorted(OPTION_NAMES))})")
+        if key in pairs:
+            raise ConfigError(f"options {text!r} sets {key} twice; ngspice would keep the first")
+        if not NUMBER.fullmatch(value):
+            raise ConfigError(f"options {text!r}: {name} = {value!r} is not a number")
+        number = kit.spice_number(value)
+        if not number > 0:
+            raise ConfigError(f"options {text!r}: {name} must be above 0")
+        if key in WHOLE_OPTIONS and number != int(number):
+            raise ConfigError(f"options {text!r}: {name} must be a whole number")
+        pairs[key] = (word, number)
+    if not pairs:
+        raise ConfigError("options is empty; it must set gmin at least")
+    return pairs
+
+
+def characterisation_options(text):
+    """The options text, refused unless it holds gmin at or below 1e-18, the rule of every characterisation."""
+    pairs = option_pairs(text)
+    if "gmin" not in pairs:
+        raise ConfigError(f"options {text!r} must set gmin to {GMIN_LIMIT:g} or below; ngspice's own 1e-12 swamps the leakage")
+    if pairs["gmin"][1] > GMIN_LIMIT:
+        raise ConfigError(f"options {text!r} must set gmin to {GMIN_LIMIT:g} or below")
+    return " ".join(word for word, _ in pairs.values())
+
+
+def value_list(data, key):
     value = data.get(key)
     if not isinstance(value, list) or not value:
         raise ConfigError(f"{key} must be a non-empty list")
     return value
 
 
-def build(data, name, root):
-    from . import kit
+def name_list(data, key, empty=False):
+    """A list of plain names, each once."""
+    value = data.get(key, [])
+    if not isinstance(value, list) or (not value and not empty):
+        raise ConfigError(f"{key} must be a {'' if empty else 'non-empty '}list of names")
+    for name in value:
+        if not isinstance(name, str) or not PLAIN_NAME.fullmatch(name):
+            raise ConfigError(f"{key} holds {name!r}, which is not a plain name")
+    twice = sorted({name for name in value if value.count(name) > 1})
+    if twice:
+        raise ConfigError(f"{key} lists {twice[0]} twice")
+    return tuple(value)
 
+
+def whole_number(table, section, key, default):
+    value = table.get(key, default)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ConfigError(f"{section}.{key} must be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def model_path(data, root):
+    text = data["model_file"]
+    if not isinstance(text, str):
+        raise ConfigError(f"model_file must be a path, not {text!r}")
+    model_file = Path(expand(text))
+    if not model_file.is_absolute():
+        model_file = root / model_file
+    # ngspice cuts a .lib path at white space, even inside quotes, and a quote would end the path early
+    if re.search(r"[\s\"']", str(model_file)) or not str(model_file).isprintable():
+        raise ConfigError(f"model file {str(model_file)!r}: ngspice cannot read a path that holds a space, "
+                          "a quote or a control character; link the file from a path without one")
+    if not model_file.is_file():
+        raise ConfigError(f"model file not found: {model_file}")
+    return model_file
+
+
+def described_cells(names, root):
+    path = root / "cells" / f"{kit.LIBRARY}.toml"
+    described = read_toml(path)
+    for name in names:
+        if name not in described:
+            raise ConfigError(f"cell {name!r} is not described in {path}")
+
+
+def build(data, name, root):
     missing = {"model_file", "sections", "supplies", "temperatures", "options", "cells"} - set(data)
     if missing:
         raise ConfigError(f"configuration lacks {sorted(missing)[0]!r}")
+    if "devices" in data:
+        raise ConfigError("devices is read by the stack matrix, which is not built yet; remove the key")
 
     # Model file and its sections
-    model_file = Path(expand(data["model_file"]))
-    if not model_file.is_absolute():
-        model_file = root / model_file
-    if not model_file.is_file():
-        raise ConfigError(f"model file not found: {model_file}")
+    model_file = model_path(data, root)
     known = model_sections(model_file)
-    sections = tuple(str(section) for section in number_list(data, "sections"))
+    sections = name_list(data, "sections")
     for section in sections:
         if section not in known:
             raise ConfigError(f"unknown section {section!r} in {model_file}; it has {', '.join(known)}")
@@ -130,37 +219,35 @@ def build(data, name, root):
     # Temperatures within the specification's range
     limits = tolerances(root)["range"]
     temperatures = []
-    for value in number_list(data, "temperatures"):
+    for value in value_list(data, "temperatures"):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ConfigError(f"temperature {value!r} is not a number")
         if not limits["temp_min_c"] <= value <= limits["temp_max_c"]:
             raise ConfigError(f"temperature {value:g} C is outside {limits['temp_min_c']:g} to {limits['temp_max_c']:g} C")
         temperatures.append(float(value))
 
-    # Supplies, by name from the kit's headers or in volts
-    named = None
+    # Supplies, by name from the kit's headers or in volts, up to the highest that the kit's hd libraries name
+    named = kit.hd_supplies()
     supplies = []
-    for value in number_list(data, "supplies"):
+    for value in value_list(data, "supplies"):
         if value in ("nominal", "reduced"):
-            named = named or kit.hd_supplies()
             supplies.append(named[value])
-        elif isinstance(value, (int, float)) and not isinstance(value, bool) and 0 < value < 6:
+        elif isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
+            if not 0 < value <= named["highest"]:
+                raise ConfigError(f"supply {value:g} V is outside 0 to {named['highest']:g} V, the highest nom_voltage "
+                                  "of the kit's hd libraries")
             supplies.append(float(value))
         else:
             raise ConfigError(f"supply {value!r} is neither 'nominal', 'reduced' nor a voltage")
 
-    for key, values in (("sections", sections), ("temperatures", temperatures), ("supplies", supplies)):
+    for key, values in (("temperatures", temperatures), ("supplies", supplies)):
         if len(set(values)) != len(values):
             raise ConfigError(f"{key} lists a value twice")
 
-    options = str(data["options"])
-    gmin = re.search(r"\bgmin\s*=\s*(\S+)", options)
-    try:
-        gmin_value = float(gmin[1]) if gmin else math.inf
-    except ValueError:
-        raise ConfigError(f"options {options!r}: gmin is not a number") from None
-    if gmin_value > 1e-18:
-        raise ConfigError(f"options {options!r} must set gmin to 1e-18 or below")
+    # Cells and the corners to write
+    cells = name_list(data, "cells")
+    described_cells(cells, root)
+    lib_corners = name_list(data, "lib_corners", empty=True)
 
     deck = data.get("deck", {})
     pool = data.get("pool", {})
@@ -170,10 +257,9 @@ def build(data, name, root):
         sections=sections,
         supplies=tuple(supplies),
         temperatures=tuple(temperatures),
-        options=options,
-        cells=tuple(data["cells"]),
-        devices=tuple(data.get("devices", ())),
-        lib_corners=tuple(data.get("lib_corners", ())),
-        max_instances=int(deck.get("max_instances", 60)),
-        workers=int(pool.get("workers", 2)),
+        options=characterisation_options(data["options"]),
+        cells=cells,
+        lib_corners=lib_corners,
+        max_instances=whole_number(deck, "deck", "max_instances", 60),
+        workers=whole_number(pool, "pool", "workers", 2),
     )

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .config import ConfigError
+from .errors import KitError
 
 LIBRARY = "sky130_fd_sc_hd"
 NOMINAL_HEADER = "sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -15,14 +15,14 @@ SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise ConfigError("$PDK_ROOT is not set; it must name the folder that holds sky130A")
+        raise KitError("$PDK_ROOT is not set; it must name the folder that holds sky130A")
     return Path(root)
 
 
 def hd_folder():
     folder = pdk_root() / "sky130A" / "libs.ref" / LIBRARY
     if not folder.is_dir():
-        raise ConfigError(f"the hd library is missing: {folder}")
+        raise KitError(f"the hd library is missing: {folder}")
     return folder
 
 
@@ -41,33 +41,33 @@ def lib_header(path):
     try:
         return parse_liberty("".join(lines) + "}\n")
     except Exception as error:
-        raise ConfigError(f"cannot read the header of {path}: {error}") from None
+        raise KitError(f"cannot read the header of {path}: {error}") from None
 
 
 def hd_lib_files():
     files = sorted((hd_folder() / "lib").glob(f"{LIBRARY}__*.lib"))
     if not files:
-        raise ConfigError(f"no hd Liberty files under {hd_folder() / 'lib'}")
+        raise KitError(f"no hd Liberty files under {hd_folder() / 'lib'}")
     return files
 
 
 def header_number(path, key):
     value = lib_header(str(path))[key]
     if value is None:
-        raise ConfigError(f"{path} has no {key} in its header")
+        raise KitError(f"{path} has no {key} in its header")
     return float(value)
 
 
 @functools.lru_cache(maxsize=None)
 def hd_supplies():
-    """Nominal supply of the tt_025C_1v80 library and the lowest nom_voltage of every shipped hd library."""
+    """Nominal supply of the tt_025C_1v80 library, and the lowest and highest nom_voltage of every shipped hd library."""
     files = hd_lib_files()
     nominal_file = hd_folder() / "lib" / NOMINAL_HEADER
     if nominal_file not in files:
-        raise ConfigError(f"the kit lacks {nominal_file}")
+        raise KitError(f"the kit lacks {nominal_file}")
     nominal = header_number(nominal_file, "nom_voltage")
-    reduced = min(header_number(path, "nom_voltage") for path in files)
-    return {"nominal": nominal, "reduced": reduced}
+    voltages = [header_number(path, "nom_voltage") for path in files]
+    return {"nominal": nominal, "reduced": min(voltages), "highest": max(voltages)}
 
 
 @dataclass(frozen=True)
@@ -145,7 +145,7 @@ def parse_subckts(text, source="netlist"):
 def kit_subckts():
     path = hd_folder() / "spice" / f"{LIBRARY}.spice"
     if not path.is_file():
-        raise ConfigError(f"the kit's cell SPICE is missing: {path}")
+        raise KitError(f"the kit's cell SPICE is missing: {path}")
     return parse_subckts(path.read_text(), str(path))
 
 
@@ -154,7 +154,7 @@ def kit_cell(cell):
     try:
         return kit_subckts()[name]
     except KeyError:
-        raise ConfigError(f"the kit has no cell {name}") from None
+        raise KitError(f"the kit has no cell {name}") from None
 
 
 def kit_cell_text(cell):
@@ -163,7 +163,7 @@ def kit_cell_text(cell):
     text = (hd_folder() / "spice" / f"{LIBRARY}.spice").read_text()
     match = re.search(rf"(?ms)^\.subckt {re.escape(name)} .*?^\.ends\b", text)
     if not match:
-        raise ConfigError(f"the kit has no cell {name}")
+        raise KitError(f"the kit has no cell {name}")
     return match[0] + "\n"
 
 
@@ -171,7 +171,7 @@ def kit_cell_text(cell):
 def lef_sizes():
     path = hd_folder() / "lef" / f"{LIBRARY}.lef"
     if not path.is_file():
-        raise ConfigError(f"the kit's LEF is missing: {path}")
+        raise KitError(f"the kit's LEF is missing: {path}")
     sizes, macro = {}, None
     for line in path.read_text().splitlines():
         words = line.split()
@@ -185,7 +185,7 @@ def lef_sizes():
 def cell_area(cell):
     name = full_name(cell)
     if name not in lef_sizes():
-        raise ConfigError(f"the kit's LEF has no macro {name}")
+        raise KitError(f"the kit's LEF has no macro {name}")
     width, height = lef_sizes()[name]
     return round(width * height, 6)
 

@@ -47,11 +47,12 @@ def number(value):
     return f"{value:.6g}"
 
 
-def library_text(corner, cells, states, capacitance, source):
+def library_text(corner, cells, states, capacitance, source, digest="not recorded"):
     name = f"pileguard_{corner['name']}"
     vdd, temp = number(corner["vdd"]), number(corner["temp"])
     lines = [
-        f"/* {name}: written by pileguard lib from its own ngspice runs ({source}). Do not edit; run make lib. */",
+        f"/* {name}: written by pileguard lib from its own ngspice runs ({source}, configuration sha256 {digest}).",
+        "   Do not edit; run make lib. */",
         f'library ("{name}") {{',
         '  technology ("cmos");',
         '  delay_model : "table_lookup";',
@@ -129,8 +130,8 @@ def library_text(corner, cells, states, capacitance, source):
     return "\n".join(lines) + "\n"
 
 
-def write(corner, cells, states, capacitance, source, root=None):
-    path = Path(root or project_root()) / "build" / "lib" / f"pileguard_{corner['name']}.lib"
+def write(corner, cells, states, capacitance, source, digest, folder):
+    path = Path(folder) / f"pileguard_{corner['name']}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(library_text(corner, cells, states, capacitance, source))
+    path.write_text(library_text(corner, cells, states, capacitance, source, digest))
     return path

@@ -42,6 +42,7 @@ def simulate(index, text, expected, folder):
 def run_decks(decks, workers=2, cache=None, label="decks"):
     """Values of each deck, in input order. Every deck runs before any failure is raised."""
     cache = cache or Cache()
+    cache.check()
     runs = project_root() / "build" / "runs"
     version = ngspice.version_line()
     outcomes = [Outcome(deck, deck_key(deck.text, ngspice.SPICEINIT, version)) for deck in decks]

@@ -1,4 +1,5 @@
 # Long results table
+import io
 from pathlib import Path
 
 import pandas as pd
@@ -27,19 +28,31 @@ def table(rows):
     return frame
 
 
-def write(frame, path):
+def write(frame, path, header=()):
+    """The table as CSV, after one '# ' comment line for each entry of header."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    frame.to_csv(path, index=False, columns=COLUMNS, lineterminator="\n")
+    with open(path, "w", newline="") as stream:
+        for line in header:
+            if "\n" in line:
+                raise ValueError(f"a header line of {path.name} holds a line break")
+            stream.write(f"# {line}\n")
+        frame.to_csv(stream, index=False, columns=COLUMNS, lineterminator="\n")
     return path
 
 
 def read(path):
+    """The table of a CSV written by write; its header lines are in frame.attrs['header']."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"results table not found: {path}; run the study first")
-    frame = pd.read_csv(path, dtype={"vector": str, "subject": str, "section": str})
+    lines = path.read_text().splitlines(keepends=True)
+    header = []
+    while lines and lines[0].startswith("# "):
+        header.append(lines.pop(0)[2:].rstrip("\n"))
+    frame = pd.read_csv(io.StringIO("".join(lines)), dtype={"vector": str, "subject": str, "section": str})
     missing = set(COLUMNS) - set(frame.columns)
     if missing:
         raise ValueError(f"{path} lacks columns {sorted(missing)}")
+    frame.attrs["header"] = header
     return frame

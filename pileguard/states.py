@@ -99,13 +99,25 @@ def leakage_deck(config, section, cells, part, instances):
 
 
 def plan(config, cells):
-    """Leakage decks of every section: each carries the reference devices and at most max_instances instances."""
+    """Leakage decks of every section, each with the reference devices and at most max_instances instances.
+
+    A cell's states stay in one deck, because its stacking factor takes every state at one operating point.
+    """
     sizes = reference_sizes(cells)
-    states = [(cell, vector) for cell in cells for vector in cell.vectors()]
     room = config.max_instances - len(sizes)
-    if room < 1:
-        raise StudyError(f"deck.max_instances = {config.max_instances} leaves no room beside {len(sizes)} reference devices")
-    chunks = [states[start:start + room] for start in range(0, len(states), room)]
+    for cell in cells:
+        if len(cell.vectors()) > room:
+            raise StudyError(f"cell {cell.name} has {len(cell.vectors())} states, and deck.max_instances = "
+                             f"{config.max_instances} leaves room for {max(room, 0)} beside {len(sizes)} reference devices")
+
+    # Fill each deck with whole cells, in the configured order
+    chunks = [[]]
+    for cell in cells:
+        states = [(cell, vector) for vector in cell.vectors()]
+        if len(chunks[-1]) + len(states) > room:
+            chunks.append([])
+        chunks[-1] += states
+
     planned = []
     for section in config.sections:
         for part, chunk in enumerate(chunks):

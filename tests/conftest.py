@@ -1,10 +1,12 @@
 # Shared fixtures
+from pathlib import Path
+
 import pytest
 
 from pileguard import config, states
 from pileguard.cache import Cache
 
-QUICK = {"sections": ["tt"], "temperatures": [25], "supplies": ["nominal"]}
+QUICK = Path(__file__).resolve().parent / "cases" / "configs" / "quick.toml"
 
 
 @pytest.fixture(scope="session")
@@ -15,6 +17,6 @@ def session_cache(tmp_path_factory):
 @pytest.fixture(scope="session")
 def quick_run(session_cache):
     # Run nand2_1 and inv_1 at tt, 25 C and the nominal supply once per session
-    quick = config.load(overrides=QUICK)
+    quick = config.load([QUICK])
     cells, frame, outcomes = states.run(quick, cache=session_cache)
     return quick, cells, frame, outcomes

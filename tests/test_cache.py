@@ -133,3 +133,45 @@ def test_model_file_including_itself(tmp_path):
     looped.write_text('.lib tt\n.include "looped.lib.spice"\n.endl tt\n')
     with pytest.raises(CacheError, match="includes itself"):
         key(deck(looped))
+
+
+# Damaged entries name their file
+
+@pytest.mark.parametrize("entry, reason", [
+    ({"deck": None, "values": {}}, "its deck is not text"),
+    ({"values": {"i0_i_vpwr_a_p0": 1e-14}}, "not an object of deck and values"),
+    ([1, 2], "not an object of deck and values"),
+    ({"deck": "DECK", "values": [1e-14, 2e-14]}, "not a table of names and numbers"),
+    ({"deck": "DECK", "values": {}}, "not a table of names and numbers"),
+    ({"deck": "DECK", "values": {"i0_i_vpwr_a_p0": "garbage"}}, "value i0_i_vpwr_a_p0 is 'garbage'"),
+    ({"deck": "DECK", "values": {"i0_i_vpwr_a_p0": None}}, "value i0_i_vpwr_a_p0 is None"),
+    ({"deck": "DECK", "values": {"i0_i_vpwr_a_p0": True}}, "value i0_i_vpwr_a_p0 is True"),
+    ({"deck": "DECK", "values": {"i0_i_vpwr_a_p0": float("nan")}}, "value i0_i_vpwr_a_p0 is nan"),
+])
+def test_damaged_entry_names_its_file(model, cache, entry, reason):
+    import json
+
+    text = deck(model)
+    if isinstance(entry, dict) and entry.get("deck") == "DECK":
+        entry["deck"] = text
+    path = cache.path(key(text))
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(entry))
+    with pytest.raises(CacheError, match=reason) as raised:
+        cache.get(key(text), text)
+    assert str(path) in str(raised.value)
+
+
+# Cache folder
+
+def test_cache_folder_that_is_a_file(tmp_path):
+    path = tmp_path / "not_a_folder"
+    path.write_text("")
+    with pytest.raises(CacheError, match=f"cache folder {path} cannot be written"):
+        Cache(path).check()
+
+
+def test_cache_folder_made_when_absent(tmp_path):
+    folder = tmp_path / "new" / "cache"
+    Cache(folder).check()
+    assert folder.is_dir() and list(folder.iterdir()) == []

@@ -14,8 +14,8 @@ CASES = Path(__file__).resolve().parent / "cases" / "configs"
 
 @pytest.fixture
 def project(tmp_path, monkeypatch):
-    # Copy the project's configuration so that a run writes only here
-    for folder in ("configs", "cells", "signoff"):
+    # Copy the project's configuration and test cases so that a run writes only here
+    for folder in ("configs", "cells", "signoff", "tests/cases"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     monkeypatch.chdir(tmp_path)
     return tmp_path
@@ -63,7 +63,8 @@ def test_unknown_key():
 
 
 def test_named_supplies():
-    assert kit.hd_supplies() == {"nominal": pytest.approx(1.8), "reduced": pytest.approx(1.28)}
+    assert kit.hd_supplies() == {"nominal": pytest.approx(1.8), "reduced": pytest.approx(1.28),
+                                 "highest": pytest.approx(1.95)}
     loaded = config.load(overrides={"supplies": ["nominal", "reduced"]})
     assert loaded.supplies == (kit.hd_supplies()["nominal"], kit.hd_supplies()["reduced"])
 
@@ -79,7 +80,109 @@ def test_gmin_at_bound():
     assert loaded.options == "gmin=1e-18 reltol=1e-4"
 
 
+@pytest.mark.parametrize("options, reason", [
+    ("gmin=1e-18 reltol=1e-4\n.options gmin=1e-12", r"holds '\\n'"),
+    ("gmin=1e-18 reltol=1e-4\n.include /dev/null", r"holds '\\n'"),
+    ("gmin=1e-18 reltol=1e-4\r.options gmin=1e-12", r"holds '\\r'"),
+    ("gmin=1e-18 reltol=1e-4 ; gmin=1e-12", "holds ';'"),
+    ("gmin=1e-18 reltol=1e-4 $ comment", "holds '\\$'"),
+    ("GMIN=1e-12 gmin=1e-18 reltol=1e-4", "sets gmin twice"),
+    ("gmin=1e-18 reltol=1e-4 RELTOL=1e-5", "sets reltol twice"),
+    ("gmin=1e-18 reltol=tight", "reltol = 'tight' is not a number"),
+    ("gmin=1e-18 reltol=1e-4e3", "is not a number"),
+    ("gmin=1e-18 reltl=1e-4", "'reltl' is not one of the ngspice options"),
+    ("gmin=1e-18 reltol", "'reltol' is not a name=value pair"),
+    ("gmin=-1e-12", "gmin must be above 0"),
+    ("gmin=1e-18 itl1=99.5", "itl1 must be a whole number"),
+    ("reltol=1e-4", "must set gmin"),
+    ("", "options is empty"),
+])
+def test_options_refused(options, reason):
+    with pytest.raises(ConfigError, match=reason):
+        config.load(overrides={"options": options})
+
+
+@pytest.mark.parametrize("options, gmin", [("GMIN=1e-18 reltol=1e-4", True), ("gmin=1a reltol=1e-4", False),
+                                           ("gmin=1e-21 RELTOL=1e-6 itl1=200", True), ("gmin=0.001f", True),
+                                           ("gmin=0.0011f", False)])
+def test_options_in_any_case_and_scale(options, gmin):
+    if gmin:
+        assert config.load(overrides={"options": options}).options == options
+    else:
+        with pytest.raises(ConfigError):
+            config.load(overrides={"options": options})
+
+
 def test_signoff_options():
     signoff = tomllib.loads((ROOT / "signoff" / "pileguard.toml").read_text())
     default = tomllib.loads((ROOT / "configs" / "default.toml").read_text())
     assert signoff["spice"]["options"] == default["options"]
+
+
+# Supplies up to the highest hd nom_voltage
+
+def test_supply_at_highest():
+    assert config.load(overrides={"supplies": [1.95]}).supplies == (1.95,)
+
+
+@pytest.mark.parametrize("supply", [1.96, 5.0, 0, -1.8])
+def test_supply_refused(supply):
+    with pytest.raises(ConfigError, match=f"supply {supply:g} V is outside 0 to 1.95 V"):
+        config.load(overrides={"supplies": [supply]})
+
+
+# Lists of names
+
+@pytest.mark.parametrize("cells, reason", [([], "cells must be a non-empty list"),
+                                           (["inv_1", "inv_1"], "cells lists inv_1 twice"),
+                                           (["inv_1", "nand9_1"], "cell 'nand9_1' is not described"),
+                                           (["inv_1 nand2_1"], "not a plain name"),
+                                           ("inv_1", "cells must be a non-empty list")])
+def test_cells_refused(cells, reason):
+    with pytest.raises(ConfigError, match=reason):
+        config.load(overrides={"cells": cells})
+
+
+@pytest.mark.parametrize("key, value, reason", [("sections", ["tt", "tt"], "sections lists tt twice"),
+                                                ("lib_corners", ["tt_025C_1v80", "tt_025C_1v80"], "lib_corners lists"),
+                                                ("devices", ["nfet_01v8"], "devices is read by the stack matrix")])
+def test_other_lists_refused(key, value, reason):
+    with pytest.raises(ConfigError, match=reason):
+        config.load(overrides={key: value})
+
+
+# Deck and pool settings name their key
+
+@pytest.mark.parametrize("table, key, value", [("pool", "workers", "two"), ("pool", "workers", 0),
+                                               ("pool", "workers", True), ("deck", "max_instances", 0),
+                                               ("deck", "max_instances", 2.5)])
+def test_whole_numbers_named(table, key, value):
+    with pytest.raises(ConfigError, match=f"{table}.{key} must be a whole number of at least 1, not {value!r}"):
+        config.load(overrides={table: {key: value}})
+
+
+# Model path
+
+def test_model_path_with_space(tmp_path):
+    folder = tmp_path / "model files"
+    folder.mkdir()
+    (folder / "sky130.lib.spice").symlink_to(config.load().model_file)
+    with pytest.raises(ConfigError, match="ngspice cannot read a path that holds a space"):
+        config.load(overrides={"model_file": str(folder / "sky130.lib.spice")})
+
+
+# Imports
+
+def test_no_import_loop():
+    import ast
+
+    import networkx as nx
+
+    graph = nx.DiGraph()
+    for path in (ROOT / "pileguard").glob("*.py"):
+        graph.add_node(path.stem)
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.ImportFrom) and node.level == 1:
+                names = [node.module] if node.module else [alias.name for alias in node.names]
+                graph.add_edges_from((path.stem, name.split(".")[0]) for name in names)
+    assert nx.is_directed_acyclic_graph(graph), nx.find_cycle(graph)

@@ -1,0 +1,2 @@
+# A configuration with no cell, which must be refused
+cells = []

@@ -1,0 +1,2 @@
+# No corner to write, which pileguard lib must refuse
+lib_corners = []

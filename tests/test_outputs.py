@@ -1,0 +1,106 @@
+# Study outputs and the configuration digest
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from pileguard import cli, config, liberty, results
+from pileguard.outputs import Outputs, configuration_digest
+
+ROOT = Path(__file__).resolve().parents[1]
+OUTPUTS = ("build/cells/states.csv", "build/cells/report.txt", "build/cells/sky130_fd_sc_hd__inv_1.sp",
+           "build/verilog/sky130_fd_sc_hd__inv_1.v", "build/lib/pincap.csv", "build/lib/pileguard_tt_025C_1v80.lib")
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    # Copy the project's configuration and test cases, with outputs of an earlier run in place
+    root = tmp_path / "project"
+    for folder in ("configs", "cells", "signoff", "tests/cases"):
+        shutil.copytree(ROOT / folder, root / folder)
+    for name in OUTPUTS:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text("from an earlier run\n")
+    monkeypatch.chdir(root)
+    monkeypatch.setenv("PILEGUARD_CACHE", str(tmp_path / "cache"))
+    return root
+
+
+def left_over(root):
+    return sorted(str(path.relative_to(root)) for folder in ("cells", "verilog", "lib", ".staging")
+                  for path in (root / "build" / folder).rglob("*") if path.is_file())
+
+
+def test_failed_decks_leave_no_outputs(project, capsys):
+    print("running lib on a model library without devices")
+    assert cli.main(["lib", "--config", "tests/cases/configs/no_devices.toml"]) == 1
+    error = capsys.readouterr().err
+    assert "1 of 1 decks failed" in error and "cells-tt-0" in error
+    assert left_over(project) == []
+
+
+def test_refused_configuration_leaves_no_outputs(project, capsys):
+    assert cli.main(["lib", "--config", "tests/cases/configs/no_cells.toml"]) == 2
+    assert "cells must be a non-empty list" in capsys.readouterr().err
+    assert left_over(project) == []
+
+
+def test_empty_lib_corners_refused(project, capsys, tmp_path):
+    assert cli.main(["lib", "--config", "tests/cases/configs/quick.toml", "--config",
+                     "tests/cases/configs/no_lib_corners.toml"]) == 2
+    assert "lib_corners is empty" in capsys.readouterr().err
+    assert left_over(project) == []
+
+
+def test_exception_inside_study_leaves_no_outputs(tmp_path):
+    with pytest.raises(KeyboardInterrupt):
+        with Outputs("cells", ("cells",), tmp_path) as outputs:
+            (outputs.folder("cells") / "states.csv").write_text("half written\n")
+            raise KeyboardInterrupt
+    assert not (tmp_path / "build" / "cells").exists()
+    assert not (tmp_path / "build" / ".staging").exists()
+
+
+def test_outputs_replace_earlier_ones(tmp_path):
+    earlier = tmp_path / "build" / "cells" / "old.csv"
+    earlier.parent.mkdir(parents=True)
+    earlier.write_text("old\n")
+    with Outputs("cells", ("cells",), tmp_path) as outputs:
+        assert not earlier.exists()
+        (outputs.folder("cells") / "states.csv").write_text("new\n")
+        assert not (tmp_path / "build" / "cells" / "states.csv").exists()
+    assert sorted(path.name for path in earlier.parent.iterdir()) == ["states.csv"]
+    with pytest.raises(ValueError, match="build/lib is not an output"):
+        with Outputs("cells", ("cells",), tmp_path) as outputs:
+            outputs.folder("lib")
+
+
+# Configuration digest
+
+def test_states_carry_configuration_digest(project, quick_run, session_cache, monkeypatch):
+    # Serve the decks from the session's cache, filled by quick_run
+    monkeypatch.setenv("PILEGUARD_CACHE", str(session_cache.folder))
+    assert cli.main(["cells", "--config", "tests/cases/configs/quick.toml"]) == 0
+    digest = configuration_digest(config.load(["tests/cases/configs/quick.toml"]))
+    assert re.fullmatch(r"[0-9a-f]{64}", digest)
+    table = results.read(project / "build" / "cells" / "states.csv")
+    assert table.attrs["header"] == [f"pileguard cells, configuration quick, sha256 {digest}"]
+    assert len(table) > 0
+    report = (project / "build" / "cells" / "report.txt").read_text()
+    assert report.startswith(f"pileguard cells, configuration quick, sha256 {digest}\n")
+
+
+@pytest.mark.parametrize("change", [{"options": "gmin=1e-18 reltol=1e-5"}, {"temperatures": [-40, 25]},
+                                    {"supplies": ["nominal"]}, {"sections": ["tt", "ff"]}, {"cells": ["inv_1"]}])
+def test_digest_follows_configuration(change):
+    assert configuration_digest(config.load()) == configuration_digest(config.load())
+    assert configuration_digest(config.load(overrides=change)) != configuration_digest(config.load())
+
+
+def test_library_header_carries_digest(quick_run):
+    from test_liberty import CORNER, capacitance_table
+
+    _, chosen, frame, _ = quick_run
+    text = liberty.library_text(CORNER, chosen, frame, capacitance_table(chosen), "a test", "0" * 64)
+    assert f"configuration sha256 {'0' * 64}" in text.splitlines()[0]
