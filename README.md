@@ -31,29 +31,33 @@ Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib` and
 
 | key | default | meaning |
 |---|---|---|
-| `model_file` | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` | model library |
-| `sections` | `tt`, `ff`, `ss` | sections of the model library |
-| `supplies` | `nominal`, `reduced` | read from the hd Liberty headers at run time, or volts |
+| `model_file` | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` | model library; its path may hold no space or quote, because ngspice cuts a `.lib` path there |
+| `sections` | `tt`, `ff`, `ss` | sections of the model library, each once |
+| `supplies` | `nominal`, `reduced` | read from the hd Liberty headers at run time, or volts above 0 and up to 1.95 V |
 | `temperatures` | -40, 25, 100 | in C, refused outside -40 to 125 C |
-| `options` | `gmin=1e-18 reltol=1e-4` | the ngspice `.options` line |
-| `cells` | `inv_1`, `nand2_1` | names in `cells/sky130_fd_sc_hd.toml` |
+| `options` | `gmin=1e-18 reltol=1e-4` | the ngspice `.options` line, see below |
+| `cells` | `inv_1`, `nand2_1` | names in `cells/sky130_fd_sc_hd.toml`, each once |
 | `lib_corners` | `tt_025C_1v80`, `tt_025C_1v28` | corners of `signoff/pileguard.limits.toml` that `pileguard lib` writes |
-| `deck.max_instances` | 60 | instances in one leakage deck, reference devices included |
+| `deck.max_instances` | 60 | instances in one leakage deck, reference devices included; a cell's states always share a deck, so a cell with more states than fit is refused |
 | `pool.workers` | 2 | ngspice runs at once |
 
-The nominal supply is the `nom_voltage` of the kit's `tt_025C_1v80` hd library, and the reduced supply is the lowest `nom_voltage` among the shipped hd libraries (1.28 V). Only the header of each Liberty file is parsed.
+A configuration is checked whole before any deck runs, and a refused one names the key and the reason. The key `devices` is refused until the stack matrix reads it.
 
-Keep `gmin` at 1e-18 or below, because ngspice's default of 1e-12 adds about 1.8 pA per junction at 1.8 V, many times the leakage of a two-high stack. Do not tighten `abstol` or `reltol` for whole decks either: at `abstol=1e-18 reltol=1e-6` a deck of 54 states fails every stepping method, falls back to a transient operating point and reports nanoamperes where the answer is femtoamperes (the recorded log is `tests/cases/logs/states_x9_transient_op.out`). The convergence sample re-runs states alone at tight options instead.
+The nominal supply is the `nom_voltage` of the kit's `tt_025C_1v80` hd library, the reduced supply is the lowest `nom_voltage` among the shipped hd libraries (1.28 V), and no supply may exceed the highest (1.95 V). Only the header of each Liberty file is parsed.
+
+`options` must be one line of `name=value` pairs. The names are `abstol`, `chgtol`, `gmin`, `gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `pivrel`, `pivtol`, `reltol`, `srcsteps`, `trtol` and `vntol`, in any case and each once, and every value is a positive number (SPICE scale letters such as `f` are read). ngspice takes an unknown option name without a warning and keeps the first of two `gmin` values, so anything else is refused, as is a character that would end the line or start a comment. `gmin` must be given, at 1e-18 or below. Keep `gmin` at 1e-18 or below, because ngspice's default of 1e-12 adds about 1.8 pA per junction at 1.8 V, many times the leakage of a two-high stack. Do not tighten `abstol` or `reltol` for whole decks either: at `abstol=1e-18 reltol=1e-6` a deck of 54 states fails every stepping method, falls back to a transient operating point and reports nanoamperes where the answer is femtoamperes (the recorded log is `tests/cases/logs/states_x9_transient_op.out`). The convergence sample re-runs states alone at tight options instead.
 
 ## Runs, failures and the cache
 
 Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two decks at a time. A run fails when ngspice exits non-zero or its log shows an error, a singular matrix, a time step too small, a failed gmin or source stepping, a transient operating point, a subcircuit redefinition or a convergence failure, or when an expected `pg KEY = VALUE` line is missing or does not parse. ngspice exits 0 after most of these, so the log is read rather than the exit status. A failed deck gives no value, and the study names every failed deck with its run folder after the others finish.
 
-Results are cached in `build/cache/`, or in the folder that `PILEGUARD_CACHE` names. The key is the SHA-256 of the ngspice version line, the `.spiceinit` text and the deck text with the digest of every model file it includes, followed recursively through the named section. A changed model file, section, temperature, supply or option is therefore a miss. An entry is written under a temporary name and renamed, and an entry whose stored deck differs from the requested deck stops the run. A rerun with nothing changed is served wholly from the cache and writes byte-identical tables.
+A study owns its folders under `build/` (`cells` and `verilog`, and `lib` for `pileguard lib`). It removes them before it runs and writes into `build/.staging/STUDY/`, whose folders take their place only when the study ends without an error. After a failed or refused run, none of that study's outputs is left. A study whose own check is missed, such as a convergence point outside its bound, still writes its report, names the miss there, and exits 1. `states.csv`, `pincap.csv`, `report.txt` and each library record the SHA-256 of the configuration that made them: the resolved keys, the content of the model sections and the cell descriptions.
+
+Results are cached in `build/cache/`, or in the folder that `PILEGUARD_CACHE` names. The key is the SHA-256 of the ngspice version line, the `.spiceinit` text and the deck text with the digest of every model file it includes, followed recursively through the named section. A changed model file, section, temperature, supply or option is therefore a miss. The cache folder must be writable before any deck runs. An entry is written under a temporary name and renamed. An entry that cannot be read, or holds anything but the deck text and finite numbers, stops the run with its file named, and so does an entry whose stored deck differs from the requested deck. A rerun with nothing changed is served wholly from the cache and writes byte-identical tables.
 
 ## Results
 
-`build/cells/states.csv` is a long table with the columns `study`, `subject`, `vector`, `section`, `supply_v`, `temp_c`, `quantity`, `value` and `class`. Vectors list the inputs in the kit's pin order, so `01` on nand2_1 is A=0, B=1.
+`build/cells/states.csv` starts with one `#` line that names the configuration and its digest, then holds a long table with the columns `study`, `subject`, `vector`, `section`, `supply_v`, `temp_c`, `quantity`, `value` and `class`. Vectors list the inputs in the kit's pin order, so `01` on nand2_1 is A=0, B=1.
 
 | quantity | meaning |
 |---|---|
