@@ -41,17 +41,23 @@ def fine_config(config):
     return dataclasses.replace(config, options=FINE_OPTIONS, temperatures=temperatures)
 
 
+def plan(config, cells):
+    """(cell, vector, section, instance, deck) of every sample deck, at the fine options."""
+    fine = fine_config(config)
+    planned = []
+    for cell, vector, section in sample(config, cells):
+        instance = states.cell_instance("i0", cell, vector)
+        deck = states.leakage_deck(fine, section, [cell], 0, [instance])
+        planned.append((cell, vector, section, instance, dataclasses.replace(deck, name=f"fine-{section}-{cell.name}-{vector}")))
+    return planned
+
+
 def run(config, frame, cache=None):
     """Rows of (cell, vector, section, supply, temp, main, fine, verdict) for every sample point."""
     bound = configmod.tolerances()["convergence"]
     cells = cellmod.load_cells(config.cells)
     fine = fine_config(config)
-    chosen = sample(config, cells)
-    planned = []
-    for cell, vector, section in chosen:
-        instance = states.cell_instance("i0", cell, vector)
-        deck = states.leakage_deck(fine, section, [cell], 0, [instance])
-        planned.append((cell, vector, section, instance, dataclasses.replace(deck, name=f"fine-{section}-{cell.name}-{vector}")))
+    planned = plan(config, cells)
     outcomes = pool.run_decks([deck for *_, deck in planned], config.workers, cache, label="convergence sample")
     table = frame.set_index(["subject", "vector", "section", "supply_v", "temp_c", "quantity"])["value"]
     compared = []
