@@ -1,6 +1,7 @@
 # Cell states and stacking factor
 import re
 
+import numpy as np
 import pytest
 
 from pileguard import results, states
@@ -16,44 +17,88 @@ def test_rerun_is_served_from_cache(quick_run, session_cache, tmp_path):
     assert results.write(again, tmp_path / "again.csv").read_bytes() == first
 
 
-def state_currents(text, cell):
-    """Leakage of each state and of each reference device, in A, read from the printed report."""
-    block = text.split("State currents at tt, 1.80 V, 25 C", 1)[1]
-    devices, found = {}, {}
-    for line in block.splitlines()[2:]:
-        if not line.strip() or line.startswith("State currents"):
-            break
-        words = line.split()
-        if words[-2] == "off":
-            devices[" ".join(words[:-2])] = float(words[-1]) * 1e-15
-        elif words[0] == cell:
-            found[words[1]] = (float(words[4]) * 1e-15, float(words[5]))
-    return devices, found
+NFET = "nfet_01v8 w=0.65 l=0.15"
+PFET = "pfet_01v8_hvt w=1 l=0.15"
+
+
+def close(expected, rel=1e-9):
+    # Set abs=0, because the default absolute tolerance of approx is 1e-12, more than these currents
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+def at_nominal(frame, subject):
+    """Values of one subject at tt, 1.8 V and 25 C, indexed by vector and quantity."""
+    rows = frame[(frame.subject == subject) & (frame.section == "tt") & np.isclose(frame.supply_v, 1.8)
+                 & (frame.temp_c == 25)]
+    assert not rows.empty, f"no rows of {subject} at tt, 1.8 V, 25 C"
+    return rows.set_index(["vector", "quantity"])["value"]
+
+
+def test_reference_pfet_counts_its_well(quick_run):
+    _, _, frame, _ = quick_run
+    pfet = at_nominal(frame, PFET)["0"]
+    print(f"{PFET}: source {pfet['i_source_a'] * 1e15:.4g} fA, well {pfet['i_well_a'] * 1e15:.4g} fA, "
+          f"leakage {pfet['i_leak_a'] * 1e15:.4g} fA")
+    assert pfet["i_leak_a"] == close(pfet["i_source_a"] + pfet["i_well_a"])
+
+    # Check that the well carries most of it, about 1509 of 1514 fA at tt, 1.8 V and 25 C
+    assert pfet["i_well_a"] > 0.9 * pfet["i_leak_a"]
+
+
+def test_reference_nfet_counts_its_drain_alone(quick_run):
+    _, _, frame, _ = quick_run
+    nfet = at_nominal(frame, NFET)["0"]
+    print(f"{NFET}: drain {nfet['i_drain_a'] * 1e15:.4g} fA, bulk {nfet['i_bulk_a'] * 1e15:.4g} fA, "
+          f"leakage {nfet['i_leak_a'] * 1e15:.4g} fA")
+    assert nfet["i_leak_a"] == close(nfet["i_drain_a"])
+
+    # Check that the bulk current would show in the sum, about 10 of 123 fA at tt, 1.8 V and 25 C
+    assert abs(nfet["i_bulk_a"]) > 0.01 * nfet["i_drain_a"]
 
 
 def test_xs_matches_hand_calculation(quick_run):
-    quick, cells, frame, _ = quick_run
+    _, cells, frame, _ = quick_run
+    nand2 = next(cell for cell in cells if cell.name == "nand2_1")
+    devices = sorted(states.device_subject(device.model, device.w, device.l) for device in nand2.devices)
+    assert devices == [NFET, NFET, PFET, PFET]
+    nfet, pfet = at_nominal(frame, NFET)["0"], at_nominal(frame, PFET)["0"]
+    values = at_nominal(frame, "nand2_1")
+
+    # Sum the reference from the terminal currents of two off nfets and two off pfets
+    reference = 2 * nfet["i_drain_a"] + 2 * (pfet["i_source_a"] + pfet["i_well_a"])
+    print(f"nand2_1 reference {reference * 1e15:.6g} fA")
+    assert values["-", "i_ref_a"] == close(reference)
+
+    # Compare each state's Xs with the reference over VPWR plus VPB
+    currents = {vector: values[vector, "i_vpwr_a"] + values[vector, "i_vpb_a"] for vector in nand2.vectors()}
+    xs = {vector: reference / current for vector, current in currents.items()}
+    for vector in nand2.vectors():
+        print(f"nand2_1 {vector}: {currents[vector] * 1e15:.6g} fA, xs {xs[vector]:.6g}")
+        assert values[vector, "xs"] == close(xs[vector]), vector
+
+    # Check the extremes of Table 1 with their vectors, and the reference over the mean current
+    least, greatest = min(xs, key=xs.get), max(xs, key=xs.get)
+    average = reference / (sum(currents.values()) / len(currents))
+    extremes = {quantity: vector for vector, quantity in values.index if quantity in ("xs_min", "xs_max")}
+    assert extremes == {"xs_min": least, "xs_max": greatest}
+    assert values[least, "xs_min"] == close(xs[least])
+    assert values[greatest, "xs_max"] == close(xs[greatest])
+    assert values["-", "xs_avg"] == close(average)
+
+    # Compare with the printed report at its four significant digits
     text = states.report(frame, cells, [("tt", 1.8, 25)])
-    devices, found = state_currents(text, "nand2_1")
-
-    # Reference of nand2_1: two off nfets and two off pfets of its sizes
-    reference = 2 * devices["nfet_01v8 w=0.65 l=0.15"] + 2 * devices["pfet_01v8_hvt w=1 l=0.15"]
-    for vector, (current, printed_xs) in found.items():
-        assert reference / current == pytest.approx(printed_xs, rel=2e-3), vector
-
-    # Table 1: the average is the reference over the mean current
     line = next(line for line in text.splitlines() if re.match(r"nand2_1\s+tt\s+1\.80\s+25 ", line))
-    average = float(line.split()[8])
-    mean = sum(current for current, _ in found.values()) / 4
-    assert reference / mean == pytest.approx(average, rel=2e-3)
-    assert found["00"][1] == pytest.approx(float(line.split()[6]), rel=1e-3)
+    words = line.split()
+    assert (words[5], words[7]) == (least, greatest)
+    printed = [float(words[4]), float(words[6]), float(words[8]), float(words[9]) * 1e-15]
+    assert printed == close([xs[least], xs[greatest], average, reference], rel=5e-4)
 
 
 def test_leakage_sums_supply_terminals(quick_run):
     _, _, frame, _ = quick_run
     state = frame[(frame.subject == "nand2_1") & (frame.vector == "11")].set_index("quantity")["value"]
     assert state["i_leak_a"] == state["i_vpwr_a"] + state["i_vpb_a"]
-    assert state["p_leak_w"] == pytest.approx(state["i_leak_a"] * 1.8, rel=1e-12)
+    assert state["p_leak_w"] == close(state["i_leak_a"] * 1.8, rel=1e-12)
 
 
 @pytest.mark.parametrize("values, least, greatest", [
