@@ -1,7 +1,19 @@
 # Convergence sample
+import re
+
 import pytest
 
-from pileguard import config, convergence, states
+from pileguard import cells, config, convergence, states
+
+
+def options(text):
+    """Name and value of each setting of an options line, lower-cased."""
+    settings = {}
+    for word in text.split():
+        name, equals, value = word.partition("=")
+        assert equals and value, f"option {word!r} is not NAME=VALUE"
+        settings[name.lower()] = value.lower()
+    return settings
 
 
 def test_sample_within_bound(session_cache):
@@ -27,3 +39,21 @@ def test_bound_edges(main, fine, verdict):
 def test_bound_refuses_garbled_current():
     with pytest.raises(ValueError):
         convergence.within(float("nan"), 1e-13, 0.005, 1e-16)
+
+
+def test_sample_decks_hold_fine_options():
+    default = config.load()
+    main = options(default.options)
+    fine = options(convergence.FINE_OPTIONS)
+    planned = convergence.plan(default, cells.load_cells(default.cells))
+    assert planned
+    print(f"{len(planned)} sample decks, main options {default.options}, fine options {convergence.FINE_OPTIONS}")
+
+    # Read the options line of each planned deck
+    for *_, deck in planned:
+        lines = re.findall(r"(?im)^\.options\s+(.*)$", deck.text)
+        assert len(lines) == 1, f"{deck.name} has {len(lines)} .options lines"
+        held = options(lines[0])
+        assert held == fine, deck.name
+        assert float(held["gmin"]) < float(main["gmin"]), deck.name
+        assert float(held["reltol"]) < float(main["reltol"]), deck.name

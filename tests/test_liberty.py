@@ -62,3 +62,13 @@ def test_side_state_sensitises():
     assert pincap.side_state(nand2, "A") == {"A": 0, "B": 1}
     assert pincap.side_state(nand2, "B") == {"A": 1, "B": 0}
     assert pincap.side_state(inv, "A") == {"A": 0}
+
+
+def test_pg_pin_types(quick_run):
+    chosen, _, library = written(quick_run)
+    for cell in chosen:
+        pins = library.get_group("cell", cell.full).get_groups("pg_pin")
+        types = {pin.args[0].value: pin["pg_type"].value for pin in pins}
+        assert len(pins) == len(types) == 4
+        print(f"{cell.full}: {types}")
+        assert types == {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
