@@ -28,7 +28,7 @@ def test_good_log(good):
     values = parse_log(good, keys(good), 0)
     assert list(values) == keys(good)
     assert len(values) == 24
-    assert values["i0_i_vpwr_a_p0"] == pytest.approx(32.6e-15, rel=1e-3)
+    assert values["i0_i_vpwr_a_p0"] == pytest.approx(32.6e-15, rel=1e-3, abs=0)
 
 
 # Logs that must be refused
