@@ -6,6 +6,7 @@ import time
 from . import config as configmod
 from .cache import CacheError
 from .config import ConfigError, project_root
+from .interrupt import Interrupted, raising_on_signal
 from .ngspice import RunError
 from .pool import StudyError
 
@@ -72,11 +73,18 @@ def main(argv=None):
     parser.add_argument("--config", action="append", default=[], metavar="FILE",
                         help="configuration laid over configs/default.toml; may be given more than once")
     arguments = parser.parse_args(argv)
-    try:
-        return STUDIES[arguments.study](arguments)
-    except (ConfigError, CacheError, RunError, StudyError, FileNotFoundError, ValueError) as error:
-        print(f"pileguard {arguments.study}: error: {error}", file=sys.stderr)
-        return 1 if isinstance(error, (RunError, StudyError)) else 2
+
+    # Run the study, stopping the pool on SIGINT or SIGTERM
+    with raising_on_signal():
+        try:
+            try:
+                return STUDIES[arguments.study](arguments)
+            except (ConfigError, CacheError, RunError, StudyError, FileNotFoundError, ValueError) as error:
+                print(f"pileguard {arguments.study}: error: {error}", file=sys.stderr)
+                return 1 if isinstance(error, (RunError, StudyError)) else 2
+        except Interrupted as interrupted:
+            print(interrupted.line(arguments.study), file=sys.stderr, flush=True)
+            return interrupted.status
 
 
 if __name__ == "__main__":

@@ -98,8 +98,15 @@ def run(text, expected, folder):
     environment = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
     if not shutil.which("ngspice"):
         raise RunError(["ngspice is not on PATH"])
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, errors="replace", stdin=subprocess.DEVNULL)
+
+    # Start ngspice with a parent-death signal, so that it dies with a worker killed by SIGKILL.
+    from .interrupt import parent_death_signal
+
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                              text=True, errors="replace", stdin=subprocess.DEVNULL, preexec_fn=parent_death_signal())
+    except subprocess.SubprocessError as error:
+        raise RunError([f"ngspice not started, the parent-death signal could not be set: {error}"]) from None
     log = done.stdout + ("\n" + done.stderr if done.stderr else "")
     (folder / "ngspice.log").write_text(log)
     return parse_log(log, expected, done.returncode)

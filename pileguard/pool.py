@@ -1,6 +1,7 @@
 # Deck pool: cache first, then two ngspice workers
 import sys
 import time
+import warnings
 from dataclasses import dataclass
 
 from joblib import Parallel, delayed
@@ -8,6 +9,7 @@ from joblib import Parallel, delayed
 from . import ngspice
 from .cache import Cache, deck_key
 from .config import project_root
+from .interrupt import Interrupted
 
 
 class StudyError(Exception):
@@ -39,6 +41,17 @@ def simulate(index, text, expected, folder):
         return index, None, f"cannot run ngspice: {error}", time.monotonic() - start
 
 
+def stop(results):
+    """Close the result generator, on which joblib kills the workers together with their ngspice runs."""
+    if results is None:
+        return
+
+    # Silence joblib's warning about cancelled tasks, since an interrupted study prints one line only.
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        results.close()
+
+
 def run_decks(decks, workers=2, cache=None, label="decks"):
     """Values of each deck, in input order. Every deck runs before any failure is raised."""
     cache = cache or Cache()
@@ -61,16 +74,25 @@ def run_decks(decks, workers=2, cache=None, label="decks"):
     if waiting:
         jobs = (delayed(simulate)(index, outcome.deck.text, outcome.deck.expected, runs / outcome.key[:16])
                 for index, outcome in enumerate(waiting))
-        results = Parallel(n_jobs=min(workers, len(waiting)), return_as="generator_unordered")(jobs)
-        for index, values, error, seconds in results:
-            outcome = waiting[index]
-            outcome.values, outcome.error, outcome.seconds = values, error, seconds
-            done += 1
-            if error is None:
-                cache.put(outcome.key, outcome.deck.text, values)
-                say(f"  [{done}/{len(outcomes)}] {outcome.deck.name}: {len(values)} values in {seconds:.1f} s")
-            else:
-                say(f"  [{done}/{len(outcomes)}] {outcome.deck.name}: FAILED after {seconds:.1f} s: {error}")
+        count = min(workers, len(waiting))
+        results = None
+        try:
+            # Dispatch a deck only to a free worker, so that none waits in a queue to start after an interrupt.
+            results = Parallel(n_jobs=count, return_as="generator_unordered", pre_dispatch="n_jobs")(jobs)
+            for index, values, error, seconds in results:
+                outcome = waiting[index]
+                outcome.values, outcome.error, outcome.seconds = values, error, seconds
+                done += 1
+                if error is None:
+                    cache.put(outcome.key, outcome.deck.text, values)
+                    say(f"  [{done}/{len(outcomes)}] {outcome.deck.name}: {len(values)} values in {seconds:.1f} s")
+                else:
+                    say(f"  [{done}/{len(outcomes)}] {outcome.deck.name}: FAILED after {seconds:.1f} s: {error}")
+        except Interrupted as interrupted:
+            # Stop the workers and their ngspice runs
+            stop(results)
+            interrupted.detail = f"stopped {count} workers and their ngspice runs" if count > 1 else "stopped its ngspice run"
+            raise
 
     failed = [outcome for outcome in outcomes if outcome.error is not None]
     if failed:

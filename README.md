@@ -51,6 +51,8 @@ Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two 
 
 Results are cached in `build/cache/`, or in the folder that `PILEGUARD_CACHE` names. The key is the SHA-256 of the ngspice version line, the `.spiceinit` text and the deck text with the digest of every model file it includes, followed recursively through the named section. A changed model file, section, temperature, supply or option is therefore a miss. An entry is written under a temporary name and renamed, and an entry whose stored deck differs from the requested deck stops the run. A rerun with nothing changed is served wholly from the cache and writes byte-identical tables.
 
+A study stopped by SIGINT or SIGTERM kills its workers together with their ngspice runs, starts no further deck, prints one line on standard error and exits with 128 plus the signal number (130 or 143). A second signal during the stop is ignored. Each ngspice is also started with a parent-death signal through Linux's `prctl`, so that it dies with a worker that is killed, and a deck fails when `prctl` cannot be set. Decks that finished before the signal stay in the cache, so a rerun starts with them.
+
 ## Results
 
 `build/cells/states.csv` is a long table with the columns `study`, `subject`, `vector`, `section`, `supply_v`, `temp_c`, `quantity`, `value` and `class`. Vectors list the inputs in the kit's pin order, so `01` on nand2_1 is A=0, B=1.
