@@ -6,6 +6,7 @@ import time
 from . import config as configmod
 from .cache import CacheError
 from .config import ConfigError
+from .interrupt import Interrupted, raising_on_signal
 from .ngspice import RunError
 from .outputs import Outputs, configuration_digest
 from .pool import StudyError
@@ -83,12 +84,18 @@ def main(argv=None):
                         help="configuration laid over configs/default.toml; may be given more than once")
     arguments = parser.parse_args(argv)
     study, folders = STUDIES[arguments.study]
-    try:
-        with Outputs(arguments.study, folders) as outputs:
-            return study(arguments, outputs)
-    except (ConfigError, CacheError, RunError, StudyError, OSError, ValueError) as error:
-        print(f"pileguard {arguments.study}: error: {error}", file=sys.stderr)
-        return 1 if isinstance(error, (RunError, StudyError)) else 2
+
+    # Run the study, stopping the pool on SIGINT or SIGTERM
+    with raising_on_signal():
+        try:
+            with Outputs(arguments.study, folders) as outputs:
+                return study(arguments, outputs)
+        except (ConfigError, CacheError, RunError, StudyError, OSError, ValueError) as error:
+            print(f"pileguard {arguments.study}: error: {error}", file=sys.stderr)
+            return 1 if isinstance(error, (RunError, StudyError)) else 2
+        except Interrupted as interrupted:
+            print(interrupted.line(arguments.study), file=sys.stderr, flush=True)
+            return interrupted.status
 
 
 if __name__ == "__main__":

@@ -47,7 +47,7 @@ def number(value):
     return f"{value:.6g}"
 
 
-def library_text(corner, cells, states, capacitance, source, digest="not recorded"):
+def library_text(corner, cells, states, capacitance, source, digest):
     name = f"pileguard_{corner['name']}"
     vdd, temp = number(corner["vdd"]), number(corner["temp"])
     lines = [

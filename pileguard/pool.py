@@ -1,13 +1,16 @@
 # Deck pool: cache first, then two ngspice workers
 import sys
 import time
+import warnings
 from dataclasses import dataclass
 
 from joblib import Parallel, delayed
+from joblib.externals.loky.process_executor import TerminatedWorkerError
 
 from . import ngspice
 from .cache import Cache, deck_key
 from .config import project_root
+from .interrupt import Interrupted
 
 
 class StudyError(Exception):
@@ -39,6 +42,17 @@ def simulate(index, text, expected, folder):
         return index, None, f"cannot run ngspice: {error}", time.monotonic() - start
 
 
+def stop(results):
+    """Close the result generator, on which joblib kills the workers together with their ngspice runs."""
+    if results is None:
+        return
+
+    # Silence joblib's warning about cancelled tasks, since an interrupted study prints one line only.
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        results.close()
+
+
 def run_decks(decks, workers=2, cache=None, label="decks"):
     """Values of each deck, in input order. Every deck runs before any failure is raised."""
     cache = cache or Cache()
@@ -55,23 +69,35 @@ def run_decks(decks, workers=2, cache=None, label="decks"):
                 raise StudyError(f"cache entry of {outcome.deck.name} holds other keys than its deck prints")
             outcome.values, outcome.cached = stored, True
     waiting = [outcome for outcome in outcomes if not outcome.cached]
-    say(f"{label}: {len(outcomes)} decks, {len(outcomes) - len(waiting)} from the cache, {len(waiting)} to run on {workers} workers")
+    count = min(workers, len(waiting))
+    say(f"{label}: {len(outcomes)} decks, {len(outcomes) - len(waiting)} from the cache, {len(waiting)} to run on {count} workers")
 
     # Run the rest, storing each result as it arrives
     done = len(outcomes) - len(waiting)
     if waiting:
         jobs = (delayed(simulate)(index, outcome.deck.text, outcome.deck.expected, runs / outcome.key[:16])
                 for index, outcome in enumerate(waiting))
-        results = Parallel(n_jobs=min(workers, len(waiting)), return_as="generator_unordered")(jobs)
-        for index, values, error, seconds in results:
-            outcome = waiting[index]
-            outcome.values, outcome.error, outcome.seconds = values, error, seconds
-            done += 1
-            if error is None:
-                cache.put(outcome.key, outcome.deck.text, values)
-                say(f"  [{done}/{len(outcomes)}] {outcome.deck.name}: {len(values)} values in {seconds:.1f} s")
-            else:
-                say(f"  [{done}/{len(outcomes)}] {outcome.deck.name}: FAILED after {seconds:.1f} s: {error}")
+        results = None
+        try:
+            # Dispatch a deck only to a free worker, so that none waits in a queue to start after an interrupt.
+            results = Parallel(n_jobs=count, return_as="generator_unordered", pre_dispatch="n_jobs")(jobs)
+            for index, values, error, seconds in results:
+                outcome = waiting[index]
+                outcome.values, outcome.error, outcome.seconds = values, error, seconds
+                done += 1
+                if error is None:
+                    cache.put(outcome.key, outcome.deck.text, values)
+                    say(f"  [{done}/{len(outcomes)}] {outcome.deck.name}: {len(values)} values in {seconds:.1f} s")
+                else:
+                    say(f"  [{done}/{len(outcomes)}] {outcome.deck.name}: FAILED after {seconds:.1f} s: {error}")
+        except TerminatedWorkerError as error:
+            raise StudyError(f"a worker of the {label} decks died before its deck finished ({error}); "
+                             "the decks that finished are in the cache") from None
+        except Interrupted as interrupted:
+            # Stop the workers and their ngspice runs
+            stop(results)
+            interrupted.detail = f"stopped {count} workers and their ngspice runs" if count > 1 else "stopped its ngspice run"
+            raise
 
     failed = [outcome for outcome in outcomes if outcome.error is not None]
     if failed:

@@ -6,6 +6,7 @@ from pileguard import cells, kit, liberty, pincap, results
 from pileguard.config import ConfigError
 
 CORNER = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
+DIGEST = "0" * 64
 
 
 def capacitance_table(chosen, farads=2.0e-15):
@@ -16,7 +17,7 @@ def capacitance_table(chosen, farads=2.0e-15):
 
 def written(quick_run):
     _, chosen, frame, _ = quick_run
-    text = liberty.library_text(CORNER, chosen, frame, capacitance_table(chosen), "a test")
+    text = liberty.library_text(CORNER, chosen, frame, capacitance_table(chosen), "a test", DIGEST)
     return chosen, frame, parse_liberty(text)
 
 
@@ -47,14 +48,14 @@ def test_missing_state_refused(quick_run):
     _, chosen, frame, _ = quick_run
     short = frame[~((frame.subject == "nand2_1") & (frame.vector == "10"))]
     with pytest.raises(ConfigError, match="state 10"):
-        liberty.library_text(CORNER, chosen, short, capacitance_table(chosen), "a test")
+        liberty.library_text(CORNER, chosen, short, capacitance_table(chosen), "a test", DIGEST)
 
 
 def test_missing_capacitance_refused(quick_run):
     _, chosen, frame, _ = quick_run
     table = capacitance_table(chosen)
     with pytest.raises(ConfigError, match="pin B"):
-        liberty.library_text(CORNER, chosen, frame, table[table.subject != "nand2_1/B"], "a test")
+        liberty.library_text(CORNER, chosen, frame, table[table.subject != "nand2_1/B"], "a test", DIGEST)
 
 
 def test_side_state_sensitises():

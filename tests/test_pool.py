@@ -52,3 +52,17 @@ def test_cache_entry_with_other_keys_refused(cache, change):
     # Refuse the entry before the uncached deck goes to the workers
     with pytest.raises(pool.StudyError, match="pool-test "):
         pool.run_decks([UNCACHED, DECK], cache=cache, label="pool test")
+
+
+def test_dead_worker_fails_the_study(tmp_path, monkeypatch):
+    from joblib.externals.loky.process_executor import TerminatedWorkerError
+
+    def dying(*args, **kwargs):
+        def results(jobs):
+            raise TerminatedWorkerError("A worker process managed by the executor was unexpectedly terminated.")
+            yield
+        return results
+
+    monkeypatch.setattr(pool, "Parallel", dying)
+    with pytest.raises(pool.StudyError, match="a worker of the pool test decks died"):
+        pool.run_decks([UNCACHED], cache=Cache(tmp_path / "cache"), label="pool test")

@@ -55,6 +55,8 @@ A study owns its folders under `build/` (`cells` and `verilog`, and `lib` for `p
 
 Results are cached in `build/cache/`, or in the folder that `PILEGUARD_CACHE` names. The key is the SHA-256 of the ngspice version line, the `.spiceinit` text and the deck text with the digest of every model file it includes, followed recursively through the named section. A changed model file, section, temperature, supply or option is therefore a miss. The cache folder must be writable before any deck runs. An entry is written under a temporary name and renamed. An entry that cannot be read, or holds anything but the deck text and finite numbers, stops the run with its file named, and so does an entry whose stored deck differs from the requested deck. A rerun with nothing changed is served wholly from the cache and writes byte-identical tables.
 
+A study stopped by SIGINT or SIGTERM kills its workers together with their ngspice runs, starts no further deck, prints one line on standard error and exits with 128 plus the signal number (130 or 143). A second signal during the stop is ignored. Each ngspice is also started with a parent-death signal through Linux's `prctl`, so that it dies with a worker that is killed, and a deck fails when `prctl` cannot be set. Decks that finished before the signal stay in the cache, so a rerun starts with them.
+
 ## Results
 
 `build/cells/states.csv` starts with one `#` line that names the configuration and its digest, then holds a long table with the columns `study`, `subject`, `vector`, `section`, `supply_v`, `temp_c`, `quantity`, `value` and `class`. Vectors list the inputs in the kit's pin order, so `01` on nand2_1 is A=0, B=1.
