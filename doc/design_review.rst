@@ -4,7 +4,7 @@ Design review
 The design review of the bench found eight faults before any code was written, each shown with a run on this machine. This page gives each fault, the fix that the bench carries and the test or run that covers it. The failing cases are the design review's runs, except where a file of this project is named. Where that test belongs to a part that is not built yet, the entry says so, and the part stands on ``signoff/pending``.
 
 =====  =============================================================  ========  ==========================================
- No.    Fault                                                          Severity  Covered by
+ No.    Fault                                                         Severity  Covered by
 =====  =============================================================  ========  ==========================================
  1      tight tolerances turn a large deck into a transient op         high      ``tests/test_ngspice_log.py``, ``tests/test_convergence.py``
  2      an nfet stack's bulk source summed with its drain              high      ``tests/test_states.py`` now; the stack test comes with the stack matrix
@@ -23,7 +23,7 @@ Failing case: 54 cell states in one tt deck at 25 C and 1.8 V with ``abstol=1e-1
 
 Fix: the default options are ``gmin=1e-18 reltol=1e-4`` with ngspice's own ``abstol``. The log parser fails a run on any stepping failure, transient op, subcircuit redefinition, time-step error or convergence failure, whatever the exit status, and on a missing or unparsed ``pg`` line. Leakage decks carry at most ``deck.max_instances`` instances.
 
-Covered by: ``tests/test_ngspice_log.py`` feeds the recorded fallback log ``tests/cases/logs/states_x9_transient_op.out`` (54 states, recorded by ``record.py`` beside it) to the parser and expects a failed run. ``tests/test_convergence.py`` re-runs every state of inv_1 and nand2_1 at tt, and nand2_1 at 00 at ff and ss, as single-instance decks at ``gmin=1e-21 reltol=1e-6``, and holds each to the locked ``[convergence]`` bound of 0.5% above 100 aA.
+Covered by: ``tests/test_ngspice_log.py`` feeds the recorded fallback log ``tests/cases/logs/states_x9_transient_op.out`` (54 states, recorded by ``record.py`` beside it) to the parser and expects a failed run. ``tests/test_convergence.py`` re-runs every state of inv_1 and nand2_1 at tt, and nand2_1 at 00 at ff and ss, as single-instance decks at ``gmin=1e-21 reltol=1e-6``, and holds each to the locked ``[convergence]`` bound of 0.5% above 100 aA. ``test_sample_decks_hold_fine_options`` in the same file reads the ``.options`` line of every sample deck and expects a gmin below the main run's.
 
 2. Bulk source of the nfet stack
 --------------------------------
@@ -32,7 +32,7 @@ Failing case: an all-off nfet_01v8 four-stack at tt and 25 C. The top drain deli
 
 Fix: leakage is the sum of the currents delivered by the sources at the supply. In a cell these are VPWR and VPB; VGND and VNB are recorded apart as ``i_vgnd_a`` and ``i_vnb_a``. A reference nfet counts its drain alone and records its bulk as ``i_bulk_a``.
 
-Covered by: ``tests/test_states.py::test_leakage_sums_supply_terminals`` holds ``i_leak_a`` to VPWR plus VPB. The comparison of nand2_1 at 00 with the all-off nfet_01v8 two-stack comes with the stack matrix, which is not built yet.
+Covered by: ``tests/test_states.py::test_leakage_sums_supply_terminals`` holds ``i_leak_a`` to VPWR plus VPB. ``test_reference_nfet_counts_its_drain_alone`` holds the reference nfet to its drain current and checks that its bulk current (10.1 fA of 123.2 fA at tt, 25 C and 1.8 V in the test's run) is large enough to be seen, and ``test_reference_pfet_counts_its_well`` holds the reference pfet to its source plus well current. The comparison of nand2_1 at 00 with the all-off nfet_01v8 two-stack comes with the stack matrix, which is not built yet.
 
 3. Name collision in the twin deck
 ----------------------------------
@@ -94,3 +94,29 @@ Second review
 A second reading of the architecture, with no simulation, found one more case. It holds for the architecture as written and is the rule that the diff must follow when it is built.
 
 Case 1, the diff's join. Two configurations differ in their kit, and the later kit's lowest hd header voltage is 1.35 V, so its supplies are 1.80 and 1.35 V where the earlier run has 1.80 and 1.28 V. A join on every key column but the changed one keeps ``supply_v`` as a key, so no reduced-supply row finds a partner, those rows vanish, and the diff exits 0 when the 1.80 V rows agree. Leaving ``supply_v`` out of the join instead pairs each quantity four ways, 1.80 V against 1.35 V among them. One changed entry in the lists of sections or temperatures does the same, and a test with one value per list cannot see it. The diff must pair the values of the changed key one to one, join on every other key with an outer join, refuse a duplicate match, and exit non-zero with a list of every unpaired row. The diff is not built yet, and the case stands in the ``unbuilt:diff`` row of ``signoff/pending``.
+
+Repairs after the first landing
+-------------------------------
+
+The first landing was probed with bad inputs and with fourteen mutations drawn with a fixed seed, of which the tests killed nine. Each fault below was refused or repaired, and each has a test that fails on the code before the repair. The five survivors are also planted as signoff faults under ``tests/faults/``, so that signoff keeps showing that their tests fail on them.
+
+=====================================================================  ===================================================================
+ Fault or survivor                                                      Test
+=====================================================================  ===================================================================
+ a second ``gmin`` after a line break, or in upper case, ran            ``tests/test_config.py::test_options_refused``
+ ``cells = []`` wrote empty Liberty, a repeated cell crashed            ``test_config.py::test_cells_refused``, ``test_outputs.py::test_refused_configuration_leaves_no_outputs``
+ a failed study left the earlier outputs in place                       ``tests/test_outputs.py::test_failed_decks_leave_no_outputs``
+ SIGTERM left the workers and ngspice running                           ``tests/test_interrupt.py::test_interrupted_study``
+ a supply above 1.95 V ran                                              ``test_config.py::test_supply_at_highest``, ``test_supply_refused``
+ a garbled cache entry ended in a traceback                             ``tests/test_cache.py::test_damaged_entry_names_its_file``
+ a cache folder that could not be written lost the run                  ``tests/test_plan.py::test_unwritable_cache_refused_before_any_deck_runs``
+ a deck too small for a cell was found after every deck ran             ``tests/test_plan.py::test_cell_larger_than_deck_refused``, ``test_refused_before_any_deck_runs``
+ a model path with a space, ``devices``, ``pool.workers = "two"``       ``test_config.py::test_model_path_with_space``, ``test_other_lists_refused``, ``test_whole_numbers_named``
+ survivor: the reference pfet drops its well current                    ``tests/test_states.py::test_reference_pfet_counts_its_well``
+ survivor: the reference nfet adds its bulk current                     ``tests/test_states.py::test_reference_nfet_counts_its_drain_alone``
+ survivor: the convergence sample runs at the main gmin                 ``tests/test_convergence.py::test_sample_decks_hold_fine_options``
+ survivor: the pool takes a cache entry with other keys                 ``tests/test_pool.py::test_cache_entry_with_other_keys_refused``
+ survivor: VPWR and VPB ``pg_type`` swapped                             ``tests/test_liberty.py::test_pg_pin_types``
+=====================================================================  ===================================================================
+
+``test_xs_matches_hand_calculation`` now builds the reference current from the per-terminal rows of the table instead of the printed report, so a wrong reference sum fails it. The tests of femtoampere currents compare with ``pytest.approx(..., abs=0)``, because its default absolute tolerance of 1e-12 would pass any value within 1 pA.
