@@ -108,7 +108,7 @@ def load(paths=(), overrides=None, root=None):
 
 
 def option_pairs(text):
-    """The ngspice options of a configuration as {name: value}, refused unless they form one line of name=value pairs."""
+    """The ngspice options as {lower-case name: (word, value)}, refused unless they form one line of name=value pairs."""
     if not isinstance(text, str):
         raise ConfigError(f"options must be a string of name=value pairs, not {text!r}")
     # Refuse anything that could end the .options line or start a comment in it
