@@ -1,4 +1,5 @@
 # Shared fixtures
+import shutil
 from pathlib import Path
 
 import pytest
@@ -6,7 +7,24 @@ import pytest
 from pileguard import config, states
 from pileguard.cache import Cache
 
-QUICK = Path(__file__).resolve().parent / "cases" / "configs" / "quick.toml"
+ROOT = Path(__file__).resolve().parents[1]
+QUICK = ROOT / "tests" / "cases" / "configs" / "quick.toml"
+
+
+def copy_project(root):
+    """Copy the configuration, cell descriptions, signoff files and test cases, so that a run writes only under root."""
+    for folder in ("configs", "cells", "signoff", "tests/cases"):
+        shutil.copytree(ROOT / folder, Path(root) / folder)
+    return Path(root)
+
+
+@pytest.fixture
+def project_copy(tmp_path, monkeypatch):
+    # Stand in a copy of the project with a cache of its own
+    root = copy_project(tmp_path / "project")
+    monkeypatch.chdir(root)
+    monkeypatch.setenv("PILEGUARD_CACHE", str(tmp_path / "cache"))
+    return root
 
 
 @pytest.fixture(scope="session")

@@ -1,5 +1,4 @@
 # Run configuration tests
-import shutil
 import tomllib
 from pathlib import Path
 
@@ -10,15 +9,6 @@ from pileguard.config import ConfigError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "configs"
-
-
-@pytest.fixture
-def project(tmp_path, monkeypatch):
-    # Copy the project's configuration and test cases so that a run writes only here
-    for folder in ("configs", "cells", "signoff", "tests/cases"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    monkeypatch.chdir(tmp_path)
-    return tmp_path
 
 
 # Temperature range
@@ -48,11 +38,11 @@ def test_unknown_section():
 
 @pytest.mark.parametrize("name, reason", [("absent_model.toml", "model file not found"),
                                           ("unknown_section.toml", "unknown section 'zz'")])
-def test_command_line_refuses(project, capsys, name, reason):
-    assert config.project_root() == project.resolve()
+def test_command_line_refuses(project_copy, capsys, name, reason):
+    assert config.project_root() == project_copy.resolve()
     assert cli.main(["cells", "--config", str(CASES / name)]) == 2
     assert reason in capsys.readouterr().err
-    assert not (project / "build" / "cells" / "states.csv").exists()
+    assert not (project_copy / "build" / "cells" / "states.csv").exists()
 
 
 # Keys, supplies and options

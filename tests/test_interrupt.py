@@ -1,6 +1,5 @@
 # Interrupted study tests
 import os
-import shutil
 import signal
 import subprocess
 import sys
@@ -8,6 +7,7 @@ import time
 from pathlib import Path
 
 import pytest
+from conftest import copy_project
 
 ROOT = Path(__file__).resolve().parents[1]
 POLL = 0.1
@@ -86,9 +86,8 @@ def ngspice_under(folder):
 
 @pytest.fixture
 def project(tmp_path):
-    # Copy the project's configuration so that a run writes only here
-    for folder in ("configs", "cells", "signoff"):
-        shutil.copytree(ROOT / folder, tmp_path / "project" / folder)
+    # Copy the project so that a run writes only here
+    copy_project(tmp_path / "project")
     (tmp_path / "cache").mkdir()
     return tmp_path
 

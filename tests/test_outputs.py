@@ -1,30 +1,21 @@
 # Study outputs and the configuration digest
 import re
-import shutil
-from pathlib import Path
-
 import pytest
 
 from pileguard import cli, config, liberty, results
 from pileguard.outputs import Outputs, configuration_digest
 
-ROOT = Path(__file__).resolve().parents[1]
 OUTPUTS = ("build/cells/states.csv", "build/cells/report.txt", "build/cells/sky130_fd_sc_hd__inv_1.sp",
            "build/verilog/sky130_fd_sc_hd__inv_1.v", "build/lib/pincap.csv", "build/lib/pileguard_tt_025C_1v80.lib")
 
 
 @pytest.fixture
-def project(tmp_path, monkeypatch):
-    # Copy the project's configuration and test cases, with outputs of an earlier run in place
-    root = tmp_path / "project"
-    for folder in ("configs", "cells", "signoff", "tests/cases"):
-        shutil.copytree(ROOT / folder, root / folder)
+def project(project_copy):
+    # Put outputs of an earlier run in place
     for name in OUTPUTS:
-        (root / name).parent.mkdir(parents=True, exist_ok=True)
-        (root / name).write_text("from an earlier run\n")
-    monkeypatch.chdir(root)
-    monkeypatch.setenv("PILEGUARD_CACHE", str(tmp_path / "cache"))
-    return root
+        (project_copy / name).parent.mkdir(parents=True, exist_ok=True)
+        (project_copy / name).write_text("from an earlier run\n")
+    return project_copy
 
 
 def left_over(root):

@@ -1,13 +1,9 @@
 # Leakage deck planning
-import shutil
-from pathlib import Path
-
 import pytest
 
 from pileguard import cells, cli, config, states
 from pileguard.pool import StudyError
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def planned(max_instances, names=("inv_1", "nand2_1")):
@@ -44,22 +40,15 @@ def test_cell_larger_than_deck_refused(max_instances, cell, room):
         planned(max_instances)
 
 
-def test_refused_before_any_deck_runs(tmp_path, monkeypatch, capsys):
-    for folder in ("configs", "cells", "signoff", "tests/cases"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setenv("PILEGUARD_CACHE", str(tmp_path / "cache"))
+def test_refused_before_any_deck_runs(project_copy, capsys):
     assert cli.main(["cells", "--config", "tests/cases/configs/tiny_decks.toml"]) == 1
     assert "cell inv_1 has 2 states" in capsys.readouterr().err
-    assert not (tmp_path / "build" / "runs").exists()
+    assert not (project_copy / "build" / "runs").exists()
 
 
-def test_unwritable_cache_refused_before_any_deck_runs(tmp_path, monkeypatch, capsys):
-    for folder in ("configs", "cells", "signoff", "tests/cases"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    monkeypatch.chdir(tmp_path)
+def test_unwritable_cache_refused_before_any_deck_runs(project_copy, tmp_path, monkeypatch, capsys):
     (tmp_path / "cache_file").write_text("")
     monkeypatch.setenv("PILEGUARD_CACHE", str(tmp_path / "cache_file"))
     assert cli.main(["cells", "--config", "tests/cases/configs/quick.toml"]) == 2
     assert "cache_file cannot be written" in capsys.readouterr().err
-    assert not (tmp_path / "build" / "runs").exists()
+    assert not (project_copy / "build" / "runs").exists()
