@@ -70,6 +70,33 @@ def file_digest(path, section=None, seen=None):
     return seen[str(path), section]
 
 
+def subckt_names(path, section=None, seen=None):
+    """Names of every .subckt that a model file, or its named section, defines directly or through its includes."""
+    seen = set() if seen is None else seen
+    if (str(path), section) in seen:
+        return set()
+    seen.add((str(path), section))
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError:
+        raise CacheError(f"model file not found: {path}") from None
+    try:
+        lines = section_lines(text, section) if section is not None else text.splitlines()
+    except CacheError:
+        raise CacheError(f"{path} has no section {section}") from None
+    names = set()
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+        match = reference(line)
+        if match:
+            part = match[3] if match[1].lower() == "lib" else None
+            names |= subckt_names((path.parent / match[2]).resolve(), part, seen)
+    return names
+
+
 def expanded(deck_text, folder=None):
     """Deck text in which each .lib and .include line is followed by the digest of what it names."""
     lines, seen = [], {}

@@ -69,11 +69,37 @@ def convergence_study(arguments, outputs):
     return 1 if any(verdict is False for *_, verdict in compared) else 0
 
 
+def stacks_study(arguments, outputs):
+    from . import results, stacks
+
+    config = configmod.load(arguments.config)
+    start = time.monotonic()
+    frame, orders, outcomes = stacks.run(config)
+    digest = configuration_digest(config)
+    stamp = f"pileguard stacks, configuration {config.name}, sha256 {digest}"
+    folder = outputs.folder("stacks")
+    results.write(frame, folder / "stacks.csv", [stamp])
+    results.write_rows(orders, folder / "node_order.csv", [stamp])
+    text = f"{stamp}\n\n" + stacks.report(frame, orders, config)
+    (folder / "report.txt").write_text(text)
+    print(text, end="")
+    ran = sum(not outcome.cached for outcome in outcomes)
+    print(f"stacks: {len(outcomes)} decks ({ran} run, {len(outcomes) - ran} from the cache), "
+          f"{len(config.stack_points()) * len(config.sections)} operating points, {time.monotonic() - start:.1f} s; "
+          "tables in build/stacks/")
+    failed = orders[orders.verdict == stacks.FAIL]
+    for _, order in failed.iterrows():
+        print(f"stacks: node order FAILED for {order.subject} at {order.section}, {order.supply_v:.2f} V, "
+              f"{order.temp_c:g} C: {order.reason}", file=sys.stderr)
+    return 1 if len(failed) else 0
+
+
 # Each study owns these folders under build/; they are removed before it runs
 STUDIES = {
     "cells": (cells_study, ("cells", "verilog")),
     "lib": (lib_study, ("cells", "verilog", "lib")),
     "convergence": (convergence_study, ("cells", "verilog")),
+    "stacks": (stacks_study, ("stacks",)),
 }
 
 

@@ -7,11 +7,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
+from .devices import DEPTHS, FLAVOURS
 from .errors import ConfigError
 
-KEYS = {"model_file", "sections", "supplies", "temperatures", "options", "cells", "devices", "lib_corners", "deck", "pool"}
-DECK_KEYS = {"max_instances"}
-POOL_KEYS = {"workers"}
+KEYS = {"model_file", "sections", "supplies", "temperatures", "options", "cells", "devices", "lib_corners", "deck",
+        "pool", "stacks"}
+TABLES = {"deck": {"max_instances", "max_devices"}, "pool": {"workers"}, "stacks": {"depths", "temperatures"}}
+# A deck is kept under this many devices: each costs about 0.67 MB in ngspice, and two decks run at once
+DEVICE_LIMIT = 2500
 
 # ngspice takes any .options name without a word, so a misspelt one would be dropped unseen.
 # Only these numeric options are passed on; names are matched in any case, as ngspice does.
@@ -72,10 +75,18 @@ class RunConfig:
     lib_corners: tuple
     max_instances: int
     workers: int
+    devices: tuple
+    depths: tuple
+    stack_temperatures: tuple
+    max_devices: int
 
     def points(self):
         """Operating points of one section, in deck order: temperature outer, supply inner."""
         return [(temp, supply) for temp in self.temperatures for supply in self.supplies]
+
+    def stack_points(self):
+        """Operating points of the stack matrix in one section, in deck order."""
+        return [(temp, supply) for temp in self.stack_temperatures for supply in self.supplies]
 
 
 def merged(base, override, source):
@@ -84,8 +95,8 @@ def merged(base, override, source):
         raise ConfigError(f"{source}: unknown key {sorted(unknown)[0]!r}")
     result = dict(base)
     for key, value in override.items():
-        if key in ("deck", "pool"):
-            allowed = DECK_KEYS if key == "deck" else POOL_KEYS
+        if key in TABLES:
+            allowed = TABLES[key]
             if not isinstance(value, dict) or set(value) - allowed:
                 raise ConfigError(f"{source}: [{key}] takes only {sorted(allowed)}")
             result[key] = {**base.get(key, {}), **value}
@@ -177,6 +188,43 @@ def whole_number(table, section, key, default):
     return value
 
 
+def temperature_list(values, key, limits):
+    """Temperatures in C within the specification's range, each once."""
+    temperatures = []
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ConfigError(f"{key}: temperature {value!r} is not a number")
+        if not limits["temp_min_c"] <= value <= limits["temp_max_c"]:
+            raise ConfigError(f"{key}: temperature {value:g} C is outside {limits['temp_min_c']:g} to {limits['temp_max_c']:g} C")
+        temperatures.append(float(value))
+    if len(set(temperatures)) != len(temperatures):
+        raise ConfigError(f"{key} lists a value twice")
+    return tuple(temperatures)
+
+
+def device_flavours(data):
+    """The flavours of the stack matrix, each one of devices.FLAVOURS."""
+    names = name_list(data, "devices")
+    for name in names:
+        if name not in FLAVOURS:
+            raise ConfigError(f"unknown device flavour {name!r}; the stack matrix builds {', '.join(FLAVOURS)}")
+    return names
+
+
+def stack_depths(table):
+    value = table.get("depths", list(DEPTHS))
+    if not isinstance(value, list) or not value:
+        raise ConfigError("stacks.depths must be a non-empty list of whole numbers")
+    for depth in value:
+        if isinstance(depth, bool) or not isinstance(depth, int) or depth not in DEPTHS:
+            raise ConfigError(f"stacks.depths holds {depth!r}; a stack is {DEPTHS[0]} to {DEPTHS[-1]} devices deep")
+    if len(set(value)) != len(value):
+        raise ConfigError("stacks.depths lists a depth twice")
+    if 1 not in value:
+        raise ConfigError("stacks.depths must hold 1, because S_n and Xs divide by the single device's current")
+    return tuple(sorted(value))
+
+
 def model_path(data, root):
     text = data["model_file"]
     if not isinstance(text, str):
@@ -202,11 +250,9 @@ def described_cells(names, root):
 
 
 def build(data, name, root):
-    missing = {"model_file", "sections", "supplies", "temperatures", "options", "cells"} - set(data)
+    missing = {"model_file", "sections", "supplies", "temperatures", "options", "cells", "devices"} - set(data)
     if missing:
         raise ConfigError(f"configuration lacks {sorted(missing)[0]!r}")
-    if "devices" in data:
-        raise ConfigError("devices is read by the stack matrix, which is not built yet; remove the key")
 
     # Model file and its sections
     model_file = model_path(data, root)
@@ -218,13 +264,7 @@ def build(data, name, root):
 
     # Temperatures within the specification's range
     limits = tolerances(root)["range"]
-    temperatures = []
-    for value in value_list(data, "temperatures"):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ConfigError(f"temperature {value!r} is not a number")
-        if not limits["temp_min_c"] <= value <= limits["temp_max_c"]:
-            raise ConfigError(f"temperature {value:g} C is outside {limits['temp_min_c']:g} to {limits['temp_max_c']:g} C")
-        temperatures.append(float(value))
+    temperatures = temperature_list(value_list(data, "temperatures"), "temperatures", limits)
 
     # Supplies, by name from the kit's headers or in volts, up to the highest that the kit's hd libraries name
     named = kit.hd_supplies()
@@ -240,17 +280,27 @@ def build(data, name, root):
         else:
             raise ConfigError(f"supply {value!r} is neither 'nominal', 'reduced' nor a voltage")
 
-    for key, values in (("temperatures", temperatures), ("supplies", supplies)):
-        if len(set(values)) != len(values):
-            raise ConfigError(f"{key} lists a value twice")
+    if len(set(supplies)) != len(supplies):
+        raise ConfigError("supplies lists a value twice")
 
     # Cells and the corners to write
     cells = name_list(data, "cells")
     described_cells(cells, root)
     lib_corners = name_list(data, "lib_corners", empty=True)
 
+    # Stack matrix
+    devices = device_flavours(data)
+    stacks = data.get("stacks", {})
+    depths = stack_depths(stacks)
+    stack_temperatures = temperature_list(value_list({"stacks.temperatures": stacks.get("temperatures", [25])},
+                                                     "stacks.temperatures"), "stacks.temperatures", limits)
+
     deck = data.get("deck", {})
     pool = data.get("pool", {})
+    max_devices = whole_number(deck, "deck", "max_devices", 600)
+    if max_devices >= DEVICE_LIMIT:
+        raise ConfigError(f"deck.max_devices = {max_devices}: a deck must stay under {DEVICE_LIMIT} devices, "
+                          "because each costs about 0.67 MB in ngspice and two decks run at once")
     return RunConfig(
         name=name,
         model_file=model_file,
@@ -262,4 +312,8 @@ def build(data, name, root):
         lib_corners=lib_corners,
         max_instances=whole_number(deck, "deck", "max_instances", 60),
         workers=whole_number(pool, "pool", "workers", 2),
+        devices=devices,
+        depths=depths,
+        stack_temperatures=stack_temperatures,
+        max_devices=max_devices,
     )

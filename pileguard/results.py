@@ -41,6 +41,19 @@ def write(frame, path, header=()):
     return path
 
 
+def write_rows(frame, path, header=()):
+    """Any table as CSV after its '# ' header lines, for tables that are not the long results table."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        for line in header:
+            if "\n" in line:
+                raise ValueError(f"a header line of {path.name} holds a line break")
+            stream.write(f"# {line}\n")
+        frame.to_csv(stream, index=False, lineterminator="\n")
+    return path
+
+
 def read(path):
     """The table of a CSV written by write; its header lines are in frame.attrs['header']."""
     path = Path(path)

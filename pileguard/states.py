@@ -73,26 +73,14 @@ def device_instance(label, model, w, l):
     return Instance(label, "device", subject, "0", lines, probes)
 
 
-def control_lines(points, instances):
-    lines = []
-    for index, (temp, supply) in enumerate(points):
-        lines += [f"* p{index}: {temp:g} C, {supply:g} V", f"option temp={decks.number(temp)}",
-                  f"alter vsup dc={decks.number(supply)}", "op"]
-        for instance in instances:
-            for quantity, expression in instance.probes.items():
-                lines += decks.printed(f"{instance.label}_{quantity}_p{index}", expression)
-    return lines
-
-
 def leakage_deck(config, section, cells, part, instances):
     points = config.points()
     used = {cell.full: cell for cell in cells if any(i.kind == "cell" and i.subject == cell.name for i in instances)}
-    legend = [f"* p{index}: {temp:g} C, {supply:g} V" for index, (temp, supply) in enumerate(points)]
     text = decks.render(
         "cell_leakage", section=section, model_file=config.model_file, options=config.options,
-        legend="\n".join(legend), subcircuits="".join(cellmod.subckt_text(cell) for cell in used.values()),
+        legend=decks.legend(points), subcircuits="".join(cellmod.subckt_text(cell) for cell in used.values()),
         supply=decks.number(points[0][1]), instances="\n".join("\n".join(i.lines) for i in instances) + "\n",
-        points="\n".join(control_lines(points, instances)))
+        points="\n".join(decks.control(points, instances)))
     expected = tuple(f"{i.label}_{quantity}_p{index}" for index in range(len(points))
                      for i in instances for quantity in i.probes)
     return decks.Deck(f"cells-{section}-{part}", text, expected)

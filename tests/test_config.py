@@ -135,17 +135,66 @@ def test_cells_refused(cells, reason):
 
 @pytest.mark.parametrize("key, value, reason", [("sections", ["tt", "tt"], "sections lists tt twice"),
                                                 ("lib_corners", ["tt_025C_1v80", "tt_025C_1v80"], "lib_corners lists"),
-                                                ("devices", ["nfet_01v8"], "devices is read by the stack matrix")])
+                                                ("devices", ["nfet_01v8", "nfet_01v8"], "devices lists nfet_01v8 twice"),
+                                                ("devices", [], "devices must be a non-empty list")])
 def test_other_lists_refused(key, value, reason):
     with pytest.raises(ConfigError, match=reason):
         config.load(overrides={key: value})
+
+
+# Stack matrix settings
+
+@pytest.mark.parametrize("devices, reason", [(["nokit_nfet"], "unknown device flavour 'nokit_nfet'"),
+                                             (["sky130_fd_pr__nfet_01v8"], "unknown device flavour 'sky130_fd_pr__nfet_01v8'"),
+                                             (["nfet_01v8", "nfet_05v0_nvt"], "unknown device flavour 'nfet_05v0_nvt'")])
+def test_unknown_flavour_refused(devices, reason):
+    with pytest.raises(ConfigError, match=f"{reason}; the stack matrix builds nfet_01v8, nfet_01v8_lvt"):
+        config.load(overrides={"devices": devices})
+
+
+@pytest.mark.parametrize("depths, reason", [([1, 0], "stacks.depths holds 0; a stack is 1 to 4 devices deep"),
+                                            ([1, 5], "stacks.depths holds 5; a stack is 1 to 4 devices deep"),
+                                            ([1, 2.0], "stacks.depths holds 2.0"),
+                                            ([1, True], "stacks.depths holds True"),
+                                            ([1, 2, 2], "stacks.depths lists a depth twice"),
+                                            ([2, 3], "stacks.depths must hold 1"),
+                                            ([], "stacks.depths must be a non-empty list")])
+def test_depth_refused(depths, reason):
+    with pytest.raises(ConfigError, match=reason):
+        config.load(overrides={"stacks": {"depths": depths}})
+
+
+def test_depths_in_order():
+    assert config.load(overrides={"stacks": {"depths": [4, 1, 2]}}).depths == (1, 2, 4)
+
+
+def test_stack_temperatures():
+    assert config.load().stack_temperatures == (25.0,)
+    with pytest.raises(ConfigError, match="stacks.temperatures: temperature -41 C is outside -40 to 125 C"):
+        config.load(overrides={"stacks": {"temperatures": [-41]}})
+    with pytest.raises(ConfigError, match="stacks.temperatures lists a value twice"):
+        config.load(overrides={"stacks": {"temperatures": [25, 25.0]}})
+
+
+def test_stack_table_keys():
+    with pytest.raises(ConfigError, match=r"\[stacks\] takes only \['depths', 'temperatures'\]"):
+        config.load(overrides={"stacks": {"depth": [1]}})
+
+
+@pytest.mark.parametrize("count, accepted", [(2499, True), (2500, False)])
+def test_device_limit(count, accepted):
+    if accepted:
+        assert config.load(overrides={"deck": {"max_devices": count}}).max_devices == count
+    else:
+        with pytest.raises(ConfigError, match="deck.max_devices = 2500: a deck must stay under 2500 devices"):
+            config.load(overrides={"deck": {"max_devices": count}})
 
 
 # Deck and pool settings name their key
 
 @pytest.mark.parametrize("table, key, value", [("pool", "workers", "two"), ("pool", "workers", 0),
                                                ("pool", "workers", True), ("deck", "max_instances", 0),
-                                               ("deck", "max_instances", 2.5)])
+                                               ("deck", "max_instances", 2.5), ("deck", "max_devices", 0)])
 def test_whole_numbers_named(table, key, value):
     with pytest.raises(ConfigError, match=f"{table}.{key} must be a whole number of at least 1, not {value!r}"):
         config.load(overrides={table: {key: value}})

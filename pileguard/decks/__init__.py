@@ -33,3 +33,23 @@ def printed(key, expression):
 
 def number(value):
     return f"{value:.10g}"
+
+
+def control(points, instances):
+    """Control lines that set each operating point, run op and print every probe of every instance.
+
+    An instance needs a label and probes, a map of quantity to ngspice expression. The key of a value is
+    LABEL_QUANTITY_pINDEX, INDEX counting the points in order.
+    """
+    lines = []
+    for index, (temp, supply) in enumerate(points):
+        lines += [f"* p{index}: {temp:g} C, {supply:g} V", f"option temp={number(temp)}",
+                  f"alter vsup dc={number(supply)}", "op"]
+        for instance in instances:
+            for quantity, expression in instance.probes.items():
+                lines += printed(f"{instance.label}_{quantity}_p{index}", expression)
+    return lines
+
+
+def legend(points):
+    return "\n".join(f"* p{index}: {temp:g} C, {supply:g} V" for index, (temp, supply) in enumerate(points))

@@ -1,0 +1,328 @@
+# Stack matrix: off stacks one to four deep of each device flavour, their stacking factors and node order
+import itertools
+import math
+from dataclasses import dataclass, field
+
+import pandas as pd
+
+from . import config as configmod
+from . import decks, pool, results
+from .cache import subckt_names
+from .devices import FLAVOURS
+from .pool import StudyError
+
+STUDY = "stack"
+# The paper's bounds on S_xn, from "Topological Analysis for Leakage Prediction of Digital Circuits",
+# section 3.1, reported beside the measured values and never used as pass marks
+PAPER_BOUNDS = {2: 1 / 8, 3: 1 / 20, 4: 1 / 45}
+PAPER_TEXT = {2: "1/8", 3: "1/20", 4: "1/45"}
+PASS, FAIL, NOT_JUDGED = "pass", "fail", "not judged"
+ORDER_COLUMNS = ["subject", "flavour", "depth", "section", "supply_v", "temp_c", "verdict", "i_channel_a",
+                 "least_step_v", "steps_v", "reason"]
+
+
+@dataclass(frozen=True)
+class Stack:
+    flavour: object
+    depth: int
+
+    @property
+    def subject(self):
+        return f"{self.flavour.name}/{self.depth}"
+
+    def vectors(self):
+        """Gate levels of every vector, device 1 (the supply side) first, in counting order."""
+        return ["".join(bits) for bits in itertools.product("01", repeat=self.depth)]
+
+    @property
+    def off_vector(self):
+        # An nfet is off with its gate at 0, a pfet with its gate at the supply
+        return ("0" if self.flavour.polarity == "n" else "1") * self.depth
+
+    def on_count(self, vector):
+        return vector.count("1" if self.flavour.polarity == "n" else "0")
+
+
+@dataclass
+class Instance:
+    label: str
+    stack: Stack
+    vector: str
+    lines: list
+    probes: dict = field(default_factory=dict)
+
+
+def stack_instance(label, stack, vector):
+    """One stack at one gate vector, each outer terminal through its own zero-volt source.
+
+    nfet: top drain at the supply, bottom source and bulk at 0 V. pfet: top source and n-well at the supply,
+    bottom drain at 0 V. Node K lies between device K and device K + 1, counted from the supply side.
+    """
+    flavour, depth = stack.flavour, stack.depth
+    if len(vector) != depth or set(vector) - {"0", "1"}:
+        raise ValueError(f"vector {vector!r} is not {depth} gate levels of 0 and 1")
+    size = f"w={flavour.w:g} l={flavour.l:g}"
+    inner = [f"{label}_n{k}" for k in range(1, depth)]
+    lines = [f"* {label}: {stack.subject} vector {vector}"]
+    if flavour.polarity == "n":
+        nodes = [f"{label}_d", *inner, f"{label}_s"]
+        lines += [f"v{label}_drn sup {label}_d dc 0",
+                  f"v{label}_src {label}_s 0 dc 0",
+                  f"v{label}_blk {label}_b 0 dc 0"]
+        for k, level in enumerate(vector):
+            gate = "sup" if level == "1" else "0"
+            lines.append(f"x{label}m{k + 1} {nodes[k]} {gate} {nodes[k + 1]} {label}_b {flavour.model} {size}")
+        probes = {"i_drain_a": f"i(v{label}_drn)", "i_source_a": f"i(v{label}_src)", "i_bulk_a": f"i(v{label}_blk)"}
+    else:
+        nodes = [f"{label}_s", *inner, f"{label}_d"]
+        lines += [f"v{label}_src sup {label}_s dc 0",
+                  f"v{label}_well sup {label}_w dc 0",
+                  f"v{label}_drn {label}_d 0 dc 0"]
+        for k, level in enumerate(vector):
+            gate = "sup" if level == "1" else "0"
+            lines.append(f"x{label}m{k + 1} {nodes[k + 1]} {gate} {nodes[k]} {label}_w {flavour.model} {size}")
+        probes = {"i_source_a": f"i(v{label}_src)", "i_well_a": f"i(v{label}_well)", "i_drain_a": f"i(v{label}_drn)"}
+    for k in range(1, depth):
+        probes[f"v_node{k}_v"] = f"v({label}_n{k})"
+    return Instance(label, stack, vector, lines, probes)
+
+
+def leakage(stack, values):
+    """Current from the supply-side terminals only: an nfet's top drain, a pfet's top source and n-well."""
+    if stack.flavour.polarity == "n":
+        return values["i_drain_a"]
+    return values["i_source_a"] + values["i_well_a"]
+
+
+def channel(values):
+    """Current through the channel, at the stack's source end, whose junction carries no bias."""
+    return values["i_source_a"]
+
+
+def devices_of(flavour, depths):
+    return sum(depth * 2 ** depth for depth in depths)
+
+
+def check_models(config):
+    """Refuse a flavour that some section of the model file does not define, before any deck runs."""
+    for section in config.sections:
+        defined = subckt_names(config.model_file, section)
+        for name in config.devices:
+            if FLAVOURS[name].model not in defined:
+                raise StudyError(f"section {section} of {config.model_file} defines no {FLAVOURS[name].model}")
+
+
+def stack_deck(config, section, part, instances):
+    points = config.stack_points()
+    text = decks.render(
+        "stack_leakage", section=section, model_file=config.model_file, options=config.options,
+        legend=decks.legend(points), supply=decks.number(points[0][1]),
+        instances="\n".join("\n".join(instance.lines) for instance in instances) + "\n",
+        points="\n".join(decks.control(points, instances)))
+    expected = tuple(f"{instance.label}_{quantity}_p{index}" for index in range(len(points))
+                     for instance in instances for quantity in instance.probes)
+    return decks.Deck(f"stacks-{section}-{part}", text, expected)
+
+
+def plan(config):
+    """Stack decks of every section. A flavour's stacks stay in one deck, so that S_n and Xs divide currents
+    of one run; decks are filled with whole flavours up to deck.max_devices."""
+    check_models(config)
+    chunks = [[]]
+    used = 0
+    for name in config.devices:
+        count = devices_of(FLAVOURS[name], config.depths)
+        if count > config.max_devices:
+            raise StudyError(f"the {name} stacks of depths {', '.join(map(str, config.depths))} hold {count} devices, "
+                             f"and deck.max_devices is {config.max_devices}")
+        if used + count > config.max_devices:
+            chunks.append([])
+            used = 0
+        chunks[-1].append(name)
+        used += count
+
+    planned = []
+    for section in config.sections:
+        for part, names in enumerate(chunks):
+            stacks = [Stack(FLAVOURS[name], depth) for name in names for depth in config.depths]
+            instances = [stack_instance(f"s{k}", stack, vector)
+                         for k, (stack, vector) in enumerate((s, v) for s in stacks for v in s.vectors())]
+            planned.append((section, part, instances, stack_deck(config, section, part, instances)))
+    return planned
+
+
+@dataclass(frozen=True)
+class Order:
+    verdict: str
+    steps: tuple
+    current: float
+    reason: str
+
+    @property
+    def least_step(self):
+        return min(abs(step) for step in self.steps)
+
+
+def node_order(supply, nodes, current, min_step, min_current):
+    """Judge whether node voltages fall from the supply side to the rail side, as in figure 1 of the paper.
+
+    The steps run over the supply terminal, the internal nodes from the supply side, and the rail at 0 V. The order
+    is judged where every step is at least min_step in size and the channel current is above min_current; below
+    that the solver decides the order, and the stack is not judged.
+    """
+    numbers = [supply, *nodes, current, min_step, min_current]
+    if not nodes or not all(isinstance(x, (int, float)) and math.isfinite(x) for x in numbers):
+        raise ValueError(f"cannot judge node order of {nodes!r} on {supply!r} V at {current!r} A")
+    if not supply > 0 or not min_step > 0 or not min_current > 0:
+        raise ValueError(f"node order needs a supply and limits above 0, not {supply!r} V, {min_step!r} V, {min_current!r} A")
+    levels = [supply, *nodes, 0.0]
+    steps = tuple(high - low for high, low in zip(levels, levels[1:]))
+    least = min(abs(step) for step in steps)
+    if not current > min_current:
+        return Order(NOT_JUDGED, steps, current, f"channel current {current:.3g} A is not above {min_current:g} A")
+    if least < min_step:
+        return Order(NOT_JUDGED, steps, current, f"least step {least:.3g} V is under {min_step:g} V")
+    rising = [k for k, step in enumerate(steps) if step < 0]
+    if rising:
+        names = ["supply", *[f"node{k}" for k in range(1, len(nodes) + 1)], "rail"]
+        k = rising[0]
+        return Order(FAIL, steps, current, f"{names[k + 1]} lies {-steps[k]:.3g} V above {names[k]}")
+    return Order(PASS, steps, current, "every step falls by at least the limit")
+
+
+def stacking(depth, single, currents):
+    """Xs of each vector, n I_1 / I_n, the paper's equation 3 with W_tot = n W, and S_n of the all-off current."""
+    if not single > 0:
+        raise ValueError(f"the single device draws {single:g} A, so S_n and Xs are undefined")
+    for vector, current in currents.items():
+        if not current > 0:
+            raise ValueError(f"vector {vector} draws {current:g} A, so its Xs is undefined")
+    return {vector: depth * single / current for vector, current in currents.items()}
+
+
+def s_n(single, off_current):
+    if not single > 0:
+        raise ValueError(f"the single device draws {single:g} A, so S_n is undefined")
+    return off_current / single
+
+
+def analyse(config, planned, outcomes):
+    """The long table of every stack and vector, and the node order of every all-off stack deeper than one."""
+    limits = configmod.tolerances()["node_order"]
+    rows, orders, problems = [], [], []
+    for (section, _part, instances, _deck), outcome in zip(planned, outcomes):
+        for index, (temp, supply) in enumerate(config.stack_points()):
+            def add(subject, vector, quantity, number):
+                rows.append(results.row(STUDY, subject, vector, section, supply, temp, quantity, number))
+
+            at = f"{section}, {supply:g} V, {temp:g} C"
+            measured, currents = {}, {}
+            for instance in instances:
+                values = {quantity: outcome.values[f"{instance.label}_{quantity}_p{index}"] for quantity in instance.probes}
+                for quantity, value in values.items():
+                    add(instance.stack.subject, instance.vector, quantity, value)
+                current = leakage(instance.stack, values)
+                add(instance.stack.subject, instance.vector, "i_leak_a", current)
+                measured[instance.stack, instance.vector] = values
+                currents.setdefault(instance.stack, {})[instance.vector] = current
+
+            for stack, by_vector in currents.items():
+                single_stack = Stack(stack.flavour, 1)
+                single = currents[single_stack][single_stack.off_vector]
+                try:
+                    xs = stacking(stack.depth, single, by_vector)
+                    factor = s_n(single, by_vector[stack.off_vector])
+                except ValueError as error:
+                    problems.append(f"{stack.subject} at {at}: {error}")
+                    continue
+                for vector in stack.vectors():
+                    add(stack.subject, vector, "xs", xs[vector])
+                add(stack.subject, stack.off_vector, "s_n", factor)
+
+                if stack.depth > 1:
+                    values = measured[stack, stack.off_vector]
+                    nodes = [values[f"v_node{k}_v"] for k in range(1, stack.depth)]
+                    order = node_order(supply, nodes, channel(values), limits["min_step_v"], limits["min_current_a"])
+                    orders.append({"subject": stack.subject, "flavour": stack.flavour.name, "depth": stack.depth,
+                                   "section": section, "supply_v": float(supply), "temp_c": float(temp),
+                                   "verdict": order.verdict, "i_channel_a": order.current,
+                                   "least_step_v": order.least_step,
+                                   "steps_v": " ".join(f"{step:.6g}" for step in order.steps), "reason": order.reason})
+    if problems:
+        raise StudyError("stacks failed their checks:\n  " + "\n  ".join(problems))
+    return results.table(rows), pd.DataFrame(orders, columns=ORDER_COLUMNS)
+
+
+def run(config, cache=None):
+    planned = plan(config)
+    outcomes = pool.run_decks([deck for *_, deck in planned], config.workers, cache, label="stacks")
+    frame, orders = analyse(config, planned, outcomes)
+    return frame, orders, outcomes
+
+
+def femto(value):
+    return f"{value * 1e15:10.4g}"
+
+
+def report(frame, orders, config):
+    """Text report per section, supply and temperature."""
+    lines = ["Stack matrix: S_n is the all-off current of an n-stack over the single device's, and Xs = n I_1 / I_n",
+             "of the all-off vector (the paper's equation 3 with W_tot = n W). Leakage is the current from the",
+             "supply-side terminals only: an nfet's top drain, a pfet's top source and n-well. Currents in fA.",
+             "The paper's bounds (section 3.1) stand beside the measured S_n; they are reported, not pass marks."]
+    frame = frame[frame.study == STUDY]
+    table = frame.set_index(["subject", "vector", "section", "supply_v", "temp_c", "quantity"])["value"]
+    depths = [depth for depth in config.depths if depth > 1]
+    for section in config.sections:
+        for temp, supply in config.stack_points():
+            def value(stack, vector, quantity):
+                return float(table[stack.subject, vector, section, supply, temp, quantity])
+
+            lines += ["", f"== {section}, {supply:.2f} V, {temp:g} C =="]
+            head = f"{'flavour':16} {'I_1':>10}" + "".join(f" {'S_' + str(d):>9}" for d in depths) \
+                + "".join(f" {'Xs_' + str(d):>8}" for d in depths)
+            lines.append(head)
+            lines.append(f"{'paper, S below':16} {'':>10}" + "".join(f" {PAPER_TEXT.get(d, '-'):>9}" for d in depths))
+            for name in config.devices:
+                single = Stack(FLAVOURS[name], 1)
+                text = f"{name:16} {femto(value(single, single.off_vector, 'i_leak_a'))}"
+                for depth in depths:
+                    stack = Stack(FLAVOURS[name], depth)
+                    factor = value(stack, stack.off_vector, "s_n")
+                    mark = "" if factor < PAPER_BOUNDS.get(depth, math.inf) else "*"
+                    text += f" {factor:8.4f}{mark or ' '}"
+                for depth in depths:
+                    stack = Stack(FLAVOURS[name], depth)
+                    text += f" {value(stack, stack.off_vector, 'xs'):8.3g}"
+                lines.append(text)
+            lines.append("* not below the paper's bound")
+
+            # Currents of the all-off stacks by terminal
+            lines.append("")
+            lines.append(f"{'all-off stack':20} {'i_leak':>10} {'channel':>10} {'n-well':>10} {'bulk':>10} {'well share':>10}")
+            for name in config.devices:
+                for depth in config.depths:
+                    stack = Stack(FLAVOURS[name], depth)
+                    leak = value(stack, stack.off_vector, "i_leak_a")
+                    source = value(stack, stack.off_vector, "i_source_a")
+                    if stack.flavour.polarity == "p":
+                        well = value(stack, stack.off_vector, "i_well_a")
+                        lines.append(f"{stack.subject:20} {femto(leak)} {femto(source)} {femto(well)} {'':>10} {well / leak:10.3f}")
+                    else:
+                        bulk = value(stack, stack.off_vector, "i_bulk_a")
+                        lines.append(f"{stack.subject:20} {femto(leak)} {femto(source)} {'':>10} {femto(bulk)}")
+
+            # Node order of the all-off stacks
+            at = orders[(orders.section == section) & (orders.supply_v == supply) & (orders.temp_c == temp)]
+            lines.append("")
+            lines.append(f"Node order of the all-off stacks (steps of at least {configmod.tolerances()['node_order']['min_step_v']:g} V "
+                         f"and a channel current above {configmod.tolerances()['node_order']['min_current_a']:g} A are judged)")
+            lines.append(f"{'stack':20} {'verdict':11} {'least step uV':>13} {'channel fA':>10}  steps from the supply side, V")
+            for _, order in at.iterrows():
+                lines.append(f"{order.subject:20} {order.verdict:11} {order.least_step_v * 1e6:13.4g} {femto(order.i_channel_a)}  {order.steps_v}")
+                if order.verdict != PASS:
+                    lines.append(f"{'':20} {order.reason}")
+    counts = {verdict: int((orders.verdict == verdict).sum()) for verdict in (PASS, FAIL, NOT_JUDGED)}
+    lines += ["", f"Node order: {counts[PASS]} pass, {counts[FAIL]} fail, {counts[NOT_JUDGED]} not judged, "
+              f"of {len(orders)} all-off stacks"]
+    return "\n".join(lines) + "\n"
