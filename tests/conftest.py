@@ -4,11 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from pileguard import config, states
+from pileguard import config, stacks, states
 from pileguard.cache import Cache
 
 ROOT = Path(__file__).resolve().parents[1]
 QUICK = ROOT / "tests" / "cases" / "configs" / "quick.toml"
+STACKS_QUICK = ROOT / "tests" / "cases" / "configs" / "stacks_quick.toml"
 
 
 def copy_project(root):
@@ -38,3 +39,11 @@ def quick_run(session_cache):
     quick = config.load([QUICK])
     cells, frame, outcomes = states.run(quick, cache=session_cache)
     return quick, cells, frame, outcomes
+
+
+@pytest.fixture(scope="session")
+def stack_run(session_cache):
+    # Run the nfet_01v8 and pfet_01v8_hvt stacks at tt, 25 C and the nominal supply once per session
+    quick = config.load([STACKS_QUICK])
+    frame, orders, outcomes = stacks.run(quick, cache=session_cache)
+    return quick, frame, orders, outcomes
