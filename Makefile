@@ -5,9 +5,9 @@ PY := $(VENV)/bin/python
 # Run the package of this tree, also in a patched copy whose editable install points elsewhere
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv cells lib convergence samples test signoff clean
+.PHONY: all venv cells lib stacks convergence samples test signoff clean
 
-all: lib
+all: lib stacks
 
 venv: $(VENV)/.installed
 
@@ -21,6 +21,9 @@ cells: venv
 
 lib: venv
 	$(PY) -m pileguard lib
+
+stacks: venv
+	$(PY) -m pileguard stacks
 
 convergence: venv
 	$(PY) -m pileguard convergence

@@ -7,12 +7,12 @@ The design review of the bench found eight faults before any code was written, e
  No.    Fault                                                         Severity  Covered by
 =====  =============================================================  ========  ==========================================
  1      tight tolerances turn a large deck into a transient op         high      ``tests/test_ngspice_log.py``, ``tests/test_convergence.py``
- 2      an nfet stack's bulk source summed with its drain              high      ``tests/test_states.py`` now; the stack test comes with the stack matrix
+ 2      an nfet stack's bulk source summed with its drain              high      ``tests/test_states.py``, ``tests/test_stacks.py``
  3      two subcircuits of one name in the twin deck                   high      ``tests/test_ngspice_log.py`` now; the twin check is not built
  4      the kit median cannot pass at the hot corners                  high      not built (kit comparison)
  5      one adder copy per vector needs about 60 GB                    high      not built (block estimate)
  6      the 1 pA floor decides almost every playback comparison        medium    not built (playback)
- 7      cold hvt stacks lie below the simulator's resolution           medium    not built (stack matrix)
+ 7      cold hvt stacks lie below the simulator's resolution           medium    ``tests/test_stacks.py``
  8      an operating point costs about 0.5 s                           medium    the run time printed by ``pileguard cells``
 =====  =============================================================  ========  ==========================================
 
@@ -32,7 +32,7 @@ Failing case: an all-off nfet_01v8 four-stack at tt and 25 C. The top drain deli
 
 Fix: leakage is the sum of the currents delivered by the sources at the supply. In a cell these are VPWR and VPB; VGND and VNB are recorded apart as ``i_vgnd_a`` and ``i_vnb_a``. A reference nfet counts its drain alone and records its bulk as ``i_bulk_a``.
 
-Covered by: ``tests/test_states.py::test_leakage_sums_supply_terminals`` holds ``i_leak_a`` to VPWR plus VPB. ``test_reference_nfet_counts_its_drain_alone`` holds the reference nfet to its drain current and checks that its bulk current (10.1 fA of 123.2 fA at tt, 25 C and 1.8 V in the test's run) is large enough to be seen, and ``test_reference_pfet_counts_its_well`` holds the reference pfet to its source plus well current. The comparison of nand2_1 at 00 with the all-off nfet_01v8 two-stack comes with the stack matrix, which is not built yet.
+Covered by: ``tests/test_states.py::test_leakage_sums_supply_terminals`` holds ``i_leak_a`` to VPWR plus VPB. ``test_reference_nfet_counts_its_drain_alone`` holds the reference nfet to its drain current and checks that its bulk current (10.1 fA of 123.2 fA at tt, 25 C and 1.8 V in the test's run) is large enough to be seen, and ``test_reference_pfet_counts_its_well`` holds the reference pfet to its source plus well current. ``tests/test_stacks.py::test_nand2_00_matches_nfet_2_stack`` holds nand2_1 at 00 and the all-off nfet_01v8 two-stack to 1% at tt, 25 C and 1.8 V (32.54 and 32.61 fA in the test's run). ``test_nfet_leakage_is_the_drain_alone`` holds the all-off nfet_01v8 four-stack to its drain current and checks that its bulk returns more than half of it, and ``test_single_device_matches_cell_reference`` holds the single nfet_01v8 and pfet_01v8_hvt of the stack matrix to the cells study's reference devices, terminal by terminal, within 0.1%.
 
 3. Name collision in the twin deck
 ----------------------------------
@@ -77,7 +77,7 @@ Failing case: a pfet_01v8_hvt four-stack at -40 C has its nodes within 3 uV of t
 
 Fix: node order is judged only where every step is at least 10 uV and the current above 100 aA. Other stacks are reported as not judged with their steps and current.
 
-Covered by: not built. The tests just past and just short of each limit come with the stack matrix.
+Covered by: ``tests/test_stacks.py`` judges node voltages just past and just short of 10 uV (at either end of the stack) and of 100 aA, a reversed order and a swapped pair, which fail, and garbled input, which is refused. ``test_measured_node_order`` expects the pfet_01v8_hvt four-stack at tt, 1.8 V and 25 C to be reported as not judged with its four steps. The stack matrix runs at 25 C by default. There, in the default run of ``pileguard stacks``, that stack's channel current already reads -1.7e-18 A, two current steps of 2^-60 A, and the -40 C case of this finding is run only by a configuration that names -40 C in ``stacks.temperatures``.
 
 8. Time per operating point
 ---------------------------

@@ -42,6 +42,10 @@ class Stack:
     def on_count(self, vector):
         return vector.count("1" if self.flavour.polarity == "n" else "0")
 
+    def leaking(self):
+        """Every vector with at least one device off; with all on, the stack conducts from the supply to the rail."""
+        return [vector for vector in self.vectors() if self.on_count(vector) < self.depth]
+
 
 @dataclass
 class Instance:
@@ -221,7 +225,11 @@ def analyse(config, planned, outcomes):
                 values = {quantity: outcome.values[f"{instance.label}_{quantity}_p{index}"] for quantity in instance.probes}
                 for quantity, value in values.items():
                     add(instance.stack.subject, instance.vector, quantity, value)
+                # Record an all-on stack's supply current as its on current: it conducts, so it has no leakage or Xs
                 current = leakage(instance.stack, values)
+                if instance.stack.on_count(instance.vector) == instance.stack.depth:
+                    add(instance.stack.subject, instance.vector, "i_on_a", current)
+                    continue
                 add(instance.stack.subject, instance.vector, "i_leak_a", current)
                 measured[instance.stack, instance.vector] = values
                 currents.setdefault(instance.stack, {})[instance.vector] = current
@@ -235,7 +243,7 @@ def analyse(config, planned, outcomes):
                 except ValueError as error:
                     problems.append(f"{stack.subject} at {at}: {error}")
                     continue
-                for vector in stack.vectors():
+                for vector in stack.leaking():
                     add(stack.subject, vector, "xs", xs[vector])
                 add(stack.subject, stack.off_vector, "s_n", factor)
 
@@ -293,7 +301,7 @@ def report(frame, orders, config):
                     text += f" {factor:8.4f}{mark or ' '}"
                 for depth in depths:
                     stack = Stack(FLAVOURS[name], depth)
-                    text += f" {value(stack, stack.off_vector, 'xs'):8.3g}"
+                    text += f" {value(stack, stack.off_vector, 'xs'):8.4g}"
                 lines.append(text)
             lines.append("* not below the paper's bound")
 

@@ -43,7 +43,7 @@ def quick_run(session_cache):
 
 @pytest.fixture(scope="session")
 def stack_run(session_cache):
-    # Run the nfet_01v8 and pfet_01v8_hvt stacks at tt, 25 C and the nominal supply once per session
+    # Run the nfet_01v8, pfet_01v8 and pfet_01v8_hvt stacks at tt, 25 C and the nominal supply once per session
     quick = config.load([STACKS_QUICK])
     frame, orders, outcomes = stacks.run(quick, cache=session_cache)
     return quick, frame, orders, outcomes

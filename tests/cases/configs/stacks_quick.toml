@@ -1,4 +1,4 @@
-# Stack matrix of one nfet and one pfet flavour at tt, 25 C and the nominal supply
+# Stack matrix of one nfet and two pfet flavours at tt, 25 C and the nominal supply
 sections = ["tt"]
 supplies = ["nominal"]
-devices = ["nfet_01v8", "pfet_01v8_hvt"]
+devices = ["nfet_01v8", "pfet_01v8", "pfet_01v8_hvt"]

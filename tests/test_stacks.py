@@ -1,0 +1,320 @@
+# Stack matrix
+import re
+
+import numpy as np
+import pytest
+
+from conftest import STACKS_QUICK
+from pileguard import cli, config, pool, stacks, states
+from pileguard.devices import FLAVOURS
+from pileguard.pool import StudyError
+
+STEP = 10e-6
+CURRENT = 1e-16
+
+
+def close(expected, rel=1e-9):
+    # Set abs=0, because the default absolute tolerance of approx is 1e-12, more than these currents
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+def at_nominal(frame, subject):
+    """Values of one subject at tt, 1.8 V and 25 C, indexed by vector and quantity."""
+    rows = frame[(frame.subject == subject) & (frame.section == "tt") & np.isclose(frame.supply_v, 1.8)
+                 & (frame.temp_c == 25)]
+    assert not rows.empty, f"no rows of {subject} at tt, 1.8 V, 25 C"
+    return rows.set_index(["vector", "quantity"])["value"]
+
+
+# Node order rule, on the limits of the locked [node_order]
+
+def test_limits_are_the_locked_ones():
+    assert config.tolerances()["node_order"] == {"min_step_v": STEP, "min_current_a": CURRENT}
+
+
+def judge(nodes, current=1e-14, supply=1.8):
+    return stacks.node_order(supply, nodes, current, STEP, CURRENT)
+
+
+def test_falling_order_passes():
+    order = judge([0.05, 0.006, 0.0016])
+    assert order.verdict == stacks.PASS
+    assert order.steps == pytest.approx((1.75, 0.044, 0.0044, 0.0016))
+
+
+@pytest.mark.parametrize("step, verdict", [(10.1e-6, stacks.PASS), (9.9e-6, stacks.NOT_JUDGED)])
+def test_step_at_the_limit(step, verdict):
+    # The last step, node 2 to the rail, just past and just short of 10 uV
+    order = judge([0.05, step])
+    print(f"step {step:g} V: {order.verdict} ({order.reason})")
+    assert order.verdict == verdict
+    assert order.least_step == close(step)
+
+
+@pytest.mark.parametrize("step, verdict", [(10.1e-6, stacks.PASS), (9.9e-6, stacks.NOT_JUDGED)])
+def test_step_from_the_supply_at_the_limit(step, verdict):
+    # A pfet stack's first node sits just under the supply
+    order = judge([1.8 - step, 0.5], supply=1.8)
+    assert order.verdict == verdict
+
+
+@pytest.mark.parametrize("current, verdict", [(1.01e-16, stacks.PASS), (0.99e-16, stacks.NOT_JUDGED),
+                                              (1e-16, stacks.NOT_JUDGED), (-1e-14, stacks.NOT_JUDGED)])
+def test_current_at_the_limit(current, verdict):
+    order = judge([0.05, 0.006], current=current)
+    print(f"current {current:g} A: {order.verdict} ({order.reason})")
+    assert order.verdict == verdict
+
+
+def test_reversed_order_fails():
+    order = judge([0.0016, 0.006, 0.05])
+    assert order.verdict == stacks.FAIL
+    assert order.reason.startswith("node2 lies")
+
+
+def test_one_swapped_pair_fails():
+    order = judge([0.05, 0.0016, 0.006])
+    assert order.verdict == stacks.FAIL
+    assert order.reason == f"node3 lies {0.006 - 0.0016:.3g} V above node2"
+
+
+def test_node_above_the_supply_fails():
+    order = judge([1.81, 0.05])
+    assert order.verdict == stacks.FAIL
+    assert "node1 lies" in order.reason and "above supply" in order.reason
+
+
+def test_node_below_the_rail_fails():
+    order = judge([0.05, -0.001])
+    assert order.verdict == stacks.FAIL
+    assert "rail lies" in order.reason and "above node2" in order.reason
+
+
+@pytest.mark.parametrize("nodes", [[0.05, 0.02], [0.05, 0.03]])
+def test_least_step_in_either_order(nodes):
+    # Steps of 30 and 20 mV in both orders give 20 mV, whichever position it holds
+    order = judge(nodes)
+    assert order.least_step == close(0.02)
+    assert order.verdict == stacks.PASS
+
+
+def test_least_step_of_unequal_small_steps_in_both_orders():
+    first = judge([0.05, 0.05 - 9e-6, 20e-6])
+    second = judge([0.05, 0.05 - 20e-6, 9e-6])
+    assert first.least_step == close(9e-6, rel=1e-6) and first.verdict == stacks.NOT_JUDGED
+    assert second.least_step == close(9e-6, rel=1e-6) and second.verdict == stacks.NOT_JUDGED
+
+
+@pytest.mark.parametrize("supply, nodes, current", [(1.8, [], 1e-14), (1.8, [float("nan")], 1e-14),
+                                                    (1.8, [0.05], float("inf")), (0, [0.05], 1e-14),
+                                                    (1.8, ["0.05"], 1e-14), (None, [0.05], 1e-14)])
+def test_garbled_input_refused(supply, nodes, current):
+    with pytest.raises(ValueError):
+        stacks.node_order(supply, nodes, current, STEP, CURRENT)
+
+
+# Stacking factor and S_n
+
+def test_stacking_hand_numbers():
+    xs = stacks.stacking(2, 100e-15, {"00": 25e-15, "01": 50e-15, "10": 40e-15})
+    assert xs == {"00": close(8.0), "01": close(4.0), "10": close(5.0)}
+    assert stacks.s_n(100e-15, 25e-15) == close(0.25)
+
+
+@pytest.mark.parametrize("single, currents", [(0.0, {"00": 1e-15}), (-1e-15, {"00": 1e-15}),
+                                              (1e-15, {"00": 0.0}), (1e-15, {"00": 1e-15, "01": -1e-16})])
+def test_stacking_refuses_non_positive_currents(single, currents):
+    with pytest.raises(ValueError):
+        stacks.stacking(2, single, currents)
+
+
+def test_vectors_and_off_vector():
+    nfet = stacks.Stack(FLAVOURS["nfet_01v8"], 3)
+    pfet = stacks.Stack(FLAVOURS["pfet_01v8"], 3)
+    assert nfet.vectors() == ["000", "001", "010", "011", "100", "101", "110", "111"]
+    assert (nfet.off_vector, pfet.off_vector) == ("000", "111")
+    assert (nfet.on_count("011"), pfet.on_count("011")) == (2, 1)
+    assert "111" not in nfet.leaking() and "000" not in pfet.leaking() and len(nfet.leaking()) == 7
+
+
+# Deck wiring
+
+def test_nfet_stack_wiring():
+    instance = stacks.stack_instance("s0", stacks.Stack(FLAVOURS["nfet_01v8"], 2), "01")
+    lines = [line for line in instance.lines if not line.startswith("*")]
+    assert lines == ["vs0_drn sup s0_d dc 0", "vs0_src s0_s 0 dc 0", "vs0_blk s0_b 0 dc 0",
+                     "xs0m1 s0_d 0 s0_n1 s0_b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+                     "xs0m2 s0_n1 sup s0_s s0_b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"]
+
+
+def test_pfet_stack_wiring():
+    instance = stacks.stack_instance("s0", stacks.Stack(FLAVOURS["pfet_g5v0d10v5"], 2), "10")
+    lines = [line for line in instance.lines if not line.startswith("*")]
+    assert lines == ["vs0_src sup s0_s dc 0", "vs0_well sup s0_w dc 0", "vs0_drn s0_d 0 dc 0",
+                     "xs0m1 s0_n1 sup s0_s s0_w sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5",
+                     "xs0m2 s0_d 0 s0_n1 s0_w sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"]
+
+
+@pytest.mark.parametrize("vector", ["0", "012", "0a", ""])
+def test_garbled_vector_refused(vector):
+    with pytest.raises(ValueError, match="is not 2 gate levels"):
+        stacks.stack_instance("s0", stacks.Stack(FLAVOURS["nfet_01v8"], 2), vector)
+
+
+# Planning
+
+def test_default_matrix_is_one_deck_per_section():
+    default = config.load()
+    planned = stacks.plan(default)
+    assert [(section, part) for section, part, *_ in planned] == [("tt", 0), ("ff", 0), ("ss", 0)]
+    devices = sum(len([line for line in instance.lines if line.startswith("x")]) for instance in planned[0][2])
+    print(f"default matrix: {devices} devices in each of {len(planned)} decks")
+    assert devices == 588
+
+
+def test_decks_hold_whole_flavours():
+    planned = stacks.plan(config.load(overrides={"deck": {"max_devices": 196}, "sections": ["tt"]}))
+    flavours = [sorted({instance.stack.flavour.name for instance in instances}) for *_, instances, _ in planned]
+    assert flavours == [["nfet_01v8", "nfet_01v8_lvt"], ["pfet_01v8", "pfet_01v8_hvt"],
+                        ["nfet_g5v0d10v5", "pfet_g5v0d10v5"]]
+
+
+def test_flavour_larger_than_deck_refused():
+    with pytest.raises(StudyError, match="the nfet_01v8 stacks of depths 1, 2, 3, 4 hold 98 devices, and deck.max_devices is 97"):
+        stacks.plan(config.load(overrides={"deck": {"max_devices": 97}}))
+
+
+def test_flavour_missing_from_model_refused_before_any_deck(project_copy):
+    with pytest.raises(StudyError, match="section tt of .*no_devices.lib.spice defines no sky130_fd_pr__nfet_01v8"):
+        stacks.run(config.load(["tests/cases/configs/no_devices.toml"]))
+    assert not (project_copy / "build" / "runs").exists()
+
+
+# Command line
+
+@pytest.mark.parametrize("case, reason", [("unknown_flavour", "unknown device flavour 'nokit_nfet'"),
+                                          ("stack_depth_0", "stacks.depths holds 0"),
+                                          ("stack_depth_5", "stacks.depths holds 5")])
+def test_refused_from_the_command_line(project_copy, capsys, case, reason):
+    assert cli.main(["stacks", "--config", f"tests/cases/configs/{case}.toml"]) == 2
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert error.startswith(f"pileguard stacks: error: {reason}")
+    assert not (project_copy / "build" / "stacks").exists()
+
+
+def test_rerun_from_the_cache_with_zero_difference(project_copy, capsys):
+    print("running the quick stack matrix on an empty cache")
+    assert cli.main(["stacks", "--config", str(STACKS_QUICK)]) == 0
+    first = {path.name: path.read_bytes() for path in sorted((project_copy / "build" / "stacks").iterdir())}
+    assert {"stacks.csv", "node_order.csv", "report.txt"} <= set(first)
+    assert "stacks: 1 decks, 0 from the cache, 1 to run" in capsys.readouterr().out
+
+    # Rerun with nothing changed
+    print("running it again")
+    assert cli.main(["stacks", "--config", str(STACKS_QUICK)]) == 0
+    assert "stacks: 1 decks, 1 from the cache, 0 to run" in capsys.readouterr().out
+    again = {path.name: path.read_bytes() for path in sorted((project_copy / "build" / "stacks").iterdir())}
+    assert again == first
+
+
+# Measured stacks against a second simulation and a hand calculation
+
+def test_nand2_00_matches_nfet_2_stack(quick_run, stack_run):
+    _, _, cell_frame, _ = quick_run
+    _, frame, _, _ = stack_run
+    nand2 = at_nominal(cell_frame, "nand2_1")["00", "i_leak_a"]
+    stack = at_nominal(frame, "nfet_01v8/2")["00", "i_leak_a"]
+    print(f"nand2_1 00: {nand2 * 1e15:.5g} fA, nfet_01v8/2 00: {stack * 1e15:.5g} fA")
+    assert stack == close(nand2, rel=0.01)
+
+
+@pytest.mark.parametrize("flavour, subject", [("nfet_01v8", "nfet_01v8 w=0.65 l=0.15"),
+                                              ("pfet_01v8_hvt", "pfet_01v8_hvt w=1 l=0.15")])
+def test_single_device_matches_cell_reference(quick_run, stack_run, flavour, subject):
+    # The cells study measures the same off device in its own deck, terminal by terminal
+    _, _, cell_frame, _ = quick_run
+    _, frame, _, _ = stack_run
+    reference = at_nominal(cell_frame, subject)["0"]
+    single = at_nominal(frame, f"{flavour}/1")
+    off = "0" if flavour.startswith("nfet") else "1"
+    for quantity in reference.index:
+        print(f"{flavour} {quantity}: stack {single[off, quantity] * 1e15:.5g} fA, cell reference {reference[quantity] * 1e15:.5g} fA")
+        assert single[off, quantity] == close(reference[quantity], rel=1e-3)
+
+
+def printed_row(text, name):
+    match = re.search(rf"(?m)^{re.escape(name)}\s+(.*)$", text)
+    assert match, f"report has no row {name}"
+    return [float(word.rstrip("*")) for word in match[1].split()]
+
+
+def test_s_n_and_xs_against_hand_calculation(stack_run):
+    quick, frame, orders, _ = stack_run
+    text = stacks.report(frame, orders, quick)
+    print(text)
+
+    # Take I_1 and the all-off currents as the report prints them, in fA to four digits
+    i_1, s_2, s_3, s_4, xs_2, xs_3, xs_4 = printed_row(text, "nfet_01v8")
+    i_n = {depth: printed_row(text, f"nfet_01v8/{depth}")[0] for depth in (1, 2, 3, 4)}
+    assert i_n[1] == close(i_1)
+    for depth, s_printed, xs_printed in ((2, s_2, xs_2), (3, s_3, xs_3), (4, s_4, xs_4)):
+        s_hand = i_n[depth] / i_1
+        xs_hand = depth * i_1 / i_n[depth]
+        print(f"S_{depth}: hand {s_hand:.5g}, printed {s_printed}; Xs_{depth}: hand {xs_hand:.5g}, printed {xs_printed}")
+        assert s_printed == close(s_hand, rel=2e-3)
+        assert xs_printed == close(xs_hand, rel=2e-3)
+
+
+def test_pfet_leakage_counts_source_and_well(stack_run):
+    _, frame, _, _ = stack_run
+    for depth in (1, 4):
+        values = at_nominal(frame, f"pfet_01v8_hvt/{depth}")["1" * depth]
+        assert values["i_leak_a"] == close(values["i_source_a"] + values["i_well_a"])
+        assert values["i_well_a"] > 0.9 * values["i_leak_a"]
+
+
+def test_nfet_leakage_is_the_drain_alone(stack_run):
+    _, frame, _, _ = stack_run
+    values = at_nominal(frame, "nfet_01v8/4")["0000"]
+    assert values["i_leak_a"] == close(values["i_drain_a"])
+
+    # Check that adding the bulk would show: it returns most of the drain current
+    assert values["i_bulk_a"] > 0.5 * values["i_drain_a"]
+
+
+def test_all_on_stack_has_no_xs(stack_run):
+    _, frame, _, _ = stack_run
+    values = at_nominal(frame, "nfet_01v8/2")
+    assert ("11", "i_on_a") in values.index and ("11", "i_leak_a") not in values.index
+    assert ("11", "xs") not in values.index
+    assert values["11", "i_on_a"] > 1e3 * values["00", "i_leak_a"]
+
+
+def test_measured_node_order(stack_run):
+    _, _, orders, _ = stack_run
+    verdicts = dict(zip(orders.subject, orders.verdict))
+    print(verdicts)
+    assert set(orders.verdict) <= {stacks.PASS, stacks.NOT_JUDGED}
+    for subject in ("nfet_01v8/2", "nfet_01v8/3", "nfet_01v8/4", "pfet_01v8/2", "pfet_01v8/3", "pfet_01v8/4"):
+        assert verdicts[subject] == stacks.PASS
+
+    # A cold or hvt stack below the resolution is reported with its steps, not judged
+    hvt = orders[orders.subject == "pfet_01v8_hvt/4"].iloc[0]
+    assert hvt.verdict == stacks.NOT_JUDGED and len(hvt.steps_v.split()) == 4
+
+
+def test_node_voltage_matches_nand2_internal_node(quick_run, stack_run, session_cache):
+    # Probe the node between nand2_1's two nfets in state 00, in a deck of its own
+    quick, cells, _, _ = quick_run
+    _, frame, _, _ = stack_run
+    nand2 = next(cell for cell in cells if cell.name == "nand2_1")
+    instance = states.cell_instance("i0", nand2, "00")
+    instance.probes["v_node1_v"] = "v(xi0.n1)"
+    deck = states.leakage_deck(quick, "tt", [nand2], 0, [instance])
+    outcome, = pool.run_decks([deck], 1, session_cache, label="nand2_1 internal node")
+    index = quick.points().index((25.0, 1.8))
+    cell_node = outcome.values[f"i0_v_node1_v_p{index}"]
+    stack_node = at_nominal(frame, "nfet_01v8/2")["00", "v_node1_v"]
+    print(f"node between the nfets: nand2_1 00 {cell_node * 1e3:.5g} mV, nfet_01v8/2 00 {stack_node * 1e3:.5g} mV")
+    assert stack_node == close(cell_node, rel=0.01)

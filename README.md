@@ -9,7 +9,7 @@ Each cell is described once, in `cells/sky130_fd_sc_hd.toml`, as a series-parall
 You need Python 3.11, ngspice 45, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. On a fresh machine, two commands cover the normal work:
 
 ```
-make            # creates .venv, characterises the default configuration, writes build/lib/*.lib and the report
+make            # creates .venv, characterises the default configuration, writes build/lib/*.lib, and runs the stack matrix
 make test       # creates .venv if needed and runs the tests
 ```
 
@@ -21,9 +21,10 @@ Only the last line of `signoff run signoff/pileguard.toml` counts: the libraries
 |---|---|---|
 | `pileguard cells` | every input state of every configured cell at each section, supply and temperature | `build/cells/states.csv`, `build/cells/report.txt`, `build/cells/*.sp`, `build/verilog/*.v` |
 | `pileguard lib` | the cells study, then input capacitance at each written corner | `build/lib/pileguard_CORNER.lib`, `build/lib/pincap.csv` |
+| `pileguard stacks` | off stacks one to four deep of six device flavours at every gate vector, section and supply | `build/stacks/stacks.csv`, `build/stacks/node_order.csv`, `build/stacks/report.txt`, two figures per section |
 | `pileguard convergence` | the cells study, then a fixed sample of states as single-instance decks at `gmin=1e-21 reltol=1e-6` | `build/cells/convergence.txt` |
 
-Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib` and `make convergence`. Each study prints a line as each deck finishes, and exits non-zero when any deck failed or a check it owns was missed. `--config FILE` lays a configuration over `configs/default.toml` and may be repeated.
+Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib`, `make stacks` and `make convergence`. Each study prints a line as each deck finishes, and exits non-zero when any deck failed or a check it owns was missed. `--config FILE` lays a configuration over `configs/default.toml` and may be repeated.
 
 ## Configuration
 
@@ -38,10 +39,14 @@ Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib` and
 | `options` | `gmin=1e-18 reltol=1e-4` | the ngspice `.options` line, see below |
 | `cells` | `inv_1`, `nand2_1` | names in `cells/sky130_fd_sc_hd.toml`, each once |
 | `lib_corners` | `tt_025C_1v80`, `tt_025C_1v28` | corners of `signoff/pileguard.limits.toml` that `pileguard lib` writes |
+| `devices` | the six flavours of the stack matrix | `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_hvt`, `nfet_g5v0d10v5`, `pfet_g5v0d10v5`, each once |
+| `stacks.depths` | 1, 2, 3, 4 | stack depths, each 1 to 4; 1 must be among them |
+| `stacks.temperatures` | 25 | temperatures of the stack matrix, in C, within -40 to 125 C |
 | `deck.max_instances` | 60 | instances in one leakage deck, reference devices included; a cell's states always share a deck, so a cell with more states than fit is refused |
+| `deck.max_devices` | 600 | devices in one stack deck, under 2,500; a flavour's stacks always share a deck |
 | `pool.workers` | 2 | ngspice runs at once |
 
-A configuration is checked whole before any deck runs, and a refused one names the key and the reason. The key `devices` is refused until the stack matrix reads it.
+A configuration is checked whole before any deck runs, and a refused one names the key and the reason. The stack matrix also refuses a flavour that a section of the model library does not define, before any deck runs.
 
 The nominal supply is the `nom_voltage` of the kit's `tt_025C_1v80` hd library, the reduced supply is the lowest `nom_voltage` among the shipped hd libraries (1.28 V), and no supply may exceed the highest (1.95 V). Only the header of each Liberty file is parsed.
 
@@ -72,6 +77,28 @@ A study stopped by SIGINT or SIGTERM kills its workers together with their ngspi
 | `xs_min`, `xs_max`, `xs_avg` | Table 1 of the paper: least and greatest Xs with their vectors, and the reference over the mean current of equiprobable states |
 
 A reference nfet has its drain at the supply and its source, gate and bulk at 0 V. A reference pfet has its source and n-well at the supply, its gate at the supply and its drain at 0 V, so its well current (GIDL) is part of its leakage, as it is in a cell.
+
+## Stack matrix
+
+`pileguard stacks` builds off stacks of each flavour in `devices` at each depth of `stacks.depths`, and simulates every gate vector at each section, supply and stack temperature. The 1.8 V devices take the sizes of the hd _1 cells (nfet W = 0.65 um, pfet W = 1.0 um, L = 0.15 um), and the 5 V devices W = 1.0 um and L = 0.5 um. An nfet stack has its top drain at the supply and its bottom source and bulk at 0 V. A pfet stack has its top source and n-well at the supply and its bottom drain at 0 V. Every outer terminal has its own zero-volt source. One deck per section carries the whole default matrix, 588 devices.
+
+`build/stacks/stacks.csv` is a long table like `states.csv`. A vector gives the gate levels from the supply side, so an nfet stack is all off at `0000` and a pfet stack at `1111`.
+
+| quantity | meaning |
+|---|---|
+| `i_leak_a` | current from the supply-side terminals only: an nfet's top drain, a pfet's top source plus n-well |
+| `i_drain_a`, `i_source_a` | current of the top and bottom terminal; `i_source_a` is the channel current, at the source end of the stack, whose junction has no bias |
+| `i_bulk_a`, `i_well_a` | the nfet bulk current into 0 V, the pfet n-well current from the supply |
+| `i_on_a` | the supply current of a stack with every device on, which conducts and has no Xs |
+| `v_nodeK_v` | internal node K, counted from the supply side |
+| `xs` | `n * I_1 / I_n` of a vector, the paper's equation 3 with W_tot = n W, I_1 being the single device's leakage |
+| `s_n` | the all-off current over the single device's, the paper's S_xn (section 3.1) |
+
+The nfet bulk is not part of the leakage: it sits at 0 V, delivers no power, and returns most of the drain current of a deep stack. The pfet n-well is part of it, and `report.txt` gives its share for each all-off pfet stack.
+
+The all-off vector of each stack deeper than one is judged for node order, as in figure 1 of the paper. Its node voltages must fall from the supply through node 1 to node n-1 and the rail. The order is judged where every step is at least 10 uV and the channel current is above 100 aA, the locked `[node_order]` limits of `configs/tolerances.toml`. Below either limit the solver decides the order, so the stack is reported as not judged, with its steps and current. `build/stacks/node_order.csv` holds each verdict with its steps. `pileguard stacks` exits 1 when a judged stack fails.
+
+`build/stacks/report.txt` gives, for each section, supply and temperature, the S_n and Xs of every flavour and depth beside the paper's S_x2 < 1/8, S_x3 < 1/20 and S_x4 < 1/45, which are reported and are not pass marks. It also gives the currents of every all-off stack by terminal and the node order verdicts. Each section has two figures, `nodes_SECTION.png` (node voltages of the deepest all-off stacks) and `xs_SECTION.png` (Xs per vector, grouped by the number of on devices). The user guide page `doc/stacks.rst` shows them.
 
 ## Liberty
 
