@@ -1,4 +1,4 @@
-/* pileguard_tt_025C_1v80: written by pileguard lib from its own ngspice runs (configs/default.toml, configuration sha256 114265d75f313944e3d3977294bafda878f4deb0fade779cc1b84e4e3d6ffe77).
+/* pileguard_tt_025C_1v80: written by pileguard lib from its own ngspice runs (configs/default.toml, configuration sha256 71a892cf6cfd69f6d81ca665112cfab3f64a0ffc8806949a5211a9dab8f544db).
    Do not edit; run make lib. */
 library ("pileguard_tt_025C_1v80") {
   technology ("cmos");

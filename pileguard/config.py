@@ -297,7 +297,7 @@ def build(data, name, root):
 
     deck = data.get("deck", {})
     pool = data.get("pool", {})
-    max_devices = whole_number(deck, "deck", "max_devices", 600)
+    max_devices = whole_number(deck, "deck", "max_devices", 588)
     if max_devices >= DEVICE_LIMIT:
         raise ConfigError(f"deck.max_devices = {max_devices}: a deck must stay under {DEVICE_LIMIT} devices, "
                           "because each costs about 0.67 MB in ngspice and two decks run at once")

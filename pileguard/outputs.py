@@ -25,6 +25,10 @@ def configuration_digest(config, root=None):
         "cells": config.cells,
         "lib_corners": config.lib_corners,
         "max_instances": config.max_instances,
+        "devices": config.devices,
+        "depths": config.depths,
+        "stack_temperatures": config.stack_temperatures,
+        "max_devices": config.max_devices,
     }
     return hashlib.sha256(json.dumps(settled, sort_keys=True).encode()).hexdigest()
 

@@ -83,7 +83,9 @@ def test_states_carry_configuration_digest(project, quick_run, session_cache, mo
 
 
 @pytest.mark.parametrize("change", [{"options": "gmin=1e-18 reltol=1e-5"}, {"temperatures": [-40, 25]},
-                                    {"supplies": ["nominal"]}, {"sections": ["tt", "ff"]}, {"cells": ["inv_1"]}])
+                                    {"supplies": ["nominal"]}, {"sections": ["tt", "ff"]}, {"cells": ["inv_1"]},
+                                    {"devices": ["nfet_01v8"]}, {"stacks": {"depths": [1, 2]}},
+                                    {"stacks": {"temperatures": [100]}}, {"deck": {"max_devices": 300}}])
 def test_digest_follows_configuration(change):
     assert configuration_digest(config.load()) == configuration_digest(config.load())
     assert configuration_digest(config.load(overrides=change)) != configuration_digest(config.load())

@@ -318,3 +318,24 @@ def test_node_voltage_matches_nand2_internal_node(quick_run, stack_run, session_
     stack_node = at_nominal(frame, "nfet_01v8/2")["00", "v_node1_v"]
     print(f"node between the nfets: nand2_1 00 {cell_node * 1e3:.5g} mV, nfet_01v8/2 00 {stack_node * 1e3:.5g} mV")
     assert stack_node == close(cell_node, rel=0.01)
+
+
+def test_failed_node_order_exits_1_and_reports_it(project_copy, stack_run, session_cache, monkeypatch, capsys):
+    # Judge every nfet_01v8/3 as failed, through the study as a user runs it
+    judged = stacks.node_order
+
+    def failing(supply, nodes, current, min_step, min_current):
+        order = judged(supply, nodes, current, min_step, min_current)
+        if len(nodes) == 2:
+            return stacks.Order(stacks.FAIL, order.steps, order.current, "node2 lies 1 V above node1")
+        return order
+
+    monkeypatch.setattr(stacks, "node_order", failing)
+    monkeypatch.setenv("PILEGUARD_CACHE", str(session_cache.folder))
+    assert cli.main(["stacks", "--config", str(STACKS_QUICK)]) == 1
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert "stacks: node order FAILED for nfet_01v8/3 at tt, 1.80 V, 25 C: node2 lies 1 V above node1" in error
+    report = (project_copy / "build" / "stacks" / "report.txt").read_text()
+    assert re.search(r"(?m)^nfet_01v8/3\s+fail\s", report)
+    assert "Node order: " in report and ", 3 fail, " in report

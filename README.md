@@ -43,7 +43,7 @@ Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib`, `m
 | `stacks.depths` | 1, 2, 3, 4 | stack depths, each 1 to 4; 1 must be among them |
 | `stacks.temperatures` | 25 | temperatures of the stack matrix, in C, within -40 to 125 C |
 | `deck.max_instances` | 60 | instances in one leakage deck, reference devices included; a cell's states always share a deck, so a cell with more states than fit is refused |
-| `deck.max_devices` | 600 | devices in one stack deck, under 2,500; a flavour's stacks always share a deck |
+| `deck.max_devices` | 588 | devices in one stack deck, under 2,500; a flavour's stacks always share a deck |
 | `pool.workers` | 2 | ngspice runs at once |
 
 A configuration is checked whole before any deck runs, and a refused one names the key and the reason. The stack matrix also refuses a flavour that a section of the model library does not define, before any deck runs.
@@ -80,7 +80,7 @@ A reference nfet has its drain at the supply and its source, gate and bulk at 0 
 
 ## Stack matrix
 
-`pileguard stacks` builds off stacks of each flavour in `devices` at each depth of `stacks.depths`, and simulates every gate vector at each section, supply and stack temperature. The 1.8 V devices take the sizes of the hd _1 cells (nfet W = 0.65 um, pfet W = 1.0 um, L = 0.15 um), and the 5 V devices W = 1.0 um and L = 0.5 um. An nfet stack has its top drain at the supply and its bottom source and bulk at 0 V. A pfet stack has its top source and n-well at the supply and its bottom drain at 0 V. Every outer terminal has its own zero-volt source. One deck per section carries the whole default matrix, 588 devices.
+`pileguard stacks` builds off stacks of each flavour in `devices` at each depth of `stacks.depths`, and simulates every gate vector at each section, supply and stack temperature. The 1.8 V devices take the sizes of the hd _1 cells (nfet W = 0.65 um, pfet W = 1.0 um, L = 0.15 um), and the 5 V devices W = 1.0 um and L = 0.5 um. An nfet stack has its top drain at the supply and its bottom source and bulk at 0 V. A pfet stack has its top source and n-well at the supply and its bottom drain at 0 V. Every outer terminal has its own zero-volt source. One deck per section carries the whole default matrix, 588 devices. `configs/stack_temperatures.toml` runs the matrix at -40, 25, 100 and 125 C, and every deck of it converged at tt, ff and ss (`pileguard stacks --config configs/stack_temperatures.toml`, three decks of eight operating points each, 286 s on two workers).
 
 `build/stacks/stacks.csv` is a long table like `states.csv`. A vector gives the gate levels from the supply side, so an nfet stack is all off at `0000` and a pfet stack at `1111`.
 
