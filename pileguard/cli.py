@@ -74,13 +74,14 @@ def stacks_study(arguments, outputs):
 
     config = configmod.load(arguments.config)
     start = time.monotonic()
-    frame, orders, outcomes = stacks.run(config)
+    frame, orders, sample, outcomes = stacks.run(config)
     digest = configuration_digest(config)
     stamp = f"pileguard stacks, configuration {config.name}, sha256 {digest}"
     folder = outputs.folder("stacks")
     results.write(frame, folder / "stacks.csv", [stamp])
     results.write_rows(orders, folder / "node_order.csv", [stamp])
-    text = f"{stamp}\n\n" + stacks.report(frame, orders, config)
+    results.write_rows(sample, folder / "convergence.csv", [stamp])
+    text = f"{stamp}\n\n" + stacks.report(frame, orders, sample, config)
     (folder / "report.txt").write_text(text)
     print(text, end="")
     ran = sum(not outcome.cached for outcome in outcomes)
@@ -91,7 +92,11 @@ def stacks_study(arguments, outputs):
     for _, order in failed.iterrows():
         print(f"stacks: node order FAILED for {order.subject} at {order.section}, {order.supply_v:.2f} V, "
               f"{order.temp_c:g} C: {order.reason}", file=sys.stderr)
-    return 1 if len(failed) else 0
+    missed = sample[sample.verdict == stacks.FAIL]
+    for _, row in missed.iterrows():
+        print(f"stacks: convergence sample FAILED for {row.subject} at {row.section}, {row.supply_v:.2f} V, "
+              f"{row.temp_c:g} C: {row.main_a:.5g} A in the matrix, {row.fine_a:.5g} A alone", file=sys.stderr)
+    return 1 if len(failed) or len(missed) else 0
 
 
 # Each study owns these folders under build/; they are removed before it runs

@@ -1,4 +1,5 @@
 # Stack matrix: off stacks one to four deep of each device flavour, their stacking factors and node order
+import dataclasses
 import itertools
 import math
 from dataclasses import dataclass, field
@@ -6,7 +7,7 @@ from dataclasses import dataclass, field
 import pandas as pd
 
 from . import config as configmod
-from . import decks, pool, results
+from . import convergence, decks, pool, results
 from .cache import subckt_names
 from .devices import FLAVOURS
 from .pool import StudyError
@@ -17,6 +18,7 @@ STUDY = "stack"
 PAPER_BOUNDS = {2: 1 / 8, 3: 1 / 20, 4: 1 / 45}
 PAPER_TEXT = {2: "1/8", 3: "1/20", 4: "1/45"}
 PASS, FAIL, NOT_JUDGED = "pass", "fail", "not judged"
+SAMPLE_COLUMNS = ["subject", "section", "supply_v", "temp_c", "main_a", "fine_a", "verdict"]
 ORDER_COLUMNS = ["subject", "flavour", "depth", "section", "supply_v", "temp_c", "verdict", "i_channel_a",
                  "least_step_v", "steps_v", "reason"]
 
@@ -261,18 +263,57 @@ def analyse(config, planned, outcomes):
     return results.table(rows), pd.DataFrame(orders, columns=ORDER_COLUMNS)
 
 
+def sample_plan(config):
+    """One deck per section at the convergence sample's tight options, holding the all-off vector of every stack.
+
+    The whole matrix fails every stepping method at such options, so the sample holds 10 devices per flavour.
+    """
+    fine = dataclasses.replace(config, options=convergence.FINE_OPTIONS)
+    stacks = [Stack(FLAVOURS[name], depth) for name in config.devices for depth in config.depths]
+    planned = []
+    for section in config.sections:
+        instances = [stack_instance(f"c{k}", stack, stack.off_vector) for k, stack in enumerate(stacks)]
+        deck = stack_deck(fine, section, "fine", instances)
+        planned.append((section, instances, dataclasses.replace(deck, name=f"stacks-fine-{section}")))
+    return planned
+
+
+def compare_sample(config, frame, sampled, outcomes):
+    """The all-off leakage of the main decks against the tight-option sample, point by point."""
+    bound = configmod.tolerances()["convergence"]
+    table = frame.set_index(["subject", "vector", "section", "supply_v", "temp_c", "quantity"])["value"]
+    rows = []
+    for (section, instances, _), outcome in zip(sampled, outcomes):
+        for index, (temp, supply) in enumerate(config.stack_points()):
+            for instance in instances:
+                values = {quantity: outcome.values[f"{instance.label}_{quantity}_p{index}"] for quantity in instance.probes}
+                key = (instance.stack.subject, instance.vector, section, supply, temp, "i_leak_a")
+                if key not in table.index:
+                    raise StudyError(f"the main decks lack {instance.stack.subject} at {section}, {supply:g} V, {temp:g} C")
+                main, fine = float(table[key]), leakage(instance.stack, values)
+                verdict = convergence.within(main, fine, bound["relative"], bound["floor_a"])
+                rows.append({"subject": instance.stack.subject, "section": section, "supply_v": float(supply),
+                             "temp_c": float(temp), "main_a": main, "fine_a": fine,
+                             "verdict": NOT_JUDGED if verdict is None else (PASS if verdict else FAIL)})
+    return pd.DataFrame(rows, columns=SAMPLE_COLUMNS)
+
+
 def run(config, cache=None):
+    """The long table, the node order of every all-off stack and the convergence sample, with every deck's outcome."""
     planned = plan(config)
-    outcomes = pool.run_decks([deck for *_, deck in planned], config.workers, cache, label="stacks")
-    frame, orders = analyse(config, planned, outcomes)
-    return frame, orders, outcomes
+    sampled = sample_plan(config)
+    decks = [deck for *_, deck in planned] + [deck for *_, deck in sampled]
+    outcomes = pool.run_decks(decks, config.workers, cache, label="stacks")
+    frame, orders = analyse(config, planned, outcomes[:len(planned)])
+    sample = compare_sample(config, frame, sampled, outcomes[len(planned):])
+    return frame, orders, sample, outcomes
 
 
 def femto(value):
     return f"{value * 1e15:10.4g}"
 
 
-def report(frame, orders, config):
+def report(frame, orders, sample, config):
     """Text report per section, supply and temperature."""
     lines = ["Stack matrix: S_n is the all-off current of an n-stack over the single device's, and Xs = n I_1 / I_n",
              "of the all-off vector (the paper's equation 3 with W_tot = n W). Leakage is the current from the",
@@ -330,7 +371,19 @@ def report(frame, orders, config):
                 lines.append(f"{order.subject:20} {order.verdict:11} {order.least_step_v * 1e6:13.4g} {femto(order.i_channel_a)}  {order.steps_v}")
                 if order.verdict != PASS:
                     lines.append(f"{'':20} {order.reason}")
+    bound = configmod.tolerances()["convergence"]
+    lines += ["", f"Convergence sample: every all-off stack again in one small deck per section at {convergence.FINE_OPTIONS},",
+              f"held to {bound['relative']:.1%} where the sample's current is above {bound['floor_a']:g} A",
+              f"{'stack':20} {'section':7} {'supply_v':>8} {'temp_c':>6} {'main_fA':>12} {'fine_fA':>12} {'error':>9}  verdict"]
+    for _, row in sample.iterrows():
+        error = abs(row.main_a - row.fine_a) / abs(row.fine_a) if row.fine_a else math.inf
+        lines.append(f"{row.subject:20} {row.section:7} {row.supply_v:8.2f} {row.temp_c:6g} {row.main_a * 1e15:12.5g} "
+                     f"{row.fine_a * 1e15:12.5g} {error:9.2e}  {row.verdict}")
+
     counts = {verdict: int((orders.verdict == verdict).sum()) for verdict in (PASS, FAIL, NOT_JUDGED)}
     lines += ["", f"Node order: {counts[PASS]} pass, {counts[FAIL]} fail, {counts[NOT_JUDGED]} not judged, "
               f"of {len(orders)} all-off stacks"]
+    counts = {verdict: int((sample.verdict == verdict).sum()) for verdict in (PASS, FAIL, NOT_JUDGED)}
+    lines.append(f"Convergence sample: {counts[PASS]} pass, {counts[FAIL]} fail, {counts[NOT_JUDGED]} not judged, "
+                 f"of {len(sample)} points")
     return "\n".join(lines) + "\n"

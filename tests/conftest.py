@@ -45,5 +45,5 @@ def quick_run(session_cache):
 def stack_run(session_cache):
     # Run the nfet_01v8, pfet_01v8 and pfet_01v8_hvt stacks at tt, 25 C and the nominal supply once per session
     quick = config.load([STACKS_QUICK])
-    frame, orders, outcomes = stacks.run(quick, cache=session_cache)
-    return quick, frame, orders, outcomes
+    frame, orders, sample, outcomes = stacks.run(quick, cache=session_cache)
+    return quick, frame, orders, sample, outcomes

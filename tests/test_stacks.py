@@ -207,13 +207,13 @@ def test_rerun_from_the_cache_with_zero_difference(project_copy, capsys):
     print("running the quick stack matrix on an empty cache")
     assert cli.main(["stacks", "--config", str(STACKS_QUICK)]) == 0
     first = {path.name: path.read_bytes() for path in sorted((project_copy / "build" / "stacks").iterdir())}
-    assert {"stacks.csv", "node_order.csv", "report.txt"} <= set(first)
-    assert "stacks: 1 decks, 0 from the cache, 1 to run" in capsys.readouterr().out
+    assert {"stacks.csv", "node_order.csv", "convergence.csv", "report.txt"} <= set(first)
+    assert "stacks: 2 decks, 0 from the cache, 2 to run" in capsys.readouterr().out
 
     # Rerun with nothing changed
     print("running it again")
     assert cli.main(["stacks", "--config", str(STACKS_QUICK)]) == 0
-    assert "stacks: 1 decks, 1 from the cache, 0 to run" in capsys.readouterr().out
+    assert "stacks: 2 decks, 2 from the cache, 0 to run" in capsys.readouterr().out
     again = {path.name: path.read_bytes() for path in sorted((project_copy / "build" / "stacks").iterdir())}
     assert again == first
 
@@ -222,7 +222,7 @@ def test_rerun_from_the_cache_with_zero_difference(project_copy, capsys):
 
 def test_nand2_00_matches_nfet_2_stack(quick_run, stack_run):
     _, _, cell_frame, _ = quick_run
-    _, frame, _, _ = stack_run
+    _, frame, _, _, _ = stack_run
     nand2 = at_nominal(cell_frame, "nand2_1")["00", "i_leak_a"]
     stack = at_nominal(frame, "nfet_01v8/2")["00", "i_leak_a"]
     print(f"nand2_1 00: {nand2 * 1e15:.5g} fA, nfet_01v8/2 00: {stack * 1e15:.5g} fA")
@@ -234,7 +234,7 @@ def test_nand2_00_matches_nfet_2_stack(quick_run, stack_run):
 def test_single_device_matches_cell_reference(quick_run, stack_run, flavour, subject):
     # The cells study measures the same off device in its own deck, terminal by terminal
     _, _, cell_frame, _ = quick_run
-    _, frame, _, _ = stack_run
+    _, frame, _, _, _ = stack_run
     reference = at_nominal(cell_frame, subject)["0"]
     single = at_nominal(frame, f"{flavour}/1")
     off = "0" if flavour.startswith("nfet") else "1"
@@ -250,8 +250,8 @@ def printed_row(text, name):
 
 
 def test_s_n_and_xs_against_hand_calculation(stack_run):
-    quick, frame, orders, _ = stack_run
-    text = stacks.report(frame, orders, quick)
+    quick, frame, orders, sample, _ = stack_run
+    text = stacks.report(frame, orders, sample, quick)
     print(text)
 
     # Take I_1 and the all-off currents as the report prints them, in fA to four digits
@@ -267,7 +267,7 @@ def test_s_n_and_xs_against_hand_calculation(stack_run):
 
 
 def test_pfet_leakage_counts_source_and_well(stack_run):
-    _, frame, _, _ = stack_run
+    _, frame, _, _, _ = stack_run
     for depth in (1, 4):
         values = at_nominal(frame, f"pfet_01v8_hvt/{depth}")["1" * depth]
         assert values["i_leak_a"] == close(values["i_source_a"] + values["i_well_a"])
@@ -275,7 +275,7 @@ def test_pfet_leakage_counts_source_and_well(stack_run):
 
 
 def test_nfet_leakage_is_the_drain_alone(stack_run):
-    _, frame, _, _ = stack_run
+    _, frame, _, _, _ = stack_run
     values = at_nominal(frame, "nfet_01v8/4")["0000"]
     assert values["i_leak_a"] == close(values["i_drain_a"])
 
@@ -284,7 +284,7 @@ def test_nfet_leakage_is_the_drain_alone(stack_run):
 
 
 def test_all_on_stack_has_no_xs(stack_run):
-    _, frame, _, _ = stack_run
+    _, frame, _, _, _ = stack_run
     values = at_nominal(frame, "nfet_01v8/2")
     assert ("11", "i_on_a") in values.index and ("11", "i_leak_a") not in values.index
     assert ("11", "xs") not in values.index
@@ -292,7 +292,7 @@ def test_all_on_stack_has_no_xs(stack_run):
 
 
 def test_measured_node_order(stack_run):
-    _, _, orders, _ = stack_run
+    _, _, orders, _, _ = stack_run
     verdicts = dict(zip(orders.subject, orders.verdict))
     print(verdicts)
     assert set(orders.verdict) <= {stacks.PASS, stacks.NOT_JUDGED}
@@ -307,7 +307,7 @@ def test_measured_node_order(stack_run):
 def test_node_voltage_matches_nand2_internal_node(quick_run, stack_run, session_cache):
     # Probe the node between nand2_1's two nfets in state 00, in a deck of its own
     quick, cells, _, _ = quick_run
-    _, frame, _, _ = stack_run
+    _, frame, _, _, _ = stack_run
     nand2 = next(cell for cell in cells if cell.name == "nand2_1")
     instance = states.cell_instance("i0", nand2, "00")
     instance.probes["v_node1_v"] = "v(xi0.n1)"
@@ -339,3 +339,18 @@ def test_failed_node_order_exits_1_and_reports_it(project_copy, stack_run, sessi
     report = (project_copy / "build" / "stacks" / "report.txt").read_text()
     assert re.search(r"(?m)^nfet_01v8/3\s+fail\s", report)
     assert "Node order: " in report and ", 3 fail, " in report
+
+
+def test_convergence_sample(stack_run):
+    _, _, _, sample, _ = stack_run
+    print(sample.to_string())
+    assert len(sample) == 3 * 4
+    assert set(sample.verdict) <= {stacks.PASS, stacks.NOT_JUDGED}
+    assert (sample.verdict == stacks.PASS).sum() >= 10
+
+
+def test_sample_decks_hold_fine_options():
+    for section, instances, deck in stacks.sample_plan(config.load([STACKS_QUICK])):
+        options = [line for line in deck.text.splitlines() if line.startswith(".options")]
+        assert options == [".options gmin=1e-21 reltol=1e-6"]
+        assert [instance.vector for instance in instances] == [instance.stack.off_vector for instance in instances]
