@@ -70,7 +70,7 @@ def convergence_study(arguments, outputs):
 
 
 def stacks_study(arguments, outputs):
-    from . import results, stacks
+    from . import figures, results, stacks
 
     config = configmod.load(arguments.config)
     start = time.monotonic()
@@ -83,6 +83,8 @@ def stacks_study(arguments, outputs):
     text = f"{stamp}\n\n" + stacks.report(frame, orders, config)
     (folder / "report.txt").write_text(text)
     print(text, end="")
+    for path in figures.stack_figures(frame, orders, config, folder, stamp):
+        print(f"stacks: wrote build/stacks/{path.name}")
     ran = sum(not outcome.cached for outcome in outcomes)
     print(f"stacks: {len(outcomes)} decks ({ran} run, {len(outcomes) - ran} from the cache), "
           f"{len(config.stack_points()) * len(config.sections)} operating points, {time.monotonic() - start:.1f} s; "
