@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 # Run the package of this tree, also in a patched copy whose editable install points elsewhere
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv cells lib convergence samples test signoff clean
+.PHONY: all venv cells lib convergence samples doc-figures test signoff clean
 
 all: lib
 
@@ -28,6 +28,12 @@ convergence: venv
 # Refresh the committed Liberty samples from the built libraries
 samples: lib
 	cp build/lib/pileguard_*.lib lib/
+
+# Refresh the figures of doc/stacks.rst from a run of the default stack matrix
+doc-figures: venv
+	$(PY) -m pileguard stacks
+	mkdir -p doc/figures
+	cp build/stacks/*.png doc/figures/
 
 test: venv
 	$(PY) -m pytest
