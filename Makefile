@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)
 
 .PHONY: all venv cells lib stacks convergence samples doc-figures test signoff clean
 
-all: lib stacks
+all: lib
 
 venv: $(VENV)/.installed
 
@@ -33,10 +33,12 @@ samples: lib
 	cp build/lib/pileguard_*.lib lib/
 
 # Refresh the figures of doc/stacks.rst from a run of the default stack matrix
-doc-figures: venv
-	$(PY) -m pileguard stacks
+# Refresh the figures of doc/stacks.rst from the last stack matrix run, whose report names it
+doc-figures:
+	test -f build/stacks/report.txt
 	mkdir -p doc/figures
 	cp build/stacks/*.png doc/figures/
+	head -n 1 build/stacks/report.txt
 
 test: venv
 	$(PY) -m pytest

@@ -33,16 +33,28 @@ In the run below, the all-off nfet_01v8 four-stack at tt, 1.80 V and 25 C draws 
 S_n and Xs
 ----------
 
-S_n is the all-off current of an n-stack over the off current of the single device of the same flavour. Xs of a vector is n I_1 / I_n, the stacking factor of equation 3 of the paper (section 2.1) with W_tot = n W, where I_n is the current of the stack at that vector. At the all-off vector Xs is therefore n / S_n. When every device is on, the stack conducts from the supply to 0 V, and the Xs figures leave that vector out.
+S_n is the all-off current of an n-stack over the off current of the single device of the same flavour. Xs of a vector is n I_1 / I_n, the stacking factor of equation 3 of the paper (section 2.1) with W_tot = n W, where I_n is the current of the stack at that vector. At the all-off vector Xs is therefore n / S_n. When every device is on, the stack conducts from the supply to 0 V. Its supply current is then recorded as ``i_on_a``, and it has no leakage and no Xs.
 
 Node order
 ----------
 
-Figure 1 of the paper (section 2.2) shows the node voltages of an off stack falling from the top of the stack to the bottom. The study judges that order on the all-off vector of every stack deeper than one. The levels run from the supply terminal through node 1 to node n - 1 and end at the rail at 0 V. A stack passes when every step between neighbouring levels falls, and it fails when any step rises. A failed order makes ``pileguard stacks`` exit 1 and names the stack on standard error.
+Figure 1 of the paper (section 2.2) shows the node voltages of an off stack falling from the top of the stack to the bottom. The study judges that order on the all-off vector of every stack deeper than one. The levels run from the supply terminal through node 1 to node n - 1 and end at the rail at 0 V. A stack passes when every step between neighbouring levels falls, and it fails when any step rises. A failed order is a miss (see below).
 
 The order is judged only where every step is at least 10 uV and the channel current is above 1e-16 A. These are ``min_step_v`` and ``min_current_a`` of ``[node_order]`` in ``configs/tolerances.toml``, which is locked. Any other stack is ``not judged``, with the reason in ``node_order.csv`` and the report. The rule then says nothing about its order. The rule looks only at the sign of each step, not at how the supply is shared, and only at the all-off vector.
 
 In the run below, 83 of the 108 all-off stacks pass, none fails and 25 are not judged. All 25 are not judged for their channel current. 23 of them are pfet_01v8_hvt and pfet_g5v0d10v5 stacks, and the other two are the nfet_01v8 four-stacks at ss. Some of these channel currents are negative, at about 1 aA or less, such as -1.7e-18 A in the pfet_01v8_hvt four-stack at tt and 1.80 V.
+
+Convergence sample
+------------------
+
+The study runs the all-off vector of every stack once more, in one small deck per section at ``gmin=1e-21 reltol=1e-6``, the options of the cells study's convergence sample. The whole matrix of a section does not converge at such options, so the sample deck holds only the all-off stacks, ten devices per flavour. Each all-off leakage of the matrix must agree with the sample within 0.5% wherever the sample's current is above 1e-16 A, the locked ``[convergence]`` bound of ``configs/tolerances.toml``. ``convergence.csv`` holds every comparison, and the report prints them.
+
+In the run below, 141 of the 144 comparisons pass and three miss, all in pfet_g5v0d10v5 stacks whose leakage, about 11 fA, is almost all n-well current. The two-stack at ss and 1.80 V reads 10.605 fA in the matrix and 10.688 fA in the sample (0.77% apart), the four-stack at the same point 10.63 and 10.715 fA (0.79%), and the four-stack at tt and 1.28 V 12.092 and 11.98 fA (0.93%). The node order of all three is not judged, because their channel current is not above 1e-16 A. In each of them the current that the stack draws from the supply and the current that leaves through its bottom drain differ by 0.03 to 0.14 fA. The gates sit on the supply without a source of their own, so the run does not show where that difference goes.
+
+Misses
+------
+
+A failed node order or a sample point outside its bound is a miss. The study writes each miss as a row of the form of ``signoff/pending`` into ``misses.txt``, such as ``miss:stack-convergence:pfet_g5v0d10v5/4:tt_025C_1v28`` followed by the measured currents, prints it on standard error, and exits 1. The last part of the key names the operating point as the kit names its corners, so ``ss_n40C_1v28`` is ss at -40 C and 1.28 V. ``bash .ci/run`` runs the default matrix and passes only when the misses are exactly the ``miss:stack-`` rows of ``signoff/pending``, so a new miss and a row that no longer misses both fail CI.
 
 Running the study
 -----------------
@@ -54,8 +66,10 @@ Run it as ``.venv/bin/pileguard stacks`` after ``make venv``. ``--config FILE`` 
 ====================  ==================================================================================
  ``stacks.csv``        the long results table, with every terminal current, node voltage, Xs and S_n
  ``node_order.csv``    one row per all-off stack deeper than one and operating point, with the verdict
+ ``convergence.csv``   the all-off leakage of the matrix against the sample at tight options
+ ``misses.txt``        one row per miss, in the form of ``signoff/pending``; empty when nothing missed
  ``report.txt``        S_n and Xs of the all-off stacks beside the paper's values, the terminal currents
-                       and the node order, per section, supply and temperature
+                       and the node order, per section, supply and temperature, and the convergence sample
  ``nodes_SEC.png``     node voltages of the deepest all-off stacks of section SEC
  ``xs_SEC.png``        Xs per vector of the deepest stacks of section SEC
 ====================  ==================================================================================
@@ -84,7 +98,7 @@ Only pfet_01v8 lies below all three of the paper's values. nfet_01v8_lvt lies be
 Figures
 -------
 
-The figures below are generated by ``make doc-figures``, which runs ``pileguard stacks`` on the default configuration and copies ``build/stacks/*.png`` into ``doc/figures/``. All six come from one run, made by the command ``pileguard stacks`` with the configuration ``default``, SHA-256 ``114265d75f313944e3d3977294bafda878f4deb0fade779cc1b84e4e3d6ffe77``, on ngspice with the version line ``** ngspice-45 : Circuit level simulation program``.
+The figures below are generated by ``pileguard stacks`` and copied into ``doc/figures/`` by ``make doc-figures``, which prints the first line of the run's report. All six come from one run, made by the command ``pileguard stacks`` with the configuration ``default``, SHA-256 ``114265d75f313944e3d3977294bafda878f4deb0fade779cc1b84e4e3d6ffe77``, on ngspice with the version line ``** ngspice-45 : Circuit level simulation program``.
 
 The node figures show the voltage at each position of the all-off four-stack of every flavour as a share of the supply, so that nfet and pfet stacks share one axis. A solid line is a stack whose order passes, a dashed line one that is not judged, and a dotted line with crosses one that fails. At tt and 1.80 V, node 1 of the nfet four-stacks lies at 2.8% to 5.3% of the supply, so the device at the supply holds most of it. Node 3 of the pfet four-stacks lies at 90.0% (pfet_01v8) to 99.7% (pfet_01v8_hvt and pfet_g5v0d10v5) of the supply, so in these stacks the device at the rail holds most of it. The lines of pfet_01v8_hvt and pfet_g5v0d10v5 lie on top of each other.
 

@@ -90,15 +90,13 @@ def stacks_study(arguments, outputs):
     print(f"stacks: {len(outcomes)} decks ({ran} run, {len(outcomes) - ran} from the cache), "
           f"{len(config.stack_points()) * len(config.sections)} operating points, {time.monotonic() - start:.1f} s; "
           "tables in build/stacks/")
-    failed = orders[orders.verdict == stacks.FAIL]
-    for _, order in failed.iterrows():
-        print(f"stacks: node order FAILED for {order.subject} at {order.section}, {order.supply_v:.2f} V, "
-              f"{order.temp_c:g} C: {order.reason}", file=sys.stderr)
-    missed = sample[sample.verdict == stacks.FAIL]
-    for _, row in missed.iterrows():
-        print(f"stacks: convergence sample FAILED for {row.subject} at {row.section}, {row.supply_v:.2f} V, "
-              f"{row.temp_c:g} C: {row.main_a:.5g} A in the matrix, {row.fine_a:.5g} A alone", file=sys.stderr)
-    return 1 if len(failed) or len(missed) else 0
+
+    # Name each miss as a row for signoff/pending
+    missed = stacks.misses(orders, sample)
+    (folder / "misses.txt").write_text("".join(f"{key}   {text}\n" for key, text in missed.items()))
+    for key, text in missed.items():
+        print(f"stacks: MISSED {key}   {text}", file=sys.stderr)
+    return 1 if missed else 0
 
 
 # Each study owns these folders under build/; they are removed before it runs

@@ -309,6 +309,27 @@ def run(config, cache=None):
     return frame, orders, sample, outcomes
 
 
+def point_name(section, supply, temp):
+    """An operating point in the style of the kit's corner names, such as tt_025C_1v80 or ss_n40C_1v28."""
+    degrees = f"n{-temp:02.0f}" if temp < 0 else f"{temp:03.0f}"
+    return f"{section}_{degrees}C_{supply:.2f}".replace(".", "v")
+
+
+def misses(orders, sample):
+    """{pending key: measured figures} of every failed node order and every sample point outside its bound."""
+    found = {}
+    for _, order in orders[orders.verdict == FAIL].iterrows():
+        point = point_name(order.section, order.supply_v, order.temp_c)
+        found[f"miss:stack-order:{order.subject}:{point}"] = f"node order fails, {order.reason}; steps {order.steps_v} V"
+    for _, row in sample[sample.verdict == FAIL].iterrows():
+        point = point_name(row.section, row.supply_v, row.temp_c)
+        error = abs(row.main_a - row.fine_a) / abs(row.fine_a)
+        found[f"miss:stack-convergence:{row.subject}:{point}"] = (
+            f"{row.main_a * 1e15:.5g} fA in the matrix and {row.fine_a * 1e15:.5g} fA alone at {convergence.FINE_OPTIONS}, "
+            f"{error:.2%} apart")
+    return found
+
+
 def femto(value):
     return f"{value * 1e15:10.4g}"
 

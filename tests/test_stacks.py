@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import STACKS_QUICK
-from pileguard import cli, config, pool, stacks, states
+from pileguard import cli, config, pending, pool, stacks, states
 from pileguard.devices import FLAVOURS
 from pileguard.pool import StudyError
 
@@ -161,6 +161,13 @@ def test_garbled_vector_refused(vector):
         stacks.stack_instance("s0", stacks.Stack(FLAVOURS["nfet_01v8"], 2), vector)
 
 
+@pytest.mark.parametrize("section, supply, temp, name", [("tt", 1.8, 25.0, "tt_025C_1v80"), ("ss", 1.28, -40.0, "ss_n40C_1v28"),
+                                                         ("ff", 1.95, 100.0, "ff_100C_1v95"), ("tt", 1.28, 125.0, "tt_125C_1v28"),
+                                                         ("tt", 1.8, 0.0, "tt_000C_1v80")])
+def test_point_names(section, supply, temp, name):
+    assert stacks.point_name(section, supply, temp) == name
+
+
 # Planning
 
 def test_default_matrix_is_one_deck_per_section():
@@ -216,6 +223,7 @@ def test_rerun_from_the_cache_with_zero_difference(project_copy, capsys):
     assert "stacks: 2 decks, 2 from the cache, 0 to run" in capsys.readouterr().out
     again = {path.name: path.read_bytes() for path in sorted((project_copy / "build" / "stacks").iterdir())}
     assert again == first
+    assert first["misses.txt"] == b""
 
 
 # Measured stacks against a second simulation and a hand calculation
@@ -335,7 +343,9 @@ def test_failed_node_order_exits_1_and_reports_it(project_copy, stack_run, sessi
     assert cli.main(["stacks", "--config", str(STACKS_QUICK)]) == 1
     error = capsys.readouterr().err
     print(error, end="")
-    assert "stacks: node order FAILED for nfet_01v8/3 at tt, 1.80 V, 25 C: node2 lies 1 V above node1" in error
+    assert "stacks: MISSED miss:stack-order:nfet_01v8/3:tt_025C_1v80   node order fails, node2 lies 1 V above node1; steps " in error
+    listed = pending.read(project_copy / "build" / "stacks" / "misses.txt")
+    assert sorted(listed) == [f"miss:stack-order:{subject}/3:tt_025C_1v80" for subject in ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")]
     report = (project_copy / "build" / "stacks" / "report.txt").read_text()
     assert re.search(r"(?m)^nfet_01v8/3\s+fail\s", report)
     assert "Node order: " in report and ", 3 fail, " in report

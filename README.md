@@ -9,7 +9,7 @@ Each cell is described once, in `cells/sky130_fd_sc_hd.toml`, as a series-parall
 You need Python 3.11, ngspice 45, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. On a fresh machine, two commands cover the normal work:
 
 ```
-make            # creates .venv, characterises the default configuration, writes build/lib/*.lib, and runs the stack matrix
+make            # creates .venv, characterises the default configuration, writes build/lib/*.lib and the report
 make test       # creates .venv if needed and runs the tests
 ```
 
