@@ -10,7 +10,7 @@ STAMP = "pileguard stacks, configuration stacks_quick, sha256 of the test run"
 
 
 def draw(stack_run, folder, frame=None, orders=None):
-    quick, whole, all_orders, _ = stack_run
+    quick, whole, all_orders, _, _ = stack_run
     folder.mkdir()
     return figures.stack_figures(whole if frame is None else frame, all_orders if orders is None else orders,
                                  quick, folder, STAMP)
@@ -56,9 +56,10 @@ def test_missing_node_order_is_named(stack_run, tmp_path):
 
 
 def test_all_on_vector_is_not_needed(stack_run, tmp_path):
-    # Drop the Xs of each all-on four-stack, which conducts and has no stacking factor
+    # The all-on four-stacks conduct, so the table holds their on current and no Xs
     frame = stack_run[1]
-    all_on = (frame.quantity == "xs") & (((frame.subject == "nfet_01v8/4") & (frame.vector == "1111"))
-                                         | ((frame.subject == "pfet_01v8_hvt/4") & (frame.vector == "0000")))
-    assert all_on.sum() == 2
-    assert len(draw(stack_run, tmp_path / "figures", frame=frame[~all_on])) == 2
+    all_on = (((frame.subject == "nfet_01v8/4") & (frame.vector == "1111"))
+              | ((frame.subject == "pfet_01v8_hvt/4") & (frame.vector == "0000")))
+    quantities = set(frame[all_on].quantity)
+    assert "i_on_a" in quantities and not {"xs", "i_leak_a"} & quantities
+    assert len(draw(stack_run, tmp_path / "figures")) == 2

@@ -21,7 +21,7 @@ Only the last line of `signoff run signoff/pileguard.toml` counts: the libraries
 |---|---|---|
 | `pileguard cells` | every input state of every configured cell at each section, supply and temperature | `build/cells/states.csv`, `build/cells/report.txt`, `build/cells/*.sp`, `build/verilog/*.v` |
 | `pileguard lib` | the cells study, then input capacitance at each written corner | `build/lib/pileguard_CORNER.lib`, `build/lib/pincap.csv` |
-| `pileguard stacks` | off stacks one to four deep of six device flavours at every gate vector, section and supply | `build/stacks/stacks.csv`, `build/stacks/node_order.csv`, `build/stacks/report.txt`, two figures per section |
+| `pileguard stacks` | off stacks one to four deep of six device flavours at every gate vector, section and supply | `build/stacks/stacks.csv`, `node_order.csv`, `convergence.csv`, `misses.txt`, `report.txt`, two figures per section |
 | `pileguard convergence` | the cells study, then a fixed sample of states as single-instance decks at `gmin=1e-21 reltol=1e-6` | `build/cells/convergence.txt` |
 
 Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib`, `make stacks` and `make convergence`. Each study prints a line as each deck finishes, and exits non-zero when any deck failed or a check it owns was missed. `--config FILE` lays a configuration over `configs/default.toml` and may be repeated.
@@ -96,7 +96,9 @@ A reference nfet has its drain at the supply and its source, gate and bulk at 0 
 
 The nfet bulk is not part of the leakage: it sits at 0 V, delivers no power, and returns most of the drain current of a deep stack. The pfet n-well is part of it, and `report.txt` gives its share for each all-off pfet stack.
 
-The all-off vector of each stack deeper than one is judged for node order, as in figure 1 of the paper. Its node voltages must fall from the supply through node 1 to node n-1 and the rail. The order is judged where every step is at least 10 uV and the channel current is above 100 aA, the locked `[node_order]` limits of `configs/tolerances.toml`. Below either limit the solver decides the order, so the stack is reported as not judged, with its steps and current. `build/stacks/node_order.csv` holds each verdict with its steps. `pileguard stacks` exits 1 when a judged stack fails.
+The all-off vector of each stack deeper than one is judged for node order, as in figure 1 of the paper. Its node voltages must fall from the supply through node 1 to node n-1 and the rail. The order is judged where every step is at least 10 uV and the channel current is above 100 aA, the locked `[node_order]` limits of `configs/tolerances.toml`. Below either limit the solver decides the order, so the stack is reported as not judged, with its steps and current. `build/stacks/node_order.csv` holds each verdict with its steps.
+
+The study also runs the all-off vector of every stack once more, in one small deck per section at `gmin=1e-21 reltol=1e-6`, and holds each all-off leakage of the matrix to it within the locked `[convergence]` bound, 0.5% above 100 aA. The comparisons are in `build/stacks/convergence.csv`. A failed node order or a comparison outside the bound is a miss. The study writes each miss into `build/stacks/misses.txt` as a row for `signoff/pending`, such as `miss:stack-convergence:pfet_g5v0d10v5/4:tt_025C_1v28` with its measured currents, and exits 1. Three such rows stand on `signoff/pending` today, all pfet_g5v0d10v5 stacks of about 11 fA that differ from the sample by 0.77 to 0.93%. `.ci/run` passes only when the misses of the default matrix are exactly the `miss:stack-` rows of `signoff/pending`.
 
 `build/stacks/report.txt` gives, for each section, supply and temperature, the S_n and Xs of every flavour and depth beside the paper's S_x2 < 1/8, S_x3 < 1/20 and S_x4 < 1/45, which are reported and are not pass marks. It also gives the currents of every all-off stack by terminal and the node order verdicts. Each section has two figures, `nodes_SECTION.png` (node voltages of the deepest all-off stacks) and `xs_SECTION.png` (Xs per vector, grouped by the number of on devices). The user guide page `doc/stacks.rst` shows them.
 
@@ -106,6 +108,6 @@ The all-off vector of each stack deeper than one is judged for node order, as in
 
 ## Checks and CI
 
-`bash .ci/run` installs the Python environment, runs `make test`, builds the libraries afresh, runs `signoff run signoff/pileguard.toml` whole, prints `signoff/pending`, and fails when signoff fails or an accuracy row (`acc_*`) stands on the pending list. It needs the machine's ngspice, OpenSTA, Yosys and signoff.
+`bash .ci/run` installs the Python environment, runs `make test`, builds the libraries afresh, runs the default stack matrix twice (the second time wholly from the cache, which must write the same bytes), runs `signoff run signoff/pileguard.toml` whole, prints `signoff/pending`, and fails when signoff fails or an accuracy row (`acc_*`) stands on the pending list. It needs the machine's ngspice, OpenSTA, Yosys and signoff.
 
 Design decisions and the faults found before the first line was written are in `doc/design_review.rst`.
