@@ -29,7 +29,12 @@ def table(rows):
 
 
 def write(frame, path, header=()):
-    """The table as CSV, after one '# ' comment line for each entry of header."""
+    """The long table as CSV, after one '# ' comment line for each entry of header."""
+    return write_rows(frame, path, header, COLUMNS)
+
+
+def write_rows(frame, path, header=(), columns=None):
+    """Any table as CSV after its '# ' header lines, in the order of columns where they are given."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
@@ -37,20 +42,7 @@ def write(frame, path, header=()):
             if "\n" in line:
                 raise ValueError(f"a header line of {path.name} holds a line break")
             stream.write(f"# {line}\n")
-        frame.to_csv(stream, index=False, columns=COLUMNS, lineterminator="\n")
-    return path
-
-
-def write_rows(frame, path, header=()):
-    """Any table as CSV after its '# ' header lines, for tables that are not the long results table."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as stream:
-        for line in header:
-            if "\n" in line:
-                raise ValueError(f"a header line of {path.name} holds a line break")
-            stream.write(f"# {line}\n")
-        frame.to_csv(stream, index=False, lineterminator="\n")
+        frame.to_csv(stream, index=False, columns=columns, lineterminator="\n")
     return path
 
 

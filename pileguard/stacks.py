@@ -67,27 +67,22 @@ def stack_instance(label, stack, vector):
     flavour, depth = stack.flavour, stack.depth
     if len(vector) != depth or set(vector) - {"0", "1"}:
         raise ValueError(f"vector {vector!r} is not {depth} gate levels of 0 and 1")
-    size = f"w={flavour.w:g} l={flavour.l:g}"
-    inner = [f"{label}_n{k}" for k in range(1, depth)]
-    lines = [f"* {label}: {stack.subject} vector {vector}"]
     if flavour.polarity == "n":
-        nodes = [f"{label}_d", *inner, f"{label}_s"]
-        lines += [f"v{label}_drn sup {label}_d dc 0",
-                  f"v{label}_src {label}_s 0 dc 0",
-                  f"v{label}_blk {label}_b 0 dc 0"]
-        for k, level in enumerate(vector):
-            gate = "sup" if level == "1" else "0"
-            lines.append(f"x{label}m{k + 1} {nodes[k]} {gate} {nodes[k + 1]} {label}_b {flavour.model} {size}")
-        probes = {"i_drain_a": f"i(v{label}_drn)", "i_source_a": f"i(v{label}_src)", "i_bulk_a": f"i(v{label}_blk)"}
+        top, bottom, body = f"{label}_d", f"{label}_s", f"{label}_b"
+        sources = {"i_drain_a": ("drn", "sup", top), "i_source_a": ("src", bottom, "0"), "i_bulk_a": ("blk", body, "0")}
     else:
-        nodes = [f"{label}_s", *inner, f"{label}_d"]
-        lines += [f"v{label}_src sup {label}_s dc 0",
-                  f"v{label}_well sup {label}_w dc 0",
-                  f"v{label}_drn {label}_d 0 dc 0"]
-        for k, level in enumerate(vector):
-            gate = "sup" if level == "1" else "0"
-            lines.append(f"x{label}m{k + 1} {nodes[k + 1]} {gate} {nodes[k]} {label}_w {flavour.model} {size}")
-        probes = {"i_source_a": f"i(v{label}_src)", "i_well_a": f"i(v{label}_well)", "i_drain_a": f"i(v{label}_drn)"}
+        top, bottom, body = f"{label}_s", f"{label}_d", f"{label}_w"
+        sources = {"i_source_a": ("src", "sup", top), "i_well_a": ("well", "sup", body), "i_drain_a": ("drn", bottom, "0")}
+    nodes = [top, *(f"{label}_n{k}" for k in range(1, depth)), bottom]
+
+    lines = [f"* {label}: {stack.subject} vector {vector}"]
+    lines += [f"v{label}_{name} {plus} {minus} dc 0" for name, plus, minus in sources.values()]
+    for k, level in enumerate(vector):
+        # Device k + 1 spans nodes k and k + 1, its drain on the supply side in an nfet stack
+        drain, source = (nodes[k], nodes[k + 1]) if flavour.polarity == "n" else (nodes[k + 1], nodes[k])
+        gate = "sup" if level == "1" else "0"
+        lines.append(f"x{label}m{k + 1} {drain} {gate} {source} {body} {flavour.model} w={flavour.w:g} l={flavour.l:g}")
+    probes = {quantity: f"i(v{label}_{name})" for quantity, (name, _, _) in sources.items()}
     for k in range(1, depth):
         probes[f"v_node{k}_v"] = f"v({label}_n{k})"
     return Instance(label, stack, vector, lines, probes)
@@ -266,7 +261,8 @@ def analyse(config, planned, outcomes):
 def sample_plan(config):
     """One deck per section at the convergence sample's tight options, holding the all-off vector of every stack.
 
-    The whole matrix fails every stepping method at such options, so the sample holds 10 devices per flavour.
+    The deck is kept small, because at tight tolerances the design review saw the whole matrix deck fall back to a
+    transient operating point.
     """
     fine = dataclasses.replace(config, options=convergence.FINE_OPTIONS)
     stacks = [Stack(FLAVOURS[name], depth) for name in config.devices for depth in config.depths]

@@ -2,6 +2,7 @@
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from pileguard import config, stacks, states
@@ -10,6 +11,19 @@ from pileguard.cache import Cache
 ROOT = Path(__file__).resolve().parents[1]
 QUICK = ROOT / "tests" / "cases" / "configs" / "quick.toml"
 STACKS_QUICK = ROOT / "tests" / "cases" / "configs" / "stacks_quick.toml"
+
+
+def close(expected, rel=1e-9):
+    # Set abs=0, because the default absolute tolerance of approx is 1e-12, more than these currents
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+def at_nominal(frame, subject):
+    """Values of one subject at tt, 1.8 V and 25 C, indexed by vector and quantity."""
+    rows = frame[(frame.subject == subject) & (frame.section == "tt") & np.isclose(frame.supply_v, 1.8)
+                 & (frame.temp_c == 25)]
+    assert not rows.empty, f"no rows of {subject} at tt, 1.8 V, 25 C"
+    return rows.set_index(["vector", "quantity"])["value"]
 
 
 def copy_project(root):

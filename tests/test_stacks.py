@@ -1,29 +1,15 @@
 # Stack matrix
 import re
 
-import numpy as np
 import pytest
 
-from conftest import STACKS_QUICK
+from conftest import STACKS_QUICK, at_nominal, close
 from pileguard import cli, config, pending, pool, stacks, states
 from pileguard.devices import FLAVOURS
 from pileguard.pool import StudyError
 
 STEP = 10e-6
 CURRENT = 1e-16
-
-
-def close(expected, rel=1e-9):
-    # Set abs=0, because the default absolute tolerance of approx is 1e-12, more than these currents
-    return pytest.approx(expected, rel=rel, abs=0)
-
-
-def at_nominal(frame, subject):
-    """Values of one subject at tt, 1.8 V and 25 C, indexed by vector and quantity."""
-    rows = frame[(frame.subject == subject) & (frame.section == "tt") & np.isclose(frame.supply_v, 1.8)
-                 & (frame.temp_c == 25)]
-    assert not rows.empty, f"no rows of {subject} at tt, 1.8 V, 25 C"
-    return rows.set_index(["vector", "quantity"])["value"]
 
 
 # Node order rule, on the limits of the locked [node_order]

@@ -1,9 +1,9 @@
 # Cell states and stacking factor
 import re
 
-import numpy as np
 import pytest
 
+from conftest import at_nominal, close
 from pileguard import results, states
 
 
@@ -19,19 +19,6 @@ def test_rerun_is_served_from_cache(quick_run, session_cache, tmp_path):
 
 NFET = "nfet_01v8 w=0.65 l=0.15"
 PFET = "pfet_01v8_hvt w=1 l=0.15"
-
-
-def close(expected, rel=1e-9):
-    # Set abs=0, because the default absolute tolerance of approx is 1e-12, more than these currents
-    return pytest.approx(expected, rel=rel, abs=0)
-
-
-def at_nominal(frame, subject):
-    """Values of one subject at tt, 1.8 V and 25 C, indexed by vector and quantity."""
-    rows = frame[(frame.subject == subject) & (frame.section == "tt") & np.isclose(frame.supply_v, 1.8)
-                 & (frame.temp_c == 25)]
-    assert not rows.empty, f"no rows of {subject} at tt, 1.8 V, 25 C"
-    return rows.set_index(["vector", "quantity"])["value"]
 
 
 def test_reference_pfet_counts_its_well(quick_run):
