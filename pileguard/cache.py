@@ -37,6 +37,27 @@ def section_lines(text, section):
     return match[1].splitlines()
 
 
+def model_lines(path, section=None):
+    """The bytes of a model file and the lines of it, or of its named section, that may include other files."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError:
+        raise CacheError(f"model file not found: {path}") from None
+    text = data.decode(errors="replace")
+    if section is None:
+        return data, text.splitlines()
+    try:
+        return data, section_lines(text, section)
+    except CacheError:
+        raise CacheError(f"{path} has no section {section}") from None
+
+
+def target(folder, match):
+    """The file that a .lib or .include line names, and the section of a .lib line."""
+    return (Path(folder) / match[2]).resolve(), (match[3] if match[1].lower() == "lib" else None)
+
+
 def file_digest(path, section=None, seen=None):
     """SHA-256 of a model file's content and of every file that it, or its named section, includes."""
     # Memoize within one deck only, so that a file edited between two decks is read again
@@ -46,25 +67,12 @@ def file_digest(path, section=None, seen=None):
             raise CacheError(f"model file {path} includes itself")
         return seen[path, section]
     seen[path, section] = None
-    path = Path(path)
-    try:
-        data = path.read_bytes()
-    except OSError:
-        raise CacheError(f"model file not found: {path}") from None
-    text = data.decode(errors="replace")
-    if section is not None:
-        try:
-            lines = section_lines(text, section)
-        except CacheError:
-            raise CacheError(f"{path} has no section {section}") from None
-    else:
-        lines = text.splitlines()
+    data, lines = model_lines(path, section)
     digest = hashlib.sha256(data)
     for line in lines:
         match = reference(line)
         if match:
-            included = (path.parent / match[2]).resolve()
-            part = match[3] if match[1].lower() == "lib" else None
+            included, part = target(Path(path).parent, match)
             digest.update(f"\n{match[2]} {part or ''} {file_digest(str(included), part, seen)}".encode())
     seen[str(path), section] = digest.hexdigest()
     return seen[str(path), section]
@@ -76,24 +84,14 @@ def subckt_names(path, section=None, seen=None):
     if (str(path), section) in seen:
         return set()
     seen.add((str(path), section))
-    path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except OSError:
-        raise CacheError(f"model file not found: {path}") from None
-    try:
-        lines = section_lines(text, section) if section is not None else text.splitlines()
-    except CacheError:
-        raise CacheError(f"{path} has no section {section}") from None
     names = set()
-    for line in lines:
+    for line in model_lines(path, section)[1]:
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt":
             names.add(words[1].lower())
         match = reference(line)
         if match:
-            part = match[3] if match[1].lower() == "lib" else None
-            names |= subckt_names((path.parent / match[2]).resolve(), part, seen)
+            names |= subckt_names(*target(Path(path).parent, match), seen)
     return names
 
 
@@ -104,11 +102,8 @@ def expanded(deck_text, folder=None):
         lines.append(line)
         match = reference(line)
         if match:
-            target = Path(match[2])
-            if not target.is_absolute():
-                target = Path(folder or project_root()) / target
-            part = match[3] if match[1].lower() == "lib" else None
-            lines.append(f"* sha256 {file_digest(str(target.resolve()), part, seen)}")
+            included, part = target(folder or project_root(), match)
+            lines.append(f"* sha256 {file_digest(str(included), part, seen)}")
     return "\n".join(lines) + "\n"
 
 

@@ -336,6 +336,7 @@ def report(frame, orders, sample, config):
              "of the all-off vector (the paper's equation 3 with W_tot = n W). Leakage is the current from the",
              "supply-side terminals only: an nfet's top drain, a pfet's top source and n-well. Currents in fA.",
              "The paper's bounds (section 3.1) stand beside the measured S_n; they are reported, not pass marks."]
+    limits = configmod.tolerances()
     frame = frame[frame.study == STUDY]
     table = frame.set_index(["subject", "vector", "section", "supply_v", "temp_c", "quantity"])["value"]
     depths = [depth for depth in config.depths if depth > 1]
@@ -381,14 +382,14 @@ def report(frame, orders, sample, config):
             # Node order of the all-off stacks
             at = orders[(orders.section == section) & (orders.supply_v == supply) & (orders.temp_c == temp)]
             lines.append("")
-            lines.append(f"Node order of the all-off stacks (steps of at least {configmod.tolerances()['node_order']['min_step_v']:g} V "
-                         f"and a channel current above {configmod.tolerances()['node_order']['min_current_a']:g} A are judged)")
+            lines.append(f"Node order of the all-off stacks (steps of at least {limits['node_order']['min_step_v']:g} V "
+                         f"and a channel current above {limits['node_order']['min_current_a']:g} A are judged)")
             lines.append(f"{'stack':20} {'verdict':11} {'least step uV':>13} {'channel fA':>10}  steps from the supply side, V")
             for _, order in at.iterrows():
                 lines.append(f"{order.subject:20} {order.verdict:11} {order.least_step_v * 1e6:13.4g} {femto(order.i_channel_a)}  {order.steps_v}")
                 if order.verdict != PASS:
                     lines.append(f"{'':20} {order.reason}")
-    bound = configmod.tolerances()["convergence"]
+    bound = limits["convergence"]
     lines += ["", f"Convergence sample: every all-off stack again in one small deck per section at {convergence.FINE_OPTIONS},",
               f"held to {bound['relative']:.1%} where the sample's current is above {bound['floor_a']:g} A",
               f"{'stack':20} {'section':7} {'supply_v':>8} {'temp_c':>6} {'main_fA':>12} {'fine_fA':>12} {'error':>9}  verdict"]
