@@ -99,21 +99,51 @@ def stacks_study(arguments, outputs):
     return 1 if missed else 0
 
 
+def diff_study(arguments, outputs):
+    from . import diff
+
+    studies = [arguments.study_only] if arguments.study_only else list(diff.STUDIES)
+    return diff.command(arguments.before, arguments.after, studies, arguments.expect, outputs)
+
+
 # Each study owns these folders under build/; they are removed before it runs
 STUDIES = {
     "cells": (cells_study, ("cells", "verilog")),
     "lib": (lib_study, ("cells", "verilog", "lib")),
     "convergence": (convergence_study, ("cells", "verilog")),
     "stacks": (stacks_study, ("stacks",)),
+    "diff": (diff_study, ("diff",)),
+}
+HELP = {
+    "cells": "every input state of every configured cell",
+    "lib": "the cells study, input capacitance and the Liberty of each written corner",
+    "convergence": "the cells study and its convergence sample",
+    "stacks": "the stack matrix",
+    "diff": "the stack matrix and the cells study under two configurations, and every quantity that moved",
 }
 
 
+def parser():
+    top = argparse.ArgumentParser(prog="pileguard", description="Leakage and stacking-factor bench for sky130 cells")
+    commands = top.add_subparsers(dest="study", required=True, metavar="STUDY")
+    for name in sorted(STUDIES):
+        command = commands.add_parser(name, help=HELP[name], description=HELP[name])
+        if name == "diff":
+            command.add_argument("before", metavar="BEFORE.toml", help="configuration laid over configs/default.toml")
+            command.add_argument("after", metavar="AFTER.toml", help="configuration laid over configs/default.toml")
+            command.add_argument("--study", dest="study_only", choices=["cells", "stacks"],
+                                 help="run and compare one study only")
+            command.add_argument("--expect", choices=["same", "moved"], default="same",
+                                 help="exit 0 when nothing moved (same, the default) or when something moved (moved); "
+                                      "an unpaired row fails either")
+        else:
+            command.add_argument("--config", action="append", default=[], metavar="FILE",
+                                 help="configuration laid over configs/default.toml; may be given more than once")
+    return top
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="pileguard", description="Leakage and stacking-factor bench for sky130 cells")
-    parser.add_argument("study", choices=sorted(STUDIES))
-    parser.add_argument("--config", action="append", default=[], metavar="FILE",
-                        help="configuration laid over configs/default.toml; may be given more than once")
-    arguments = parser.parse_args(argv)
+    arguments = parser().parse_args(argv)
     study, folders = STUDIES[arguments.study]
 
     # Run the study, stopping the pool on SIGINT or SIGTERM
@@ -123,6 +153,9 @@ def main(argv=None):
                 return study(arguments, outputs)
         except (ConfigError, CacheError, RunError, StudyError, OSError, ValueError) as error:
             print(f"pileguard {arguments.study}: error: {error}", file=sys.stderr)
+            # The diff keeps 1 for a move, so any failure of its runs or inputs is 2, as diff's own
+            if arguments.study == "diff":
+                return 2
             return 1 if isinstance(error, (RunError, StudyError)) else 2
         except Interrupted as interrupted:
             print(interrupted.line(arguments.study), file=sys.stderr, flush=True)

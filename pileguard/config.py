@@ -6,12 +6,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import kit, ngspice
 from .devices import DEPTHS, FLAVOURS
 from .errors import ConfigError
 
-KEYS = {"model_file", "sections", "supplies", "temperatures", "options", "cells", "devices", "lib_corners", "deck",
-        "pool", "stacks"}
+KEYS = {"model_file", "sections", "supplies", "temperatures", "options", "ngbehavior", "cells", "devices",
+        "lib_corners", "deck", "pool", "stacks"}
 TABLES = {"deck": {"max_instances", "max_devices"}, "pool": {"workers"}, "stacks": {"depths", "temperatures"}}
 # A deck is kept under this many devices: each costs about 0.67 MB in ngspice, and two decks run at once
 DEVICE_LIMIT = 2500
@@ -79,6 +79,13 @@ class RunConfig:
     depths: tuple
     stack_temperatures: tuple
     max_devices: int
+    ngbehavior: str
+    # Why the configuration breaks the characterisation rule, empty when it keeps it
+    outside_rule: str
+
+    def spiceinit(self):
+        """The .spiceinit text of every deck of this configuration."""
+        return ngspice.spiceinit(self.ngbehavior)
 
     def points(self):
         """Operating points of one section, in deck order: temperature outer, supply inner."""
@@ -105,8 +112,12 @@ def merged(base, override, source):
     return result
 
 
-def load(paths=(), overrides=None, root=None):
-    """The default configuration with each file of paths and then the overrides laid over it."""
+def load(paths=(), overrides=None, root=None, characterisation=True):
+    """The default configuration with each file of paths and then the overrides laid over it.
+
+    A configuration for characterisation must keep gmin at 1e-18 or below. The diff loads its configurations with
+    characterisation=False, which takes a larger gmin and names the broken rule in outside_rule.
+    """
     root = Path(root or project_root())
     data = merged({}, read_toml(root / "configs" / "default.toml"), "configs/default.toml")
     name = "default"
@@ -115,7 +126,7 @@ def load(paths=(), overrides=None, root=None):
         name = Path(path).stem
     if overrides:
         data = merged(data, overrides, "command line")
-    return build(data, name, root)
+    return build(data, name, root, characterisation)
 
 
 def option_pairs(text):
@@ -150,14 +161,23 @@ def option_pairs(text):
     return pairs
 
 
-def characterisation_options(text):
-    """The options text, refused unless it holds gmin at or below 1e-18, the rule of every characterisation."""
+def checked_options(text):
+    """The options text and, where it breaks the characterisation rule on gmin, why; empty when it keeps it."""
     pairs = option_pairs(text)
+    options = " ".join(word for word, _ in pairs.values())
     if "gmin" not in pairs:
-        raise ConfigError(f"options {text!r} must set gmin to {GMIN_LIMIT:g} or below; ngspice's own 1e-12 swamps the leakage")
+        return options, f"options {text!r} must set gmin to {GMIN_LIMIT:g} or below; ngspice's own 1e-12 swamps the leakage"
     if pairs["gmin"][1] > GMIN_LIMIT:
-        raise ConfigError(f"options {text!r} must set gmin to {GMIN_LIMIT:g} or below")
-    return " ".join(word for word, _ in pairs.values())
+        return options, f"options {text!r} must set gmin to {GMIN_LIMIT:g} or below"
+    return options, ""
+
+
+def compatibility_mode(data):
+    value = data.get("ngbehavior", "hsa")
+    if value not in ngspice.NGBEHAVIORS:
+        raise ConfigError(f"ngbehavior {value!r}: the bench runs 'hsa', the kit's recommended compatibility mode, "
+                          "or 'none', ngspice's own mode")
+    return value
 
 
 def value_list(data, key):
@@ -249,7 +269,7 @@ def described_cells(names, root):
             raise ConfigError(f"cell {name!r} is not described in {path}")
 
 
-def build(data, name, root):
+def build(data, name, root, characterisation=True):
     missing = {"model_file", "sections", "supplies", "temperatures", "options", "cells", "devices"} - set(data)
     if missing:
         raise ConfigError(f"configuration lacks {sorted(missing)[0]!r}")
@@ -301,13 +321,16 @@ def build(data, name, root):
     if max_devices >= DEVICE_LIMIT:
         raise ConfigError(f"deck.max_devices = {max_devices}: a deck must stay under {DEVICE_LIMIT} devices, "
                           "because each costs about 0.67 MB in ngspice and two decks run at once")
+    options, broken = checked_options(data["options"])
+    if broken and characterisation:
+        raise ConfigError(broken)
     return RunConfig(
         name=name,
         model_file=model_file,
         sections=sections,
         supplies=tuple(supplies),
         temperatures=tuple(temperatures),
-        options=characterisation_options(data["options"]),
+        options=options,
         cells=cells,
         lib_corners=lib_corners,
         max_instances=whole_number(deck, "deck", "max_instances", 60),
@@ -316,4 +339,6 @@ def build(data, name, root):
         depths=depths,
         stack_temperatures=stack_temperatures,
         max_devices=max_devices,
+        ngbehavior=compatibility_mode(data),
+        outside_rule=broken,
     )

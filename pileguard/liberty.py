@@ -22,6 +22,8 @@ def signoff_corners(root=None):
 
 def written_corners(config, root=None):
     """The signoff corners that the configuration writes, each checked against its operating points."""
+    if config.outside_rule:
+        raise ConfigError(f"{config.outside_rule}; a configuration outside the characterisation rule writes no Liberty")
     known = signoff_corners(root)
     chosen = []
     for name in config.lib_corners:

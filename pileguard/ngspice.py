@@ -7,11 +7,20 @@ import shutil
 import subprocess
 from pathlib import Path
 
-SPICEINIT = """set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-set numdgt=10
-"""
+# ngspice's compatibility modes that a configuration may name: the kit's recommended hsa, or none for ngspice's own
+NGBEHAVIORS = ("hsa", "none")
+
+
+def spiceinit(ngbehavior):
+    """The .spiceinit of every run: the compatibility mode, one thread and ten printed digits."""
+    if ngbehavior not in NGBEHAVIORS:
+        raise ValueError(f"ngbehavior {ngbehavior!r} is not one of {', '.join(NGBEHAVIORS)}")
+    mode = [] if ngbehavior == "none" else [f"set ngbehavior={ngbehavior}"]
+    return "\n".join(mode + ["set ng_nomodcheck", "set num_threads=1", "set numdgt=10"]) + "\n"
+
+
+# The .spiceinit of the default configuration
+SPICEINIT = spiceinit("hsa")
 
 # Lines that make a run worthless whatever ngspice's exit status. A normal ff log warns of a
 # negative Eta0, so warnings as such are not refused.
@@ -89,12 +98,12 @@ def parse_log(text, expected, returncode=0):
     return {key: values[key] for key in expected}
 
 
-def run(text, expected, folder):
-    """Run one deck in its own folder with one thread, and return its pg values."""
+def run(text, expected, folder, init):
+    """Run one deck in its own folder with one thread under the .spiceinit text init, and return its pg values."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(init)
     environment = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
     if not shutil.which("ngspice"):
         raise RunError(["ngspice is not on PATH"])

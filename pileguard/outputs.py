@@ -22,6 +22,7 @@ def configuration_digest(config, root=None):
         "supplies": config.supplies,
         "temperatures": config.temperatures,
         "options": config.options,
+        "ngbehavior": config.ngbehavior,
         "cells": config.cells,
         "lib_corners": config.lib_corners,
         "max_instances": config.max_instances,

@@ -61,7 +61,7 @@ def deck(config, corner, cells):
                         subcircuits="".join(cellmod.subckt_text(cell) for cell in cells),
                         instances=lines + "\n", step="1p", stop=f"{FALL_AT + WINDOW:g}n", max_step="5p",
                         measures="\n".join(measures))
-    return decks.Deck(f"pincap-{corner['name']}", text, tuple(expected)), placed
+    return decks.Deck(f"pincap-{corner['name']}", text, tuple(expected), config.spiceinit()), placed
 
 
 def run(config, corners, cells, cache=None):

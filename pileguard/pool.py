@@ -31,11 +31,11 @@ def say(text):
     print(text, file=sys.stdout, flush=True)
 
 
-def simulate(index, text, expected, folder):
+def simulate(index, deck, folder):
     # Worker body: one run folder and one ngspice thread per job
     start = time.monotonic()
     try:
-        return index, ngspice.run(text, expected, folder), None, time.monotonic() - start
+        return index, ngspice.run(deck.text, deck.expected, folder, deck.init), None, time.monotonic() - start
     except ngspice.RunError as error:
         return index, None, str(error), time.monotonic() - start
     except OSError as error:
@@ -59,7 +59,7 @@ def run_decks(decks, workers=2, cache=None, label="decks"):
     cache.check()
     runs = project_root() / "build" / "runs"
     version = ngspice.version_line()
-    outcomes = [Outcome(deck, deck_key(deck.text, ngspice.SPICEINIT, version)) for deck in decks]
+    outcomes = [Outcome(deck, deck_key(deck.text, deck.init, version)) for deck in decks]
 
     # Serve what the cache holds
     for outcome in outcomes:
@@ -75,7 +75,7 @@ def run_decks(decks, workers=2, cache=None, label="decks"):
     # Run the rest, storing each result as it arrives
     done = len(outcomes) - len(waiting)
     if waiting:
-        jobs = (delayed(simulate)(index, outcome.deck.text, outcome.deck.expected, runs / outcome.key[:16])
+        jobs = (delayed(simulate)(index, outcome.deck, runs / outcome.key[:16])
                 for index, outcome in enumerate(waiting))
         results = None
         try:

@@ -122,7 +122,7 @@ def stack_deck(config, section, part, instances):
         points="\n".join(decks.control(points, instances)))
     expected = tuple(f"{instance.label}_{quantity}_p{index}" for index in range(len(points))
                      for instance in instances for quantity in instance.probes)
-    return decks.Deck(f"stacks-{section}-{part}", text, expected)
+    return decks.Deck(f"stacks-{section}-{part}", text, expected, config.spiceinit())
 
 
 def plan(config):
@@ -292,6 +292,14 @@ def compare_sample(config, frame, sampled, outcomes):
                              "temp_c": float(temp), "main_a": main, "fine_a": fine,
                              "verdict": NOT_JUDGED if verdict is None else (PASS if verdict else FAIL)})
     return pd.DataFrame(rows, columns=SAMPLE_COLUMNS)
+
+
+def matrix(config, cache=None):
+    """The long table and the node order of the matrix alone, without the convergence sample, with each deck's outcome."""
+    planned = plan(config)
+    outcomes = pool.run_decks([deck for *_, deck in planned], config.workers, cache, label="stacks")
+    frame, orders = analyse(config, planned, outcomes)
+    return frame, orders, outcomes
 
 
 def run(config, cache=None):

@@ -83,7 +83,7 @@ def leakage_deck(config, section, cells, part, instances):
         points="\n".join(decks.control(points, instances)))
     expected = tuple(f"{i.label}_{quantity}_p{index}" for index in range(len(points))
                      for i in instances for quantity in i.probes)
-    return decks.Deck(f"cells-{section}-{part}", text, expected)
+    return decks.Deck(f"cells-{section}-{part}", text, expected, config.spiceinit())
 
 
 def plan(config, cells):

@@ -12,8 +12,8 @@ rload sup 0 1meg
 op
 .endc
 .end
-""", ("i0_i_vpwr_a_p0", "i0_i_vpb_a_p0"))
-UNCACHED = Deck("pool-test-uncached", DECK.text.replace("1meg", "2meg"), DECK.expected)
+""", ("i0_i_vpwr_a_p0", "i0_i_vpb_a_p0"), ngspice.SPICEINIT)
+UNCACHED = Deck("pool-test-uncached", DECK.text.replace("1meg", "2meg"), DECK.expected, ngspice.SPICEINIT)
 VALUES = {"i0_i_vpwr_a_p0": 3.2606729816e-14, "i0_i_vpb_a_p0": -6.245004514e-17}
 
 

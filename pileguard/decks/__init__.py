@@ -7,10 +7,11 @@ from importlib import resources
 
 @dataclass(frozen=True)
 class Deck:
-    """Deck text and the keys of every pg line that its log must hold."""
+    """Deck text, the keys of every pg line that its log must hold, and the .spiceinit text it runs under."""
     name: str
     text: str
     expected: tuple
+    init: str
 
 
 def template(name):
