@@ -8,7 +8,7 @@ import numpy as np
 import pandas as pd
 
 from . import config as configmod
-from . import results
+from . import pool, results
 
 KEYS = ("study", "subject", "vector", "section", "supply_v", "temp_c", "quantity")
 # Key columns whose values a configuration lists; where a list changed, its values are paired one to one
@@ -304,15 +304,46 @@ def changed_keys(before, after):
             if field.name not in skip and getattr(before, field.name) != getattr(after, field.name)]
 
 
-def run_study(study, config):
-    """The long table of one study under one configuration, and its deck outcomes."""
+def plan_study(study, config):
+    """The decks of one study under one configuration, and the function that makes its long table of their outcomes."""
+    from . import cells as cellmod
     from . import stacks, states
 
     if study == "cells":
-        _, frame, outcomes = states.run(config)
-    else:
-        frame, _, outcomes = stacks.matrix(config)
-    return frame, outcomes
+        cell_list = cellmod.load_cells(config.cells)
+        planned = states.plan(config, cell_list)
+        return [deck for *_, deck in planned], lambda outcomes: states.analyse(config, cell_list, planned, outcomes)
+    planned = stacks.plan(config)
+    return [deck for *_, deck in planned], lambda outcomes: stacks.analyse(config, planned, outcomes)[0]
+
+
+def run_sides(studies, configs):
+    """The long table of each study under each configuration, and per side its decks and how many it ran.
+
+    Every deck of both sides goes to one pool, so that both workers stay busy. A deck that both sides hold runs once,
+    under the side that lists it first, and serves the other.
+    """
+    plans = {(study, side): plan_study(study, configs[side]) for study in studies for side in configs}
+    unique, where = [], {}
+    for (study, side), (decks, _) in plans.items():
+        for deck in decks:
+            if (deck.text, deck.init) not in where:
+                where[deck.text, deck.init] = len(unique), side
+                unique.append(dataclasses.replace(deck, name=f"{side} {deck.name}"))
+    workers = min(config.workers for config in configs.values())
+    outcomes = pool.run_decks(unique, workers, label="diff")
+
+    tables, counts = {}, {side: [0, 0, 0] for side in configs}
+    for (study, side), (decks, analyse) in plans.items():
+        mine = []
+        for deck in decks:
+            index, owner = where[deck.text, deck.init]
+            mine.append(outcomes[index])
+            counts[side][0] += 1
+            counts[side][1] += owner == side and not outcomes[index].cached
+            counts[side][2] += owner != side
+        tables[study, side] = analyse(mine)
+    return tables, counts
 
 
 def si(value, unit):
@@ -420,14 +451,7 @@ def command(before_path, after_path, studies, expect, outputs):
     changes = changed_keys(configs["before"], configs["after"])
     print(f"diff: keys that differ: {', '.join(changes) or 'none'}", flush=True)
 
-    tables, decks = {}, {"before": [], "after": []}
-    for name in studies:
-        for side in ("before", "after"):
-            print(f"diff: {name} under the {side} configuration, {before_path if side == 'before' else after_path}",
-                  flush=True)
-            frame, outcomes = run_study(name, configs[side])
-            tables[name, side] = frame
-            decks[side] += outcomes
+    tables, decks = run_sides(studies, configs)
 
     parts = []
     pairing_lines = []
@@ -450,11 +474,11 @@ def command(before_path, after_path, studies, expect, outputs):
     heading += [f"the {side} configuration is outside the characterisation rule: {configs[side].outside_rule}"
                 for side in configs if configs[side].outside_rule]
     text = report(result, studies, heading)
-    ran = {side: sum(not outcome.cached for outcome in decks[side]) for side in decks}
     moved, unpaired, duplicate = len(result.moved()), len(result.unpaired()), len(result.duplicates())
+    sides = "; ".join(f"{side} {total} decks ({ran} run" + (f", {shared} the same as before's" if shared else "") + ")"
+                      for side, (total, ran, shared) in decks.items())
     text += (f"\ndiff: {len(result.compared)} quantities compared, {moved} moved, {unpaired} unpaired, "
-             f"{duplicate} matched twice; before {len(decks['before'])} decks ({ran['before']} run), after "
-             f"{len(decks['after'])} decks ({ran['after']} run), {time.monotonic() - start:.1f} s\n")
+             f"{duplicate} matched twice; {sides}; {time.monotonic() - start:.1f} s\n")
 
     folder = outputs.folder("diff")
     stamp = [heading[0]]

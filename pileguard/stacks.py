@@ -294,14 +294,6 @@ def compare_sample(config, frame, sampled, outcomes):
     return pd.DataFrame(rows, columns=SAMPLE_COLUMNS)
 
 
-def matrix(config, cache=None):
-    """The long table and the node order of the matrix alone, without the convergence sample, with each deck's outcome."""
-    planned = plan(config)
-    outcomes = pool.run_decks([deck for *_, deck in planned], config.workers, cache, label="stacks")
-    frame, orders = analyse(config, planned, outcomes)
-    return frame, orders, outcomes
-
-
 def run(config, cache=None):
     """The long table, the node order of every all-off stack and the convergence sample, with every deck's outcome."""
     planned = plan(config)

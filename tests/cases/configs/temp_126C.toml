@@ -1,0 +1,2 @@
+# A temperature one degree above the specification's range
+temperatures = [25, 126]

@@ -1,0 +1,2 @@
+# A key that no configuration has
+temperature = [25]
