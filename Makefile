@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 # Run the package of this tree, also in a patched copy whose editable install points elsewhere
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv cells lib stacks convergence samples doc-figures test signoff clean
+.PHONY: all venv cells lib stacks convergence samples doc-figures diff-pairs test signoff clean
 
 all: lib
 
@@ -39,6 +39,24 @@ doc-figures:
 	mkdir -p doc/figures
 	cp build/stacks/*.png doc/figures/
 	head -n 1 build/stacks/report.txt
+
+# The configuration pairs of doc/diff.rst, BEFORE:AFTER under configs/diff/
+DIFF_PAIRS := section_tt:section_ff temp_025C:temp_100C reltol_1e-4:reltol_1e-5 gmin_1e-18:gmin_1e-21 \
+	gmin_1e-18:gmin_1e-12 ngbehavior_hsa:ngbehavior_none models_combined:models_ngspice
+
+# Run every pair on the default cells and stacks, keep each build/diff, and write doc/diff_pairs.rst from them
+diff-pairs: venv
+	rm -rf build/diff-pairs
+	mkdir -p build/diff-pairs
+	for pair in $(DIFF_PAIRS); do \
+		before=$${pair%%:*}; after=$${pair##*:}; status=0; \
+		$(PY) -m pileguard diff configs/diff/$$before.toml configs/diff/$$after.toml || status=$$?; \
+		[ $$status -le 1 ] || exit $$status; \
+		cp -r build/diff build/diff-pairs/$$before--$$after; \
+	done
+	$(PY) -m pileguard.diffdoc --run "make diff-pairs at commit $$(git describe --always --dirty)" \
+		$(foreach pair,$(DIFF_PAIRS),build/diff-pairs/$(subst :,--,$(pair))) > build/diff-pairs/diff_pairs.rst
+	cp build/diff-pairs/diff_pairs.rst doc/diff_pairs.rst
 
 test: venv
 	$(PY) -m pytest

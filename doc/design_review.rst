@@ -91,9 +91,13 @@ Covered by: ``pileguard cells`` prints each deck's run time and the number of de
 Second review
 -------------
 
-A second reading of the architecture, with no simulation, found one more case. It holds for the architecture as written and is the rule that the diff must follow when it is built.
+A second reading of the architecture, with no simulation, found one more case. It holds for the architecture as written and is the rule that the diff follows.
 
-Case 1, the diff's join. Two configurations differ in their kit, and the later kit's lowest hd header voltage is 1.35 V, so its supplies are 1.80 and 1.35 V where the earlier run has 1.80 and 1.28 V. A join on every key column but the changed one keeps ``supply_v`` as a key, so no reduced-supply row finds a partner, those rows vanish, and the diff exits 0 when the 1.80 V rows agree. Leaving ``supply_v`` out of the join instead pairs each quantity four ways, 1.80 V against 1.35 V among them. One changed entry in the lists of sections or temperatures does the same, and a test with one value per list cannot see it. The diff must pair the values of the changed key one to one, join on every other key with an outer join, refuse a duplicate match, and exit non-zero with a list of every unpaired row. The diff is not built yet, and the case stands in the ``unbuilt:diff`` row of ``signoff/pending``.
+Case 1, the diff's join. Two configurations differ in their kit, and the later kit's lowest hd header voltage is 1.35 V, so its supplies are 1.80 and 1.35 V where the earlier run has 1.80 and 1.28 V. A join on every key column but the changed one keeps ``supply_v`` as a key, so no reduced-supply row finds a partner, those rows vanish, and the diff exits 0 when the 1.80 V rows agree. Leaving ``supply_v`` out of the join instead pairs each quantity four ways, 1.80 V against 1.35 V among them. One changed entry in the lists of sections or temperatures does the same, and a test with one value per list cannot see it. The diff must pair the values of the changed key one to one, join on every other key with an outer join, refuse a duplicate match, and exit non-zero with a list of every unpaired row.
+
+Fix: ``pileguard diff`` pairs the listed values of the section, the supply and the temperature one to one, a value found in both lists with itself and the rest in the order the files list them. It joins every other key with an outer join, lists every row that finds no partner or two, and exits 1 when there is one.
+
+Covered by: ``tests/test_diff.py::test_reduced_supply_pairs_one_to_one`` compares two made-up tables under ``tests/cases/diff/``, with supplies of 1.80 and 1.28 V before and 1.80 and 1.35 V after, and expects each quantity compared exactly once, 1.28 V only with 1.35 V. ``test_changed_temperature_in_a_list_of_three`` does the same for -40, 25 and 100 C against -40, 25 and 125 C. ``test_duplicate_match_refused_with_the_row_named``, ``test_unpaired_value_names_its_rows`` and ``test_row_missing_on_one_side_is_unpaired`` expect the row named and a status of 1.
 
 Repairs after the first landing
 -------------------------------

@@ -24,7 +24,7 @@ LARGEST = 5
 
 COMPARED_COLUMNS = ["study", "subject", "vector", "quantity", "class", "section_before", "section_after",
                     "supply_before_v", "supply_after_v", "temp_before_c", "temp_after_c", "picked_before",
-                    "picked_after", "before", "after", "change", "change_unit", "limit", "decided_by", "moved"]
+                    "picked_after", "before", "after", "change", "change_unit", "limit", "decided_by", "over", "moved"]
 UNMATCHED_COLUMNS = ["study", "side", "kind", "subject", "vector", "section", "supply_v", "temp_c", "quantity",
                      "class", "reason"]
 
@@ -51,6 +51,8 @@ class Verdict:
     unit: str
     limit: str
     decided_by: str
+    # The move in multiples of the tolerance that decided it
+    over: float
 
 
 @dataclass
@@ -225,7 +227,7 @@ def compare(before, after, pairings, tolerances):
                          "picked_before": row["picked_b"], "picked_after": row["picked_a"],
                          "before": row["value_b"], "after": row["value_a"], "change": verdict.change,
                          "change_unit": verdict.unit, "limit": verdict.limit, "decided_by": verdict.decided_by,
-                         "moved": verdict.moved})
+                         "over": verdict.over, "moved": verdict.moved})
     unmatched = pd.concat(lost) if lost else pd.DataFrame(columns=[*UNMATCHED_COLUMNS, "order"])
     unmatched = unmatched.assign(first=unmatched["side"] != "before").sort_values(["first", "order"], kind="stable")
     unmatched = unmatched[UNMATCHED_COLUMNS].reset_index(drop=True)
@@ -268,10 +270,11 @@ def judge(klass, before, after, tolerances, supply=None):
     delta = after - before
     if kind == "voltage":
         limit = bound["absolute_v"]
-        return Verdict(abs(delta) > limit, 1e3 * delta, "mV", f"{limit * 1e3:g} mV", "absolute")
+        return Verdict(abs(delta) > limit, 1e3 * delta, "mV", f"{limit * 1e3:g} mV", "absolute", times(delta, limit))
     share = bound["relative"] * abs(before)
     if kind == "ratio":
-        return Verdict(abs(delta) > share, percent(before, after), "%", f"{bound['relative']:.0%}", "relative")
+        return Verdict(abs(delta) > share, percent(before, after), "%", f"{bound['relative']:.0%}", "relative",
+                       times(delta, share))
     if klass == "power":
         if supply is None or not supply > 0:
             raise DiffError(f"a power needs its supply for the floor, not {supply!r}")
@@ -279,14 +282,21 @@ def judge(klass, before, after, tolerances, supply=None):
     else:
         floor, unit = bound["floor_a"], "A"
     return Verdict(abs(delta) > max(share, floor), percent(before, after), "%",
-                   f"{bound['relative']:.0%} or {floor:.3g} {unit}", "relative" if share >= floor else "floor")
+                   f"{bound['relative']:.0%} or {floor:.3g} {unit}", "relative" if share >= floor else "floor",
+                   times(delta, max(share, floor)))
+
+
+def times(delta, limit):
+    """The size of a change in multiples of its limit."""
+    if limit > 0:
+        return abs(delta) / limit
+    return 0.0 if delta == 0 else math.inf
 
 
 def largest(moved, count=LARGEST):
-    """The count moves of largest size, each class in its own unit; equal sizes keep table order."""
-    ranked = moved.assign(size=moved["change"].abs(), rank=np.arange(len(moved)))
-    return ranked.sort_values(["size", "rank"], ascending=[False, True], kind="stable").head(count).drop(
-        columns=["size", "rank"])
+    """The count largest moves, each measured in multiples of its limit; equal moves keep table order."""
+    ranked = moved.assign(rank=np.arange(len(moved)))
+    return ranked.sort_values(["over", "rank"], ascending=[False, True], kind="stable").head(count).drop(columns="rank")
 
 
 def pairings_of(study, before, after):
@@ -384,7 +394,7 @@ def move_line(row):
         where += f" -> {row['section_after']}, {row['supply_after_v']:.2f} V, {row['temp_after_c']:g} C"
     change = change_text(row["change"], row["change_unit"])
     return (f"{row['subject']}{vector} {row['quantity']} at {where}: {shown(row['before'], row['class'])} -> "
-            f"{shown(row['after'], row['class'])}, {change}{picked} (limit {row['limit']})")
+            f"{shown(row['after'], row['class'])}, {change}{picked}, {row['over']:.3g} times its limit of {row['limit']}")
 
 
 def counts(result, study):
@@ -473,24 +483,30 @@ def command(before_path, after_path, studies, expect, outputs):
                f"keys that differ: {', '.join(changes) or 'none'}", *pairing_lines]
     heading += [f"the {side} configuration is outside the characterisation rule: {configs[side].outside_rule}"
                 for side in configs if configs[side].outside_rule]
-    text = report(result, studies, heading)
-    moved, unpaired, duplicate = len(result.moved()), len(result.unpaired()), len(result.duplicates())
-    sides = "; ".join(f"{side} {total} decks ({ran} run" + (f", {shared} the same as before's" if shared else "") + ")"
-                      for side, (total, ran, shared) in decks.items())
-    text += (f"\ndiff: {len(result.compared)} quantities compared, {moved} moved, {unpaired} unpaired, "
-             f"{duplicate} matched twice; {sides}; {time.monotonic() - start:.1f} s\n")
-
-    folder = outputs.folder("diff")
-    stamp = [heading[0]]
-    results.write_rows(result.moved(), folder / "moved.csv", stamp, COMPARED_COLUMNS)
-    results.write_rows(result.compared, folder / "compared.csv", stamp, COMPARED_COLUMNS)
-    results.write_rows(result.unmatched, folder / "unpaired.csv", stamp, UNMATCHED_COLUMNS)
-    (folder / "report.txt").write_text(text)
+    text = report(result, studies, heading) + "\n" + summary(result, decks, time.monotonic() - start)
+    write(result, outputs.folder("diff"), heading[0], text)
     print(text, end="")
     code = status(result, expect)
     if expect == "moved" and code:
         print("diff: expected something to move with every row paired, and that is not what was found")
     return code
+
+
+def summary(result, decks, seconds):
+    """The last line of the report: counts, the decks of each side and the run time."""
+    moved, unpaired, duplicate = len(result.moved()), len(result.unpaired()), len(result.duplicates())
+    sides = "; ".join(f"{side} {total} decks ({ran} run" + (f", {shared} the same as before's" if shared else "") + ")"
+                      for side, (total, ran, shared) in decks.items())
+    return (f"diff: {len(result.compared)} quantities compared, {moved} moved, {unpaired} unpaired, "
+            f"{duplicate} matched twice; {sides}; {seconds:.1f} s\n")
+
+
+def write(result, folder, stamp, text):
+    """The tables and the report of a diff, each table after the report's first line."""
+    results.write_rows(result.moved(), folder / "moved.csv", [stamp], COMPARED_COLUMNS)
+    results.write_rows(result.compared, folder / "compared.csv", [stamp], COMPARED_COLUMNS)
+    results.write_rows(result.unmatched, folder / "unpaired.csv", [stamp], UNMATCHED_COLUMNS)
+    (folder / "report.txt").write_text(text)
 
 
 def outputs_digest(config):

@@ -8,7 +8,7 @@ from joblib import Parallel, delayed
 from joblib.externals.loky.process_executor import TerminatedWorkerError
 
 from . import ngspice
-from .cache import Cache, deck_key
+from .cache import Cache, CacheError, deck_key
 from .config import project_root
 from .interrupt import Interrupted
 
@@ -60,6 +60,14 @@ def run_decks(decks, workers=2, cache=None, label="decks"):
     runs = project_root() / "build" / "runs"
     version = ngspice.version_line()
     outcomes = [Outcome(deck, deck_key(deck.text, deck.init, version)) for deck in decks]
+
+    # Refuse two different decks under one key, since the entry of one would be served as the other's
+    first = {}
+    for outcome in outcomes:
+        other = first.setdefault(outcome.key, outcome)
+        if (other.deck.text, other.deck.init) != (outcome.deck.text, outcome.deck.init):
+            raise CacheError(f"stale cache entry: decks {other.deck.name} and {outcome.deck.name} differ and share the "
+                             f"cache key {outcome.key[:16]}, so one would be served the other's values")
 
     # Serve what the cache holds
     for outcome in outcomes:

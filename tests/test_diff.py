@@ -203,16 +203,21 @@ def test_missing_tolerance_refused(tmp_path):
 
 # Largest moves
 
-@pytest.mark.parametrize("changes", [[5.0, -20.0, 10.0, 1.5], [1.5, 10.0, -20.0, 5.0]])
-def test_largest_moves_in_either_order(changes):
-    moved = pd.DataFrame({"subject": [f"s{change}" for change in changes], "change": changes})
+@pytest.mark.parametrize("over", [[5.0, 20.0, 10.0, 1.5], [1.5, 10.0, 20.0, 5.0]])
+def test_largest_moves_in_either_order(over):
+    moved = pd.DataFrame({"subject": [f"s{size}" for size in over], "over": over})
     picked = diff.largest(moved, count=3)
-    assert list(picked.change) == [-20.0, 10.0, 5.0]
+    assert list(picked.over) == [20.0, 10.0, 5.0]
 
 
 def test_equal_moves_keep_table_order():
-    moved = pd.DataFrame({"subject": ["a", "b", "c"], "change": [3.0, -3.0, 3.0]})
+    moved = pd.DataFrame({"subject": ["a", "b", "c"], "over": [3.0, 3.0, 3.0]})
     assert list(diff.largest(moved, count=2).subject) == ["a", "b"]
+
+
+@pytest.mark.parametrize("before, after, over", [(100, 103, 3.0), (50, 53, 3.0), (50, 50, 0.0)])
+def test_move_in_multiples_of_its_limit(before, after, over):
+    assert judge("current", before * FEMTO, after * FEMTO, TOLERANCES).over == pytest.approx(over)
 
 
 # Exit status

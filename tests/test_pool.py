@@ -66,3 +66,16 @@ def test_dead_worker_fails_the_study(tmp_path, monkeypatch):
     monkeypatch.setattr(pool, "Parallel", dying)
     with pytest.raises(pool.StudyError, match="a worker of the pool test decks died"):
         pool.run_decks([UNCACHED], cache=Cache(tmp_path / "cache"), label="pool test")
+
+
+def test_decks_sharing_a_key_refused(cache, monkeypatch):
+    # Give every deck one key, as a key that leaves out a changed line would
+    monkeypatch.setattr(pool, "deck_key", lambda text, init, version: "0" * 64)
+    with pytest.raises(pool.CacheError, match="stale cache entry: decks pool-test and pool-test-uncached differ"):
+        pool.run_decks([DECK, UNCACHED], cache=cache, label="pool test")
+
+
+def test_identical_decks_may_share_a_key(cache):
+    store(cache, VALUES)
+    outcomes = pool.run_decks([DECK, DECK], cache=cache, label="pool test")
+    assert [outcome.values for outcome in outcomes] == [VALUES, VALUES]

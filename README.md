@@ -23,8 +23,9 @@ Only the last line of `signoff run signoff/pileguard.toml` counts: the libraries
 | `pileguard lib` | the cells study, then input capacitance at each written corner | `build/lib/pileguard_CORNER.lib`, `build/lib/pincap.csv` |
 | `pileguard stacks` | off stacks one to four deep of six device flavours at every gate vector, section and supply | `build/stacks/stacks.csv`, `node_order.csv`, `convergence.csv`, `misses.txt`, `report.txt`, two figures per section |
 | `pileguard convergence` | the cells study, then a fixed sample of states as single-instance decks at `gmin=1e-21 reltol=1e-6` | `build/cells/convergence.txt` |
+| `pileguard diff BEFORE.toml AFTER.toml` | the stack matrix and the cells study under two configurations, and every quantity that moved | `build/diff/moved.csv`, `compared.csv`, `unpaired.csv`, `report.txt` |
 
-Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib`, `make stacks` and `make convergence`. Each study prints a line as each deck finishes, and exits non-zero when any deck failed or a check it owns was missed. `--config FILE` lays a configuration over `configs/default.toml` and may be repeated.
+Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib`, `make stacks` and `make convergence`. Each study prints a line as each deck finishes, and exits non-zero when any deck failed or a check it owns was missed. `--config FILE` lays a configuration over `configs/default.toml` and may be repeated. The diff takes its two configurations as arguments, and its exit status follows `diff`: 0 when nothing moved, 1 when something moved or a row is unpaired, 2 when a run or an input failed.
 
 ## Configuration
 
@@ -37,6 +38,7 @@ Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib`, `m
 | `supplies` | `nominal`, `reduced` | read from the hd Liberty headers at run time, or volts above 0 and up to 1.95 V |
 | `temperatures` | -40, 25, 100 | in C, refused outside -40 to 125 C |
 | `options` | `gmin=1e-18 reltol=1e-4` | the ngspice `.options` line, see below |
+| `ngbehavior` | `hsa` | ngspice's compatibility mode in `.spiceinit`: `hsa`, as the kit recommends, or `none` for ngspice's own mode |
 | `cells` | `inv_1`, `nand2_1` | names in `cells/sky130_fd_sc_hd.toml`, each once |
 | `lib_corners` | `tt_025C_1v80`, `tt_025C_1v28` | corners of `signoff/pileguard.limits.toml` that `pileguard lib` writes |
 | `devices` | the six flavours of the stack matrix | `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_hvt`, `nfet_g5v0d10v5`, `pfet_g5v0d10v5`, each once |
@@ -58,7 +60,7 @@ Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two 
 
 A study owns its folders under `build/` (`cells` and `verilog`, and `lib` for `pileguard lib`). It removes them before it runs and writes into `build/.staging/STUDY/`, whose folders take their place only when the study ends without an error. After a failed or refused run, none of that study's outputs is left. A study whose own check is missed, such as a convergence point outside its bound, still writes its report, names the miss there, and exits 1. `states.csv`, `pincap.csv`, `report.txt` and each library record the SHA-256 of the configuration that made them: the resolved keys, the content of the model sections and the cell descriptions.
 
-Results are cached in `build/cache/`, or in the folder that `PILEGUARD_CACHE` names. The key is the SHA-256 of the ngspice version line, the `.spiceinit` text and the deck text with the digest of every model file it includes, followed recursively through the named section. A changed model file, section, temperature, supply or option is therefore a miss. The cache folder must be writable before any deck runs. An entry is written under a temporary name and renamed. An entry that cannot be read, or holds anything but the deck text and finite numbers, stops the run with its file named, and so does an entry whose stored deck differs from the requested deck. A rerun with nothing changed is served wholly from the cache and writes byte-identical tables.
+Results are cached in `build/cache/`, or in the folder that `PILEGUARD_CACHE` names. The key is the SHA-256 of the ngspice version line, the `.spiceinit` text and the deck text with the digest of every model file it includes, followed recursively through the named section. A changed model file, section, temperature, supply or option is therefore a miss. The cache folder must be writable before any deck runs. An entry is written under a temporary name and renamed. An entry that cannot be read, or holds anything but the deck text and finite numbers, stops the run with its file named, and so does an entry whose stored deck differs from the requested deck, or two different decks of one run under one key. A rerun with nothing changed is served wholly from the cache and writes byte-identical tables.
 
 A study stopped by SIGINT or SIGTERM kills its workers together with their ngspice runs, starts no further deck, prints one line on standard error and exits with 128 plus the signal number (130 or 143). A second signal during the stop is ignored. Each ngspice is also started with a parent-death signal through Linux's `prctl`, so that it dies with a worker that is killed, and a deck fails when `prctl` cannot be set. Decks that finished before the signal stay in the cache, so a rerun starts with them.
 
@@ -102,12 +104,18 @@ The study also runs the all-off vector of every stack once more, in one small de
 
 `build/stacks/report.txt` gives, for each section, supply and temperature, the S_n and Xs of every flavour and depth beside the paper's S_x2 < 1/8, S_x3 < 1/20 and S_x4 < 1/45, which are reported and are not pass marks. It also gives the currents of every all-off stack by terminal and the node order verdicts. Each section has two figures, `nodes_SECTION.png` (node voltages of the deepest all-off stacks) and `xs_SECTION.png` (Xs per vector, grouped by the number of on devices). The user guide page `doc/stacks.rst` shows them.
 
+## Diff
+
+`pileguard diff BEFORE.toml AFTER.toml` lays each file over `configs/default.toml`, runs the stack matrix and the cells study under both (`--study cells` or `--study stacks` runs one), and compares the two long tables. The keys whose lists changed, such as the supplies 1.80 and 1.28 V against 1.80 and 1.35 V, are paired value by value: a value in both lists with itself, then the rest one to one in the order the files list them. Every other key is joined as it is, with an outer join. A row without a partner, or with two, is listed and fails the diff. Each quantity is held to the locked `[diff]` tolerances of its class: a current within 1% or 1 fA, whichever is larger (a power likewise, with 1 fA times the supply), a voltage within 1 mV, a ratio within 1%. `build/diff/moved.csv` lists every moved quantity with both values, its change and the limit that decided it. The diff accepts a configuration whose `gmin` breaks the characterisation rule, says so, and no such configuration can write Liberty. `--expect moved` makes a move the passing outcome, for a pair that must move.
+
+`configs/diff/` holds seven pairs, and `make diff-pairs` runs them all and writes their tables into `doc/diff_pairs.rst`. The user guide page `doc/diff.rst` explains the pairing and gives each pair's results.
+
 ## Liberty
 
 `pileguard lib` writes one library per corner of `lib_corners`, with the kit's cell names and LEF areas, pg pins, the function, input capacitance measured as charge over swing, one `leakage_power` group per input state with `related_pg_pin : VPWR` and the power from all supplies, and `cell_leakage_power` as the mean of the states. The libraries carry no timing tables yet. The committed samples in `lib/` are copies of `build/lib/` made by `make samples`, and signoff's `rebuilt` check holds them equal.
 
 ## Checks and CI
 
-`bash .ci/run` installs the Python environment, runs `make test`, builds the libraries afresh, runs the default stack matrix twice (the second time wholly from the cache, which must write the same bytes), runs `signoff run signoff/pileguard.toml` whole, prints `signoff/pending`, and fails when signoff fails or an accuracy row (`acc_*`) stands on the pending list. It needs the machine's ngspice, OpenSTA, Yosys and signoff.
+`bash .ci/run` installs the Python environment, runs `make test`, builds the libraries afresh, runs the default stack matrix twice (the second time wholly from the cache, which must write the same bytes), runs the diff of 25 C against 100 C on the default cells with `--expect moved`, runs `signoff run signoff/pileguard.toml` whole, prints `signoff/pending`, and fails when signoff fails or an accuracy row (`acc_*`) stands on the pending list. It needs the machine's ngspice, OpenSTA, Yosys and signoff.
 
 Design decisions and the faults found before the first line was written are in `doc/design_review.rst`.
