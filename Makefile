@@ -41,18 +41,22 @@ doc-figures:
 	head -n 1 build/stacks/report.txt
 
 # The configuration pairs of doc/diff.rst, BEFORE:AFTER under configs/diff/
-DIFF_PAIRS := section_tt:section_ff temp_025C:temp_100C reltol_1e-4:reltol_1e-5 gmin_1e-18:gmin_1e-21 \
-	gmin_1e-18:gmin_1e-12 ngbehavior_hsa:ngbehavior_none models_combined:models_ngspice
+DIFF_PAIRS := section_tt:section_ff temp_025C:temp_100C reltol_1e-4:reltol_1e-5 \
+	reltol_1e-4_flavour_decks:reltol_1e-5_flavour_decks gmin_1e-18:gmin_1e-21 gmin_1e-18:gmin_1e-12 \
+	ngbehavior_hsa:ngbehavior_none models_combined:models_ngspice
 
-# Run every pair on the default cells and stacks, keep each build/diff, and write doc/diff_pairs.rst from them
+# Run every pair on the default cells and stacks, keep each build/diff, and write doc/diff_pairs.rst from them.
+# A pair whose diff fails keeps its error in failed.txt, which the page gives in place of its tables.
 diff-pairs: venv
 	rm -rf build/diff-pairs
 	mkdir -p build/diff-pairs
 	for pair in $(DIFF_PAIRS); do \
-		before=$${pair%%:*}; after=$${pair##*:}; status=0; \
-		$(PY) -m pileguard diff configs/diff/$$before.toml configs/diff/$$after.toml || status=$$?; \
-		[ $$status -le 1 ] || exit $$status; \
-		cp -r build/diff build/diff-pairs/$$before--$$after; \
+		name=$$(echo $$pair | sed 's/:/--/'); status=0; \
+		$(PY) -m pileguard diff configs/diff/$${pair%%:*}.toml configs/diff/$${pair##*:}.toml \
+			2> build/diff-pairs/$$name.err || status=$$?; \
+		cat build/diff-pairs/$$name.err >&2; \
+		if [ $$status -le 1 ]; then cp -r build/diff build/diff-pairs/$$name; \
+		else mkdir build/diff-pairs/$$name && cp build/diff-pairs/$$name.err build/diff-pairs/$$name/failed.txt; fi; \
 	done
 	$(PY) -m pileguard.diffdoc --run "make diff-pairs at commit $$(git describe --always --dirty)" \
 		$(foreach pair,$(DIFF_PAIRS),build/diff-pairs/$(subst :,--,$(pair))) > build/diff-pairs/diff_pairs.rst

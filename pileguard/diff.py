@@ -147,6 +147,7 @@ def compare(before, after, pairings, tolerances):
     either side, is listed in the result's unmatched table and is not compared.
     """
     before, after = keyed(before, "before"), keyed(after, "after")
+    before_rows, after_rows = before, after
     lost = []
 
     # Map the paired columns of the before table onto the after table's values
@@ -178,26 +179,27 @@ def compare(before, after, pairings, tolerances):
                                         for value in after.loc[~known, column]]))
             after = after[known]
 
-    # A key that stands more than once on either side would pair one row with two
+    # A key that stands more than once on either side would pair one row with two; list every row of such a key
     left = before.rename(columns={column: f"{column}_before" for column in PAIRED})
     left = left.rename(columns={f"{column}_after": column for column in PAIRED})
-    for side, frame, other in (("before", left, after), ("after", after, left)):
-        twice = frame.duplicated(joined, keep=False)
-        if twice.any():
-            counts = frame[twice].groupby(joined)["order"].transform("size")
-            rows = frame[twice].copy()
+    tally = {side: frame.groupby(joined, dropna=False).size() for side, frame in (("before", left), ("after", after))}
+    doubled = tally["before"][tally["before"] > 1].index.union(tally["after"][tally["after"] > 1].index)
+    if len(doubled):
+        kept = {}
+        for side, frame, other in (("before", left, "after"), ("after", after, "before")):
+            keys = pd.MultiIndex.from_frame(frame[joined])
+            marked = keys.isin(doubled)
+            rows = frame[marked].copy()
             if side == "before":
                 rows[list(PAIRED)] = rows[[f"{column}_before" for column in PAIRED]].values
-            lost.append(unmatched_rows(rows, side, "duplicate",
-                                       [f"its key stands {count} times in the {side} table, so a row of the "
-                                        f"{'after' if side == 'before' else 'before'} table would match {count}"
-                                        for count in counts]))
-    duplicated = pd.concat([left[left.duplicated(joined, keep=False)][joined],
-                            after[after.duplicated(joined, keep=False)][joined]]).drop_duplicates()
-    if not duplicated.empty:
-        marks = pd.MultiIndex.from_frame(duplicated)
-        left = left[~pd.MultiIndex.from_frame(left[joined]).isin(marks)]
-        after = after[~pd.MultiIndex.from_frame(after[joined]).isin(marks)]
+            reasons = []
+            for key in keys[marked]:
+                mine, theirs = tally[side].get(key, 0), tally[other].get(key, 0)
+                reasons.append(f"its key stands {mine} {'time' if mine == 1 else 'times'} in the {side} table and "
+                               f"{theirs} in the {other} table, so a row would be matched more than once")
+            lost.append(unmatched_rows(rows, side, "duplicate", reasons))
+            kept[side] = frame[~marked]
+        left, after = kept["before"], kept["after"]
 
     # Outer join on every key: a row on one side only has no partner
     merged = left.merge(after, on=joined, how="outer", suffixes=("_b", "_a"), indicator=True, sort=False)
@@ -229,6 +231,12 @@ def compare(before, after, pairings, tolerances):
                          "change_unit": verdict.unit, "limit": verdict.limit, "decided_by": verdict.decided_by,
                          "over": verdict.over, "moved": verdict.moved})
     unmatched = pd.concat(lost) if lost else pd.DataFrame(columns=[*UNMATCHED_COLUMNS, "order"])
+
+    # Account for every row: each is compared once or listed
+    for side, count in (("before", len(before_rows)), ("after", len(after_rows))):
+        listed = int((unmatched["side"] == side).sum()) if len(unmatched) else 0
+        if len(compared) + listed != count:
+            raise DiffError(f"{count} rows of the {side} table, but {len(compared)} compared and {listed} listed")
     unmatched = unmatched.assign(first=unmatched["side"] != "before").sort_values(["first", "order"], kind="stable")
     unmatched = unmatched[UNMATCHED_COLUMNS].reset_index(drop=True)
     return Diff(pd.DataFrame(compared, columns=COMPARED_COLUMNS), unmatched)

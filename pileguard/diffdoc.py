@@ -66,7 +66,23 @@ def point(row, side):
     return f"{row[f'section_{side}']}, {row[f'supply_{side}_v']:.2f} V, {row[f'temp_{side}_c']:g} C"
 
 
+def failed_section(folder):
+    """The section of a pair whose diff stopped with status 2, from the error it printed."""
+    before, _, after = Path(folder).name.partition("--")
+    if not before or not after:
+        raise PageError(f"{folder}: the folder is not named BEFORE--AFTER")
+    error = [line for line in (Path(folder) / "failed.txt").read_text().splitlines() if line.strip()]
+    if not error:
+        raise PageError(f"{folder}/failed.txt holds no error")
+    title = f"``{before}`` against ``{after}``"
+    return [title, "-" * len(title), "", f"The diff of ``configs/diff/{before}.toml`` against "
+            f"``configs/diff/{after}.toml`` stopped with status 2 and compared nothing. It printed:", "", "::", "",
+            *[f"    {line}" for line in error[-6:]], ""]
+
+
 def section(folder):
+    if (Path(folder) / "failed.txt").is_file():
+        return failed_section(folder)
     (before, before_digest, after, after_digest), heading, summary, result = read_pair(folder)
     title = f"``{Path(before).stem}`` against ``{Path(after).stem}``"
     lines = [title, "-" * len(title), "",

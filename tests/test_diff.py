@@ -111,11 +111,15 @@ def test_duplicate_match_refused_with_the_row_named(side):
     result = diff.compare(frames["before"], frames["after"], {"supply_v": pairing}, TOLERANCES)
     print(diff.report(result, ["cells"]))
     duplicates = result.duplicates()
-    assert len(duplicates) == 2
-    assert set(duplicates.side) == {side}
+    other = "after" if side == "before" else "before"
+
+    # Both copies and the row of the other side that would match them are listed, and none is compared
+    assert list(duplicates.side).count(side) == 2 and list(duplicates.side).count(other) == 1
     assert set(duplicates.quantity) == {"xs"} and set(duplicates.supply_v) == {1.8}
-    assert duplicates.reason.str.contains("stands 2 times").all()
+    assert duplicates[duplicates.side == side].reason.str.contains(f"stands 2 times in the {side} table").all()
+    assert duplicates[duplicates.side == other].reason.str.contains(f"stands 1 time in the {other} table and 2 in").all()
     assert "xs" not in set(result.compared[result.compared.supply_before_v == 1.8].quantity)
+    assert len(result.compared) == 7
     assert diff.status(result, "same") == 1
 
 

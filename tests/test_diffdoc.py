@@ -79,3 +79,25 @@ def test_damaged_pair_folder_refused(tmp_path, capsys, damage, message):
     status, _, error = page(capsys, folder)
     assert status == 2
     assert message in error
+
+
+def test_failed_pair_gives_its_error(tmp_path, capsys):
+    folder = tmp_path / "reltol_a--reltol_b"
+    folder.mkdir()
+    (folder / "failed.txt").write_text("diff: keys that differ: options\npileguard diff: error: 1 of 12 decks failed:\n"
+                                       "  after stacks-ss-0 (run folder build/runs/0): gmin stepping failed\n")
+    status, text, _ = page(capsys, folder)
+    assert status == 0
+    assert "``reltol_a`` against ``reltol_b``" in text
+    assert "stopped with status 2 and compared nothing" in text
+    assert "    after stacks-ss-0 (run folder build/runs/0): gmin stepping failed" in text
+
+
+@pytest.mark.parametrize("name, text, message", [("nopair", "error\n", "not named BEFORE--AFTER"),
+                                                 ("a--b", "\n", "holds no error")])
+def test_failed_pair_without_its_error_refused(tmp_path, capsys, name, text, message):
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / "failed.txt").write_text(text)
+    status, _, error = page(capsys, folder)
+    assert status == 2 and message in error
