@@ -1,4 +1,4 @@
-/* pileguard_tt_025C_1v80: written by pileguard lib from its own ngspice runs (configs/default.toml, configuration sha256 71a892cf6cfd69f6d81ca665112cfab3f64a0ffc8806949a5211a9dab8f544db).
+/* pileguard_tt_025C_1v80: written by pileguard lib from its own ngspice runs (configs/default.toml, configuration sha256 7b52e17a2853897878cabbe2a471963e3a849c3cd9e971fc589e7036b6d759f9).
    Do not edit; run make lib. */
 library ("pileguard_tt_025C_1v80") {
   technology ("cmos");
