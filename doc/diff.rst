@@ -76,4 +76,37 @@ The pairs
                                                      library, at tt, ff and ss
 ==================================================  ================================================================
 
+What the pairs found
+--------------------
+
+The figures below come from the tables that follow, made by ``make diff-pairs`` at the commit that their first line names.
+
+- tt against ff moves 2430 of 3012 quantities. The off current of the pfet_01v8_hvt reference device, which sets the leakage of inv_1 at 1 and nand2_1 at 11, rises from 5.658 pA to 150.6 pA at 1.80 V and 100 C.
+- 25 C against 100 C moves 6756 of 8244 quantities, and no voltage of the cells.
+- ``reltol=1e-5`` makes the whole-matrix stack deck at ss fail. At 1.28 V ngspice's dynamic gmin stepping fails and its true gmin stepping then completes, and the bench refuses every run with a failed stepping, so that diff stops with status 2. With each flavour of the stack matrix in a deck of its own (``deck.max_devices = 98``) both sides converge, and 3 of 9036 quantities move. All three are pfet_g5v0d10v5 four-stack ratios at ss and 1.80 V, by 1.4 to 1.7%, the stack that also misses the convergence sample of the stack matrix.
+- ``gmin=1e-21`` moves nothing of 9036 quantities against the default ``gmin=1e-18``.
+- ngspice's own ``gmin=1e-12`` moves 6454 of 9036 quantities. nand2_1 at 00, tt, 1.80 V and 25 C reads 1.866 pA in place of 32.54 fA, since each junction then carries about 1.8 pA through gmin.
+- ngspice's own compatibility mode in place of ``hsa`` moves 1540 of 9036 quantities, none of them at tt. At ff and 1.80 V the pfet_01v8_hvt off current rises from 221.7 fA to 284.1 fA at 25 C (28.2%), and the Xs of the cells' states at 100 C moves by up to 21.6%. The cells' currents that move at ss move by 1.0 to 3.9%.
+- The kit's ngspice model library in place of the combined model file moves quantities at every section. At 1.80 V and 25 C the leakage of the cells' states falls by 5.1 to 44.8% at tt, rises by 140 to 321% at ff and falls by 41 to 71% at ss.
+
+Run times
+---------
+
+Each pair was run on an empty cache and then again from the cache it had filled, two pairs at a time on the eight-core machine, each diff with its two workers. The runs were made at commit ``f8df072``, and the pair with the flavour decks at ``231b541``. Their deck texts are those of the tables below.
+
+==================================================  ============  ============
+ Pair                                                empty cache   from cache
+==================================================  ============  ============
+ ``section_tt`` against ``section_ff``               32 s          5.0 s
+ ``temp_025C`` against ``temp_100C``                 100 s         6.7 s
+ ``reltol_1e-4`` against ``reltol_1e-5``             103 s         24 s
+ ``reltol_1e-4_flavour_decks`` against ``..._1e-5``  183 s         9.2 s
+ ``gmin_1e-18`` against ``gmin_1e-21``               84 s          4.4 s
+ ``gmin_1e-18`` against ``gmin_1e-12``               86 s          5.1 s
+ ``ngbehavior_hsa`` against ``ngbehavior_none``      99 s          5.4 s
+ ``models_combined`` against ``models_ngspice``      175 s         5.9 s
+==================================================  ============  ============
+
+The failed ``reltol_1e-5`` deck is never cached, so that pair runs it again each time. A cells deck took 25 to 31 s with the kit's ngspice model library and 6 to 9 s with the combined file.
+
 .. include:: diff_pairs.rst
