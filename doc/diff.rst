@@ -76,6 +76,8 @@ The pairs
                                                      library, at tt, ff and ss
 ==================================================  ================================================================
 
+``reltol_1e-4_flavour_decks`` against ``reltol_1e-5_flavour_decks`` repeats the ``reltol`` pair with each flavour of the stack matrix in a deck of its own, because the whole-matrix deck at ss fails at ``reltol=1e-5``.
+
 What the pairs found
 --------------------
 
@@ -92,20 +94,20 @@ The figures below come from the tables that follow, made by ``make diff-pairs`` 
 Run times
 ---------
 
-Each pair was run on an empty cache and then again from the cache it had filled, two pairs at a time on the eight-core machine, each diff with its two workers. The runs were made at commit ``f8df072``, and the pair with the flavour decks at ``231b541``. Their deck texts are those of the tables below.
+Each pair was run on an empty cache and then again from the cache it had filled, two pairs at a time on the eight-core machine (the flavour-deck pair alone), each diff with its two workers. The runs were made at commit ``f8df072``, and the pair with the flavour decks at ``231b541``. Their deck texts are those of the tables below.
 
-==================================================  ============  ============
- Pair                                                empty cache   from cache
-==================================================  ============  ============
- ``section_tt`` against ``section_ff``               32 s          5.0 s
- ``temp_025C`` against ``temp_100C``                 100 s         6.7 s
- ``reltol_1e-4`` against ``reltol_1e-5``             103 s         24 s
- ``reltol_1e-4_flavour_decks`` against ``..._1e-5``  183 s         9.2 s
- ``gmin_1e-18`` against ``gmin_1e-21``               84 s          4.4 s
- ``gmin_1e-18`` against ``gmin_1e-12``               86 s          5.1 s
- ``ngbehavior_hsa`` against ``ngbehavior_none``      99 s          5.4 s
- ``models_combined`` against ``models_ngspice``      175 s         5.9 s
-==================================================  ============  ============
+=====================================================================  ============  ============
+ Pair                                                                   empty cache   from cache
+=====================================================================  ============  ============
+ ``section_tt`` against ``section_ff``                                  32 s          5.0 s
+ ``temp_025C`` against ``temp_100C``                                    100 s         6.7 s
+ ``reltol_1e-4`` against ``reltol_1e-5``                                103 s         24 s
+ ``reltol_1e-4_flavour_decks`` against ``reltol_1e-5_flavour_decks``    183 s         9.2 s
+ ``gmin_1e-18`` against ``gmin_1e-21``                                  84 s          4.4 s
+ ``gmin_1e-18`` against ``gmin_1e-12``                                  86 s          5.1 s
+ ``ngbehavior_hsa`` against ``ngbehavior_none``                         99 s          5.4 s
+ ``models_combined`` against ``models_ngspice``                         175 s         5.9 s
+=====================================================================  ============  ============
 
 The failed ``reltol_1e-5`` deck is never cached, so that pair runs it again each time. A cells deck took 25 to 31 s with the kit's ngspice model library and 6 to 9 s with the combined file.
 

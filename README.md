@@ -108,7 +108,7 @@ The study also runs the all-off vector of every stack once more, in one small de
 
 `pileguard diff BEFORE.toml AFTER.toml` lays each file over `configs/default.toml`, runs the stack matrix and the cells study under both (`--study cells` or `--study stacks` runs one), and compares the two long tables. The keys whose lists changed, such as the supplies 1.80 and 1.28 V against 1.80 and 1.35 V, are paired value by value: a value in both lists with itself, then the rest one to one in the order the files list them. Every other key is joined as it is, with an outer join. A row without a partner, or with two, is listed and fails the diff. Each quantity is held to the locked `[diff]` tolerances of its class: a current within 1% or 1 fA, whichever is larger (a power likewise, with 1 fA times the supply), a voltage within 1 mV, a ratio within 1%. `build/diff/moved.csv` lists every moved quantity with both values, its change and the limit that decided it. The diff accepts a configuration whose `gmin` breaks the characterisation rule, says so, and no such configuration can write Liberty. `--expect moved` makes a move the passing outcome, for a pair that must move.
 
-`configs/diff/` holds seven pairs, and `make diff-pairs` runs them all and writes their tables into `doc/diff_pairs.rst`. The user guide page `doc/diff.rst` explains the pairing and gives each pair's results.
+`configs/diff/` holds eight pairs, and `make diff-pairs` runs them all and writes their tables into `doc/diff_pairs.rst`. The user guide page `doc/diff.rst` explains the pairing and gives each pair's results.
 
 ## Liberty
 
