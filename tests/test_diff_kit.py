@@ -1,11 +1,9 @@
 # Diff against the kit's own netlist
-import io
 import time
 
-import pandas as pd
 import pytest
 
-from pileguard import cli, config, decks, kit, ngspice, pool
+from pileguard import cli, config, decks, diffdoc, kit, ngspice, pool
 from pileguard.diff import COMPARED_COLUMNS
 
 CELL = "nand2_1"
@@ -19,12 +17,8 @@ NODES = {"A": "0", "B": "0", "VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR":
 
 
 def read_compared(path):
-    """A table written by the diff, after its '# ' header lines."""
-    lines = path.read_text().splitlines(keepends=True)
-    while lines and lines[0].startswith("# "):
-        lines.pop(0)
-    text = {"vector": str, "subject": str, "section_before": str, "section_after": str}
-    frame = pd.read_csv(io.StringIO("".join(lines)), dtype=text)
+    """A table written by the diff, read as the user guide's tables are."""
+    frame = diffdoc.read_table(path)
     assert list(frame.columns) == COMPARED_COLUMNS, f"{path.name} has columns {list(frame.columns)}"
     return frame
 
