@@ -9,6 +9,7 @@ import pandas as pd
 
 from . import config as configmod
 from . import pool, results
+from .outputs import configuration_digest
 
 KEYS = ("study", "subject", "vector", "section", "supply_v", "temp_c", "quantity")
 # Key columns whose values a configuration lists; where a list changed, its values are paired one to one
@@ -135,8 +136,7 @@ def keyed(frame, side):
 
 def unmatched_rows(frame, side, kind, reasons):
     rows = frame.assign(side=side, kind=kind, reason=reasons)
-    return rows[["study", "side", "kind", "subject", "vector", "section", "supply_v", "temp_c", "quantity", "class",
-                 "reason", "order"]]
+    return rows[[*UNMATCHED_COLUMNS, "order"]]
 
 
 def compare(before, after, pairings, tolerances):
@@ -485,7 +485,7 @@ def command(before_path, after_path, studies, expect, outputs):
     result = Diff(pd.concat([part.compared for part in parts], ignore_index=True),
                   pd.concat([part.unmatched for part in parts], ignore_index=True))
 
-    digests = {side: outputs_digest(configs[side]) for side in configs}
+    digests = {side: configuration_digest(configs[side]) for side in configs}
     heading = [f"pileguard diff, before {before_path} (sha256 {digests['before']}), after {after_path} "
                f"(sha256 {digests['after']})",
                f"keys that differ: {', '.join(changes) or 'none'}", *pairing_lines]
@@ -515,9 +515,3 @@ def write(result, folder, stamp, text):
     results.write_rows(result.compared, folder / "compared.csv", [stamp], COMPARED_COLUMNS)
     results.write_rows(result.unmatched, folder / "unpaired.csv", [stamp], UNMATCHED_COLUMNS)
     (folder / "report.txt").write_text(text)
-
-
-def outputs_digest(config):
-    from .outputs import configuration_digest
-
-    return configuration_digest(config)

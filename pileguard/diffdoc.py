@@ -6,23 +6,24 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import diff
+from . import diff, results
 
 HEADING = re.compile(r"^pileguard diff, before (\S+) \(sha256 ([0-9a-f]{64})\), after (\S+) \(sha256 ([0-9a-f]{64})\)$")
 SUMMARY = re.compile(r"^diff: \d+ quantities compared, .* (\d+\.\d) s$")
 SHOWN = 5
+TEXT = ("vector", "subject", "picked_before", "picked_after", "section_before", "section_after", "section")
 
 
 class PageError(ValueError):
     """A pair folder whose report or tables cannot be read."""
 
 
-def read_table(path):
-    if not path.is_file():
-        raise PageError(f"{path} is missing; run the pair again")
-    return pd.read_csv(path, comment="#", dtype={"vector": str, "subject": str, "picked_before": str,
-                                                 "picked_after": str, "section_before": str, "section_after": str,
-                                                 "section": str}, keep_default_na=False)
+def read_table(path, columns):
+    """A table of the diff, refused when it is missing or lacks one of columns."""
+    try:
+        return results.read_rows(path, columns, text=TEXT)
+    except FileNotFoundError:
+        raise PageError(f"{path} is missing; run the pair again") from None
 
 
 def read_pair(folder):
@@ -43,14 +44,14 @@ def read_pair(folder):
     summary = next((line for line in reversed(lines) if line.startswith("diff: ")), "")
     if not SUMMARY.match(summary):
         raise PageError(f"{report}: no summary line")
-    compared = read_table(folder / "compared.csv")
+    compared = read_table(folder / "compared.csv", diff.COMPARED_COLUMNS)
     compared["moved"] = compared["moved"].map({"True": True, "False": False, True: True, False: False})
     if compared["moved"].isna().any():
         raise PageError(f"{folder / 'compared.csv'}: a moved flag is neither True nor False")
     for column in ("before", "after", "change", "over", "supply_before_v", "supply_after_v", "temp_before_c",
                    "temp_after_c"):
         compared[column] = pd.to_numeric(compared[column], errors="raise")
-    unmatched = read_table(folder / "unpaired.csv")
+    unmatched = read_table(folder / "unpaired.csv", diff.UNMATCHED_COLUMNS)
     return match.groups(), heading, summary, diff.Diff(compared, unmatched)
 
 

@@ -47,17 +47,26 @@ def write_rows(frame, path, header=(), columns=None):
 
 
 def read(path):
-    """The table of a CSV written by write; its header lines are in frame.attrs['header']."""
+    """The long table of a CSV written by write; its header lines are in frame.attrs['header']."""
+    return read_rows(path, COLUMNS, text=("vector", "subject", "section"))
+
+
+def read_rows(path, columns, text=()):
+    """Any table written by write_rows, refused without one of columns; the columns of text are read as text, an
+    empty cell as the empty string."""
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"results table not found: {path}; run the study first")
+        raise FileNotFoundError(f"table not found: {path}; run the study first")
     lines = path.read_text().splitlines(keepends=True)
     header = []
     while lines and lines[0].startswith("# "):
         header.append(lines.pop(0)[2:].rstrip("\n"))
-    frame = pd.read_csv(io.StringIO("".join(lines)), dtype={"vector": str, "subject": str, "section": str})
-    missing = set(COLUMNS) - set(frame.columns)
+    frame = pd.read_csv(io.StringIO("".join(lines)), dtype={column: str for column in text})
+    missing = set(columns) - set(frame.columns)
     if missing:
         raise ValueError(f"{path} lacks columns {sorted(missing)}")
+    for column in text:
+        if column in frame.columns:
+            frame[column] = frame[column].fillna("")
     frame.attrs["header"] = header
     return frame

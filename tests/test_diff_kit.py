@@ -18,7 +18,7 @@ NODES = {"A": "0", "B": "0", "VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR":
 
 def read_compared(path):
     """A table written by the diff, read as the user guide's tables are."""
-    frame = diffdoc.read_table(path)
+    frame = diffdoc.read_table(path, COMPARED_COLUMNS)
     assert list(frame.columns) == COMPARED_COLUMNS, f"{path.name} has columns {list(frame.columns)}"
     return frame
 
