@@ -81,7 +81,9 @@ def stacks_study(arguments, outputs):
     results.write(frame, folder / "stacks.csv", [stamp])
     results.write_rows(orders, folder / "node_order.csv", [stamp])
     results.write_rows(sample, folder / "convergence.csv", [stamp])
-    text = f"{stamp}\n\n" + stacks.report(frame, orders, sample, config)
+    paths = stacks.current_paths(frame, config)
+    results.write_rows(paths, folder / "paths.csv", [stamp])
+    text = f"{stamp}\n\n" + stacks.report(frame, orders, paths, sample, config)
     (folder / "report.txt").write_text(text)
     print(text, end="")
     for path in figures.stack_figures(frame, orders, config, folder, stamp):

@@ -22,6 +22,7 @@ TOLERANCE = {"current": "current", "power": "current", "voltage": "voltage", "ra
 STUDIES = {"cells": "cell", "stacks": "stack"}
 # Moves printed per study and class
 LARGEST = 5
+RESOLUTIONS = (results.RESOLVED, results.BELOW, results.UNJUDGED)
 
 COMPARED_COLUMNS = ["study", "subject", "vector", "quantity", "class", "section_before", "section_after",
                     "supply_before_v", "supply_after_v", "temp_before_c", "temp_after_c", "picked_before",
@@ -100,11 +101,16 @@ def pair_values(before, after, column="value"):
 
 def check_table(frame, side):
     """Refuse a table that lacks a column, holds a value that is not a finite number or a quantity without a class."""
-    missing = [column for column in (*KEYS, "value", "class") if column not in frame.columns]
+    missing = [column for column in (*KEYS, "value", "class", "resolution") if column not in frame.columns]
     if missing:
         raise DiffError(f"the {side} table lacks the column {missing[0]}")
+    unknown = sorted(set(frame["resolution"]) - set(RESOLUTIONS))
+    if unknown:
+        raise DiffError(f"the {side} table holds resolution {unknown[0]!r}, which is not one of {', '.join(RESOLUTIONS)}")
+
+    # A ratio below resolution is left unformed, so only such a row may hold no number
     values = pd.to_numeric(frame["value"], errors="coerce")
-    bad = frame[~np.isfinite(values.astype(float))]
+    bad = frame[~np.isfinite(values.astype(float)) & ~(values.isna() & (frame["resolution"] == results.BELOW))]
     if not bad.empty:
         first = bad.iloc[0]
         raise DiffError(f"the {side} table holds {first['value']!r} for {describe(first)}, which is not a finite number")
@@ -220,7 +226,11 @@ def compare(before, after, pairings, tolerances):
         if row["class_b"] != row["class_a"]:
             raise DiffError(f"{describe({**row, 'section': row['section_before'], 'supply_v': row['supply_v_before'], 'temp_c': row['temp_c_before']})} "
                             f"is of class {row['class_b']} before and {row['class_a']} after")
-        verdict = judge(row["class_b"], row["value_b"], row["value_a"], tolerances, row["supply_v_before"])
+        below = [side for side, suffix in (("before", "_b"), ("after", "_a")) if row[f"resolution{suffix}"] == results.BELOW]
+        if below:
+            verdict = unresolved(row["class_b"], below)
+        else:
+            verdict = judge(row["class_b"], row["value_b"], row["value_a"], tolerances, row["supply_v_before"])
         compared.append({"study": row["study"], "subject": row["subject"], "vector": row["vector"],
                          "quantity": row["quantity"], "class": row["class_b"],
                          "section_before": row["section_before"], "section_after": row["section"],
@@ -292,6 +302,14 @@ def judge(klass, before, after, tolerances, supply=None):
     return Verdict(abs(delta) > max(share, floor), percent(before, after), "%",
                    f"{bound['relative']:.0%} or {floor:.3g} {unit}", "relative" if share >= floor else "floor",
                    times(delta, max(share, floor)))
+
+
+def unresolved(klass, sides):
+    """The verdict of a quantity below resolution on one side or both: never a move, and no change is formed."""
+    if klass not in TOLERANCE:
+        raise DiffError(f"class {klass!r} has no [diff] tolerance")
+    unit = "mV" if TOLERANCE[klass] == "voltage" else "%"
+    return Verdict(False, math.nan, unit, f"below resolution {' and '.join(sides)}", "resolution", math.nan)
 
 
 def times(delta, limit):
@@ -406,12 +424,13 @@ def move_line(row):
 
 
 def counts(result, study):
-    """Compared, moved, unpaired and duplicate rows of one study's table, by class."""
+    """Compared, moved, below resolution, unpaired and duplicate rows of one study's table, by class."""
     compared = result.compared[result.compared["study"] == study]
     unmatched = result.unmatched[result.unmatched["study"] == study]
     classes = sorted(set(compared["class"]) | set(unmatched["class"]), key=list(TOLERANCE).index)
     return [(klass, int((compared["class"] == klass).sum()),
              int(((compared["class"] == klass) & compared["moved"]).sum()),
+             int(((compared["class"] == klass) & (compared["decided_by"] == "resolution")).sum()),
              int(((unmatched["class"] == klass) & (unmatched["kind"] == "unpaired")).sum()),
              int(((unmatched["class"] == klass) & (unmatched["kind"] == "duplicate")).sum())) for klass in classes]
 
@@ -421,11 +440,12 @@ def report(result, studies, heading=()):
     lines = list(heading)
     for name in studies:
         study = STUDIES[name]
-        lines += ["", f"{name}: quantities compared, moved past the [diff] tolerance, unpaired and matched twice",
-                  f"  {'class':<9} {'compared':>9} {'moved':>7} {'unpaired':>9} {'duplicate':>10}"]
+        lines += ["", f"{name}: quantities compared, moved past the [diff] tolerance, below resolution on a side and",
+                  "so not judged, unpaired and matched twice",
+                  f"  {'class':<9} {'compared':>9} {'moved':>7} {'below':>7} {'unpaired':>9} {'duplicate':>10}"]
         rows = counts(result, study)
-        for klass, compared, moved, unpaired, duplicate in rows:
-            lines.append(f"  {klass:<9} {compared:>9} {moved:>7} {unpaired:>9} {duplicate:>10}")
+        for klass, compared, moved, below, unpaired, duplicate in rows:
+            lines.append(f"  {klass:<9} {compared:>9} {moved:>7} {below:>7} {unpaired:>9} {duplicate:>10}")
         if not rows:
             lines.append("  (no rows)")
         moved = result.moved()
@@ -503,9 +523,10 @@ def command(before_path, after_path, studies, expect, outputs):
 def summary(result, decks, seconds):
     """The last line of the report: counts, the decks of each side and the run time."""
     moved, unpaired, duplicate = len(result.moved()), len(result.unpaired()), len(result.duplicates())
+    below = int((result.compared["decided_by"] == "resolution").sum())
     sides = "; ".join(f"{side} {total} decks ({ran} run" + (f", {shared} the same as before's" if shared else "") + ")"
                       for side, (total, ran, shared) in decks.items())
-    return (f"diff: {len(result.compared)} quantities compared, {moved} moved, {unpaired} unpaired, "
+    return (f"diff: {len(result.compared)} quantities compared, {moved} moved, {below} below resolution, {unpaired} unpaired, "
             f"{duplicate} matched twice; {sides}; {seconds:.1f} s\n")
 
 

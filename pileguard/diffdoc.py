@@ -95,7 +95,7 @@ def section(folder):
     rows = []
     for name, study in diff.STUDIES.items():
         rows += [(name, *counts) for counts in diff.counts(result, study)]
-    lines += table(("study", "class", "compared", "moved", "unpaired", "duplicate"), rows) + [""]
+    lines += table(("study", "class", "compared", "moved", "below resolution", "unpaired", "duplicate"), rows) + [""]
 
     # The largest moves, in multiples of their limits
     moved = result.moved()

@@ -1,11 +1,14 @@
 # Long results table
 import io
+import math
 from pathlib import Path
 
 import pandas as pd
 
-COLUMNS = ["study", "subject", "vector", "section", "supply_v", "temp_c", "quantity", "value", "class"]
+COLUMNS = ["study", "subject", "vector", "section", "supply_v", "temp_c", "quantity", "value", "class", "resolution"]
 CLASSES = {"i": "current", "p": "power", "v": "voltage", "c": "capacitance"}
+# Resolution of a value: judged and above the solver's resolution, judged and below it, or not judged
+RESOLVED, BELOW, UNJUDGED = "resolved", "below", "-"
 
 
 def quantity_class(quantity):
@@ -17,9 +20,15 @@ def quantity_class(quantity):
     return CLASSES[prefix]
 
 
-def row(study, subject, vector, section, supply, temp, quantity, value):
+def row(study, subject, vector, section, supply, temp, quantity, value, resolution=UNJUDGED):
+    """One row of the long table. Only a value below resolution may be NaN, for a ratio that was not formed."""
+    if resolution not in (RESOLVED, BELOW, UNJUDGED):
+        raise ValueError(f"resolution {resolution!r} of {quantity} is not one of {RESOLVED}, {BELOW} or {UNJUDGED}")
+    if not math.isfinite(value) and resolution != BELOW:
+        raise ValueError(f"{quantity} of {subject} is {value!r}; only a value below resolution may be left unformed")
     return {"study": study, "subject": subject, "vector": vector, "section": section, "supply_v": float(supply),
-            "temp_c": float(temp), "quantity": quantity, "value": float(value), "class": quantity_class(quantity)}
+            "temp_c": float(temp), "quantity": quantity, "value": float(value), "class": quantity_class(quantity),
+            "resolution": resolution}
 
 
 def table(rows):
@@ -48,7 +57,7 @@ def write_rows(frame, path, header=(), columns=None):
 
 def read(path):
     """The long table of a CSV written by write; its header lines are in frame.attrs['header']."""
-    return read_rows(path, COLUMNS, text=("vector", "subject", "section"))
+    return read_rows(path, COLUMNS, text=("vector", "subject", "section", "resolution"))
 
 
 def read_rows(path, columns, text=()):

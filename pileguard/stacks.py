@@ -18,9 +18,16 @@ STUDY = "stack"
 PAPER_BOUNDS = {2: 1 / 8, 3: 1 / 20, 4: 1 / 45}
 PAPER_TEXT = {2: "1/8", 3: "1/20", 4: "1/45"}
 PASS, FAIL, NOT_JUDGED = "pass", "fail", "not judged"
+# A channel or per-device current under this share of its stack's supply current, or under the [node_order] current,
+# lies below the solver's resolution
+RELATIVE_RESOLUTION = 1e-5
+# A device at the channel end with a drain-source voltage under this limits the channel by that voltage, not by stacking
+STARVED_V = 160e-6
 SAMPLE_COLUMNS = ["subject", "section", "supply_v", "temp_c", "main_a", "fine_a", "verdict"]
 ORDER_COLUMNS = ["subject", "flavour", "depth", "section", "supply_v", "temp_c", "verdict", "i_channel_a",
                  "least_step_v", "steps_v", "reason"]
+PATH_COLUMNS = ["subject", "flavour", "depth", "section", "supply_v", "temp_c", "i_leak_a", "i_channel_a", "channel",
+                "i_body_a", "s_n", "s_n_channel", "channel_end_vds_v", "starved", "reason"]
 
 
 @dataclass(frozen=True)
@@ -62,17 +69,22 @@ def stack_instance(label, stack, vector):
     """One stack at one gate vector, each outer terminal through its own zero-volt source.
 
     nfet: top drain at the supply, bottom source and bulk at 0 V. pfet: top source and n-well at the supply,
-    bottom drain at 0 V. Node K lies between device K and device K + 1, counted from the supply side.
+    bottom drain at 0 V. Node K lies between device K and device K + 1, counted from the supply side. Each device's
+    bulk reaches the common bulk through a zero-volt source of its own, so that the common source gives the total
+    and each device's share is measured, not summed.
     """
     flavour, depth = stack.flavour, stack.depth
     if len(vector) != depth or set(vector) - {"0", "1"}:
         raise ValueError(f"vector {vector!r} is not {depth} gate levels of 0 and 1")
+    body = f"{label}_b" if flavour.polarity == "n" else f"{label}_w"
     if flavour.polarity == "n":
-        top, bottom, body = f"{label}_d", f"{label}_s", f"{label}_b"
+        top, bottom = f"{label}_d", f"{label}_s"
         sources = {"i_drain_a": ("drn", "sup", top), "i_source_a": ("src", bottom, "0"), "i_bulk_a": ("blk", body, "0")}
+        sources.update({f"i_bulk{k}_a": (f"blk{k}", f"{body}{k}", body) for k in range(1, depth + 1)})
     else:
-        top, bottom, body = f"{label}_s", f"{label}_d", f"{label}_w"
+        top, bottom = f"{label}_s", f"{label}_d"
         sources = {"i_source_a": ("src", "sup", top), "i_well_a": ("well", "sup", body), "i_drain_a": ("drn", bottom, "0")}
+        sources.update({f"i_well{k}_a": (f"well{k}", body, f"{body}{k}") for k in range(1, depth + 1)})
     nodes = [top, *(f"{label}_n{k}" for k in range(1, depth)), bottom]
 
     lines = [f"* {label}: {stack.subject} vector {vector}"]
@@ -81,7 +93,7 @@ def stack_instance(label, stack, vector):
         # Device k + 1 spans nodes k and k + 1, its drain on the supply side in an nfet stack
         drain, source = (nodes[k], nodes[k + 1]) if flavour.polarity == "n" else (nodes[k + 1], nodes[k])
         gate = "sup" if level == "1" else "0"
-        lines.append(f"x{label}m{k + 1} {drain} {gate} {source} {body} {flavour.model} w={flavour.w:g} l={flavour.l:g}")
+        lines.append(f"x{label}m{k + 1} {drain} {gate} {source} {body}{k + 1} {flavour.model} w={flavour.w:g} l={flavour.l:g}")
     probes = {quantity: f"i(v{label}_{name})" for quantity, (name, _, _) in sources.items()}
     for k in range(1, depth):
         probes[f"v_node{k}_v"] = f"v({label}_n{k})"
@@ -98,6 +110,84 @@ def leakage(stack, values):
 def channel(values):
     """Current through the channel, at the stack's source end, whose junction carries no bias."""
     return values["i_source_a"]
+
+
+def body_quantity(stack, device=None):
+    """The bulk current of an nfet stack or the n-well current of a pfet stack, of one device or of all."""
+    name = "bulk" if stack.flavour.polarity == "n" else "well"
+    return f"i_{name}{device or ''}_a"
+
+
+def levels(stack, supply, values):
+    """Voltages from the supply-side terminal through each internal node to the rail."""
+    return [supply, *(values[f"v_node{k}_v"] for k in range(1, stack.depth)), 0.0]
+
+
+@dataclass(frozen=True)
+class Resolution:
+    verdict: str
+    reason: str
+
+
+def judge_current(current, floor, voltage, min_step, what, setting):
+    """Below resolution when the current is under floor in size, or when the voltage that sets it is under min_step."""
+    if abs(current) < floor:
+        return Resolution(results.BELOW, f"{what} {current:.3g} A is under {floor:.3g} A")
+    if abs(voltage) < min_step:
+        return Resolution(results.BELOW, f"{what} is set by {setting} of {voltage:.3g} V, under {min_step:g} V")
+    return Resolution(results.RESOLVED, "")
+
+
+def resolution(stack, supply, values, min_current, min_step):
+    """The resolution of the channel current and of each device's bulk or well current at one operating point.
+
+    A current under the larger of min_current and RELATIVE_RESOLUTION of the stack's supply current is below
+    resolution. So is the channel current where any device's drain-source step is under min_step, because the
+    channel passes every device, and a device's bulk current where both of its junctions lie under min_step from
+    the bulk.
+    """
+    needed = {"i_source_a", body_quantity(stack), *(body_quantity(stack, k) for k in range(1, stack.depth + 1)),
+              *(f"v_node{k}_v" for k in range(1, stack.depth))}
+    needed.add("i_drain_a" if stack.flavour.polarity == "n" else "i_well_a")
+    missing = sorted(needed - set(values))
+    if missing:
+        raise ValueError(f"cannot judge the resolution of {stack.subject} without {missing[0]}")
+    numbers = [supply, min_current, min_step, *values.values()]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in numbers):
+        raise ValueError(f"cannot judge the resolution of {stack.subject} from {values!r} on {supply!r} V")
+    if not supply > 0 or not min_current > 0 or not min_step > 0:
+        raise ValueError(f"resolution needs a supply and limits above 0, not {supply!r} V, {min_current!r} A, {min_step!r} V")
+    floor = max(min_current, RELATIVE_RESOLUTION * abs(leakage(stack, values)))
+    voltages = levels(stack, supply, values)
+    steps = [high - low for high, low in zip(voltages, voltages[1:])]
+    bulk = 0.0 if stack.flavour.polarity == "n" else supply
+
+    least = min(steps, key=abs)
+    judged = {"i_source_a": judge_current(channel(values), floor, least, min_step, "channel current", "a device step")}
+    for device in range(1, stack.depth + 1):
+        bias = max(voltages[device - 1] - bulk, voltages[device] - bulk, key=abs)
+        quantity = body_quantity(stack, device)
+        judged[quantity] = judge_current(values[quantity], floor, bias, min_step, f"device {device} current {quantity}",
+                                         "a junction bias")
+    return judged
+
+
+def channel_end_vds(stack, supply, values):
+    """Drain-source voltage of the device at the channel end: the rail end of an nfet stack, the supply end of a pfet."""
+    voltages = levels(stack, supply, values)
+    if stack.flavour.polarity == "n":
+        return voltages[-2] - voltages[-1]
+    return voltages[0] - voltages[1]
+
+
+def starved(stack, supply, values):
+    """Why a stack deeper than one is starved, empty when it is not: its device at the channel end has under STARVED_V
+    across it, so the channel current measures that voltage and not stacking."""
+    vds = channel_end_vds(stack, supply, values)
+    if stack.depth == 1 or not abs(vds) < STARVED_V:
+        return ""
+    end = "bottom" if stack.flavour.polarity == "n" else "top"
+    return f"the {end} device has {vds * 1e6:.3g} uV across it, under {STARVED_V * 1e6:g} uV"
 
 
 def devices_of(flavour, depths):
@@ -207,21 +297,32 @@ def s_n(single, off_current):
     return off_current / single
 
 
+def channel_factor(single, single_judged, current, judged):
+    """S_n of the channel current and its resolution; NaN where either current lies below resolution."""
+    if results.BELOW in (single_judged.verdict, judged.verdict):
+        return math.nan, results.BELOW
+    if not single > 0 or not current > 0:
+        raise ValueError(f"the channel carries {single:g} A alone and {current:g} A in the stack, so its S_n is undefined")
+    return current / single, results.RESOLVED
+
+
 def analyse(config, planned, outcomes):
     """The long table of every stack and vector, and the node order of every all-off stack deeper than one."""
     limits = configmod.tolerances()["node_order"]
     rows, orders, problems = [], [], []
     for (section, _part, instances, _deck), outcome in zip(planned, outcomes):
         for index, (temp, supply) in enumerate(config.stack_points()):
-            def add(subject, vector, quantity, number):
-                rows.append(results.row(STUDY, subject, vector, section, supply, temp, quantity, number))
+            def add(subject, vector, quantity, number, resolved=results.UNJUDGED):
+                rows.append(results.row(STUDY, subject, vector, section, supply, temp, quantity, number, resolved))
 
             at = f"{section}, {supply:g} V, {temp:g} C"
-            measured, currents = {}, {}
+            measured, currents, resolutions = {}, {}, {}
             for instance in instances:
                 values = {quantity: outcome.values[f"{instance.label}_{quantity}_p{index}"] for quantity in instance.probes}
+                judged = resolution(instance.stack, supply, values, limits["min_current_a"], limits["min_step_v"])
                 for quantity, value in values.items():
-                    add(instance.stack.subject, instance.vector, quantity, value)
+                    add(instance.stack.subject, instance.vector, quantity, value,
+                        judged[quantity].verdict if quantity in judged else results.UNJUDGED)
                 # Record an all-on stack's supply current as its on current: it conducts, so it has no leakage or Xs
                 current = leakage(instance.stack, values)
                 if instance.stack.on_count(instance.vector) == instance.stack.depth:
@@ -229,23 +330,29 @@ def analyse(config, planned, outcomes):
                     continue
                 add(instance.stack.subject, instance.vector, "i_leak_a", current)
                 measured[instance.stack, instance.vector] = values
+                resolutions[instance.stack, instance.vector] = judged
                 currents.setdefault(instance.stack, {})[instance.vector] = current
 
             for stack, by_vector in currents.items():
                 single_stack = Stack(stack.flavour, 1)
                 single = currents[single_stack][single_stack.off_vector]
+                values = measured[stack, stack.off_vector]
+                single_values = measured[single_stack, single_stack.off_vector]
                 try:
                     xs = stacking(stack.depth, single, by_vector)
                     factor = s_n(single, by_vector[stack.off_vector])
+                    channel_s_n, channel_resolved = channel_factor(
+                        channel(single_values), resolutions[single_stack, single_stack.off_vector]["i_source_a"],
+                        channel(values), resolutions[stack, stack.off_vector]["i_source_a"])
                 except ValueError as error:
                     problems.append(f"{stack.subject} at {at}: {error}")
                     continue
                 for vector in stack.leaking():
                     add(stack.subject, vector, "xs", xs[vector])
                 add(stack.subject, stack.off_vector, "s_n", factor)
+                add(stack.subject, stack.off_vector, "s_n_channel", channel_s_n, channel_resolved)
 
                 if stack.depth > 1:
-                    values = measured[stack, stack.off_vector]
                     nodes = [values[f"v_node{k}_v"] for k in range(1, stack.depth)]
                     order = node_order(supply, nodes, channel(values), limits["min_step_v"], limits["min_current_a"])
                     orders.append({"subject": stack.subject, "flavour": stack.flavour.name, "depth": stack.depth,
@@ -256,6 +363,40 @@ def analyse(config, planned, outcomes):
     if problems:
         raise StudyError("stacks failed their checks:\n  " + "\n  ".join(problems))
     return results.table(rows), pd.DataFrame(orders, columns=ORDER_COLUMNS)
+
+
+def stack_values(table, stack, vector, section, supply, temp):
+    """The probed values of one stack at one vector and operating point, from the long table."""
+    probes = stack_instance("s0", stack, vector).probes
+    try:
+        return {quantity: float(table[stack.subject, vector, section, supply, temp, quantity]) for quantity in probes}
+    except KeyError as error:
+        raise ValueError(f"the stacks table lacks {error.args[0]}") from None
+
+
+def current_paths(frame, config):
+    """Supply, channel and body currents of every all-off stack with its S_n, channel S_n and the starved check."""
+    limits = configmod.tolerances()["node_order"]
+    frame = frame[frame.study == STUDY]
+    table = frame.set_index(["subject", "vector", "section", "supply_v", "temp_c", "quantity"])["value"]
+    rows = []
+    for section in config.sections:
+        for temp, supply in config.stack_points():
+            for name in config.devices:
+                for depth in config.depths:
+                    stack = Stack(FLAVOURS[name], depth)
+                    values = stack_values(table, stack, stack.off_vector, section, supply, temp)
+                    judged = resolution(stack, supply, values, limits["min_current_a"], limits["min_step_v"])["i_source_a"]
+                    why = starved(stack, supply, values)
+                    key = (stack.subject, stack.off_vector, section, supply, temp)
+                    rows.append({"subject": stack.subject, "flavour": name, "depth": depth, "section": section,
+                                 "supply_v": float(supply), "temp_c": float(temp),
+                                 "i_leak_a": float(table[(*key, "i_leak_a")]), "i_channel_a": channel(values),
+                                 "channel": judged.verdict, "i_body_a": values[body_quantity(stack)],
+                                 "s_n": float(table[(*key, "s_n")]), "s_n_channel": float(table[(*key, "s_n_channel")]),
+                                 "channel_end_vds_v": channel_end_vds(stack, supply, values), "starved": bool(why),
+                                 "reason": "; ".join(filter(None, [judged.reason, why]))})
+    return pd.DataFrame(rows, columns=PATH_COLUMNS)
 
 
 def sample_plan(config):
@@ -330,54 +471,92 @@ def femto(value):
     return f"{value * 1e15:10.4g}"
 
 
-def report(frame, orders, sample, config):
+def factor_text(value, resolved, bound, starving=False):
+    """S_n as printed: '*' where it is not below the paper's bound, 's' for a starved stack, 'below' below resolution."""
+    if resolved == results.BELOW:
+        return f" {'below':>8}  "
+    mark = ("*" if not value < bound else "") + ("s" if starving else "")
+    return f" {value:8.4f}{mark:<2}"
+
+
+def report(frame, orders, paths, sample, config):
     """Text report per section, supply and temperature."""
     lines = ["Stack matrix: S_n is the all-off current of an n-stack over the single device's, and Xs = n I_1 / I_n",
-             "of the all-off vector (the paper's equation 3 with W_tot = n W). Leakage is the current from the",
-             "supply-side terminals only: an nfet's top drain, a pfet's top source and n-well. Currents in fA.",
-             "The paper's bounds (section 3.1) stand beside the measured S_n; they are reported, not pass marks."]
+             "of the all-off vector (the paper's equation 3 with W_tot = n W). The supply current is the current from",
+             "the supply-side terminals only: an nfet's top drain, a pfet's top source and n-well. The channel current",
+             "is the current at the stack's source end (an nfet's bottom source, a pfet's top source), and S_n of the",
+             "channel is the channel current of the all-off stack over the single device's. Currents in fA.",
+             "The paper's bounds (section 3.1) stand beside the measured S_n; they are reported, not pass marks.",
+             f"A channel or per-device current under the larger of {configmod.tolerances()['node_order']['min_current_a']:g} A "
+             f"and {RELATIVE_RESOLUTION:g} of the stack's supply current,",
+             f"or set by a voltage under {configmod.tolerances()['node_order']['min_step_v']:g} V, is below resolution: "
+             "its raw value is printed and no ratio is formed from it."]
     limits = configmod.tolerances()
     frame = frame[frame.study == STUDY]
-    table = frame.set_index(["subject", "vector", "section", "supply_v", "temp_c", "quantity"])["value"]
+    table = frame.set_index(["subject", "vector", "section", "supply_v", "temp_c", "quantity"])
     depths = [depth for depth in config.depths if depth > 1]
     for section in config.sections:
         for temp, supply in config.stack_points():
             def value(stack, vector, quantity):
-                return float(table[stack.subject, vector, section, supply, temp, quantity])
+                return float(table["value"][stack.subject, vector, section, supply, temp, quantity])
 
+            def resolved(stack, vector, quantity):
+                return table["resolution"][stack.subject, vector, section, supply, temp, quantity]
+
+            here = paths[(paths.section == section) & (paths.supply_v == supply) & (paths.temp_c == temp)]
+            starving = set(here[here.starved.astype(bool)].subject)
             lines += ["", f"== {section}, {supply:.2f} V, {temp:g} C =="]
-            head = f"{'flavour':16} {'I_1':>10}" + "".join(f" {'S_' + str(d):>9}" for d in depths) \
-                + "".join(f" {'Xs_' + str(d):>8}" for d in depths)
-            lines.append(head)
-            lines.append(f"{'paper, S below':16} {'':>10}" + "".join(f" {PAPER_TEXT.get(d, '-'):>9}" for d in depths))
+            head = f"{'flavour':16} {'I_1':>10}" + "".join(f" {'S_' + str(d):>8}  " for d in depths) \
+                + "".join(f" {'chS_' + str(d):>8}  " for d in depths) + "".join(f" {'Xs_' + str(d):>8}" for d in depths)
+            lines.append(head.rstrip())
+            bounds = "".join(f" {PAPER_TEXT.get(d, '-'):>8}  " for d in depths)
+            lines.append((f"{'paper, S below':16} {'':>10}" + bounds + bounds).rstrip())
             for name in config.devices:
                 single = Stack(FLAVOURS[name], 1)
                 text = f"{name:16} {femto(value(single, single.off_vector, 'i_leak_a'))}"
-                for depth in depths:
-                    stack = Stack(FLAVOURS[name], depth)
-                    factor = value(stack, stack.off_vector, "s_n")
-                    mark = "" if factor < PAPER_BOUNDS.get(depth, math.inf) else "*"
-                    text += f" {factor:8.4f}{mark or ' '}"
+                for quantity in ("s_n", "s_n_channel"):
+                    for depth in depths:
+                        stack = Stack(FLAVOURS[name], depth)
+                        text += factor_text(value(stack, stack.off_vector, quantity),
+                                            resolved(stack, stack.off_vector, quantity),
+                                            PAPER_BOUNDS.get(depth, math.inf),
+                                            quantity == "s_n_channel" and stack.subject in starving)
                 for depth in depths:
                     stack = Stack(FLAVOURS[name], depth)
                     text += f" {value(stack, stack.off_vector, 'xs'):8.4g}"
-                lines.append(text)
-            lines.append("* not below the paper's bound")
+                lines.append(text.rstrip())
+            lines.append("* not below the paper's bound   b below resolution   s starved (see below)")
 
-            # Currents of the all-off stacks by terminal
+            # Currents of the all-off stacks by path
+            depth = max(config.depths)
             lines.append("")
-            lines.append(f"{'all-off stack':20} {'i_leak':>10} {'channel':>10} {'n-well':>10} {'bulk':>10} {'well share':>10}")
+            lines.append("Current paths of the all-off stacks, fA. Body is the nfet bulk into 0 V or the pfet n-well from the")
+            lines.append("supply, in all and per device from the supply side; a value marked b is below resolution.")
+            lines.append(f"{'all-off stack':20} {'supply':>10} {'channel':>11} {'body':>10}"
+                         + "".join(f" {'device ' + str(k):>11}" for k in range(1, depth + 1)))
             for name in config.devices:
-                for depth in config.depths:
-                    stack = Stack(FLAVOURS[name], depth)
-                    leak = value(stack, stack.off_vector, "i_leak_a")
-                    source = value(stack, stack.off_vector, "i_source_a")
-                    if stack.flavour.polarity == "p":
-                        well = value(stack, stack.off_vector, "i_well_a")
-                        lines.append(f"{stack.subject:20} {femto(leak)} {femto(source)} {femto(well)} {'':>10} {well / leak:10.3f}")
-                    else:
-                        bulk = value(stack, stack.off_vector, "i_bulk_a")
-                        lines.append(f"{stack.subject:20} {femto(leak)} {femto(source)} {'':>10} {femto(bulk)}")
+                for depth_here in config.depths:
+                    stack = Stack(FLAVOURS[name], depth_here)
+                    vector = stack.off_vector
+
+                    def shown(quantity):
+                        mark = "b" if resolved(stack, vector, quantity) == results.BELOW else " "
+                        return f"{femto(value(stack, vector, quantity))}{mark}"
+
+                    text = (f"{stack.subject:20} {femto(value(stack, vector, 'i_leak_a'))} {shown('i_source_a')} "
+                            f"{femto(value(stack, vector, body_quantity(stack)))}")
+                    text += "".join(f" {shown(body_quantity(stack, k))}" for k in range(1, depth_here + 1))
+                    lines.append(text.rstrip())
+
+            # Starved stacks
+            lines.append("")
+            if starving:
+                lines.append(f"Starved stacks: the device at the channel end has under {STARVED_V * 1e6:g} uV across it, "
+                             "so its channel S_n measures that voltage, not stacking")
+                for _, row in here[here.starved.astype(bool)].iterrows():
+                    lines.append(f"  {row.subject:18} {row.reason}")
+            else:
+                lines.append(f"Starved stacks: none (no device at the channel end has under {STARVED_V * 1e6:g} uV across it)")
 
             # Node order of the all-off stacks
             at = orders[(orders.section == section) & (orders.supply_v == supply) & (orders.temp_c == temp)]

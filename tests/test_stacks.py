@@ -129,16 +129,20 @@ def test_nfet_stack_wiring():
     instance = stacks.stack_instance("s0", stacks.Stack(FLAVOURS["nfet_01v8"], 2), "01")
     lines = [line for line in instance.lines if not line.startswith("*")]
     assert lines == ["vs0_drn sup s0_d dc 0", "vs0_src s0_s 0 dc 0", "vs0_blk s0_b 0 dc 0",
-                     "xs0m1 s0_d 0 s0_n1 s0_b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
-                     "xs0m2 s0_n1 sup s0_s s0_b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"]
+                     "vs0_blk1 s0_b1 s0_b dc 0", "vs0_blk2 s0_b2 s0_b dc 0",
+                     "xs0m1 s0_d 0 s0_n1 s0_b1 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+                     "xs0m2 s0_n1 sup s0_s s0_b2 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"]
+    assert instance.probes["i_bulk2_a"] == "i(vs0_blk2)" and instance.probes["i_bulk_a"] == "i(vs0_blk)"
 
 
 def test_pfet_stack_wiring():
     instance = stacks.stack_instance("s0", stacks.Stack(FLAVOURS["pfet_g5v0d10v5"], 2), "10")
     lines = [line for line in instance.lines if not line.startswith("*")]
     assert lines == ["vs0_src sup s0_s dc 0", "vs0_well sup s0_w dc 0", "vs0_drn s0_d 0 dc 0",
-                     "xs0m1 s0_n1 sup s0_s s0_w sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5",
-                     "xs0m2 s0_d 0 s0_n1 s0_w sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"]
+                     "vs0_well1 s0_w s0_w1 dc 0", "vs0_well2 s0_w s0_w2 dc 0",
+                     "xs0m1 s0_n1 sup s0_s s0_w1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5",
+                     "xs0m2 s0_d 0 s0_n1 s0_w2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"]
+    assert instance.probes["i_well1_a"] == "i(vs0_well1)" and instance.probes["i_well_a"] == "i(vs0_well)"
 
 
 @pytest.mark.parametrize("vector", ["0", "012", "0a", ""])
@@ -240,24 +244,41 @@ def test_single_device_matches_cell_reference(quick_run, stack_run, flavour, sub
 def printed_row(text, name):
     match = re.search(rf"(?m)^{re.escape(name)}\s+(.*)$", text)
     assert match, f"report has no row {name}"
-    return [float(word.rstrip("*")) for word in match[1].split()]
+    return [word if word == "below" else float(word.rstrip("*sb")) for word in match[1].split()]
 
 
 def test_s_n_and_xs_against_hand_calculation(stack_run):
     quick, frame, orders, sample, _ = stack_run
-    text = stacks.report(frame, orders, sample, quick)
+    text = stacks.report(frame, orders, stacks.current_paths(frame, quick), sample, quick)
     print(text)
 
     # Take I_1 and the all-off currents as the report prints them, in fA to four digits
-    i_1, s_2, s_3, s_4, xs_2, xs_3, xs_4 = printed_row(text, "nfet_01v8")
-    i_n = {depth: printed_row(text, f"nfet_01v8/{depth}")[0] for depth in (1, 2, 3, 4)}
-    assert i_n[1] == close(i_1)
-    for depth, s_printed, xs_printed in ((2, s_2, xs_2), (3, s_3, xs_3), (4, s_4, xs_4)):
-        s_hand = i_n[depth] / i_1
-        xs_hand = depth * i_1 / i_n[depth]
-        print(f"S_{depth}: hand {s_hand:.5g}, printed {s_printed}; Xs_{depth}: hand {xs_hand:.5g}, printed {xs_printed}")
+    i_1, s_2, s_3, s_4, ch_2, ch_3, ch_4, xs_2, xs_3, xs_4 = printed_row(text, "nfet_01v8")
+    paths = {depth: printed_row(text, f"nfet_01v8/{depth}") for depth in (1, 2, 3, 4)}
+    assert paths[1][0] == close(i_1)
+    for depth, s_printed, channel_printed, xs_printed in ((2, s_2, ch_2, xs_2), (3, s_3, ch_3, xs_3), (4, s_4, ch_4, xs_4)):
+        s_hand = paths[depth][0] / i_1
+        xs_hand = depth * i_1 / paths[depth][0]
+        channel_hand = paths[depth][1] / paths[1][1]
+        print(f"S_{depth}: hand {s_hand:.5g}, printed {s_printed}; channel S_{depth}: hand {channel_hand:.5g}, "
+              f"printed {channel_printed}; Xs_{depth}: hand {xs_hand:.5g}, printed {xs_printed}")
         assert s_printed == close(s_hand, rel=2e-3)
         assert xs_printed == close(xs_hand, rel=2e-3)
+        # The channel factor is printed to four decimals, so a small one is held to its last digit
+        assert channel_printed == pytest.approx(channel_hand, rel=2e-3, abs=5e-5)
+
+
+def test_channel_s_n_of_nfet_2_stack_against_hand_calculation(stack_run):
+    _, frame, _, _, _ = stack_run
+    two, one = at_nominal(frame, "nfet_01v8/2"), at_nominal(frame, "nfet_01v8/1")
+    hand = two["00", "i_source_a"] / one["0", "i_source_a"]
+    print(f"nfet_01v8/2 at tt, 1.80 V, 25 C: channel {two['00', 'i_source_a'] * 1e15:.5g} fA, single "
+          f"{one['0', 'i_source_a'] * 1e15:.5g} fA, hand S_2 {hand:.5g}, table {two['00', 's_n_channel']:.5g}; "
+          f"supply S_2 {two['00', 's_n']:.5g}")
+    assert two["00", "s_n_channel"] == close(hand)
+
+    # The channel factor is a quarter or less of the supply factor, so a swap of the two would show
+    assert two["00", "s_n_channel"] < 0.5 * two["00", "s_n"]
 
 
 def test_pfet_leakage_counts_source_and_well(stack_run):
@@ -350,3 +371,160 @@ def test_sample_decks_hold_fine_options():
         options = [line for line in deck.text.splitlines() if line.startswith(".options")]
         assert options == [".options gmin=1e-21 reltol=1e-6"]
         assert [instance.vector for instance in instances] == [instance.stack.off_vector for instance in instances]
+
+
+# Resolution of channel and per-device currents, on made-up values of a stack whose channel is exactly 0 A
+
+def nfet_two(node=0.05, channel=0.0, bulk=(2e-14, 1e-14), drain=3e-14):
+    return {"i_drain_a": drain, "i_source_a": channel, "i_bulk_a": sum(bulk), "i_bulk1_a": bulk[0],
+            "i_bulk2_a": bulk[1], "v_node1_v": node}
+
+
+def judged_two(**values):
+    stack = stacks.Stack(FLAVOURS["nfet_01v8"], 2)
+    return stacks.resolution(stack, 1.8, nfet_two(**values), CURRENT, STEP)
+
+
+def test_channel_of_exactly_0_a_is_below():
+    judged = judged_two()
+    print(judged["i_source_a"].reason)
+    assert judged["i_source_a"].verdict == "below"
+    assert judged["i_bulk1_a"].verdict == judged["i_bulk2_a"].verdict == "resolved"
+
+
+@pytest.mark.parametrize("current, verdict", [(0.99e-16, "below"), (1.01e-16, "resolved"), (-0.99e-16, "below"),
+                                              (-1.01e-16, "resolved")])
+def test_per_device_current_at_100_aa(current, verdict):
+    # A supply current of 30 fA puts the relative term at 0.3 aA, so 100 aA decides
+    judged = judged_two(bulk=(2e-14, current))
+    print(f"device 2 at {current:g} A: {judged['i_bulk2_a']}")
+    assert judged["i_bulk2_a"].verdict == verdict
+    assert judged["i_source_a"].verdict == "below"
+
+
+@pytest.mark.parametrize("current, verdict", [(0.99e-14, "below"), (1.01e-14, "resolved")])
+def test_per_device_current_at_the_relative_term(current, verdict):
+    # A supply current of 1 nA puts the relative term at 10 fA, above 100 aA
+    judged = judged_two(drain=1e-9, bulk=(1e-9, current))
+    print(f"device 2 at {current:g} A beside 1 nA: {judged['i_bulk2_a']}")
+    assert judged["i_bulk2_a"].verdict == verdict
+
+
+@pytest.mark.parametrize("node, verdict", [(9.9e-6, "below"), (10.1e-6, "resolved")])
+def test_bottom_device_junction_at_10_uv(node, verdict):
+    # The bottom nfet's drain sits at node 1 and its source at the rail, so node 1 sets its junction current
+    judged = judged_two(node=node)
+    print(f"node 1 at {node:g} V: device 1 {judged['i_bulk1_a']}, device 2 {judged['i_bulk2_a']}")
+    assert judged["i_bulk2_a"].verdict == verdict
+    assert judged["i_bulk1_a"].verdict == "resolved"
+
+
+@pytest.mark.parametrize("node, verdict", [(9.9e-6, "below"), (10.1e-6, "resolved")])
+def test_channel_step_at_10_uv(node, verdict):
+    judged = judged_two(node=node, channel=5e-15)
+    assert judged["i_source_a"].verdict == verdict
+
+
+@pytest.mark.parametrize("nodes, verdict", [((9e-6, 20e-6), "resolved"), ((20e-6, 9e-6), "resolved"),
+                                            ((9e-6, 8e-6), "below"), ((8e-6, 9e-6), "below")])
+def test_larger_junction_bias_decides_in_both_orders(nodes, verdict):
+    # Device 2 of a three-stack spans node 1 and node 2; the larger of its two junction biases sets its current
+    stack = stacks.Stack(FLAVOURS["nfet_01v8"], 3)
+    values = {"i_drain_a": 3e-14, "i_source_a": 0.0, "i_bulk_a": 3e-14, "i_bulk1_a": 2e-14, "i_bulk2_a": 5e-15,
+              "i_bulk3_a": 5e-15, "v_node1_v": nodes[0], "v_node2_v": nodes[1]}
+    assert stacks.resolution(stack, 1.8, values, CURRENT, STEP)["i_bulk2_a"].verdict == verdict
+
+
+@pytest.mark.parametrize("steps, verdict", [((9e-6, 20e-6), "below"), ((20e-6, 9e-6), "below"),
+                                            ((20e-6, 30e-6), "resolved"), ((30e-6, 20e-6), "resolved")])
+def test_least_step_decides_the_channel_in_both_orders(steps, verdict):
+    # Node 1 and node 2 of a pfet three-stack sit these steps apart below the supply
+    stack = stacks.Stack(FLAVOURS["pfet_01v8"], 3)
+    first = 1.8 - steps[0]
+    values = {"i_source_a": 5e-15, "i_well_a": 1e-14, "i_drain_a": 1.5e-14, "i_well1_a": 1e-15, "i_well2_a": 1e-15,
+              "i_well3_a": 8e-15, "v_node1_v": first, "v_node2_v": first - steps[1]}
+    assert stacks.resolution(stack, 1.8, values, CURRENT, STEP)["i_source_a"].verdict == verdict
+
+
+def test_pfet_top_device_junction_near_the_supply():
+    stack = stacks.Stack(FLAVOURS["pfet_01v8_hvt"], 2)
+    values = {"i_source_a": 0.0, "i_well_a": 1.5e-12, "i_drain_a": 1.5e-12, "i_well1_a": 2e-15, "i_well2_a": 1.498e-12}
+    for step, verdict in ((9.9e-6, "below"), (10.1e-6, "resolved")):
+        judged = stacks.resolution(stack, 1.8, {**values, "v_node1_v": 1.8 - step}, CURRENT, STEP)
+        assert judged["i_well1_a"].verdict == verdict
+        assert judged["i_source_a"].verdict == "below"
+
+
+@pytest.mark.parametrize("damage", [{"i_bulk2_a": float("nan")}, {"v_node1_v": float("inf")}, {"v_node1_v": "0.05"}])
+def test_garbled_values_refused(damage):
+    with pytest.raises(ValueError, match="cannot judge the resolution"):
+        stacks.resolution(stacks.Stack(FLAVOURS["nfet_01v8"], 2), 1.8, {**nfet_two(), **damage}, CURRENT, STEP)
+
+
+def test_missing_value_refused():
+    values = nfet_two()
+    del values["i_bulk2_a"]
+    with pytest.raises(ValueError, match="without i_bulk2_a"):
+        stacks.resolution(stacks.Stack(FLAVOURS["nfet_01v8"], 2), 1.8, values, CURRENT, STEP)
+
+
+@pytest.mark.parametrize("single, stack, expected", [("below", "resolved", "below"), ("resolved", "below", "below"),
+                                                     ("resolved", "resolved", "resolved")])
+def test_channel_factor_forms_no_ratio_below_resolution(single, stack, expected):
+    value, resolved = stacks.channel_factor(1e-13, stacks.Resolution(single, ""), 5e-15, stacks.Resolution(stack, ""))
+    assert resolved == expected
+    assert (value == close(0.05)) if expected == "resolved" else (value != value)
+
+
+@pytest.mark.parametrize("node, reason", [(159e-6, "the bottom device has 159 uV across it, under 160 uV"),
+                                          (161e-6, "")])
+def test_starved_at_160_uv(node, reason):
+    assert stacks.starved(stacks.Stack(FLAVOURS["nfet_01v8"], 2), 1.8, nfet_two(node=node)) == reason
+
+
+def test_starved_pfet_is_judged_at_its_top_device():
+    stack = stacks.Stack(FLAVOURS["pfet_01v8_hvt"], 3)
+    values = {"v_node1_v": 1.8 - 150e-6, "v_node2_v": 1.79}
+    assert stacks.starved(stack, 1.8, values) == "the top device has 150 uV across it, under 160 uV"
+    assert stacks.starved(stack, 1.8, {**values, "v_node1_v": 1.8 - 170e-6}) == ""
+    assert stacks.starved(stacks.Stack(FLAVOURS["pfet_01v8_hvt"], 1), 1.8, {}) == ""
+
+
+# Measured current paths
+
+def test_per_device_bulk_currents_sum_to_the_total(stack_run):
+    _, frame, _, _, _ = stack_run
+    table = frame.set_index(["subject", "vector", "section", "supply_v", "temp_c", "quantity"])["value"]
+    checked = 0
+    for (subject, vector, section, supply, temp), rows in frame.groupby(["subject", "vector", "section", "supply_v", "temp_c"]):
+        stack = stacks.Stack(FLAVOURS[subject.split("/")[0]], int(subject.split("/")[1]))
+        total = table[subject, vector, section, supply, temp, stacks.body_quantity(stack)]
+        parts = sum(table[subject, vector, section, supply, temp, stacks.body_quantity(stack, k)]
+                    for k in range(1, stack.depth + 1))
+        assert parts == close(total, rel=1e-3), f"{subject} {vector}: devices {parts:.6g} A, total {total:.6g} A"
+        checked += 1
+    print(f"{checked} stacks and vectors: per-device body currents sum to the total within 0.1%")
+    assert checked == sum(2 ** depth for depth in (1, 2, 3, 4)) * 3
+
+
+def test_measured_channel_at_the_current_step_gives_no_factor(stack_run):
+    # The all-off pfet_01v8_hvt four-stack at tt, 1.80 V and 25 C carries a channel current of 0 A or of one or two
+    # current steps of 2^-60 A, depending on the deck around it
+    _, frame, _, _, _ = stack_run
+    rows = frame[(frame.subject == "pfet_01v8_hvt/4") & (frame.vector == "1111") & (frame.section == "tt")
+                 & (frame.supply_v == 1.8) & (frame.temp_c == 25)].set_index("quantity")
+    print(rows[["value", "resolution"]].to_string())
+    assert abs(rows.loc["i_source_a", "value"]) < 2e-18
+    assert rows.loc["i_source_a", "resolution"] == "below"
+    assert rows.loc["s_n_channel", "resolution"] == "below" and rows.loc["s_n_channel", "value"] != rows.loc["s_n_channel", "value"]
+    assert rows.loc["s_n", "resolution"] == "-" and rows.loc["s_n", "value"] > 0.9
+
+
+def test_current_paths_name_starved_stacks(stack_run):
+    quick, frame, _, _, _ = stack_run
+    paths = stacks.current_paths(frame, quick)
+    print(paths.to_string())
+    assert len(paths) == 3 * 4
+    starving = set(paths[paths.starved].subject)
+    assert starving >= {"pfet_01v8_hvt/4"}
+    assert not starving & {"nfet_01v8/2", "nfet_01v8/3", "nfet_01v8/4", "pfet_01v8/2", "pfet_01v8/3", "pfet_01v8/4"}
