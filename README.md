@@ -78,7 +78,7 @@ A study stopped by SIGINT or SIGTERM kills its workers together with their ngspi
 | `xs` | `i_ref_a / i_leak_a` of one state, the paper's equation 3 with measured reference currents |
 | `xs_min`, `xs_max`, `xs_avg` | Table 1 of the paper: least and greatest Xs with their vectors, and the reference over the mean current of equiprobable states |
 
-A reference nfet has its drain at the supply and its source, gate and bulk at 0 V. A reference pfet has its source and n-well at the supply, its gate at the supply and its drain at 0 V, so its well current (GIDL) is part of its leakage, as it is in a cell.
+A reference nfet has its drain at the supply and its source, gate and bulk at 0 V. A reference pfet has its source and n-well at the supply, its gate at the supply and its drain at 0 V, so its well current is part of its leakage, as it is in a cell. For the pfet_01v8_hvt of the hd _1 cells at tt and 1.80 V, the well current is 1509 fA at both 25 and 100 C. Of it, 1499 fA is gate-induced drain leakage (GIDL, BSIM4's `igidl`) and 10.0 fA is drain junction current (`ibd`), while the source draws 4.57 fA at 25 C and 5658 fA at 100 C. At a drain bias of 1.0 V the GIDL falls to 1.3 aA, and the well current of 10.0 fA at both temperatures is drain junction current. Neither part changes with temperature. The drain junction stays at 10.0 fA because the kit's subcircuit gives the drain no area or perimeter, and neither the kit's hd SPICE nor the decks of this bench give one. The same device with a drain and source area of 0.26 um² and perimeter of 2.52 um draws 0.66 fA from its drain junction at 25 C and 1687 fA at 100 C. These figures were printed by `.venv/bin/python -m pytest -s tests/test_reference_well.py`, whose deck `tests/cases/decks/reference_pfet_well.sp` steps the drain from 0 to 1.8 V in 0.1 V steps.
 
 ## Stack matrix
 
