@@ -111,10 +111,10 @@ def relative(settings):
 @pytest.fixture(scope="module")
 def measured(settings, tmp_path_factory):
     """Rows of every probe by temperature: {temp: {label: {quantity: value}}}."""
-    (supply,) = settings.supplies
+    (section,), (supply,) = settings.sections, settings.supplies
     points = settings.points()
     probes = [probe(label, drain_v) for label, drain_v in BIASES.items()] + [probe("g00", 0.0, GEOMETRY)]
-    slots = dict(section=settings.sections[0], legend=decks.legend(points), model_file=settings.model_file,
+    slots = dict(section=section, legend=decks.legend(points), model_file=settings.model_file,
                  options=settings.options, supply=decks.number(supply),
                  instances="\n".join("\n".join(item.lines) for item in probes) + "\n",
                  points="\n".join(decks.control(points, probes)))
