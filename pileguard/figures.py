@@ -11,7 +11,8 @@ from PIL import Image
 from PIL.PngImagePlugin import PngInfo
 
 from .devices import FLAVOURS
-from .stacks import FAIL, NOT_JUDGED, PASS, STUDY, Stack
+from .results import BELOW, UNJUDGED
+from .stacks import FAIL, NOT_JUDGED, PAPER_BOUNDS, PASS, STUDY, Stack, current_paths
 
 DPI = 100
 FONT = 9
@@ -24,6 +25,9 @@ STYLES = {
     FAIL: {"linestyle": ":", "linewidth": 2.6},
 }
 FAIL_MARK = {"marker": "X", "markersize": 9, "markeredgecolor": "black", "markerfacecolor": "white"}
+STARVED_MARK = {"marker": "o", "markersize": 12, "markerfacecolor": "none", "markeredgecolor": "black",
+                "markeredgewidth": 0.8}
+BOUND_STYLE = {"color": "black", "linestyle": ":", "linewidth": 1.0, "marker": "_", "markersize": 14}
 # Margins in inches around the panels
 LEFT, RIGHT, TOP = 0.8, 0.3, 0.75
 
@@ -45,20 +49,26 @@ class Values:
         if missing:
             raise ValueError(f"the stacks table lacks columns {sorted(missing)}")
         rows = frame[frame.study == STUDY]
-        self.values, self.twice = {}, set()
-        for key, value in zip(zip(rows.subject, rows.vector.astype(str), rows.section, rows.supply_v.astype(float),
-                                  rows.temp_c.astype(float), rows.quantity), rows.value):
+        resolutions = rows.resolution if "resolution" in rows.columns else [UNJUDGED] * len(rows)
+        self.values, self.resolutions, self.twice = {}, {}, set()
+        for key, value, resolution in zip(zip(rows.subject, rows.vector.astype(str), rows.section,
+                                              rows.supply_v.astype(float), rows.temp_c.astype(float), rows.quantity),
+                                          rows.value, resolutions):
             if key in self.values:
                 self.twice.add(key)
             self.values[key] = value
+            self.resolutions[key] = resolution
 
-    def get(self, stack, vector, section, supply, temp, quantity):
+    def get(self, stack, vector, section, supply, temp, quantity, unresolved=False):
+        """One value; with unresolved, None where the value lies below resolution."""
         key = (stack.subject, vector, section, float(supply), float(temp), quantity)
         named = f"{quantity} of {stack.subject} at vector {vector}, {where(section, supply, temp)}"
         if key in self.twice:
             raise ValueError(f"the stacks table holds {named} twice")
         if key not in self.values:
             raise ValueError(f"the stacks table lacks {named}")
+        if unresolved and self.resolutions[key] == BELOW:
+            return None
         value = float(self.values[key])
         if not math.isfinite(value):
             raise ValueError(f"the stacks table holds {value} for {named}")
@@ -215,9 +225,60 @@ def xs_figure(values, config, section, stamp, path):
     return save(figure, path, title, stamp)
 
 
+def factor_figure(values, starving, config, section, stamp, path):
+    """S_n of the supply current and of the channel current against depth, beside the paper's bounds."""
+    points = config.stack_points()
+    title = f"Stacking factor S_n of the supply and of the channel current, {section}"
+    figure, axes = canvas(len(points), 2, (4.4, 3.4), (0.8, 1.1), 1.7, title, stamp)
+
+    # Plot S_n of both currents per flavour, leaving out a channel factor below resolution
+    for axis, (temp, supply) in zip(axes, points):
+        for name in config.devices:
+            stacks = [Stack(FLAVOURS[name], depth) for depth in config.depths]
+            supplied = [values.get(stack, stack.off_vector, section, supply, temp, "s_n") for stack in stacks]
+            axis.plot(config.depths, supplied, **look(name), linestyle="-", linewidth=1.2, markersize=6)
+            channel = [(stack.depth, values.get(stack, stack.off_vector, section, supply, temp, "s_n_channel",
+                                                unresolved=True), stack) for stack in stacks]
+            shown = [(depth, value, stack) for depth, value, stack in channel if value is not None]
+            for depth, value, _ in shown:
+                if not value > 0:
+                    raise ValueError(f"channel S_n of {name}/{depth} at {where(section, supply, temp)} is {value:g}, "
+                                     "which a log axis cannot show")
+            axis.plot([depth for depth, _, _ in shown], [value for _, value, _ in shown], **look(name),
+                      linestyle="--", linewidth=1.2, markersize=6, markerfacecolor="none")
+            hungry = [(depth, value) for depth, value, stack in shown
+                      if (stack.subject, section, float(supply), float(temp)) in starving]
+            if hungry:
+                axis.plot(*zip(*hungry), linestyle="none", **STARVED_MARK)
+        bounds = sorted((depth, bound) for depth, bound in PAPER_BOUNDS.items() if depth in config.depths)
+        if bounds:
+            axis.plot(*zip(*bounds), **BOUND_STYLE)
+        axis.set_yscale("log")
+        axis.set_xticks(config.depths)
+        axis.set_title(where(section, supply, temp), fontsize=FONT + 1)
+        axis.set_xlabel("stack depth n", fontsize=FONT)
+        axis.set_ylabel("S_n = I_n / I_1, all off", fontsize=FONT)
+        axis.tick_params(labelsize=FONT)
+        axis.grid(True, which="major", color="0.9")
+
+    # Explain the colours and the line styles
+    handles = [Line2D([], [], label=name, **look(name), markersize=6) for name in config.devices]
+    handles += [Line2D([], [], color="0.4", linestyle="-", label="supply current"),
+                Line2D([], [], color="0.4", linestyle="--", marker="o", markerfacecolor="none",
+                       label="channel current (left out below resolution)"),
+                Line2D([], [], linestyle="none", label="starved stack", **STARVED_MARK),
+                Line2D([], [], label="paper's bound (section 3.1)", **BOUND_STYLE)]
+    figure.legend(handles=handles, loc="lower center", ncol=3, fontsize=FONT, frameon=False,
+                  bbox_to_anchor=(0.5, 0.3 / figure.get_figheight()))
+    return save(figure, path, title, stamp)
+
+
 def stack_figures(frame, orders, config, folder, stamp):
-    """Node voltage and Xs figures of the deepest stacks, two per section; their paths in section order."""
+    """Node voltage, Xs and S_n figures of the stacks, three per section; their paths in section order."""
     values, verdicts = Values(frame), Verdicts(orders)
+    table = current_paths(frame, config)
+    starving = set(zip(table.subject[table.starved], table.section[table.starved], table.supply_v[table.starved],
+                       table.temp_c[table.starved]))
     folder = Path(folder)
     paths = []
 
@@ -226,4 +287,5 @@ def stack_figures(frame, orders, config, folder, stamp):
         for section in config.sections:
             paths.append(node_figure(values, verdicts, config, section, stamp, folder / f"nodes_{section}.png"))
             paths.append(xs_figure(values, config, section, stamp, folder / f"xs_{section}.png"))
+            paths.append(factor_figure(values, starving, config, section, stamp, folder / f"sn_{section}.png"))
     return paths

@@ -1,10 +1,12 @@
 # Stack matrix
 import re
+import string
+from types import SimpleNamespace
 
 import pytest
 
-from conftest import STACKS_QUICK, at_nominal, close
-from pileguard import cli, config, pending, pool, stacks, states
+from conftest import ROOT, STACKS_QUICK, at_nominal, close
+from pileguard import cli, config, decks, pending, pool, stacks, states
 from pileguard.devices import FLAVOURS
 from pileguard.pool import StudyError
 
@@ -528,3 +530,43 @@ def test_current_paths_name_starved_stacks(stack_run):
     starving = set(paths[paths.starved].subject)
     assert starving >= {"pfet_01v8_hvt/4"}
     assert not starving & {"nfet_01v8/2", "nfet_01v8/3", "nfet_01v8/4", "pfet_01v8/2", "pfet_01v8/3", "pfet_01v8/4"}
+
+
+def test_bulk_split_of_nfet_4_stack_against_a_second_deck(stack_run, session_cache):
+    # The all-off nfet_01v8 four-stack written out in a deck of its own, each bulk straight to 0 V through its own
+    # source, with BSIM4's junction currents of every device printed
+    quick, frame, _, _, _ = stack_run
+    probes = {"i_drain_a": "i(vdrn)", "i_source_a": "i(vsrc)"}
+    probes |= {f"i_bulk{k}_a": f"i(vb{k})" for k in range(1, 5)}
+    for k in range(1, 5):
+        probes |= {f"{name}{k}": f"@m.xm{k}.msky130_fd_pr__nfet_01v8[{name}]" for name in ("ibd", "ibs", "isub", "igidl")}
+    second = SimpleNamespace(label="t", probes=probes)
+    points = quick.stack_points()
+    text = string.Template((ROOT / "tests" / "cases" / "decks" / "nfet4_bulk_split.sp").read_text()).substitute(
+        section="tt", legend=decks.legend(points), model_file=quick.model_file, options=quick.options,
+        supply=decks.number(points[0][1]), points="\n".join(decks.control(points, [second])))
+    expected = tuple(f"t_{quantity}_p{index}" for index in range(len(points)) for quantity in probes)
+    outcome, = pool.run_decks([decks.Deck("nfet4-bulk-split", text, expected, quick.spiceinit())], 1, session_cache,
+                              label="second deck")
+    index = points.index((25.0, 1.8))
+    values = {quantity: outcome.values[f"t_{quantity}_p{index}"] for quantity in probes}
+    matrix = at_nominal(frame, "nfet_01v8/4")["0000"]
+
+    # Compare each device's bulk current with the matrix
+    for k in range(1, 5):
+        quantity = f"i_bulk{k}_a"
+        print(f"device {k} bulk: matrix {matrix[quantity] * 1e15:.5g} fA, second deck {values[quantity] * 1e15:.5g} fA")
+        assert values[quantity] == close(matrix[quantity], rel=0.01)
+    assert values["i_drain_a"] == close(matrix["i_drain_a"], rel=0.01)
+
+    # Split the bulk current by junction: the top drain, then each internal node's two junctions
+    junction = {name: abs(values[name]) for name in values if name[:3] in ("ibd", "ibs")}
+    split = {"top drain junction": junction["ibd1"]}
+    split |= {f"node {k} junctions": junction[f"ibs{k}"] + junction[f"ibd{k + 1}"] for k in range(1, 4)}
+    split["impact ionisation"] = sum(abs(values[f"isub{k}"]) for k in range(1, 5))
+    split["GIDL"] = sum(abs(values[f"igidl{k}"]) for k in range(1, 5))
+    for name, current in split.items():
+        print(f"  {name:20} {current * 1e15:9.4g} fA")
+    total = sum(values[f"i_bulk{k}_a"] for k in range(1, 5))
+    print(f"  {'sum':20} {sum(split.values()) * 1e15:9.4g} fA against {total * 1e15:.5g} fA through the bulk sources")
+    assert sum(split.values()) == close(total, rel=0.01)
