@@ -365,13 +365,19 @@ def analyse(config, planned, outcomes):
     return results.table(rows), pd.DataFrame(orders, columns=ORDER_COLUMNS)
 
 
+def table_value(table, stack, vector, section, supply, temp, quantity):
+    """One value of the long table by key, refusing a key that is missing."""
+    key = (stack.subject, vector, section, supply, temp, quantity)
+    if key not in table.index:
+        raise ValueError(f"the stacks table lacks {quantity} of {stack.subject} at vector {vector}, {section}, "
+                         f"{supply:.2f} V, {temp:g} C")
+    return float(table[key])
+
+
 def stack_values(table, stack, vector, section, supply, temp):
     """The probed values of one stack at one vector and operating point, from the long table."""
-    probes = stack_instance("s0", stack, vector).probes
-    try:
-        return {quantity: float(table[stack.subject, vector, section, supply, temp, quantity]) for quantity in probes}
-    except KeyError as error:
-        raise ValueError(f"the stacks table lacks {error.args[0]}") from None
+    return {quantity: table_value(table, stack, vector, section, supply, temp, quantity)
+            for quantity in stack_instance("s0", stack, vector).probes}
 
 
 def current_paths(frame, config):
@@ -388,12 +394,12 @@ def current_paths(frame, config):
                     values = stack_values(table, stack, stack.off_vector, section, supply, temp)
                     judged = resolution(stack, supply, values, limits["min_current_a"], limits["min_step_v"])["i_source_a"]
                     why = starved(stack, supply, values)
-                    key = (stack.subject, stack.off_vector, section, supply, temp)
+                    key = (table, stack, stack.off_vector, section, supply, temp)
                     rows.append({"subject": stack.subject, "flavour": name, "depth": depth, "section": section,
                                  "supply_v": float(supply), "temp_c": float(temp),
-                                 "i_leak_a": float(table[(*key, "i_leak_a")]), "i_channel_a": channel(values),
+                                 "i_leak_a": table_value(*key, "i_leak_a"), "i_channel_a": channel(values),
                                  "channel": judged.verdict, "i_body_a": values[body_quantity(stack)],
-                                 "s_n": float(table[(*key, "s_n")]), "s_n_channel": float(table[(*key, "s_n_channel")]),
+                                 "s_n": table_value(*key, "s_n"), "s_n_channel": table_value(*key, "s_n_channel"),
                                  "channel_end_vds_v": channel_end_vds(stack, supply, values), "starved": bool(why),
                                  "reason": "; ".join(filter(None, [judged.reason, why]))})
     return pd.DataFrame(rows, columns=PATH_COLUMNS)
@@ -525,7 +531,7 @@ def report(frame, orders, paths, sample, config):
                     stack = Stack(FLAVOURS[name], depth)
                     text += f" {value(stack, stack.off_vector, 'xs'):8.4g}"
                 lines.append(text.rstrip())
-            lines.append("* not below the paper's bound   b below resolution   s starved (see below)")
+            lines.append("* not below the paper's bound   s starved (see below)   below: the channel factor is not formed")
 
             # Currents of the all-off stacks by path
             depth = max(config.depths)

@@ -16,11 +16,11 @@ def draw(stack_run, folder, frame=None, orders=None):
                                  quick, folder, STAMP)
 
 
-def test_two_figures_per_section(stack_run, tmp_path):
+def test_three_figures_per_section(stack_run, tmp_path):
     quick = stack_run[0]
     paths = draw(stack_run, tmp_path / "figures")
     assert [path.name for path in paths] == [f"{kind}_{section}.png" for section in quick.sections
-                                             for kind in ("nodes", "xs")]
+                                             for kind in ("nodes", "xs", "sn")]
     for path in paths:
         size = path.stat().st_size
         print(f"{path.name}: {size} bytes")
@@ -39,6 +39,7 @@ def test_rerun_writes_same_bytes(stack_run, tmp_path):
 @pytest.mark.parametrize("subject, vector, quantity", [
     ("pfet_01v8_hvt/4", "1111", "v_node2_v"),
     ("nfet_01v8/4", "0101", "xs"),
+    ("nfet_01v8/3", "000", "s_n_channel"),
 ])
 def test_missing_row_is_named(stack_run, tmp_path, subject, vector, quantity):
     frame = stack_run[1]
@@ -62,4 +63,4 @@ def test_all_on_vector_is_not_needed(stack_run, tmp_path):
               | ((frame.subject == "pfet_01v8_hvt/4") & (frame.vector == "0000")))
     quantities = set(frame[all_on].quantity)
     assert "i_on_a" in quantities and not {"xs", "i_leak_a"} & quantities
-    assert len(draw(stack_run, tmp_path / "figures")) == 2
+    assert len(draw(stack_run, tmp_path / "figures")) == 3

@@ -206,7 +206,7 @@ def test_rerun_from_the_cache_with_zero_difference(project_copy, capsys):
     print("running the quick stack matrix on an empty cache")
     assert cli.main(["stacks", "--config", str(STACKS_QUICK)]) == 0
     first = {path.name: path.read_bytes() for path in sorted((project_copy / "build" / "stacks").iterdir())}
-    assert {"stacks.csv", "node_order.csv", "convergence.csv", "report.txt"} <= set(first)
+    assert {"stacks.csv", "node_order.csv", "paths.csv", "convergence.csv", "report.txt", "sn_tt.png"} <= set(first)
     assert "stacks: 2 decks, 0 from the cache, 2 to run" in capsys.readouterr().out
 
     # Rerun with nothing changed

@@ -21,7 +21,7 @@ Only the last line of `signoff run signoff/pileguard.toml` counts: the libraries
 |---|---|---|
 | `pileguard cells` | every input state of every configured cell at each section, supply and temperature | `build/cells/states.csv`, `build/cells/report.txt`, `build/cells/*.sp`, `build/verilog/*.v` |
 | `pileguard lib` | the cells study, then input capacitance at each written corner | `build/lib/pileguard_CORNER.lib`, `build/lib/pincap.csv` |
-| `pileguard stacks` | off stacks one to four deep of six device flavours at every gate vector, section and supply | `build/stacks/stacks.csv`, `node_order.csv`, `convergence.csv`, `misses.txt`, `report.txt`, two figures per section |
+| `pileguard stacks` | off stacks one to four deep of six device flavours at every gate vector, section and supply | `build/stacks/stacks.csv`, `node_order.csv`, `paths.csv`, `convergence.csv`, `misses.txt`, `report.txt`, three figures per section |
 | `pileguard convergence` | the cells study, then a fixed sample of states as single-instance decks at `gmin=1e-21 reltol=1e-6` | `build/cells/convergence.txt` |
 | `pileguard diff BEFORE.toml AFTER.toml` | the stack matrix and the cells study under two configurations, and every quantity that moved | `build/diff/moved.csv`, `compared.csv`, `unpaired.csv`, `report.txt` |
 
@@ -66,7 +66,7 @@ A study stopped by SIGINT or SIGTERM kills its workers together with their ngspi
 
 ## Results
 
-`build/cells/states.csv` starts with one `#` line that names the configuration and its digest, then holds a long table with the columns `study`, `subject`, `vector`, `section`, `supply_v`, `temp_c`, `quantity`, `value` and `class`. Vectors list the inputs in the kit's pin order, so `01` on nand2_1 is A=0, B=1.
+`build/cells/states.csv` starts with one `#` line that names the configuration and its digest, then holds a long table with the columns `study`, `subject`, `vector`, `section`, `supply_v`, `temp_c`, `quantity`, `value`, `class` and `resolution`. The stack matrix judges some of its currents against the solver's resolution (see below) and writes `resolved` or `below` there; every other row carries `-`. Vectors list the inputs in the kit's pin order, so `01` on nand2_1 is A=0, B=1.
 
 | quantity | meaning |
 |---|---|
@@ -89,20 +89,24 @@ A reference nfet has its drain at the supply and its source, gate and bulk at 0 
 | quantity | meaning |
 |---|---|
 | `i_leak_a` | current from the supply-side terminals only: an nfet's top drain, a pfet's top source plus n-well |
-| `i_drain_a`, `i_source_a` | current of the top and bottom terminal; `i_source_a` is the channel current, at the source end of the stack, whose junction has no bias |
+| `i_drain_a`, `i_source_a` | current of the drain and source terminal of the stack; `i_source_a` is the channel current, at the source end of the stack, whose junction has no bias |
 | `i_bulk_a`, `i_well_a` | the nfet bulk current into 0 V, the pfet n-well current from the supply |
+| `i_bulkK_a`, `i_wellK_a` | device K's share of it, device 1 at the supply side, each measured by a source of its own |
 | `i_on_a` | the supply current of a stack with every device on, which conducts and has no Xs |
 | `v_nodeK_v` | internal node K, counted from the supply side |
 | `xs` | `n * I_1 / I_n` of a vector, the paper's equation 3 with W_tot = n W, I_1 being the single device's leakage |
 | `s_n` | the all-off current over the single device's, the paper's S_xn (section 3.1) |
+| `s_n_channel` | the same for the channel current, left without a value where a channel current is below resolution |
 
-The nfet bulk is not part of the leakage: it sits at 0 V, delivers no power, and returns most of the drain current of a deep stack. The pfet n-well is part of it, and `report.txt` gives its share for each all-off pfet stack.
+The nfet bulk is not part of the leakage: it sits at 0 V, delivers no power, and returns most of the drain current of a deep stack. The pfet n-well is part of it. `build/stacks/paths.csv` and `report.txt` give, for each all-off stack, the supply current, the channel current, the body current in all and per device, S_n of the supply and of the channel current, and the voltage across the device at the channel end. In the default run at tt, 1.80 V and 25 C the all-off nfet_01v8 four-stack draws 30.94 fA, of which 30.49 fA returns through the bulk and 0.44 fA passes the channel, so its supply S_n stays near 0.25 at every depth while its channel S_2 to S_4 are 0.065, 0.016 and 0.004. These junction currents come from BSIM4's fixed saturation current of 1e-14 A for a junction drawn without area or perimeter, as every device of the kit's hd netlists and of these decks is; `doc/stacks.rst` gives the measured split.
+
+A channel or per-device body current is below resolution when its size is under the larger of 100 aA and 1e-5 of the stack's supply current, or when the voltage that sets it is under 10 uV (the least drain-source step along the stack for the channel, the larger junction bias for a device). Such a value is written raw with `below` in the `resolution` column, and no ratio, sum or diff move is formed from it. A stack whose device at the channel end has under 160 uV across it is reported as starved, because its channel current then follows that voltage, not stacking.
 
 The all-off vector of each stack deeper than one is judged for node order, as in figure 1 of the paper. Its node voltages must fall from the supply through node 1 to node n-1 and the rail. The order is judged where every step is at least 10 uV and the channel current is above 100 aA, the locked `[node_order]` limits of `configs/tolerances.toml`. Below either limit the solver decides the order, so the stack is reported as not judged, with its steps and current. `build/stacks/node_order.csv` holds each verdict with its steps.
 
-The study also runs the all-off vector of every stack once more, in one small deck per section at `gmin=1e-21 reltol=1e-6`, and holds each all-off leakage of the matrix to it within the locked `[convergence]` bound, 0.5% above 100 aA. The comparisons are in `build/stacks/convergence.csv`. A failed node order or a comparison outside the bound is a miss. The study writes each miss into `build/stacks/misses.txt` as a row for `signoff/pending`, such as `miss:stack-convergence:pfet_g5v0d10v5/4:tt_025C_1v28` with its measured currents, and exits 1. Three such rows stand on `signoff/pending` today, all pfet_g5v0d10v5 stacks of about 11 fA that differ from the sample by 0.77 to 0.93%. `.ci/run` passes only when the misses of the default matrix are exactly the `miss:stack-` rows of `signoff/pending`.
+The study also runs the all-off vector of every stack once more, in one small deck per section at `gmin=1e-21 reltol=1e-6`, and holds each all-off leakage of the matrix to it within the locked `[convergence]` bound, 0.5% above 100 aA. The comparisons are in `build/stacks/convergence.csv`. A failed node order or a comparison outside the bound is a miss. The study writes each miss into `build/stacks/misses.txt` as a row for `signoff/pending`, such as `miss:stack-convergence:pfet_g5v0d10v5/4:tt_025C_1v28` with its measured currents, and exits 1. The default matrix has no miss today; its worst sample point, the pfet_g5v0d10v5 three-stack at ss and 1.80 V, lies 0.45% from the sample. `.ci/run` passes only when the misses of the default matrix are exactly the `miss:stack-` rows of `signoff/pending`.
 
-`build/stacks/report.txt` gives, for each section, supply and temperature, the S_n and Xs of every flavour and depth beside the paper's S_x2 < 1/8, S_x3 < 1/20 and S_x4 < 1/45, which are reported and are not pass marks. It also gives the currents of every all-off stack by terminal and the node order verdicts. Each section has two figures, `nodes_SECTION.png` (node voltages of the deepest all-off stacks) and `xs_SECTION.png` (Xs per vector, grouped by the number of on devices). The user guide page `doc/stacks.rst` shows them.
+`build/stacks/report.txt` gives, for each section, supply and temperature, the S_n of the supply and of the channel current and the Xs of every flavour and depth beside the paper's S_x2 < 1/8, S_x3 < 1/20 and S_x4 < 1/45, which are reported and are not pass marks. It also gives the current paths of every all-off stack, the starved stacks and the node order verdicts. Each section has three figures, `nodes_SECTION.png` (node voltages of the deepest all-off stacks), `xs_SECTION.png` (Xs per vector, grouped by the number of on devices) and `sn_SECTION.png` (S_n of the supply and of the channel current against depth). The user guide page `doc/stacks.rst` shows them.
 
 ## Diff
 
