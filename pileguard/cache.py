@@ -4,95 +4,20 @@ import hashlib
 import json
 import math
 import os
-import re
 import tempfile
 from pathlib import Path
 
 from .config import project_root
-
-INCLUDE = re.compile(r"""(?i)^\s*\.(lib|include|inc)\s+["']?([^"'\s]+)["']?(?:\s+(\S+))?""")
+from .modelfile import ModelFileError, file_digest, reference, target
 
 
 class CacheError(Exception):
-    """A stale or unreadable entry, or a model file that cannot be hashed."""
+    """A stale or unreadable entry, or a deck whose model files cannot be hashed."""
 
 
 def cache_folder():
     folder = os.environ.get("PILEGUARD_CACHE")
     return Path(folder) if folder else project_root() / "build" / "cache"
-
-
-def reference(line):
-    """The match of a line that names another file; a one-word .lib line opens a section and names none."""
-    match = INCLUDE.match(line)
-    if match and match[1].lower() == "lib" and not match[3]:
-        return None
-    return match
-
-
-def section_lines(text, section):
-    match = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", text)
-    if not match:
-        raise CacheError(f"no section {section}")
-    return match[1].splitlines()
-
-
-def model_lines(path, section=None):
-    """The bytes of a model file and the lines of it, or of its named section, that may include other files."""
-    path = Path(path)
-    try:
-        data = path.read_bytes()
-    except OSError:
-        raise CacheError(f"model file not found: {path}") from None
-    text = data.decode(errors="replace")
-    if section is None:
-        return data, text.splitlines()
-    try:
-        return data, section_lines(text, section)
-    except CacheError:
-        raise CacheError(f"{path} has no section {section}") from None
-
-
-def target(folder, match):
-    """The file that a .lib or .include line names, and the section of a .lib line."""
-    return (Path(folder) / match[2]).resolve(), (match[3] if match[1].lower() == "lib" else None)
-
-
-def file_digest(path, section=None, seen=None):
-    """SHA-256 of a model file's content and of every file that it, or its named section, includes."""
-    # Memoize within one deck only, so that a file edited between two decks is read again
-    seen = {} if seen is None else seen
-    if (path, section) in seen:
-        if seen[path, section] is None:
-            raise CacheError(f"model file {path} includes itself")
-        return seen[path, section]
-    seen[path, section] = None
-    data, lines = model_lines(path, section)
-    digest = hashlib.sha256(data)
-    for line in lines:
-        match = reference(line)
-        if match:
-            included, part = target(Path(path).parent, match)
-            digest.update(f"\n{match[2]} {part or ''} {file_digest(str(included), part, seen)}".encode())
-    seen[str(path), section] = digest.hexdigest()
-    return seen[str(path), section]
-
-
-def subckt_names(path, section=None, seen=None):
-    """Names of every .subckt that a model file, or its named section, defines directly or through its includes."""
-    seen = set() if seen is None else seen
-    if (str(path), section) in seen:
-        return set()
-    seen.add((str(path), section))
-    names = set()
-    for line in model_lines(path, section)[1]:
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            names.add(words[1].lower())
-        match = reference(line)
-        if match:
-            names |= subckt_names(*target(Path(path).parent, match), seen)
-    return names
 
 
 def expanded(deck_text, folder=None):
@@ -108,7 +33,11 @@ def expanded(deck_text, folder=None):
 
 
 def deck_key(deck_text, spiceinit, version):
-    material = f"{version}\n--- spiceinit\n{spiceinit}\n--- deck\n{expanded(deck_text)}"
+    try:
+        text = expanded(deck_text)
+    except ModelFileError as error:
+        raise CacheError(str(error)) from None
+    material = f"{version}\n--- spiceinit\n{spiceinit}\n--- deck\n{text}"
     return hashlib.sha256(material.encode()).hexdigest()
 
 

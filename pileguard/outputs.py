@@ -5,7 +5,7 @@ import os
 import shutil
 from pathlib import Path
 
-from . import cache, kit
+from . import kit, modelfile
 from .config import project_root
 
 STAGING = ".staging"
@@ -16,7 +16,7 @@ def configuration_digest(config, root=None):
     root = Path(root or project_root())
     settled = {
         "model_file": str(config.model_file),
-        "model_sections": {section: cache.file_digest(str(config.model_file), section) for section in config.sections},
+        "model_sections": {section: modelfile.file_digest(str(config.model_file), section) for section in config.sections},
         "cell_descriptions": hashlib.sha256((root / "cells" / f"{kit.LIBRARY}.toml").read_bytes()).hexdigest(),
         "sections": config.sections,
         "supplies": config.supplies,

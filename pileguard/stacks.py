@@ -8,8 +8,8 @@ import pandas as pd
 
 from . import config as configmod
 from . import convergence, decks, pool, results
-from .cache import subckt_names
 from .devices import FLAVOURS
+from .modelfile import subckt_names
 from .pool import StudyError
 
 STUDY = "stack"

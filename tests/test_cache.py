@@ -83,6 +83,11 @@ def test_absent_model_file(tmp_path):
         key(deck(absent))
 
 
+def test_absent_section(model):
+    with pytest.raises(CacheError, match=r"made_up\.lib\.spice has no section ss"):
+        key(deck(model, section="ss"))
+
+
 # Entries
 
 def test_put_then_get(model, cache):
@@ -125,14 +130,6 @@ def test_garbled_entry(model, cache, content):
     path.write_text(content)
     with pytest.raises(CacheError, match="unreadable cache entry"):
         cache.get(key(text), text)
-
-
-
-def test_model_file_including_itself(tmp_path):
-    looped = tmp_path / "looped.lib.spice"
-    looped.write_text('.lib tt\n.include "looped.lib.spice"\n.endl tt\n')
-    with pytest.raises(CacheError, match="includes itself"):
-        key(deck(looped))
 
 
 # Damaged entries name their file

@@ -1,0 +1,85 @@
+# Model library walker
+import hashlib
+import re
+from pathlib import Path
+
+from .errors import ConfigError
+
+INCLUDE = re.compile(r"""(?i)^\s*\.(lib|include|inc)\s+["']?([^"'\s]+)["']?(?:\s+(\S+))?""")
+
+
+class ModelFileError(ConfigError):
+    """A model file that cannot be read or hashed, or that lacks the named section."""
+
+
+def reference(line):
+    """The match of a line that names another file; a one-word .lib line opens a section and names none."""
+    match = INCLUDE.match(line)
+    if match and match[1].lower() == "lib" and not match[3]:
+        return None
+    return match
+
+
+def section_lines(text, section):
+    match = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", text)
+    if not match:
+        raise ModelFileError(f"no section {section}")
+    return match[1].splitlines()
+
+
+def model_lines(path, section=None):
+    """The bytes of a model file and the lines of it, or of its named section, that may include other files."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError:
+        raise ModelFileError(f"model file not found: {path}") from None
+    text = data.decode(errors="replace")
+    if section is None:
+        return data, text.splitlines()
+    try:
+        return data, section_lines(text, section)
+    except ModelFileError:
+        raise ModelFileError(f"{path} has no section {section}") from None
+
+
+def target(folder, match):
+    """The file that a .lib or .include line names, and the section of a .lib line."""
+    return (Path(folder) / match[2]).resolve(), (match[3] if match[1].lower() == "lib" else None)
+
+
+def file_digest(path, section=None, seen=None):
+    """SHA-256 of a model file's content and of every file that it, or its named section, includes."""
+    # Memoize within one deck only, so that a file edited between two decks is read again
+    seen = {} if seen is None else seen
+    if (path, section) in seen:
+        if seen[path, section] is None:
+            raise ModelFileError(f"model file {path} includes itself")
+        return seen[path, section]
+    seen[path, section] = None
+    data, lines = model_lines(path, section)
+    digest = hashlib.sha256(data)
+    for line in lines:
+        match = reference(line)
+        if match:
+            included, part = target(Path(path).parent, match)
+            digest.update(f"\n{match[2]} {part or ''} {file_digest(str(included), part, seen)}".encode())
+    seen[str(path), section] = digest.hexdigest()
+    return seen[str(path), section]
+
+
+def subckt_names(path, section=None, seen=None):
+    """Names of every .subckt that a model file, or its named section, defines directly or through its includes."""
+    seen = set() if seen is None else seen
+    if (str(path), section) in seen:
+        return set()
+    seen.add((str(path), section))
+    names = set()
+    for line in model_lines(path, section)[1]:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+        match = reference(line)
+        if match:
+            names |= subckt_names(*target(Path(path).parent, match), seen)
+    return names
