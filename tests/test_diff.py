@@ -70,6 +70,13 @@ def test_values_left_unequal_in_number_are_not_paired():
     assert pairing == Pairing(((1.8, 1.8),), (1.28,), ())
 
 
+def test_pairing_changed_only_where_a_value_moved_or_was_left():
+    assert pair_values(["tt"], ["ff"], "section").changed()
+    assert pair_values([25, 100], [100], "temp_c").changed()
+    assert not pair_values(["tt", "ff"], ["ff", "tt"], "section").changed()
+    assert not pair_values([1.8, 1.28], [1.8, 1.28], "supply_v").changed()
+
+
 def test_value_listed_twice_refused():
     with pytest.raises(DiffError, match="lists a temp_c twice"):
         pair_values([25, 25.0], [25], "temp_c")
