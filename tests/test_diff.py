@@ -95,6 +95,20 @@ def test_unpaired_value_names_its_rows():
     assert diff.status(result, "same") == 1 and diff.status(result, "moved") == 1
 
 
+@pytest.mark.parametrize("count", [4, 3], ids=["four_rows", "three_rows"])
+def test_after_only_value_names_its_rows(count):
+    pairing = pair_values([1.80], [1.80, 1.35], "supply_v")
+    before = table("supplies_before.csv")
+    after = table("supplies_after.csv")
+    after = pd.concat([after[after.supply_v == 1.8], after[after.supply_v == 1.35].head(count)], ignore_index=True)
+    result = diff.compare(before[before.supply_v == 1.8], after, {"supply_v": pairing}, TOLERANCES)
+    print(diff.report(result, ["cells"]))
+    assert len(result.compared) == 4
+    assert list(result.unpaired().supply_v) == [1.35] * count
+    assert (result.unpaired().side == "after").all()
+    assert list(result.unpaired().reason) == ["supply_v 1.35 has no partner in the before configuration"] * count
+
+
 def test_row_missing_on_one_side_is_unpaired():
     pairing = pair_values([1.80, 1.28], [1.80, 1.35], "supply_v")
     after = table("supplies_after.csv")
