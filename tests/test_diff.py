@@ -193,6 +193,16 @@ def test_ratio_limit(before, after, moved):
     assert verdict.moved == moved and verdict.unit == "%"
 
 
+@pytest.mark.parametrize("after, change, text", [(2.0, math.inf, "+inf %"), (-2.0, -math.inf, "-inf %")],
+                         ids=["rise", "fall"])
+def test_change_from_zero_keeps_its_sign(after, change, text):
+    verdict = judge("current", 0.0, after * FEMTO, TOLERANCES)
+    shown = diff.change_text(verdict.change, verdict.unit)
+    print(verdict, shown)
+    assert verdict.moved and verdict.change == change
+    assert shown == text
+
+
 def test_unknown_class_and_garbled_values_refused():
     with pytest.raises(DiffError, match="class 'capacitance' has no"):
         judge("capacitance", 1e-15, 1e-15, TOLERANCES)
