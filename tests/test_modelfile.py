@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from pileguard import cli
+from pileguard.devices import FLAVOURS
 from pileguard.modelfile import ModelFileError, file_digest, reference, subckt_names
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -97,3 +98,10 @@ def test_devices_through_includes(model):
     assert subckt_names(str(model), "tt") == {"made_up_nfet"}
     assert subckt_names(str(model), "ff") == set()
 
+
+def test_section_defines_only_its_own_devices():
+    path = MODELS / "empty_section.lib.spice"
+    print(f"section a: {sorted(subckt_names(path, 'a'))}")
+    print(f"section b: {sorted(subckt_names(path, 'b'))}")
+    assert subckt_names(path, "a") == {flavour.model for flavour in FLAVOURS.values()}
+    assert subckt_names(path, "b") == set()
