@@ -70,6 +70,13 @@ def test_values_left_unequal_in_number_are_not_paired():
     assert pairing == Pairing(((1.8, 1.8),), (1.28,), ())
 
 
+def test_pairing_changed_only_where_a_value_moved_or_was_left():
+    assert pair_values(["tt"], ["ff"], "section").changed()
+    assert pair_values([25, 100], [100], "temp_c").changed()
+    assert not pair_values(["tt", "ff"], ["ff", "tt"], "section").changed()
+    assert not pair_values([1.8, 1.28], [1.8, 1.28], "supply_v").changed()
+
+
 def test_value_listed_twice_refused():
     with pytest.raises(DiffError, match="lists a temp_c twice"):
         pair_values([25, 25.0], [25], "temp_c")
@@ -86,6 +93,20 @@ def test_unpaired_value_names_its_rows():
     assert (result.unpaired().side == "before").all()
     assert result.unpaired().reason.str.contains("supply_v 1.28 has no partner").all()
     assert diff.status(result, "same") == 1 and diff.status(result, "moved") == 1
+
+
+@pytest.mark.parametrize("count", [4, 3], ids=["four_rows", "three_rows"])
+def test_after_only_value_names_its_rows(count):
+    pairing = pair_values([1.80], [1.80, 1.35], "supply_v")
+    before = table("supplies_before.csv")
+    after = table("supplies_after.csv")
+    after = pd.concat([after[after.supply_v == 1.8], after[after.supply_v == 1.35].head(count)], ignore_index=True)
+    result = diff.compare(before[before.supply_v == 1.8], after, {"supply_v": pairing}, TOLERANCES)
+    print(diff.report(result, ["cells"]))
+    assert len(result.compared) == 4
+    assert list(result.unpaired().supply_v) == [1.35] * count
+    assert (result.unpaired().side == "after").all()
+    assert list(result.unpaired().reason) == ["supply_v 1.35 has no partner in the before configuration"] * count
 
 
 def test_row_missing_on_one_side_is_unpaired():
@@ -170,6 +191,16 @@ def test_voltage_limit(before, after, moved):
 def test_ratio_limit(before, after, moved):
     verdict = judge("ratio", before, after, TOLERANCES)
     assert verdict.moved == moved and verdict.unit == "%"
+
+
+@pytest.mark.parametrize("after, change, text", [(2.0, math.inf, "+inf %"), (-2.0, -math.inf, "-inf %")],
+                         ids=["rise", "fall"])
+def test_change_from_zero_keeps_its_sign(after, change, text):
+    verdict = judge("current", 0.0, after * FEMTO, TOLERANCES)
+    shown = diff.change_text(verdict.change, verdict.unit)
+    print(verdict, shown)
+    assert verdict.moved and verdict.change == change
+    assert shown == text
 
 
 def test_unknown_class_and_garbled_values_refused():
