@@ -330,7 +330,7 @@ def test_configuration_compared_with_itself(project_copy, capsys):
     print(printed)
 
     # Both sides hold the same decks, so each runs once
-    summary = re.search(r"diff: (\d+) quantities compared, 0 moved, 0 unpaired, 0 matched twice; "
+    summary = re.search(r"diff: (\d+) quantities compared, 0 moved, \d+ below resolution, 0 unpaired, 0 matched twice; "
                         r"before (\d+) decks \((\d+) run\); after (\d+) decks \(0 run, (\d+) the same as before's\)",
                         printed)
     assert summary, "no summary line with nothing moved and each deck run once"

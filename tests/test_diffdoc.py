@@ -38,8 +38,8 @@ def test_page_gives_counts_and_largest_moves(tmp_path, capsys):
     assert "``a`` against ``b``" in text
     lines = text.splitlines()
     counts = [line.split() for line in lines if line.startswith("cells ")]
-    assert counts == [["cells", "current", "2", "1", "0", "0"], ["cells", "voltage", "2", "1", "0", "0"],
-                      ["cells", "ratio", "4", "2", "0", "0"]]
+    assert counts == [["cells", "current", "2", "1", "0", "0", "0"], ["cells", "voltage", "2", "1", "0", "0", "0"],
+                      ["cells", "ratio", "4", "2", "0", "0", "0"]]
 
     # The largest move first: v_out_v moved 70 mV, 70 times its 1 mV limit
     moved = diff.largest(result.moved())

@@ -82,7 +82,7 @@ A reference nfet has its drain at the supply and its source, gate and bulk at 0 
 
 ## Stack matrix
 
-`pileguard stacks` builds off stacks of each flavour in `devices` at each depth of `stacks.depths`, and simulates every gate vector at each section, supply and stack temperature. The 1.8 V devices take the sizes of the hd _1 cells (nfet W = 0.65 um, pfet W = 1.0 um, L = 0.15 um), and the 5 V devices W = 1.0 um and L = 0.5 um. An nfet stack has its top drain at the supply and its bottom source and bulk at 0 V. A pfet stack has its top source and n-well at the supply and its bottom drain at 0 V. Every outer terminal has its own zero-volt source. One deck per section carries the whole default matrix, 588 devices. `configs/stack_temperatures.toml` runs the matrix at -40, 25, 100 and 125 C. In a run of `pileguard stacks --config configs/stack_temperatures.toml` every deck converged at tt, ff and ss: the three matrix decks of eight operating points each took 286 s on two workers, and the three sample decks about 10 s each. That run misses the convergence sample at seven points, all pfet_g5v0d10v5 stacks: the three of the default run and four at -40 C.
+`pileguard stacks` builds off stacks of each flavour in `devices` at each depth of `stacks.depths`, and simulates every gate vector at each section, supply and stack temperature. The 1.8 V devices take the sizes of the hd _1 cells (nfet W = 0.65 um, pfet W = 1.0 um, L = 0.15 um), and the 5 V devices W = 1.0 um and L = 0.5 um. An nfet stack has its top drain at the supply and its bottom source and bulk at 0 V. A pfet stack has its top source and n-well at the supply and its bottom drain at 0 V. Every outer terminal has its own zero-volt source. One deck per section carries the whole default matrix, 588 devices. `configs/stack_temperatures.toml` runs the matrix at -40, 25, 100 and 125 C. In a run of `pileguard stacks --config configs/stack_temperatures.toml`, with each device's body on a source of its own, every deck converged at tt, ff and ss: the three matrix decks of eight operating points took 276 to 353 s each on two workers of a shared machine, 671 s in all. That run misses the convergence sample at three points, all pfet_g5v0d10v5 three-stacks of about 10 fA at -40 C (tt at 1.28 V, ff and ss at 1.80 V), by 0.61 to 0.70%.
 
 `build/stacks/stacks.csv` is a long table like `states.csv`. A vector gives the gate levels from the supply side, so an nfet stack is all off at `0000` and a pfet stack at `1111`.
 
