@@ -3,10 +3,36 @@ import sys
 import tempfile
 from pathlib import Path
 
-from pileguard import cells, config, kit, ngspice, states
+from pileguard import cells, config, kit, ngspice, stacks, states
 
 HERE = Path(__file__).resolve().parent
+WHOLE = HERE.parents[2] / "build" / "logs"
 POINT = {"sections": ["tt"], "temperatures": [25], "supplies": ["nominal"]}
+
+# Instances whose pg lines the committed stack log keeps: nfet_01v8/1 at 0 and pfet_g5v0d10v5/4 at 1111
+KEPT = ("s0", "s179")
+
+# Stepping notes of ngspice 45, as its standard error prints them after every pg line
+START_DYNAMIC = "Note: Starting dynamic gmin stepping"
+DYNAMIC_FAILED = "Warning: Dynamic gmin stepping failed"
+START_TRUE = "Note: Starting true gmin stepping"
+TRUE_COMPLETED = "Note: True gmin stepping completed"
+TRUE_FAILED = "Warning: True gmin stepping failed"
+START_SOURCE = "Note: Starting source stepping"
+SOURCE_COMPLETED = "Note: Source stepping completed"
+SOURCE_FAILED = "Warning: source stepping failed"
+RECORDED = [START_DYNAMIC, DYNAMIC_FAILED, START_TRUE, TRUE_COMPLETED]
+
+# Made-up sequences that must fail, each written over the recorded notes of the stack log
+MADE_UP = {
+    "made_up_true_gmin_failed": [START_DYNAMIC, DYNAMIC_FAILED, START_TRUE, TRUE_FAILED, START_SOURCE,
+                                 SOURCE_COMPLETED],
+    "made_up_source_stepping_failed": [START_DYNAMIC, DYNAMIC_FAILED, START_TRUE, TRUE_FAILED, START_SOURCE,
+                                       SOURCE_FAILED],
+    "made_up_dynamic_gmin_failed_alone": [START_DYNAMIC, DYNAMIC_FAILED],
+    "made_up_two_dynamic_failures_one_completion": [START_DYNAMIC, DYNAMIC_FAILED, START_TRUE, TRUE_COMPLETED,
+                                                    START_DYNAMIC, DYNAMIC_FAILED],
+}
 
 
 def deck_of(settings, cell_names, copies):
@@ -20,35 +46,76 @@ def deck_of(settings, cell_names, copies):
     return states.leakage_deck(settings, "tt", chosen, 0, instances)
 
 
-def record(name, text, expected):
+def record(target, text, expected, init):
     with tempfile.TemporaryDirectory() as folder:
         try:
-            ngspice.run(text, expected, folder)
+            ngspice.run(text, expected, folder, init)
             verdict = "passes"
         except ngspice.RunError as error:
             verdict = f"fails: {str(error)[:100]}"
-        (HERE / name).write_text((Path(folder) / "ngspice.log").read_text())
-    print(f"{name}: {verdict}")
+        target.write_text((Path(folder) / "ngspice.log").read_text())
+    print(f"{target.name}: {verdict}")
 
 
-# Run from the project's root with PYTHONPATH=.
-def main():
+def trimmed(text, labels):
+    """The log with every line but the pg lines of instances other than labels."""
+    prefixes = tuple(f"pg {label}_" for label in labels)
+    return "".join(line for line in text.splitlines(keepends=True)
+                   if not line.startswith("pg ") or line.startswith(prefixes))
+
+
+def record_cells():
     nominal = config.load(overrides=POINT)
 
     # Good run of nand2_1 at tt, 25 C, 1.8 V
     good = deck_of(nominal, ["nand2_1"], 1)
-    record("nand2_1_tt_25C_1v80.out", good.text, good.expected)
+    record(HERE / "nand2_1_tt_25C_1v80.out", good.text, good.expected, good.init)
 
     # The kit's nand2_1 beside the generated one of the same name
     clash = good.text.replace("* Supply", kit.kit_cell_text("nand2_1") + "* Supply", 1)
-    record("nand2_1_redefinition.out", clash, good.expected)
+    record(HERE / "nand2_1_redefinition.out", clash, good.expected, good.init)
 
     # 54 states at tight tolerances, which fall back to a transient operating point
     tight = config.load(overrides={**POINT, "options": "gmin=1e-18 abstol=1e-18 reltol=1e-6"})
     fallback = deck_of(tight, ["inv_1", "nand2_1"], 9)
-    record("states_x9_transient_op.out", fallback.text, fallback.expected)
+    record(HERE / "states_x9_transient_op.out", fallback.text, fallback.expected, fallback.init)
+
+
+def record_stacks():
+    # Record the default stack matrix at ss and reltol=1e-5 whole, outside the committed tree
+    tight = config.load(overrides={"sections": ["ss"], "options": "gmin=1e-18 reltol=1e-5"})
+    (_, _, instances, deck), = stacks.plan(tight)
+    WHOLE.mkdir(parents=True, exist_ok=True)
+    whole = WHOLE / "stacks_ss_reltol_1e-5.out"
+    record(whole, deck.text, deck.expected, deck.init)
+
+    # Keep every line but the pg lines of other instances
+    text = trimmed(whole.read_text(), KEPT)
+    (HERE / whole.name).write_text(text)
+    print(f"{whole.name}: {len(text.splitlines())} of {len(whole.read_text().splitlines())} lines kept")
+
+    # Write each made-up sequence over the recorded notes
+    recorded = "\n".join(RECORDED) + "\n"
+    if not text.endswith(recorded):
+        raise SystemExit(f"record.py: {whole.name} does not end with the notes {RECORDED}")
+    for name, notes in MADE_UP.items():
+        (HERE / f"{name}.out").write_text(text[:-len(recorded)] + "\n".join(notes) + "\n")
+        print(f"{name}.out: written")
+
+
+GROUPS = {"cells": record_cells, "stacks": record_stacks}
+
+
+# Run from the project's root with PYTHONPATH=., naming the groups to record (all when none is named)
+def main(names):
+    unknown = sorted(set(names) - set(GROUPS))
+    if unknown:
+        print(f"record.py: no group {unknown[0]!r}; the groups are {', '.join(GROUPS)}", file=sys.stderr)
+        return 2
+    for name in names or GROUPS:
+        GROUPS[name]()
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
