@@ -76,7 +76,7 @@ The pairs
                                                      library, at tt, ff and ss
 ==================================================  ================================================================
 
-``reltol_1e-4_flavour_decks`` against ``reltol_1e-5_flavour_decks`` repeats the ``reltol`` pair with each flavour of the stack matrix in a deck of its own, because the whole-matrix deck at ss fails at ``reltol=1e-5``.
+``reltol_1e-4_flavour_decks`` against ``reltol_1e-5_flavour_decks`` repeats the ``reltol`` pair with each flavour of the stack matrix in a deck of its own. ``reltol_1e-5_matrix_deck`` against ``reltol_1e-5_flavour_decks`` keeps ``reltol=1e-5`` and changes only the deck layout, the whole matrix of a section in one deck against one flavour a deck. It shows how far the whole-matrix deck at ss, whose first operating point converges only through true gmin stepping, lies from decks that converge without it.
 
 What the pairs found
 --------------------
@@ -85,7 +85,7 @@ The figures below come from the tables that follow, made by ``make diff-pairs`` 
 
 - tt against ff moves 2430 of 3012 quantities. The off current of the pfet_01v8_hvt reference device, which sets the leakage of inv_1 at 1 and nand2_1 at 11, rises from 5.658 pA to 150.6 pA at 1.80 V and 100 C.
 - 25 C against 100 C moves 6756 of 8244 quantities, and no voltage of the cells.
-- ``reltol=1e-5`` makes the whole-matrix stack deck at ss fail. At 1.28 V ngspice's dynamic gmin stepping fails and its true gmin stepping then completes, and the bench refuses every run with a failed stepping, so that diff stops with status 2. With each flavour of the stack matrix in a deck of its own (``deck.max_devices = 98``) both sides converge, and 3 of 9036 quantities move. All three are pfet_g5v0d10v5 four-stack ratios at ss and 1.80 V, by 1.4 to 1.7%, the stack that also misses the convergence sample of the stack matrix.
+- At ``reltol=1e-5`` the dynamic gmin stepping of the whole-matrix stack deck at ss fails at 25 C and 1.80 V, and its true gmin stepping then completes. The tables below were made while the bench still refused every run with a failed stepping, so that diff stopped with status 2. The bench now accepts a dynamic failure that a completed true gmin stepping follows. With each flavour of the stack matrix in a deck of its own (``deck.max_devices = 98``) both sides converge, and 3 of 9036 quantities move. All three are pfet_g5v0d10v5 four-stack ratios at ss and 1.80 V, by 1.4 to 1.7%, the stack that also misses the convergence sample of the stack matrix.
 - ``gmin=1e-21`` moves nothing of 9036 quantities against the default ``gmin=1e-18``.
 - ngspice's own ``gmin=1e-12`` moves 6454 of 9036 quantities. nand2_1 at 00, tt, 1.80 V and 25 C reads 1.866 pA in place of 32.54 fA, since each junction then carries about 1.8 pA through gmin.
 - ngspice's own compatibility mode in place of ``hsa`` moves 1540 of 9036 quantities, none of them at tt. At ff and 1.80 V the pfet_01v8_hvt off current rises from 221.7 fA to 284.1 fA at 25 C (28.2%), and the Xs of the cells' states at 100 C moves by up to 21.6%. The cells' currents that move at ss move by 1.0 to 3.9%.
@@ -109,6 +109,6 @@ Each pair was run on an empty cache and then again from the cache it had filled,
  ``models_combined`` against ``models_ngspice``                         175 s         5.9 s
 =====================================================================  ============  ============
 
-The failed ``reltol_1e-5`` deck is never cached, so that pair runs it again each time. A cells deck took 25 to 31 s with the kit's ngspice model library and 6 to 9 s with the combined file.
+At those commits the bench refused the ``reltol_1e-5`` deck at ss, and a failed deck is never cached, so that pair ran it again each time. A cells deck took 25 to 31 s with the kit's ngspice model library and 6 to 9 s with the combined file.
 
 .. include:: diff_pairs.rst
