@@ -56,7 +56,9 @@ The nominal supply is the `nom_voltage` of the kit's `tt_025C_1v80` hd library, 
 
 ## Runs, failures and the cache
 
-Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two decks at a time. A run fails when ngspice exits non-zero or its log shows an error, a singular matrix, a time step too small, a failed gmin or source stepping, a transient operating point, a subcircuit redefinition or a convergence failure, or when an expected `pg KEY = VALUE` line is missing or does not parse. ngspice exits 0 after most of these, so the log is read rather than the exit status. A failed deck gives no value, and the study names every failed deck with its run folder after the others finish.
+Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two decks at a time. A run fails when ngspice exits non-zero or its log shows an error, a singular matrix, a time step too small, a failed gmin stepping that no true gmin stepping recovers (see below), a failed source stepping, a transient operating point, a subcircuit redefinition or a convergence failure, or when an expected `pg KEY = VALUE` line is missing or does not parse. ngspice exits 0 after most of these, so the log is read rather than the exit status. A failed deck gives no value, and the study names every failed deck with its run folder after the others finish.
+
+The stepping notes are judged one `op` at a time. Under ngspice's default `gminsteps`, an `op` that does not converge directly starts a dynamic gmin stepping, and when that fails ngspice starts a true gmin stepping, which steps the devices' own gmin. An `op` passes when its dynamic gmin stepping completes, or when it fails and the true gmin stepping that follows completes. A dynamic failure that no completed true gmin stepping follows fails the run, and so does a failed true gmin stepping, a note out of this order or a stepping that never ends. ngspice writes these notes on standard error, which the log holds after every `pg` line, so the notes of several `op` points stand together at its end and are judged by their order alone. The whole stack matrix at ss and `reltol=1e-5` takes this path at 25 C and 1.80 V (the recorded log is `tests/cases/logs/stacks_ss_reltol_1e-5.out`).
 
 A study owns its folders under `build/` (`cells` and `verilog`, and `lib` for `pileguard lib`). It removes them before it runs and writes into `build/.staging/STUDY/`, whose folders take their place only when the study ends without an error. After a failed or refused run, none of that study's outputs is left. A study whose own check is missed, such as a convergence point outside its bound, still writes its report, names the miss there, and exits 1. `states.csv`, `pincap.csv`, `report.txt` and each library record the SHA-256 of the configuration that made them: the resolved keys, the content of the model sections and the cell descriptions.
 
@@ -108,7 +110,7 @@ The study also runs the all-off vector of every stack once more, in one small de
 
 `pileguard diff BEFORE.toml AFTER.toml` lays each file over `configs/default.toml`, runs the stack matrix and the cells study under both (`--study cells` or `--study stacks` runs one), and compares the two long tables. The keys whose lists changed, such as the supplies 1.80 and 1.28 V against 1.80 and 1.35 V, are paired value by value: a value in both lists with itself, then the rest one to one in the order the files list them. Every other key is joined as it is, with an outer join. A row without a partner, or with two, is listed and fails the diff. Each quantity is held to the locked `[diff]` tolerances of its class: a current within 1% or 1 fA, whichever is larger (a power likewise, with 1 fA times the supply), a voltage within 1 mV, a ratio within 1%. `build/diff/moved.csv` lists every moved quantity with both values, its change and the limit that decided it. The diff accepts a configuration whose `gmin` breaks the characterisation rule, says so, and no such configuration can write Liberty. `--expect moved` makes a move the passing outcome, for a pair that must move.
 
-`configs/diff/` holds eight pairs, and `make diff-pairs` runs them all and writes their tables into `doc/diff_pairs.rst`. The user guide page `doc/diff.rst` explains the pairing and gives each pair's results.
+`configs/diff/` holds nine pairs, and `make diff-pairs` runs them all and writes their tables into `doc/diff_pairs.rst`. The user guide page `doc/diff.rst` explains the pairing and gives each pair's results.
 
 ## Liberty
 
