@@ -42,7 +42,8 @@ doc-figures:
 
 # The configuration pairs of doc/diff.rst, BEFORE:AFTER under configs/diff/
 DIFF_PAIRS := section_tt:section_ff temp_025C:temp_100C reltol_1e-4:reltol_1e-5 \
-	reltol_1e-4_flavour_decks:reltol_1e-5_flavour_decks reltol_1e-5_matrix_deck:reltol_1e-5_flavour_decks \
+	reltol_1e-4_flavour_decks:reltol_1e-5_flavour_decks reltol_1e-4:reltol_1e-4_flavour_decks \
+	reltol_1e-5_matrix_deck:reltol_1e-5_flavour_decks \
 	gmin_1e-18:gmin_1e-21 gmin_1e-18:gmin_1e-12 \
 	ngbehavior_hsa:ngbehavior_none models_combined:models_ngspice
 
