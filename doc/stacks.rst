@@ -26,7 +26,7 @@ Each stack at each vector is one instance, and each outer terminal of an instanc
 Leakage and current paths
 -------------------------
 
-The leakage ``i_leak_a`` of a stack is the current that its supply-side terminals draw from the supply. For an nfet stack that is the top drain alone. For a pfet stack it is the top source plus the n-well, because the well is tied to the supply as it is in a cell. The nfet bulk is at 0 V, so its current is not drawn from the supply. Added to the drain current it would cancel most of it, which is fault 2 of the design review in ``doc/design_review.rst``.
+The leakage ``i_leak_a`` of a stack is the current that its supply-side terminals draw from the supply. For an nfet stack that is the top drain alone. For a pfet stack it is the top source and the n-well together, because the well is tied to the supply as it is in a cell. Both draw through one more zero-volt source, so that their total is measured (``i_supply_a``) and not summed. The nfet bulk is at 0 V, so its current is not drawn from the supply. Added to the drain current it would cancel most of it, which is fault 2 of the design review in ``doc/design_review.rst``.
 
 The run records the other paths apart. ``i_source_a`` is the channel current, taken at the end of the stack where source and body are at the same voltage, so that no junction current is mixed into it. That is the bottom source of an nfet stack and the top source of a pfet stack. ``i_bulk_a`` (nfet) and ``i_well_a`` (pfet) are the total body currents, and ``i_bulkK_a`` and ``i_wellK_a`` give device K's share, counted from the supply side.
 

@@ -82,8 +82,10 @@ def stack_instance(label, stack, vector):
         sources = {"i_drain_a": ("drn", "sup", top), "i_source_a": ("src", bottom, "0"), "i_bulk_a": ("blk", body, "0")}
         sources.update({f"i_bulk{k}_a": (f"blk{k}", f"{body}{k}", body) for k in range(1, depth + 1)})
     else:
-        top, bottom = f"{label}_s", f"{label}_d"
-        sources = {"i_source_a": ("src", "sup", top), "i_well_a": ("well", "sup", body), "i_drain_a": ("drn", bottom, "0")}
+        # The source and the n-well draw through one more source, so that their total is measured and not summed
+        top, bottom, feed = f"{label}_s", f"{label}_d", f"{label}_v"
+        sources = {"i_supply_a": ("sup", "sup", feed), "i_source_a": ("src", feed, top), "i_well_a": ("well", feed, body),
+                   "i_drain_a": ("drn", bottom, "0")}
         sources.update({f"i_well{k}_a": (f"well{k}", body, f"{body}{k}") for k in range(1, depth + 1)})
     nodes = [top, *(f"{label}_n{k}" for k in range(1, depth)), bottom]
 
@@ -101,10 +103,10 @@ def stack_instance(label, stack, vector):
 
 
 def leakage(stack, values):
-    """Current from the supply-side terminals only: an nfet's top drain, a pfet's top source and n-well."""
+    """Current from the supply-side terminals only: an nfet's top drain, a pfet's top source and n-well together."""
     if stack.flavour.polarity == "n":
         return values["i_drain_a"]
-    return values["i_source_a"] + values["i_well_a"]
+    return values["i_supply_a"]
 
 
 def channel(values):
@@ -148,7 +150,7 @@ def resolution(stack, supply, values, min_current, min_step):
     """
     needed = {"i_source_a", body_quantity(stack), *(body_quantity(stack, k) for k in range(1, stack.depth + 1)),
               *(f"v_node{k}_v" for k in range(1, stack.depth))}
-    needed.add("i_drain_a" if stack.flavour.polarity == "n" else "i_well_a")
+    needed.add("i_drain_a" if stack.flavour.polarity == "n" else "i_supply_a")
     missing = sorted(needed - set(values))
     if missing:
         raise ValueError(f"cannot judge the resolution of {stack.subject} without {missing[0]}")

@@ -140,7 +140,7 @@ def test_nfet_stack_wiring():
 def test_pfet_stack_wiring():
     instance = stacks.stack_instance("s0", stacks.Stack(FLAVOURS["pfet_g5v0d10v5"], 2), "10")
     lines = [line for line in instance.lines if not line.startswith("*")]
-    assert lines == ["vs0_src sup s0_s dc 0", "vs0_well sup s0_w dc 0", "vs0_drn s0_d 0 dc 0",
+    assert lines == ["vs0_sup sup s0_v dc 0", "vs0_src s0_v s0_s dc 0", "vs0_well s0_v s0_w dc 0", "vs0_drn s0_d 0 dc 0",
                      "vs0_well1 s0_w s0_w1 dc 0", "vs0_well2 s0_w s0_w2 dc 0",
                      "xs0m1 s0_n1 sup s0_s s0_w1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5",
                      "xs0m2 s0_d 0 s0_n1 s0_w2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"]
@@ -291,10 +291,14 @@ def test_channel_s_n_of_nfet_2_stack_against_hand_calculation(stack_run):
 
 
 def test_pfet_leakage_counts_source_and_well(stack_run):
+    # The supply current is measured by a source of its own, which feeds the top source and the n-well
     _, frame, _, _, _ = stack_run
     for depth in (1, 4):
         values = at_nominal(frame, f"pfet_01v8_hvt/{depth}")["1" * depth]
-        assert values["i_leak_a"] == close(values["i_source_a"] + values["i_well_a"])
+        print(f"pfet_01v8_hvt/{depth}: supply {values['i_leak_a'] * 1e15:.6g} fA, source {values['i_source_a'] * 1e15:.6g} fA, "
+              f"n-well {values['i_well_a'] * 1e15:.6g} fA")
+        assert values["i_leak_a"] == close(values["i_supply_a"])
+        assert values["i_leak_a"] == close(values["i_source_a"] + values["i_well_a"], rel=1e-3)
         assert values["i_well_a"] > 0.9 * values["i_leak_a"]
 
 
@@ -450,14 +454,16 @@ def test_least_step_decides_the_channel_in_both_orders(steps, verdict):
     # Node 1 and node 2 of a pfet three-stack sit these steps apart below the supply
     stack = stacks.Stack(FLAVOURS["pfet_01v8"], 3)
     first = 1.8 - steps[0]
-    values = {"i_source_a": 5e-15, "i_well_a": 1e-14, "i_drain_a": 1.5e-14, "i_well1_a": 1e-15, "i_well2_a": 1e-15,
+    values = {"i_supply_a": 1.5e-14, "i_source_a": 5e-15, "i_well_a": 1e-14, "i_drain_a": 1.5e-14, "i_well1_a": 1e-15,
+              "i_well2_a": 1e-15,
               "i_well3_a": 8e-15, "v_node1_v": first, "v_node2_v": first - steps[1]}
     assert stacks.resolution(stack, 1.8, values, CURRENT, STEP)["i_source_a"].verdict == verdict
 
 
 def test_pfet_top_device_junction_near_the_supply():
     stack = stacks.Stack(FLAVOURS["pfet_01v8_hvt"], 2)
-    values = {"i_source_a": 0.0, "i_well_a": 1.5e-12, "i_drain_a": 1.5e-12, "i_well1_a": 2e-15, "i_well2_a": 1.498e-12}
+    values = {"i_supply_a": 1.5e-12, "i_source_a": 0.0, "i_well_a": 1.5e-12, "i_drain_a": 1.5e-12, "i_well1_a": 2e-15,
+              "i_well2_a": 1.498e-12}
     for step, verdict in ((9.9e-6, "below"), (10.1e-6, "resolved")):
         judged = stacks.resolution(stack, 1.8, {**values, "v_node1_v": 1.8 - step}, CURRENT, STEP)
         assert judged["i_well1_a"].verdict == verdict

@@ -90,7 +90,8 @@ A reference nfet has its drain at the supply and its source, gate and bulk at 0 
 
 | quantity | meaning |
 |---|---|
-| `i_leak_a` | current from the supply-side terminals only: an nfet's top drain, a pfet's top source plus n-well |
+| `i_leak_a` | current from the supply-side terminals only: an nfet's top drain, a pfet's top source and n-well together |
+| `i_supply_a` | a pfet stack's supply current, measured by the source that feeds its top source and n-well |
 | `i_drain_a`, `i_source_a` | current of the drain and source terminal of the stack; `i_source_a` is the channel current, at the source end of the stack, whose junction has no bias |
 | `i_bulk_a`, `i_well_a` | the nfet bulk current into 0 V, the pfet n-well current from the supply |
 | `i_bulkK_a`, `i_wellK_a` | device K's share of it, device 1 at the supply side, each measured by a source of its own |
