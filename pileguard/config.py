@@ -3,12 +3,13 @@ import math
 import os
 import re
 import tomllib
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, ngspice
+from . import decks, kit, ngspice
 from .devices import DEPTHS, FLAVOURS
-from .errors import ConfigError
+from .errors import ConfigError, KitError
 
 KEYS = {"model_file", "sections", "supplies", "temperatures", "options", "ngbehavior", "cells", "devices",
         "lib_corners", "deck", "pool", "stacks"}
@@ -37,10 +38,20 @@ def project_root():
 
 def read_toml(path):
     path = Path(path)
-    if not path.is_file():
+    if path.is_dir():
+        raise ConfigError(f"{path} is a directory, not a configuration file")
+    if not path.exists():
         raise ConfigError(f"configuration file not found: {path}")
+    if not path.is_file():
+        raise ConfigError(f"{path} is not a regular file")
     try:
-        return tomllib.loads(path.read_text())
+        text = path.read_bytes().decode()
+    except UnicodeDecodeError as error:
+        raise ConfigError(f"{path}: not UTF-8 text, byte {error.object[error.start]:#04x} at offset {error.start}") from None
+    except OSError as error:
+        raise ConfigError(f"{path}: cannot be read ({error.strerror})") from None
+    try:
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from None
 
@@ -96,10 +107,12 @@ class RunConfig:
         return [(temp, supply) for temp in self.stack_temperatures for supply in self.supplies]
 
 
-def merged(base, override, source):
+def merged(base, override, source, origins=None):
+    """base with the keys of override laid over it; origins, where given, records the source of each key."""
     unknown = set(override) - KEYS
     if unknown:
         raise ConfigError(f"{source}: unknown key {sorted(unknown)[0]!r}")
+    origins = {} if origins is None else origins
     result = dict(base)
     for key, value in override.items():
         if key in TABLES:
@@ -107,9 +120,23 @@ def merged(base, override, source):
             if not isinstance(value, dict) or set(value) - allowed:
                 raise ConfigError(f"{source}: [{key}] takes only {sorted(allowed)}")
             result[key] = {**base.get(key, {}), **value}
+            origins.update({f"{key}.{name}": source for name in value})
         else:
             result[key] = value
+            origins[key] = source
     return result
+
+
+@contextmanager
+def naming_source(origins, key):
+    """Put the file that gave key in front of a refusal of its value."""
+    try:
+        yield
+    except KitError:
+        raise
+    except ConfigError as error:
+        source = origins.get(key)
+        raise ConfigError(f"{source}: {error}" if source else str(error)) from None
 
 
 def load(paths=(), overrides=None, root=None, characterisation=True):
@@ -119,14 +146,15 @@ def load(paths=(), overrides=None, root=None, characterisation=True):
     characterisation=False, which takes a larger gmin and names the broken rule in outside_rule.
     """
     root = Path(root or project_root())
-    data = merged({}, read_toml(root / "configs" / "default.toml"), "configs/default.toml")
+    origins = {}
+    data = merged({}, read_toml(root / "configs" / "default.toml"), "configs/default.toml", origins)
     name = "default"
     for path in paths:
-        data = merged(data, read_toml(path), str(path))
+        data = merged(data, read_toml(path), str(path), origins)
         name = Path(path).stem
     if overrides:
-        data = merged(data, overrides, "command line")
-    return build(data, name, root, characterisation)
+        data = merged(data, overrides, "command line", origins)
+    return build(data, name, root, characterisation, origins)
 
 
 def option_pairs(text):
@@ -155,16 +183,31 @@ def option_pairs(text):
             raise ConfigError(f"options {text!r}: {name} must be above 0")
         if key in WHOLE_OPTIONS and number != int(number):
             raise ConfigError(f"options {text!r}: {name} must be a whole number")
-        pairs[key] = (word, number)
+        pairs[key] = option_word(key, number)
     if not pairs:
         raise ConfigError("options is empty; it must set gmin at least")
     return pairs
 
 
+def option_word(key, number):
+    """One option as the deck writes it, and the value that ngspice reads from it.
+
+    A whole-number option is written as an integer, any other in the form 2.5e-6, to ten significant digits.
+    """
+    if key in WHOLE_OPTIONS:
+        return f"{key}={int(number)}", int(number)
+    mantissa, exponent = f"{number:.9e}".split("e")
+    word = f"{key}={mantissa.rstrip('0').rstrip('.')}e{int(exponent)}"
+    return word, float(word.partition("=")[2])
+
+
 def checked_options(text):
-    """The options text and, where it breaks the characterisation rule on gmin, why; empty when it keeps it."""
+    """The options line in its one written form and, where it breaks the characterisation rule on gmin, why.
+
+    Names are in lower case and in alphabetical order, so that one setting always makes the same decks.
+    """
     pairs = option_pairs(text)
-    options = " ".join(word for word, _ in pairs.values())
+    options = " ".join(word for _, (word, _) in sorted(pairs.items()))
     if "gmin" not in pairs:
         return options, f"options {text!r} must set gmin to {GMIN_LIMIT:g} or below; ngspice's own 1e-12 swamps the leakage"
     if pairs["gmin"][1] > GMIN_LIMIT:
@@ -208,18 +251,43 @@ def whole_number(table, section, key, default):
     return value
 
 
+def as_written(key, given, values):
+    """Each value as a deck writes it, refusing two of one list that a deck writes alike."""
+    written = {}
+    for original, value in zip(given, values):
+        text = decks.number(value)
+        if text in written:
+            raise ConfigError(f"{key} lists a value twice: a deck writes {written[text]!r} and {original!r} alike, "
+                              f"as {text}")
+        written[text] = original
+    return tuple(float(text) for text in written)
+
+
 def temperature_list(values, key, limits):
-    """Temperatures in C within the specification's range, each once."""
-    temperatures = []
+    """Temperatures in C within the specification's range, each once as a deck writes it."""
     for value in values:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ConfigError(f"{key}: temperature {value!r} is not a number")
         if not limits["temp_min_c"] <= value <= limits["temp_max_c"]:
-            raise ConfigError(f"{key}: temperature {value:g} C is outside {limits['temp_min_c']:g} to {limits['temp_max_c']:g} C")
-        temperatures.append(float(value))
-    if len(set(temperatures)) != len(temperatures):
-        raise ConfigError(f"{key} lists a value twice")
-    return tuple(temperatures)
+            raise ConfigError(f"{key}: temperature {value!r} C is outside {limits['temp_min_c']:g} to "
+                              f"{limits['temp_max_c']:g} C")
+    return as_written(key, values, values)
+
+
+def supply_list(values, named):
+    """Supplies by name from the kit's headers or in volts, up to the highest that the kit's hd libraries name."""
+    supplies = []
+    for value in values:
+        if value in ("nominal", "reduced"):
+            supplies.append(named[value])
+        elif isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
+            if not 0 < value <= named["highest"]:
+                raise ConfigError(f"supply {value!r} V is outside 0 to {named['highest']:g} V, the highest nom_voltage "
+                                  "of the kit's hd libraries")
+            supplies.append(float(value))
+        else:
+            raise ConfigError(f"supply {value!r} is neither 'nominal', 'reduced' nor a voltage")
+    return as_written("supplies", values, supplies)
 
 
 def device_flavours(data):
@@ -269,76 +337,83 @@ def described_cells(names, root):
             raise ConfigError(f"cell {name!r} is not described in {path}")
 
 
-def build(data, name, root, characterisation=True):
+def build(data, name, root, characterisation=True, origins=None):
+    origins = origins or {}
     missing = {"model_file", "sections", "supplies", "temperatures", "options", "cells", "devices"} - set(data)
     if missing:
         raise ConfigError(f"configuration lacks {sorted(missing)[0]!r}")
 
     # Model file and its sections
-    model_file = model_path(data, root)
+    with naming_source(origins, "model_file"):
+        model_file = model_path(data, root)
     known = model_sections(model_file)
-    sections = name_list(data, "sections")
-    for section in sections:
-        if section not in known:
-            raise ConfigError(f"unknown section {section!r} in {model_file}; it has {', '.join(known)}")
+    with naming_source(origins, "sections"):
+        sections = name_list(data, "sections")
+        for section in sections:
+            if section not in known:
+                raise ConfigError(f"unknown section {section!r} in {model_file}; it has {', '.join(known)}")
 
     # Temperatures within the specification's range
     limits = tolerances(root)["range"]
-    temperatures = temperature_list(value_list(data, "temperatures"), "temperatures", limits)
+    with naming_source(origins, "temperatures"):
+        temperatures = temperature_list(value_list(data, "temperatures"), "temperatures", limits)
 
-    # Supplies, by name from the kit's headers or in volts, up to the highest that the kit's hd libraries name
-    named = kit.hd_supplies()
-    supplies = []
-    for value in value_list(data, "supplies"):
-        if value in ("nominal", "reduced"):
-            supplies.append(named[value])
-        elif isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
-            if not 0 < value <= named["highest"]:
-                raise ConfigError(f"supply {value:g} V is outside 0 to {named['highest']:g} V, the highest nom_voltage "
-                                  "of the kit's hd libraries")
-            supplies.append(float(value))
-        else:
-            raise ConfigError(f"supply {value!r} is neither 'nominal', 'reduced' nor a voltage")
-
-    if len(set(supplies)) != len(supplies):
-        raise ConfigError("supplies lists a value twice")
+    # Supplies, by name from the kit's headers or in volts
+    with naming_source(origins, "supplies"):
+        supplies = supply_list(value_list(data, "supplies"), kit.hd_supplies())
 
     # Cells and the corners to write
-    cells = name_list(data, "cells")
-    described_cells(cells, root)
-    lib_corners = name_list(data, "lib_corners", empty=True)
+    with naming_source(origins, "cells"):
+        cells = name_list(data, "cells")
+        described_cells(cells, root)
+    with naming_source(origins, "lib_corners"):
+        lib_corners = name_list(data, "lib_corners", empty=True)
 
     # Stack matrix
-    devices = device_flavours(data)
+    with naming_source(origins, "devices"):
+        devices = device_flavours(data)
     stacks = data.get("stacks", {})
-    depths = stack_depths(stacks)
-    stack_temperatures = temperature_list(value_list({"stacks.temperatures": stacks.get("temperatures", [25])},
-                                                     "stacks.temperatures"), "stacks.temperatures", limits)
+    with naming_source(origins, "stacks.depths"):
+        depths = stack_depths(stacks)
+    with naming_source(origins, "stacks.temperatures"):
+        stack_temperatures = temperature_list(value_list({"stacks.temperatures": stacks.get("temperatures", [25])},
+                                                         "stacks.temperatures"), "stacks.temperatures", limits)
 
+    # Deck and pool sizes
     deck = data.get("deck", {})
     pool = data.get("pool", {})
-    max_devices = whole_number(deck, "deck", "max_devices", 588)
-    if max_devices >= DEVICE_LIMIT:
-        raise ConfigError(f"deck.max_devices = {max_devices}: a deck must stay under {DEVICE_LIMIT} devices, "
-                          "because each costs about 0.67 MB in ngspice and two decks run at once")
-    options, broken = checked_options(data["options"])
-    if broken and characterisation:
-        raise ConfigError(broken)
+    with naming_source(origins, "deck.max_devices"):
+        max_devices = whole_number(deck, "deck", "max_devices", 588)
+        if max_devices >= DEVICE_LIMIT:
+            raise ConfigError(f"deck.max_devices = {max_devices}: a deck must stay under {DEVICE_LIMIT} devices, "
+                              "because each costs about 0.67 MB in ngspice and two decks run at once")
+    with naming_source(origins, "deck.max_instances"):
+        max_instances = whole_number(deck, "deck", "max_instances", 60)
+    with naming_source(origins, "pool.workers"):
+        workers = whole_number(pool, "pool", "workers", 2)
+
+    # ngspice settings
+    with naming_source(origins, "options"):
+        options, broken = checked_options(data["options"])
+        if broken and characterisation:
+            raise ConfigError(broken)
+    with naming_source(origins, "ngbehavior"):
+        ngbehavior = compatibility_mode(data)
     return RunConfig(
         name=name,
         model_file=model_file,
         sections=sections,
-        supplies=tuple(supplies),
-        temperatures=tuple(temperatures),
+        supplies=supplies,
+        temperatures=temperatures,
         options=options,
         cells=cells,
         lib_corners=lib_corners,
-        max_instances=whole_number(deck, "deck", "max_instances", 60),
-        workers=whole_number(pool, "pool", "workers", 2),
+        max_instances=max_instances,
+        workers=workers,
         devices=devices,
         depths=depths,
         stack_temperatures=stack_temperatures,
         max_devices=max_devices,
-        ngbehavior=compatibility_mode(data),
+        ngbehavior=ngbehavior,
         outside_rule=broken,
     )

@@ -1,11 +1,13 @@
 # Run configuration tests
+import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from pileguard import cli, config, kit
+from pileguard import cli, config, diff, kit, stacks
 from pileguard.config import ConfigError
+from pileguard.outputs import configuration_digest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "configs"
@@ -92,15 +94,105 @@ def test_options_refused(options, reason):
         config.load(overrides={"options": options})
 
 
-@pytest.mark.parametrize("options, gmin", [("GMIN=1e-18 reltol=1e-4", True), ("gmin=1a reltol=1e-4", False),
-                                           ("gmin=1e-21 RELTOL=1e-6 itl1=200", True), ("gmin=0.001f", True),
-                                           ("gmin=0.0011f", False)])
-def test_options_in_any_case_and_scale(options, gmin):
-    if gmin:
-        assert config.load(overrides={"options": options}).options == options
+@pytest.mark.parametrize("options, written", [("GMIN=1e-18 reltol=1e-4", "gmin=1e-18 reltol=1e-4"),
+                                              ("gmin=1a reltol=1e-4", None),
+                                              ("gmin=1e-21 RELTOL=1e-6 itl1=200", "gmin=1e-21 itl1=200 reltol=1e-6"),
+                                              ("gmin=0.001f", "gmin=1e-18"), ("gmin=0.0011f", None)])
+def test_options_in_any_case_and_scale(options, written):
+    if written:
+        assert config.load(overrides={"options": options}).options == written
     else:
         with pytest.raises(ConfigError):
             config.load(overrides={"options": options})
+
+
+# One options line for one setting
+
+@pytest.mark.parametrize("options, written", [
+    ("gmin=1e-18 reltol=1e-4", "gmin=1e-18 reltol=1e-4"),
+    ("RELTOL=1e-4 GMIN=1e-18", "gmin=1e-18 reltol=1e-4"),
+    ("gmin=1e-18 reltol=0.1m", "gmin=1e-18 reltol=1e-4"),
+    ("gmin=0.001f reltol=100u", "gmin=1e-18 reltol=1e-4"),
+    ("gmin=1.000e-18 reltol=1e-04", "gmin=1e-18 reltol=1e-4"),
+    ("itl1=2e2 gmin=1e-18 GMINSTEPS=100.0", "gmin=1e-18 gminsteps=100 itl1=200"),
+    ("gmin=1e-18 reltol=2.50e-6", "gmin=1e-18 reltol=2.5e-6"),
+    ("gmin=1e-18 pivrel=0.5 itl4=1k", "gmin=1e-18 itl4=1000 pivrel=5e-1"),
+    ("gmin=1e-18 reltol=1.234567890123e-4", "gmin=1e-18 reltol=1.23456789e-4"),
+    ("gmin=1e-18 reltol=1.2345678951e-4", "gmin=1e-18 reltol=1.234567895e-4"),
+])
+def test_options_written_in_one_form(options, written):
+    assert config.load(overrides={"options": options}).options == written
+
+
+@pytest.mark.parametrize("options", ["RELTOL=1e-4 GMIN=1e-18", "reltol=1e-4 gmin=1e-18", "gmin=1e-18 reltol=0.1m"])
+def test_options_written_alike_make_the_same_decks(options):
+    plain = config.load([CASES / "quick.toml"])
+    other = config.load([CASES / "quick.toml"], overrides={"options": options})
+    assert diff.changed_keys(plain, other) == []
+    assert configuration_digest(other) == configuration_digest(plain)
+    assert [deck.text for *_, deck in stacks.plan(other)] == [deck.text for *_, deck in stacks.plan(plain)]
+
+
+# Values that a deck writes alike
+
+@pytest.mark.parametrize("name, key, given", [
+    ("temps_written_alike.toml", "temperatures", "25 and 25.0000000001"),
+    ("stack_temps_written_alike.toml", "stacks.temperatures", "25 and 25.0000000001"),
+    ("supplies_written_alike.toml", "supplies", "'nominal' and 1.80000000001"),
+])
+def test_values_written_alike_refused(name, key, given):
+    with pytest.raises(ConfigError) as refused:
+        config.load([CASES / name])
+    message = str(refused.value)
+    print(message)
+    assert message.startswith(f"{CASES / name}: {key} lists a value twice: a deck writes {given} alike, as ")
+
+
+@pytest.mark.parametrize("key, values, kept", [("temperatures", [25, 25.00000001], (25.0, 25.00000001)),
+                                               ("temperatures", [-40, 24.99999999999], (-40.0, 25.0)),
+                                               ("supplies", [1.8, 1.800000001], (1.8, 1.800000001)),
+                                               ("supplies", [1.2345678901234], (1.23456789,))])
+def test_values_kept_as_the_deck_writes_them(key, values, kept):
+    loaded = config.load(overrides={key: values})
+    assert getattr(loaded, key) == kept
+
+
+def test_stack_temperatures_kept_as_the_deck_writes_them():
+    loaded = config.load(overrides={"stacks": {"temperatures": [24.99999999999, 100]}})
+    assert loaded.stack_temperatures == (25.0, 100.0)
+
+
+def test_diff_refuses_values_written_alike_before_any_deck(project_copy, capsys):
+    status = cli.main(["diff", "tests/cases/configs/quick.toml", "tests/cases/configs/temps_written_alike.toml",
+                       "--study", "cells"])
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert status == 2
+    assert "temps_written_alike.toml: temperatures lists a value twice" in error
+    assert not (project_copy / "build" / "runs").exists()
+
+
+# Messages name the file and the value as given
+
+def test_non_utf8_configuration_named(project_copy, capsys):
+    with pytest.raises(ConfigError, match=r"latin1\.toml: not UTF-8 text, byte 0xb0 at offset \d+"):
+        config.load([CASES / "latin1.toml"])
+    assert cli.main(["cells", "--config", "tests/cases/configs/latin1.toml"]) == 2
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert error.startswith("pileguard cells: error: tests/cases/configs/latin1.toml: not UTF-8 text")
+
+
+def test_directory_as_configuration_named():
+    with pytest.raises(ConfigError, match=f"{re.escape(str(CASES))} is a directory, not a configuration file"):
+        config.load([CASES])
+
+
+def test_temperature_shown_as_given():
+    name = CASES / "temp_125_0000001C.toml"
+    with pytest.raises(ConfigError) as refused:
+        config.load([name])
+    assert str(refused.value) == f"{name}: temperatures: temperature 125.0000001 C is outside -40 to 125 C"
 
 
 def test_signoff_options():
@@ -115,9 +207,9 @@ def test_supply_at_highest():
     assert config.load(overrides={"supplies": [1.95]}).supplies == (1.95,)
 
 
-@pytest.mark.parametrize("supply", [1.96, 5.0, 0, -1.8])
+@pytest.mark.parametrize("supply", [1.96, 5.0, 0, -1.8, 1.9500000001])
 def test_supply_refused(supply):
-    with pytest.raises(ConfigError, match=f"supply {supply:g} V is outside 0 to 1.95 V"):
+    with pytest.raises(ConfigError, match=f"supply {supply!r} V is outside 0 to 1.95 V"):
         config.load(overrides={"supplies": [supply]})
 
 
@@ -208,6 +300,18 @@ def test_model_path_with_space(tmp_path):
     (folder / "sky130.lib.spice").symlink_to(config.load().model_file)
     with pytest.raises(ConfigError, match="ngspice cannot read a path that holds a space"):
         config.load(overrides={"model_file": str(folder / "sky130.lib.spice")})
+
+
+def test_relative_model_file_joined_to_root(tmp_path, monkeypatch):
+    # Load the configuration from another working folder and from the root
+    expected = ROOT / "tests" / "cases" / "models" / "stub_devices.lib.spice"
+    for folder in (tmp_path, ROOT):
+        monkeypatch.chdir(folder)
+        print(f"loading from {folder}")
+        loaded = config.load([CASES / "stub_devices.toml"])
+        assert loaded.model_file == expected
+        *_, deck = stacks.plan(loaded)[0]
+        assert f'.lib "{expected}" tt' in deck.text.splitlines()
 
 
 # Imports

@@ -192,7 +192,7 @@ def test_refused_from_the_command_line(project_copy, capsys, case, reason):
     assert cli.main(["stacks", "--config", f"tests/cases/configs/{case}.toml"]) == 2
     error = capsys.readouterr().err
     print(error, end="")
-    assert error.startswith(f"pileguard stacks: error: {reason}")
+    assert error.startswith(f"pileguard stacks: error: tests/cases/configs/{case}.toml: {reason}")
     assert not (project_copy / "build" / "stacks").exists()
 
 

@@ -1,0 +1,22 @@
+* Model library whose tt section defines every flavour as a stub around a model that does not exist,
+* so that a deck passes every check before the run and then fails in ngspice
+.lib tt
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1
+m0 d g s b nokit_nmos w={w} l={l}
+.ends
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b w=1 l=1
+m0 d g s b nokit_nmos w={w} l={l}
+.ends
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1
+m0 d g s b nokit_pmos w={w} l={l}
+.ends
+.subckt sky130_fd_pr__pfet_01v8_hvt d g s b w=1 l=1
+m0 d g s b nokit_pmos w={w} l={l}
+.ends
+.subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b w=1 l=1
+m0 d g s b nokit_nmos w={w} l={l}
+.ends
+.subckt sky130_fd_pr__pfet_g5v0d10v5 d g s b w=1 l=1
+m0 d g s b nokit_pmos w={w} l={l}
+.ends
+.endl tt
