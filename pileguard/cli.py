@@ -12,8 +12,17 @@ from .outputs import Outputs, configuration_digest
 from .pool import StudyError
 
 
+def loaded(arguments):
+    """The configuration of a study, refused before any deck runs unless both studies can plan it."""
+    from . import planning
+
+    config = configmod.load(arguments.config)
+    planning.check(config)
+    return config
+
+
 def cells_study(arguments, outputs):
-    characterise(configmod.load(arguments.config), outputs)
+    characterise(loaded(arguments), outputs)
     return 0
 
 
@@ -42,7 +51,7 @@ def characterise(config, outputs):
 def lib_study(arguments, outputs):
     from . import liberty, pincap, results
 
-    config = configmod.load(arguments.config)
+    config = loaded(arguments)
     if not config.lib_corners:
         raise ConfigError("lib_corners is empty, so pileguard lib has no library to write")
     corners = liberty.written_corners(config)
@@ -58,9 +67,10 @@ def lib_study(arguments, outputs):
 
 
 def convergence_study(arguments, outputs):
-    from . import convergence
+    from . import cells, convergence
 
-    config = configmod.load(arguments.config)
+    config = loaded(arguments)
+    convergence.plan(config, cells.load_cells(config.cells))
     _, frame, _ = characterise(config, outputs)
     compared = convergence.run(config, frame)
     text = convergence.report(compared)
@@ -72,7 +82,7 @@ def convergence_study(arguments, outputs):
 def stacks_study(arguments, outputs):
     from . import figures, results, stacks
 
-    config = configmod.load(arguments.config)
+    config = loaded(arguments)
     start = time.monotonic()
     frame, orders, sample, outcomes = stacks.run(config)
     digest = configuration_digest(config)

@@ -6,6 +6,7 @@ import numpy as np
 from . import cells as cellmod
 from . import config as configmod
 from . import decks, pool, states
+from .errors import ConfigError
 
 FINE_OPTIONS = "gmin=1e-21 reltol=1e-6"
 # Every state of every cell at tt, and the all-off stack of nand2_1 at the skewed sections
@@ -32,7 +33,7 @@ def sample(config, cells):
             vectors = cell.vectors() if subset is None else subset.get(cell.name, [])
             chosen += [(cell, vector, section) for vector in vectors]
     if not chosen:
-        raise pool.StudyError("the configuration runs none of the sample's sections")
+        raise ConfigError(f"the configuration runs none of the sample's sections ({', '.join(SAMPLE_SECTIONS)})")
     return chosen
 
 

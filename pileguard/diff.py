@@ -8,7 +8,8 @@ import numpy as np
 import pandas as pd
 
 from . import config as configmod
-from . import pool, results
+from . import planning, pool, results
+from .errors import ConfigError
 from .outputs import configuration_digest
 
 KEYS = ("study", "subject", "vector", "section", "supply_v", "temp_c", "quantity")
@@ -462,6 +463,13 @@ def command(before_path, after_path, studies, expect, outputs):
     configs = {}
     for side, path in (("before", before_path), ("after", after_path)):
         configs[side] = configmod.load([path], characterisation=False)
+
+    # Plan both studies of both sides, so that a refusal comes before any deck runs
+    for side, path in (("before", before_path), ("after", after_path)):
+        try:
+            planning.check(configs[side])
+        except ConfigError as error:
+            raise ConfigError(f"the {side} configuration {path}: {error}") from None
     for side, path in (("before", before_path), ("after", after_path)):
         if configs[side].outside_rule:
             print(f"diff: the {side} configuration {path} is outside the characterisation rule "

@@ -24,6 +24,12 @@ def written_corners(config, root=None):
     """The signoff corners that the configuration writes, each checked against its operating points."""
     if config.outside_rule:
         raise ConfigError(f"{config.outside_rule}; a configuration outside the characterisation rule writes no Liberty")
+    return named_corners(config, root)
+
+
+def named_corners(config, root=None):
+    """The signoff corners of lib_corners, each checked by name and against the operating points that the
+    configuration runs; a configuration outside the characterisation rule is checked too, though it writes none."""
     known = signoff_corners(root)
     chosen = []
     for name in config.lib_corners:

@@ -1,6 +1,7 @@
 # Input capacitance as charge over swing
 from . import cells as cellmod
 from . import decks, pool, results
+from .errors import ConfigError
 
 STUDY = "pincap"
 # Input edge and windows in ns: a 0.1 ns ramp up at 1 ns and down at 3.5 ns, each window 2.5 ns long
@@ -15,7 +16,7 @@ def side_state(cell, pin):
             continue
         if cell.output_level(vector) != cell.output_level("".join("1" if p == pin else str(levels[p]) for p in cell.inputs)):
             return levels
-    raise pool.StudyError(f"cell {cell.name}: no state of the other inputs lets pin {pin} move the output")
+    raise ConfigError(f"cell {cell.name}: no state of the other inputs lets pin {pin} move the output")
 
 
 def instances(cells):

@@ -10,6 +10,7 @@ from . import config as configmod
 from . import convergence, decks, pool, results
 from .cache import subckt_names
 from .devices import FLAVOURS
+from .errors import ConfigError
 from .pool import StudyError
 
 STUDY = "stack"
@@ -110,7 +111,7 @@ def check_models(config):
         defined = subckt_names(config.model_file, section)
         for name in config.devices:
             if FLAVOURS[name].model not in defined:
-                raise StudyError(f"section {section} of {config.model_file} defines no {FLAVOURS[name].model}")
+                raise ConfigError(f"section {section} of {config.model_file} defines no {FLAVOURS[name].model}")
 
 
 def stack_deck(config, section, part, instances):
@@ -134,7 +135,7 @@ def plan(config):
     for name in config.devices:
         count = devices_of(FLAVOURS[name], config.depths)
         if count > config.max_devices:
-            raise StudyError(f"the {name} stacks of depths {', '.join(map(str, config.depths))} hold {count} devices, "
+            raise ConfigError(f"the {name} stacks of depths {', '.join(map(str, config.depths))} hold {count} devices, "
                              f"and deck.max_devices is {config.max_devices}")
         if used + count > config.max_devices:
             chunks.append([])

@@ -5,6 +5,8 @@ import numpy as np
 
 from . import cells as cellmod
 from . import decks, pool, results
+from .cache import subckt_names
+from .errors import ConfigError
 from .pool import StudyError
 
 STUDY = "cell"
@@ -43,7 +45,7 @@ def cell_instance(label, cell, vector):
         elif port in cellmod.POWER:
             nodes.append(f"{port.lower()}_{label}")
         else:
-            raise StudyError(f"cell {cell.name}: port {port} is neither input, output nor supply")
+            raise ConfigError(f"cell {cell.name}: port {port} is neither input, output nor supply")
     lines = [f"* {label}: {cell.full} state {vector}",
              f"v{label}_vpwr sup vpwr_{label} dc 0",
              f"v{label}_vpb sup vpb_{label} dc 0",
@@ -86,16 +88,28 @@ def leakage_deck(config, section, cells, part, instances):
     return decks.Deck(f"cells-{section}-{part}", text, expected, config.spiceinit())
 
 
+def check_models(config, cells):
+    """Refuse a cell whose device flavour some section of the model file does not define, before any deck runs."""
+    for section in config.sections:
+        defined = subckt_names(config.model_file, section)
+        for cell in cells:
+            for model in sorted({device.model for device in cell.devices}):
+                if model.lower() not in defined:
+                    raise ConfigError(f"cell {cell.name} uses {model}, which section {section} of {config.model_file} "
+                                      "does not define")
+
+
 def plan(config, cells):
     """Leakage decks of every section, each with the reference devices and at most max_instances instances.
 
     A cell's states stay in one deck, because its stacking factor takes every state at one operating point.
     """
+    check_models(config, cells)
     sizes = reference_sizes(cells)
     room = config.max_instances - len(sizes)
     for cell in cells:
         if len(cell.vectors()) > room:
-            raise StudyError(f"cell {cell.name} has {len(cell.vectors())} states, and deck.max_instances = "
+            raise ConfigError(f"cell {cell.name} has {len(cell.vectors())} states, and deck.max_instances = "
                              f"{config.max_instances} leaves room for {max(room, 0)} beside {len(sizes)} reference devices")
 
     # Fill each deck with whole cells, in the configured order

@@ -24,8 +24,8 @@ def left_over(root):
 
 
 def test_failed_decks_leave_no_outputs(project, capsys):
-    print("running lib on a model library without devices")
-    assert cli.main(["lib", "--config", "tests/cases/configs/no_devices.toml"]) == 1
+    print("running lib on a model library whose devices are stubs around a model that does not exist")
+    assert cli.main(["lib", "--config", "tests/cases/configs/stub_devices.toml"]) == 1
     error = capsys.readouterr().err
     assert "1 of 1 decks failed" in error and "cells-tt-0" in error
     assert left_over(project) == []

@@ -1,9 +1,13 @@
 # Leakage deck planning
+import re
+from pathlib import Path
+
 import pytest
 
-from pileguard import cells, cli, config, states
-from pileguard.pool import StudyError
+from pileguard import cells, cli, config, planning, states
+from pileguard.config import ConfigError
 
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def planned(max_instances, names=("inv_1", "nand2_1")):
@@ -36,14 +40,76 @@ def test_one_deck_a_section_when_room():
 
 @pytest.mark.parametrize("max_instances, cell, room", [(5, "nand2_1", 3), (3, "inv_1", 1), (1, "inv_1", 0)])
 def test_cell_larger_than_deck_refused(max_instances, cell, room):
-    with pytest.raises(StudyError, match=f"cell {cell} has .* room for {room} beside 2 reference devices"):
+    with pytest.raises(ConfigError, match=f"cell {cell} has .* room for {room} beside 2 reference devices"):
         planned(max_instances)
 
 
-def test_refused_before_any_deck_runs(project_copy, capsys):
-    assert cli.main(["cells", "--config", "tests/cases/configs/tiny_decks.toml"]) == 1
-    assert "cell inv_1 has 2 states" in capsys.readouterr().err
+# Refusals before any deck runs, each with exit status 2
+
+@pytest.mark.parametrize("arguments, reason", [
+    ("cells tiny_decks", "cell inv_1 has 2 states"),
+    ("stacks max_devices_97", "the nfet_01v8 stacks of depths 1, 2, 3, 4 hold 98 devices, and deck.max_devices is 97"),
+    ("stacks no_pfet_g5v0d10v5", r"section tt of \S+no_pfet_g5v0d10v5.lib.spice defines no sky130_fd_pr__pfet_g5v0d10v5"),
+    ("cells no_pfet_01v8_hvt", r"cell inv_1 uses sky130_fd_pr__pfet_01v8_hvt, which section tt of \S+no_pfet_01v8_hvt.lib.spice "
+                               "does not define"),
+    ("lib no_pfet_01v8_hvt", "cell inv_1 uses sky130_fd_pr__pfet_01v8_hvt"),
+    ("cells max_devices_97", "hold 98 devices, and deck.max_devices is 97"),
+    ("cells quick bogus_lib_corner", "lib corner bogus_corner is not a corner of signoff/pileguard.limits.toml"),
+    ("stacks quick bogus_lib_corner", "lib corner bogus_corner is not a corner"),
+    ("convergence quick lib_corner_1v28", "lib corner tt_025C_1v28 needs 1.28 V, which the configuration does not run"),
+])
+def test_refused_before_any_deck_runs(project_copy, capsys, arguments, reason):
+    study, *names = arguments.split()
+    command = [study]
+    for name in names:
+        command += ["--config", f"tests/cases/configs/{name}.toml"]
+    status = cli.main(command)
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert status == 2
+    assert len(error.splitlines()) == 1 and re.search(reason, error)
     assert not (project_copy / "build" / "runs").exists()
+
+
+@pytest.mark.parametrize("study, after, reason", [
+    ("cells", "max_devices_97", "hold 98 devices, and deck.max_devices is 97"),
+    ("stacks", "no_pfet_01v8_hvt", "cell inv_1 uses sky130_fd_pr__pfet_01v8_hvt"),
+])
+def test_diff_refuses_either_study_before_any_deck_runs(project_copy, capsys, study, after, reason):
+    status = cli.main(["diff", "tests/cases/configs/quick.toml", f"tests/cases/configs/{after}.toml", "--study", study])
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert status == 2
+    assert f"the after configuration tests/cases/configs/{after}.toml" in error and reason in error
+    assert not (project_copy / "build" / "runs").exists()
+
+
+@pytest.mark.parametrize("path", sorted(str(path.relative_to(ROOT)) for path in (ROOT / "configs").rglob("*.toml")
+                                  if path.name != "tolerances.toml"))
+def test_shipped_configurations_plan(path):
+    # Take the diff's pairs outside the characterisation rule, as the diff does
+    loaded = config.load([ROOT / path], root=ROOT, characterisation=not path.startswith("configs/diff/"))
+    planning.check(loaded)
+
+
+def test_outside_rule_checked_by_corner_alone():
+    loaded = config.load(overrides={"options": "gmin=1e-12 reltol=1e-4"}, root=ROOT, characterisation=False)
+    planning.check(loaded)
+    bogus = config.load(overrides={"options": "gmin=1e-12 reltol=1e-4", "lib_corners": ["bogus_corner"]}, root=ROOT,
+                        characterisation=False)
+    with pytest.raises(ConfigError, match="lib corner bogus_corner is not a corner"):
+        planning.check(bogus)
+
+
+def test_cell_flavour_missing_from_a_section_refused():
+    loaded = config.load(["tests/cases/configs/no_pfet_01v8_hvt.toml"], root=ROOT)
+    with pytest.raises(ConfigError, match="cell inv_1 uses sky130_fd_pr__pfet_01v8_hvt, which section tt of"):
+        states.plan(loaded, cells.load_cells(loaded.cells))
+    assert loaded.sections == ("ff", "tt")
+
+    # Every flavour of both cells defined in every section
+    loaded = config.load(["tests/cases/configs/stub_devices.toml"], root=ROOT)
+    assert len(states.plan(loaded, cells.load_cells(loaded.cells))) == 1
 
 
 def test_unwritable_cache_refused_before_any_deck_runs(project_copy, tmp_path, monkeypatch, capsys):

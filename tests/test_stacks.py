@@ -6,7 +6,7 @@ import pytest
 from conftest import STACKS_QUICK, at_nominal, close
 from pileguard import cli, config, pending, pool, stacks, states
 from pileguard.devices import FLAVOURS
-from pileguard.pool import StudyError
+from pileguard.errors import ConfigError
 
 STEP = 10e-6
 CURRENT = 1e-16
@@ -173,12 +173,12 @@ def test_decks_hold_whole_flavours():
 
 
 def test_flavour_larger_than_deck_refused():
-    with pytest.raises(StudyError, match="the nfet_01v8 stacks of depths 1, 2, 3, 4 hold 98 devices, and deck.max_devices is 97"):
+    with pytest.raises(ConfigError, match="the nfet_01v8 stacks of depths 1, 2, 3, 4 hold 98 devices, and deck.max_devices is 97"):
         stacks.plan(config.load(overrides={"deck": {"max_devices": 97}}))
 
 
 def test_flavour_missing_from_model_refused_before_any_deck(project_copy):
-    with pytest.raises(StudyError, match="section tt of .*no_devices.lib.spice defines no sky130_fd_pr__nfet_01v8"):
+    with pytest.raises(ConfigError, match="section tt of .*no_devices.lib.spice defines no sky130_fd_pr__nfet_01v8"):
         stacks.run(config.load(["tests/cases/configs/no_devices.toml"]))
     assert not (project_copy / "build" / "runs").exists()
 

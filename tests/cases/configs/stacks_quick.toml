@@ -2,3 +2,4 @@
 sections = ["tt"]
 supplies = ["nominal"]
 devices = ["nfet_01v8", "pfet_01v8", "pfet_01v8_hvt"]
+lib_corners = []
