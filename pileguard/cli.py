@@ -133,8 +133,24 @@ HELP = {
 }
 
 
+class UsageError(ConfigError):
+    """A command line that argparse refuses, with the study that it names, or None."""
+
+    def __init__(self, message, study=None):
+        super().__init__(message)
+        self.study = study
+
+
+class Parser(argparse.ArgumentParser):
+    """An argument parser that raises UsageError where argparse would print its usage and exit."""
+
+    def error(self, message):
+        words = self.prog.split()
+        raise UsageError(message, words[1] if len(words) > 1 else None)
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="pileguard", description="Leakage and stacking-factor bench for sky130 cells")
+    top = Parser(prog="pileguard", description="Leakage and stacking-factor bench for sky130 cells")
     commands = top.add_subparsers(dest="study", required=True, metavar="STUDY")
     for name in sorted(STUDIES):
         command = commands.add_parser(name, help=HELP[name], description=HELP[name])
@@ -152,14 +168,30 @@ def parser():
     return top
 
 
+def parse(argv):
+    arguments, extra = parser().parse_known_args(argv)
+    if extra:
+        raise UsageError(f"unrecognized arguments: {' '.join(extra)}", arguments.study)
+    return arguments
+
+
 def main(argv=None):
-    arguments = parser().parse_args(argv)
+    # Refuse a command line as a configuration is refused, removing the outputs of the study that it names
+    try:
+        arguments, refused = parse(argv), None
+    except UsageError as error:
+        if error.study is None:
+            print(f"pileguard: error: {error}", file=sys.stderr)
+            return 2
+        arguments, refused = argparse.Namespace(study=error.study), error
     study, folders = STUDIES[arguments.study]
 
     # Run the study, stopping the pool on SIGINT or SIGTERM
     with raising_on_signal():
         try:
             with Outputs(arguments.study, folders) as outputs:
+                if refused:
+                    raise refused
                 return study(arguments, outputs)
         except (ConfigError, CacheError, RunError, StudyError, OSError, ValueError) as error:
             print(f"pileguard {arguments.study}: error: {error}", file=sys.stderr)

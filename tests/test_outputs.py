@@ -44,6 +44,49 @@ def test_empty_lib_corners_refused(project, capsys, tmp_path):
     assert left_over(project) == []
 
 
+# Command lines that argparse refuses
+
+@pytest.mark.parametrize("arguments, owned, message", [
+    ("diff tests/cases/configs/quick.toml tests/cases/configs/quick.toml --study lib", ("diff",),
+     "pileguard diff: error: argument --study: invalid choice: 'lib' (choose from 'cells', 'stacks')"),
+    ("stacks --confg x.toml", ("stacks",), "pileguard stacks: error: unrecognized arguments: --confg x.toml"),
+    ("lib --config", ("cells", "verilog", "lib"), "pileguard lib: error: argument --config: expected one argument"),
+    ("diff tests/cases/configs/quick.toml", ("diff",),
+     "pileguard diff: error: the following arguments are required: AFTER.toml"),
+])
+def test_refused_command_line_removes_the_study_outputs(project_copy, capsys, arguments, owned, message):
+    for name in owned:
+        (project_copy / "build" / name).mkdir(parents=True)
+        (project_copy / "build" / name / "report.txt").write_text("from an earlier run\n")
+    (project_copy / "build" / "kept").mkdir()
+    status = cli.main(arguments.split())
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert status == 2
+    assert error.splitlines() == [message]
+    assert [name for name in owned if (project_copy / "build" / name).exists()] == []
+    assert (project_copy / "build" / "kept").is_dir()
+    assert not (project_copy / "build" / ".staging").exists()
+
+
+def test_unknown_study_refused(project_copy, capsys):
+    assert cli.main(["stack", "--config", "x.toml"]) == 2
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert len(error.splitlines()) == 1 and error.startswith("pileguard: error: argument STUDY: invalid choice: 'stack'")
+
+
+@pytest.mark.parametrize("arguments", ["--help", "diff --help", "stacks -h"])
+def test_help_removes_nothing(project_copy, capsys, arguments):
+    for name in ("diff", "stacks"):
+        (project_copy / "build" / name).mkdir(parents=True)
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(arguments.split())
+    assert stopped.value.code == 0
+    assert "usage: pileguard" in capsys.readouterr().out
+    assert (project_copy / "build" / "diff").is_dir() and (project_copy / "build" / "stacks").is_dir()
+
+
 def test_exception_inside_study_leaves_no_outputs(tmp_path):
     with pytest.raises(KeyboardInterrupt):
         with Outputs("cells", ("cells",), tmp_path) as outputs:
