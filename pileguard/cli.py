@@ -6,6 +6,7 @@ import time
 from . import config as configmod
 from .cache import CacheError
 from .config import ConfigError
+from .errors import BusyError
 from .interrupt import Interrupted, raising_on_signal
 from .ngspice import RunError
 from .outputs import Outputs, configuration_digest
@@ -193,7 +194,7 @@ def main(argv=None):
                 if refused:
                     raise refused
                 return study(arguments, outputs)
-        except (ConfigError, CacheError, RunError, StudyError, OSError, ValueError) as error:
+        except (ConfigError, BusyError, CacheError, RunError, StudyError, OSError, ValueError) as error:
             print(f"pileguard {arguments.study}: error: {error}", file=sys.stderr)
             # The diff keeps 1 for a move, so any failure of its runs or inputs is 2, as diff's own
             if arguments.study == "diff":

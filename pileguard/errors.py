@@ -7,3 +7,7 @@ class ConfigError(Exception):
 
 class KitError(ConfigError):
     """A file or view of the process kit that is missing or cannot be read."""
+
+
+class BusyError(Exception):
+    """A study or build folder that another run in the same tree holds."""

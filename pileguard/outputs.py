@@ -1,4 +1,6 @@
 # Study outputs and the configuration digest
+import contextlib
+import fcntl
 import hashlib
 import json
 import os
@@ -7,8 +9,10 @@ from pathlib import Path
 
 from . import cache, kit
 from .config import project_root
+from .errors import BusyError
 
 STAGING = ".staging"
+LOCKS = ".locks"
 
 
 def configuration_digest(config, root=None):
@@ -39,21 +43,58 @@ class Outputs:
 
     The folders are removed before the study runs, and the study writes into a staging copy of each. The copies
     replace the folders only when the study leaves without an exception, so a failed or interrupted study leaves
-    none of its outputs behind.
+    none of its outputs behind. The study and each of its folders are locked first, so that a second run in the
+    same tree is refused before it removes anything.
     """
 
     def __init__(self, study, folders, root=None):
         self.build = Path(root or project_root()) / "build"
+        self.study = study
         self.folders = tuple(folders)
         self.staging = self.build / STAGING / study
+        self.locks = []
+
+    def lock(self, name):
+        """Lock build/.locks/NAME.lock without waiting; the holder's study and process when another run holds it."""
+        folder = self.build / LOCKS
+        folder.mkdir(parents=True, exist_ok=True)
+        handle = os.open(folder / f"{name}.lock", os.O_RDWR | os.O_CREAT, 0o644)
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            words = os.pread(handle, 200, 0).decode(errors="replace").split()
+            os.close(handle)
+            return f"pileguard {words[0]} (process {words[1]})" if len(words) == 2 else "another run"
+        self.locks.append(handle)
+        os.ftruncate(handle, 0)
+        os.pwrite(handle, f"{self.study} {os.getpid()}\n".encode(), 0)
+        return None
+
+    def release(self):
+        while self.locks:
+            os.close(self.locks.pop())
 
     def __enter__(self):
-        for name in self.folders:
-            shutil.rmtree(self.build / name, ignore_errors=True)
-            if (self.build / name).exists():
-                raise OSError(f"cannot remove the earlier outputs in {self.build / name}")
-        shutil.rmtree(self.staging, ignore_errors=True)
-        self.staging.mkdir(parents=True)
+        try:
+            # Lock the study, then each folder, before anything is removed
+            holder = self.lock(f"study-{self.study}")
+            if holder:
+                process = holder.partition("(")[2].rstrip(")")
+                raise BusyError(f"another pileguard {self.study} is running in this tree ({process})")
+            for name in self.folders:
+                holder = self.lock(f"folder-{name}")
+                if holder:
+                    raise BusyError(f"build/{name} is in use by {holder}")
+
+            for name in self.folders:
+                shutil.rmtree(self.build / name, ignore_errors=True)
+                if (self.build / name).exists():
+                    raise OSError(f"cannot remove the earlier outputs in {self.build / name}")
+            shutil.rmtree(self.staging, ignore_errors=True)
+            self.staging.mkdir(parents=True)
+        except BaseException:
+            self.release()
+            raise
         return self
 
     def folder(self, name):
@@ -76,6 +117,9 @@ class Outputs:
                         os.replace(self.staging / name, self.build / name)
         finally:
             shutil.rmtree(self.staging, ignore_errors=True)
-            if self.staging.parent.is_dir() and not any(self.staging.parent.iterdir()):
-                self.staging.parent.rmdir()
+            # Leave build/.staging in place when another study has just staged into it
+            with contextlib.suppress(OSError):
+                if not any(self.staging.parent.iterdir()):
+                    self.staging.parent.rmdir()
+            self.release()
         return False

@@ -1,7 +1,10 @@
 # Deck pool: cache first, then two ngspice workers
+import fcntl
+import os
 import sys
 import time
 import warnings
+from contextlib import contextmanager
 from dataclasses import dataclass
 
 from joblib import Parallel, delayed
@@ -31,11 +34,24 @@ def say(text):
     print(text, file=sys.stdout, flush=True)
 
 
+@contextmanager
+def holding(folder):
+    """Lock a run folder, waiting for any other holder, so that two studies running one deck take turns in it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    handle = os.open(folder, os.O_RDONLY | os.O_DIRECTORY)
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        yield
+    finally:
+        os.close(handle)
+
+
 def simulate(index, deck, folder):
     # Worker body: one run folder and one ngspice thread per job
     start = time.monotonic()
     try:
-        return index, ngspice.run(deck.text, deck.expected, folder, deck.init), None, time.monotonic() - start
+        with holding(folder):
+            return index, ngspice.run(deck.text, deck.expected, folder, deck.init), None, time.monotonic() - start
     except ngspice.RunError as error:
         return index, None, str(error), time.monotonic() - start
     except OSError as error:
