@@ -25,7 +25,16 @@ Only the last line of `signoff run signoff/pileguard.toml` counts: the libraries
 | `pileguard convergence` | the cells study, then a fixed sample of states as single-instance decks at `gmin=1e-21 reltol=1e-6` | `build/cells/convergence.txt` |
 | `pileguard diff BEFORE.toml AFTER.toml` | the stack matrix and the cells study under two configurations, and every quantity that moved | `build/diff/moved.csv`, `compared.csv`, `unpaired.csv`, `report.txt` |
 
-Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib`, `make stacks` and `make convergence`. Each study prints a line as each deck finishes, and exits non-zero when any deck failed or a check it owns was missed. `--config FILE` lays a configuration over `configs/default.toml` and may be repeated. The diff takes its two configurations as arguments, and its exit status follows `diff`: 0 when nothing moved, 1 when something moved or a row is unpaired, 2 when a run or an input failed.
+Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib`, `make stacks` and `make convergence`. Each study prints a line as each deck finishes. `--config FILE` lays a configuration over `configs/default.toml` and may be repeated. The diff takes its two configurations as arguments, and its exit status follows `diff`.
+
+| exit status | `cells`, `lib`, `convergence`, `stacks` | `diff` |
+|---|---|---|
+| 0 | every deck ran and every check the study owns passed | nothing moved and every row found one partner (with `--expect moved`, something moved) |
+| 1 | a deck failed, or a check of the finished run was missed | something moved or a row is unpaired |
+| 2 | refused before any deck ran | refused, or a deck or an input failed |
+| 130, 143 | stopped by SIGINT or SIGTERM | stopped by SIGINT or SIGTERM |
+
+A refusal prints one line on standard error and starts no deck. A configuration, model library or command line that cannot be run, such as `pileguard stacks --confg x.toml`, also removes the outputs of the study, as a failed run does. `--help` prints the usage and removes nothing. A second run in the same tree is refused before it removes anything (see below).
 
 ## Configuration
 
@@ -48,17 +57,21 @@ Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib`, `m
 | `deck.max_devices` | 588 | devices in one stack deck, under 2,500; a flavour's stacks always share a deck |
 | `pool.workers` | 2 | ngspice runs at once |
 
-A configuration is checked whole before any deck runs, and a refused one names the key and the reason. The stack matrix also refuses a flavour that a section of the model library does not define, before any deck runs.
+Every command checks the whole configuration before any deck runs, whichever study it runs. It plans the stack matrix and the cells study without running them, and checks each of `lib_corners` by name and against the sections, supplies and temperatures that the configuration runs. A configuration written for one study must therefore suit the other, so a file that narrows the supplies, sections or temperatures also sets `lib_corners` to the corners it still runs, or to none. Among the refusals are a stack or cell flavour that some section of the model library does not define, a flavour whose stacks exceed `deck.max_devices`, and a cell whose states exceed `deck.max_instances`. A refused key is named with the file that gave it and its value as the file gives it.
+
+Decks write each supply and temperature to ten significant digits, so 25 and 25.0000000001 are one temperature to ngspice. Two values of `supplies`, `temperatures` or `stacks.temperatures` that a deck writes alike are refused, and every value is kept as the deck writes it, so that the tables and the decks agree.
 
 The nominal supply is the `nom_voltage` of the kit's `tt_025C_1v80` hd library, the reduced supply is the lowest `nom_voltage` among the shipped hd libraries (1.28 V), and no supply may exceed the highest (1.95 V). Only the header of each Liberty file is parsed.
 
 `options` must be one line of `name=value` pairs. The names are `abstol`, `chgtol`, `gmin`, `gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `pivrel`, `pivtol`, `reltol`, `srcsteps`, `trtol` and `vntol`, in any case and each once, and every value is a positive number (SPICE scale letters such as `f` are read). ngspice takes an unknown option name without a warning and keeps the first of two `gmin` values, so anything else is refused, as is a character that would end the line or start a comment. `gmin` must be given, at 1e-18 or below. Keep `gmin` at 1e-18 or below, because ngspice's default of 1e-12 adds about 1.8 pA per junction at 1.8 V, many times the leakage of a two-high stack. Do not tighten `abstol` or `reltol` for whole decks either: at `abstol=1e-18 reltol=1e-6` a deck of 54 states fails every stepping method, falls back to a transient operating point and reports nanoamperes where the answer is femtoamperes (the recorded log is `tests/cases/logs/states_x9_transient_op.out`). The convergence sample re-runs states alone at tight options instead.
 
+The options line is written in one form, so that one setting always makes the same decks, cache keys and configuration digest. Names are written in lower case and in alphabetical order, the whole-number options (`gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `srcsteps`) as integers, and every other value as a mantissa of at most ten significant digits, without trailing zeros, and an unpadded exponent (`1e-18`, `2.5e-6`). `RELTOL=0.1m GMIN=1e-18` is therefore written `gmin=1e-18 reltol=1e-4`, which is the default line and the `[spice] options` of `signoff/pileguard.toml`. The rule on `gmin` applies to the value as written.
+
 ## Runs, failures and the cache
 
 Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two decks at a time. A run fails when ngspice exits non-zero or its log shows an error, a singular matrix, a time step too small, a failed gmin or source stepping, a transient operating point, a subcircuit redefinition or a convergence failure, or when an expected `pg KEY = VALUE` line is missing or does not parse. ngspice exits 0 after most of these, so the log is read rather than the exit status. A failed deck gives no value, and the study names every failed deck with its run folder after the others finish.
 
-A study owns its folders under `build/` (`cells` and `verilog`, and `lib` for `pileguard lib`). It removes them before it runs and writes into `build/.staging/STUDY/`, whose folders take their place only when the study ends without an error. After a failed or refused run, none of that study's outputs is left. A study whose own check is missed, such as a convergence point outside its bound, still writes its report, names the miss there, and exits 1. `states.csv`, `pincap.csv`, `report.txt` and each library record the SHA-256 of the configuration that made them: the resolved keys, the content of the model sections and the cell descriptions.
+A study owns its folders under `build/` (`cells` and `verilog`, and `lib` for `pileguard lib`). It locks itself and each of these folders, through files in `build/.locks/`, before it removes anything. A second run of the same study in the same tree, or of a study that owns one of the same folders (`cells`, `lib` and `convergence` all own `build/cells`), is refused with exit status 2, and the message names the process that holds the lock. Two studies may still need one deck at once, and each worker locks its run folder while its ngspice runs, so the worker that comes second waits and then runs the deck in the folder alone. The study removes its folders before it runs and writes into `build/.staging/STUDY/`, whose folders take their place only when the study ends without an error. After a failed run, or one refused for its configuration or command line, none of that study's outputs is left. A study whose own check is missed, such as a convergence point outside its bound, still writes its report, names the miss there, and exits 1. `states.csv`, `pincap.csv`, `report.txt` and each library record the SHA-256 of the configuration that made them: the resolved keys, the content of the model sections and the cell descriptions.
 
 Results are cached in `build/cache/`, or in the folder that `PILEGUARD_CACHE` names. The key is the SHA-256 of the ngspice version line, the `.spiceinit` text and the deck text with the digest of every model file it includes, followed recursively through the named section. A changed model file, section, temperature, supply or option is therefore a miss. The cache folder must be writable before any deck runs. An entry is written under a temporary name and renamed. An entry that cannot be read, or holds anything but the deck text and finite numbers, stops the run with its file named, and so does an entry whose stored deck differs from the requested deck, or two different decks of one run under one key. A rerun with nothing changed is served wholly from the cache and writes byte-identical tables.
 
@@ -106,7 +119,7 @@ The study also runs the all-off vector of every stack once more, in one small de
 
 ## Diff
 
-`pileguard diff BEFORE.toml AFTER.toml` lays each file over `configs/default.toml`, runs the stack matrix and the cells study under both (`--study cells` or `--study stacks` runs one), and compares the two long tables. The keys whose lists changed, such as the supplies 1.80 and 1.28 V against 1.80 and 1.35 V, are paired value by value: a value in both lists with itself, then the rest one to one in the order the files list them. Every other key is joined as it is, with an outer join. A row without a partner, or with two, is listed and fails the diff. Each quantity is held to the locked `[diff]` tolerances of its class: a current within 1% or 1 fA, whichever is larger (a power likewise, with 1 fA times the supply), a voltage within 1 mV, a ratio within 1%. `build/diff/moved.csv` lists every moved quantity with both values, its change and the limit that decided it. The diff accepts a configuration whose `gmin` breaks the characterisation rule, says so, and no such configuration can write Liberty. `--expect moved` makes a move the passing outcome, for a pair that must move.
+`pileguard diff BEFORE.toml AFTER.toml` lays each file over `configs/default.toml`, runs the stack matrix and the cells study under both (`--study cells` or `--study stacks` runs one), and compares the two long tables. The keys whose lists changed, such as the supplies 1.80 and 1.28 V against 1.80 and 1.35 V, are paired value by value: a value in both lists with itself, then the rest one to one in the order the files list them. Every other key is joined as it is, with an outer join. A row without a partner, or with two, is listed and fails the diff. Each quantity is held to the locked `[diff]` tolerances of its class: a current within 1% or 1 fA, whichever is larger (a power likewise, with 1 fA times the supply), a voltage within 1 mV, a ratio within 1%. `build/diff/moved.csv` lists every moved quantity with both values, its change and the limit that decided it. Both configurations are checked whole, as every command checks its own, before any deck of either side runs. The diff accepts a configuration whose `gmin` breaks the characterisation rule, says so, and no such configuration can write Liberty, but its `lib_corners` are still checked by name and operating point. `--expect moved` makes a move the passing outcome, for a pair that must move.
 
 `configs/diff/` holds eight pairs, and `make diff-pairs` runs them all and writes their tables into `doc/diff_pairs.rst`. The user guide page `doc/diff.rst` explains the pairing and gives each pair's results.
 
