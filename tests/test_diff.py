@@ -269,6 +269,8 @@ def test_changed_keys_named():
     after = config.load([ROOT / "configs" / "diff" / "gmin_1e-12.toml"], characterisation=False)
     assert diff.changed_keys(before, after) == ["options"]
     after = config.load([ROOT / "configs" / "diff" / "temp_100C.toml"])
+    assert diff.changed_keys(before, after) == ["temperatures", "lib_corners", "stack_temperatures"]
+    before = config.load([ROOT / "configs" / "diff" / "temp_025C.toml"])
     assert diff.changed_keys(before, after) == ["temperatures", "stack_temperatures"]
 
 
