@@ -55,7 +55,8 @@ class Outputs:
         self.locks = []
 
     def lock(self, name):
-        """Lock build/.locks/NAME.lock without waiting; the holder's study and process when another run holds it."""
+        """Lock build/.locks/NAME.lock without waiting and return None, or return the study and process of the
+        run that holds it, as far as that run has written them."""
         folder = self.build / LOCKS
         folder.mkdir(parents=True, exist_ok=True)
         handle = os.open(folder / f"{name}.lock", os.O_RDWR | os.O_CREAT, 0o644)
@@ -64,7 +65,7 @@ class Outputs:
         except BlockingIOError:
             words = os.pread(handle, 200, 0).decode(errors="replace").split()
             os.close(handle)
-            return f"pileguard {words[0]} (process {words[1]})" if len(words) == 2 else "another run"
+            return tuple(words) if len(words) == 2 else ("", "")
         self.locks.append(handle)
         os.ftruncate(handle, 0)
         os.pwrite(handle, f"{self.study} {os.getpid()}\n".encode(), 0)
@@ -79,12 +80,13 @@ class Outputs:
             # Lock the study, then each folder, before anything is removed
             holder = self.lock(f"study-{self.study}")
             if holder:
-                process = holder.partition("(")[2].rstrip(")")
-                raise BusyError(f"another pileguard {self.study} is running in this tree ({process})")
+                process = f" (process {holder[1]})" if holder[1] else ""
+                raise BusyError(f"another pileguard {self.study} is running in this tree{process}")
             for name in self.folders:
                 holder = self.lock(f"folder-{name}")
                 if holder:
-                    raise BusyError(f"build/{name} is in use by {holder}")
+                    other = f"pileguard {holder[0]} (process {holder[1]})" if holder[1] else "another run"
+                    raise BusyError(f"build/{name} is in use by {other}")
 
             for name in self.folders:
                 shutil.rmtree(self.build / name, ignore_errors=True)

@@ -113,3 +113,18 @@ def test_worker_holds_its_run_folder_while_ngspice_runs(tmp_path, monkeypatch):
     handle = os.open(folder, os.O_RDONLY)
     fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
     os.close(handle)
+
+
+@pytest.mark.parametrize("content", [b"", b"cells\n", b"cells 12 extra\n"])
+def test_holder_that_wrote_no_name_refused_as_another_run(project_copy, capsys, content):
+    # Hold the folder lock directly, with what a holder may have written so far
+    folder = project_copy / "build" / ".locks"
+    folder.mkdir(parents=True)
+    handle = os.open(folder / "folder-cells.lock", os.O_RDWR | os.O_CREAT)
+    try:
+        os.write(handle, content)
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        assert cli.main(["cells", "--config", QUICK]) == 2
+    finally:
+        os.close(handle)
+    assert capsys.readouterr().err == "pileguard cells: error: build/cells is in use by another run\n"
