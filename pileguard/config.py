@@ -158,7 +158,8 @@ def load(paths=(), overrides=None, root=None, characterisation=True):
 
 
 def option_pairs(text):
-    """The ngspice options as {lower-case name: (word, value)}, refused unless they form one line of name=value pairs."""
+    """The ngspice options as {lower-case name: (written word, value as given)}, refused unless they form one line
+    of name=value pairs."""
     if not isinstance(text, str):
         raise ConfigError(f"options must be a string of name=value pairs, not {text!r}")
     # Refuse anything that could end the .options line or start a comment in it
@@ -183,22 +184,19 @@ def option_pairs(text):
             raise ConfigError(f"options {text!r}: {name} must be above 0")
         if key in WHOLE_OPTIONS and number != int(number):
             raise ConfigError(f"options {text!r}: {name} must be a whole number")
-        pairs[key] = option_word(key, number)
+        pairs[key] = (option_word(key, number), number)
     if not pairs:
         raise ConfigError("options is empty; it must set gmin at least")
     return pairs
 
 
 def option_word(key, number):
-    """One option as the deck writes it, and the value that ngspice reads from it.
-
-    A whole-number option is written as an integer, any other in the form 2.5e-6, to ten significant digits.
-    """
+    """One option as the deck writes it: a whole-number option as an integer, any other in the form 2.5e-6, to ten
+    significant digits."""
     if key in WHOLE_OPTIONS:
-        return f"{key}={int(number)}", int(number)
+        return f"{key}={int(number)}"
     mantissa, exponent = f"{number:.9e}".split("e")
-    word = f"{key}={mantissa.rstrip('0').rstrip('.')}e{int(exponent)}"
-    return word, float(word.partition("=")[2])
+    return f"{key}={mantissa.rstrip('0').rstrip('.')}e{int(exponent)}"
 
 
 def checked_options(text):

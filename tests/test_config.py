@@ -61,7 +61,7 @@ def test_named_supplies():
     assert loaded.supplies == (kit.hd_supplies()["nominal"], kit.hd_supplies()["reduced"])
 
 
-@pytest.mark.parametrize("gmin", ["1e-17", "1.01e-18"])
+@pytest.mark.parametrize("gmin", ["1e-17", "1.01e-18", "1.00000000001e-18"])
 def test_gmin_above_bound(gmin):
     with pytest.raises(ConfigError, match="gmin to 1e-18 or below"):
         config.load(overrides={"options": f"gmin={gmin} reltol=1e-4"})

@@ -65,7 +65,7 @@ The nominal supply is the `nom_voltage` of the kit's `tt_025C_1v80` hd library, 
 
 `options` must be one line of `name=value` pairs. The names are `abstol`, `chgtol`, `gmin`, `gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `pivrel`, `pivtol`, `reltol`, `srcsteps`, `trtol` and `vntol`, in any case and each once, and every value is a positive number (SPICE scale letters such as `f` are read). ngspice takes an unknown option name without a warning and keeps the first of two `gmin` values, so anything else is refused, as is a character that would end the line or start a comment. `gmin` must be given, at 1e-18 or below. Keep `gmin` at 1e-18 or below, because ngspice's default of 1e-12 adds about 1.8 pA per junction at 1.8 V, many times the leakage of a two-high stack. Do not tighten `abstol` or `reltol` for whole decks either: at `abstol=1e-18 reltol=1e-6` a deck of 54 states fails every stepping method, falls back to a transient operating point and reports nanoamperes where the answer is femtoamperes (the recorded log is `tests/cases/logs/states_x9_transient_op.out`). The convergence sample re-runs states alone at tight options instead.
 
-The options line is written in one form, so that one setting always makes the same decks, cache keys and configuration digest. Names are written in lower case and in alphabetical order, the whole-number options (`gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `srcsteps`) as integers, and every other value as a mantissa of at most ten significant digits, without trailing zeros, and an unpadded exponent (`1e-18`, `2.5e-6`). `RELTOL=0.1m GMIN=1e-18` is therefore written `gmin=1e-18 reltol=1e-4`, which is the default line and the `[spice] options` of `signoff/pileguard.toml`. The rule on `gmin` applies to the value as written.
+The options line is written in one form, so that one setting always makes the same decks, cache keys and configuration digest. Names are written in lower case and in alphabetical order, the whole-number options (`gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `srcsteps`) as integers, and every other value as a mantissa of at most ten significant digits, without trailing zeros, and an unpadded exponent (`1e-18`, `2.5e-6`). `RELTOL=0.1m GMIN=1e-18` is therefore written `gmin=1e-18 reltol=1e-4`, which is the default line and the `[spice] options` of `signoff/pileguard.toml`. The rule on `gmin` applies to the value as given, so `gmin=1.00000000001e-18` is refused although it would be written `1e-18`.
 
 ## Runs, failures and the cache
 
