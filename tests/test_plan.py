@@ -102,13 +102,13 @@ def test_outside_rule_checked_by_corner_alone():
 
 
 def test_cell_flavour_missing_from_a_section_refused():
-    loaded = config.load(["tests/cases/configs/no_pfet_01v8_hvt.toml"], root=ROOT)
+    loaded = config.load([ROOT / "tests/cases/configs/no_pfet_01v8_hvt.toml"], root=ROOT)
     with pytest.raises(ConfigError, match="cell inv_1 uses sky130_fd_pr__pfet_01v8_hvt, which section tt of"):
         states.plan(loaded, cells.load_cells(loaded.cells))
     assert loaded.sections == ("ff", "tt")
 
     # Every flavour of both cells defined in every section
-    loaded = config.load(["tests/cases/configs/stub_devices.toml"], root=ROOT)
+    loaded = config.load([ROOT / "tests/cases/configs/stub_devices.toml"], root=ROOT)
     assert len(states.plan(loaded, cells.load_cells(loaded.cells))) == 1
 
 
