@@ -6,14 +6,24 @@ import time
 from . import config as configmod
 from .cache import CacheError
 from .config import ConfigError
+from .errors import BusyError
 from .interrupt import Interrupted, raising_on_signal
 from .ngspice import RunError
 from .outputs import Outputs, configuration_digest
 from .pool import StudyError
 
 
+def loaded(arguments):
+    """The configuration of a study, refused before any deck runs unless both studies can plan it."""
+    from . import planning
+
+    config = configmod.load(arguments.config)
+    planning.check(config)
+    return config
+
+
 def cells_study(arguments, outputs):
-    characterise(configmod.load(arguments.config), outputs)
+    characterise(loaded(arguments), outputs)
     return 0
 
 
@@ -42,7 +52,7 @@ def characterise(config, outputs):
 def lib_study(arguments, outputs):
     from . import liberty, pincap, results
 
-    config = configmod.load(arguments.config)
+    config = loaded(arguments)
     if not config.lib_corners:
         raise ConfigError("lib_corners is empty, so pileguard lib has no library to write")
     corners = liberty.written_corners(config)
@@ -58,9 +68,10 @@ def lib_study(arguments, outputs):
 
 
 def convergence_study(arguments, outputs):
-    from . import convergence
+    from . import cells, convergence
 
-    config = configmod.load(arguments.config)
+    config = loaded(arguments)
+    convergence.plan(config, cells.load_cells(config.cells))
     _, frame, _ = characterise(config, outputs)
     compared = convergence.run(config, frame)
     text = convergence.report(compared)
@@ -72,7 +83,7 @@ def convergence_study(arguments, outputs):
 def stacks_study(arguments, outputs):
     from . import figures, results, stacks
 
-    config = configmod.load(arguments.config)
+    config = loaded(arguments)
     start = time.monotonic()
     frame, orders, sample, outcomes = stacks.run(config)
     digest = configuration_digest(config)
@@ -125,8 +136,24 @@ HELP = {
 }
 
 
+class UsageError(ConfigError):
+    """A command line that argparse refuses, with the study that it names, or None."""
+
+    def __init__(self, message, study=None):
+        super().__init__(message)
+        self.study = study
+
+
+class Parser(argparse.ArgumentParser):
+    """An argument parser that raises UsageError where argparse would print its usage and exit."""
+
+    def error(self, message):
+        words = self.prog.split()
+        raise UsageError(message, words[1] if len(words) > 1 else None)
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="pileguard", description="Leakage and stacking-factor bench for sky130 cells")
+    top = Parser(prog="pileguard", description="Leakage and stacking-factor bench for sky130 cells")
     commands = top.add_subparsers(dest="study", required=True, metavar="STUDY")
     for name in sorted(STUDIES):
         command = commands.add_parser(name, help=HELP[name], description=HELP[name])
@@ -144,16 +171,32 @@ def parser():
     return top
 
 
+def parse(argv):
+    arguments, extra = parser().parse_known_args(argv)
+    if extra:
+        raise UsageError(f"unrecognized arguments: {' '.join(extra)}", arguments.study)
+    return arguments
+
+
 def main(argv=None):
-    arguments = parser().parse_args(argv)
+    # Refuse a command line as a configuration is refused, removing the outputs of the study that it names
+    try:
+        arguments, refused = parse(argv), None
+    except UsageError as error:
+        if error.study is None:
+            print(f"pileguard: error: {error}", file=sys.stderr)
+            return 2
+        arguments, refused = argparse.Namespace(study=error.study), error
     study, folders = STUDIES[arguments.study]
 
     # Run the study, stopping the pool on SIGINT or SIGTERM
     with raising_on_signal():
         try:
             with Outputs(arguments.study, folders) as outputs:
+                if refused:
+                    raise refused
                 return study(arguments, outputs)
-        except (ConfigError, CacheError, RunError, StudyError, OSError, ValueError) as error:
+        except (ConfigError, BusyError, CacheError, RunError, StudyError, OSError, ValueError) as error:
             print(f"pileguard {arguments.study}: error: {error}", file=sys.stderr)
             # The diff keeps 1 for a move, so any failure of its runs or inputs is 2, as diff's own
             if arguments.study == "diff":
