@@ -5,8 +5,8 @@ import numpy as np
 
 from . import cells as cellmod
 from . import decks, pool, results
-from .modelfile import subckt_names
 from .errors import ConfigError
+from .modelfile import subckt_names
 from .pool import StudyError
 
 STUDY = "cell"

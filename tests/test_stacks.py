@@ -190,8 +190,7 @@ def test_flavour_missing_from_model_refused_before_any_deck(project_copy):
 
 
 def test_flavour_missing_from_one_section_refused_before_any_deck(project_copy):
-    # Match the message only, since the error class of this refusal is changing
-    with pytest.raises(Exception, match="section b of .*empty_section.lib.spice defines no sky130_fd_pr__nfet_01v8$"):
+    with pytest.raises(ConfigError, match="section b of .*empty_section.lib.spice defines no sky130_fd_pr__nfet_01v8$"):
         stacks.run(config.load(["tests/cases/configs/empty_section.toml"]))
     assert not (project_copy / "build" / "runs").exists()
 
