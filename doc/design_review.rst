@@ -21,7 +21,7 @@ The design review of the bench found eight faults before any code was written, e
 
 Failing case: 54 cell states in one tt deck at 25 C and 1.8 V with ``abstol=1e-18 reltol=1e-6``. Dynamic gmin, true gmin and source stepping all fail, ngspice falls back to a transient operating point, exits 0 and reports nanoamperes where the states leak femtoamperes.
 
-Fix: the default options are ``gmin=1e-18 reltol=1e-4`` with ngspice's own ``abstol``. The log parser fails a run on a failed source stepping, a failed gmin stepping that no completed true gmin stepping of the same op follows, a transient op, subcircuit redefinition, time-step error or convergence failure, whatever the exit status, and on a missing or unparsed ``pg`` line. Leakage decks carry at most ``deck.max_instances`` instances.
+Fix: the default options are ``gmin=1e-18 reltol=1e-4`` with ngspice's own ``abstol``. The log parser fails a run on any stepping failure, transient op, subcircuit redefinition, time-step error or convergence failure, whatever the exit status, and on a missing or unparsed ``pg`` line. Leakage decks carry at most ``deck.max_instances`` instances.
 
 Covered by: ``tests/test_ngspice_log.py`` feeds the recorded fallback log ``tests/cases/logs/states_x9_transient_op.out`` (54 states, recorded by ``record.py`` beside it) to the parser and expects a failed run. ``tests/test_convergence.py`` re-runs every state of inv_1 and nand2_1 at tt, and nand2_1 at 00 at ff and ss, as single-instance decks at ``gmin=1e-21 reltol=1e-6``, and holds each to the locked ``[convergence]`` bound of 0.5% above 100 aA. ``test_sample_decks_hold_fine_options`` in the same file reads the ``.options`` line of every sample deck and expects a gmin below the main run's. Stack decks carry at most ``deck.max_devices`` devices, 588 by default, the whole matrix of one section, which converged at tt, ff and ss, both supplies and -40, 25, 100 and 125 C in a run of ``pileguard stacks --config configs/stack_temperatures.toml``. ``pileguard stacks`` runs its own sample, the all-off vector of every stack in one small deck per section at the same tight options, held to the same bound. In the default run three pfet_g5v0d10v5 points miss it by 0.77 to 0.93%, and they stand on ``signoff/pending`` as ``miss:stack-convergence`` rows.
 

@@ -40,59 +40,6 @@ FAILURES = [
 ]
 PG_LINE = re.compile(r"^pg ([a-z][a-z0-9_]*) = (\S+)\s*$")
 
-# Stepping notes of one op in ngspice 45, each with the state of the op before it and after it. An op that needs
-# stepping starts a dynamic gmin stepping. When that fails, ngspice starts a true gmin stepping, which steps the
-# devices' own gmin, and an op whose true gmin stepping completes has converged.
-STEPPING_NOTE = re.compile(r"(?i)^(?:note|warning): (starting dynamic gmin stepping|dynamic gmin stepping (?:completed|failed)"
-                           r"|starting true gmin stepping|true gmin stepping (?:completed|failed))\s*$")
-STEPPING_MOVES = {
-    "starting dynamic gmin stepping": ("idle", "dynamic"),
-    "dynamic gmin stepping completed": ("dynamic", "idle"),
-    "dynamic gmin stepping failed": ("dynamic", "dynamic failed"),
-    "starting true gmin stepping": ("dynamic failed", "true"),
-    "true gmin stepping completed": ("true", "idle"),
-    "true gmin stepping failed": ("true", "idle"),
-}
-
-
-class Stepping:
-    """Judge of the stepping notes of a log, one op at a time.
-
-    ngspice writes these notes on standard error, which the log holds after every pg line, so the notes of
-    several ops stand together and are judged by their sequence, never by their place among the pg lines.
-    """
-
-    def __init__(self):
-        self.state = "idle"
-        self.last = None
-
-    def note(self, number, line):
-        """The failures that one note shows, given its log line number and text."""
-        reasons = []
-        line = line.strip()
-        note = STEPPING_NOTE.match(line)[1].lower()
-        before, after = STEPPING_MOVES[note]
-        if note == "starting dynamic gmin stepping" and self.state != "idle":
-            reasons += self.end()
-        if self.state != before:
-            self.state = "idle"
-            return reasons + [f"stepping note out of order (log line {number}: {line[:120]})"]
-        if note == "true gmin stepping failed":
-            reasons.append(f"true gmin stepping failed (log line {number}: {line[:120]})")
-        self.state, self.last = after, (number, line[:120])
-        return reasons
-
-    def end(self):
-        """The failure of an op left open at the end of the log or by the start of the next."""
-        if self.state == "idle":
-            return []
-        number, line = self.last
-        state, self.state = self.state, "idle"
-        if state == "dynamic failed":
-            return [f"dynamic gmin stepping failed and no true gmin stepping completed after it "
-                    f"(log line {number}: {line})"]
-        return [f"{state} gmin stepping never ended (log line {number}: {line})"]
-
 
 class RunError(Exception):
     """A deck whose log shows a failure; holds every reason found."""
@@ -119,11 +66,7 @@ def parse_log(text, expected, returncode=0):
     if returncode != 0:
         reasons.append(f"ngspice exited with status {returncode}")
     values = {}
-    stepping = Stepping()
     for number, line in enumerate(text.splitlines(), 1):
-        if STEPPING_NOTE.match(line.strip()):
-            reasons += stepping.note(number, line)
-            continue
         for pattern, label in FAILURES:
             if pattern.search(line):
                 reasons.append(f"{label} (log line {number}: {line.strip()[:120]})")
@@ -144,7 +87,6 @@ def parse_log(text, expected, returncode=0):
                 reasons.append(f"key {key} printed twice (log line {number})")
             else:
                 values[key] = value
-    reasons += stepping.end()
     missing = [key for key in expected if key not in values]
     if missing:
         reasons.append(f"{len(missing)} expected keys missing, first {missing[0]}")

@@ -79,7 +79,7 @@ def test_unparsed_line(good):
         parse_log(text, keys(good), 0)
 
 
-# Stepping notes, judged one op at a time
+# Stepping notes: a failed stepping fails the run, whatever follows it
 
 STEPPING = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
             "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
@@ -90,38 +90,26 @@ def recovered():
     return read("stacks_ss_reltol_1e-5")
 
 
-def test_true_gmin_recovery_passes(recovered):
+def test_true_gmin_recovery_fails(recovered):
+    # The stack matrix at ss and reltol=1e-5, recorded before each device's body had a source of its own
     assert recovered.endswith(STEPPING)
-    values = parse_log(recovered, keys(recovered), 0)
-    assert len(values) == 18
-    assert values["s179_i_well_a_p0"] == pytest.approx(1.0637324355e-14, rel=1e-9, abs=0)
-    assert values["s0_i_drain_a_p1"] == pytest.approx(3.0741034718e-14, rel=1e-9, abs=0)
-
-
-def test_true_gmin_recovery_of_two_ops_passes(recovered):
-    text = recovered + STEPPING
-    assert len(parse_log(text, keys(text), 0)) == 18
-
-
-def test_stepping_notes_among_pg_lines_pass(recovered):
-    body = recovered[:-len(STEPPING)]
-    text = body.replace("pg s0_i_drain_a_p1 =", STEPPING + "pg s0_i_drain_a_p1 =", 1)
-    assert text != body + STEPPING
-    assert len(parse_log(text, keys(text), 0)) == 18
+    with pytest.raises(RunError, match="gmin stepping failed .*Dynamic gmin stepping failed"):
+        parse_log(recovered, keys(recovered), 0)
 
 
 def test_dynamic_gmin_completed_passes(recovered):
     text = recovered.replace(STEPPING, "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
     assert text != recovered
-    assert len(parse_log(text, keys(text), 0)) == 18
+    values = parse_log(text, keys(text), 0)
+    assert len(values) == 18
+    assert values["s179_i_well_a_p0"] == pytest.approx(1.0637324355e-14, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name, reason", [
-    ("made_up_true_gmin_failed", "true gmin stepping failed"),
+    ("made_up_true_gmin_failed", "gmin stepping failed .*True gmin stepping failed"),
     ("made_up_source_stepping_failed", "source stepping failed"),
-    ("made_up_dynamic_gmin_failed_alone", "dynamic gmin stepping failed and no true gmin stepping completed"),
-    ("made_up_two_dynamic_failures_one_completion",
-     "dynamic gmin stepping failed and no true gmin stepping completed .*log line 46"),
+    ("made_up_dynamic_gmin_failed_alone", "gmin stepping failed .*Dynamic gmin stepping failed"),
+    ("made_up_two_dynamic_failures_one_completion", "gmin stepping failed .*log line 46"),
 ])
 def test_stepping_failure(name, reason):
     text = read(name)
@@ -129,42 +117,9 @@ def test_stepping_failure(name, reason):
         parse_log(text, keys(text), 0)
 
 
-def test_second_dynamic_failure_before_the_completion(recovered):
-    first = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
-    text = recovered.replace(STEPPING, first + STEPPING)
-    assert text != recovered
-    with pytest.raises(RunError, match="dynamic gmin stepping failed and no true gmin stepping completed .*log line 42"):
-        parse_log(text, keys(text), 0)
-
-
 def test_transient_op_after_true_gmin_failure():
     text = read("states_x9_transient_op")
-    with pytest.raises(RunError, match="true gmin stepping failed.*source stepping failed.*transient op"):
-        parse_log(text, keys(text), 0)
-
-
-@pytest.mark.parametrize("notes", [
-    "Note: True gmin stepping completed\n",
-    "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n",
-    "Note: Starting dynamic gmin stepping\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n",
-    "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n",
-])
-def test_stepping_note_out_of_order(recovered, notes):
-    text = recovered.replace(STEPPING, notes)
-    assert text != recovered
-    with pytest.raises(RunError, match="stepping note out of order"):
-        parse_log(text, keys(text), 0)
-
-
-@pytest.mark.parametrize("notes, state", [
-    ("Note: Starting dynamic gmin stepping\n", "dynamic"),
-    ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
-     "Note: Starting true gmin stepping\n", "true"),
-])
-@pytest.mark.parametrize("closed_by", ["the end of the log", "the next op"])
-def test_stepping_started_and_never_ended(recovered, notes, state, closed_by):
-    text = recovered.replace(STEPPING, STEPPING + notes if closed_by == "the end of the log" else notes + STEPPING)
-    with pytest.raises(RunError, match=f"{state} gmin stepping never ended"):
+    with pytest.raises(RunError, match="gmin stepping failed.*source stepping failed.*transient op"):
         parse_log(text, keys(text), 0)
 
 

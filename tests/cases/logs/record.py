@@ -3,14 +3,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-from pileguard import cells, config, kit, ngspice, stacks, states
+from pileguard import cells, config, kit, ngspice, states
 
 HERE = Path(__file__).resolve().parent
-WHOLE = HERE.parents[2] / "build" / "logs"
 POINT = {"sections": ["tt"], "temperatures": [25], "supplies": ["nominal"]}
-
-# Instances whose pg lines the committed stack log keeps: nfet_01v8/1 at 0 and pfet_g5v0d10v5/4 at 1111
-KEPT = ("s0", "s179")
 
 # Stepping notes of ngspice 45, as its standard error prints them after every pg line
 START_DYNAMIC = "Note: Starting dynamic gmin stepping"
@@ -57,13 +53,6 @@ def record(target, text, expected, init):
     print(f"{target.name}: {verdict}")
 
 
-def trimmed(text, labels):
-    """The log with every line but the pg lines of instances other than labels."""
-    prefixes = tuple(f"pg {label}_" for label in labels)
-    return "".join(line for line in text.splitlines(keepends=True)
-                   if not line.startswith("pg ") or line.startswith(prefixes))
-
-
 def record_cells():
     nominal = config.load(overrides=POINT)
 
@@ -81,29 +70,18 @@ def record_cells():
     record(HERE / "states_x9_transient_op.out", fallback.text, fallback.expected, fallback.init)
 
 
-def record_stacks():
-    # Record the default stack matrix at ss and reltol=1e-5 whole, outside the committed tree
-    tight = config.load(overrides={"sections": ["ss"], "options": "gmin=1e-18 reltol=1e-5"})
-    (_, _, instances, deck), = stacks.plan(tight)
-    WHOLE.mkdir(parents=True, exist_ok=True)
-    whole = WHOLE / "stacks_ss_reltol_1e-5.out"
-    record(whole, deck.text, deck.expected, deck.init)
-
-    # Keep every line but the pg lines of other instances
-    text = trimmed(whole.read_text(), KEPT)
-    (HERE / whole.name).write_text(text)
-    print(f"{whole.name}: {len(text.splitlines())} of {len(whole.read_text().splitlines())} lines kept")
-
-    # Write each made-up sequence over the recorded notes
+def write_made_up():
+    # Write each made-up sequence over the recorded notes of the stack log
+    text = (HERE / "stacks_ss_reltol_1e-5.out").read_text()
     recorded = "\n".join(RECORDED) + "\n"
     if not text.endswith(recorded):
-        raise SystemExit(f"record.py: {whole.name} does not end with the notes {RECORDED}")
+        raise SystemExit(f"record.py: stacks_ss_reltol_1e-5.out does not end with the notes {RECORDED}")
     for name, notes in MADE_UP.items():
         (HERE / f"{name}.out").write_text(text[:-len(recorded)] + "\n".join(notes) + "\n")
         print(f"{name}.out: written")
 
 
-GROUPS = {"cells": record_cells, "stacks": record_stacks}
+GROUPS = {"cells": record_cells, "made_up": write_made_up}
 
 
 # Run from the project's root with PYTHONPATH=., naming the groups to record (all when none is named)

@@ -69,9 +69,9 @@ The options line is written in one form, so that one setting always makes the sa
 
 ## Runs, failures and the cache
 
-Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two decks at a time. A run fails when ngspice exits non-zero or its log shows an error, a singular matrix, a time step too small, a failed gmin stepping that no true gmin stepping recovers (see below), a failed source stepping, a transient operating point, a subcircuit redefinition or a convergence failure, or when an expected `pg KEY = VALUE` line is missing or does not parse. ngspice exits 0 after most of these, so the log is read rather than the exit status. A failed deck gives no value, and the study names every failed deck with its run folder after the others finish.
+Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two decks at a time. A run fails when ngspice exits non-zero or its log shows an error, a singular matrix, a time step too small, a failed gmin or source stepping, a transient operating point, a subcircuit redefinition or a convergence failure, or when an expected `pg KEY = VALUE` line is missing or does not parse. ngspice exits 0 after most of these, so the log is read rather than the exit status. A failed deck gives no value, and the study names every failed deck with its run folder after the others finish.
 
-The stepping notes are judged one `op` at a time. Under ngspice's default `gminsteps`, an `op` that does not converge directly starts a dynamic gmin stepping, and when that fails ngspice starts a true gmin stepping, which steps the devices' own gmin. An `op` passes when its dynamic gmin stepping completes, or when it fails and the true gmin stepping that follows completes. A dynamic failure that no completed true gmin stepping follows fails the run, and so does a failed true gmin stepping, a note out of this order or a stepping that never ends. ngspice writes these notes on standard error, which the log holds after every `pg` line, so the notes of several `op` points stand together at its end and are judged by their order alone. The whole stack matrix at ss and `reltol=1e-5` takes this path at 25 C and 1.80 V (the recorded log is `tests/cases/logs/stacks_ss_reltol_1e-5.out`).
+A failed dynamic gmin stepping fails the run even where ngspice's true gmin stepping then completes. The whole stack matrix at ss and `reltol=1e-5` took that path at 25 C and 1.80 V before each device's body had a source of its own (the recorded log is `tests/cases/logs/stacks_ss_reltol_1e-5.out`), and the matrix of today converges there by dynamic gmin stepping. A route that accepted the recovered deck was tried and withdrawn, because its values did not agree with the one-flavour-a-deck run of the same options within the `[diff]` tolerances (`doc/diff.rst`).
 
 A study owns its folders under `build/` (`cells` and `verilog`, and `lib` for `pileguard lib`). It locks itself and each of these folders, through files in `build/.locks/`, before it removes anything. A second run of the same study in the same tree, or of a study that owns one of the same folders (`cells`, `lib` and `convergence` all own `build/cells`), is refused with exit status 2, and the message names the process that holds the lock. Two studies may still need one deck at once, and each worker locks its run folder while its ngspice runs, so the worker that comes second waits and then runs the deck in the folder alone. The study removes its folders before it runs and writes into `build/.staging/STUDY/`, whose folders take their place only when the study ends without an error. After a failed run, or one refused for its configuration or command line, none of that study's outputs is left. A study whose own check is missed, such as a convergence point outside its bound, still writes its report, names the miss there, and exits 1. `states.csv`, `pincap.csv`, `report.txt` and each library record the SHA-256 of the configuration that made them: the resolved keys, the content of the model sections and the cell descriptions.
 

@@ -1,23 +1,23 @@
 # Recorded ngspice logs
 
-Each recorded `.out` file is the combined standard output and standard error of one ngspice 45 run, written by `record.py` in this folder from decks that the package builds. Run `PYTHONPATH=. .venv/bin/python tests/cases/logs/record.py` from the project's root to record them again, or name the groups `cells` or `stacks` to record only those. Standard error follows standard output in every log, so ngspice's stepping notes stand after the last `pg` line whichever operating point they belong to.
+Each recorded `.out` file is the combined standard output and standard error of one ngspice 45 run, written by `record.py` in this folder from decks that the package builds. Run `PYTHONPATH=. .venv/bin/python tests/cases/logs/record.py` from the project's root to record them again, or name the group `cells` or `made_up` to write only those. Standard error follows standard output in every log, so ngspice's stepping notes stand after the last `pg` line whichever operating point they belong to.
 
 | log | deck | expected verdict |
 |---|---|---|
 | `nand2_1_tt_25C_1v80.out` | nand2_1, every state, and its reference devices at tt, 25 C, 1.8 V | passes |
 | `nand2_1_redefinition.out` | the same deck with the kit's nand2_1 beside the generated cell of the same name | fails: subcircuit redefinition |
 | `states_x9_transient_op.out` | nine copies of every state of inv_1 and nand2_1 (54 states) at `abstol=1e-18 reltol=1e-6` | fails: gmin and source stepping, then a transient operating point, with exit status 0 |
-| `stacks_ss_reltol_1e-5.out` | the default stack matrix at ss (`stacks-ss-0`, 588 devices, 25 C, 1.80 and 1.28 V) at `gmin=1e-18 reltol=1e-5` | passes: dynamic gmin stepping fails and true gmin stepping then completes |
+| `stacks_ss_reltol_1e-5.out` | the default stack matrix at ss (`stacks-ss-0`, 588 devices, 25 C, 1.80 and 1.28 V) at `gmin=1e-18 reltol=1e-5`, as the package built it at commit c0e6c35 | fails: dynamic gmin stepping fails, and true gmin stepping then completes |
 
-`stacks_ss_reltol_1e-5.out` is trimmed. The whole log (1922 lines, 75.6 kB) is written to `build/logs/`, and the committed file keeps every line of it except the `pg` lines of instances other than `s0` (nfet_01v8/1 at 0) and `s179` (pfet_g5v0d10v5/4 at 1111), which leaves 44 lines and the 18 keys that the test expects. When the same deck is run with unbuffered output (`stdbuf -o0 -e0`, both streams into one file), its four stepping notes come before the first `pg` line, so they belong to the op at 25 C and 1.80 V and the op at 1.28 V converged directly.
+`stacks_ss_reltol_1e-5.out` was recorded from the stack deck of commit c0e6c35, before each device's body had a zero-volt source of its own. The deck of today converges at the same options by dynamic gmin stepping, so `record.py` cannot record this log again and leaves it as it is. The file is trimmed: the whole log held 1922 lines (75.6 kB), and the committed file keeps every line except the `pg` lines of instances other than `s0` (nfet_01v8/1 at 0) and `s179` (pfet_g5v0d10v5/4 at 1111), which leaves 44 lines and the 18 keys that the test expects. When the same deck was run with unbuffered output (`stdbuf -o0 -e0`, both streams into one file), its four stepping notes came before the first `pg` line, so they belong to the op at 25 C and 1.80 V.
 
 ## Made-up logs
 
-The logs whose names begin with `made_up_` were not produced by ngspice. `record.py` writes each of them from the trimmed stack log by replacing its four stepping notes with the sequence below, in the wording that ngspice 45 uses. Each must fail.
+The logs whose names begin with `made_up_` were not produced by ngspice. `record.py` writes each of them from the trimmed stack log by replacing its four stepping notes with the sequence below, in the wording that ngspice 45 uses. Each must fail, as the recorded log itself must.
 
 | log | stepping notes after the last `pg` line | expected verdict |
 |---|---|---|
-| `made_up_true_gmin_failed.out` | dynamic gmin stepping fails, true gmin stepping fails, source stepping completes | fails: true gmin stepping failed |
+| `made_up_true_gmin_failed.out` | dynamic gmin stepping fails, true gmin stepping fails, source stepping completes | fails: dynamic and true gmin stepping failed |
 | `made_up_source_stepping_failed.out` | dynamic gmin stepping fails, true gmin stepping fails, source stepping fails | fails: true gmin and source stepping failed |
-| `made_up_dynamic_gmin_failed_alone.out` | dynamic gmin stepping fails, and nothing follows | fails: no true gmin stepping completed after the dynamic failure |
-| `made_up_two_dynamic_failures_one_completion.out` | one op recovered by true gmin stepping, then a second dynamic gmin failure with nothing after it | fails: no true gmin stepping completed after the second dynamic failure |
+| `made_up_dynamic_gmin_failed_alone.out` | dynamic gmin stepping fails, and nothing follows | fails: dynamic gmin stepping failed |
+| `made_up_two_dynamic_failures_one_completion.out` | one op recovered by true gmin stepping, then a second dynamic gmin failure with nothing after it | fails: dynamic gmin stepping failed, twice |
