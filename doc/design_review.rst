@@ -124,3 +124,98 @@ The first landing was probed with bad inputs and with fourteen mutations drawn w
 =====================================================================  ===================================================================
 
 ``test_xs_matches_hand_calculation`` now builds the reference current from the per-terminal rows of the table instead of the printed report, so a wrong reference sum fails it. The tests of femtoampere currents compare with ``pytest.approx(..., abs=0)``, because its default absolute tolerance of 1e-12 would pass any value within 1 pA.
+
+
+Repairs after the second landing
+--------------------------------
+
+A second review tried the stack matrix and the diff as a new user would, checked them against a second simulation, probed them with about 80 bad inputs and drew 16 mutants with the seed 20261220, of which the tests killed 11. The numbers held. The faults below are numbered as the review numbered them. Each has a test that fails on the code before the repair, except the survivors, whose code was right and whose tests fail on the planted patch that signoff applies (the ``[[fault]]`` named beside each).
+
+====  ============================================  ========  ==============================================  ====================================================================================
+No.   Fault                                         Severity  Fix                                             Test or run
+====  ============================================  ========  ==============================================  ====================================================================================
+1.1   S_n of an nfet stack explained by the top     high      each device's bulk or n-well on a zero-volt     tests/test_stacks.py: test_per_device_bulk_currents_sum_to_the_total,
+      drain junction, where a deck with each bulk             source of its own, its current (i_bulkK_a,      test_bulk_split_of_nfet_4_stack_against_a_second_deck,
+      on its own source puts most of the bulk                 i_wellK_a) beside the measured total, S_n of    test_channel_s_n_of_nfet_2_stack_against_hand_calculation,
+      current in the junctions of node 1 and below            the channel beside S_n of the supply current,   test_s_n_and_xs_against_hand_calculation
+                                                              paths.csv, and the report and user guide
+                                                              rewritten from the measured split
+1.2   channel and per-device currents below the     high      each judged against the larger of 100 aA and    tests/test_stacks.py: test_channel_of_exactly_0_a_is_below,
+      solver's resolution could enter a ratio, a              1e-5 of the supply current and against a        test_per_device_current_at_100_aa, test_per_device_current_at_the_relative_term,
+      sum or a diff move                                      setting voltage of 10 uV, kept raw with below,  test_bottom_device_junction_at_10_uv, test_channel_step_at_10_uv,
+                                                              no ratio, sum or diff move formed; a pfet       test_starved_at_160_uv; tests/test_diff_resolution.py
+                                                              stack's supply current measured by a source of
+                                                              its own; starved stacks named
+1.3   the README called the reference pfet's well   low       measured against drain bias at 25 and 100 C     tests/test_reference_well.py
+      current GIDL without a measurement                      and named by its parts
+2.1   stacks.temperatures = [25, 25.0000000001]     medium    two values of one list that a deck writes       tests/test_config.py: test_values_written_alike_refused,
+      ran 25 C twice, and as a diff's after file              alike are refused before any deck, and every    test_values_kept_as_the_deck_writes_them,
+      one deck ran before the refusal                         value is kept as the deck writes it             test_diff_refuses_values_written_alike_before_any_deck
+2.2   a refused configuration (deck.max_devices =   medium    every refusal is a ConfigError and exits 2      tests/test_plan.py: test_refused_before_any_deck_runs,
+      97, a section without pfet_g5v0d10v5) exited                                                            test_cell_larger_than_deck_refused
+      1, the status of a finished run with misses
+2.3   diff A B --study lib and stacks --confg       medium    an argparse refusal removes the study's         tests/test_outputs.py: test_refused_command_line_removes_the_study_outputs,
+      x.toml exited 2 and left the earlier outputs            folders, prints one line and exits 2; --help    test_unknown_study_refused, test_help_removes_nothing
+                                                              removes nothing
+2.4   GMIN=1e-18 RELTOL=1e-4, the pairs in the      medium    one written form of the options line: names in  tests/test_config.py: test_options_written_in_one_form,
+      other order or reltol=0.1m took a new digest            lower case and alphabetical order, numbers in   test_options_written_alike_make_the_same_decks, test_options_in_any_case_and_scale
+      and re-ran every deck                                   one format
+2.5   a model file whose tt section lacks           medium    every cell's flavours are checked in every      tests/test_plan.py: test_cell_flavour_missing_from_a_section_refused
+      pfet_01v8_hvt let the cells study run decks             section before any deck runs
+      that failed with unknown subckt
+2.6   cells took lib_corners = ["bogus_corner"],    medium    every command plans both studies and checks     tests/test_plan.py: test_refused_before_any_deck_runs,
+      and diff --study cells took a                           the lib corners by name and operating point     test_diff_refuses_either_study_before_any_deck_runs,
+      deck.max_devices that the stacks can never              before any deck (pileguard/planning.py)         test_outside_rule_checked_by_corner_alone, test_shipped_configurations_plan
+      run
+2.7   a non-UTF-8 configuration gave a decode       low       each refusal names the file and shows the       tests/test_config.py: test_non_utf8_configuration_named,
+      error naming no file, a folder was "not                 value as given                                  test_directory_as_configuration_named, test_temperature_shown_as_given
+      found", 125.0000001 C was printed as 125 C
+2.8   two diffs started 0.3 s apart shared          medium    a lock per study and per owned build folder,    tests/test_locks.py
+      build/.staging/diff, and the second exited              taken before anything is removed; a second run
+      with a raw errno message                                exits 2 naming the holder; a worker locks its
+                                                              run folder while ngspice runs
+3.1   survivor: Pairing.changed() with == in place  medium    test added; the code was right                  tests/test_diff.py::test_pairing_changed_only_where_a_value_moved_or_was_left, fault
+      of !=                                                                                                   diff_pairing_changed_inverted
+3.2   survivor: the reason of after-only rows       medium    test added; the code was right                  tests/test_diff.py::test_after_only_value_names_its_rows, fault
+      taken from the known rows                                                                               diff_after_reason_from_known
+3.3   survivor: the sign of an infinite change      low       test added; the code was right                  tests/test_diff.py::test_change_from_zero_keeps_its_sign, fault
+      inverted                                                                                                diff_infinite_change_sign
+3.4   survivor: a relative model_file not joined    medium    test added; the code was right                  tests/test_config.py::test_relative_model_file_joined_to_root, fault
+      to the project root                                                                                     config_model_file_not_joined
+3.5   survivor: a section's model lines taken from  medium    test added; the code was right                  tests/test_modelfile.py::test_section_defines_only_its_own_devices,
+      the whole file                                                                                          tests/test_stacks.py::test_flavour_missing_from_one_section_refused_before_any_deck,
+                                                                                                              fault modelfile_section_from_whole_file
+4     the reltol 1e-4 against 1e-5 pair stopped     medium    the matrix with a source per device body        tests/test_ngspice_log.py::test_true_gmin_recovery_fails on the recorded log, and
+      with status 2, because the whole stack                  converges there by dynamic gmin stepping, so    the reltol pairs of doc/diff_pairs.rst
+      matrix at ss logged a dynamic gmin failure              the pair runs; a route that accepted the
+      that true gmin stepping recovered                       recovery was tried and withdrawn, because the
+                                                              recovered deck missed the one-flavour-a-deck
+                                                              run at six ratios
+5     the model-file walker stood in the cache      low       pileguard/modelfile.py, with its own error      tests/test_modelfile.py
+====  ============================================  ========  ==============================================  ====================================================================================
+
+Review of the junction change
+-----------------------------
+
+One reviewer read the change that gives every device of a stack its own bulk source and reports S_n of the channel beside S_n of the supply current, and checked each case in ngspice 45 with the combined models. J1 is repaired by the resolution rule above. J2 to J4 stand open, and their fix is the effective leakage width study, which is not built yet and stands on ``signoff/pending`` as ``unbuilt:elw``.
+
+====  ==============================================  ========  ==========================================  ==============================================
+No.   Finding                                         Severity  Fix                                         Test or state
+====  ==============================================  ========  ==========================================  ==============================================
+J1    currents below the solver's resolution: the     high      the resolution rule and the starved check   repaired: the resolution tests of
+      hvt four-stack's channel reads 0 A, and reltol            of the stack matrix (above)                 tests/test_stacks.py and
+      moves a device's well current by 71% while the                                                        tests/test_diff_resolution.py
+      supply current stays
+J2    the held-out comparison of the effective width  high      compare per vector and per rail terminal;   open: the effective leakage width study
+      cannot see the fitted factors, because the                a planted patch that doubles S_x2 must
+      GIDL of one off pfet_01v8_hvt carries most of             fail
+      a21oi_1's leakage
+J3    one set of factors cannot span -40 to 125 C:    high      fit and key S_xk by flavour, section,       open: the effective leakage width study
+      nfet_01v8 channel S_4 is 2.8e-10 at -40 C and             supply, temperature and gmin, and compare
+      4.2e-2 at 125 C                                           with the paper at each point
+J4    junction current includes gmin times the node   medium    the fit key records gmin, and no            the gmin rule's tests of tests/test_config.py;
+      voltage, so a fit made at ngspice's default               configuration outside the characterisation  the fit's own refusal is open with the
+      gmin of 1e-12 S is meaningless                            rule feeds a fit                            effective leakage width study
+====  ==============================================  ========  ==========================================  ==============================================
+
+Found while repairing J1, and open: the junction currents that set the floor of a deep nfet stack are BSIM4's fixed saturation current of 1e-14 A for a junction without area or perimeter. The kit's device subcircuits default ``ad``, ``as``, ``pd`` and ``ps`` to 0, and neither the kit's hd cell SPICE nor the decks of this bench give them. Such a junction draws about 10 fA once it is reverse-biased by more than a few kT/q, whatever the device's size, and the current does not change with temperature. ``tests/test_reference_well.py`` measures the drain junction of an off pfet_01v8_hvt at 10.0 fA at 25 and 100 C, against 0.66 fA and 1687 fA for the same drain given an area and a perimeter. Every junction figure of the bench follows the kit's netlists as they are drawn, and ``doc/stacks.rst`` says so.
