@@ -77,7 +77,9 @@ Convergence sample
 
 The study runs the all-off vector of every stack once more, in one small deck per section at ``gmin=1e-21 reltol=1e-6``, the options of the cells study's convergence sample. The whole matrix of a section does not converge at such options, so the sample deck holds only the all-off stacks, ten devices per flavour. Each all-off leakage of the matrix must agree with the sample within 0.5% wherever the sample's current is above 1e-16 A, the locked ``[convergence]`` bound of ``configs/tolerances.toml``. ``convergence.csv`` holds every comparison, and the report prints them.
 
-In the run below all 144 comparisons pass. The worst is the pfet_g5v0d10v5 three-stack at ss and 1.80 V, 10.651 fA in the matrix and 10.699 fA in the sample (0.45% apart, close to the bound). Before each device's body had a source of its own, the pfet_g5v0d10v5 two- and four-stacks at ss and 1.80 V and the four-stack at tt and 1.28 V missed the bound by 0.77 to 0.93%. The change of deck moved those three matrix values by 0.40 to 0.77%, towards the sample. These stacks draw about 11 fA, almost all of it n-well current.
+In the run below 143 of the 144 comparisons pass, and one misses. The pfet_g5v0d10v5 four-stack at tt and 1.80 V reads 12.650 fA in the matrix and 12.565 fA in the sample (0.67% apart), and it stands on ``signoff/pending``. Its leakage is almost all n-well current, and its channel lies below resolution. The next worst point, the pfet_g5v0d10v5 two-stack at ff and 1.80 V, lies 0.31% apart.
+
+This stack sits at the solver's limit in both decks. Before each device's body had a source of its own, the first matrix missed the sample at three other pfet_g5v0d10v5 points of about 11 fA, by 0.77 to 0.93%. With a source per body all 144 points passed, and this one lay 0.007% apart. The source that now feeds a pfet stack's top source and n-well left the matrix value of this stack at 12.650 fA and moved the sample's from 12.649 to 12.565 fA. No run here shows which of the two sample values lies nearer the true operating point.
 
 Misses
 ------

@@ -97,7 +97,7 @@ A reference nfet has its drain at the supply and its source, gate and bulk at 0 
 
 ## Stack matrix
 
-`pileguard stacks` builds off stacks of each flavour in `devices` at each depth of `stacks.depths`, and simulates every gate vector at each section, supply and stack temperature. The 1.8 V devices take the sizes of the hd _1 cells (nfet W = 0.65 um, pfet W = 1.0 um, L = 0.15 um), and the 5 V devices W = 1.0 um and L = 0.5 um. An nfet stack has its top drain at the supply and its bottom source and bulk at 0 V. A pfet stack has its top source and n-well at the supply and its bottom drain at 0 V. Every outer terminal has its own zero-volt source. One deck per section carries the whole default matrix, 588 devices. `configs/stack_temperatures.toml` runs the matrix at -40, 25, 100 and 125 C. In a run of `pileguard stacks --config configs/stack_temperatures.toml`, with each device's body on a source of its own, every deck converged at tt, ff and ss: the three matrix decks of eight operating points took 276 to 353 s each on two workers of a shared machine, 671 s in all. That run misses the convergence sample at three points, all pfet_g5v0d10v5 three-stacks of about 10 fA at -40 C (tt at 1.28 V, ff and ss at 1.80 V), by 0.61 to 0.70%.
+`pileguard stacks` builds off stacks of each flavour in `devices` at each depth of `stacks.depths`, and simulates every gate vector at each section, supply and stack temperature. The 1.8 V devices take the sizes of the hd _1 cells (nfet W = 0.65 um, pfet W = 1.0 um, L = 0.15 um), and the 5 V devices W = 1.0 um and L = 0.5 um. An nfet stack has its top drain at the supply and its bottom source and bulk at 0 V. A pfet stack has its top source and n-well at the supply and its bottom drain at 0 V. Every outer terminal has its own zero-volt source. One deck per section carries the whole default matrix, 588 devices. `configs/stack_temperatures.toml` runs the matrix at -40, 25, 100 and 125 C. In a run of `pileguard stacks --config configs/stack_temperatures.toml` every deck converged at tt, ff and ss: the three matrix decks of eight operating points took 364 to 369 s each on two workers of a shared machine, 793 s in all. That run misses the convergence sample at six points, all pfet_g5v0d10v5 stacks of 10 to 13 fA, five of them at -40 C and one the tt, 1.80 V, 25 C point of the default run, by 0.51 to 0.76%.
 
 `build/stacks/stacks.csv` is a long table like `states.csv`. A vector gives the gate levels from the supply side, so an nfet stack is all off at `0000` and a pfet stack at `1111`.
 
@@ -120,7 +120,7 @@ A channel or per-device body current is below resolution when its size is under 
 
 The all-off vector of each stack deeper than one is judged for node order, as in figure 1 of the paper. Its node voltages must fall from the supply through node 1 to node n-1 and the rail. The order is judged where every step is at least 10 uV and the channel current is above 100 aA, the locked `[node_order]` limits of `configs/tolerances.toml`. Below either limit the solver decides the order, so the stack is reported as not judged, with its steps and current. `build/stacks/node_order.csv` holds each verdict with its steps.
 
-The study also runs the all-off vector of every stack once more, in one small deck per section at `gmin=1e-21 reltol=1e-6`, and holds each all-off leakage of the matrix to it within the locked `[convergence]` bound, 0.5% above 100 aA. The comparisons are in `build/stacks/convergence.csv`. A failed node order or a comparison outside the bound is a miss. The study writes each miss into `build/stacks/misses.txt` as a row for `signoff/pending`, such as `miss:stack-convergence:pfet_g5v0d10v5/4:tt_025C_1v28` with its measured currents, and exits 1. The default matrix has no miss today; its worst sample point, the pfet_g5v0d10v5 three-stack at ss and 1.80 V, lies 0.45% from the sample. `.ci/run` passes only when the misses of the default matrix are exactly the `miss:stack-` rows of `signoff/pending`.
+The study also runs the all-off vector of every stack once more, in one small deck per section at `gmin=1e-21 reltol=1e-6`, and holds each all-off leakage of the matrix to it within the locked `[convergence]` bound, 0.5% above 100 aA. The comparisons are in `build/stacks/convergence.csv`. A failed node order or a comparison outside the bound is a miss. The study writes each miss into `build/stacks/misses.txt` as a row for `signoff/pending`, such as `miss:stack-convergence:pfet_g5v0d10v5/4:tt_025C_1v28` with its measured currents, and exits 1. One such row stands on `signoff/pending` today, the pfet_g5v0d10v5 four-stack at tt and 1.80 V, whose 12.650 fA lies 0.67% from the sample's 12.565 fA. `.ci/run` passes only when the misses of the default matrix are exactly the `miss:stack-` rows of `signoff/pending`.
 
 `build/stacks/report.txt` gives, for each section, supply and temperature, the S_n of the supply and of the channel current and the Xs of every flavour and depth beside the paper's S_x2 < 1/8, S_x3 < 1/20 and S_x4 < 1/45, which are reported and are not pass marks. It also gives the current paths of every all-off stack, the starved stacks and the node order verdicts. Each section has three figures, `nodes_SECTION.png` (node voltages of the deepest all-off stacks), `xs_SECTION.png` (Xs per vector, grouped by the number of on devices) and `sn_SECTION.png` (S_n of the supply and of the channel current against depth). The user guide page `doc/stacks.rst` shows them.
 
