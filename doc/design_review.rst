@@ -206,10 +206,11 @@ J1    currents below the solver's resolution: the     high      the resolution r
       hvt four-stack's channel reads 0 A, and reltol            of the stack matrix (above)                 tests/test_stacks.py and
       moves a device's well current by 71% while the                                                        tests/test_diff_resolution.py
       supply current stays
-J2    the held-out comparison of the effective width  high      compare per vector and per rail terminal;   open: the effective leakage width study
-      cannot see the fitted factors, because the                a planted patch that doubles S_x2 must
-      GIDL of one off pfet_01v8_hvt carries most of             fail
-      a21oi_1's leakage
+J2    the comparison of the effective width on gates  high      compare per vector and per rail terminal;   open: the effective leakage width study
+      kept out of the fit cannot see the fitted                 a planted patch that doubles S_x2 must
+      factors, because the GIDL of one off                      fail
+      pfet_01v8_hvt carries most of a21oi_1's
+      leakage
 J3    one set of factors cannot span -40 to 125 C:    high      fit and key S_xk by flavour, section,       open: the effective leakage width study
       nfet_01v8 channel S_4 is 2.8e-10 at -40 C and             supply, temperature and gmin, and compare
       4.2e-2 at 125 C                                           with the paper at each point
