@@ -61,3 +61,27 @@ def stack_run(session_cache):
     quick = config.load([STACKS_QUICK])
     frame, orders, sample, outcomes = stacks.run(quick, cache=session_cache)
     return quick, frame, orders, sample, outcomes
+
+
+MODEL_LIBRARY = """* made-up model library
+.lib tt
+.include "tt.param"
+.include "devices.spice"
+.endl tt
+
+.lib ff
+.include "ff.param"
+.endl ff
+"""
+
+
+@pytest.fixture
+def model(tmp_path):
+    # Write a made-up model library of two sections, each including a file of its own
+    path = tmp_path / "models" / "made_up.lib.spice"
+    path.parent.mkdir()
+    path.write_text(MODEL_LIBRARY)
+    (path.parent / "tt.param").write_text(".param toxe_slope = 1.0\n")
+    (path.parent / "ff.param").write_text(".param toxe_slope = 0.95\n")
+    (path.parent / "devices.spice").write_text(".subckt Made_Up_Nfet d g s b\nrleak d s 1e15\n.ends\n")
+    return path

@@ -18,26 +18,7 @@ op
 .endc
 .end
 """
-LIBRARY = """* made-up model library
-.lib tt
-.include "tt.param"
-.endl tt
-
-.lib ff
-.include "ff.param"
-.endl ff
-"""
 VALUES = {"i0_i_vpwr_a_p0": 3.2606729816e-14, "i0_i_vpb_a_p0": -6.245004514e-17, "i0_v_out_v_p0": 1.7999999999}
-
-
-@pytest.fixture
-def model(tmp_path):
-    path = tmp_path / "models" / "made_up.lib.spice"
-    path.parent.mkdir()
-    path.write_text(LIBRARY)
-    (path.parent / "tt.param").write_text(".param toxe_slope = 1.0\n")
-    (path.parent / "ff.param").write_text(".param toxe_slope = 0.95\n")
-    return path
 
 
 @pytest.fixture

@@ -9,27 +9,6 @@ from pileguard.modelfile import ModelFileError, file_digest, reference, subckt_n
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "tests" / "cases" / "models"
-LIBRARY = """* made-up model library
-.lib tt
-.include "tt.param"
-.include "devices.spice"
-.endl tt
-
-.lib ff
-.include "ff.param"
-.endl ff
-"""
-
-
-@pytest.fixture
-def model(tmp_path):
-    path = tmp_path / "models" / "made_up.lib.spice"
-    path.parent.mkdir()
-    path.write_text(LIBRARY)
-    (path.parent / "tt.param").write_text(".param toxe_slope = 1.0\n")
-    (path.parent / "ff.param").write_text(".param toxe_slope = 0.95\n")
-    (path.parent / "devices.spice").write_text(".subckt Made_Up_Nfet d g s b\nrleak d s 1e15\n.ends\n")
-    return path
 
 
 # Lines that name another file

@@ -35,7 +35,7 @@ def test_good_log(good):
 
 def test_transient_op():
     text = read("states_x9_transient_op")
-    with pytest.raises(RunError, match="transient op"):
+    with pytest.raises(RunError, match="gmin stepping failed.*source stepping failed.*transient op"):
         parse_log(text, keys(text), 0)
 
 
@@ -114,12 +114,6 @@ def test_dynamic_gmin_completed_passes(recovered):
 def test_stepping_failure(name, reason):
     text = read(name)
     with pytest.raises(RunError, match=reason):
-        parse_log(text, keys(text), 0)
-
-
-def test_transient_op_after_true_gmin_failure():
-    text = read("states_x9_transient_op")
-    with pytest.raises(RunError, match="gmin stepping failed.*source stepping failed.*transient op"):
         parse_log(text, keys(text), 0)
 
 
