@@ -76,39 +76,42 @@ The pairs
                                                      library, at tt, ff and ss
 ==================================================  ================================================================
 
-``reltol_1e-4_flavour_decks`` against ``reltol_1e-5_flavour_decks`` repeats the ``reltol`` pair with each flavour of the stack matrix in a deck of its own. ``reltol_1e-5_matrix_deck`` against ``reltol_1e-5_flavour_decks`` keeps ``reltol=1e-5`` and changes only the deck layout, the whole matrix of a section in one deck against one flavour a deck. It shows how far the whole-matrix deck at ss, whose first operating point converges only through true gmin stepping, lies from decks that converge without it.
+``reltol_1e-4_flavour_decks`` against ``reltol_1e-5_flavour_decks`` repeats the ``reltol`` pair with each flavour of the stack matrix in a deck of its own (``deck.max_devices = 98``). ``reltol_1e-4`` against ``reltol_1e-4_flavour_decks`` and ``reltol_1e-5_matrix_deck`` against ``reltol_1e-5_flavour_decks`` keep the options and change only the deck layout, the whole matrix of a section in one deck against one flavour a deck. They show how far the solutions of the two layouts lie apart at each ``reltol``.
 
 What the pairs found
 --------------------
 
 The figures below come from the tables that follow, made by ``make diff-pairs`` at the commit that their first line names.
 
-- tt against ff moves 2430 of 3012 quantities. The off current of the pfet_01v8_hvt reference device, which sets the leakage of inv_1 at 1 and nand2_1 at 11, rises from 5.658 pA to 150.6 pA at 1.80 V and 100 C.
-- 25 C against 100 C moves 6756 of 8244 quantities, and no voltage of the cells.
-- At ``reltol=1e-5`` the dynamic gmin stepping of the whole-matrix stack deck at ss fails at 25 C and 1.80 V, and its true gmin stepping then completes. The tables below were made while the bench still refused every run with a failed stepping, so that diff stopped with status 2. The bench now accepts a dynamic failure that a completed true gmin stepping follows. With each flavour of the stack matrix in a deck of its own (``deck.max_devices = 98``) both sides converge, and 3 of 9036 quantities move. All three are pfet_g5v0d10v5 four-stack ratios at ss and 1.80 V, by 1.4 to 1.7%, the stack that also misses the convergence sample of the stack matrix.
-- ``gmin=1e-21`` moves nothing of 9036 quantities against the default ``gmin=1e-18``.
-- ngspice's own ``gmin=1e-12`` moves 6454 of 9036 quantities. nand2_1 at 00, tt, 1.80 V and 25 C reads 1.866 pA in place of 32.54 fA, since each junction then carries about 1.8 pA through gmin.
-- ngspice's own compatibility mode in place of ``hsa`` moves 1540 of 9036 quantities, none of them at tt. At ff and 1.80 V the pfet_01v8_hvt off current rises from 221.7 fA to 284.1 fA at 25 C (28.2%), and the Xs of the cells' states at 100 C moves by up to 21.6%. The cells' currents that move at ss move by 1.0 to 3.9%.
-- The kit's ngspice model library in place of the combined model file moves quantities at every section. At 1.80 V and 25 C the leakage of the cells' states falls by 5.1 to 44.8% at tt, rises by 140 to 321% at ff and falls by 41 to 71% at ss.
+- tt against ff moves 2762 of 4416 quantities. The off current of the pfet_01v8_hvt reference device, which sets the leakage of inv_1 at 1 and nand2_1 at 11, rises from 5.658 pA to 150.6 pA at 1.80 V and 100 C.
+- 25 C against 100 C moves 7570 of 12456 quantities, and no voltage of the cells.
+- ``reltol=1e-5`` against the default ``reltol=1e-4`` moves 1 of 13248 quantities: the Xs of the pfet_g5v0d10v5 four-stack at 1101, ss and 1.80 V, from 3.994 to 4.039 (+1.12%). Every deck converges at ``reltol=1e-5``. Before each device's body had a source of its own, the whole-matrix deck at ss failed its dynamic gmin stepping there, and the pair stopped with status 2.
+- The deck layout alone moves 3 quantities at ``reltol=1e-4`` and 5 at ``reltol=1e-5``, each of 13248. All are ratios of the pfet_g5v0d10v5 four-stack at tt or ss and 1.80 V, by 1.02 to 1.45%, except the channel S_n of the pfet_01v8_hvt four-stack at ff and 1.80 V, which moves by 1.23%. With one flavour a deck, ``reltol=1e-5`` moves one quantity, the channel S_n of the pfet_g5v0d10v5 two-stack at tt and 1.28 V, by 1.67%. These stacks draw 10 to 20 fA, almost all of it n-well current, and their ratios move by about 1% whatever is changed. Their currents lie within the 1 fA floor of the ``[diff]`` current tolerance, while a ratio has no floor.
+- ``gmin=1e-21`` against the default ``gmin=1e-18`` moves 1 of 13248 quantities, the Xs of the pfet_g5v0d10v5 four-stack at 1001, tt and 1.80 V (+1.51%).
+- ngspice's own ``gmin=1e-12`` moves 8942 of 13248 quantities. nand2_1 at 00, tt, 1.80 V and 25 C reads 1.866 pA in place of 32.54 fA, since each junction then carries about 1.8 pA through gmin.
+- ngspice's own compatibility mode in place of ``hsa`` moves 1718 of 13248 quantities, 2 of them at tt (two ratios of the pfet_g5v0d10v5 stacks, by 1.2 and 1.3%). At ff and 1.80 V the pfet_01v8_hvt off current rises from 221.7 fA to 284.1 fA at 25 C (28.2%), and the Xs of the cells' states at 100 C moves by up to 21.6%. The cells' currents that move at ss move by 1.0 to 3.9%.
+- The kit's ngspice model library in place of the combined model file moves 6582 of 13248 quantities, at every section. At 1.80 V and 25 C the leakage of the cells' states falls by 5.1 to 44.8% at tt, rises by 140 to 321% at ff and falls by 41 to 71% at ss.
 
 Run times
 ---------
 
-Each pair was run on an empty cache and then again from the cache it had filled, two pairs at a time on the eight-core machine (the flavour-deck pair alone), each diff with its two workers. The runs were made at commit ``f8df072``, and the pair with the flavour decks at ``231b541``. Their deck texts are those of the tables below.
+The pairs were run once in the order of the table below, by ``make diff-pairs`` at commit ``616179c`` with one cache shared by every pair, each diff with its two workers, on an eight-core machine that other runs shared. A pair's first time therefore covers only the decks that no earlier pair had run, which the third column counts. They were then run again from that cache at commit ``80c4134``, whose deck texts are the same and which made the tables below.
 
-=====================================================================  ============  ============
- Pair                                                                   empty cache   from cache
-=====================================================================  ============  ============
- ``section_tt`` against ``section_ff``                                  32 s          5.0 s
- ``temp_025C`` against ``temp_100C``                                    100 s         6.7 s
- ``reltol_1e-4`` against ``reltol_1e-5``                                103 s         24 s
- ``reltol_1e-4_flavour_decks`` against ``reltol_1e-5_flavour_decks``    183 s         9.2 s
- ``gmin_1e-18`` against ``gmin_1e-21``                                  84 s          4.4 s
- ``gmin_1e-18`` against ``gmin_1e-12``                                  86 s          5.1 s
- ``ngbehavior_hsa`` against ``ngbehavior_none``                         99 s          5.4 s
- ``models_combined`` against ``models_ngspice``                         175 s         5.9 s
-=====================================================================  ============  ============
+=====================================================================  ============  ===========  ============
+ Pair                                                                   first run     decks run    from cache
+=====================================================================  ============  ===========  ============
+ ``section_tt`` against ``section_ff``                                  69 s          2 of 4       4.4 s
+ ``temp_025C`` against ``temp_100C``                                    156 s         10 of 12     8.7 s
+ ``reltol_1e-4`` against ``reltol_1e-5``                                127 s         7 of 12      8.4 s
+ ``reltol_1e-4_flavour_decks`` against ``reltol_1e-5_flavour_decks``    175 s         36 of 42     12.0 s
+ ``reltol_1e-4`` against ``reltol_1e-4_flavour_decks``                  6.0 s         0 of 24      9.3 s
+ ``reltol_1e-5_matrix_deck`` against ``reltol_1e-5_flavour_decks``      5.9 s         0 of 24      9.9 s
+ ``gmin_1e-18`` against ``gmin_1e-21``                                  162 s         6 of 12      7.0 s
+ ``gmin_1e-18`` against ``gmin_1e-12``                                  154 s         6 of 12      7.9 s
+ ``ngbehavior_hsa`` against ``ngbehavior_none``                         114 s         6 of 12      7.5 s
+ ``models_combined`` against ``models_ngspice``                         193 s         6 of 12      12.5 s
+=====================================================================  ============  ===========  ============
 
-At those commits the bench refused the ``reltol_1e-5`` deck at ss, and a failed deck is never cached, so that pair ran it again each time. A cells deck took 25 to 31 s with the kit's ngspice model library and 6 to 9 s with the combined file.
+A whole stack matrix deck, with a source on each device's body and two operating points, took 47 to 75 s on this machine, and a deck of one flavour 7 to 11 s. A cells deck took 40 to 51 s with the kit's ngspice model library and 8 to 11 s with the combined file.
 
 .. include:: diff_pairs.rst
