@@ -49,14 +49,14 @@ In the all-off pfet_01v8_hvt four-stack at the same point the n-well carries 151
 Resolution
 ----------
 
-Many channel and per-device currents lie below what the solver resolves. In the all-off pfet_01v8_hvt four-stack at tt, 1.80 V and 25 C the channel carries 0 A or one current step of 2^-60 A, depending on the deck around it, and devices 1 and 2 draw -0.014 and 0.035 fA from the well. The study therefore judges the channel current and every device's body current at every operating point. Such a current is below resolution when its size is under the larger of 1e-16 A and 1e-5 of the stack's supply current, or when the voltage that sets it is under 10 uV. For the channel that voltage is the least drain-source step along the stack, because the channel passes every device. For a device's body current it is the larger of its two junction biases. The limits 1e-16 A and 10 uV are ``min_current_a`` and ``min_step_v`` of the locked ``[node_order]``.
+Many channel and per-device currents lie below what the solver resolves. In the all-off pfet_01v8_hvt four-stack at tt, 1.80 V and 25 C the channel carries 0 A or one current step of 2^-60 A, depending on the deck around it, and devices 1 and 2 draw 0 and 0.062 fA from the well. The study therefore judges the channel current and every device's body current at every operating point. Such a current is below resolution when its size is under the larger of 1e-16 A and 1e-5 of the stack's supply current, or when the voltage that sets it is under 10 uV. For the channel that voltage is the least drain-source step along the stack, because the channel passes every device. For a device's body current it is the larger of its two junction biases. The limits 1e-16 A and 10 uV are ``min_current_a`` and ``min_step_v`` of the locked ``[node_order]``.
 
 A current below resolution keeps its raw value in ``stacks.csv`` with ``below`` in the ``resolution`` column, and the report marks it with ``b``. No ratio, sum or diff move is formed from it. A channel S_n that would divide by such a current is written without a value and with ``below``, and the diff never counts a move of a row that is below resolution on either side. The supply current and the terminal currents at 0 V are not judged and carry ``-``.
 
 Starved stacks
 --------------
 
-A stack deeper than one is starved when the device at its channel end (the top device of a pfet stack, the bottom device of an nfet stack) has under 160 uV across it. Its channel current then follows that voltage, not stacking. In the run below the pfet_01v8_hvt three- and four-stacks and the pfet_g5v0d10v5 four-stack are starved at tt at both supplies, and so are these and the pfet_g5v0d10v5 three-stack at ss. At tt and 1.80 V the top device of the pfet_01v8_hvt three-stack has 158 uV across it and that of the four-stack 4.8 uV. Every starved stack of the default run also has its channel below resolution. The report lists the starved stacks of each operating point, and ``paths.csv`` gives each all-off stack's channel-end voltage.
+A stack deeper than one is starved when the device at its channel end (the top device of a pfet stack, the bottom device of an nfet stack) has under 160 uV across it. Its channel current then follows that voltage, not stacking. In the run below the pfet_01v8_hvt three- and four-stacks and the pfet_g5v0d10v5 four-stack are starved at tt at both supplies, and so are these and the pfet_g5v0d10v5 three-stack at ss. At tt and 1.80 V the top device of the pfet_01v8_hvt three-stack has 159.5 uV across it, just under the limit, and that of the four-stack 4.7 uV. Every starved stack of the default run also has its channel below resolution. The report lists the starved stacks of each operating point, and ``paths.csv`` gives each all-off stack's channel-end voltage.
 
 S_n and Xs
 ----------
@@ -124,9 +124,9 @@ The paper assumes S_x2 < 1/8, S_x3 < 1/20 and S_x4 < 1/45 for its examples (sect
  nfet_01v8         0.2647    0.2519    0.2511    0.0650      0.0155      0.0039
  nfet_01v8_lvt     0.1145    0.0702    0.0567    0.0984      0.0479      0.0291
  pfet_01v8         0.0143    0.0089    0.0075    0.0094      0.0040      0.0025
- pfet_01v8_hvt     0.9994    0.9994    0.9993    0.0230      -           -
+ pfet_01v8_hvt     0.9993    0.9994    0.9994    0.0228      -           -
  nfet_g5v0d10v5    0.2179    0.1321    0.1000    0.2065      0.1149      0.0777
- pfet_g5v0d10v5    0.9635    0.9635    0.9673    0.0447      -           -
+ pfet_g5v0d10v5    0.9641    0.9663    0.9673    0.0450      -           -
 ================  ========  ========  ========  ==========  ==========  ==========
 
 By the supply current only pfet_01v8 lies below all three of the paper's values, and the nfet_01v8 factors stay near 0.25 at every depth. By the channel current nfet_01v8, pfet_01v8 and nfet_01v8_lvt's S_2 and S_3 lie below them, and the nfet_01v8 channel falls by about four times with each device. The supply current of a deep nfet_01v8 stack is thus the junction floor described above, not the stacked channel. S_n of the supply current of pfet_01v8_hvt and pfet_g5v0d10v5 is close to 1, because in their stacks of two to four devices the n-well of the bottom device carries nearly all of the leakage. Their channel S_2 is 0.023 and 0.045. Their deeper channels lie below resolution, and the three- and four-stacks are starved.

@@ -190,7 +190,7 @@ def starved(stack, supply, values):
     if stack.depth == 1 or not abs(vds) < STARVED_V:
         return ""
     end = "bottom" if stack.flavour.polarity == "n" else "top"
-    return f"the {end} device has {vds * 1e6:.3g} uV across it, under {STARVED_V * 1e6:g} uV"
+    return f"the {end} device has {vds * 1e6:.4g} uV across it, under {STARVED_V * 1e6:g} uV"
 
 
 def devices_of(flavour, depths):
