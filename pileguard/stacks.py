@@ -502,15 +502,16 @@ def report(frame, orders, paths, sample, config):
              "its raw value is printed and no ratio is formed from it."]
     limits = configmod.tolerances()
     frame = frame[frame.study == STUDY]
-    table = frame.set_index(["subject", "vector", "section", "supply_v", "temp_c", "quantity"])
+    keys = list(zip(frame.subject, frame.vector, frame.section, frame.supply_v, frame.temp_c, frame.quantity))
+    values, resolutions = dict(zip(keys, frame.value)), dict(zip(keys, frame.resolution))
     depths = [depth for depth in config.depths if depth > 1]
     for section in config.sections:
         for temp, supply in config.stack_points():
             def value(stack, vector, quantity):
-                return float(table["value"][stack.subject, vector, section, supply, temp, quantity])
+                return float(values[stack.subject, vector, section, supply, temp, quantity])
 
             def resolved(stack, vector, quantity):
-                return table["resolution"][stack.subject, vector, section, supply, temp, quantity]
+                return resolutions[stack.subject, vector, section, supply, temp, quantity]
 
             here = paths[(paths.section == section) & (paths.supply_v == supply) & (paths.temp_c == temp)]
             starving = set(here[here.starved.astype(bool)].subject)
