@@ -83,3 +83,12 @@ def subckt_names(path, section=None, seen=None):
         if match:
             names |= subckt_names(*target(Path(path).parent, match), seen)
     return names
+
+
+def undefined(path, sections, models):
+    """(section, model) of each model that a section of the model file does not define, in the order given."""
+    missing = []
+    for section in sections:
+        defined = subckt_names(path, section)
+        missing += [(section, model) for model in models if model.lower() not in defined]
+    return missing

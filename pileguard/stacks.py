@@ -10,7 +10,7 @@ from . import config as configmod
 from . import convergence, decks, pool, results
 from .devices import FLAVOURS
 from .errors import ConfigError
-from .modelfile import subckt_names
+from .modelfile import undefined
 from .pool import StudyError
 
 STUDY = "stack"
@@ -199,11 +199,10 @@ def devices_of(flavour, depths):
 
 def check_models(config):
     """Refuse a flavour that some section of the model file does not define, before any deck runs."""
-    for section in config.sections:
-        defined = subckt_names(config.model_file, section)
-        for name in config.devices:
-            if FLAVOURS[name].model not in defined:
-                raise ConfigError(f"section {section} of {config.model_file} defines no {FLAVOURS[name].model}")
+    missing = undefined(config.model_file, config.sections, [FLAVOURS[name].model for name in config.devices])
+    if missing:
+        section, model = missing[0]
+        raise ConfigError(f"section {section} of {config.model_file} defines no {model}")
 
 
 def stack_deck(config, section, part, instances):

@@ -6,7 +6,7 @@ import numpy as np
 from . import cells as cellmod
 from . import decks, pool, results
 from .errors import ConfigError
-from .modelfile import subckt_names
+from .modelfile import undefined
 from .pool import StudyError
 
 STUDY = "cell"
@@ -90,13 +90,12 @@ def leakage_deck(config, section, cells, part, instances):
 
 def check_models(config, cells):
     """Refuse a cell whose device flavour some section of the model file does not define, before any deck runs."""
-    for section in config.sections:
-        defined = subckt_names(config.model_file, section)
-        for cell in cells:
-            for model in sorted({device.model for device in cell.devices}):
-                if model.lower() not in defined:
-                    raise ConfigError(f"cell {cell.name} uses {model}, which section {section} of {config.model_file} "
-                                      "does not define")
+    models = {cell.name: sorted({device.model for device in cell.devices}) for cell in cells}
+    missing = undefined(config.model_file, config.sections, sorted({model for used in models.values() for model in used}))
+    if missing:
+        section, model = missing[0]
+        user = next(name for name, used in models.items() if model in used)
+        raise ConfigError(f"cell {user} uses {model}, which section {section} of {config.model_file} does not define")
 
 
 def plan(config, cells):
