@@ -8,7 +8,7 @@ The design review of the bench found eight faults before any code was written, e
 =====  =============================================================  ========  ==========================================
  1      tight tolerances turn a large deck into a transient op         high      ``tests/test_ngspice_log.py``, ``tests/test_convergence.py``
  2      an nfet stack's bulk source summed with its drain              high      ``tests/test_states.py``, ``tests/test_stacks.py``
- 3      two subcircuits of one name in the twin deck                   high      ``tests/test_ngspice_log.py`` now; the twin check is not built
+ 3      two subcircuits of one name in the twin deck                   high      ``tests/test_twin.py``, the spec row ``acc_twin``
  4      the kit median cannot pass at the hot corners                  high      not built (kit comparison)
  5      one adder copy per vector needs about 60 GB                    high      not built (block estimate)
  6      the 1 pA floor decides almost every playback comparison        medium    not built (playback)
@@ -39,9 +39,9 @@ Covered by: ``tests/test_states.py::test_leakage_sums_supply_terminals`` holds `
 
 Failing case: the generated nand4_1 carries the kit's name, and a deck that also includes the kit's SPICE holds two subcircuits of that name. ngspice warns, keeps the first and exits 0, so both instances are the same cell and a doubled L goes unseen.
 
-Fix: a subcircuit redefinition fails the run. The twin deck will rename the kit's subcircuits with a ``kit_`` prefix, and the structural match against the kit stays a test, not a build step, so that a planted size fault still builds.
+Fix: a subcircuit redefinition fails the run. The twin deck renames the kit's subcircuits with a ``kit_`` prefix as it is written, and the structural match against the kit stays a test, not a build step, so that a planted size fault still builds.
 
-Covered by: ``tests/test_ngspice_log.py::test_redefinition`` on the recorded log ``tests/cases/logs/nand2_1_redefinition.out``, and ``tests/test_cells.py``, which matches each generated subcircuit to the kit's and refuses copies with one L, one W or one gate changed. The twin check and its planted doubled L are not built yet.
+Covered by: ``tests/test_ngspice_log.py::test_redefinition`` on the recorded log ``tests/cases/logs/nand2_1_redefinition.out``; ``tests/test_cells.py``, which matches each of the six generated subcircuits to the kit's and refuses copies with one L, one W or one gate changed; and ``tests/test_twin.py``, in which the twin deck with its prefix removed fails on the redefinition and a nand4_1 with the L of its input-A nfet doubled misses the twin bound. The planted fault ``tests/faults/nand4_long_l.patch`` must fail the spec row ``acc_twin``. In ``test_doubled_length_fails_the_bound`` state 0111 at ff, 1.95 V and 100 C falls from 38.54 pA in the kit's cell to 13.18 pA, 65.8%, where the review gave about 66%.
 
 4. Kit median at the planned corners
 ------------------------------------

@@ -2,6 +2,7 @@
 import argparse
 import sys
 import time
+from contextlib import nullcontext
 
 from . import config as configmod
 from .cache import CacheError
@@ -77,7 +78,13 @@ def convergence_study(arguments, outputs):
     text = convergence.report(compared)
     (outputs.folder("cells") / "convergence.txt").write_text(text)
     print(text, end="")
-    return 1 if any(verdict is False for *_, verdict in compared) else 0
+
+    # Name each miss as a row for signoff/pending
+    missed = convergence.misses(compared)
+    (outputs.folder("cells") / "convergence_misses.txt").write_text("".join(f"{key}   {text}\n" for key, text in missed.items()))
+    for key, text in missed.items():
+        print(f"convergence: MISSED {key}   {text}", file=sys.stderr)
+    return 1 if missed else 0
 
 
 def stacks_study(arguments, outputs):
@@ -119,6 +126,12 @@ def diff_study(arguments, outputs):
     return diff.command(arguments.before, arguments.after, studies, arguments.expect, outputs)
 
 
+def bench_command(arguments, outputs):
+    from . import twin
+
+    return twin.run()
+
+
 # Each study owns these folders under build/; they are removed before it runs
 STUDIES = {
     "cells": (cells_study, ("cells", "verilog")),
@@ -126,6 +139,7 @@ STUDIES = {
     "convergence": (convergence_study, ("cells", "verilog")),
     "stacks": (stacks_study, ("stacks",)),
     "diff": (diff_study, ("diff",)),
+    "bench": (bench_command, ()),
 }
 HELP = {
     "cells": "every input state of every configured cell",
@@ -133,6 +147,7 @@ HELP = {
     "convergence": "the cells study and its convergence sample",
     "stacks": "the stack matrix",
     "diff": "the stack matrix and the cells study under two configurations, and every quantity that moved",
+    "bench": "a signoff command bench at the corner that signoff sets: twin, the generated cells beside the kit's",
 }
 
 
@@ -165,6 +180,8 @@ def parser():
             command.add_argument("--expect", choices=["same", "moved"], default="same",
                                  help="exit 0 when nothing moved (same, the default) or when something moved (moved); "
                                       "an unpaired row fails either")
+        elif name == "bench":
+            command.add_argument("bench", choices=["twin"], help="the bench to run")
         else:
             command.add_argument("--config", action="append", default=[], metavar="FILE",
                                  help="configuration laid over configs/default.toml; may be given more than once")
@@ -192,7 +209,9 @@ def main(argv=None):
     # Run the study, stopping the pool on SIGINT or SIGTERM
     with raising_on_signal():
         try:
-            with Outputs(arguments.study, folders) as outputs:
+            # A bench writes only in signoff's folder of its corner, and signoff may run corners at once
+            context = nullcontext() if arguments.study == "bench" else Outputs(arguments.study, folders)
+            with context as outputs:
                 if refused:
                     raise refused
                 return study(arguments, outputs)

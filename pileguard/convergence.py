@@ -74,6 +74,23 @@ def run(config, frame, cache=None):
     return compared
 
 
+def point_name(section, supply, temp):
+    """An operating point in the style of the kit's corner names, such as tt_025C_1v80 or ss_n40C_1v28."""
+    degrees = f"n{-temp:02.0f}" if temp < 0 else f"{temp:03.0f}"
+    return f"{section}_{degrees}C_{supply:.2f}".replace(".", "v")
+
+
+def misses(compared):
+    """{pending key: measured figures} of every sample point outside its bound."""
+    found = {}
+    for name, vector, section, supply, temp, main, fine, verdict in compared:
+        if verdict is False:
+            found[f"miss:cell-convergence:{name}/{vector}:{point_name(section, supply, temp)}"] = (
+                f"{main * 1e15:.5g} fA in the cells deck and {fine * 1e15:.5g} fA alone at {FINE_OPTIONS}, "
+                f"{abs(main - fine) / abs(fine):.2%} apart")
+    return found
+
+
 def report(compared):
     lines = [f"Convergence sample at {FINE_OPTIONS}: state leakage against the main run",
              f"{'cell':10} {'vector':>6} {'section':7} {'supply_v':>8} {'temp_c':>6} {'main_fA':>12} {'fine_fA':>12} {'error':>9}  verdict"]

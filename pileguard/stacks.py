@@ -454,10 +454,7 @@ def run(config, cache=None):
     return frame, orders, sample, outcomes
 
 
-def point_name(section, supply, temp):
-    """An operating point in the style of the kit's corner names, such as tt_025C_1v80 or ss_n40C_1v28."""
-    degrees = f"n{-temp:02.0f}" if temp < 0 else f"{temp:03.0f}"
-    return f"{section}_{degrees}C_{supply:.2f}".replace(".", "v")
+point_name = convergence.point_name
 
 
 def misses(orders, sample):

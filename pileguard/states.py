@@ -34,7 +34,7 @@ def reference_sizes(cells):
     return sorted({(device.model, device.w, device.l) for cell in cells for device in cell.devices})
 
 
-def cell_instance(label, cell, vector):
+def cell_instance(label, cell, vector, subckt=None):
     levels = cell.levels(vector)
     nodes = []
     for port in cell.ports:
@@ -46,12 +46,13 @@ def cell_instance(label, cell, vector):
             nodes.append(f"{port.lower()}_{label}")
         else:
             raise ConfigError(f"cell {cell.name}: port {port} is neither input, output nor supply")
-    lines = [f"* {label}: {cell.full} state {vector}",
+    subckt = subckt or cell.full
+    lines = [f"* {label}: {subckt} state {vector}",
              f"v{label}_vpwr sup vpwr_{label} dc 0",
              f"v{label}_vpb sup vpb_{label} dc 0",
              f"v{label}_vgnd vgnd_{label} 0 dc 0",
              f"v{label}_vnb vnb_{label} 0 dc 0",
-             f"x{label} {' '.join(nodes)} {cell.full}"]
+             f"x{label} {' '.join(nodes)} {subckt}"]
     probes = {"i_vpwr_a": f"i(v{label}_vpwr)", "i_vpb_a": f"i(v{label}_vpb)", "i_vgnd_a": f"i(v{label}_vgnd)",
               "i_vnb_a": f"i(v{label}_vnb)", "v_out_v": f"v(out_{label})"}
     return Instance(label, "cell", cell.name, vector, lines, probes)

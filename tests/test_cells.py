@@ -4,13 +4,16 @@ from dataclasses import replace
 
 import pytest
 
-from pileguard import cells, kit
+from pileguard import cells, config, kit
 from pileguard.cells import CellError
 
 
 def generated(name):
     cell = cells.load_cells([name])[0]
     return kit.parse_subckts(cells.subckt_text(cell))[cell.full]
+
+
+SIX = ["inv_1", "nand2_1", "nand4_1", "nor3_1", "a21oi_1", "o211ai_1"]
 
 
 def altered(subckt, **changes):
@@ -21,25 +24,36 @@ def altered(subckt, **changes):
 
 # Structural match
 
-@pytest.mark.parametrize("name", ["inv_1", "nand2_1"])
+@pytest.mark.parametrize("name", SIX)
 def test_matches_kit(name):
     assert cells.matches_kit(generated(name), kit.kit_cell(name))
 
 
-@pytest.mark.parametrize("name", ["inv_1", "nand2_1"])
+@pytest.mark.parametrize("name", SIX)
 def test_changed_length(name):
     subckt = generated(name)
     assert subckt.devices[0].l == pytest.approx(0.15)
     assert not cells.matches_kit(altered(subckt, l=0.3), kit.kit_cell(name))
 
 
-@pytest.mark.parametrize("name", ["inv_1", "nand2_1"])
+@pytest.mark.parametrize("name", ["nor3_1", "a21oi_1", "o211ai_1"])
+def test_dual_order_differs_from_the_kit(name):
+    # These cells need their pull_up, because the kit's series order is not the dual's
+    entry = dict(config.read_toml(cells.description_path())[name])
+    assert "pull_up" in entry
+    del entry["pull_up"]
+    cell = cells.make_cell(name, entry)
+    plain = kit.parse_subckts(cells.subckt_text(cell))[cell.full]
+    assert not cells.matches_kit(plain, kit.kit_cell(name))
+
+
+@pytest.mark.parametrize("name", SIX)
 def test_changed_width(name):
     subckt = generated(name)
     assert not cells.matches_kit(altered(subckt, w=subckt.devices[0].w + 0.21), kit.kit_cell(name))
 
 
-@pytest.mark.parametrize("name", ["inv_1", "nand2_1"])
+@pytest.mark.parametrize("name", SIX)
 def test_swapped_gate(name):
     subckt = generated(name)
     first = subckt.devices[0]

@@ -1,9 +1,12 @@
 # Convergence sample
 import re
+from pathlib import Path
 
 import pytest
 
-from pileguard import cells, config, convergence, states
+from pileguard import cells, config, convergence, pending, states
+
+PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 
 
 def options(text):
@@ -16,15 +19,30 @@ def options(text):
     return settings
 
 
-def test_sample_within_bound(session_cache):
+def test_sample_misses_are_the_listed_rows(session_cache):
     # Main run of the sample's sections at the default grid, then the single-instance decks
     default = config.load()
     _, frame, _ = states.run(default, cache=session_cache)
     compared = convergence.run(default, frame, cache=session_cache)
     print(convergence.report(compared))
     assert compared
-    failed = [row for row in compared if row[-1] is False]
-    assert not failed, failed
+
+    # Every point outside the bound stands in signoff/pending, and every such row is still missed
+    found = convergence.misses(compared)
+    unlisted, stale = pending.compare(found, pending.read(PENDING), "miss:cell-convergence:")
+    for key in unlisted:
+        print(f"missed and not listed: {key}   {found[key]}")
+    assert not unlisted and not stale, (unlisted, stale)
+
+
+@pytest.mark.parametrize("main, verdict, listed", [
+    (1.0040e-13, True, False), (1.0060e-13, False, True), (0.9940e-13, False, True), (5e-13, None, False)])
+def test_miss_keys(main, verdict, listed):
+    fine = 1e-13 if verdict is not None else 1e-17
+    row = ("nand4_1", "0111", "tt", 1.8, -40.0, main, fine, convergence.within(main, fine, 0.005, 1e-16))
+    assert row[-1] is verdict
+    found = convergence.misses([row])
+    assert ("miss:cell-convergence:nand4_1/0111:tt_n40C_1v80" in found) is listed
 
 
 @pytest.mark.parametrize("main, fine, verdict", [

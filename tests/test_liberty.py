@@ -73,3 +73,21 @@ def test_pg_pin_types(quick_run):
         assert len(pins) == len(types) == 4
         print(f"{cell.full}: {types}")
         assert types == {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+
+
+def test_when_strings_cover_every_state_once_at_its_simulated_level(quick_run):
+    chosen, frame, library = written(quick_run)
+    assert {cell.name for cell in chosen} >= {"nand4_1", "nor3_1", "a21oi_1", "o211ai_1"}
+    for cell in chosen:
+        whens = [group["when"].value for group in library.get_group("cell", cell.full).get_groups("leakage_power")]
+        function = cells.parse_function(cell.function)
+        outputs = frame[(frame.subject == cell.name) & (frame.quantity == "v_out_v")].set_index("vector")["value"]
+        for vector in cell.vectors():
+            levels = cell.levels(vector)
+            matched = [when for when in whens if cells.evaluate(cells.parse_function(when), levels)]
+            assert len(matched) == 1, f"{cell.name} {vector} matches {matched}"
+
+            # The simulated output lies at the rail that the function gives
+            level = cells.evaluate(function, levels)
+            assert abs(outputs[vector] - level * CORNER["vdd"]) < 0.1 * CORNER["vdd"], (cell.name, vector, outputs[vector])
+        print(f"{cell.name}: {len(whens)} when strings, each state matched once")

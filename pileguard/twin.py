@@ -1,0 +1,238 @@
+# Twin check against the kit's cell SPICE
+import csv
+import math
+import os
+import re
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cells as cellmod
+from . import config as configmod
+from . import decks, kit, ngspice
+from .errors import ConfigError
+from .pool import say
+from .states import cell_instance
+
+PREFIX = "kit_"
+NAME = "twin"
+FIGURE = "twin_worst"
+# ngspice cuts an .include path at white space or a quote
+INCLUDE_PATH = re.compile(r"[^\s\"';]+")
+CORNER_NAME = re.compile(r"[A-Za-z0-9_]+")
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    supply: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+@dataclass(frozen=True)
+class Compared:
+    cell: str
+    vector: str
+    generated: float
+    reference: float
+    ratio: float
+    term: str
+
+
+def bound(reference, relative, floor):
+    """The twin bound of a state and the term that sets it: relative share of the kit's current, or the floor."""
+    share = relative * abs(reference)
+    return (share, "relative") if share >= floor else (floor, "floor")
+
+
+def state_error(generated, reference, relative, floor):
+    """|generated - kit| over the twin bound, with the term that set the bound."""
+    for value in (generated, reference):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"cannot compare a current of {value!r} A")
+    if not (relative > 0 and floor > 0):
+        raise ValueError(f"twin bound of {relative!r} and {floor!r} A is not positive")
+    size, term = bound(reference, relative, floor)
+    return abs(generated - reference) / size, term
+
+
+def worst(compared):
+    """The state with the greatest ratio; the first in order wins a tie."""
+    if not compared:
+        raise ValueError("no state to judge")
+    return max(compared, key=lambda item: item.ratio)
+
+
+# Inputs from signoff
+
+def include_path(variable, value):
+    if not value:
+        raise ConfigError(f"${variable} is not set; the twin bench runs under signoff run, which sets it")
+    path = Path(value)
+    if not INCLUDE_PATH.fullmatch(value):
+        raise ConfigError(f"${variable} = {value!r} holds a space, quote or semicolon, which ngspice would cut")
+    if not path.is_file():
+        raise ConfigError(f"${variable} names {value}, which is not a file")
+    return path.resolve()
+
+
+def corner_from(environment):
+    """The corner that signoff sets in the environment, every value parsed and checked."""
+    missing = [name for name in ENVIRONMENT if not environment.get(name)]
+    if missing:
+        raise ConfigError(f"${missing[0]} is not set; the twin bench runs under signoff run, which sets "
+                          + ", ".join(f"${name}" for name in ENVIRONMENT))
+    name = environment["SIGNOFF_CORNER"]
+    if not CORNER_NAME.fullmatch(name):
+        raise ConfigError(f"$SIGNOFF_CORNER = {name!r} is not a plain corner name")
+    values = {}
+    for variable in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        text = environment[variable]
+        try:
+            values[variable] = float(text)
+        except ValueError:
+            raise ConfigError(f"${variable} = {text!r} is not a number") from None
+        if not math.isfinite(values[variable]):
+            raise ConfigError(f"${variable} = {text!r} is not finite")
+    supply, temp = values["SIGNOFF_VDD"], values["SIGNOFF_TEMP"]
+    highest = kit.hd_supplies()["highest"]
+    if not 0 < supply <= highest:
+        raise ConfigError(f"$SIGNOFF_VDD = {supply:g} V lies outside 0 to {highest:g} V")
+    limits = configmod.tolerances()["range"]
+    if not limits["temp_min_c"] <= temp <= limits["temp_max_c"]:
+        raise ConfigError(f"$SIGNOFF_TEMP = {temp:g} C lies outside {limits['temp_min_c']:g} to {limits['temp_max_c']:g} C")
+    folder = Path(environment["SIGNOFF_DIR"])
+    if not folder.is_dir():
+        raise ConfigError(f"$SIGNOFF_DIR names {folder}, which is not a folder")
+    return Corner(name, supply, temp, include_path("SIGNOFF_HEADER", environment["SIGNOFF_HEADER"]),
+                  include_path("SIGNOFF_NETLIST", environment["SIGNOFF_NETLIST"]), folder)
+
+
+def netlist_cells(path):
+    """The described cells whose subcircuits a netlist holds, itself or through its .include lines."""
+    found = {}
+    for source in included(Path(path), set()):
+        try:
+            subckts = kit.parse_subckts(source.read_text(), str(source))
+        except ValueError as error:
+            raise ConfigError(str(error)) from None
+        for name, subckt in subckts.items():
+            if name in found:
+                raise ConfigError(f"{path} defines {name} twice")
+            found[name] = subckt
+    if not found:
+        raise ConfigError(f"{path} defines no subcircuit")
+    chosen = []
+    for name, subckt in found.items():
+        if not name.startswith(kit.LIBRARY + "__"):
+            raise ConfigError(f"{path} defines {name}, which is not a cell of {kit.LIBRARY}")
+        cell = cellmod.load_cells([name.removeprefix(kit.LIBRARY + "__")])[0]
+        if subckt.ports != cell.ports:
+            raise ConfigError(f"{name} in {path} has ports {' '.join(subckt.ports)}, the kit's have {' '.join(cell.ports)}")
+        chosen.append(cell)
+    return chosen
+
+
+def included(path, seen):
+    """A netlist file and every file that its .include lines name, each once."""
+    path = path.resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    if not path.is_file():
+        raise ConfigError(f"netlist file not found: {path}")
+    files = [path]
+    for line in path.read_text().splitlines():
+        words = line.split(maxsplit=1)
+        if words and words[0].lower() == ".include":
+            if len(words) < 2:
+                raise ConfigError(f"{path}: .include without a file")
+            target = Path(words[1].strip().strip('"\''))
+            files += included(target if target.is_absolute() else path.parent / target, seen)
+    return files
+
+
+# Deck
+
+def renamed_kit_cell(cell):
+    """The kit's .subckt text of a cell under the kit_ prefix, checked to hold that one subcircuit."""
+    lines = kit.kit_cell_text(cell.name).splitlines()
+    head = lines[0].split()
+    if head[:2] != [".subckt", cell.full]:
+        raise ConfigError(f"the kit's text of {cell.full} does not start with its .subckt line")
+    lines[0] = " ".join([head[0], PREFIX + cell.full, *head[2:]])
+    ends = lines[-1].split()
+    if ends[0].lower() != ".ends":
+        raise ConfigError(f"the kit's text of {cell.full} does not end with .ends")
+    lines[-1] = ".ends" if len(ends) == 1 else f".ends {PREFIX}{ends[1]}"
+    text = "\n".join(lines) + "\n"
+
+    # Check the renamed text against the kit's own devices
+    parsed = kit.parse_subckts(text, f"renamed {cell.full}")
+    if list(parsed) != [PREFIX + cell.full] or parsed[PREFIX + cell.full].devices != kit.kit_cell(cell.name).devices:
+        raise ConfigError(f"renaming the kit's {cell.full} changed more than its name")
+    return text
+
+
+def plan(cells, corner, init):
+    """One deck of every state of every cell, each beside the kit's cell in the same state."""
+    instances = []
+    states = [(cell, vector) for cell in cells for vector in cell.vectors()]
+    for index, (cell, vector) in enumerate(states):
+        instances.append(cell_instance(f"g{index}", cell, vector))
+        instances.append(cell_instance(f"k{index}", cell, vector, subckt=PREFIX + cell.full))
+    points = [(corner.temp, corner.supply)]
+    text = decks.render(
+        "twin", corner=corner.name, legend=decks.legend(points), header=corner.header, netlist=corner.netlist,
+        kit_cells="".join(renamed_kit_cell(cell) for cell in cells), supply=decks.number(corner.supply),
+        instances="\n".join("\n".join(instance.lines) for instance in instances) + "\n",
+        points="\n".join(decks.control(points, instances)))
+    expected = tuple(f"{instance.label}_{quantity}_p0" for instance in instances for quantity in instance.probes)
+    return states, decks.Deck(f"twin-{corner.name}", text, expected, init)
+
+
+def compare(states, values, relative, floor):
+    compared = []
+    for index, (cell, vector) in enumerate(states):
+        currents = [values[f"{label}{index}_i_vpwr_a_p0"] + values[f"{label}{index}_i_vpb_a_p0"] for label in "gk"]
+        ratio, term = state_error(currents[0], currents[1], relative, floor)
+        compared.append(Compared(cell.name, vector, currents[0], currents[1], ratio, term))
+    return compared
+
+
+def write_table(compared, path):
+    with open(path, "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["cell", "vector", "generated_a", "kit_a", "error_over_bound", "bound_term"])
+        for item in compared:
+            table.writerow([item.cell, item.vector, f"{item.generated:.10g}", f"{item.reference:.10g}",
+                            f"{item.ratio:.6g}", item.term])
+
+
+def run(environment=None):
+    """Run the twin deck of the corner that signoff sets and print twin_worst; returns the exit status."""
+    start = time.monotonic()
+    corner = corner_from(os.environ if environment is None else environment)
+    chosen = netlist_cells(corner.netlist)
+    limits = configmod.tolerances()[NAME]
+    init = configmod.load().spiceinit()
+    states, deck = plan(chosen, corner, init)
+    say(f"twin: {len(states)} states of {len(chosen)} cells at {corner.name}, {corner.supply:g} V, {corner.temp:g} C")
+
+    values = ngspice.run(deck.text, deck.expected, corner.folder / NAME, deck.init)
+    compared = compare(states, values, limits["relative"], limits["floor_a"])
+    write_table(compared, corner.folder / NAME / "twin.csv")
+
+    # Name the worst state of each cell, then the figure
+    for cell in chosen:
+        item = worst([entry for entry in compared if entry.cell == cell.name])
+        say(f"twin: {cell.name:9} worst {item.vector}: generated {item.generated * 1e15:.4g} fA, "
+            f"kit {item.reference * 1e15:.4g} fA, {item.ratio:.3f} of its bound ({item.term})")
+    item = worst(compared)
+    say(f"twin: worst state {item.cell} {item.vector} in {time.monotonic() - start:.1f} s")
+    say(f"{FIGURE} = {item.ratio:.6g}")
+    return 0

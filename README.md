@@ -23,6 +23,7 @@ Only the last line of `signoff run signoff/pileguard.toml` counts: the libraries
 | `pileguard lib` | the cells study, then input capacitance at each written corner | `build/lib/pileguard_CORNER.lib`, `build/lib/pincap.csv` |
 | `pileguard stacks` | off stacks one to four deep of six device flavours at every gate vector, section and supply | `build/stacks/stacks.csv`, `node_order.csv`, `paths.csv`, `convergence.csv`, `misses.txt`, `report.txt`, three figures per section |
 | `pileguard convergence` | the cells study, then a fixed sample of states as single-instance decks at `gmin=1e-21 reltol=1e-6` | `build/cells/convergence.txt` |
+| `pileguard bench twin` | under `signoff run`, every state of the generated cells beside the kit's SPICE of the same cells, at the corner that signoff sets | `twin/twin.csv` in signoff's folder of the corner, and the figure `twin_worst` |
 | `pileguard diff BEFORE.toml AFTER.toml` | the stack matrix and the cells study under two configurations, and every quantity that moved | `build/diff/moved.csv`, `compared.csv`, `unpaired.csv`, `report.txt` |
 
 Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib`, `make stacks` and `make convergence`. Each study prints a line as each deck finishes. `--config FILE` lays a configuration over `configs/default.toml` and may be repeated. The diff takes its two configurations as arguments, and its exit status follows `diff`.
@@ -48,7 +49,7 @@ A refusal prints one line on standard error and starts no deck. A configuration,
 | `temperatures` | -40, 25, 100 | in C, refused outside -40 to 125 C |
 | `options` | `gmin=1e-18 reltol=1e-4` | the ngspice `.options` line, see below |
 | `ngbehavior` | `hsa` | ngspice's compatibility mode in `.spiceinit`: `hsa`, as the kit recommends, or `none` for ngspice's own mode |
-| `cells` | `inv_1`, `nand2_1` | names in `cells/sky130_fd_sc_hd.toml`, each once |
+| `cells` | `inv_1`, `nand2_1`, `nand4_1`, `nor3_1`, `a21oi_1`, `o211ai_1` | names in `cells/sky130_fd_sc_hd.toml`, each once |
 | `lib_corners` | `tt_025C_1v80`, `tt_025C_1v28` | corners of `signoff/pileguard.limits.toml` that `pileguard lib` writes |
 | `devices` | the six flavours of the stack matrix | `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_hvt`, `nfet_g5v0d10v5`, `pfet_g5v0d10v5`, each once |
 | `stacks.depths` | 1, 2, 3, 4 | stack depths, each 1 to 4; 1 must be among them |
@@ -95,6 +96,12 @@ A study stopped by SIGINT or SIGTERM kills its workers together with their ngspi
 
 A reference nfet has its drain at the supply and its source, gate and bulk at 0 V. A reference pfet has its source and n-well at the supply, its gate at the supply and its drain at 0 V, so its well current is part of its leakage, as it is in a cell. For the pfet_01v8_hvt of the hd _1 cells at tt and 1.80 V, the well current is 1509 fA at both 25 and 100 C. Of it, 1499 fA is gate-induced drain leakage (GIDL, BSIM4's `igidl`) and 10.0 fA is drain junction current (`ibd`), while the source draws 4.57 fA at 25 C and 5658 fA at 100 C. At a drain bias of 1.0 V the GIDL falls to 1.3 aA, and the well current of 10.0 fA at both temperatures is drain junction current. Neither part changes with temperature. The drain junction stays at 10.0 fA because the kit's subcircuit gives the drain no area or perimeter, and neither the kit's hd SPICE nor the decks of this bench give one. The same device with a drain and source area of 0.26 um² and perimeter of 2.52 um draws 0.66 fA from its drain junction at 25 C and 1687 fA at 100 C. These figures were printed by `.venv/bin/python -m pytest -s tests/test_reference_well.py`, whose deck `tests/cases/decks/reference_pfet_well.sp` steps the drain from 0 to 1.8 V in 0.1 V steps.
 
+## Convergence sample of the cells
+
+`pileguard convergence` runs the cells study, then every state of every cell at tt, and nand2_1 at 00 at ff and ss, once more as a deck of one instance at `gmin=1e-21 reltol=1e-6`, at -40, 25 and 100 C and both supplies. Each state's leakage must lie within the locked `[convergence]` bound of the main run's, 0.5% above 100 aA. `build/cells/convergence.txt` gives every comparison. A point outside the bound is a miss, written into `build/cells/convergence_misses.txt` as a row for `signoff/pending`, and the study exits 1. `tests/test_convergence.py` passes only when the misses are exactly the `miss:cell-convergence:` rows of `signoff/pending`.
+
+With the six cells, nine points miss, all nand4_1 and o211ai_1 states of 10 to 43 fA at tt and 1.80 V, by 0.53 to 2.12%. The largest is nand4_1 at 0111 and -40 C, 10.388 fA in the cells deck against 10.172 fA alone. The difference follows the other instances of the deck, not the options. Alone at the default `gmin=1e-18 reltol=1e-4` that state reads 10.162 fA, in a deck of the 16 nand4_1 states 10.326 fA, and in the six-cell deck 10.388 fA, and the six-cell deck gives the same value to five digits with `abstol=1e-15`, with `vntol=1e-9` and with `nobypass` added. These figures come from one-off runs of the cells decks through `pileguard.states` at tt, 1.80 V, -40 and 25 C, whose scripts are not kept. The twin deck shows the same spread between two copies of one circuit: at tt_025C_1v80 the generated o211ai_1 and the kit's, the same transistors on the same nets, read 32.58 and 32.34 fA at state 1100 in one deck (0.74%).
+
 ## Stack matrix
 
 `pileguard stacks` builds off stacks of each flavour in `devices` at each depth of `stacks.depths`, and simulates every gate vector at each section, supply and stack temperature. The 1.8 V devices take the sizes of the hd _1 cells (nfet W = 0.65 um, pfet W = 1.0 um, L = 0.15 um), and the 5 V devices W = 1.0 um and L = 0.5 um. An nfet stack has its top drain at the supply and its bottom source and bulk at 0 V. A pfet stack has its top source and n-well at the supply and its bottom drain at 0 V. Every outer terminal has its own zero-volt source. One deck per section carries the whole default matrix, 588 devices. `configs/stack_temperatures.toml` runs the matrix at -40, 25, 100 and 125 C. In a run of `pileguard stacks --config configs/stack_temperatures.toml` every deck converged at tt, ff and ss: the three matrix decks of eight operating points took 364 to 369 s each on two workers of a shared machine, 793 s in all. That run misses the convergence sample at six points, all pfet_g5v0d10v5 stacks of 10 to 13 fA, five of them at -40 C and one the tt, 1.80 V, 25 C point of the default run, by 0.51 to 0.76%.
@@ -133,6 +140,14 @@ The study also runs the all-off vector of every stack once more, in one small de
 ## Liberty
 
 `pileguard lib` writes one library per corner of `lib_corners`, with the kit's cell names and LEF areas, pg pins, the function, input capacitance measured as charge over swing, one `leakage_power` group per input state with `related_pg_pin : VPWR` and the power from all supplies, and `cell_leakage_power` as the mean of the states. The libraries carry no timing tables yet. The committed samples in `lib/` are copies of `build/lib/` made by `make samples`, and signoff's `rebuilt` check holds them equal.
+
+## Twin check
+
+signoff simulates the generated netlists, so it cannot see a wrong width or length in them. `pileguard bench twin` is a signoff command bench that catches such a fault. It reads the corner from `$SIGNOFF_CORNER`, `$SIGNOFF_VDD` and `$SIGNOFF_TEMP`, includes `$SIGNOFF_HEADER` (models, options, temperature) and `$SIGNOFF_NETLIST` (the generated cells), and writes one deck in which every state of every cell is simulated twice: once in the generated cell and once in the kit's own subcircuit of the same cell. Both carry the kit's name, and ngspice keeps the first of two subcircuits of one name, so the kit's subcircuits are renamed with a `kit_` prefix as the deck is written. A redefinition in the log fails the run. Every string that reaches the deck is checked first: each path must be a file without a space or quote, the supply and temperature must be numbers within the kit's range, and every subcircuit of the netlist must be a described cell with the kit's ports.
+
+Each state's leakage (VPWR plus VPB) of the generated cell is compared with the kit cell's, and its error is divided by the locked `[twin]` bound, 5% of the kit's current or 10 fA, whichever is larger. The bench prints the worst state of each cell and then `twin_worst`, the greatest of these ratios, which the spec row `acc_twin` holds to at most 1 at all four corners of the limits. `twin.csv` in signoff's folder `build/signoff/pileguard/spec/twin/CORNER/twin/` gives every state with both currents, its ratio and the term that set the bound. The bench exits 0 once it has printed the figure, 1 when the deck fails, and 2 when an input is refused.
+
+The planted fault `tests/faults/nand4_long_l.patch` doubles the length of the nand4_1 pull-down device on input A in the generated cell, and its `[[fault]]` expects `acc_twin` to fail. At ff, 1.95 V and 100 C state 0111 then draws 13.18 pA in the generated cell against 38.54 pA in the kit's, 65.8% less, as `test_doubled_length_fails_the_bound` in `tests/test_twin.py` prints it. At tt, 1.80 V and 25 C the same change moves state 0111 from 123.2 to 126.2 fA, which lies within the 10 fA floor, so that corner alone would not catch it.
 
 ## Checks and CI
 
