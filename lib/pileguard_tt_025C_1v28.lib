@@ -1,4 +1,4 @@
-/* pileguard_tt_025C_1v28: written by pileguard lib from its own ngspice runs (configs/default.toml, configuration sha256 7b52e17a2853897878cabbe2a471963e3a849c3cd9e971fc589e7036b6d759f9).
+/* pileguard_tt_025C_1v28: written by pileguard lib from its own ngspice runs (configs/default.toml, configuration sha256 a5fbe94a2483b85cef3e45d4d6092e20075e6bd01e96368370bfa9ef201716e5).
    Do not edit; run make lib. */
 library ("pileguard_tt_025C_1v28") {
   technology ("cmos");
@@ -33,7 +33,7 @@ library ("pileguard_tt_025C_1v28") {
   default_cell_leakage_power : 0;
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
-    cell_leakage_power : 6.74039e-05;
+    cell_leakage_power : 6.741e-05;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -54,17 +54,17 @@ library ("pileguard_tt_025C_1v28") {
     }
     leakage_power () {
       when : "!A";
-      value : 0.00010028;
+      value : 0.000100301;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A";
-      value : 3.45279e-05;
+      value : 3.45191e-05;
       related_pg_pin : "VPWR";
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00185827;
+      capacitance : 0.00185825;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -77,7 +77,7 @@ library ("pileguard_tt_025C_1v28") {
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536;
-    cell_leakage_power : 7.8019e-05;
+    cell_leakage_power : 7.8017e-05;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -98,22 +98,22 @@ library ("pileguard_tt_025C_1v28") {
     }
     leakage_power () {
       when : "!A&!B";
-      value : 3.79341e-05;
+      value : 3.79186e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B";
-      value : 0.00010032;
+      value : 0.000100309;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B";
-      value : 0.00010478;
+      value : 0.000104776;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B";
-      value : 6.90425e-05;
+      value : 6.90648e-05;
       related_pg_pin : "VPWR";
     }
     pin ("A") {
@@ -124,13 +124,449 @@ library ("pileguard_tt_025C_1v28") {
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.00180687;
+      capacitance : 0.00180688;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("Y") {
       direction : "output";
       function : "!(A&B)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+  }
+  cell ("sky130_fd_sc_hd__nand4_1") {
+    area : 6.256;
+    cell_leakage_power : 7.48697e-05;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      physical_connection : "device_layer";
+      pg_type : "pwell";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      physical_connection : "device_layer";
+      pg_type : "nwell";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
+    leakage_power () {
+      when : "!A&!B&!C&!D";
+      value : 3.62299e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A&!B&!C&D";
+      value : 3.64464e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A&!B&C&!D";
+      value : 3.69682e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A&!B&C&D";
+      value : 3.79274e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A&B&!C&!D";
+      value : 4.67626e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A&B&!C&D";
+      value : 4.78195e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A&B&C&!D";
+      value : 5.49039e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A&B&C&D";
+      value : 0.000100433;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A&!B&!C&!D";
+      value : 6.01685e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A&!B&!C&D";
+      value : 6.14808e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A&!B&C&!D";
+      value : 6.94256e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A&!B&C&D";
+      value : 0.000104851;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A&B&!C&!D";
+      value : 8.67084e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A&B&!C&D";
+      value : 0.000127749;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A&B&C&!D";
+      value : 0.000151947;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A&B&C&D";
+      value : 0.000138094;
+      related_pg_pin : "VPWR";
+    }
+    pin ("A") {
+      direction : "input";
+      capacitance : 0.00185648;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("B") {
+      direction : "input";
+      capacitance : 0.00180409;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("C") {
+      direction : "input";
+      capacitance : 0.00179921;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("D") {
+      direction : "input";
+      capacitance : 0.00179483;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("Y") {
+      direction : "output";
+      function : "!(A&B&C&D)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+  }
+  cell ("sky130_fd_sc_hd__nor3_1") {
+    area : 5.0048;
+    cell_leakage_power : 7.33748e-05;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      physical_connection : "device_layer";
+      pg_type : "pwell";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      physical_connection : "device_layer";
+      pg_type : "nwell";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
+    leakage_power () {
+      when : "!A&!B&!C";
+      value : 0.000300888;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A&!B&C";
+      value : 3.46168e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A&B&!C";
+      value : 4.13136e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A&B&C";
+      value : 3.40128e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A&!B&!C";
+      value : 6.67211e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A&!B&C";
+      value : 3.42937e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A&B&!C";
+      value : 4.10394e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A&B&C";
+      value : 3.41127e-05;
+      related_pg_pin : "VPWR";
+    }
+    pin ("A") {
+      direction : "input";
+      capacitance : 0.00181046;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("B") {
+      direction : "input";
+      capacitance : 0.00181522;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("C") {
+      direction : "input";
+      capacitance : 0.00185668;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("Y") {
+      direction : "output";
+      function : "!(A|B|C)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+  }
+  cell ("sky130_fd_sc_hd__a21oi_1") {
+    area : 5.0048;
+    cell_leakage_power : 9.2326e-05;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      physical_connection : "device_layer";
+      pg_type : "pwell";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      physical_connection : "device_layer";
+      pg_type : "nwell";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
+    leakage_power () {
+      when : "!A1&!A2&!B1";
+      value : 0.000138209;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A1&!A2&B1";
+      value : 3.45057e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A1&A2&!B1";
+      value : 0.000200696;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A1&A2&B1";
+      value : 3.46079e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A1&!A2&!B1";
+      value : 0.000205124;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A1&!A2&B1";
+      value : 3.45435e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A1&A2&!B1";
+      value : 5.67324e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A1&A2&B1";
+      value : 3.41893e-05;
+      related_pg_pin : "VPWR";
+    }
+    pin ("A1") {
+      direction : "input";
+      capacitance : 0.00181653;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("A2") {
+      direction : "input";
+      capacitance : 0.00176264;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("B1") {
+      direction : "input";
+      capacitance : 0.00185725;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("Y") {
+      direction : "output";
+      function : "!((A1&A2)|B1)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+  }
+  cell ("sky130_fd_sc_hd__o211ai_1") {
+    area : 7.5072;
+    cell_leakage_power : 8.80733e-05;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      physical_connection : "device_layer";
+      pg_type : "pwell";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      physical_connection : "device_layer";
+      pg_type : "nwell";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
+    leakage_power () {
+      when : "!A1&!A2&!B1&!C1";
+      value : 3.69949e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A1&!A2&!B1&C1";
+      value : 6.92268e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A1&!A2&B1&!C1";
+      value : 5.47995e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A1&!A2&B1&C1";
+      value : 0.000201675;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A1&A2&!B1&!C1";
+      value : 3.8024e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A1&A2&!B1&C1";
+      value : 0.000104887;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A1&A2&B1&!C1";
+      value : 0.000100374;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "!A1&A2&B1&C1";
+      value : 0.000103583;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A1&!A2&!B1&!C1";
+      value : 3.80063e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A1&!A2&!B1&C1";
+      value : 0.000104856;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A1&!A2&B1&!C1";
+      value : 0.000100395;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A1&!A2&B1&C1";
+      value : 0.000110337;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A1&A2&!B1&!C1";
+      value : 3.78797e-05;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A1&A2&!B1&C1";
+      value : 0.000104762;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A1&A2&B1&!C1";
+      value : 0.000100346;
+      related_pg_pin : "VPWR";
+    }
+    leakage_power () {
+      when : "A1&A2&B1&C1";
+      value : 0.000103025;
+      related_pg_pin : "VPWR";
+    }
+    pin ("A1") {
+      direction : "input";
+      capacitance : 0.00175609;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("A2") {
+      direction : "input";
+      capacitance : 0.00179699;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("B1") {
+      direction : "input";
+      capacitance : 0.00180429;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("C1") {
+      direction : "input";
+      capacitance : 0.00185705;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("Y") {
+      direction : "output";
+      function : "!((A1|A2)&B1&C1)";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
