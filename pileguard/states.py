@@ -1,4 +1,5 @@
 # State leakage and stacking factor of cells
+from collections import Counter
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -239,23 +240,42 @@ def femto(value):
     return f"{value * 1e15:10.4g}"
 
 
-def report(frame, cells, detail_points=()):
-    """Table 1 of every cell at every point, and the state currents at the detail points."""
+def table_one(frame, cells):
+    """(cell, section, supply, temp, least, greatest, average, reference) of every cell at every operating point of
+    its states, in table order, where least and greatest are (vector, Xs). A missing or doubled value is refused."""
+    frame = frame[frame.study == STUDY]
+    states = frame[(frame.quantity == "i_leak_a") & frame.subject.isin([cell.name for cell in cells])]
+    points = list(dict.fromkeys(zip(states.section, states.supply_v, states.temp_c)))
+    if not points:
+        raise ValueError("the states table holds no cell state")
+    keys = list(zip(frame.subject, frame.section, frame.supply_v, frame.temp_c, frame.quantity))
+    counts = Counter(keys)
+    picks = dict(zip(keys, zip(frame.vector, frame.value)))
+
+    rows = []
+    for section, supply, temp in points:
+        for cell in cells:
+            wanted = [(cell.name, section, supply, temp, quantity) for quantity in ("xs_min", "xs_max", "xs_avg", "i_ref_a")]
+            for key in wanted:
+                if counts[key] != 1:
+                    held = "lacks" if not counts[key] else f"holds {counts[key]} rows of"
+                    raise ValueError(f"the states table {held} {key[-1]} of {cell.name} at {section}, "
+                                     f"{supply:.2f} V, {temp:g} C")
+            least, greatest, (_, average), (_, reference) = (picks[key] for key in wanted)
+            rows.append((cell.name, section, supply, temp, least, greatest, average, reference))
+    return rows
+
+
+def report(frame, cells, detail_points=(), figures=()):
+    """Table 1 of every cell at every point, the state currents at the detail points, and the figures drawn."""
     lines = ["Stacking factor per cell (Table 1 of the paper): least and greatest Xs with their vectors,",
              "and the Xs of the mean current over equiprobable states. Currents in fA.", ""]
     header = f"{'cell':10} {'section':7} {'supply_v':>8} {'temp_c':>6} {'xs_min':>9} {'vec':>5} {'xs_max':>9} {'vec':>5} {'xs_avg':>9} {'i_ref':>10}"
     lines.append(header)
+    for name, section, supply, temp, (low_vector, low), (high_vector, high), average, reference in table_one(frame, cells):
+        lines.append(f"{name:10} {section:7} {supply:8.2f} {temp:6g} {low:9.4g} {low_vector:>5} {high:9.4g} "
+                     f"{high_vector:>5} {average:9.4g} {femto(reference)}")
     frame = frame[frame.study == STUDY]
-    groups = frame[frame.quantity == "xs_avg"][["subject", "section", "supply_v", "temp_c"]].drop_duplicates()
-    for _, group in groups.iterrows():
-        at = frame[(frame.subject == group.subject) & (frame.section == group.section)
-                   & (frame.supply_v == group.supply_v) & (frame.temp_c == group.temp_c)]
-        low = at[at.quantity == "xs_min"].iloc[0]
-        high = at[at.quantity == "xs_max"].iloc[0]
-        average = at[at.quantity == "xs_avg"].iloc[0]
-        reference = at[at.quantity == "i_ref_a"].iloc[0]
-        lines.append(f"{group.subject:10} {group.section:7} {group.supply_v:8.2f} {group.temp_c:6g} {low.value:9.4g} "
-                     f"{low.vector:>5} {high.value:9.4g} {high.vector:>5} {average.value:9.4g} {femto(reference.value)}")
     for section, supply, temp in detail_points:
         lines += ["", f"State currents at {section}, {supply:.2f} V, {temp:g} C, in fA (leakage is VPWR plus VPB)"]
         lines.append(f"{'subject':24} {'vector':>6} {'i_vpwr':>10} {'i_vpb':>10} {'i_leak':>10} {'xs':>9}")
@@ -275,4 +295,10 @@ def report(frame, cells, detail_points=()):
                     continue
                 lines.append(f"{subject:24} {vector:>6} {femto(state['i_vpwr_a'])} {femto(state['i_vpb_a'])} "
                              f"{femto(state['i_leak_a'])} {state['xs']:9.4g}")
+
+    # Name the figures drawn
+    if figures:
+        lines += ["", "Xs per vector (figure 3 of the paper), grouped by the number of inputs at 1, one figure per cell",
+                  "and section:"]
+        lines += [f"  {name}" for name in figures]
     return "\n".join(lines) + "\n"

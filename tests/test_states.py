@@ -1,6 +1,7 @@
 # Cell states and stacking factor
 import re
 
+import pandas
 import pytest
 
 from conftest import at_nominal, close
@@ -43,29 +44,32 @@ def test_reference_nfet_counts_its_drain_alone(quick_run):
     assert abs(nfet["i_bulk_a"]) > 0.01 * nfet["i_drain_a"]
 
 
-def test_xs_matches_hand_calculation(quick_run):
+@pytest.mark.parametrize("name, count", [("nand2_1", 2), ("nand4_1", 4)])
+def test_table_one_from_terminal_currents(quick_run, name, count):
     _, cells, frame, _ = quick_run
-    nand2 = next(cell for cell in cells if cell.name == "nand2_1")
-    devices = sorted(states.device_subject(device.model, device.w, device.l) for device in nand2.devices)
-    assert devices == [NFET, NFET, PFET, PFET]
+    cell = next(cell for cell in cells if cell.name == name)
+    devices = sorted(states.device_subject(device.model, device.w, device.l) for device in cell.devices)
+    assert devices == [NFET] * count + [PFET] * count
     nfet, pfet = at_nominal(frame, NFET)["0"], at_nominal(frame, PFET)["0"]
-    values = at_nominal(frame, "nand2_1")
+    values = at_nominal(frame, name)
 
-    # Sum the reference from the terminal currents of two off nfets and two off pfets
-    reference = 2 * nfet["i_drain_a"] + 2 * (pfet["i_source_a"] + pfet["i_well_a"])
-    print(f"nand2_1 reference {reference * 1e15:.6g} fA")
+    # Sum the reference from the terminal currents of the off nfets and off pfets
+    reference = count * nfet["i_drain_a"] + count * (pfet["i_source_a"] + pfet["i_well_a"])
+    print(f"{name} reference {reference * 1e15:.6g} fA")
     assert values["-", "i_ref_a"] == close(reference)
 
     # Compare each state's Xs with the reference over VPWR plus VPB
-    currents = {vector: values[vector, "i_vpwr_a"] + values[vector, "i_vpb_a"] for vector in nand2.vectors()}
+    currents = {vector: values[vector, "i_vpwr_a"] + values[vector, "i_vpb_a"] for vector in cell.vectors()}
     xs = {vector: reference / current for vector, current in currents.items()}
-    for vector in nand2.vectors():
-        print(f"nand2_1 {vector}: {currents[vector] * 1e15:.6g} fA, xs {xs[vector]:.6g}")
+    for vector in cell.vectors():
+        print(f"{name} {vector}: {currents[vector] * 1e15:.6g} fA, xs {xs[vector]:.6g}")
         assert values[vector, "xs"] == close(xs[vector]), vector
 
     # Check the extremes of Table 1 with their vectors, and the reference over the mean current
     least, greatest = min(xs, key=xs.get), max(xs, key=xs.get)
     average = reference / (sum(currents.values()) / len(currents))
+    print(f"{name} Table 1 at tt, 1.80 V, 25 C: min {xs[least]:.6g} at {least}, max {xs[greatest]:.6g} at {greatest}, "
+          f"average {average:.6g}")
     extremes = {quantity: vector for vector, quantity in values.index if quantity in ("xs_min", "xs_max")}
     assert extremes == {"xs_min": least, "xs_max": greatest}
     assert values[least, "xs_min"] == close(xs[least])
@@ -74,11 +78,43 @@ def test_xs_matches_hand_calculation(quick_run):
 
     # Compare with the printed report at its four significant digits
     text = states.report(frame, cells, [("tt", 1.8, 25)])
-    line = next(line for line in text.splitlines() if re.match(r"nand2_1\s+tt\s+1\.80\s+25 ", line))
+    line = next(line for line in text.splitlines() if re.match(rf"{name}\s+tt\s+1\.80\s+25 ", line))
     words = line.split()
     assert (words[5], words[7]) == (least, greatest)
     printed = [float(words[4]), float(words[6]), float(words[8]), float(words[9]) * 1e-15]
     assert printed == close([xs[least], xs[greatest], average, reference], rel=5e-4)
+
+
+def test_report_covers_every_cell(quick_run):
+    _, cells, frame, _ = quick_run
+    text = states.report(frame, cells, figures=["xs_inv_1_tt.png", "xs_nand4_1_tt.png"])
+    print(text)
+    rows = [line.split()[0] for line in text.splitlines() if re.match(r"\S+\s+tt\s+1\.80\s+25 ", line)]
+    assert rows == [cell.name for cell in cells]
+    assert len(rows) == 6
+    assert text.splitlines()[-2:] == ["  xs_inv_1_tt.png", "  xs_nand4_1_tt.png"]
+
+
+@pytest.mark.parametrize("quantity", ["xs_min", "xs_max", "xs_avg", "i_ref_a"])
+def test_report_refuses_a_missing_table_one_value(quick_run, quantity):
+    _, cells, frame, _ = quick_run
+    kept = frame[~((frame.subject == "a21oi_1") & (frame.quantity == quantity))]
+    assert len(kept) == len(frame) - 1
+    with pytest.raises(ValueError, match=re.escape(f"lacks {quantity} of a21oi_1 at tt, 1.80 V, 25 C")):
+        states.report(kept, cells)
+
+
+def test_report_refuses_a_doubled_table_one_value(quick_run):
+    _, cells, frame, _ = quick_run
+    row = frame[(frame.subject == "nor3_1") & (frame.quantity == "xs_max")]
+    with pytest.raises(ValueError, match=re.escape("holds 2 rows of xs_max of nor3_1 at tt, 1.80 V, 25 C")):
+        states.report(pandas.concat([frame, row], ignore_index=True), cells)
+
+
+def test_report_refuses_a_table_without_states(quick_run):
+    _, cells, frame, _ = quick_run
+    with pytest.raises(ValueError, match="holds no cell state"):
+        states.report(frame[frame.quantity != "i_leak_a"], cells)
 
 
 def test_leakage_sums_supply_terminals(quick_run):
@@ -92,6 +128,10 @@ def test_leakage_sums_supply_terminals(quick_run):
     ({"00": 1.0, "01": 2.0}, ("00", 1.0), ("01", 2.0)),
     ({"00": 2.0, "01": 1.0}, ("01", 1.0), ("00", 2.0)),
     ({"00": 3.0, "01": 3.0}, ("00", 3.0), ("00", 3.0)),
+    ({"00": 1.0, "01": 5.0, "10": 3.0}, ("00", 1.0), ("01", 5.0)),
+    ({"00": 3.0, "01": 5.0, "10": 1.0}, ("10", 1.0), ("01", 5.0)),
+    ({"00": 5.0, "01": 1.0, "10": 3.0}, ("01", 1.0), ("00", 5.0)),
+    ({"00": 3.0, "01": 1.0, "10": 5.0}, ("01", 1.0), ("10", 5.0)),
 ])
 def test_extremes_in_both_orders(values, least, greatest):
     assert states.pick_extremes(values) == (least, greatest)
