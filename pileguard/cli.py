@@ -28,7 +28,7 @@ def cells_study(arguments, outputs):
 
 
 def characterise(config, outputs):
-    from . import cells, liberty, results, states
+    from . import cellfigures, cells, liberty, results, states
 
     start = time.monotonic()
     cell_list, frame, outcomes = states.run(config)
@@ -39,7 +39,10 @@ def characterise(config, outputs):
     results.write(frame, folder / "states.csv", [f"pileguard cells, {stamp}"])
     detail = [(corner["process"], corner["vdd"], corner["temp"]) for corner in liberty.signoff_corners().values()
               if corner["name"] in config.lib_corners]
-    text = f"pileguard cells, {stamp}\n\n" + states.report(frame, cell_list, detail)
+    drawn = time.monotonic()
+    figures = cellfigures.cell_figures(frame, cell_list, config, folder, f"pileguard cells, {stamp}")
+    print(f"cells: drew {len(figures)} figures in {time.monotonic() - drawn:.1f} s")
+    text = f"pileguard cells, {stamp}\n\n" + states.report(frame, cell_list, detail, [path.name for path in figures])
     (folder / "report.txt").write_text(text)
     print(text, end="")
     ran = sum(not outcome.cached for outcome in outcomes)
