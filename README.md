@@ -19,7 +19,7 @@ Only the last line of `signoff run signoff/pileguard.toml` counts: the libraries
 
 | command | what it runs | output |
 |---|---|---|
-| `pileguard cells` | every input state of every configured cell at each section, supply and temperature | `build/cells/states.csv`, `build/cells/report.txt`, `build/cells/*.sp`, `build/verilog/*.v` |
+| `pileguard cells` | every input state of every configured cell at each section, supply and temperature | `build/cells/states.csv`, `build/cells/report.txt`, `build/cells/xs_CELL_SECTION.png`, `build/cells/*.sp`, `build/verilog/*.v` |
 | `pileguard lib` | the cells study, then input capacitance at each written corner | `build/lib/pileguard_CORNER.lib`, `build/lib/pincap.csv` |
 | `pileguard stacks` | off stacks one to four deep of six device flavours at every gate vector, section and supply | `build/stacks/stacks.csv`, `node_order.csv`, `paths.csv`, `convergence.csv`, `misses.txt`, `report.txt`, three figures per section |
 | `pileguard convergence` | the cells study, then a fixed sample of states as single-instance decks at `gmin=1e-21 reltol=1e-6` | `build/cells/convergence.txt` |
@@ -92,6 +92,8 @@ A study stopped by SIGINT or SIGTERM kills its workers together with their ngspi
 | `i_ref_a` | the sum over the cell's devices of the off current of one device of the same flavour and size |
 | `xs` | `i_ref_a / i_leak_a` of one state, the paper's equation 3 with measured reference currents |
 | `xs_min`, `xs_max`, `xs_avg` | Table 1 of the paper: least and greatest Xs with their vectors, and the reference over the mean current of equiprobable states |
+
+`build/cells/report.txt` gives Table 1 of every cell at every section, supply and temperature, and the current of every state at the operating points of `lib_corners`. The study fails when a Table 1 value of any cell and point is missing or stands twice. It also draws figure 3 of the paper for each cell and section, `xs_CELL_SECTION.png`, with the Xs of every vector grouped by the number of inputs at 1 and one series per supply and temperature, and the report names each figure. In a run of `pileguard cells` on the default configuration at commit d48e16c, the study took 49.5 s on an empty cache, 9.1 s of it drawing the 18 figures, and 9.8 s on a rerun from the cache, 8.4 s of it drawing. The Cells page of the user guide gives Table 1 of the six cells at tt, 1.80 V and 25 C beside the paper's, and the figure of nand4_1.
 
 A reference nfet has its drain at the supply and its source, gate and bulk at 0 V. A reference pfet has its source and n-well at the supply, its gate at the supply and its drain at 0 V, so its well current is part of its leakage, as it is in a cell. For the pfet_01v8_hvt of the hd _1 cells at tt and 1.80 V, the well current is 1509 fA at both 25 and 100 C. Of it, 1499 fA is gate-induced drain leakage (GIDL, BSIM4's `igidl`) and 10.0 fA is drain junction current (`ibd`), while the source draws 4.57 fA at 25 C and 5658 fA at 100 C. At a drain bias of 1.0 V the GIDL falls to 1.3 aA, and the well current of 10.0 fA at both temperatures is drain junction current. Neither part changes with temperature. The drain junction stays at 10.0 fA because the kit's subcircuit gives the drain no area or perimeter, and neither the kit's hd SPICE nor the decks of this bench give one. The same device with a drain and source area of 0.26 um² and perimeter of 2.52 um draws 0.66 fA from its drain junction at 25 C and 1687 fA at 100 C. These figures were printed by `.venv/bin/python -m pytest -s tests/test_reference_well.py`, whose deck `tests/cases/decks/reference_pfet_well.sp` steps the drain from 0 to 1.8 V in 0.1 V steps.
 
