@@ -7,7 +7,7 @@ import pandas
 import pytest
 from PIL import Image
 
-from pileguard import cellfigures
+from pileguard import cellfigures, cli
 
 PNG = b"\x89PNG\r\n\x1a\n"
 STAMP = "pileguard cells, configuration quick, sha256 of the test run"
@@ -124,3 +124,21 @@ def test_table_without_columns_is_refused(quick_run, tmp_path):
     frame = quick_run[2].drop(columns=["quantity"])
     with pytest.raises(ValueError, match="lacks columns"):
         draw(quick_run, tmp_path / "figures", frame=frame)
+
+
+def test_cells_study_names_the_figures_it_drew(quick_run, session_cache, project_copy, monkeypatch):
+    # Serve the deck of the session's quick run from its cache
+    monkeypatch.setenv("PILEGUARD_CACHE", str(session_cache.folder))
+    _, cells, _, _ = quick_run
+    assert cli.main(["cells", "--config", "tests/cases/configs/quick.toml"]) == 0
+
+    # Check that the report names every figure in the folder, and no other
+    folder = project_copy / "build" / "cells"
+    text = (folder / "report.txt").read_text()
+    drawn = sorted(path.name for path in folder.glob("*.png"))
+    named = [line.strip() for line in text.split("one figure per cell\nand section:\n")[1].splitlines()]
+    print("named:", " ".join(named))
+    assert named == [f"xs_{cell.name}_tt.png" for cell in cells]
+    assert sorted(named) == drawn
+    rows = [line.split()[0] for line in text.splitlines() if re.match(r"\S+\s+tt\s+1\.80\s+25 ", line)]
+    assert rows == [cell.name for cell in cells]
