@@ -6,7 +6,7 @@ import matplotlib.style
 from matplotlib.lines import Line2D
 from matplotlib.ticker import FuncFormatter, LogLocator, NullLocator
 
-from .figures import FONT, canvas, save
+from .figures import FONT, canvas, mark_groups, save
 from .states import STUDY
 
 # Colour of each temperature and marker of each supply, by their place in the configuration
@@ -99,12 +99,7 @@ def xs_figures(values, cell, config, folder, stamp):
     axis.grid(True, which="major", color="0.9")
 
     # Mark the groups of equal count of ones
-    for count in sorted(set(groups)):
-        members = [index for index, group in enumerate(groups) if group == count]
-        if members[0] > 0:
-            axis.axvline(members[0] - 0.5, color="0.3", linewidth=0.8, linestyle="--")
-        axis.text((members[0] + members[-1]) / 2, 1.01, f"{count} at 1", transform=axis.get_xaxis_transform(),
-                  ha="center", va="bottom", fontsize=FONT - 1)
+    mark_groups(axis, groups, "at 1")
 
     # Name the series
     handles = [Line2D([], [], label=f"{supply:.2f} V, {temp:g} C", linewidth=1.0, markersize=5,

@@ -37,6 +37,16 @@ def look(name):
     return {"color": COLOURS[index % len(COLOURS)], "marker": MARKERS[index % len(MARKERS)]}
 
 
+def mark_groups(axis, groups, word):
+    """A dashed line before each group of equal count after the first, and each group named above the axis."""
+    for count in sorted(set(groups)):
+        members = [index for index, group in enumerate(groups) if group == count]
+        if members[0] > 0:
+            axis.axvline(members[0] - 0.5, color="0.3", linewidth=0.8, linestyle="--")
+        axis.text((members[0] + members[-1]) / 2, 1.01, f"{count} {word}", transform=axis.get_xaxis_transform(),
+                  ha="center", va="bottom", fontsize=FONT - 1)
+
+
 def where(section, supply, temp):
     return f"{section}, {supply:.2f} V, {temp:g} C"
 
@@ -211,12 +221,7 @@ def xs_figure(values, config, section, stamp, path):
         axis.grid(True, which="major", color="0.9")
 
         # Mark the groups of equal on count
-        for count in sorted(set(groups)):
-            members = [index for index, group in enumerate(groups) if group == count]
-            if members[0] > 0:
-                axis.axvline(members[0] - 0.5, color="0.3", linewidth=0.8, linestyle="--")
-            axis.text((members[0] + members[-1]) / 2, 1.01, f"{count} on", transform=axis.get_xaxis_transform(),
-                      ha="center", va="bottom", fontsize=FONT - 1)
+        mark_groups(axis, groups, "on")
 
     # Name the flavours
     handles = [Line2D([], [], label=name, linewidth=1.0, markersize=5, **look(name)) for name in config.devices]
