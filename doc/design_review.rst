@@ -50,7 +50,7 @@ Failing case: with the kit's own cell SPICE the median state error against the s
 
 Fix: the kit comparison applies only at written corners that the kit ships, tt_025C_1v80 on the class bound with its measured split by supply terminal and flavour. The hot corners stay out of the written library.
 
-Covered by: not built. The hot corners are not characterised yet, and stand on ``signoff/pending`` as ``pileguard:liberty:ff_100C_1v95/present`` and ``pileguard:liberty:ss_100C_1v60/present``.
+Covered by: not built. The hot corners are not characterised yet and have no written library. Since the spec row ``acc_twin`` judges every corner, signoff no longer fails their ``present`` items, so their rows have left ``signoff/pending``, and the comparison that decides them stands there as ``unbuilt:kit-comparison``.
 
 5. Memory of the block deck
 ---------------------------

@@ -141,7 +141,7 @@ The study also runs the all-off vector of every stack once more, in one small de
 
 ## Liberty
 
-`pileguard lib` writes one library per corner of `lib_corners`, with the kit's cell names and LEF areas, pg pins, the function, input capacitance measured as charge over swing, one `leakage_power` group per input state with `related_pg_pin : VPWR` and the power from all supplies, and `cell_leakage_power` as the mean of the states. The libraries carry no timing tables yet. The committed samples in `lib/` are copies of `build/lib/` made by `make samples`, and signoff's `rebuilt` check holds them equal.
+`pileguard lib` writes one library per corner of `lib_corners`, with the kit's cell names and LEF areas, pg pins, the function, input capacitance measured as charge over swing, one `leakage_power` group per input state with `related_pg_pin : VPWR` and the power from all supplies, and `cell_leakage_power` as the mean of the states. The libraries carry no timing tables yet. No library is written at ff_100C_1v95 or ss_100C_1v60 yet, because the default configuration runs neither 1.95 nor 1.60 V and the kit comparison that decides these corners is not built (`unbuilt:kit-comparison` on `signoff/pending`). signoff still runs the twin check there. The committed samples in `lib/` are copies of `build/lib/` made by `make samples`, and signoff's `rebuilt` check holds them equal.
 
 ## Twin check
 
