@@ -32,13 +32,14 @@ convergence: venv
 samples: lib
 	cp build/lib/pileguard_*.lib lib/
 
-# Refresh the figures of doc/stacks.rst from a run of the default stack matrix
-# Refresh the figures of doc/stacks.rst from the last stack matrix run, whose report names it
+# Refresh the figures of doc/stacks.rst and doc/cells.rst from the last stack matrix and cells runs, whose
+# reports name them
 doc-figures:
 	test -f build/stacks/report.txt
+	test -f build/cells/xs_nand4_1_tt.png
 	mkdir -p doc/figures
-	cp build/stacks/*.png doc/figures/
-	head -n 1 build/stacks/report.txt
+	cp build/stacks/*.png build/cells/xs_nand4_1_tt.png doc/figures/
+	head -n 1 build/stacks/report.txt build/cells/report.txt
 
 # The configuration pairs of doc/diff.rst, BEFORE:AFTER under configs/diff/
 DIFF_PAIRS := section_tt:section_ff temp_025C:temp_100C reltol_1e-4:reltol_1e-5 \

@@ -147,9 +147,18 @@ The study also runs the all-off vector of every stack once more, in one small de
 
 signoff simulates the generated netlists, so it cannot see a wrong width or length in them. `pileguard bench twin` is a signoff command bench that catches such a fault. It reads the corner from `$SIGNOFF_CORNER`, `$SIGNOFF_VDD` and `$SIGNOFF_TEMP`, includes `$SIGNOFF_HEADER` (models, options, temperature) and `$SIGNOFF_NETLIST` (the generated cells), and writes one deck in which every state of every cell is simulated twice: once in the generated cell and once in the kit's own subcircuit of the same cell. Both carry the kit's name, and ngspice keeps the first of two subcircuits of one name, so the kit's subcircuits are renamed with a `kit_` prefix as the deck is written. A redefinition in the log fails the run. Every string that reaches the deck is checked first: each path must be a file without a space or quote, the supply and temperature must be numbers within the kit's range, and every subcircuit of the netlist must be a described cell with the kit's ports.
 
-Each state's leakage (VPWR plus VPB) of the generated cell is compared with the kit cell's, and its error is divided by the locked `[twin]` bound, 5% of the kit's current or 10 fA, whichever is larger. The bench prints the worst state of each cell and then `twin_worst`, the greatest of these ratios, which the spec row `acc_twin` holds to at most 1 at all four corners of the limits. `twin.csv` in signoff's folder `build/signoff/pileguard/spec/twin/CORNER/twin/` gives every state with both currents, its ratio and the term that set the bound. The bench exits 0 once it has printed the figure, 1 when the deck fails, and 2 when an input is refused.
+Each state's leakage (VPWR plus VPB) of the generated cell is compared with the kit cell's, and its error is divided by the locked `[twin]` bound, 5% of the kit's current or 10 fA, whichever is larger. The bench prints the worst state of each cell and then `twin_worst`, the greatest of these ratios, which the spec row `acc_twin` holds to at most 1 at all four corners of the limits. `twin.csv` in signoff's folder `build/signoff/pileguard/spec/twin/CORNER/twin/` gives every state with both currents, its ratio and the term that set the bound. The bench exits 0 once it has printed the figure, 1 when the deck fails, and 2 when an input is refused. In the signoff run of `.ci/run` at commit e128c2c, `twin_worst` was 0.024 at tt_025C_1v80 (o211ai_1 at 1100, 32.58 against 32.34 fA), 0.010 at tt_025C_1v28 (nand4_1 at 1100), 0.0009 at ff_100C_1v95 (nand4_1 at 1000) and 0.014 at ss_100C_1v60 (nand4_1 at 0100).
 
-The planted fault `tests/faults/nand4_long_l.patch` doubles the length of the nand4_1 pull-down device on input A in the generated cell, and its `[[fault]]` expects `acc_twin` to fail. At ff, 1.95 V and 100 C state 0111 then draws 13.18 pA in the generated cell against 38.54 pA in the kit's, 65.8% less, as `test_doubled_length_fails_the_bound` in `tests/test_twin.py` prints it. At tt, 1.80 V and 25 C the same change moves state 0111 from 123.2 to 126.2 fA, which lies within the 10 fA floor, so that corner alone would not catch it.
+The planted fault `tests/faults/nand4_long_l.patch` doubles the length of the nand4_1 pull-down device on input A in the generated cell, and its `[[fault]]` expects `acc_twin` to fail. In the signoff fault run of `.ci/run` at commit e128c2c, state 0111 was the worst of nand4_1 at every corner:
+
+| corner | generated (fA) | kit (fA) | error over bound |
+|---|---|---|---|
+| tt_025C_1v80 | 126.3 | 122.9 | 0.33 |
+| tt_025C_1v28 | 98.82 | 78.46 | 2.04 |
+| ff_100C_1v95 | 13185 | 38539 | 13.16 |
+| ss_100C_1v60 | 3726 | 2827 | 6.36 |
+
+The longer device leaks 66% less at ff_100C_1v95 and more at the other three corners, and the fault is caught at three of the four.
 
 ## Checks and CI
 
