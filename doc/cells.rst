@@ -83,7 +83,7 @@ The state currents of the report's detail table at this point show where the val
 
 * The reference is 92.5% pfet current. One off pfet_01v8_hvt draws 1514 fA and one off nfet_01v8 123.2 fA, so I_ref is 4 x 123.2 + 4 x 1514 = 6547 fA.
 * At 1111 the four off pfets draw 6054 fA, 6036 fA of it from VPB. That is four times the reference pfet's leakage to within 0.002%, so Xs min is I_ref over its pfet part.
-* At 0000 the state draws 30.99 fA, a quarter of one off nfet's 123.2 fA. The greatest Xs lies at 0001, whose 30.92 fA is 0.064 fA (0.21%) below the current at 0000. That is less than the 100 aA that the stack matrix takes as the solver's resolution (see the Stack matrix page, section Resolution), so the run does not settle which of the two vectors leaks least. The convergence sample adds to the doubt: alone at ``gmin=1e-21 reltol=1e-6`` the state 0000 draws 30.77 fA, 0.69% below the six-cell deck's value, which is one of the misses on ``signoff/pending`` (README, section Convergence sample of the cells). In ``tests/test_resolution.py`` two copies of nand4_1 at 0111 in one deck at -40 C read leakages 0.106 fA apart, all of it in their VPB currents, which ngspice resolves in steps of 2^-57 A.
+* At 0000 the state draws 30.99 fA, a quarter of one off nfet's 123.2 fA. The greatest Xs lies at 0001, whose 30.92 fA is 0.064 fA (0.21%) below the current at 0000. That is less than the 100 aA that the stack matrix takes as the solver's resolution (see the Stack matrix page, section Resolution), so the run does not settle which of the two vectors leaks least. The convergence sample adds to the doubt: alone at ``gmin=1e-21 reltol=1e-6`` the state 0000 draws 30.77 fA, 0.69% below the six-cell deck's value, which is one of the misses on ``signoff/pending`` (README, section Convergence sample of the cells). In ``tests/test_resolution.py`` two copies of nand4_1 at 0111 in one deck at -40 C read leakages 0.106 fA apart, all of it in their VPB currents, which ngspice resolves in steps of 2^-57 A. The pfets' own well terms in BSIM4 sum to -6.7e-23 A there, so these VPB readings are the solver's rounding.
 * The greatest Xs is 196 times the least, where the paper gives a factor of about 40.
 * The mean current of the 16 states is 441.8 fA, and the state 1111 gives 85.6% of it. The mean of the other 15 states is 67.66 fA.
 

@@ -102,7 +102,7 @@ A reference nfet has its drain at the supply and its source, gate and bulk at 0 
 
 `pileguard convergence` runs the cells study, then every state of every cell at tt, and nand2_1 at 00 at ff and ss, once more as a deck of one instance at `gmin=1e-21 reltol=1e-6`, at -40, 25 and 100 C and both supplies. Each state's leakage must lie within the locked `[convergence]` bound of the main run's, 0.5% above 100 aA. `build/cells/convergence.txt` gives every comparison. A point outside the bound is a miss, written into `build/cells/convergence_misses.txt` as a row for `signoff/pending`, and the study exits 1. `tests/test_convergence.py` passes only when the misses are exactly the `miss:cell-convergence:` rows of `signoff/pending`.
 
-With the six cells, nine points miss, all nand4_1 and o211ai_1 states of 10 to 43 fA at tt and 1.80 V, by 0.53 to 2.12% (0.05 to 0.22 fA). The largest is nand4_1 at 0111 and -40 C, 10.388 fA in the cells deck against 10.172 fA alone. These differences are of the order of the solver's resolution of the VPB current. `tests/test_resolution.py` runs two copies of nand4_1 at 0111 in one deck at tt, 1.80 V and -40 C with the default options. Their VPWR, VGND and VNB currents agree within 0.02%, while their VPB currents read -124.9 aA and -20.8 aA, whole multiples of 2^-57 A (6.9 aA), so the two leakages are 10.160 and 10.266 fA, 1.04% apart. In one-off runs of the six-cell tt deck at -40 and 25 C, whose scripts are not kept, no setting of `abstol` (1e-15), `vntol` (1e-9), `pivtol` (1e-21), `pivrel` (1e-6) or `reltol` (1e-2), nor `nobypass`, moved that state's value in its fourth digit.
+With the six cells, nine points miss, all nand4_1 and o211ai_1 states of 10 to 43 fA at tt and 1.80 V, by 0.53 to 2.12% (0.05 to 0.22 fA). The largest is nand4_1 at 0111 and -40 C, 10.388 fA in the cells deck against 10.172 fA alone. These differences are of the order of the solver's resolution of the VPB current. `tests/test_resolution.py` runs two copies of nand4_1 at 0111 in one deck at tt, 1.80 V and -40 C with the default options. Their VPWR, VGND and VNB currents agree within 0.02%, while their VPB currents read -124.9 aA and -20.8 aA, whole multiples of 2^-57 A (6.9 aA), so the two leakages are 10.160 and 10.266 fA, 1.04% apart. BSIM4's own well terms of the four pfets of each copy (`ibd`, `ibs`, `igidl`, `igisl`, `igb`, `isub`) sum to -6.7e-23 A, so both VPB readings are the solver's rounding and not a current of the cell. In one-off runs of the six-cell tt deck at -40 and 25 C, whose scripts are not kept, no setting of `abstol` (1e-15), `vntol` (1e-9), `pivtol` (1e-21), `pivrel` (1e-6) or `reltol` (1e-2), nor `nobypass`, moved that state's value in its fourth digit.
 
 ## Stack matrix
 
