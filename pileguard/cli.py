@@ -2,7 +2,6 @@
 import argparse
 import sys
 import time
-from contextlib import nullcontext
 
 from . import config as configmod
 from .cache import CacheError
@@ -212,9 +211,7 @@ def main(argv=None):
     # Run the study, stopping the pool on SIGINT or SIGTERM
     with raising_on_signal():
         try:
-            # A bench writes only in signoff's folder of its corner, and signoff may run corners at once
-            context = nullcontext() if arguments.study == "bench" else Outputs(arguments.study, folders)
-            with context as outputs:
+            with Outputs(arguments.study, folders) as outputs:
                 if refused:
                     raise refused
                 return study(arguments, outputs)

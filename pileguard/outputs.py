@@ -76,6 +76,9 @@ class Outputs:
             os.close(self.locks.pop())
 
     def __enter__(self):
+        # A study that owns no folder, such as a signoff bench, leaves build/ alone and may run twice at once
+        if not self.folders:
+            return self
         try:
             # Lock the study, then each folder, before anything is removed
             holder = self.lock(f"study-{self.study}")
@@ -112,6 +115,8 @@ class Outputs:
         return self.build / Path(path).relative_to(self.staging)
 
     def __exit__(self, kind, value, trace):
+        if not self.folders:
+            return False
         try:
             if kind is None:
                 for name in self.folders:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import cells as cellmod
 from . import config as configmod
-from . import decks, kit, ngspice
+from . import decks, kit, modelfile, ngspice
 from .errors import ConfigError
 from .pool import say
 from .states import cell_instance
@@ -98,13 +98,9 @@ def corner_from(environment):
             raise ConfigError(f"${variable} = {text!r} is not a number") from None
         if not math.isfinite(values[variable]):
             raise ConfigError(f"${variable} = {text!r} is not finite")
-    supply, temp = values["SIGNOFF_VDD"], values["SIGNOFF_TEMP"]
-    highest = kit.hd_supplies()["highest"]
-    if not 0 < supply <= highest:
-        raise ConfigError(f"$SIGNOFF_VDD = {supply:g} V lies outside 0 to {highest:g} V")
-    limits = configmod.tolerances()["range"]
-    if not limits["temp_min_c"] <= temp <= limits["temp_max_c"]:
-        raise ConfigError(f"$SIGNOFF_TEMP = {temp:g} C lies outside {limits['temp_min_c']:g} to {limits['temp_max_c']:g} C")
+    # Hold the corner to the supplies and temperatures that a configuration may run
+    (supply,) = configmod.supply_list([values["SIGNOFF_VDD"]], kit.hd_supplies())
+    (temp,) = configmod.temperature_list([values["SIGNOFF_TEMP"]], "$SIGNOFF_TEMP", configmod.tolerances()["range"])
     folder = Path(environment["SIGNOFF_DIR"])
     if not folder.is_dir():
         raise ConfigError(f"$SIGNOFF_DIR names {folder}, which is not a folder")
@@ -138,21 +134,16 @@ def netlist_cells(path):
 
 
 def included(path, seen):
-    """A netlist file and every file that its .include lines name, each once."""
-    path = path.resolve()
+    """A netlist file and every file that its .include and .lib lines name, each once."""
+    path = Path(path).resolve()
     if path in seen:
         return []
     seen.add(path)
-    if not path.is_file():
-        raise ConfigError(f"netlist file not found: {path}")
     files = [path]
-    for line in path.read_text().splitlines():
-        words = line.split(maxsplit=1)
-        if words and words[0].lower() == ".include":
-            if len(words) < 2:
-                raise ConfigError(f"{path}: .include without a file")
-            target = Path(words[1].strip().strip('"\''))
-            files += included(target if target.is_absolute() else path.parent / target, seen)
+    for line in modelfile.model_lines(path)[1]:
+        match = modelfile.reference(line)
+        if match:
+            files += included(modelfile.target(path.parent, match)[0], seen)
     return files
 
 

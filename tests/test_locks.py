@@ -88,6 +88,14 @@ def test_locks_released_after_a_run(tmp_path):
     assert (tmp_path / "build" / "cells" / "convergence.txt").is_file()
 
 
+def test_study_without_folders_takes_no_lock(tmp_path):
+    # signoff runs the twin bench at every corner at once
+    with Outputs("bench", (), tmp_path), Outputs("bench", (), tmp_path):
+        assert not (tmp_path / "build").exists()
+        with Outputs("cells", ("cells", "verilog"), tmp_path):
+            pass
+
+
 def test_worker_holds_its_run_folder_while_ngspice_runs(tmp_path, monkeypatch):
     folder = tmp_path / "runs" / "0123456789abcdef"
     folder.mkdir(parents=True)

@@ -171,8 +171,8 @@ def test_failed_run_exits_non_zero(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("variable, value, message", [
     ("SIGNOFF_VDD", "1.8V", "not a number"),
     ("SIGNOFF_VDD", "nan", "not finite"),
-    ("SIGNOFF_VDD", "2.5", "lies outside"),
-    ("SIGNOFF_TEMP", "130", "lies outside"),
+    ("SIGNOFF_VDD", "2.5", "is outside 0 to 1.95 V"),
+    ("SIGNOFF_TEMP", "130", "is outside -40 to 125 C"),
     ("SIGNOFF_CORNER", "tt 25", "not a plain corner name"),
     ("SIGNOFF_HEADER", "", "is not set"),
 ])
