@@ -20,9 +20,12 @@ def cache_folder():
     return Path(folder) if folder else project_root() / "build" / "cache"
 
 
-def expanded(deck_text, folder=None):
-    """Deck text in which each .lib and .include line is followed by the digest of what it names."""
-    lines, seen = [], {}
+def expanded(deck_text, folder=None, seen=None):
+    """Deck text in which each .lib and .include line is followed by the digest of what it names.
+
+    seen holds the digests already taken, for decks keyed together before any of them runs.
+    """
+    lines, seen = [], {} if seen is None else seen
     for line in deck_text.splitlines():
         lines.append(line)
         match = reference(line)
@@ -32,9 +35,9 @@ def expanded(deck_text, folder=None):
     return "\n".join(lines) + "\n"
 
 
-def deck_key(deck_text, spiceinit, version):
+def deck_key(deck_text, spiceinit, version, seen=None):
     try:
-        text = expanded(deck_text)
+        text = expanded(deck_text, seen=seen)
     except ModelFileError as error:
         raise CacheError(str(error)) from None
     material = f"{version}\n--- spiceinit\n{spiceinit}\n--- deck\n{text}"

@@ -121,6 +121,31 @@ def stacks_study(arguments, outputs):
     return 1 if missed else 0
 
 
+def table_study(arguments, outputs):
+    from . import results, table
+
+    config = loaded(arguments)
+    start = time.monotonic()
+    try:
+        cell_list, grids, frame, rounds, outcomes = table.run(config)
+    except table.RefinementError as error:
+        # Keep the midpoints of every finished round, which name where the grid still misses
+        raise
+    digest = configuration_digest(config)
+    stamp = f"pileguard table, configuration {config.name}, sha256 {digest}"
+    folder = outputs.folder("table")
+    results.write(frame, folder / table.TABLE_FILE, [stamp])
+    results.write_rows(table.midpoint_rows(rounds), folder / "midpoints.csv", [stamp])
+    ran = sum(not outcome.cached for outcome in outcomes)
+    seconds = time.monotonic() - start
+    text = f"{stamp}\n\n" + table.report(grids, rounds, config)
+    (folder / "report.txt").write_text(text)
+    print(text, end="")
+    print(f"table: {len(outcomes)} decks ({ran} run, {len(outcomes) - ran} from the cache), {seconds:.1f} s; "
+          "tables in build/table/")
+    return 0
+
+
 def diff_study(arguments, outputs):
     from . import diff
 
@@ -140,6 +165,7 @@ STUDIES = {
     "lib": (lib_study, ("cells", "verilog", "lib")),
     "convergence": (convergence_study, ("cells", "verilog")),
     "stacks": (stacks_study, ("stacks",)),
+    "table": (table_study, ("table",)),
     "diff": (diff_study, ("diff",)),
     "bench": (bench_command, ()),
 }
@@ -148,6 +174,7 @@ HELP = {
     "lib": "the cells study, input capacitance and the Liberty of each written corner",
     "convergence": "the cells study and its convergence sample",
     "stacks": "the stack matrix",
+    "table": "every state of every cell over a grid of supplies and temperatures, refined until its midpoints hold",
     "diff": "the stack matrix and the cells study under two configurations, and every quantity that moved",
     "bench": "a signoff command bench at the corner that signoff sets: twin, the generated cells beside the kit's",
 }

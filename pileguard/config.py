@@ -12,8 +12,9 @@ from .devices import DEPTHS, FLAVOURS
 from .errors import ConfigError, KitError
 
 KEYS = {"model_file", "sections", "supplies", "temperatures", "options", "ngbehavior", "cells", "devices",
-        "lib_corners", "deck", "pool", "stacks"}
-TABLES = {"deck": {"max_instances", "max_devices"}, "pool": {"workers"}, "stacks": {"depths", "temperatures"}}
+        "lib_corners", "deck", "pool", "stacks", "table", "playback"}
+TABLES = {"deck": {"max_instances", "max_devices"}, "pool": {"workers"}, "stacks": {"depths", "temperatures"},
+          "table": {"max_rounds", "max_lines", "points_per_deck"}, "playback": {"draws", "seed"}}
 # A deck is kept under this many devices: each costs about 0.67 MB in ngspice, and two decks run at once
 DEVICE_LIMIT = 2500
 
@@ -93,6 +94,13 @@ class RunConfig:
     ngbehavior: str
     # Why the configuration breaks the characterisation rule, empty when it keeps it
     outside_rule: str
+    # Refinement caps of the leakage table and the operating points of one table deck
+    table_rounds: int = 8
+    table_lines: int = 64
+    table_points_per_deck: int = 60
+    # Points of playback drawn at random, and their seed
+    playback_draws: int = 16
+    playback_seed: int = 1
 
     def spiceinit(self):
         """The .spiceinit text of every deck of this configuration."""
@@ -242,10 +250,10 @@ def name_list(data, key, empty=False):
     return tuple(value)
 
 
-def whole_number(table, section, key, default):
+def whole_number(table, section, key, default, least=1):
     value = table.get(key, default)
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise ConfigError(f"{section}.{key} must be a whole number of at least 1, not {value!r}")
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise ConfigError(f"{section}.{key} must be a whole number of at least {least}, not {value!r}")
     return value
 
 
@@ -390,6 +398,21 @@ def build(data, name, root, characterisation=True, origins=None):
     with naming_source(origins, "pool.workers"):
         workers = whole_number(pool, "pool", "workers", 2)
 
+    # Leakage table and playback
+    table = data.get("table", {})
+    playback = data.get("playback", {})
+    with naming_source(origins, "table.max_rounds"):
+        table_rounds = whole_number(table, "table", "max_rounds", 8)
+    with naming_source(origins, "table.max_lines"):
+        # Two lines in each axis at least, since a table interpolates between lines
+        table_lines = whole_number(table, "table", "max_lines", 64, least=4)
+    with naming_source(origins, "table.points_per_deck"):
+        table_points_per_deck = whole_number(table, "table", "points_per_deck", 60)
+    with naming_source(origins, "playback.draws"):
+        playback_draws = whole_number(playback, "playback", "draws", 16, least=0)
+    with naming_source(origins, "playback.seed"):
+        playback_seed = whole_number(playback, "playback", "seed", 1, least=0)
+
     # ngspice settings
     with naming_source(origins, "options"):
         options, broken = checked_options(data["options"])
@@ -414,4 +437,9 @@ def build(data, name, root, characterisation=True, origins=None):
         max_devices=max_devices,
         ngbehavior=ngbehavior,
         outside_rule=broken,
+        table_rounds=table_rounds,
+        table_lines=table_lines,
+        table_points_per_deck=table_points_per_deck,
+        playback_draws=playback_draws,
+        playback_seed=playback_seed,
     )

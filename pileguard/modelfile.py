@@ -50,7 +50,7 @@ def target(folder, match):
 
 def file_digest(path, section=None, seen=None):
     """SHA-256 of a model file's content and of every file that it, or its named section, includes."""
-    # Memoize within one deck only, so that a file edited between two decks is read again
+    # Memoize within one seen only (one deck, or the decks of one pool run), so that a file edited later is read again
     seen = {} if seen is None else seen
     if (path, section) in seen:
         if seen[path, section] is None:

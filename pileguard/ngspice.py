@@ -39,6 +39,8 @@ FAILURES = [
     (re.compile(r"(?i)cannot open|can't open|unable to open|no such file"), "file not found"),
 ]
 PG_LINE = re.compile(r"^pg ([a-z][a-z0-9_]*) = (\S+)\s*$")
+BLOCK_LINE = re.compile(r"^pg (block|end) ([a-z][a-z0-9_]*)\s*$")
+PRINTED_LINE = re.compile(r"^(\S+) = (\S+)\s*$")
 
 
 class RunError(Exception):
@@ -60,33 +62,90 @@ def version_line():
     raise RunError([f"ngspice --version printed no version line: {done.stdout.strip()[:200]}"])
 
 
-def parse_log(text, expected, returncode=0):
-    """The pg values of a log, or RunError naming every failure rule that it breaks."""
+def number(raw):
+    try:
+        return float(raw)
+    except ValueError:
+        return math.nan
+
+
+def parse_log(text, expected, returncode=0, blocks=()):
+    """The values of a log, or RunError naming every failure rule that it breaks.
+
+    A value is a line 'pg KEY = VALUE', or a line 'EXPRESSION = VALUE' of a block that blocks names, between
+    'pg block NAME' and 'pg end NAME', whose lines must print the block's expressions in order.
+    """
     reasons = []
     if returncode != 0:
         reasons.append(f"ngspice exited with status {returncode}")
+    known = dict(blocks)
     values = {}
-    for number, line in enumerate(text.splitlines(), 1):
+    seen = set()
+    current, position = None, 0
+
+    def store(key, raw, number_of_line, line):
+        value = number(raw)
+        if not math.isfinite(value):
+            reasons.append(f"garbled value on pg line {number_of_line}: {line.strip()[:120]}")
+        elif key in values:
+            reasons.append(f"key {key} printed twice (log line {number_of_line})")
+        else:
+            values[key] = value
+
+    for count, line in enumerate(text.splitlines(), 1):
         for pattern, label in FAILURES:
             if pattern.search(line):
-                reasons.append(f"{label} (log line {number}: {line.strip()[:120]})")
+                reasons.append(f"{label} (log line {count}: {line.strip()[:120]})")
                 break
+        marker = BLOCK_LINE.match(line)
+        if marker:
+            kind, name = marker[1], marker[2]
+            if kind == "block":
+                if current is not None:
+                    reasons.append(f"block {name} opens inside block {current} (log line {count})")
+                if name not in known:
+                    reasons.append(f"block {name} is not one of the deck's (log line {count})")
+                elif name in seen:
+                    reasons.append(f"block {name} printed twice (log line {count})")
+                seen.add(name)
+                current, position = name, 0 if name in known else math.inf
+            else:
+                if name != current:
+                    reasons.append(f"end of block {name} outside it (log line {count})")
+                elif name in known and position < len(known[name]):
+                    reasons.append(f"block {name} printed {position} of its {len(known[name])} values")
+                current = None
+            continue
+        if current is not None:
+            probes = known.get(current, ())
+            match = PRINTED_LINE.match(line)
+            if not line.strip():
+                continue
+            if not match:
+                reasons.append(f"unparsed line {count} in block {current}: {line.strip()[:120]}")
+                continue
+            if position == math.inf:
+                continue
+            if position >= len(probes):
+                reasons.append(f"block {current} prints more than its {len(probes)} values (log line {count})")
+                continue
+            key, expression = probes[position]
+            position += 1
+            if match[1].lower() != expression.lower():
+                # Read no further in this block, whose order is lost
+                reasons.append(f"block {current} prints {match[1]} where {expression} of {key} is due (log line {count})")
+                position = math.inf
+                continue
+            store(key, match[2], count, line)
+            continue
         if line.startswith("pg"):
             match = PG_LINE.match(line)
             if not match:
-                reasons.append(f"unparsed pg line {number}: {line.strip()[:120]}")
+                reasons.append(f"unparsed pg line {count}: {line.strip()[:120]}")
                 continue
-            key, raw = match[1], match[2]
-            try:
-                value = float(raw)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                reasons.append(f"garbled value on pg line {number}: {line.strip()[:120]}")
-            elif key in values:
-                reasons.append(f"key {key} printed twice (log line {number})")
-            else:
-                values[key] = value
+            store(match[1], match[2], count, line)
+    if current is not None:
+        reasons.append(f"block {current} has no end line")
     missing = [key for key in expected if key not in values]
     if missing:
         reasons.append(f"{len(missing)} expected keys missing, first {missing[0]}")
@@ -98,8 +157,8 @@ def parse_log(text, expected, returncode=0):
     return {key: values[key] for key in expected}
 
 
-def run(text, expected, folder, init):
-    """Run one deck in its own folder with one thread under the .spiceinit text init, and return its pg values."""
+def run(text, expected, folder, init, blocks=()):
+    """Run one deck in its own folder with one thread under the .spiceinit text init, and return its values."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
@@ -118,4 +177,4 @@ def run(text, expected, folder, init):
         raise RunError([f"ngspice not started, the parent-death signal could not be set: {error}"]) from None
     log = done.stdout + ("\n" + done.stderr if done.stderr else "")
     (folder / "ngspice.log").write_text(log)
-    return parse_log(log, expected, done.returncode)
+    return parse_log(log, expected, done.returncode, blocks)

@@ -34,6 +34,11 @@ def configuration_digest(config, root=None):
         "depths": config.depths,
         "stack_temperatures": config.stack_temperatures,
         "max_devices": config.max_devices,
+        "table_rounds": config.table_rounds,
+        "table_lines": config.table_lines,
+        "table_points_per_deck": config.table_points_per_deck,
+        "playback_draws": config.playback_draws,
+        "playback_seed": config.playback_seed,
     }
     return hashlib.sha256(json.dumps(settled, sort_keys=True).encode()).hexdigest()
 

@@ -51,7 +51,7 @@ def simulate(index, deck, folder):
     start = time.monotonic()
     try:
         with holding(folder):
-            return index, ngspice.run(deck.text, deck.expected, folder, deck.init), None, time.monotonic() - start
+            return index, ngspice.run(deck.text, deck.expected, folder, deck.init, deck.blocks), None, time.monotonic() - start
     except ngspice.RunError as error:
         return index, None, str(error), time.monotonic() - start
     except OSError as error:
@@ -75,7 +75,9 @@ def run_decks(decks, workers=2, cache=None, label="decks"):
     cache.check()
     runs = project_root() / "build" / "runs"
     version = ngspice.version_line()
-    outcomes = [Outcome(deck, deck_key(deck.text, deck.init, version)) for deck in decks]
+    # Hash each model file once for all the decks, which are keyed before any of them runs
+    seen = {}
+    outcomes = [Outcome(deck, deck_key(deck.text, deck.init, version, seen)) for deck in decks]
 
     # Refuse two different decks under one key, since the entry of one would be served as the other's
     first = {}

@@ -207,14 +207,13 @@ def check_models(config):
 
 def stack_deck(config, section, part, instances):
     points = config.stack_points()
+    control, blocks = decks.control(points, instances)
     text = decks.render(
         "stack_leakage", section=section, model_file=config.model_file, options=config.options,
         legend=decks.legend(points), supply=decks.number(points[0][1]),
         instances="\n".join("\n".join(instance.lines) for instance in instances) + "\n",
-        points="\n".join(decks.control(points, instances)))
-    expected = tuple(f"{instance.label}_{quantity}_p{index}" for index in range(len(points))
-                     for instance in instances for quantity in instance.probes)
-    return decks.Deck(f"stacks-{section}-{part}", text, expected, config.spiceinit())
+        points="\n".join(control))
+    return decks.Deck(f"stacks-{section}-{part}", text, decks.block_keys(blocks), config.spiceinit(), blocks)
 
 
 def plan(config):

@@ -77,17 +77,21 @@ def device_instance(label, model, w, l):
     return Instance(label, "device", subject, "0", lines, probes)
 
 
-def leakage_deck(config, section, cells, part, instances):
-    points = config.points()
+def leakage_deck(config, section, cells, part, instances, points=None, name="cells"):
+    """The leakage deck of instances at points, the configuration's own where none are given.
+
+    ngspice solves each op afresh, so a state's value at one point is the same number in every deck of the same
+    instances and options, whatever other points the deck holds.
+    """
+    points = config.points() if points is None else list(points)
+    control, blocks = decks.control(points, instances)
     used = {cell.full: cell for cell in cells if any(i.kind == "cell" and i.subject == cell.name for i in instances)}
     text = decks.render(
         "cell_leakage", section=section, model_file=config.model_file, options=config.options,
         legend=decks.legend(points), subcircuits="".join(cellmod.subckt_text(cell) for cell in used.values()),
         supply=decks.number(points[0][1]), instances="\n".join("\n".join(i.lines) for i in instances) + "\n",
-        points="\n".join(decks.control(points, instances)))
-    expected = tuple(f"{i.label}_{quantity}_p{index}" for index in range(len(points))
-                     for i in instances for quantity in i.probes)
-    return decks.Deck(f"cells-{section}-{part}", text, expected, config.spiceinit())
+        points="\n".join(control))
+    return decks.Deck(f"{name}-{section}-{part}", text, decks.block_keys(blocks), config.spiceinit(), blocks)
 
 
 def check_models(config, cells):
@@ -100,12 +104,12 @@ def check_models(config, cells):
         raise ConfigError(f"cell {user} uses {model}, which section {section} of {config.model_file} does not define")
 
 
-def plan(config, cells):
-    """Leakage decks of every section, each with the reference devices and at most max_instances instances.
+def cell_chunks(config, cells):
+    """The states of the cells, split into the instance lists of decks, and the reference device sizes.
 
-    A cell's states stay in one deck, because its stacking factor takes every state at one operating point.
+    Each list holds whole cells and leaves room for the reference devices, because a cell's stacking factor takes
+    every state at one operating point.
     """
-    check_models(config, cells)
     sizes = reference_sizes(cells)
     room = config.max_instances - len(sizes)
     for cell in cells:
@@ -120,13 +124,32 @@ def plan(config, cells):
         if len(chunks[-1]) + len(states) > room:
             chunks.append([])
         chunks[-1] += states
+    return chunks, sizes
 
+
+def chunk_instances(chunk, sizes):
+    instances = [cell_instance(f"i{k}", cell, vector) for k, (cell, vector) in enumerate(chunk)]
+    return instances + [device_instance(f"r{k}", *size) for k, size in enumerate(sizes)]
+
+
+def plan(config, cells):
+    """(section, part, instances, points, deck) of every leakage deck: each section's states and reference devices
+    at the configuration's points."""
+    check_models(config, cells)
     planned = []
     for section in config.sections:
-        for part, chunk in enumerate(chunks):
-            instances = [cell_instance(f"i{k}", cell, vector) for k, (cell, vector) in enumerate(chunk)]
-            instances += [device_instance(f"r{k}", *size) for k, size in enumerate(sizes)]
-            planned.append((section, part, instances, leakage_deck(config, section, cells, part, instances)))
+        planned += point_decks(config, cells, section, config.points())
+    return planned
+
+
+def point_decks(config, cells, section, points, name="cells"):
+    """The leakage decks of one section at the given points, for cells whose models check_models has passed."""
+    chunks, sizes = cell_chunks(config, cells)
+    points = list(points)
+    planned = []
+    for part, chunk in enumerate(chunks):
+        instances = chunk_instances(chunk, sizes)
+        planned.append((section, part, instances, points, leakage_deck(config, section, cells, part, instances, points, name)))
     return planned
 
 
@@ -163,18 +186,18 @@ def stacking(currents, reference):
     return xs, least, greatest, average
 
 
-def analyse(config, cells, planned, outcomes):
+def analyse(config, cells, planned, outcomes, study=STUDY):
     rows, problems = [], []
     by_name = {cell.name: cell for cell in cells}
-    points = config.points()
-    for (section, part, instances, _), outcome in zip(planned, outcomes):
+    levels = {(cell.name, vector): cell.output_level(vector) for cell in cells for vector in cell.vectors()}
+    for (section, part, instances, points, _), outcome in zip(planned, outcomes):
         values = outcome.values
         for index, (temp, supply) in enumerate(points):
             def value(instance, quantity):
                 return values[f"{instance.label}_{quantity}_p{index}"]
 
             def add(subject, vector, quantity, number):
-                rows.append(results.row(STUDY, subject, vector, section, supply, temp, quantity, number))
+                rows.append(results.row(study, subject, vector, section, supply, temp, quantity, number))
 
             # Reference devices
             off = {}
@@ -199,7 +222,7 @@ def analyse(config, cells, planned, outcomes):
                 add(cell.name, instance.vector, "i_leak_a", leak)
                 add(cell.name, instance.vector, "p_leak_w", leak * supply)
                 currents.setdefault(cell.name, {})[instance.vector] = leak
-                expected = cell.output_level(instance.vector)
+                expected = levels[(cell.name, instance.vector)]
                 output = value(instance, "v_out_v")
                 if not output_settled(output, expected, supply):
                     problems.append(f"{cell.name} state {instance.vector} at {section}, {supply:g} V, {temp:g} C: "

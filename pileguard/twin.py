@@ -10,6 +10,7 @@ from pathlib import Path
 from . import cells as cellmod
 from . import config as configmod
 from . import decks, kit, modelfile, ngspice
+from .bounds import state_error, worst
 from .errors import ConfigError
 from .pool import say
 from .states import cell_instance
@@ -41,30 +42,6 @@ class Compared:
     reference: float
     ratio: float
     term: str
-
-
-def bound(reference, relative, floor):
-    """The twin bound of a state and the term that sets it: relative share of the kit's current, or the floor."""
-    share = relative * abs(reference)
-    return (share, "relative") if share >= floor else (floor, "floor")
-
-
-def state_error(generated, reference, relative, floor):
-    """|generated - kit| over the twin bound, with the term that set the bound."""
-    for value in (generated, reference):
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"cannot compare a current of {value!r} A")
-    if not (relative > 0 and floor > 0):
-        raise ValueError(f"twin bound of {relative!r} and {floor!r} A is not positive")
-    size, term = bound(reference, relative, floor)
-    return abs(generated - reference) / size, term
-
-
-def worst(compared):
-    """The state with the greatest ratio; the first in order wins a tie."""
-    if not compared:
-        raise ValueError("no state to judge")
-    return max(compared, key=lambda item: item.ratio)
 
 
 # Inputs from signoff
@@ -177,13 +154,13 @@ def plan(cells, corner, init):
         instances.append(cell_instance(f"g{index}", cell, vector))
         instances.append(cell_instance(f"k{index}", cell, vector, subckt=PREFIX + cell.full))
     points = [(corner.temp, corner.supply)]
+    control, blocks = decks.control(points, instances)
     text = decks.render(
         "twin", corner=corner.name, legend=decks.legend(points), header=corner.header, netlist=corner.netlist,
         kit_cells="".join(renamed_kit_cell(cell) for cell in cells), supply=decks.number(corner.supply),
         instances="\n".join("\n".join(instance.lines) for instance in instances) + "\n",
-        points="\n".join(decks.control(points, instances)))
-    expected = tuple(f"{instance.label}_{quantity}_p0" for instance in instances for quantity in instance.probes)
-    return states, decks.Deck(f"twin-{corner.name}", text, expected, init)
+        points="\n".join(control))
+    return states, decks.Deck(f"twin-{corner.name}", text, decks.block_keys(blocks), init, blocks)
 
 
 def compare(states, values, relative, floor):
@@ -214,7 +191,7 @@ def run(environment=None):
     states, deck = plan(chosen, corner, init)
     say(f"twin: {len(states)} states of {len(chosen)} cells at {corner.name}, {corner.supply:g} V, {corner.temp:g} C")
 
-    values = ngspice.run(deck.text, deck.expected, corner.folder / NAME, deck.init)
+    values = ngspice.run(deck.text, deck.expected, corner.folder / NAME, deck.init, deck.blocks)
     compared = compare(states, values, limits["relative"], limits["floor_a"])
     write_table(compared, corner.folder / NAME / "twin.csv")
 

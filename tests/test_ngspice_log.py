@@ -122,3 +122,53 @@ def test_garbled_stepping_note(recovered):
     assert text != recovered
     with pytest.raises(RunError):
         parse_log(text, keys(text), 0)
+
+
+# Blocks of values that one print command writes
+
+@pytest.fixture(scope="module")
+def printed():
+    """The recorded log of nand2_1 in blocks, and the deck that wrote it, rebuilt as record.py builds it."""
+    from pileguard import cells, config, states
+
+    chosen = cells.load_cells(["nand2_1"])
+    instances = [states.cell_instance(f"i{k}", chosen[0], vector) for k, vector in enumerate(chosen[0].vectors())]
+    instances += [states.device_instance(f"r{k}", *size) for k, size in enumerate(states.reference_sizes(chosen))]
+    settings = config.load(overrides={"sections": ["tt"], "temperatures": [25], "supplies": ["nominal"]})
+    return read("nand2_1_block_tt_25C_1v80"), states.leakage_deck(settings, "tt", chosen, 0, instances)
+
+
+def test_good_block(printed):
+    text, deck = printed
+    values = parse_log(text, deck.expected, 0, deck.blocks)
+    assert len(values) == 24
+    assert values["i0_i_vpwr_a_p0"] == pytest.approx(3.2606729816e-14, rel=1e-10, abs=0)
+    assert values["r1_i_well_a_p0"] == pytest.approx(1.5090706462e-12, rel=1e-10, abs=0)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("i(vi2_vgnd) = 8.5723685323e-14\n", "", r"prints i\(vi2_vnb\) where i\(vi2_vgnd\) of i2_i_vgnd_a_p0 is due"),
+    ("i(vr1_well) = 1.5090706462e-12\n", "", "block p0 printed 23 of its 24 values"),
+    ("i(vi1_vpb) = -6.245004514e-17\ni(vi1_vgnd)", "i(vi1_vgnd) = 1.1310630141e-13\ni(vi1_vpb)",
+     r"prints i\(vi1_vgnd\) where i\(vi1_vpb\)"),
+    ("i(vi1_vpwr) = 1.2319225501e-13", "i(vi1_vpwr) = 1.23192x5501e-13", "garbled value .*1.23192x5501e-13"),
+    ("i(vi1_vpwr) = 1.2319225501e-13", "i(vi1_vpwr) = nan", "garbled value"),
+    ("i(vi1_vpwr) = 1.2319225501e-13", "i(vi1_vpwr) 1.2319225501e-13", r"unparsed line .* in block p0"),
+    ("pg end p0\n", "", "block p0 has no end line"),
+    ("pg end p0\n", "pg end p0\npg block p0\npg end p0\n", "block p0 printed twice"),
+    ("pg block p0\n", "pg block p9\n", "block p9 is not one of the deck's"),
+    ("v(out_i3) = 8.4828329397e-09\n", "v(out_i3) = 8.4828329397e-09\npg block p0\n", "opens inside block p0"),
+    ("pg end p0\n", "i(vr1_well) = 1.5090706462e-12\npg end p0\n", "prints more than its 24 values"),
+])
+def test_broken_block_fails(printed, old, new, reason):
+    text, deck = printed
+    broken = text.replace(old, new, 1)
+    assert broken != text
+    with pytest.raises(RunError, match=reason):
+        parse_log(broken, deck.expected, 0, deck.blocks)
+
+
+def test_block_not_asked_for_fails(printed):
+    text, deck = printed
+    with pytest.raises(RunError, match="block p0 is not one of the deck's"):
+        parse_log(text, (), 0, ())

@@ -18,7 +18,7 @@ def planned(max_instances, names=("inv_1", "nand2_1")):
 def deck_cells(plan):
     """(section, part) and the cells each deck holds, with their state counts."""
     held = {}
-    for section, part, instances, _ in plan:
+    for section, part, instances, _, _ in plan:
         counts = {}
         for instance in instances:
             if instance.kind == "cell":

@@ -114,17 +114,17 @@ def measured(settings, tmp_path_factory):
     (section,), (supply,) = settings.sections, settings.supplies
     points = settings.points()
     probes = [probe(label, drain_v) for label, drain_v in BIASES.items()] + [probe("g00", 0.0, GEOMETRY)]
+    control, blocks = decks.control(points, probes)
     slots = dict(section=section, legend=decks.legend(points), model_file=settings.model_file,
                  options=settings.options, supply=decks.number(supply),
                  instances="\n".join("\n".join(item.lines) for item in probes) + "\n",
-                 points="\n".join(decks.control(points, probes)))
+                 points="\n".join(control))
     text = string.Template(DECK.read_text()).substitute(slots)
-    expected = tuple(f"{item.label}_{name}_p{index}" for index in range(len(points))
-                     for item in probes for name in item.probes)
 
     # Run the deck once for every test of this file
     print(f"running {DECK.name}: {len(probes)} pfets at {', '.join(f'{temp:g} C' for temp, _ in points)}")
-    values = ngspice.run(text, expected, tmp_path_factory.mktemp("reference_well"), settings.spiceinit())
+    values = ngspice.run(text, decks.block_keys(blocks), tmp_path_factory.mktemp("reference_well"), settings.spiceinit(),
+                         blocks)
 
     # Sort the values into rows and print one table per temperature
     rows = {}

@@ -26,7 +26,7 @@ def test_two_copies_of_one_state_differ_in_vpb_alone(tmp_path):
                 instance.probes[f"{pfet}_{term}"] = f"@m.x{instance.label}.{pfet}.m{MODEL}[{term}]"
     instances += [states.device_instance(f"r{k}", *size) for k, size in enumerate(states.reference_sizes([nand4]))]
     deck = states.leakage_deck(chosen, "tt", [nand4], 0, instances)
-    values = ngspice.run(deck.text, deck.expected, tmp_path / "run", deck.init)
+    values = ngspice.run(deck.text, deck.expected, tmp_path / "run", deck.init, deck.blocks)
 
     def current(label, quantity):
         return values[f"{label}_{quantity}_p0"]

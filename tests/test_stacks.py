@@ -554,11 +554,12 @@ def test_bulk_split_of_nfet_4_stack_against_a_second_deck(stack_run, session_cac
         probes |= {f"{name}{k}": f"@m.xm{k}.msky130_fd_pr__nfet_01v8[{name}]" for name in ("ibd", "ibs", "isub", "igidl")}
     second = SimpleNamespace(label="t", probes=probes)
     points = quick.stack_points()
+    control, blocks = decks.control(points, [second])
     text = string.Template((ROOT / "tests" / "cases" / "decks" / "nfet4_bulk_split.sp").read_text()).substitute(
         section="tt", legend=decks.legend(points), model_file=quick.model_file, options=quick.options,
-        supply=decks.number(points[0][1]), points="\n".join(decks.control(points, [second])))
-    expected = tuple(f"t_{quantity}_p{index}" for index in range(len(points)) for quantity in probes)
-    outcome, = pool.run_decks([decks.Deck("nfet4-bulk-split", text, expected, quick.spiceinit())], 1, session_cache,
+        supply=decks.number(points[0][1]), points="\n".join(control))
+    deck = decks.Deck("nfet4-bulk-split", text, decks.block_keys(blocks), quick.spiceinit(), blocks)
+    outcome, = pool.run_decks([deck], 1, session_cache,
                               label="second deck")
     index = points.index((25.0, 1.8))
     values = {quantity: outcome.values[f"t_{quantity}_p{index}"] for quantity in probes}

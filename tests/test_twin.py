@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from pileguard import cells, cli, config, kit, ngspice, twin
+from pileguard import bounds, cells, cli, config, kit, ngspice, twin
 from pileguard.errors import ConfigError
 
 SIX = ["inv_1", "nand2_1", "nand4_1", "nor3_1", "a21oi_1", "o211ai_1"]
@@ -48,39 +48,39 @@ def read_figure(text):
     (10.1e-15, 0.0, False, "floor"),
 ])
 def test_state_error_terms(generated, reference, inside, term):
-    ratio, decided = twin.state_error(generated, reference, RELATIVE, FLOOR)
+    ratio, decided = bounds.state_error(generated, reference, RELATIVE, FLOOR)
     print(f"{generated:.4g} A against {reference:.4g} A: {ratio:.4f} of the bound, by {decided}")
     assert (ratio <= 1) == inside
     assert decided == term
 
 
 def test_bound_terms_meet_at_200_fa():
-    assert twin.bound(199e-15, RELATIVE, FLOOR) == (FLOOR, "floor")
-    assert twin.bound(201e-15, RELATIVE, FLOOR)[1] == "relative"
-    assert twin.bound(-201e-15, RELATIVE, FLOOR)[0] == pytest.approx(201e-15 * RELATIVE)
+    assert bounds.bound(199e-15, RELATIVE, FLOOR) == (FLOOR, "floor")
+    assert bounds.bound(201e-15, RELATIVE, FLOOR)[1] == "relative"
+    assert bounds.bound(-201e-15, RELATIVE, FLOOR)[0] == pytest.approx(201e-15 * RELATIVE)
 
 
 @pytest.mark.parametrize("generated, reference", [(math.nan, 1e-12), (1e-12, math.inf), (None, 1e-12), ("1e-12", 1e-12)])
 def test_state_error_refuses_garbled_currents(generated, reference):
     with pytest.raises(ValueError, match="cannot compare"):
-        twin.state_error(generated, reference, RELATIVE, FLOOR)
+        bounds.state_error(generated, reference, RELATIVE, FLOOR)
 
 
 @pytest.mark.parametrize("relative, floor", [(0.0, FLOOR), (RELATIVE, 0.0), (-RELATIVE, FLOOR)])
 def test_state_error_refuses_a_bound_that_is_not_positive(relative, floor):
     with pytest.raises(ValueError, match="not positive"):
-        twin.state_error(1e-12, 1e-12, relative, floor)
+        bounds.state_error(1e-12, 1e-12, relative, floor)
 
 
 @pytest.mark.parametrize("ratios", [(0.2, 1.3), (1.3, 0.2)])
 def test_worst_in_both_orders(ratios):
     compared = [twin.Compared("nand2_1", vector, 0.0, 0.0, ratio, "floor") for vector, ratio in zip(("01", "10"), ratios)]
-    assert twin.worst(compared).ratio == 1.3
+    assert bounds.worst(compared).ratio == 1.3
 
 
 def test_worst_refuses_nothing():
-    with pytest.raises(ValueError, match="no state"):
-        twin.worst([])
+    with pytest.raises(ValueError, match="nothing to judge"):
+        bounds.worst([])
 
 
 # Renaming
@@ -123,7 +123,7 @@ def test_deck_without_the_prefix_fails_on_the_redefinition(tmp_path):
     states, deck = twin.plan(twin.netlist_cells(corner.netlist), corner, ngspice.SPICEINIT)
     plain = deck.text.replace("kit_sky130_fd_sc_hd__", "sky130_fd_sc_hd__")
     with pytest.raises(ngspice.RunError, match="subcircuit redefinition"):
-        ngspice.run(plain, deck.expected, tmp_path / "plain", deck.init)
+        ngspice.run(plain, deck.expected, tmp_path / "plain", deck.init, deck.blocks)
     print((tmp_path / "plain" / "ngspice.log").read_text().count("redefinition"), "redefinition lines")
 
 

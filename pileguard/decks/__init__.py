@@ -5,13 +5,21 @@ from dataclasses import dataclass
 from importlib import resources
 
 
+# Expressions in one print command; a long control line is split
+PRINT_WIDTH = 40
+
+
 @dataclass(frozen=True)
 class Deck:
-    """Deck text, the keys of every pg line that its log must hold, and the .spiceinit text it runs under."""
+    """Deck text, the keys of every value that its log must hold, and the .spiceinit text it runs under.
+
+    blocks holds (NAME, ((KEY, EXPRESSION), ...)) for each block of values that one print command writes.
+    """
     name: str
     text: str
     expected: tuple
     init: str
+    blocks: tuple = ()
 
 
 def template(name):
@@ -36,20 +44,52 @@ def number(value):
     return f"{value:.10g}"
 
 
+def block(name, probes):
+    """Control lines that print a block of values, each as 'EXPRESSION = VALUE', between 'pg block NAME' and
+    'pg end NAME', and the block as Deck.blocks holds it.
+
+    One print command of many expressions takes a small part of the time of a let and a print for each value.
+    """
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+        raise ValueError(f"block name {name!r} is not a plain lower-case name")
+    probes = tuple(probes)
+    for key, expression in probes:
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", key):
+            raise ValueError(f"deck key {key!r} is not a plain lower-case name")
+        if not re.fullmatch(r"[^\s=\"';]+", expression):
+            raise ValueError(f"probe {expression!r} of {key} is not one word without '=' or a quote")
+    lines = [f'echo "pg block {name}"']
+    for start in range(0, len(probes), PRINT_WIDTH):
+        lines.append("print " + " ".join(expression for _, expression in probes[start:start + PRINT_WIDTH]))
+    lines.append(f'echo "pg end {name}"')
+
+    # Drop the plot of this op, because ngspice slows with every plot that it keeps
+    lines.append("destroy all")
+    return lines, (name, probes)
+
+
 def control(points, instances):
-    """Control lines that set each operating point, run op and print every probe of every instance.
+    """Control lines that set each operating point, run op and print every probe of every instance, and the
+    blocks of the deck.
 
     An instance needs a label and probes, a map of quantity to ngspice expression. The key of a value is
     LABEL_QUANTITY_pINDEX, INDEX counting the points in order.
     """
-    lines = []
+    lines, blocks = [], []
     for index, (temp, supply) in enumerate(points):
         lines += [f"* p{index}: {temp:g} C, {supply:g} V", f"option temp={number(temp)}",
                   f"alter vsup dc={number(supply)}", "op"]
-        for instance in instances:
-            for quantity, expression in instance.probes.items():
-                lines += printed(f"{instance.label}_{quantity}_p{index}", expression)
-    return lines
+        probes = [(f"{instance.label}_{quantity}_p{index}", expression)
+                  for instance in instances for quantity, expression in instance.probes.items()]
+        printing, printed_block = block(f"p{index}", probes)
+        lines += printing
+        blocks.append(printed_block)
+    return lines, tuple(blocks)
+
+
+def block_keys(blocks):
+    """Every key of the blocks, in print order."""
+    return tuple(key for _, probes in blocks for key, _ in probes)
 
 
 def legend(points):

@@ -42,10 +42,10 @@ def deck_of(settings, cell_names, copies):
     return states.leakage_deck(settings, "tt", chosen, 0, instances)
 
 
-def record(target, text, expected, init):
+def record(target, text, expected, init, blocks=()):
     with tempfile.TemporaryDirectory() as folder:
         try:
-            ngspice.run(text, expected, folder, init)
+            ngspice.run(text, expected, folder, init, blocks)
             verdict = "passes"
         except ngspice.RunError as error:
             verdict = f"fails: {str(error)[:100]}"
@@ -58,16 +58,16 @@ def record_cells():
 
     # Good run of nand2_1 at tt, 25 C, 1.8 V
     good = deck_of(nominal, ["nand2_1"], 1)
-    record(HERE / "nand2_1_tt_25C_1v80.out", good.text, good.expected, good.init)
+    record(HERE / "nand2_1_tt_25C_1v80.out", good.text, good.expected, good.init, good.blocks)
 
     # The kit's nand2_1 beside the generated one of the same name
     clash = good.text.replace("* Supply", kit.kit_cell_text("nand2_1") + "* Supply", 1)
-    record(HERE / "nand2_1_redefinition.out", clash, good.expected, good.init)
+    record(HERE / "nand2_1_redefinition.out", clash, good.expected, good.init, good.blocks)
 
     # 54 states at tight tolerances, which fall back to a transient operating point
     tight = config.load(overrides={**POINT, "options": "gmin=1e-18 abstol=1e-18 reltol=1e-6"})
     fallback = deck_of(tight, ["inv_1", "nand2_1"], 9)
-    record(HERE / "states_x9_transient_op.out", fallback.text, fallback.expected, fallback.init)
+    record(HERE / "states_x9_transient_op.out", fallback.text, fallback.expected, fallback.init, fallback.blocks)
 
 
 def write_made_up():
@@ -81,7 +81,13 @@ def write_made_up():
         print(f"{name}.out: written")
 
 
-GROUPS = {"cells": record_cells, "made_up": write_made_up}
+def record_blocks():
+    # Good run of nand2_1 at tt, 25 C, 1.8 V, whose values one print command writes
+    good = deck_of(config.load(overrides=POINT), ["nand2_1"], 1)
+    record(HERE / "nand2_1_block_tt_25C_1v80.out", good.text, good.expected, good.init, good.blocks)
+
+
+GROUPS = {"cells": record_cells, "blocks": record_blocks, "made_up": write_made_up}
 
 
 # Run from the project's root with PYTHONPATH=., naming the groups to record (all when none is named)

@@ -1,0 +1,374 @@
+# Leakage table over supply and temperature
+import bisect
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import config as configmod
+from . import bounds, decks, kit, pool, results, states
+from .errors import ConfigError
+from .pool import StudyError
+
+STUDY = "table"
+QUANTITY = "i_leak_a"
+TABLE_FILE = "table.csv"
+
+
+# Grid
+
+@dataclass(frozen=True)
+class Grid:
+    """Supply and temperature lines of one section, each sorted and held as a deck writes it."""
+    supplies: tuple
+    temps: tuple
+
+    def __post_init__(self):
+        for name, lines in (("supply", self.supplies), ("temperature", self.temps)):
+            if len(lines) < 2:
+                raise ValueError(f"a grid needs two {name} lines at least, not {len(lines)}")
+            if any(not math.isfinite(value) for value in lines):
+                raise ValueError(f"a {name} line of the grid is not finite")
+            if any(low >= high for low, high in zip(lines, lines[1:])):
+                raise ValueError(f"the {name} lines of the grid are not in rising order, each once: {lines}")
+
+    def points(self):
+        """Every point of the grid as (temp, supply), temperature outer, as a deck runs them."""
+        return [(temp, supply) for temp in self.temps for supply in self.supplies]
+
+    def size(self):
+        return f"{len(self.supplies)} supplies by {len(self.temps)} temperatures"
+
+
+def written(value):
+    """A supply or temperature as a deck writes it, so that the table and its decks hold one number."""
+    return float(decks.number(value))
+
+
+def starting_grid(root=None):
+    """Every nom_voltage and nom_temperature of the shipped hd headers, and the top of the temperature range."""
+    files = kit.hd_lib_files()
+    supplies = sorted({written(kit.header_number(path, "nom_voltage")) for path in files})
+    temps = {written(kit.header_number(path, "nom_temperature")) for path in files}
+    temps.add(written(configmod.tolerances(root)["range"]["temp_max_c"]))
+    return Grid(tuple(supplies), tuple(sorted(temps)))
+
+
+# Interpolation
+
+def interval(lines, value, axis):
+    """(index of the interval holding value, fraction of the way through it); the top line ends the last interval."""
+    if not lines[0] <= value <= lines[-1]:
+        raise ValueError(f"{axis} {value:g} lies outside the table's {lines[0]:g} to {lines[-1]:g}")
+    index = min(bisect.bisect_right(lines, value) - 1, len(lines) - 2)
+    return index, (value - lines[index]) / (lines[index + 1] - lines[index])
+
+
+def interpolate(grid, logs, supply, temp):
+    """A current at (supply, temp), linear in the log of the current in supply and in temperature.
+
+    logs holds the natural log of the current at every grid point, indexed [supply][temperature].
+    """
+    i, along_supply = interval(grid.supplies, supply, "supply")
+    j, along_temp = interval(grid.temps, temp, "temperature")
+    low = (1 - along_temp) * logs[i][j] + along_temp * logs[i][j + 1]
+    high = (1 - along_temp) * logs[i + 1][j] + along_temp * logs[i + 1][j + 1]
+    return math.exp((1 - along_supply) * low + along_supply * high)
+
+
+@dataclass
+class Table:
+    """Currents of one section over its grid, keyed by (subject, vector)."""
+    section: str
+    grid: Grid
+    logs: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_values(cls, section, grid, values):
+        """values maps (subject, vector) to {(supply, temp): current}; every grid point once, every current above 0."""
+        table = cls(section, grid)
+        wanted = {(supply, temp) for temp, supply in grid.points()}
+        for state, currents in values.items():
+            extra = sorted(set(currents) - wanted)
+            if extra:
+                raise ValueError(f"{section} {state[0]} {state[1]} holds {extra[0][0]:g} V, {extra[0][1]:g} C, "
+                                 "which is no point of the grid")
+            logs = []
+            for supply in grid.supplies:
+                row = []
+                for temp in grid.temps:
+                    if (supply, temp) not in currents:
+                        raise ValueError(f"{section} {state[0]} {state[1]} lacks {supply:g} V, {temp:g} C")
+                    current = currents[(supply, temp)]
+                    if not (math.isfinite(current) and current > 0):
+                        raise ValueError(f"{section} {state[0]} {state[1]} draws {current!r} A at {supply:g} V, "
+                                         f"{temp:g} C; the log of the current needs a current above 0")
+                    row.append(math.log(current))
+                logs.append(row)
+            table.logs[state] = logs
+        if not table.logs:
+            raise ValueError(f"the table of {section} holds no state")
+        return table
+
+    def value(self, subject, vector, supply, temp):
+        if (subject, vector) not in self.logs:
+            raise KeyError(f"the table of {self.section} holds no {subject} state {vector}")
+        return interpolate(self.grid, self.logs[(subject, vector)], supply, temp)
+
+    def states(self):
+        return list(self.logs)
+
+
+def tables_of(frame):
+    """{section: Table} of the cell states of a long table; a missing, doubled or non-positive value is refused.
+
+    The reference devices, whose subjects name a width and length after a space, are left out.
+    """
+    frame = frame[(frame.study == STUDY) & (frame.quantity == QUANTITY) & ~frame.subject.str.contains(" ")]
+    tables = {}
+    for section in dict.fromkeys(frame.section):
+        rows = frame[frame.section == section]
+        grid = Grid(tuple(sorted(set(rows.supply_v))), tuple(sorted(set(rows.temp_c))))
+        values = {}
+        for subject, vector, supply, temp, value in zip(rows.subject, rows.vector, rows.supply_v, rows.temp_c, rows.value):
+            held = values.setdefault((subject, vector), {})
+            if (supply, temp) in held:
+                raise ValueError(f"{section} {subject} {vector} holds {supply:g} V, {temp:g} C twice")
+            held[(supply, temp)] = value
+        tables[section] = Table.from_values(section, grid, values)
+    if not tables:
+        raise ValueError("the long table holds no leakage current of the table study")
+    return tables
+
+
+# Refinement
+
+@dataclass(frozen=True)
+class Compared:
+    section: str
+    axis: str
+    supply: float
+    temp: float
+    subject: str
+    vector: str
+    simulated: float
+    tabled: float
+    ratio: float
+    term: str
+
+
+class RefinementError(StudyError):
+    """Refinement reached a cap with a midpoint that still misses."""
+
+
+def midpoints(grid):
+    """(axis, line, points) of the midpoint of every interval: a temperature midpoint at every grid supply and a
+    supply midpoint at every grid temperature, points as (temp, supply)."""
+    found = []
+    for low, high in zip(grid.temps, grid.temps[1:]):
+        line = written((low + high) / 2)
+        found.append(("temperature", line, [(line, supply) for supply in grid.supplies]))
+    for low, high in zip(grid.supplies, grid.supplies[1:]):
+        line = written((low + high) / 2)
+        found.append(("supply", line, [(temp, line) for temp in grid.temps]))
+    for axis, line, _ in found:
+        lines = grid.temps if axis == "temperature" else grid.supplies
+        if line in lines:
+            raise RefinementError(f"the {axis} lines of the grid lie too close to split at {line:g}")
+    return found
+
+
+def grid_table(section, grid, known):
+    """The Table of a grid from the simulated values, known[(temp, supply)] = {state: current}."""
+    values = {}
+    for temp, supply in grid.points():
+        for state, current in known[(temp, supply)].items():
+            values.setdefault(state, {})[(supply, temp)] = current
+    return Table.from_values(section, grid, values)
+
+
+def judge_midpoints(section, grid, known, relative, floor):
+    """Every state at every midpoint against the table of the grid, in midpoint order."""
+    table = grid_table(section, grid, known)
+    compared = []
+    for axis, _, points in midpoints(grid):
+        for temp, supply in points:
+            for state, current in known[(temp, supply)].items():
+                tabled = table.value(*state, supply, temp)
+                ratio, term = bounds.state_error(current, tabled, relative, floor)
+                compared.append(Compared(section, axis, supply, temp, *state, current, tabled, ratio, term))
+    return compared
+
+
+def refined(grid, compared):
+    """The grid with every midpoint line at which some state missed its bound added."""
+    supplies, temps = set(grid.supplies), set(grid.temps)
+    for item in compared:
+        if item.ratio > 1:
+            (temps if item.axis == "temperature" else supplies).add(item.temp if item.axis == "temperature" else item.supply)
+    return Grid(tuple(sorted(supplies)), tuple(sorted(temps)))
+
+
+def describe(item):
+    return (f"{item.section} {item.subject} {item.vector} at {item.supply:g} V, {item.temp:g} C ({item.axis} midpoint): "
+            f"simulated {item.simulated * 1e15:.5g} fA, table {item.tabled * 1e15:.5g} fA, {item.ratio:.3g} of its "
+            f"bound ({item.term})")
+
+
+def worst_lines(compared, count=5):
+    missed = sorted((item for item in compared if item.ratio > 1), key=lambda item: -item.ratio)
+    return [describe(item) for item in missed[:count]]
+
+
+def refine(grids, simulate, relative, floor, max_rounds, max_lines, say=pool.say):
+    """Refine the grid of each section until no midpoint of any state misses its bound.
+
+    simulate({section: [(temp, supply), ...]}) returns {section: {(temp, supply): {state: current}}}. Returns the
+    final grids, the simulated values and the comparisons of every round as [(round, section, compared)].
+    A round with a miss at the last round allowed, or a grid that would pass max_lines, stops with RefinementError.
+    """
+    grids = dict(grids)
+    known = {section: {} for section in grids}
+    rounds = []
+    for number in range(1, max_rounds + 1):
+        # Simulate the grid points and midpoints not yet known
+        wanted = {}
+        for section, grid in grids.items():
+            points = grid.points() + [point for _, _, points in midpoints(grid) for point in points]
+            wanted[section] = sorted({point for point in points if point not in known[section]})
+        if any(wanted.values()):
+            for section, values in simulate({section: points for section, points in wanted.items() if points}).items():
+                known[section].update(values)
+
+        # Judge the midpoints and add a line at each that missed
+        missed = []
+        for section, grid in grids.items():
+            compared = judge_midpoints(section, grid, known[section], relative, floor)
+            rounds.append((number, section, compared))
+            worse = [item for item in compared if item.ratio > 1]
+            say(f"table: round {number}, {section}: {grid.size()}, {len(compared)} comparisons at midpoints, "
+                f"{len(worse)} past the bound")
+            if not worse:
+                continue
+            missed += worse
+            grown = refined(grid, compared)
+            lines = len(grown.supplies) + len(grown.temps)
+            if lines > max_lines:
+                raise RefinementError(f"the grid of {section} would need {lines} lines, past table.max_lines = "
+                                      f"{max_lines}; worst midpoints:\n  " + "\n  ".join(worst_lines(compared)))
+            grids[section] = grown
+        if not missed:
+            return grids, known, rounds
+        if number == max_rounds:
+            raise RefinementError(f"midpoints still miss their bound after table.max_rounds = {max_rounds} rounds; "
+                                  "worst midpoints:\n  " + "\n  ".join(worst_lines(missed)))
+    raise RefinementError("table.max_rounds must be at least 1")
+
+
+# Study
+
+def simulation(config, cells, cache, outcomes, frames, counter):
+    """The simulate callback of refine: the wanted points of each section in table decks, through the pool."""
+    def simulate(wanted):
+        counter[0] += 1
+        planned = []
+        for section, points in wanted.items():
+            # Split the points evenly over the fewest decks that hold them, temperature outer
+            ordered = sorted(points)
+            parts = -(-len(ordered) // config.table_points_per_deck)
+            for part in range(parts):
+                chunk = ordered[part * len(ordered) // parts:(part + 1) * len(ordered) // parts]
+                planned += states.point_decks(config, cells, section, chunk, name=f"table-r{counter[0]}-{part}")
+        ran = pool.run_decks([deck for *_, deck in planned], config.workers, cache, label=f"table round {counter[0]}")
+        outcomes.extend(ran)
+        frame = states.analyse(config, cells, planned, ran, study=STUDY)
+        frames.append(frame)
+        currents = frame[(frame.quantity == QUANTITY) & ~frame.subject.str.contains(" ")]
+        found = {}
+        for section, temp, supply, subject, vector, value in zip(currents.section, currents.temp_c, currents.supply_v,
+                                                                 currents.subject, currents.vector, currents.value):
+            found.setdefault(section, {}).setdefault((temp, supply), {})[(subject, vector)] = value
+        return found
+    return simulate
+
+
+def run(config, cache=None):
+    """Refine the grid of every section and return the cells, the final grids, the long table at the grid points,
+    the comparisons of every round and the outcomes of every deck."""
+    from . import cells as cellmod
+
+    cells = cellmod.load_cells(config.cells)
+    states.check_models(config, cells)
+    states.cell_chunks(config, cells)
+    start = starting_grid()
+    limits = configmod.tolerances()["playback_fine"]
+    outcomes, frames = [], []
+    simulate = simulation(config, cells, cache, outcomes, frames, [0])
+    grids, _, rounds = refine({section: start for section in config.sections}, simulate, limits["relative"],
+                              limits["floor_a"], config.table_rounds, config.table_lines)
+
+    # Keep the rows at the points of the final grids, in section, temperature and supply order
+    import pandas as pd
+
+    frame = pd.concat(frames, ignore_index=True)
+    kept = {(section, temp, supply) for section, grid in grids.items() for temp, supply in grid.points()}
+    on_grid = [key in kept for key in zip(frame.section, frame.temp_c, frame.supply_v)]
+    frame = frame[on_grid].copy()
+    frame["order"] = frame.section.map({section: k for k, section in enumerate(config.sections)})
+    frame = frame.sort_values(["order", "temp_c", "supply_v"], kind="stable").drop(columns="order")
+    return cells, grids, frame.reset_index(drop=True), rounds, outcomes
+
+
+# Outputs
+
+def midpoint_rows(rounds):
+    """Every comparison of every round as a table."""
+    import pandas as pd
+
+    rows = [{"round": number, "section": item.section, "axis": item.axis, "supply_v": item.supply, "temp_c": item.temp,
+             "subject": item.subject, "vector": item.vector, "simulated_a": item.simulated, "table_a": item.tabled,
+             "error_over_bound": item.ratio, "bound_term": item.term}
+            for number, _, compared in rounds for item in compared]
+    return pd.DataFrame(rows)
+
+
+def report(grids, rounds, config):
+    lines = ["Leakage table: every state of every cell, linear in the log of the current in supply and temperature,",
+             "refined until every midpoint lies within 5% or 10 fA of the table.", ""]
+    for section, grid in grids.items():
+        lines += [f"{section}: {grid.size()}",
+                  f"  supplies (V): {', '.join(f'{value:g}' for value in grid.supplies)}",
+                  f"  temperatures (C): {', '.join(f'{value:g}' for value in grid.temps)}"]
+    lines += ["", f"{'round':>5} {'section':7} {'compared':>8} {'missed':>6} {'worst':>8}  worst midpoint"]
+    for number, section, compared in rounds:
+        item = bounds.worst(compared)
+        missed = sum(entry.ratio > 1 for entry in compared)
+        lines.append(f"{number:5d} {section:7} {len(compared):8d} {missed:6d} {item.ratio:8.3g}  {item.subject} "
+                     f"{item.vector} at {item.supply:g} V, {item.temp:g} C ({item.axis})")
+    return "\n".join(lines) + "\n"
+
+
+# Playback points and the written table
+
+def playback_points(grid, draws, seed):
+    """Points that the grid never saw, as (temp, supply, kind): one third of the way through every interval in both
+    axes at once, kind 'third', and draws points drawn evenly over the grid with the seed, kind 'drawn'."""
+    points = []
+    for low_temp, high_temp in zip(grid.temps, grid.temps[1:]):
+        for low_supply, high_supply in zip(grid.supplies, grid.supplies[1:]):
+            points.append((written(low_temp + (high_temp - low_temp) / 3),
+                           written(low_supply + (high_supply - low_supply) / 3), "third"))
+    generator = np.random.default_rng(seed)
+    while len(points) < (len(grid.temps) - 1) * (len(grid.supplies) - 1) + draws:
+        temp = written(generator.uniform(grid.temps[0], grid.temps[-1]))
+        supply = written(generator.uniform(grid.supplies[0], grid.supplies[-1]))
+        # Draw again where a draw lands on a grid line, which is no unseen point
+        if temp not in grid.temps and supply not in grid.supplies:
+            points.append((temp, supply, "drawn"))
+    return points
+
+
+def read(path):
+    """{section: Table} of a written table, and its header lines; a missing or garbled table is refused."""
+    frame = results.read(path)
+    return tables_of(frame), frame.attrs["header"]
