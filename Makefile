@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 # Run the package of this tree, also in a patched copy whose editable install points elsewhere
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv cells lib stacks convergence samples doc-figures diff-pairs test signoff clean
+.PHONY: all venv cells lib table stacks convergence samples doc-figures diff-pairs test signoff clean
 
 all: lib
 
@@ -24,6 +24,9 @@ lib: venv
 
 stacks: venv
 	$(PY) -m pileguard stacks
+
+table: venv
+	$(PY) -m pileguard table
 
 convergence: venv
 	$(PY) -m pileguard convergence
@@ -68,7 +71,8 @@ diff-pairs: venv
 test: venv
 	$(PY) -m pytest
 
-signoff: lib
+# The playback bench reads the table
+signoff: lib table
 	signoff run signoff/pileguard.toml
 
 clean:

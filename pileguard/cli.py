@@ -1,5 +1,6 @@
 # Command line
 import argparse
+import math
 import sys
 import time
 
@@ -126,11 +127,7 @@ def table_study(arguments, outputs):
 
     config = loaded(arguments)
     start = time.monotonic()
-    try:
-        cell_list, grids, frame, rounds, outcomes = table.run(config)
-    except table.RefinementError as error:
-        # Keep the midpoints of every finished round, which name where the grid still misses
-        raise
+    cell_list, grids, frame, rounds, outcomes = table.run(config)
     digest = configuration_digest(config)
     stamp = f"pileguard table, configuration {config.name}, sha256 {digest}"
     folder = outputs.folder("table")
@@ -143,6 +140,13 @@ def table_study(arguments, outputs):
     print(text, end="")
     print(f"table: {len(outcomes)} decks ({ran} run, {len(outcomes) - ran} from the cache), {seconds:.1f} s; "
           "tables in build/table/")
+    return 0
+
+
+def leak_command(arguments, outputs):
+    from . import table
+
+    print(table.lookup(arguments.cell, arguments.vector, arguments.section, arguments.supply, arguments.temp), end="")
     return 0
 
 
@@ -168,6 +172,7 @@ STUDIES = {
     "table": (table_study, ("table",)),
     "diff": (diff_study, ("diff",)),
     "bench": (bench_command, ()),
+    "leak": (leak_command, ()),
 }
 HELP = {
     "cells": "every input state of every configured cell",
@@ -176,8 +181,19 @@ HELP = {
     "stacks": "the stack matrix",
     "table": "every state of every cell over a grid of supplies and temperatures, refined until its midpoints hold",
     "diff": "the stack matrix and the cells study under two configurations, and every quantity that moved",
+    "leak": "the leakage of one state at any supply and temperature of the table, interpolated",
     "bench": "a signoff command bench at the corner that signoff sets: twin, the generated cells beside the kit's",
 }
+
+
+def finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number")
+    return value
 
 
 class UsageError(ConfigError):
@@ -209,6 +225,12 @@ def parser():
             command.add_argument("--expect", choices=["same", "moved"], default="same",
                                  help="exit 0 when nothing moved (same, the default) or when something moved (moved); "
                                       "an unpaired row fails either")
+        elif name == "leak":
+            command.add_argument("cell", help="a cell of the table, such as nand4_1")
+            command.add_argument("vector", help="the input state in the cell's pin order, such as 0111")
+            command.add_argument("--section", required=True, help="a section of the table, such as tt")
+            command.add_argument("--supply", required=True, type=finite, metavar="V", help="supply in volts")
+            command.add_argument("--temp", required=True, type=finite, metavar="C", help="temperature in C")
         elif name == "bench":
             command.add_argument("bench", choices=["twin"], help="the bench to run")
         else:

@@ -56,10 +56,14 @@ def starting_grid(root=None):
 
 # Interpolation
 
+UNITS = {"supply": "V", "temperature": "C"}
+
+
 def interval(lines, value, axis):
     """(index of the interval holding value, fraction of the way through it); the top line ends the last interval."""
+    unit = UNITS[axis]
     if not lines[0] <= value <= lines[-1]:
-        raise ValueError(f"{axis} {value:g} lies outside the table's {lines[0]:g} to {lines[-1]:g}")
+        raise ValueError(f"{axis} {value:g} {unit} lies outside the table's {lines[0]:g} to {lines[-1]:g} {unit}")
     index = min(bisect.bisect_right(lines, value) - 1, len(lines) - 2)
     return index, (value - lines[index]) / (lines[index + 1] - lines[index])
 
@@ -237,8 +241,13 @@ def refine(grids, simulate, relative, floor, max_rounds, max_lines, say=pool.say
             points = grid.points() + [point for _, _, points in midpoints(grid) for point in points]
             wanted[section] = sorted({point for point in points if point not in known[section]})
         if any(wanted.values()):
-            for section, values in simulate({section: points for section, points in wanted.items() if points}).items():
-                known[section].update(values)
+            found = simulate({section: points for section, points in wanted.items() if points})
+            for section, points in wanted.items():
+                missing = [point for point in points if point not in found.get(section, {})]
+                if missing:
+                    raise StudyError(f"round {number} of {section} gave no values at {len(missing)} points, first "
+                                     f"{missing[0][1]:g} V, {missing[0][0]:g} C")
+                known[section].update(found[section])
 
         # Judge the midpoints and add a line at each that missed
         missed = []
@@ -267,18 +276,24 @@ def refine(grids, simulate, relative, floor, max_rounds, max_lines, say=pool.say
 
 # Study
 
+def table_decks(config, cells, wanted, number):
+    """The planned decks of round number: the wanted points of each section, split evenly over the fewest decks
+    of at most table.points_per_deck points, temperature outer. They are the cells study's decks at other points."""
+    planned = []
+    for section, points in wanted.items():
+        ordered = sorted(points)
+        parts = -(-len(ordered) // config.table_points_per_deck)
+        for part in range(parts):
+            chunk = ordered[part * len(ordered) // parts:(part + 1) * len(ordered) // parts]
+            planned += states.point_decks(config, cells, section, chunk, name=f"table-r{number}-{part}")
+    return planned
+
+
 def simulation(config, cells, cache, outcomes, frames, counter):
     """The simulate callback of refine: the wanted points of each section in table decks, through the pool."""
     def simulate(wanted):
         counter[0] += 1
-        planned = []
-        for section, points in wanted.items():
-            # Split the points evenly over the fewest decks that hold them, temperature outer
-            ordered = sorted(points)
-            parts = -(-len(ordered) // config.table_points_per_deck)
-            for part in range(parts):
-                chunk = ordered[part * len(ordered) // parts:(part + 1) * len(ordered) // parts]
-                planned += states.point_decks(config, cells, section, chunk, name=f"table-r{counter[0]}-{part}")
+        planned = table_decks(config, cells, wanted, counter[0])
         ran = pool.run_decks([deck for *_, deck in planned], config.workers, cache, label=f"table round {counter[0]}")
         outcomes.extend(ran)
         frame = states.analyse(config, cells, planned, ran, study=STUDY)
@@ -301,6 +316,9 @@ def run(config, cache=None):
     states.check_models(config, cells)
     states.cell_chunks(config, cells)
     start = starting_grid()
+    if len(start.supplies) + len(start.temps) > config.table_lines:
+        raise ConfigError(f"the starting grid has {len(start.supplies) + len(start.temps)} lines, more than "
+                          f"table.max_lines = {config.table_lines}")
     limits = configmod.tolerances()["playback_fine"]
     outcomes, frames = [], []
     simulate = simulation(config, cells, cache, outcomes, frames, [0])
@@ -372,3 +390,40 @@ def read(path):
     """{section: Table} of a written table, and its header lines; a missing or garbled table is refused."""
     frame = results.read(path)
     return tables_of(frame), frame.attrs["header"]
+
+
+def lookup(cell, vector, section, supply, temp, path=None):
+    """The text that pileguard leak prints: the interpolated current and power of one state, the grid cell that
+    it came from and the configuration digest of the table."""
+    from .config import project_root
+
+    path = path or project_root() / "build" / STUDY / TABLE_FILE
+    if not path.is_file():
+        raise ConfigError(f"no leakage table at {path}; run pileguard table first")
+    tables, header = read(path)
+    digest = header[0].rsplit("sha256 ", 1)[-1] if header and "sha256 " in header[0] else None
+    if not digest:
+        raise ConfigError(f"{path} names no configuration digest in its header")
+    name = cell.removeprefix(kit.LIBRARY + "__")
+    if section not in tables:
+        raise ConfigError(f"the table holds no section {section!r}; it holds {', '.join(tables)}")
+    chosen = tables[section]
+    vectors = sorted(vector_ for subject, vector_ in chosen.states() if subject == name)
+    if not vectors:
+        names = sorted({subject for subject, _ in chosen.states()})
+        raise ConfigError(f"the table holds no cell {cell!r}; it holds {', '.join(names)}")
+    if vector not in vectors:
+        raise ConfigError(f"{name} has no state {vector!r}; its states are {', '.join(vectors)}")
+    try:
+        current = chosen.value(name, vector, supply, temp)
+    except ValueError as error:
+        raise ConfigError(f"{error}, so it is refused") from None
+    grid = chosen.grid
+    i, _ = interval(grid.supplies, supply, "supply")
+    j, _ = interval(grid.temps, temp, "temperature")
+    return (f"{name} {vector} at {section}, {supply:g} V, {temp:g} C\n"
+            f"  leakage current {current:.6g} A ({current * 1e15:.5g} fA)\n"
+            f"  leakage power   {current * supply:.6g} W\n"
+            f"  grid cell       {grid.supplies[i]:g} to {grid.supplies[i + 1]:g} V, {grid.temps[j]:g} to "
+            f"{grid.temps[j + 1]:g} C, linear in the log of the current\n"
+            f"  configuration   sha256 {digest}\n")

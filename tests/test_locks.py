@@ -102,7 +102,7 @@ def test_worker_holds_its_run_folder_while_ngspice_runs(tmp_path, monkeypatch):
     seen = []
 
     # Try the run folder's lock from within the ngspice run
-    def probe(text, expected, run_folder, init):
+    def probe(text, expected, run_folder, init, blocks=()):
         handle = os.open(run_folder, os.O_RDONLY)
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)

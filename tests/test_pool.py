@@ -70,7 +70,7 @@ def test_dead_worker_fails_the_study(tmp_path, monkeypatch):
 
 def test_decks_sharing_a_key_refused(cache, monkeypatch):
     # Give every deck one key, as a key that leaves out a changed line would
-    monkeypatch.setattr(pool, "deck_key", lambda text, init, version: "0" * 64)
+    monkeypatch.setattr(pool, "deck_key", lambda text, init, version, seen=None: "0" * 64)
     with pytest.raises(pool.CacheError, match="stale cache entry: decks pool-test and pool-test-uncached differ"):
         pool.run_decks([DECK, UNCACHED], cache=cache, label="pool test")
 

@@ -1,0 +1,356 @@
+# Leakage table tests
+import math
+
+import pandas as pd
+import pytest
+
+from pileguard import config, results, table
+
+# Made-up 3 by 3 table: supplies 1.0, 1.5, 2.0 V and temperatures 0, 50, 100 C, every value different
+SMALL = table.Grid((1.0, 1.5, 2.0), (0.0, 50.0, 100.0))
+CURRENTS = [[1e-15, 4e-15, 32e-15],
+            [3e-15, 9e-15, 81e-15],
+            [5e-15, 20e-15, 250e-15]]
+
+
+def small_table(currents=CURRENTS, grid=SMALL):
+    values = {("nand2_1", "00"): {(supply, temp): currents[i][j] for i, supply in enumerate(grid.supplies)
+                                  for j, temp in enumerate(grid.temps)}}
+    return table.Table.from_values("tt", grid, values)
+
+
+def by_hand(i, j, along_supply, along_temp, currents=CURRENTS):
+    """Bilinear in the natural log of the four corner currents, written out."""
+    log = [[math.log(value) for value in row] for row in currents]
+    return math.exp((1 - along_supply) * (1 - along_temp) * log[i][j] + along_supply * (1 - along_temp) * log[i + 1][j]
+                    + (1 - along_supply) * along_temp * log[i][j + 1] + along_supply * along_temp * log[i + 1][j + 1])
+
+
+# Interpolation
+
+@pytest.mark.parametrize("supply, temp, cell, fractions", [
+    (1.2, 10.0, (0, 0), (0.4, 0.2)),        # off the grid in both axes at once
+    (1.9, 30.0, (1, 0), (0.8, 0.6)),        # last supply interval
+    (1.1, 90.0, (0, 1), (0.2, 0.8)),        # last temperature interval
+    (1.75, 75.0, (1, 1), (0.5, 0.5)),       # last interval of both axes
+    (2.0, 100.0, (1, 1), (1.0, 1.0)),       # the top corner closes the last interval
+    (1.5, 20.0, (1, 0), (0.0, 0.4)),        # on a supply line
+    (1.3, 50.0, (0, 1), (0.6, 0.0)),        # on a temperature line
+])
+def test_interpolation_against_hand_calculation(supply, temp, cell, fractions):
+    got = small_table().value("nand2_1", "00", supply, temp)
+    expected = by_hand(*cell, *fractions)
+    print(f"{supply} V, {temp} C: table {got * 1e15:.6f} fA, by hand {expected * 1e15:.6f} fA")
+    assert got == pytest.approx(expected, rel=1e-12)
+
+
+def test_grid_points_give_their_own_values():
+    made = small_table()
+    for i, supply in enumerate(SMALL.supplies):
+        for j, temp in enumerate(SMALL.temps):
+            assert made.value("nand2_1", "00", supply, temp) == pytest.approx(CURRENTS[i][j], rel=1e-14)
+
+
+def test_swapped_fractions_differ_off_the_diagonal():
+    # The point lies 0.8 of the way in supply and 0.2 in temperature, so a swap of the two reads another value
+    made = small_table()
+    right, swapped = by_hand(1, 1, 0.8, 0.2), by_hand(1, 1, 0.2, 0.8)
+    print(f"1.9 V, 60 C: {right * 1e15:.4f} fA, with the fractions swapped {swapped * 1e15:.4f} fA")
+    assert made.value("nand2_1", "00", 1.9, 60.0) == pytest.approx(right, rel=1e-12)
+    assert abs(swapped / right - 1) > 0.5
+
+
+def test_exponential_in_temperature_is_exact():
+    grid = table.Grid((1.28, 1.8), (-40.0, 25.0, 100.0, 125.0))
+
+    def current(supply, temp):
+        return 2e-15 * supply * math.exp(temp / 17.0)
+
+    made = table.Table.from_values("tt", grid, {("inv_1", "0"): {(supply, temp): current(supply, temp)
+                                                                  for supply in grid.supplies for temp in grid.temps}})
+    for temp in (-33.0, 0.0, 61.7, 118.0):
+        got = made.value("inv_1", "0", 1.8, temp)
+        print(f"{temp} C: table {got:.10g} A, exponential {current(1.8, temp):.10g} A")
+        assert got == pytest.approx(current(1.8, temp), rel=1e-12)
+
+
+# Refusals
+
+@pytest.fixture(scope="module")
+def starting():
+    return table.starting_grid()
+
+
+def test_starting_grid_from_the_headers(starting):
+    print(f"supplies {starting.supplies}, temperatures {starting.temps}")
+    assert len(starting.supplies) == 10
+    assert starting.supplies[0] == 1.28 and starting.supplies[-1] == 1.95
+    assert starting.temps == (-40.0, 25.0, 100.0, 125.0)
+
+
+def test_cells_points_lie_on_the_starting_grid(starting):
+    points = set(starting.points())
+    for point in config.load().points():
+        assert point in points
+
+
+@pytest.mark.parametrize("supply, temp, axis", [(1.27, 25.0, "supply"), (1.96, 25.0, "supply"),
+                                                (1.8, -41.0, "temperature"), (1.8, 126.0, "temperature")])
+def test_point_outside_the_grid_refused(starting, supply, temp, axis):
+    made = table.Table.from_values("tt", starting, {("inv_1", "1"): {(s, t): 1e-14 for t, s in starting.points()}})
+    with pytest.raises(ValueError, match=f"{axis} .* lies outside the table's"):
+        made.value("inv_1", "1", supply, temp)
+
+
+def long_rows(currents=CURRENTS, grid=SMALL):
+    return [results.row(table.STUDY, "nand2_1", "00", "tt", supply, temp, "i_leak_a", currents[i][j])
+            for i, supply in enumerate(grid.supplies) for j, temp in enumerate(grid.temps)]
+
+
+def test_long_table_read_back():
+    tables = table.tables_of(results.table(long_rows()))
+    assert list(tables) == ["tt"]
+    assert tables["tt"].value("nand2_1", "00", 1.2, 10.0) == pytest.approx(by_hand(0, 0, 0.4, 0.2), rel=1e-12)
+
+
+def test_missing_point_refused():
+    rows = long_rows()
+    del rows[4]
+    with pytest.raises(ValueError, match="lacks 1.5 V, 50 C"):
+        table.tables_of(results.table(rows))
+
+
+def test_repeated_point_refused():
+    rows = long_rows()
+    rows.append(dict(rows[2]))
+    with pytest.raises(ValueError, match="holds 1 V, 100 C twice"):
+        table.tables_of(results.table(rows))
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-17, math.nan])
+def test_current_at_or_below_zero_refused(value):
+    currents = [list(row) for row in CURRENTS]
+    currents[2][1] = value
+    with pytest.raises(ValueError, match="needs a current above 0"):
+        small_table(currents)
+
+
+def test_empty_table_refused():
+    with pytest.raises(ValueError, match="holds no leakage current"):
+        table.tables_of(results.table([]))
+
+
+@pytest.mark.parametrize("supplies, temps", [((1.8,), (0.0, 25.0)), ((1.8, 1.28), (0.0, 25.0)),
+                                             ((1.28, 1.8), (25.0, 25.0))])
+def test_grid_needs_two_rising_lines(supplies, temps):
+    with pytest.raises(ValueError, match="grid"):
+        table.Grid(supplies, temps)
+
+
+# Refinement on a made-up current with a kink
+
+KINK_C = 37.0
+
+
+def kinked(supply, temp):
+    """A current whose log rises slowly up to KINK_C and fast above it, as a GIDL floor under a channel current."""
+    return 1e-12 * supply * math.exp(0.01 * min(temp, KINK_C) + 0.09 * max(temp - KINK_C, 0.0))
+
+
+def simulate_kink(calls):
+    def simulate(wanted):
+        calls.append({section: list(points) for section, points in wanted.items()})
+        return {section: {(temp, supply): {("inv_1", "0"): kinked(supply, temp)} for temp, supply in points}
+                for section, points in wanted.items()}
+    return simulate
+
+
+START = table.Grid((1.28, 1.8), (-40.0, 25.0, 100.0, 125.0))
+
+
+def refine_kink(max_rounds=20, max_lines=40):
+    calls = []
+    grids, known, rounds = table.refine({"tt": START}, simulate_kink(calls), 0.05, 1e-14, max_rounds, max_lines,
+                                        say=print)
+    return grids["tt"], known, rounds, calls
+
+
+def test_refinement_adds_lines_where_the_midpoint_misses():
+    grid, known, rounds, calls = refine_kink()
+    print(f"final temperatures {grid.temps} after {len(rounds)} rounds")
+
+    # The first round misses at the midpoint of 25 to 100 C, which holds the kink, and nowhere else
+    first = [item for number, _, compared in rounds if number == 1 for item in compared if item.ratio > 1]
+    assert {item.temp for item in first} == {62.5}
+    assert 62.5 in grid.temps and -7.5 not in grid.temps and 112.5 not in grid.temps
+    assert grid.supplies == START.supplies
+
+    # The lines close in on the kink, and the last round holds everywhere
+    assert any(low < KINK_C < high and high - low < 5 for low, high in zip(grid.temps, grid.temps[1:]))
+    assert all(item.ratio <= 1 for item in rounds[-1][2])
+
+    # No point is simulated twice
+    seen = [point for call in calls for point in call["tt"]]
+    assert len(seen) == len(set(seen))
+
+
+def test_refinement_round_cap_met_and_exceeded():
+    grid, _, rounds, _ = refine_kink()
+    needed = rounds[-1][0]
+    print(f"the kink needs {needed} rounds")
+    assert refine_kink(max_rounds=needed)[0] == grid
+    with pytest.raises(table.RefinementError, match=f"after table.max_rounds = {needed - 1} rounds"):
+        refine_kink(max_rounds=needed - 1)
+
+
+def test_refinement_line_cap_met_and_exceeded():
+    grid, _, _, _ = refine_kink()
+    lines = len(grid.supplies) + len(grid.temps)
+    print(f"the kink needs {lines} lines")
+    assert refine_kink(max_lines=lines)[0] == grid
+    with pytest.raises(table.RefinementError, match=f"would need {lines} lines, past table.max_lines = {lines - 1}"):
+        refine_kink(max_lines=lines - 1)
+
+
+def test_refinement_failure_names_the_worst_midpoint():
+    with pytest.raises(table.RefinementError, match=r"worst midpoints:\n  tt inv_1 0 at .* 62.5 C \(temperature midpoint\)"):
+        refine_kink(max_rounds=1)
+
+
+# Playback points
+
+def test_playback_points_lie_off_the_grid():
+    points = table.playback_points(START, 8, 1)
+    thirds = [(temp, supply) for temp, supply, kind in points if kind == "third"]
+    assert len(thirds) == 3 and len(points) == 11
+    assert (125.0 - 25.0 / 3 * 2, 1.28 + 0.52 / 3) == pytest.approx(thirds[-1], rel=1e-9)
+    for temp, supply, _ in points:
+        assert temp not in START.temps and supply not in START.supplies
+        assert START.temps[0] < temp < START.temps[-1] and START.supplies[0] < supply < START.supplies[-1]
+    assert table.playback_points(START, 8, 1) == points
+    assert table.playback_points(START, 8, 2) != points
+
+
+# The leak command
+
+def write_small(path, header=("pileguard table, configuration default, sha256 " + "ab" * 32,)):
+    return results.write(results.table(long_rows()), path, header)
+
+
+def test_lookup_prints_value_cell_and_digest(tmp_path):
+    path = write_small(tmp_path / "table.csv")
+    text = table.lookup("sky130_fd_sc_hd__nand2_1", "00", "tt", 1.9, 30.0, path)
+    print(text)
+    expected = by_hand(1, 0, 0.8, 0.6)
+    assert f"leakage current {expected:.6g} A" in text
+    assert f"leakage power   {expected * 1.9:.6g} W" in text
+    assert "grid cell       1.5 to 2 V, 0 to 50 C" in text
+    assert "sha256 " + "ab" * 32 in text
+
+
+@pytest.mark.parametrize("cell, vector, section, supply, temp, message", [
+    ("nand3_1", "00", "tt", 1.5, 20.0, "holds no cell 'nand3_1'"),
+    ("nand2_1", "0x", "tt", 1.5, 20.0, "has no state '0x'"),
+    ("nand2_1", "00", "ff", 1.5, 20.0, "holds no section 'ff'"),
+    ("nand2_1", "00", "tt", 0.99, 20.0, "supply 0.99 V lies outside"),
+    ("nand2_1", "00", "tt", 1.5, 100.5, "temperature 100.5 C lies outside"),
+])
+def test_lookup_refusals(tmp_path, cell, vector, section, supply, temp, message):
+    path = write_small(tmp_path / "table.csv")
+    with pytest.raises(config.ConfigError, match=message):
+        table.lookup(cell, vector, section, supply, temp, path)
+
+
+def test_lookup_without_table_or_digest(tmp_path):
+    with pytest.raises(config.ConfigError, match="run pileguard table first"):
+        table.lookup("nand2_1", "00", "tt", 1.5, 20.0, tmp_path / "table.csv")
+    path = write_small(tmp_path / "bare.csv", header=("pileguard table",))
+    with pytest.raises(config.ConfigError, match="names no configuration digest"):
+        table.lookup("nand2_1", "00", "tt", 1.5, 20.0, path)
+
+
+def test_garbled_table_refused(tmp_path):
+    path = tmp_path / "table.csv"
+    path.write_text("# pileguard table, configuration default, sha256 " + "ab" * 32 + "\nstudy,subject\ntable,x\n")
+    with pytest.raises(ValueError, match="lacks columns"):
+        table.lookup("nand2_1", "00", "tt", 1.5, 20.0, path)
+
+
+# One number from the cells study and the table
+
+def test_cells_study_and_table_give_one_number(tmp_path):
+    from pileguard import cache, cells, pool, states
+
+    settings = config.load(overrides={"sections": ["tt"]})
+    chosen = cells.load_cells(settings.cells)
+    shared = (25.0, 1.8)
+    studied = states.plan(settings, chosen)
+    tabled = table.table_decks(settings, chosen, {"tt": [(-7.5, 1.95), shared, (62.5, 1.35)]}, 1)
+    outcomes = pool.run_decks([deck for *_, deck in studied + tabled], 2, cache.Cache(tmp_path / "cache"),
+                              label="cells and table decks")
+    cell_frame = states.analyse(settings, chosen, studied, outcomes[:len(studied)])
+    table_frame = states.analyse(settings, chosen, tabled, outcomes[len(studied):], study=table.STUDY)
+
+    # Compare every state's leakage power at the shared point, to the last bit
+    def powers(frame):
+        at = frame[(frame.quantity == "p_leak_w") & (frame.temp_c == shared[0]) & (frame.supply_v == shared[1])]
+        return dict(zip(zip(at.subject, at.vector), at.value))
+
+    from_cells, from_table = powers(cell_frame), powers(table_frame)
+    print(f"{len(from_cells)} states at {shared[1]} V, {shared[0]} C; nand4_1 0111: "
+          f"{from_cells[('nand4_1', '0111')]!r} W and {from_table[('nand4_1', '0111')]!r} W")
+    assert len(from_cells) == 54
+    assert from_cells == from_table
+
+
+def test_round_without_values_fails():
+    def simulate(wanted):
+        return {section: {point: {("inv_1", "0"): kinked(point[1], point[0])} for point in points[1:]}
+                for section, points in wanted.items()}
+
+    with pytest.raises(table.StudyError, match="round 1 of tt gave no values at 1 points, first 1.28 V, -40 C"):
+        table.refine({"tt": START}, simulate, 0.05, 1e-14, 4, 40, say=print)
+
+
+# Configuration
+
+@pytest.mark.parametrize("key, value, message", [
+    ("table", {"max_lines": 3}, "table.max_lines must be a whole number of at least 4"),
+    ("table", {"max_rounds": 0}, "table.max_rounds must be a whole number of at least 1"),
+    ("table", {"points_per_deck": 2.5}, "table.points_per_deck must be a whole number"),
+    ("table", {"rounds": 2}, r"\[table\] takes only"),
+    ("playback", {"draws": -1}, "playback.draws must be a whole number of at least 0"),
+    ("playback", {"seed": "one"}, "playback.seed must be a whole number"),
+])
+def test_table_keys_refused(key, value, message):
+    with pytest.raises(config.ConfigError, match=message):
+        config.load(overrides={key: value})
+
+
+def test_starting_grid_past_the_line_cap_refused_before_any_deck(project_copy, capsys):
+    from pileguard import cli
+
+    path = project_copy / "narrow.toml"
+    path.write_text("[table]\nmax_lines = 13\n")
+    assert cli.main(["table", "--config", str(path)]) == 2
+    assert not (project_copy / "build" / "runs").exists()
+    error = capsys.readouterr().err
+    print(error)
+    assert "the starting grid has 14 lines, more than table.max_lines = 13" in error
+
+
+@pytest.mark.parametrize("arguments, status, printed", [
+    (["nand2_1", "00", "--section", "tt", "--supply", "1.9", "--temp", "30"], 0, "grid cell       1.5 to 2 V, 0 to 50 C"),
+    (["nand2_1", "00", "--section", "tt", "--supply", "2.01", "--temp", "30"], 2, "supply 2.01 V lies outside"),
+    (["nand2_1", "00", "--section", "tt", "--supply", "nan", "--temp", "30"], 2, "'nan' is not a finite number"),
+    (["nand2_1", "00", "--section", "tt", "--supply", "1.9"], 2, "the following arguments are required: --temp"),
+])
+def test_leak_command(project_copy, capsys, arguments, status, printed):
+    from pileguard import cli
+
+    write_small(project_copy / "build" / "table" / "table.csv")
+    assert cli.main(["leak", *arguments]) == status
+    out, error = capsys.readouterr()
+    print(out + error)
+    assert printed in (out if status == 0 else error)
+    assert (project_copy / "build" / "table" / "table.csv").is_file()
