@@ -50,7 +50,7 @@ Failing case: with the kit's own cell SPICE the median state error against the s
 
 Fix: the kit comparison applies only at written corners that the kit ships, tt_025C_1v80 on the class bound with its measured split by supply terminal and flavour. The hot corners stay out of the written library.
 
-Covered by: not built. The hot corners are not characterised yet and have no written library. Since the spec row ``acc_twin`` judges every corner, signoff no longer fails their ``present`` items, so their rows have left ``signoff/pending``, and the comparison that decides them stands there as ``unbuilt:kit-comparison``.
+Covered by: not built. The leakage table covers both hot corners (ff at 1.95 V and 100 C, ss at 1.60 V and 100 C), and their libraries stay out until the kit comparison decides them. Since the spec rows ``acc_twin``, ``acc_playback`` and ``acc_playback_fine`` judge every corner, signoff fails a ``present`` row of a corner that has no library, so those rows have left ``signoff/pending``, and the comparison that decides the corners stands there as ``unbuilt:kit-comparison``, whose reason names them.
 
 5. Memory of the block deck
 ---------------------------
@@ -87,6 +87,8 @@ Failing case: a deck of 54 states took 17.7 s over 21 temperatures, 7.6 s of it 
 Fix: one deck carries every instance and operating point of a section, and the budgets are stated per operating point and per device.
 
 Covered by: ``pileguard cells`` prints each deck's run time and the number of decks and operating points. In ``bash .ci/run`` on a fresh clone, ``make lib`` on an empty cache ran the three leakage decks of the default configuration (eight instances, 22 devices and six operating points each) in 7.4 to 8.3 s per deck, 16.2 s in all on two workers, and the rerun from the cache took 0.5 s.
+
+Most of the 0.5 s per ``op`` went to printing, not to the solver. In one-off runs whose decks are not kept, the tt deck of the six cells at ten supplies and 25 C took 13.2 s when each of its 2,740 values had a ``let`` and a ``print`` of its own, and 5.4 s when one ``print`` gave the 274 values of each operating point, against 4.4 s for loading the models. A deck of one nand4_1 stepped through 2,016 operating points took 70 s while ngspice kept the plot of every ``op``, and 4.6 s with ``destroy all`` after each. Every deck now prints each operating point with one ``print`` and drops its plot, and the states table of the cells study and the leakage table were the same to the last digit before and after the change.
 
 Second review
 -------------

@@ -3,7 +3,7 @@ import pytest
 
 from pileguard import pending
 
-LIST = """pileguard:liberty:ff_100C_1v95/present   not characterised yet
+LIST = """pileguard:liberty:ff_100C_1v95/present   left out until the kit comparison decides it
 miss:*   a test case that fails stays in
 miss:stack-convergence:pfet_g5v0d10v5/4:tt_025C_1v28   12.092 fA in the matrix and 11.98 fA alone
 unbuilt:diff   the diff of two configurations is not built yet

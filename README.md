@@ -70,7 +70,7 @@ The options line is written in one form, so that one setting always makes the sa
 
 ## Runs, failures and the cache
 
-Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two decks at a time. A run fails when ngspice exits non-zero or its log shows an error, a singular matrix, a time step too small, a failed gmin or source stepping, a transient operating point, a subcircuit redefinition or a convergence failure, or when an expected `pg KEY = VALUE` line is missing or does not parse. ngspice exits 0 after most of these, so the log is read rather than the exit status. A failed deck gives no value, and the study names every failed deck with its run folder after the others finish.
+Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two decks at a time. A run fails when ngspice exits non-zero or its log shows an error, a singular matrix, a time step too small, a failed gmin or source stepping, a transient operating point, a subcircuit redefinition or a convergence failure, or when an expected value is missing or does not parse. The control block prints the values of each operating point with one `print` command between the lines `pg block pN` and `pg end pN`, and each line of the block must name the expression that the deck asked for at that place. One `print` of many expressions takes a small part of the time of a `let` and a `print` for each value, and `destroy all` after each block keeps ngspice from slowing with every plot it holds. The design review gives the measured times. ngspice exits 0 after most of these, so the log is read rather than the exit status. A failed deck gives no value, and the study names every failed deck with its run folder after the others finish.
 
 A failed dynamic gmin stepping fails the run even where ngspice's true gmin stepping then completes. The whole stack matrix at ss and `reltol=1e-5` took that path at 25 C and 1.80 V before each device's body had a source of its own (the recorded log is `tests/cases/logs/stacks_ss_reltol_1e-5.out`), and the matrix of today converges there by dynamic gmin stepping. A route that accepted the recovered deck was tried and withdrawn, because its values did not agree with the one-flavour-a-deck run of the same options within the `[diff]` tolerances (`doc/diff.rst`).
 
@@ -141,7 +141,7 @@ The study also runs the all-off vector of every stack once more, in one small de
 
 ## Liberty
 
-`pileguard lib` writes one library per corner of `lib_corners`, with the kit's cell names and LEF areas, pg pins, the function, input capacitance measured as charge over swing, one `leakage_power` group per input state with `related_pg_pin : VPWR` and the power from all supplies, and `cell_leakage_power` as the mean of the states. The libraries carry no timing tables yet. No library is written at ff_100C_1v95 or ss_100C_1v60 yet, because the default configuration runs neither 1.95 nor 1.60 V and the kit comparison that decides these corners is not built (`unbuilt:kit-comparison` on `signoff/pending`). signoff still runs the twin check there. The committed samples in `lib/` are copies of `build/lib/` made by `make samples`, and signoff's `rebuilt` check holds them equal.
+`pileguard lib` writes one library per corner of `lib_corners`, with the kit's cell names and LEF areas, pg pins, the function, input capacitance measured as charge over swing, one `leakage_power` group per input state with `related_pg_pin : VPWR` and the power from all supplies, and `cell_leakage_power` as the mean of the states. The libraries carry no timing tables yet. No library is written at ff_100C_1v95 or ss_100C_1v60 yet. The leakage table covers both, but their libraries stay out until the kit comparison decides them, and that comparison is not built (`unbuilt:kit-comparison` on `signoff/pending`, whose reason names the two corners). signoff still runs the twin and playback checks there. The committed samples in `lib/` are copies of `build/lib/` made by `make samples`, and signoff's `rebuilt` check holds them equal.
 
 ## Twin check
 
