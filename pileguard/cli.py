@@ -122,7 +122,7 @@ def stacks_study(arguments, outputs):
 
 
 def table_study(arguments, outputs):
-    from . import results, table
+    from . import results, table, tablefigures
 
     config = loaded(arguments)
     start = time.monotonic()
@@ -138,7 +138,13 @@ def table_study(arguments, outputs):
     results.write_rows(table.midpoint_rows(rounds), folder / "midpoints.csv", [stamp])
     ran = sum(not outcome.cached for outcome in outcomes)
     seconds = time.monotonic() - start
-    text = f"{stamp}\n\n" + table.report(grids, rounds, config)
+
+    # Draw the highest and lowest state of every cell in each section
+    drawn = time.monotonic()
+    figures = tablefigures.table_figures(table.tables_of(frame), cell_list, config.playback_draws,
+                                         config.playback_seed, folder, stamp)
+    print(f"table: drew {len(figures)} figures in {time.monotonic() - drawn:.1f} s")
+    text = f"{stamp}\n\n" + table.report(grids, rounds, config, [path.name for path in figures])
     (folder / "report.txt").write_text(text)
     print(text, end="")
     print(f"table: {len(outcomes)} decks ({ran} run, {len(outcomes) - ran} from the cache), {seconds:.1f} s; "

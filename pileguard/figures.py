@@ -131,6 +131,11 @@ def canvas(count, columns, panel, gaps, bottom, title, stamp):
 def save(figure, path, title, stamp):
     """The figure as a PNG of 256 colours, whose only metadata are its title and the stamp of the run."""
     figure.canvas.draw()
+    return write(figure, path, title, stamp)
+
+
+def write(figure, path, title, stamp):
+    """The canvas of a figure as it was last drawn, written as save writes it."""
     image = Image.fromarray(numpy.asarray(figure.canvas.buffer_rgba())).convert("RGB")
 
     # Quantize to a palette, which keeps a figure near a third of its size in full colour. Write no date or

@@ -332,7 +332,7 @@ def midpoint_rows(rounds):
     return pd.DataFrame(rows)
 
 
-def report(grids, rounds, config):
+def report(grids, rounds, config, figures=()):
     lines = ["Leakage table: every state of every cell, linear in the log of the current in supply and temperature,",
              "refined until every midpoint lies within 5% or 10 fA of the table.", ""]
     for section, grid in grids.items():
@@ -345,6 +345,12 @@ def report(grids, rounds, config):
         missed = sum(entry.ratio > 1 for entry in compared)
         lines.append(f"{number:5d} {section:7} {len(compared):8d} {missed:6d} {item.ratio:8.3g}  {item.subject} "
                      f"{item.vector} at {item.supply:g} V, {item.temp:g} C ({item.axis})")
+
+    # Name the figures drawn
+    if figures:
+        lines += ["", "Leakage against temperature of the highest and the lowest state of each cell, one line per grid",
+                  "supply, with the table's value at the playback points, one figure per cell and section:"]
+        lines += [f"  {name}" for name in figures]
     return "\n".join(lines) + "\n"
 
 
