@@ -134,7 +134,6 @@ def table_study(arguments, outputs):
     results.write(frame, folder / table.TABLE_FILE, [stamp])
     results.write_rows(table.midpoint_rows(rounds), folder / "midpoints.csv", [stamp])
     ran = sum(not outcome.cached for outcome in outcomes)
-    seconds = time.monotonic() - start
 
     # Draw the highest and lowest state of every cell in each section
     drawn = time.monotonic()
@@ -144,8 +143,8 @@ def table_study(arguments, outputs):
     text = f"{stamp}\n\n" + table.report(grids, rounds, config, [path.name for path in figures])
     (folder / "report.txt").write_text(text)
     print(text, end="")
-    print(f"table: {len(outcomes)} decks ({ran} run, {len(outcomes) - ran} from the cache), {seconds:.1f} s; "
-          "tables in build/table/")
+    print(f"table: {len(outcomes)} decks ({ran} run, {len(outcomes) - ran} from the cache), "
+          f"{time.monotonic() - start:.1f} s; tables in build/table/")
     return 0
 
 

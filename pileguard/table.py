@@ -309,11 +309,10 @@ def simulation(config, cells, cache, outcomes, frames, counter):
 
 def run(config, cache=None):
     """Refine the grid of every section and return the cells, the final grids, the long table at the grid points,
-    the comparisons of every round and the outcomes of every deck."""
+    the comparisons of every round and the outcomes of every deck, for a configuration that planning.check passed."""
     from . import cells as cellmod
 
     cells = cellmod.load_cells(config.cells)
-    states.check_models(config, cells)
     states.cell_chunks(config, cells)
     start = starting_grid()
     if len(start.supplies) + len(start.temps) > config.table_lines:
