@@ -19,7 +19,7 @@ def small_table(currents=CURRENTS, grid=SMALL):
     return table.Table.from_values("tt", grid, values)
 
 
-def by_hand(i, j, along_supply, along_temp, currents=CURRENTS):
+def written_out(i, j, along_supply, along_temp, currents=CURRENTS):
     """Bilinear in the natural log of the four corner currents, written out."""
     log = [[math.log(value) for value in row] for row in currents]
     return math.exp((1 - along_supply) * (1 - along_temp) * log[i][j] + along_supply * (1 - along_temp) * log[i + 1][j]
@@ -39,8 +39,8 @@ def by_hand(i, j, along_supply, along_temp, currents=CURRENTS):
 ])
 def test_interpolation_against_hand_calculation(supply, temp, cell, fractions):
     got = small_table().value("nand2_1", "00", supply, temp)
-    expected = by_hand(*cell, *fractions)
-    print(f"{supply} V, {temp} C: table {got * 1e15:.6f} fA, by hand {expected * 1e15:.6f} fA")
+    expected = written_out(*cell, *fractions)
+    print(f"{supply} V, {temp} C: table {got * 1e15:.6f} fA, written out {expected * 1e15:.6f} fA")
     assert got == pytest.approx(expected, rel=1e-12)
 
 
@@ -54,7 +54,7 @@ def test_grid_points_give_their_own_values():
 def test_swapped_fractions_differ_off_the_diagonal():
     # The point lies 0.8 of the way in supply and 0.2 in temperature, so a swap of the two reads another value
     made = small_table()
-    right, swapped = by_hand(1, 1, 0.8, 0.2), by_hand(1, 1, 0.2, 0.8)
+    right, swapped = written_out(1, 1, 0.8, 0.2), written_out(1, 1, 0.2, 0.8)
     print(f"1.9 V, 60 C: {right * 1e15:.4f} fA, with the fractions swapped {swapped * 1e15:.4f} fA")
     assert made.value("nand2_1", "00", 1.9, 60.0) == pytest.approx(right, rel=1e-12)
     assert abs(swapped / right - 1) > 0.5
@@ -110,7 +110,7 @@ def long_rows(currents=CURRENTS, grid=SMALL):
 def test_long_table_read_back():
     tables = table.tables_of(results.table(long_rows()))
     assert list(tables) == ["tt"]
-    assert tables["tt"].value("nand2_1", "00", 1.2, 10.0) == pytest.approx(by_hand(0, 0, 0.4, 0.2), rel=1e-12)
+    assert tables["tt"].value("nand2_1", "00", 1.2, 10.0) == pytest.approx(written_out(0, 0, 0.4, 0.2), rel=1e-12)
 
 
 def test_missing_point_refused():
@@ -241,7 +241,7 @@ def test_lookup_prints_value_cell_and_digest(tmp_path):
     path = write_small(tmp_path / "table.csv")
     text = table.lookup("sky130_fd_sc_hd__nand2_1", "00", "tt", 1.9, 30.0, path)
     print(text)
-    expected = by_hand(1, 0, 0.8, 0.6)
+    expected = written_out(1, 0, 0.8, 0.6)
     assert f"leakage current {expected:.6g} A" in text
     assert f"leakage power   {expected * 1.9:.6g} W" in text
     assert "grid cell       1.5 to 2 V, 0 to 50 C" in text

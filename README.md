@@ -23,10 +23,12 @@ Only the last line of `signoff run signoff/pileguard.toml` counts: the libraries
 | `pileguard lib` | the cells study, then input capacitance at each written corner | `build/lib/pileguard_CORNER.lib`, `build/lib/pincap.csv` |
 | `pileguard stacks` | off stacks one to four deep of six device flavours at every gate vector, section and supply | `build/stacks/stacks.csv`, `node_order.csv`, `paths.csv`, `convergence.csv`, `misses.txt`, `report.txt`, three figures per section |
 | `pileguard convergence` | the cells study, then a fixed sample of states as single-instance decks at `gmin=1e-21 reltol=1e-6` | `build/cells/convergence.txt` |
+| `pileguard table` | every state of every configured cell at each section over a grid of supplies and temperatures, refined until every midpoint holds | `build/table/table.csv`, `midpoints.csv`, `report.txt`, `leak_CELL_SECTION.png` |
+| `pileguard leak CELL VECTOR --section S --supply V --temp C` | the table's leakage of one state at any point within its grid | printed |
 | `pileguard bench twin` | under `signoff run`, every state of the generated cells beside the kit's SPICE of the same cells, at the corner that signoff sets | `twin/twin.csv` in signoff's folder of the corner, and the figure `twin_worst` |
 | `pileguard diff BEFORE.toml AFTER.toml` | the stack matrix and the cells study under two configurations, and every quantity that moved | `build/diff/moved.csv`, `compared.csv`, `unpaired.csv`, `report.txt` |
 
-Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib`, `make stacks` and `make convergence`. Each study prints a line as each deck finishes. `--config FILE` lays a configuration over `configs/default.toml` and may be repeated. The diff takes its two configurations as arguments, and its exit status follows `diff`.
+Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib`, `make table`, `make stacks` and `make convergence`. Each study prints a line as each deck finishes. `--config FILE` lays a configuration over `configs/default.toml` and may be repeated. The diff takes its two configurations as arguments, and its exit status follows `diff`.
 
 | exit status | `cells`, `lib`, `convergence`, `stacks` | `diff` |
 |---|---|---|
@@ -57,6 +59,10 @@ A refusal prints one line on standard error and starts no deck. A configuration,
 | `deck.max_instances` | 60 | instances in one leakage deck, reference devices included; a cell's states always share a deck, so a cell with more states than fit is refused |
 | `deck.max_devices` | 588 | devices in one stack deck, under 2,500; a flavour's stacks always share a deck |
 | `pool.workers` | 2 | ngspice runs at once |
+| `table.max_rounds` | 8 | refinement rounds of the leakage table before a midpoint that still misses fails the study |
+| `table.max_lines` | 64 | supply and temperature lines that the grid of one section may reach |
+| `table.points_per_deck` | 60 | operating points in one table deck |
+| `playback.draws`, `playback.seed` | 16, 1 | points of playback drawn at random over the grid, and the seed of the draw |
 
 Every command checks the whole configuration before any deck runs, whichever study it runs. It plans the stack matrix and the cells study without running them, and checks each of `lib_corners` by name and against the sections, supplies and temperatures that the configuration runs. A configuration written for one study must therefore suit the other, so a file that narrows the supplies, sections or temperatures also sets `lib_corners` to the corners it still runs, or to none. Among the refusals are a stack or cell flavour that some section of the model library does not define, a flavour whose stacks exceed `deck.max_devices`, and a cell whose states exceed `deck.max_instances`. A refused key is named with the file that gave it and its value as the file gives it.
 
@@ -97,6 +103,21 @@ A study stopped by SIGINT or SIGTERM kills its workers together with their ngspi
 `build/cells/report.txt` gives Table 1 of every cell at every section, supply and temperature, and the current of every state at the operating points of `lib_corners`. The study fails when a Table 1 value of any cell and point is missing or stands twice. It also draws figure 3 of the paper for each cell and section, `xs_CELL_SECTION.png`, with the Xs of every vector grouped by the number of inputs at 1 and one series per supply and temperature, and the report names each figure. In a run of `pileguard cells` on the default configuration at commit d48e16c, the study took 49.5 s on an empty cache, 9.1 s of it drawing the 18 figures, and 9.8 s on a rerun from the cache, 8.4 s of it drawing. The Cells page of the user guide gives Table 1 of the six cells at tt, 1.80 V and 25 C beside the paper's, and the figure of nand4_1.
 
 A reference nfet has its drain at the supply and its source, gate and bulk at 0 V. A reference pfet has its source and n-well at the supply, its gate at the supply and its drain at 0 V, so its well current is part of its leakage, as it is in a cell. For the pfet_01v8_hvt of the hd _1 cells at tt and 1.80 V, the well current is 1509 fA at both 25 and 100 C. Of it, 1499 fA is gate-induced drain leakage (GIDL, BSIM4's `igidl`) and 10.0 fA is drain junction current (`ibd`), while the source draws 4.57 fA at 25 C and 5658 fA at 100 C. At a drain bias of 1.0 V the GIDL falls to 1.3 aA, and the well current of 10.0 fA at both temperatures is drain junction current. Neither part changes with temperature. The drain junction stays at 10.0 fA because the kit's subcircuit gives the drain no area or perimeter, and neither the kit's hd SPICE nor the decks of this bench give one. The same device with a drain and source area of 0.26 um² and perimeter of 2.52 um draws 0.66 fA from its drain junction at 25 C and 1687 fA at 100 C. These figures were printed by `.venv/bin/python -m pytest -s tests/test_reference_well.py`, whose deck `tests/cases/decks/reference_pfet_well.sp` steps the drain from 0 to 1.8 V in 0.1 V steps.
+
+## Leakage table
+
+`pileguard table` gives a leakage figure at any supply and temperature of the operating range. Its grid starts from every `nom_voltage` and `nom_temperature` of the shipped hd Liberty headers, read at run time (ten supplies from 1.28 to 1.95 V, and -40, 25 and 100 C), and the top of the temperature range, 125 C. Every state of every configured cell, and the reference devices, is simulated at every point of the grid in each section, in decks that the cells study also uses at its own points. ngspice solves each `op` afresh, so a state's value at a point is the same number in the table and in the cells study, and a Liberty value equals the table's value at its corner (`tests/test_table.py::test_cells_study_and_table_give_one_number`).
+
+The table is interpolated linearly in the natural log of the current, in supply and in temperature, within the grid cell that holds the point. A point outside the grid is refused. The grid is refined in rounds. Each round simulates the midpoint of every interval of each axis at every line of the other axis, the last interval included, and compares each state there with the table of the grid so far. The error is divided by the locked `[playback_fine]` bound, 5% of the table's value or 10 fA, whichever is larger. A midpoint at which any state misses becomes a grid line, and the next round begins. The study fails, naming its worst midpoints, when a round at `table.max_rounds` still misses or a grid would pass `table.max_lines`.
+
+| file in `build/table/` | content |
+|---|---|
+| `table.csv` | the long table, like `states.csv`, at every point of each section's final grid |
+| `midpoints.csv` | every midpoint comparison of every round, with both values, the error over its bound and the term that set the bound |
+| `report.txt` | each section's final grid and, per round and section, the comparisons, the misses and the worst midpoint |
+| `leak_CELL_SECTION.png` | leakage against temperature at every grid supply for the cell's highest and lowest state, with the playback points marked |
+
+`pileguard leak nand4_1 0111 --section tt --supply 1.5 --temp 30` prints the state's current and power, the grid cell that they came from and the configuration digest of the table. The user guide page `doc/table.rst` gives the grids, the rounds and the figures of a named run.
 
 ## Convergence sample of the cells
 
