@@ -154,9 +154,9 @@ def diff_study(arguments, outputs):
 
 
 def bench_command(arguments, outputs):
-    from . import twin
+    from . import playback, twin
 
-    return twin.run()
+    return {"twin": twin.run, "playback": playback.run}[arguments.bench]()
 
 
 # Each study owns these folders under build/; they are removed before it runs
@@ -176,7 +176,8 @@ HELP = {
     "stacks": "the stack matrix",
     "table": "every state of every cell over a grid of supplies and temperatures, refined until its midpoints hold",
     "diff": "the stack matrix and the cells study under two configurations, and every quantity that moved",
-    "bench": "a signoff command bench at the corner that signoff sets: twin, the generated cells beside the kit's",
+    "bench": "a signoff command bench at the corner that signoff sets: twin, the generated cells beside the kit's, "
+             "or playback, the leakage table against single-instance decks at points off its grid",
 }
 
 
@@ -210,7 +211,7 @@ def parser():
                                  help="exit 0 when nothing moved (same, the default) or when something moved (moved); "
                                       "an unpaired row fails either")
         elif name == "bench":
-            command.add_argument("bench", choices=["twin"], help="the bench to run")
+            command.add_argument("bench", choices=["twin", "playback"], help="the bench to run")
         else:
             command.add_argument("--config", action="append", default=[], metavar="FILE",
                                  help="configuration laid over configs/default.toml; may be given more than once")

@@ -35,12 +35,12 @@ def reference_sizes(cells):
     return sorted({(device.model, device.w, device.l) for cell in cells for device in cell.devices})
 
 
-def cell_instance(label, cell, vector, subckt=None):
-    levels = cell.levels(vector)
+def cell_instance(label, cell, vector, subckt=None, inputs=None):
+    inputs = inputs or {pin: "sup" if level else "0" for pin, level in cell.levels(vector).items()}
     nodes = []
     for port in cell.ports:
-        if port in levels:
-            nodes.append("sup" if levels[port] else "0")
+        if port in inputs:
+            nodes.append(inputs[port])
         elif port == cell.output:
             nodes.append(f"out_{label}")
         elif port in cellmod.POWER:

@@ -1,0 +1,296 @@
+# Playback of the leakage table at unseen points
+import csv
+import math
+import os
+import re
+import time
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+import pandas as pd
+
+from . import bench, decks, kit, ngspice, results, states
+from . import config as configmod
+from . import table as tablemod
+from .bounds import state_error, worst
+from .errors import ConfigError
+from .pool import StudyError, say
+
+NAME = "playback"
+# Each bound of configs/tolerances.toml and the figure that gives its worst comparison
+FIGURES = {"playback": "playback_worst", "playback_fine": "playback_fine_worst"}
+QUANTITIES = ("i_vpwr_a", "i_vpb_a", "i_vgnd_a", "i_vnb_a", "v_out_v")
+PIN_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+CELL_NAME = re.compile(r"[a-z0-9_]+")
+
+
+@dataclass(frozen=True)
+class Point:
+    temp: float
+    supply: float
+    kind: str
+
+
+@dataclass(frozen=True)
+class Compared:
+    bound: str
+    cell: str
+    vector: str
+    supply: float
+    temp: float
+    kind: str
+    simulated: float
+    tabled: float
+    ratio: float
+    term: str
+
+
+# Table
+
+def table_path(root=None):
+    return Path(root or configmod.project_root()) / "build" / tablemod.STUDY / tablemod.TABLE_FILE
+
+
+def load_table(path):
+    """{section: Table} of the written table and its header lines; a missing, garbled or incomplete table is refused."""
+    advice = "run pileguard table to write it"
+    try:
+        frame = results.read(path)
+    except FileNotFoundError:
+        raise ConfigError(f"the leakage table {path} is missing; {advice}") from None
+    except (ValueError, pd.errors.ParserError, UnicodeDecodeError) as error:
+        raise ConfigError(f"the leakage table {path} cannot be read ({error}); {advice} again") from None
+    for column in ("supply_v", "temp_c", "value"):
+        if not pd.api.types.is_numeric_dtype(frame[column]):
+            raise ConfigError(f"the leakage table {path} holds a {column} that is not a number; {advice} again")
+    try:
+        return tablemod.tables_of(frame), frame.attrs["header"]
+    except (ValueError, KeyError) as error:
+        raise ConfigError(f"the leakage table {path} is incomplete or garbled: {error}; {advice} again") from None
+
+
+def section_table(tables, section, path):
+    if section not in tables:
+        raise ConfigError(f"the leakage table {path} holds sections {', '.join(tables)}, not {section}; "
+                          "run pileguard table with that section")
+    return tables[section]
+
+
+def check_states(table, cells, path):
+    """Refuse a cell of the netlist that the table lacks, or holds without every state."""
+    for cell in cells:
+        missing = [vector for vector in cell.vectors() if (cell.name, vector) not in table.logs]
+        if missing:
+            held = "no state" if len(missing) == len(cell.vectors()) else f"no state {missing[0]}"
+            raise ConfigError(f"the {table.section} table in {path} holds {held} of {cell.name}; run pileguard table "
+                              "with every cell of the netlist")
+
+
+# Points
+
+def checked_points(found, grid):
+    """The playback points as Points, each a finite temperature and supply within the grid and the kit's range."""
+    limits = configmod.tolerances()["range"]
+    highest = kit.hd_supplies()["highest"]
+    points = []
+    for temp, supply, kind in found:
+        if not all(isinstance(value, float) and math.isfinite(value) for value in (temp, supply)):
+            raise ConfigError(f"playback point {temp!r} C, {supply!r} V is not a pair of finite numbers")
+        if not (limits["temp_min_c"] <= temp <= limits["temp_max_c"] and grid.temps[0] <= temp <= grid.temps[-1]):
+            raise ConfigError(f"playback point at {temp:g} C lies outside the grid or the range of the kit")
+        if not (0 < supply <= highest and grid.supplies[0] <= supply <= grid.supplies[-1]):
+            raise ConfigError(f"playback point at {supply:g} V lies outside the grid or the range of the kit")
+        if kind not in ("third", "drawn"):
+            raise ConfigError(f"playback point of kind {kind!r} is neither third nor drawn")
+        points.append(Point(temp, supply, kind))
+    if not points:
+        raise ConfigError("the grid gives no playback point")
+    return points
+
+
+# Deck
+
+def key(quantity, index, vector):
+    return f"{quantity}_p{index}_{vector}"
+
+
+def plan(cell, points, corner, section, init):
+    """The playback deck of one cell: one instance, stepped by temperature, then supply, then input state."""
+    if not CELL_NAME.fullmatch(cell.name) or not PIN_NAME.fullmatch(cell.full):
+        raise ConfigError(f"cell name {cell.full!r} is not a plain name")
+    for pin in cell.inputs:
+        if not PIN_NAME.fullmatch(pin):
+            raise ConfigError(f"input {pin!r} of {cell.name} is not a plain pin name")
+    sources = {pin: f"vin_{pin.lower()}" for pin in cell.inputs}
+    instance = states.cell_instance("c", cell, "-", inputs={pin: f"in_{pin.lower()}" for pin in cell.inputs})
+
+    # Step temperature outer, then supply, then every state
+    ordered = sorted(range(len(points)), key=lambda index: (points[index].temp, points[index].supply))
+    lines, blocks, temp = [], [], None
+    for index in ordered:
+        point = points[index]
+        if point.temp != temp:
+            temp = point.temp
+            lines += [f"* {temp:g} C", f"option temp={decks.number(temp)}"]
+        lines += [f"* p{index}: {point.supply:g} V, {point.kind} point", f"alter vsup dc={decks.number(point.supply)}"]
+
+        # Set every input again after each supply step, because an input at 1 sits at the supply
+        for vector in cell.vectors():
+            for pin, level in cell.levels(vector).items():
+                lines.append(f"alter {sources[pin]} dc={decks.number(point.supply) if level else '0'}")
+            lines.append("op")
+            probes = [(key(quantity, index, vector), expression) for quantity, expression in instance.probes.items()]
+            printing, printed = decks.block(f"p{index}_{vector}", probes)
+            lines += printing
+            blocks.append(printed)
+
+    legend = decks.legend([(point.temp, point.supply) for point in points])
+    text = decks.render(
+        NAME, corner=corner.name, section=section, cell=cell.full, legend=legend, header=corner.header,
+        netlist=corner.netlist, supply=decks.number(points[ordered[0]].supply),
+        inputs="\n".join(f"{sources[pin]} in_{pin.lower()} 0 dc 0" for pin in cell.inputs),
+        instance="\n".join(instance.lines), points="\n".join(lines))
+    return decks.Deck(f"{NAME}-{corner.name}-{cell.name}", text, decks.block_keys(tuple(blocks)), init, tuple(blocks))
+
+
+# Comparison
+
+def unsettled(cell, points, values):
+    """Every state at every point whose output lies away from its logic level, in words."""
+    found = []
+    for index, point in enumerate(points):
+        for vector in cell.vectors():
+            output = values[key("v_out_v", index, vector)]
+            level = cell.output_level(vector)
+            if not states.output_settled(output, level, point.supply):
+                found.append(f"{cell.name} state {vector} at {point.supply:g} V, {point.temp:g} C: output at "
+                             f"{output:.4g} V where the function gives {level}")
+    return found
+
+
+def compare(cell, points, values, table, limits):
+    """Each state's leakage (VPWR plus VPB) at each point against the table, under every bound of limits."""
+    compared = []
+    for index, point in enumerate(points):
+        for vector in cell.vectors():
+            simulated = values[key("i_vpwr_a", index, vector)] + values[key("i_vpb_a", index, vector)]
+            tabled = table.value(cell.name, vector, point.supply, point.temp)
+            for bound, limit in limits.items():
+                ratio, term = state_error(simulated, tabled, limit["relative"], limit["floor_a"])
+                compared.append(Compared(bound, cell.name, vector, point.supply, point.temp, point.kind, simulated,
+                                         tabled, ratio, term))
+    return compared
+
+
+def worst_of(compared, bound):
+    return worst([item for item in compared if item.bound == bound])
+
+
+def term_counts(compared, bound):
+    counts = Counter(item.term for item in compared if item.bound == bound)
+    return counts["relative"], counts["floor"]
+
+
+# Words
+
+def current_text(amperes):
+    for prefix, scale in (("mA", 1e-3), ("uA", 1e-6), ("nA", 1e-9), ("pA", 1e-12), ("fA", 1e-15)):
+        if abs(amperes) >= scale:
+            return f"{amperes / scale:.4g} {prefix}"
+    return f"{amperes / 1e-18:.4g} aA"
+
+
+def bound_text(limit):
+    return f"{limit['relative'] * 100:g}% or {current_text(limit['floor_a'])}"
+
+
+def term_text(term, limit):
+    return f"{limit['relative'] * 100:g}%" if term == "relative" else current_text(limit["floor_a"])
+
+
+def describe(item, limit):
+    return (f"{item.cell} {item.vector} at {item.supply:g} V, {item.temp:g} C ({item.kind} point): simulated "
+            f"{current_text(item.simulated)}, table {current_text(item.tabled)}, {item.ratio:.4g} of the bound, set by "
+            f"{term_text(item.term, limit)}")
+
+
+def write_table(compared, path):
+    rows = {}
+    for item in compared:
+        rows.setdefault((item.cell, item.vector, item.supply, item.temp, item.kind), []).append(item)
+    bounds = list(FIGURES)
+    with open(path, "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["cell", "vector", "supply_v", "temp_c", "kind", "simulated_a", "table_a"]
+                       + [f"{bound}_{column}" for bound in bounds for column in ("ratio", "term")])
+        for (cell, vector, supply, temp, kind), items in rows.items():
+            judged = {item.bound: item for item in items}
+            table.writerow([cell, vector, decks.number(supply), decks.number(temp), kind, f"{items[0].simulated:.10g}",
+                            f"{items[0].tabled:.10g}"]
+                           + [value for bound in bounds for value in (f"{judged[bound].ratio:.6g}", judged[bound].term)])
+
+
+# Bench
+
+def run(environment=None):
+    """Play back the table of the corner's section at unseen points and print both figures; returns the exit status."""
+    start = time.monotonic()
+    environment = os.environ if environment is None else environment
+    corner = bench.corner_from(environment, NAME)
+    section = bench.process_from(environment, NAME)
+    chosen = bench.netlist_cells(corner.netlist)
+    path = table_path()
+    tables, header = load_table(path)
+    table = section_table(tables, section, path)
+    check_states(table, chosen, path)
+    config = configmod.load()
+    tolerances = configmod.tolerances()
+    limits = {bound: tolerances[bound] for bound in FIGURES}
+    points = checked_points(tablemod.playback_points(table.grid, config.playback_draws, config.playback_seed),
+                            table.grid)
+    third = sum(point.kind == "third" for point in points)
+    say(f"playback: {len(chosen)} cells at {corner.name}, section {section}, table {path} "
+        f"({header[0] if header else 'no header line'})")
+    say(f"playback: grid of {table.grid.size()}, {len(points)} points ({third} one third through an interval, "
+        f"{len(points) - third} drawn with seed {config.playback_seed})")
+
+    # Run one deck per cell, one after another, each in its own folder
+    folder = corner.folder / NAME
+    folder.mkdir(parents=True, exist_ok=True)
+    compared, problems = [], []
+    for cell in chosen:
+        began = time.monotonic()
+        deck = plan(cell, points, corner, section, config.spiceinit())
+        try:
+            values = ngspice.run(deck.text, deck.expected, folder / cell.name, deck.init, deck.blocks)
+        except ngspice.RunError as error:
+            problems.append(f"{cell.name}: {error} (log in {folder / cell.name})")
+            say(f"playback: {cell.name}: deck failed")
+            continue
+        wrong = unsettled(cell, points, values)
+        if wrong:
+            problems += wrong
+            say(f"playback: {cell.name}: {len(wrong)} outputs away from their logic level")
+            continue
+        found = compare(cell, points, values, table, limits)
+        compared += found
+        judged = ", ".join(f"{worst_of(found, bound).ratio:.4g} of {bound_text(limit)} "
+                           f"(by {term_text(worst_of(found, bound).term, limit)})" for bound, limit in limits.items())
+        say(f"playback: {cell.name}: {len(cell.vectors())} states at {len(points)} points in "
+            f"{time.monotonic() - began:.1f} s, worst {judged}")
+    if problems:
+        raise StudyError(f"{len(problems)} playback failures:\n  " + "\n  ".join(problems))
+    write_table(compared, folder / "playback.csv")
+
+    # Count the deciding terms, name the worst comparison of each bound, then the figures
+    for bound, limit in limits.items():
+        relative, floor = term_counts(compared, bound)
+        say(f"playback: {bound_text(limit)} decided {relative} comparisons by {term_text('relative', limit)} and "
+            f"{floor} by {term_text('floor', limit)}")
+    for bound, limit in limits.items():
+        say(f"playback: worst under {bound_text(limit)}: {describe(worst_of(compared, bound), limit)}")
+    say(f"playback: {len(compared) // len(limits)} comparisons in {time.monotonic() - start:.1f} s")
+    for bound, figure in FIGURES.items():
+        say(f"{figure} = {worst_of(compared, bound).ratio:.6g}")
+    return 0

@@ -1,0 +1,347 @@
+# Playback bench
+import math
+import re
+
+import pytest
+
+from pileguard import bench, bounds, cells, cli, config, kit, ngspice, playback, results, states
+from pileguard import table as tablemod
+from pileguard.errors import ConfigError
+from pileguard.pool import Outcome
+
+SPEC = {"relative": 0.05, "floor_a": 1e-12}
+FINE = {"relative": 0.05, "floor_a": 1e-14}
+LIMITS = {"playback": SPEC, "playback_fine": FINE}
+# A grid of two lines each way, whose one third point sits at 1.75 V and 30 C
+SMALL_GRID = tablemod.Grid((1.7, 1.85), (25.0, 40.0))
+
+
+def environment_of(folder, names, section="tt", netlist_text=None):
+    """A header, netlist and folder as signoff sets them for a command bench, with the configuration's options."""
+    folder.mkdir(parents=True, exist_ok=True)
+    loaded = config.load()
+    header = folder / "header.spice"
+    header.write_text(f'* test corner\n.lib "{loaded.model_file}" {section}\n.option {loaded.options}\n'
+                      ".temp 25\n.param vdd=1.8\n")
+    views = folder / "cells"
+    cells.write_views(cells.load_cells(names), views, views)
+    netlist = folder / "cells.spice"
+    if netlist_text is None:
+        netlist_text = "".join(f'.include "{views}/{kit.full_name(name)}.sp"\n' for name in names)
+    netlist.write_text(netlist_text)
+    run = folder / "run"
+    run.mkdir(exist_ok=True)
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(run),
+            "SIGNOFF_CORNER": f"{section}_test", "SIGNOFF_PROCESS": section, "SIGNOFF_VDD": "1.8",
+            "SIGNOFF_TEMP": "25"}
+
+
+def write_table(root, names, grid=SMALL_GRID, section="tt", current=1e-13, skip=None):
+    """A long table of the table study over grid, every state of the cells drawing current, except the
+    (subject, vector, supply, temp) named by skip."""
+    rows = []
+    for cell in cells.load_cells(names):
+        for vector in cell.vectors():
+            for temp, supply in grid.points():
+                if (cell.name, vector, supply, temp) != skip:
+                    rows.append(results.row(tablemod.STUDY, cell.name, vector, section, supply, temp, "i_leak_a", current))
+    path = playback.table_path(root)
+    results.write(results.table(rows), path, ["made up for a refusal test"])
+    return path
+
+
+def values_of(cell, points, leakage):
+    """Deck values in which every state draws leakage from VPWR alone and settles its output."""
+    values = {}
+    for index, point in enumerate(points):
+        for vector in cell.vectors():
+            values[playback.key("i_vpwr_a", index, vector)] = leakage
+            values[playback.key("i_vpb_a", index, vector)] = 0.0
+            values[playback.key("v_out_v", index, vector)] = cell.output_level(vector) * point.supply
+    return values
+
+
+def test_bounds_are_the_locked_ones():
+    tolerances = config.tolerances()
+    print(f"playback {tolerances['playback']}, playback_fine {tolerances['playback_fine']}")
+    assert tolerances["playback"] == SPEC
+    assert tolerances["playback_fine"] == FINE
+
+
+# Bound terms
+
+@pytest.mark.parametrize("bound, simulated, tabled, inside, term", [
+    ("playback", 104.99e-12, 100e-12, True, "relative"),
+    ("playback", 105.01e-12, 100e-12, False, "relative"),
+    ("playback", 1.0999e-12, 100e-15, True, "floor"),
+    ("playback", 1.1001e-12, 100e-15, False, "floor"),
+    ("playback_fine", 1.04999e-12, 1e-12, True, "relative"),
+    ("playback_fine", 1.05001e-12, 1e-12, False, "relative"),
+    ("playback_fine", 109.99e-15, 100e-15, True, "floor"),
+    ("playback_fine", 110.01e-15, 100e-15, False, "floor"),
+])
+def test_bound_terms(bound, simulated, tabled, inside, term):
+    # A table flat at the tabled current, so that interpolation returns it at any point
+    cell = cells.load_cells(["inv_1"])[0]
+    grid = SMALL_GRID
+    table = tablemod.Table.from_values("tt", grid, {(cell.name, vector): {(supply, temp): tabled for temp, supply in
+                                                                           grid.points()} for vector in cell.vectors()})
+    points = [playback.Point(30.0, 1.75, "third")]
+    compared = playback.compare(cell, points, values_of(cell, points, simulated), table, LIMITS)
+    item = playback.worst_of(compared, bound)
+    print(f"{bound}: simulated {simulated:.6g} A against {item.tabled:.6g} A, {item.ratio:.5f} of the bound by {item.term}")
+    assert (item.ratio <= 1) == inside
+    assert item.term == term
+
+
+def test_leakage_is_vpwr_plus_vpb():
+    cell = cells.load_cells(["inv_1"])[0]
+    grid = SMALL_GRID
+    table = tablemod.Table.from_values("tt", grid, {(cell.name, vector): {(supply, temp): 3e-13 for temp, supply in
+                                                                          grid.points()} for vector in cell.vectors()})
+    points = [playback.Point(30.0, 1.75, "third")]
+    values = values_of(cell, points, 1e-13)
+    for vector in cell.vectors():
+        values[playback.key("i_vpb_a", 0, vector)] = 2e-13
+        values[playback.key("i_vgnd_a", 0, vector)] = 5e-13
+    compared = playback.compare(cell, points, values, table, LIMITS)
+    print(f"{len(compared)} comparisons, simulated {[item.simulated for item in compared]}")
+    assert all(item.simulated == pytest.approx(3e-13, rel=1e-12) and item.ratio < 1e-6 for item in compared)
+
+
+def test_zero_table_fails_the_fine_bound_only():
+    # Every state near 300 fA against a table of 1e-30 A, as a table of zeros would read
+    cell = cells.load_cells(["inv_1"])[0]
+    grid = SMALL_GRID
+    table = tablemod.Table.from_values("tt", grid, {(cell.name, vector): {(supply, temp): 1e-30 for temp, supply in
+                                                                          grid.points()} for vector in cell.vectors()})
+    points = [playback.Point(30.0, 1.75, "third")]
+    compared = playback.compare(cell, points, values_of(cell, points, 300e-15), table, LIMITS)
+    spec, fine = (playback.worst_of(compared, bound) for bound in LIMITS)
+    print(f"table of zeros: {spec.ratio:.3g} of 5% or 1 pA, {fine.ratio:.3g} of 5% or 10 fA")
+    assert spec.ratio <= 1 < fine.ratio
+
+
+# Worst pick and counts
+
+def item(bound, vector, ratio, term="floor"):
+    return playback.Compared(bound, "nand2_1", vector, 1.8, 25.0, "third", 1e-13, 1e-13, ratio, term)
+
+
+@pytest.mark.parametrize("ratios", [(0.2, 1.3), (1.3, 0.2)])
+def test_worst_in_both_orders(ratios):
+    compared = [item("playback", vector, ratio) for vector, ratio in zip(("01", "10"), ratios)]
+    # A greater ratio under the other bound must not be picked
+    compared.append(item("playback_fine", "11", 7.0))
+    found = playback.worst_of(compared, "playback")
+    print(f"ratios {ratios}: worst {found.vector} at {found.ratio}")
+    assert (found.ratio, found.vector) == (1.3, "01" if ratios[0] == 1.3 else "10")
+
+
+def test_worst_of_nothing_is_refused():
+    with pytest.raises(ValueError, match="nothing to judge"):
+        playback.worst_of([item("playback_fine", "00", 0.5)], "playback")
+
+
+def test_term_counts():
+    compared = [item("playback", "00", 0.1, "relative"), item("playback", "01", 0.1, "floor"),
+                item("playback", "10", 0.1, "floor"), item("playback_fine", "11", 0.1, "relative")]
+    print(playback.term_counts(compared, "playback"), playback.term_counts(compared, "playback_fine"))
+    assert playback.term_counts(compared, "playback") == (1, 2)
+    assert playback.term_counts(compared, "playback_fine") == (1, 0)
+
+
+def test_bound_in_words():
+    assert playback.bound_text(SPEC) == "5% or 1 pA"
+    assert playback.bound_text(FINE) == "5% or 10 fA"
+
+
+# Points and deck
+
+@pytest.mark.parametrize("found, message", [
+    ([(30.0, 1.75, "third"), (math.nan, 1.75, "drawn")], "finite"),
+    ([(41.0, 1.75, "drawn")], "outside the grid"),
+    ([(30.0, 1.9, "drawn")], "outside the grid"),
+    ([(30.0, 1.75, "midpoint")], "neither third nor drawn"),
+    ([], "no playback point"),
+])
+def test_points_refused(found, message):
+    with pytest.raises(ConfigError, match=message):
+        playback.checked_points(found, SMALL_GRID)
+
+
+def test_deck_holds_one_instance_stepped_by_alter(tmp_path):
+    environment = environment_of(tmp_path, ["nand2_1"])
+    corner = bench.corner_from(environment, "playback")
+    cell = cells.load_cells(["nand2_1"])[0]
+    points = [playback.Point(40.0, 1.8, "drawn"), playback.Point(30.0, 1.75, "third"), playback.Point(30.0, 1.8, "drawn")]
+    deck = playback.plan(cell, points, corner, "tt", ngspice.SPICEINIT)
+    text = deck.text
+    print(text[text.index(".control"):][:900])
+
+    # One instance, four supply-side sources and one source per input
+    assert len(re.findall(r"(?m)^x", text)) == 1
+    assert re.findall(r"(?m)^(vc_\w+) ", text) == ["vc_vpwr", "vc_vpb", "vc_vgnd", "vc_vnb"]
+    assert re.findall(r"(?m)^(vin_\w+) in_\w+ 0 dc 0$", text) == ["vin_a", "vin_b"]
+    assert f'.include "{corner.header}"' in text and f'.include "{corner.netlist}"' in text
+
+    # Temperature outer, then supply, then every state, each input set after each supply step
+    control = [line for line in text[text.index(".control"):].splitlines() if line.startswith(("option", "alter", "op"))]
+    steps = [line for line in control if not line.startswith("alter vin")]
+    assert steps[:2] == ["option temp=30", "alter vsup dc=1.75"]
+    assert steps[2:2 + 4] == ["op"] * 4
+    assert steps[6:8] == ["alter vsup dc=1.8", "op"]
+    assert steps.index("option temp=40") > steps.index("alter vsup dc=1.8")
+    assert control[2:4] == ["alter vin_a dc=0", "alter vin_b dc=0"]
+    assert control[-3:] == ["alter vin_a dc=1.8", "alter vin_b dc=1.8", "op"]
+    assert text.count("destroy all") == len(points) * 4
+    assert len(deck.blocks) == 12 and len(deck.expected) == 12 * 5
+
+
+def test_unsettled_output_is_found():
+    cell = cells.load_cells(["inv_1"])[0]
+    points = [playback.Point(30.0, 1.75, "third")]
+    values = values_of(cell, points, 1e-13)
+    values[playback.key("v_out_v", 0, "1")] = 0.2
+    found = playback.unsettled(cell, points, values)
+    print(found)
+    assert len(found) == 1 and "inv_1 state 1" in found[0]
+
+
+# Refusals through the command line
+
+@pytest.fixture
+def bench_environment(project_copy, tmp_path, monkeypatch):
+    def made(names, **keywords):
+        environment = environment_of(tmp_path / "corner", names, **keywords)
+        for name, value in environment.items():
+            monkeypatch.setenv(name, value)
+        return environment
+    return made
+
+
+def refused(capsys, message):
+    status = cli.main(["bench", "playback"])
+    error = capsys.readouterr().err
+    print(f"exit {status}: {error.strip()}")
+    assert status == 2
+    assert message in error
+    return error
+
+
+def test_missing_table_refused(bench_environment, capsys):
+    bench_environment(["inv_1"])
+    assert "run pileguard table" in refused(capsys, "is missing")
+
+
+@pytest.mark.parametrize("text", ["not, a, table\n1,2,3\n", "# header\n" + ",".join(results.COLUMNS) +
+                                  "\ntable,inv_1,0,tt,1.7,25,i_leak_a,many,current,-\n", ""])
+def test_garbled_table_refused(bench_environment, project_copy, capsys, text):
+    bench_environment(["inv_1"])
+    path = playback.table_path(project_copy)
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    assert "run pileguard table" in refused(capsys, str(path))
+
+
+def test_incomplete_table_refused(bench_environment, project_copy, capsys):
+    bench_environment(["inv_1"])
+    write_table(project_copy, ["inv_1"], skip=("inv_1", "1", 1.85, 40.0))
+    assert "run pileguard table" in refused(capsys, "lacks 1.85 V, 40 C")
+
+
+def test_section_the_table_lacks_refused(bench_environment, project_copy, capsys):
+    bench_environment(["inv_1"], section="ff")
+    write_table(project_copy, ["inv_1"])
+    refused(capsys, "holds sections tt, not ff")
+
+
+def test_cell_the_table_lacks_refused(bench_environment, project_copy, capsys):
+    bench_environment(["inv_1", "nand2_1"])
+    write_table(project_copy, ["inv_1"])
+    refused(capsys, "holds no state of nand2_1")
+
+
+def test_state_the_table_lacks_refused(bench_environment, project_copy, capsys, monkeypatch):
+    bench_environment(["inv_1"])
+    path = write_table(project_copy, ["inv_1"])
+    frame = results.read(path)
+    results.write(frame[frame.vector != "1"], path, ["made up for a refusal test"])
+    refused(capsys, "holds no state 1 of inv_1")
+
+
+def test_missing_process_refused(bench_environment, project_copy, capsys, monkeypatch):
+    bench_environment(["inv_1"])
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    write_table(project_copy, ["inv_1"])
+    refused(capsys, "$SIGNOFF_PROCESS is not set; the playback bench runs under signoff run")
+
+
+def test_outside_signoff_refused(monkeypatch, capsys):
+    for name in bench.ENVIRONMENT:
+        monkeypatch.delenv(name, raising=False)
+    refused(capsys, "$SIGNOFF_HEADER is not set; the playback bench runs under signoff run")
+
+
+def test_failed_deck_exits_non_zero(bench_environment, project_copy, tmp_path, capsys):
+    # inv_1 with its nfet on a model that no section defines, which ngspice refuses
+    cell = cells.load_cells(["inv_1"])[0]
+    broken = cells.subckt_text(cell).replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_nokit ")
+    assert broken != cells.subckt_text(cell)
+    bench_environment(["inv_1"], netlist_text=broken)
+    write_table(project_copy, ["inv_1"])
+    status = cli.main(["bench", "playback"])
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert status == 1
+    assert "inv_1: deck failed" in captured.out and "playback failures" in captured.err
+    assert not re.search(r"(?m)^playback_\w+ = ", captured.out)
+
+
+# Second simulation against a table built here
+
+def swapped_interpolate(grid, logs, supply, temp):
+    """table.interpolate with its supply and temperature fractions exchanged."""
+    i, along_supply = tablemod.interval(grid.supplies, supply, "supply")
+    j, along_temp = tablemod.interval(grid.temps, temp, "temperature")
+    along_supply, along_temp = along_temp, along_supply
+    low = (1 - along_temp) * logs[i][j] + along_temp * logs[i][j + 1]
+    high = (1 - along_temp) * logs[i + 1][j] + along_temp * logs[i + 1][j + 1]
+    return math.exp((1 - along_supply) * low + along_supply * high)
+
+
+def test_playback_at_a_grid_point_matches_the_table(tmp_path, monkeypatch):
+    loaded = config.load()
+    cell = cells.load_cells(["nand2_1"])[0]
+    grid = tablemod.Grid((1.8, 1.95), (25.0, 60.0, 100.0))
+
+    # Build the table from one table deck, as pileguard table builds it
+    planned = states.point_decks(loaded, [cell], "tt", grid.points(), name="table-test")
+    assert len(planned) == 1
+    *_, deck = planned[0]
+    values = ngspice.run(deck.text, deck.expected, tmp_path / "table", deck.init, deck.blocks)
+    frame = states.analyse(loaded, [cell], planned, [Outcome(deck, "test", values)], study=tablemod.STUDY)
+    table = tablemod.tables_of(frame)["tt"]
+    assert table.grid == grid
+
+    # Play back at the top supply line and an interior temperature line
+    environment = environment_of(tmp_path / "corner", ["nand2_1"])
+    corner = bench.corner_from(environment, "playback")
+    points = [playback.Point(60.0, 1.95, "third")]
+    deck = playback.plan(cell, points, corner, "tt", loaded.spiceinit())
+    played = ngspice.run(deck.text, deck.expected, tmp_path / "playback", deck.init, deck.blocks)
+    assert not playback.unsettled(cell, points, played)
+    compared = [item for item in playback.compare(cell, points, played, table, LIMITS) if item.bound == "playback_fine"]
+
+    for found in compared:
+        share = abs(found.simulated - found.tabled) / found.tabled
+        with monkeypatch.context() as patched:
+            patched.setattr(tablemod, "interpolate", swapped_interpolate)
+            swapped = table.value(cell.name, found.vector, found.supply, found.temp)
+        swapped_ratio, _ = bounds.state_error(found.simulated, swapped, FINE["relative"], FINE["floor_a"])
+        doubled_ratio, _ = bounds.state_error(found.simulated, 2 * found.tabled, FINE["relative"], FINE["floor_a"])
+        print(f"nand2_1 {found.vector} at 1.95 V, 60 C: playback {found.simulated * 1e15:.6g} fA, table "
+              f"{found.tabled * 1e15:.6g} fA, {share * 100:.4f}% apart; swapped axes read {swapped * 1e15:.6g} fA "
+              f"({swapped_ratio:.3g} of 5% or 10 fA), doubled {doubled_ratio:.3g}")
+        assert share <= 0.005
+        assert swapped_ratio > 1 and doubled_ratio > 1
