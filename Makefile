@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 # Run the package of this tree, also in a patched copy whose editable install points elsewhere
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv cells lib stacks convergence samples doc-figures diff-pairs test signoff clean
+.PHONY: all venv cells lib table stacks convergence samples doc-figures diff-pairs test signoff clean
 
 all: lib
 
@@ -21,6 +21,9 @@ cells: venv
 
 lib: venv
 	$(PY) -m pileguard lib
+
+table: venv
+	$(PY) -m pileguard table
 
 stacks: venv
 	$(PY) -m pileguard stacks
@@ -68,7 +71,7 @@ diff-pairs: venv
 test: venv
 	$(PY) -m pytest
 
-signoff: lib
+signoff: lib table
 	signoff run signoff/pileguard.toml
 
 clean:

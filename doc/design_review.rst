@@ -11,7 +11,7 @@ The design review of the bench found eight faults before any code was written, e
  3      two subcircuits of one name in the twin deck                   high      ``tests/test_twin.py``, the spec row ``acc_twin``
  4      the kit median cannot pass at the hot corners                  high      not built (kit comparison)
  5      one adder copy per vector needs about 60 GB                    high      not built (block estimate)
- 6      the 1 pA floor decides almost every playback comparison        medium    not built (playback)
+ 6      the 1 pA floor decides almost every playback comparison        medium    ``tests/test_playback.py``, the spec row ``acc_playback_fine``
  7      cold hvt stacks lie below the simulator's resolution           medium    ``tests/test_stacks.py``
  8      an operating point costs about 0.5 s                           medium    the run time printed by ``pileguard cells``
 =====  =============================================================  ========  ==========================================
@@ -68,7 +68,7 @@ Failing case: at tt_025C_1v28 every state lies below 1 pA, so playback at 5% or 
 
 Fix: playback is also held to 5% or 10 fA, and the report counts the comparisons that each term decided.
 
-Covered by: not built. Playback comes with the leakage table.
+Covered by: ``test_zero_table_fails_the_fine_bound_only`` in ``tests/test_playback.py`` plays back states of 300 fA against a table of 1e-30 A, which meets 5% or 1 pA and misses 5% or 10 fA. The spec row ``acc_playback_fine`` holds ``pileguard bench playback`` to the finer bound at every corner, and the bench prints how many comparisons each term of each bound decided. In the runs that the README's playback section names, the 1 pA floor decided 7042 of 7182 comparisons at tt and 6207 of 6210 at ss_100C_1v60.
 
 7. Resolution of cold hvt stacks
 --------------------------------

@@ -20,7 +20,6 @@ from .pool import StudyError, say
 NAME = "playback"
 # Each bound of configs/tolerances.toml and the figure that gives its worst comparison
 FIGURES = {"playback": "playback_worst", "playback_fine": "playback_fine_worst"}
-QUANTITIES = ("i_vpwr_a", "i_vpb_a", "i_vgnd_a", "i_vnb_a", "v_out_v")
 PIN_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 CELL_NAME = re.compile(r"[a-z0-9_]+")
 
@@ -59,14 +58,14 @@ def load_table(path):
         frame = results.read(path)
     except FileNotFoundError:
         raise ConfigError(f"the leakage table {path} is missing; {advice}") from None
-    except (ValueError, pd.errors.ParserError, UnicodeDecodeError) as error:
+    except ValueError as error:
         raise ConfigError(f"the leakage table {path} cannot be read ({error}); {advice} again") from None
     for column in ("supply_v", "temp_c", "value"):
         if not pd.api.types.is_numeric_dtype(frame[column]):
             raise ConfigError(f"the leakage table {path} holds a {column} that is not a number; {advice} again")
     try:
         return tablemod.tables_of(frame), frame.attrs["header"]
-    except (ValueError, KeyError) as error:
+    except ValueError as error:
         raise ConfigError(f"the leakage table {path} is incomplete or garbled: {error}; {advice} again") from None
 
 

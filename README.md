@@ -24,6 +24,7 @@ Only the last line of `signoff run signoff/pileguard.toml` counts: the libraries
 | `pileguard stacks` | off stacks one to four deep of six device flavours at every gate vector, section and supply | `build/stacks/stacks.csv`, `node_order.csv`, `paths.csv`, `convergence.csv`, `misses.txt`, `report.txt`, three figures per section |
 | `pileguard convergence` | the cells study, then a fixed sample of states as single-instance decks at `gmin=1e-21 reltol=1e-6` | `build/cells/convergence.txt` |
 | `pileguard bench twin` | under `signoff run`, every state of the generated cells beside the kit's SPICE of the same cells, at the corner that signoff sets | `twin/twin.csv` in signoff's folder of the corner, and the figure `twin_worst` |
+| `pileguard bench playback` | under `signoff run`, every state of the cells played back in single-instance decks at points off the grid of `build/table/table.csv`, against the table | `playback/playback.csv` in signoff's folder of the corner, and the figures `playback_worst` and `playback_fine_worst` |
 | `pileguard diff BEFORE.toml AFTER.toml` | the stack matrix and the cells study under two configurations, and every quantity that moved | `build/diff/moved.csv`, `compared.csv`, `unpaired.csv`, `report.txt` |
 
 Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib`, `make stacks` and `make convergence`. Each study prints a line as each deck finishes. `--config FILE` lays a configuration over `configs/default.toml` and may be repeated. The diff takes its two configurations as arguments, and its exit status follows `diff`.
@@ -159,6 +160,42 @@ The planted fault `tests/faults/nand4_long_l.patch` doubles the length of the na
 | ss_100C_1v60 | 3726 | 2827 | 6.36 |
 
 The longer device leaks 66% less at ff_100C_1v95 and more at the other three corners, and the fault is caught at three of the four.
+
+## Playback
+
+`pileguard bench playback` checks the leakage table that `pileguard table` writes against fresh simulations at points the table never saw. It is a signoff command bench with the inputs of the twin check, and it also reads the corner's model section from `$SIGNOFF_PROCESS`. It reads `build/table/table.csv` under the project's root, takes the table of that section, and plays back every state of every cell in `$SIGNOFF_NETLIST` at the points of `table.playback_points`. These are the point one third of the way through every grid interval, in supply and in temperature at once, and `playback.draws` points drawn over the grid with `playback.seed` (16 and 1 in `configs/default.toml`).
+
+The decks are built differently from the table's. Each cell has a deck of its own with one instance, zero-volt sources on its VPWR, VPB, VGND and VNB, and one voltage source per input. The control block steps the temperature, then the supply, then every input state by `alter` of the input sources, and runs `op` at each. Every input is set again after each supply step, because an input at 1 sits at the supply. The decks run one after another, each in its own folder under `playback/` in signoff's folder of the corner, and neither the cache nor `build/runs/` is used, because signoff runs the four corners at once.
+
+Each state's leakage (VPWR plus VPB) is compared with the table's value at the same point under two locked bounds of `configs/tolerances.toml`. Each figure is the greatest error over its bound, and its spec row holds it to at most 1 at every corner.
+
+| figure | bound | spec row |
+|---|---|---|
+| `playback_worst` | `[playback]`, 5% of the table's current or 1 pA, whichever is larger (the specification's bound) | `acc_playback` |
+| `playback_fine_worst` | `[playback_fine]`, 5% or 10 fA | `acc_playback_fine` |
+
+The 1 pA floor decides nearly every comparison, so a table of zeros would pass the specification's bound alone, and the finer bound is the one that judges the table. The bench prints a line as each deck finishes, with the cell's worst ratio under each bound and the term that set it. It then prints how many comparisons each term of each bound decided, the worst comparison of each bound, and last the two figures. `playback.csv` gives every comparison with the simulated and tabled currents and the ratio and deciding term under each bound.
+
+| exit status | meaning |
+|---|---|
+| 0 | every deck ran and both figures were printed |
+| 1 | a deck failed, or an output lay more than 10% of the supply from its logic level |
+| 2 | refused before any deck ran: a signoff input is missing or garbled, the table is missing, garbled or incomplete, the table lacks the section, or it lacks a cell of the netlist or one of its states |
+
+A refused table is named with the advice to run `pileguard table`, and `make signoff` and `.ci/run` write the table before signoff runs.
+
+The figures below come from `signoff sim signoff/pileguard.toml playback --corner CORNER`, one corner at a time, at commit 255945e, on the table that `pileguard table` wrote at commit e49598f (10 supplies by 14 temperatures at tt, by 16 at ff and by 12 at ss). Both tt corners play back the same tt table at the same points, so their figures are the same. Every corner met both rows.
+
+| corner | points | comparisons | `playback_worst` | decided by 5% and by 1 pA | `playback_fine_worst` | decided by 5% and by 10 fA | bench time |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 133 | 7182 | 0.454 | 140 and 7042 | 0.775 | 4172 and 3010 | 7.6 s |
+| tt_025C_1v28 | 133 | 7182 | 0.454 | 140 and 7042 | 0.775 | 4172 and 3010 | 7.7 s |
+| ff_100C_1v95 | 151 | 8154 | 0.454 | 1139 and 7015 | 0.918 | 5576 and 2578 | 7.8 s |
+| ss_100C_1v60 | 115 | 6210 | 0.408 | 3 and 6207 | 0.911 | 2912 and 3298 | 7.3 s |
+
+The worst comparisons under the finer bound were o211ai_1 at 1011 at tt (1.48 V, 56.25 C, 578.2 fA simulated against 601.6 fA in the table), nand4_1 at 1111 at ff (1.303 V, -2.08 C, 149.3 against 158.5 fA) and nor3_1 at 111 at ss (1.48 V, 104.2 C, 195.0 against 204.3 fA). All three lie one third through a grid interval.
+
+The planted fault `tests/faults/table_axes_swapped.patch` exchanges the supply and temperature fractions in the table's interpolation, and its `[[fault]]` expects `acc_playback_fine` to fail. In a patched copy of the tree with the same table, the same runs gave `playback_worst` of 6.93 at both tt corners, 6.67 at ff_100C_1v95 and 4.42 at ss_100C_1v60, and `playback_fine_worst` of 18.36, 17.79 and 19.72. Only the drawn points catch it. At a point one third through both intervals the two fractions agree to the ten digits that a deck writes, so the exchange reads the same value there. At ss the table's value at those 5346 comparisons moved by at most 1e-8 of itself, while 332 of the 864 comparisons at drawn points missed the finer bound.
 
 ## Checks and CI
 
