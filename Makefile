@@ -22,11 +22,11 @@ cells: venv
 lib: venv
 	$(PY) -m pileguard lib
 
-stacks: venv
-	$(PY) -m pileguard stacks
-
 table: venv
 	$(PY) -m pileguard table
+
+stacks: venv
+	$(PY) -m pileguard stacks
 
 convergence: venv
 	$(PY) -m pileguard convergence

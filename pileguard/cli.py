@@ -163,9 +163,9 @@ def diff_study(arguments, outputs):
 
 
 def bench_command(arguments, outputs):
-    from . import twin
+    from . import playback, twin
 
-    return twin.run()
+    return {"twin": twin.run, "playback": playback.run}[arguments.bench]()
 
 
 # Each study owns these folders under build/; they are removed before it runs
@@ -187,7 +187,8 @@ HELP = {
     "table": "every state of every cell over a grid of supplies and temperatures, refined until its midpoints hold",
     "diff": "the stack matrix and the cells study under two configurations, and every quantity that moved",
     "leak": "the leakage of one state at any supply and temperature of the table, interpolated",
-    "bench": "a signoff command bench at the corner that signoff sets: twin, the generated cells beside the kit's",
+    "bench": "a signoff command bench at the corner that signoff sets: twin, the generated cells beside the kit's, "
+             "or playback, the leakage table against single-instance decks at points off its grid",
 }
 
 
@@ -237,7 +238,7 @@ def parser():
             command.add_argument("--supply", required=True, type=finite, metavar="V", help="supply in volts")
             command.add_argument("--temp", required=True, type=finite, metavar="C", help="temperature in C")
         elif name == "bench":
-            command.add_argument("bench", choices=["twin"], help="the bench to run")
+            command.add_argument("bench", choices=["twin", "playback"], help="the bench to run")
         else:
             command.add_argument("--config", action="append", default=[], metavar="FILE",
                                  help="configuration laid over configs/default.toml; may be given more than once")
