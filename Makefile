@@ -35,14 +35,15 @@ convergence: venv
 samples: lib
 	cp build/lib/pileguard_*.lib lib/
 
-# Refresh the figures of doc/stacks.rst and doc/cells.rst from the last stack matrix and cells runs, whose
-# reports name them
+# Refresh the figures of doc/stacks.rst, doc/cells.rst and doc/table.rst from the last stack matrix, cells and
+# table runs, whose reports name them
 doc-figures:
 	test -f build/stacks/report.txt
 	test -f build/cells/xs_nand4_1_tt.png
+	test -f build/table/leak_nand4_1_tt.png
 	mkdir -p doc/figures
-	cp build/stacks/*.png build/cells/xs_nand4_1_tt.png doc/figures/
-	head -n 1 build/stacks/report.txt build/cells/report.txt
+	cp build/stacks/*.png build/cells/xs_nand4_1_tt.png build/table/leak_nand4_1_tt.png doc/figures/
+	head -n 1 build/stacks/report.txt build/cells/report.txt build/table/report.txt
 
 # The configuration pairs of doc/diff.rst, BEFORE:AFTER under configs/diff/
 DIFF_PAIRS := section_tt:section_ff temp_025C:temp_100C reltol_1e-4:reltol_1e-5 \
