@@ -63,6 +63,29 @@ def stack_run(session_cache):
     return quick, frame, orders, sample, outcomes
 
 
+def corner_environment(folder, names, section="tt", supply="1.8", temp="25", netlist_text=None):
+    """A header, netlist and folder as signoff sets them for a command bench, in folder, with the configuration's
+    options and the section as the process of the corner."""
+    from pileguard import cells, kit
+
+    folder.mkdir(parents=True, exist_ok=True)
+    loaded = config.load()
+    header = folder / "header.spice"
+    header.write_text(f'* test corner\n.lib "{loaded.model_file}" {section}\n.option {loaded.options}\n'
+                      f".temp {temp}\n.param vdd={supply}\n")
+    views = folder / "cells"
+    cells.write_views(cells.load_cells(names), views, views)
+    netlist = folder / "cells.spice"
+    if netlist_text is None:
+        netlist_text = "".join(f'.include "{views}/{kit.full_name(name)}.sp"\n' for name in names)
+    netlist.write_text(netlist_text)
+    run = folder / "run"
+    run.mkdir(exist_ok=True)
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(run),
+            "SIGNOFF_CORNER": f"{section}_test", "SIGNOFF_PROCESS": section, "SIGNOFF_VDD": supply,
+            "SIGNOFF_TEMP": temp}
+
+
 MODEL_LIBRARY = """* made-up model library
 .lib tt
 .include "tt.param"

@@ -4,36 +4,17 @@ import re
 
 import pytest
 
-from pileguard import bench, bounds, cells, cli, config, kit, ngspice, playback, results, states
+from pileguard import bench, bounds, cells, cli, config, ngspice, playback, results, states
 from pileguard import table as tablemod
 from pileguard.errors import ConfigError
 from pileguard.pool import Outcome
+from conftest import corner_environment
 
 SPEC = {"relative": 0.05, "floor_a": 1e-12}
 FINE = {"relative": 0.05, "floor_a": 1e-14}
 LIMITS = {"playback": SPEC, "playback_fine": FINE}
 # A grid of two lines each way, whose one third point sits at 1.75 V and 30 C
 SMALL_GRID = tablemod.Grid((1.7, 1.85), (25.0, 40.0))
-
-
-def environment_of(folder, names, section="tt", netlist_text=None):
-    """A header, netlist and folder as signoff sets them for a command bench, with the configuration's options."""
-    folder.mkdir(parents=True, exist_ok=True)
-    loaded = config.load()
-    header = folder / "header.spice"
-    header.write_text(f'* test corner\n.lib "{loaded.model_file}" {section}\n.option {loaded.options}\n'
-                      ".temp 25\n.param vdd=1.8\n")
-    views = folder / "cells"
-    cells.write_views(cells.load_cells(names), views, views)
-    netlist = folder / "cells.spice"
-    if netlist_text is None:
-        netlist_text = "".join(f'.include "{views}/{kit.full_name(name)}.sp"\n' for name in names)
-    netlist.write_text(netlist_text)
-    run = folder / "run"
-    run.mkdir(exist_ok=True)
-    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(run),
-            "SIGNOFF_CORNER": f"{section}_test", "SIGNOFF_PROCESS": section, "SIGNOFF_VDD": "1.8",
-            "SIGNOFF_TEMP": "25"}
 
 
 def write_table(root, names, grid=SMALL_GRID, section="tt", current=1e-13, skip=None):
@@ -171,7 +152,7 @@ def test_points_refused(found, message):
 
 
 def test_deck_holds_one_instance_stepped_by_alter(tmp_path):
-    environment = environment_of(tmp_path, ["nand2_1"])
+    environment = corner_environment(tmp_path, ["nand2_1"])
     corner = bench.corner_from(environment, "playback")
     cell = cells.load_cells(["nand2_1"])[0]
     points = [playback.Point(40.0, 1.8, "drawn"), playback.Point(30.0, 1.75, "third"), playback.Point(30.0, 1.8, "drawn")]
@@ -213,7 +194,7 @@ def test_unsettled_output_is_found():
 @pytest.fixture
 def bench_environment(project_copy, tmp_path, monkeypatch):
     def made(names, **keywords):
-        environment = environment_of(tmp_path / "corner", names, **keywords)
+        environment = corner_environment(tmp_path / "corner", names, **keywords)
         for name, value in environment.items():
             monkeypatch.setenv(name, value)
         return environment
@@ -325,7 +306,7 @@ def test_playback_at_a_grid_point_matches_the_table(tmp_path, monkeypatch):
     assert table.grid == grid
 
     # Play back at the top supply line and an interior temperature line
-    environment = environment_of(tmp_path / "corner", ["nand2_1"])
+    environment = corner_environment(tmp_path / "corner", ["nand2_1"])
     corner = bench.corner_from(environment, "playback")
     points = [playback.Point(60.0, 1.95, "third")]
     deck = playback.plan(cell, points, corner, "tt", loaded.spiceinit())

@@ -4,29 +4,12 @@ import re
 
 import pytest
 
-from pileguard import bounds, cells, cli, config, kit, ngspice, twin
+from pileguard import bounds, cells, cli, kit, ngspice, twin
+from conftest import corner_environment
 from pileguard.errors import ConfigError
 
 SIX = ["inv_1", "nand2_1", "nand4_1", "nor3_1", "a21oi_1", "o211ai_1"]
 RELATIVE, FLOOR = 0.05, 1e-14
-
-
-def corner_environment(folder, names, section="tt", supply="1.8", temp="25", netlist_text=None):
-    """A header, netlist and folder as signoff sets them for a command bench, in folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(f'* test corner\n.lib "{config.load().model_file}" {section}\n'
-                      f".option gmin=1e-18 reltol=1e-4\n.temp {temp}\n.param vdd={supply}\n")
-    views = folder / "cells"
-    cells.write_views(cells.load_cells(names), views, views)
-    netlist = folder / "cells.spice"
-    if netlist_text is None:
-        netlist_text = "".join(f'.include "{views}/{kit.full_name(name)}.sp"\n' for name in names)
-    netlist.write_text(netlist_text)
-    run = folder / "run"
-    run.mkdir(exist_ok=True)
-    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(run),
-            "SIGNOFF_CORNER": f"{section}_test", "SIGNOFF_VDD": supply, "SIGNOFF_TEMP": temp}
 
 
 def read_figure(text):
