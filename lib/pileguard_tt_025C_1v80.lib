@@ -1,4 +1,4 @@
-/* pileguard_tt_025C_1v80: written by pileguard lib from its own ngspice runs (configs/default.toml, configuration sha256 a5fbe94a2483b85cef3e45d4d6092e20075e6bd01e96368370bfa9ef201716e5).
+/* pileguard_tt_025C_1v80: written by pileguard lib from its own ngspice runs (configs/default.toml, configuration sha256 8efe63c954902d1466247cdfc8752c22cdc8a87e34af7fddef7eb759aca3a121).
    Do not edit; run make lib. */
 library ("pileguard_tt_025C_1v80") {
   technology ("cmos");

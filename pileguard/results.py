@@ -1,4 +1,5 @@
 # Long results table
+import functools
 import io
 import math
 from pathlib import Path
@@ -11,6 +12,7 @@ CLASSES = {"i": "current", "p": "power", "v": "voltage", "c": "capacitance"}
 RESOLVED, BELOW, UNJUDGED = "resolved", "below", "-"
 
 
+@functools.lru_cache(maxsize=None)
 def quantity_class(quantity):
     if quantity in ("xs", "s_n") or quantity.startswith(("xs_", "s_")):
         return "ratio"

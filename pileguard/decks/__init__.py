@@ -7,6 +7,8 @@ from importlib import resources
 
 # Expressions in one print command; a long control line is split
 PRINT_WIDTH = 40
+KEY = re.compile(r"[a-z][a-z0-9_]*")
+PROBE = re.compile(r"[^\s=\"';]+")
 
 
 @dataclass(frozen=True)
@@ -50,13 +52,13 @@ def block(name, probes):
 
     One print command of many expressions takes a small part of the time of a let and a print for each value.
     """
-    if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+    if not KEY.fullmatch(name):
         raise ValueError(f"block name {name!r} is not a plain lower-case name")
     probes = tuple(probes)
     for key, expression in probes:
-        if not re.fullmatch(r"[a-z][a-z0-9_]*", key):
+        if not KEY.fullmatch(key):
             raise ValueError(f"deck key {key!r} is not a plain lower-case name")
-        if not re.fullmatch(r"[^\s=\"';]+", expression):
+        if not PROBE.fullmatch(expression):
             raise ValueError(f"probe {expression!r} of {key} is not one word without '=' or a quote")
     lines = [f'echo "pg block {name}"']
     for start in range(0, len(probes), PRINT_WIDTH):
