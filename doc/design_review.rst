@@ -13,7 +13,7 @@ The design review of the bench found eight faults before any code was written, e
  5      one adder copy per vector needs about 60 GB                    high      not built (block estimate)
  6      the 1 pA floor decides almost every playback comparison        medium    ``tests/test_playback.py``, the spec row ``acc_playback_fine``
  7      cold hvt stacks lie below the simulator's resolution           medium    ``tests/test_stacks.py``
- 8      an operating point costs about 0.5 s                           medium    the run time printed by ``pileguard cells``
+ 8      an operating point costs about 0.5 s                           medium    the run times printed by ``pileguard cells`` and ``pileguard table``
 =====  =============================================================  ========  ==========================================
 
 1. Transient-op fallback
@@ -89,6 +89,8 @@ Fix: one deck carries every instance and operating point of a section, and the b
 Covered by: ``pileguard cells`` prints each deck's run time and the number of decks and operating points. In ``bash .ci/run`` on a fresh clone, ``make lib`` on an empty cache ran the three leakage decks of the default configuration (eight instances, 22 devices and six operating points each) in 7.4 to 8.3 s per deck, 16.2 s in all on two workers, and the rerun from the cache took 0.5 s.
 
 Most of the 0.5 s per ``op`` went to printing, not to the solver. In one-off runs whose decks are not kept, the tt deck of the six cells at ten supplies and 25 C took 13.2 s when each of its 2,740 values had a ``let`` and a ``print`` of its own, and 5.4 s when one ``print`` gave the 274 values of each operating point, against 4.4 s for loading the models. A deck of one nand4_1 stepped through 2,016 operating points took 70 s while ngspice kept the plot of every ``op``, and 4.6 s with ``destroy all`` after each. Every deck now prints each operating point with one ``print`` and drops its plot, and the states table of the cells study and the leakage table were the same to the last digit before and after the change.
+
+The starting grid of the leakage table interpolates badly, as the review found. In the run of ``pileguard table`` in ``bash .ci/run`` at commit ``2d38760``, the worst midpoint of the first round lay 12.0 to 12.5 times the bound of 5% or 10 fA from the table, and the table read 2.774 pA where ngspice gave 1.107 pA (o211ai_1 at 1011, tt, 1.56 V, 62.5 C). Refinement by that bound kept the ten supplies of the headers and, after four rounds, left 14 temperature lines at tt, 16 at ff and 12 at ss, with steps of 8.1 to 18.8 C above -7.5 C and of up to 32.5 C below it. The three sections took 161.3 s on two workers on an empty cache, and ``doc/table.rst`` gives the rounds.
 
 Second review
 -------------

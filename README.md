@@ -205,18 +205,18 @@ The 1 pA floor decides nearly every comparison, so a table of zeros would pass t
 
 A refused table is named with the advice to run `pileguard table`, and `make signoff` and `.ci/run` write the table before signoff runs.
 
-The figures below come from `signoff sim signoff/pileguard.toml playback --corner CORNER`, one corner at a time, at commit 5605c44, on the table that `pileguard table` wrote at commit e49598f (10 supplies by 14 temperatures at tt, by 16 at ff and by 12 at ss). Both tt corners play back the same tt table at the same points, so their figures are the same. Every corner met both rows.
+The figures below come from the signoff run of `bash .ci/run` on a fresh clone at commit 2d38760, on the table that its `pileguard table` wrote (10 supplies by 14 temperatures at tt, by 16 at ff and by 12 at ss). Both tt corners play back the same tt table at the same points, so their figures are the same. Every corner met both rows.
 
 | corner | points | comparisons | `playback_worst` | decided by 5% and by 1 pA | `playback_fine_worst` | decided by 5% and by 10 fA | time printed by the bench |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 133 | 7182 | 0.454 | 140 and 7042 | 0.775 | 4172 and 3010 | 8.6 s |
-| tt_025C_1v28 | 133 | 7182 | 0.454 | 140 and 7042 | 0.775 | 4172 and 3010 | 8.8 s |
-| ff_100C_1v95 | 151 | 8154 | 0.454 | 1139 and 7015 | 0.918 | 5576 and 2578 | 9.3 s |
-| ss_100C_1v60 | 115 | 6210 | 0.408 | 3 and 6207 | 0.911 | 2912 and 3298 | 7.9 s |
+| tt_025C_1v80 | 133 | 7182 | 0.454 | 140 and 7042 | 0.775 | 4172 and 3010 | 7.6 s |
+| tt_025C_1v28 | 133 | 7182 | 0.454 | 140 and 7042 | 0.775 | 4172 and 3010 | 6.5 s |
+| ff_100C_1v95 | 151 | 8154 | 0.454 | 1139 and 7015 | 0.918 | 5576 and 2578 | 7.6 s |
+| ss_100C_1v60 | 115 | 6210 | 0.408 | 3 and 6207 | 0.911 | 2912 and 3298 | 6.0 s |
 
 The worst comparisons under the finer bound were o211ai_1 at 1011 at tt (1.48 V, 56.25 C, 578.2 fA simulated against 601.6 fA in the table), nand4_1 at 1111 at ff (1.303 V, -2.08 C, 149.3 against 158.5 fA) and nor3_1 at 111 at ss (1.48 V, 104.2 C, 195.0 against 204.3 fA). All three lie one third through a grid interval.
 
-The planted fault `tests/faults/table_axes_swapped.patch` exchanges the supply and temperature fractions in the table's interpolation, and its `[[fault]]` expects `acc_playback_fine` to fail. In a patched copy of the tree with the same table, the same runs gave `playback_worst` of 6.93 at both tt corners, 6.67 at ff_100C_1v95 and 4.42 at ss_100C_1v60, and `playback_fine_worst` of 18.36, 17.79 and 19.72. Only the drawn points catch it. At a point one third through both intervals the two fractions agree to the ten digits that a deck writes, so the exchange reads the same value there. At ss the table's value at those 5346 comparisons moved by at most 1e-8 of itself, while 332 of the 864 comparisons at drawn points missed the finer bound.
+The planted fault `tests/faults/table_axes_swapped.patch` exchanges the supply and temperature fractions in the table's interpolation, and its `[[fault]]` expects `acc_playback_fine` to fail. In the fault run of the same signoff, `playback_worst` was 6.93 at both tt corners, 6.67 at ff_100C_1v95 and 4.42 at ss_100C_1v60, and `playback_fine_worst` 18.36, 17.79 and 19.72, each at a drawn point. Only the drawn points catch it. At a point one third through both intervals the two fractions agree to the ten digits that a deck writes, so the exchange reads the same value there. In a run of the bench on a patched scratch copy at commit 5605c44, the table's value at the 5346 comparisons of such points at ss moved by at most 1e-8 of itself, while 332 of the 864 comparisons at drawn points missed the finer bound.
 
 ## Checks and CI
 
