@@ -24,7 +24,7 @@ Between grid lines the table is linear in the natural log of the current, in sup
 
     ln I = (1 - s)(1 - t) ln I(i, j) + s (1 - t) ln I(i+1, j) + (1 - s) t ln I(i, j+1) + s t ln I(i+1, j+1)
 
-The top line of each axis closes its last interval, and a point outside the grid in either axis is refused. A current that rises exponentially with temperature is therefore reproduced exactly between two lines. The table refuses a state that lacks a grid point, holds one twice or draws a current at or below zero, because the log of the current needs a current above zero. Only the cell states are interpolated, and the reference devices stay in ``table.csv`` for the stacking factor at the grid points.
+The top line of each axis closes its last interval, and a point outside the grid in either axis is refused. A current that rises exponentially with temperature is therefore reproduced exactly between two lines. The table refuses a state that lacks a grid point, holds one twice or draws a current at or below zero, because the log of the current needs a current above zero. A written table is also refused when its rows cover other lines than the grid that its header names, so a table that lost a whole line is not read as a coarser one. Only the cell states are interpolated, and the reference devices stay in ``table.csv`` for the stacking factor at the grid points.
 
 ``pileguard leak`` prints the table's value at any point of the grid::
 
@@ -81,7 +81,8 @@ Run it as ``.venv/bin/pileguard table`` or ``make table``. It prints a line as e
  File                           Content
 =============================  ============================================================================
  ``table.csv``                  the long table, like ``states.csv``, at every point of each section's final
-                                grid, study ``table``
+                                grid, study ``table``, after a header line with the configuration digest
+                                and one naming the grid of each section
  ``midpoints.csv``              every midpoint comparison of every round, with the simulated and tabled
                                 currents, the error over the bound and the term that set it
  ``report.txt``                 each section's final grid, each round's comparisons, misses and worst

@@ -64,7 +64,7 @@ def load_table(path):
         if not pd.api.types.is_numeric_dtype(frame[column]):
             raise ConfigError(f"the leakage table {path} holds a {column} that is not a number; {advice} again")
     try:
-        return tablemod.tables_of(frame), frame.attrs["header"]
+        return tablemod.checked(tablemod.tables_of(frame), frame.attrs["header"]), frame.attrs["header"]
     except ValueError as error:
         raise ConfigError(f"the leakage table {path} is incomplete or garbled: {error}; {advice} again") from None
 

@@ -1,6 +1,7 @@
 # Leakage table over supply and temperature
 import bisect
 import math
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -13,6 +14,7 @@ from .pool import StudyError
 STUDY = "table"
 QUANTITY = "i_leak_a"
 TABLE_FILE = "table.csv"
+GRID_LINE = re.compile(r"grid ([A-Za-z0-9_]+): supplies ([^;]+); temperatures (.+)")
 
 
 # Grid
@@ -391,10 +393,46 @@ def playback_points(grid, draws, seed):
     return points
 
 
+def grid_lines(grids):
+    """Header lines that name the grid of each section, so that a table that lost a whole line is refused."""
+    return [f"grid {section}: supplies {' '.join(map(decks.number, grid.supplies))}; "
+            f"temperatures {' '.join(map(decks.number, grid.temps))}" for section, grid in grids.items()]
+
+
+def header_grids(header):
+    grids = {}
+    for line in header:
+        if not line.startswith("grid "):
+            continue
+        match = GRID_LINE.fullmatch(line)
+        if not match:
+            raise ValueError(f"the table's header holds a garbled grid line: {line!r}")
+        if match[1] in grids:
+            raise ValueError(f"the table's header names the grid of {match[1]} twice")
+        try:
+            grids[match[1]] = Grid(tuple(map(float, match[2].split())), tuple(map(float, match[3].split())))
+        except ValueError as error:
+            raise ValueError(f"the table's header holds a garbled grid line: {line!r} ({error})") from None
+    return grids
+
+
+def checked(tables, header):
+    """The tables, refused unless each section covers exactly the grid that the header names for it."""
+    grids = header_grids(header)
+    if set(grids) != set(tables):
+        raise ValueError(f"the table's header names the grids of {', '.join(grids) or 'no section'}, and the table "
+                         f"holds the sections {', '.join(tables)}")
+    for section, table in tables.items():
+        if table.grid != grids[section]:
+            raise ValueError(f"the {section} table covers {table.grid.size()}, and its header names "
+                             f"{grids[section].size()} of other lines")
+    return tables
+
+
 def read(path):
-    """{section: Table} of a written table, and its header lines; a missing or garbled table is refused."""
+    """{section: Table} of a written table, and its header lines; a missing, garbled or incomplete table is refused."""
     frame = results.read(path)
-    return tables_of(frame), frame.attrs["header"]
+    return checked(tables_of(frame), frame.attrs["header"]), frame.attrs["header"]
 
 
 def lookup(cell, vector, section, supply, temp, path=None):

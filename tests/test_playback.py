@@ -27,7 +27,7 @@ def write_table(root, names, grid=SMALL_GRID, section="tt", current=1e-13, skip=
                 if (cell.name, vector, supply, temp) != skip:
                     rows.append(results.row(tablemod.STUDY, cell.name, vector, section, supply, temp, "i_leak_a", current))
     path = playback.table_path(root)
-    results.write(results.table(rows), path, ["made up for a refusal test"])
+    results.write(results.table(rows), path, ["made up for a refusal test", *tablemod.grid_lines({section: grid})])
     return path
 
 
@@ -247,7 +247,7 @@ def test_state_the_table_lacks_refused(bench_environment, project_copy, capsys, 
     bench_environment(["inv_1"])
     path = write_table(project_copy, ["inv_1"])
     frame = results.read(path)
-    results.write(frame[frame.vector != "1"], path, ["made up for a refusal test"])
+    results.write(frame[frame.vector != "1"], path, frame.attrs["header"])
     refused(capsys, "holds no state 1 of inv_1")
 
 

@@ -233,7 +233,10 @@ def test_playback_points_lie_off_the_grid():
 
 # The leak command
 
-def write_small(path, header=("pileguard table, configuration default, sha256 " + "ab" * 32,)):
+STAMP = "pileguard table, configuration default, sha256 " + "ab" * 32
+
+
+def write_small(path, header=(STAMP, *table.grid_lines({"tt": SMALL}))):
     return results.write(results.table(long_rows()), path, header)
 
 
@@ -264,7 +267,7 @@ def test_lookup_refusals(tmp_path, cell, vector, section, supply, temp, message)
 def test_lookup_without_table_or_digest(tmp_path):
     with pytest.raises(config.ConfigError, match="run pileguard table first"):
         table.lookup("nand2_1", "00", "tt", 1.5, 20.0, tmp_path / "table.csv")
-    path = write_small(tmp_path / "bare.csv", header=("pileguard table",))
+    path = write_small(tmp_path / "bare.csv", header=("pileguard table", *table.grid_lines({"tt": SMALL})))
     with pytest.raises(config.ConfigError, match="names no configuration digest"):
         table.lookup("nand2_1", "00", "tt", 1.5, 20.0, path)
 
@@ -354,3 +357,26 @@ def test_leak_command(project_copy, capsys, arguments, status, printed):
     print(out + error)
     assert printed in (out if status == 0 else error)
     assert (project_copy / "build" / "table" / "table.csv").is_file()
+
+
+@pytest.mark.parametrize("lines, message", [
+    ((), "names the grids of no section"),
+    (("grid tt: supplies 1 1.5 2; temperatures 0 50 100 150",), "covers 3 supplies by 3 temperatures, and its header "
+                                                              "names 3 supplies by 4 temperatures"),
+    (("grid tt: supplies 1 1.5 2; temperatures 0 50 100", "grid ff: supplies 1 2; temperatures 0 50"),
+     "names the grids of tt, ff"),
+    (("grid tt: supplies 1 1.5 2 temperatures 0 50 100",), "garbled grid line"),
+    (("grid tt: supplies 1 x 2; temperatures 0 50 100",), "garbled grid line"),
+    (("grid tt: supplies 1 1.5 2; temperatures 0 50 100",) * 2, "names the grid of tt twice"),
+])
+def test_table_against_its_header_grid(tmp_path, lines, message):
+    path = write_small(tmp_path / "table.csv", header=(STAMP, *lines))
+    with pytest.raises(ValueError, match=message):
+        table.read(path)
+
+
+def test_table_that_lost_a_whole_line_refused(tmp_path):
+    rows = [row for row in long_rows() if row["temp_c"] != 50.0]
+    path = results.write(results.table(rows), tmp_path / "table.csv", (STAMP, *table.grid_lines({"tt": SMALL})))
+    with pytest.raises(ValueError, match="covers 3 supplies by 2 temperatures"):
+        table.read(path)

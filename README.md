@@ -113,7 +113,7 @@ The table is interpolated linearly in the natural log of the current, in supply 
 
 | file in `build/table/` | content |
 |---|---|
-| `table.csv` | the long table, like `states.csv`, at every point of each section's final grid |
+| `table.csv` | the long table, like `states.csv`, at every point of each section's final grid, after a line with the configuration digest and one line naming each section's grid |
 | `midpoints.csv` | every midpoint comparison of every round, with both values, the error over its bound and the term that set the bound |
 | `report.txt` | each section's final grid and, per round and section, the comparisons, the misses and the worst midpoint |
 | `leak_CELL_SECTION.png` | leakage against temperature at every grid supply for the cell's highest and lowest state, with the playback points marked |
