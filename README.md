@@ -31,7 +31,7 @@ Only the last line of `signoff run signoff/pileguard.toml` counts: the libraries
 
 Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib`, `make table`, `make stacks` and `make convergence`. Each study prints a line as each deck finishes. `--config FILE` lays a configuration over `configs/default.toml` and may be repeated. The diff takes its two configurations as arguments, and its exit status follows `diff`.
 
-| exit status | `cells`, `lib`, `convergence`, `stacks` | `diff` |
+| exit status | `cells`, `lib`, `convergence`, `stacks`, `table` | `diff` |
 |---|---|---|
 | 0 | every deck ran and every check the study owns passed | nothing moved and every row found one partner (with `--expect moved`, something moved) |
 | 1 | a deck failed, or a check of the finished run was missed | something moved or a row is unpaired |
@@ -81,7 +81,7 @@ Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two 
 
 A failed dynamic gmin stepping fails the run even where ngspice's true gmin stepping then completes. The whole stack matrix at ss and `reltol=1e-5` took that path at 25 C and 1.80 V before each device's body had a source of its own (the recorded log is `tests/cases/logs/stacks_ss_reltol_1e-5.out`), and the matrix of today converges there by dynamic gmin stepping. A route that accepted the recovered deck was tried and withdrawn, because its values did not agree with the one-flavour-a-deck run of the same options within the `[diff]` tolerances (`doc/diff.rst`).
 
-A study owns its folders under `build/` (`cells` and `verilog`, and `lib` for `pileguard lib`). It locks itself and each of these folders, through files in `build/.locks/`, before it removes anything. A second run of the same study in the same tree, or of a study that owns one of the same folders (`cells`, `lib` and `convergence` all own `build/cells`), is refused with exit status 2, and the message names the process that holds the lock. `pileguard bench` owns no folder under `build/` and takes no lock, because signoff runs it at several corners at once. Two studies may still need one deck at once, and each worker locks its run folder while its ngspice runs, so the worker that comes second waits and then runs the deck in the folder alone. The study removes its folders before it runs and writes into `build/.staging/STUDY/`, whose folders take their place only when the study ends without an error. After a failed run, or one refused for its configuration or command line, none of that study's outputs is left. A study whose own check is missed, such as a convergence point outside its bound, still writes its report, names the miss there, and exits 1. `states.csv`, `pincap.csv`, `report.txt` and each library record the SHA-256 of the configuration that made them: the resolved keys, the content of the model sections and the cell descriptions.
+A study owns its folders under `build/` (`cells` and `verilog`, `lib` for `pileguard lib`, `table` for `pileguard table`). It locks itself and each of these folders, through files in `build/.locks/`, before it removes anything. A second run of the same study in the same tree, or of a study that owns one of the same folders (`cells`, `lib` and `convergence` all own `build/cells`), is refused with exit status 2, and the message names the process that holds the lock. `pileguard bench` owns no folder under `build/` and takes no lock, because signoff runs it at several corners at once, and `pileguard leak` only reads `build/table/table.csv`, so it owns none either and exits 0 once it has printed the value or 2 when its input is refused. Two studies may still need one deck at once, and each worker locks its run folder while its ngspice runs, so the worker that comes second waits and then runs the deck in the folder alone. The study removes its folders before it runs and writes into `build/.staging/STUDY/`, whose folders take their place only when the study ends without an error. After a failed run, or one refused for its configuration or command line, none of that study's outputs is left. A study whose own check is missed, such as a convergence point outside its bound, still writes its report, names the miss there, and exits 1. `states.csv`, `pincap.csv`, `report.txt` and each library record the SHA-256 of the configuration that made them: the resolved keys, the content of the model sections and the cell descriptions.
 
 Results are cached in `build/cache/`, or in the folder that `PILEGUARD_CACHE` names. The key is the SHA-256 of the ngspice version line, the `.spiceinit` text and the deck text with the digest of every model file it includes, followed recursively through the named section. A changed model file, section, temperature, supply or option is therefore a miss. The cache folder must be writable before any deck runs. An entry is written under a temporary name and renamed. An entry that cannot be read, or holds anything but the deck text and finite numbers, stops the run with its file named, and so does an entry whose stored deck differs from the requested deck, or two different decks of one run under one key. A rerun with nothing changed is served wholly from the cache and writes byte-identical tables.
 
