@@ -6,11 +6,9 @@ import re
 import time
 from collections import Counter
 from dataclasses import dataclass
-from pathlib import Path
 
-import pandas as pd
 
-from . import bench, decks, kit, ngspice, results, states
+from . import bench, decks, kit, ngspice, states
 from . import config as configmod
 from . import table as tablemod
 from .bounds import state_error, worst
@@ -48,23 +46,16 @@ class Compared:
 # Table
 
 def table_path(root=None):
-    return Path(root or configmod.project_root()) / "build" / tablemod.STUDY / tablemod.TABLE_FILE
+    return tablemod.written_path(root)
 
 
 def load_table(path):
     """{section: Table} of the written table and its header lines; a missing, garbled or incomplete table is refused."""
     advice = "run pileguard table to write it"
     try:
-        frame = results.read(path)
+        return tablemod.read(path)
     except FileNotFoundError:
         raise ConfigError(f"the leakage table {path} is missing; {advice}") from None
-    except ValueError as error:
-        raise ConfigError(f"the leakage table {path} cannot be read ({error}); {advice} again") from None
-    for column in ("supply_v", "temp_c", "value"):
-        if not pd.api.types.is_numeric_dtype(frame[column]):
-            raise ConfigError(f"the leakage table {path} holds a {column} that is not a number; {advice} again")
-    try:
-        return tablemod.checked(tablemod.tables_of(frame), frame.attrs["header"]), frame.attrs["header"]
     except ValueError as error:
         raise ConfigError(f"the leakage table {path} is incomplete or garbled: {error}; {advice} again") from None
 

@@ -3,8 +3,10 @@ import bisect
 import math
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
+import pandas as pd
 
 from . import config as configmod
 from . import bounds, decks, kit, pool, results, states
@@ -429,18 +431,26 @@ def checked(tables, header):
     return tables
 
 
+def written_path(root=None):
+    """Where pileguard table writes its table."""
+    from .config import project_root
+
+    return Path(root or project_root()) / "build" / STUDY / TABLE_FILE
+
+
 def read(path):
     """{section: Table} of a written table, and its header lines; a missing, garbled or incomplete table is refused."""
     frame = results.read(path)
+    for column in ("supply_v", "temp_c", "value"):
+        if not pd.api.types.is_numeric_dtype(frame[column]):
+            raise ValueError(f"{path} holds a {column} that is not a number")
     return checked(tables_of(frame), frame.attrs["header"]), frame.attrs["header"]
 
 
 def lookup(cell, vector, section, supply, temp, path=None):
     """The text that pileguard leak prints: the interpolated current and power of one state, the grid cell that
     it came from and the configuration digest of the table."""
-    from .config import project_root
-
-    path = path or project_root() / "build" / STUDY / TABLE_FILE
+    path = path or written_path()
     if not path.is_file():
         raise ConfigError(f"no leakage table at {path}; run pileguard table first")
     tables, header = read(path)
