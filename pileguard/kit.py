@@ -4,11 +4,18 @@ import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
+from typing import TYPE_CHECKING
 
 from .errors import KitError
 
+# The diffusion reader imports the configuration, which imports this module
+if TYPE_CHECKING:
+    from .diffusion import Geometry
+
 LIBRARY = "sky130_fd_sc_hd"
 NOMINAL_HEADER = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+# Diffusion areas and perimeters of a device line, all four or none
+GEOMETRY = ("ad", "as", "pd", "ps")
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -80,6 +87,7 @@ class Device:
     model: str
     w: float
     l: float
+    geometry: "Geometry | None" = None
 
     @property
     def polarity(self):
@@ -105,6 +113,37 @@ def spice_number(text):
     return float(match[1]) * SI.get(match[2] or "", 1.0)
 
 
+def is_device(words):
+    """True when an instance line's last node names a transistor model."""
+    nodes = [word for word in words[1:] if "=" not in word]
+    return len(nodes) >= 2 and "fet" in nodes[-1]
+
+
+def parse_device(line, source="netlist"):
+    """A four-terminal transistor instance line, with its geometry when the line gives ad, as, pd and ps."""
+    from . import diffusion
+
+    words = line.split()
+    nodes = [word for word in words[1:] if "=" not in word]
+    params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    if len(nodes) != 5 or "w" not in params or "l" not in params:
+        raise ValueError(f"{source}: cannot read device line: {line}")
+    given = [key for key in GEOMETRY if key in params]
+    if given and len(given) != len(GEOMETRY):
+        raise ValueError(f"{source}: device line gives {' '.join(given)} but not all of ad, as, pd, ps: {line}")
+    try:
+        # Sizes in microns, the models' scaled unit
+        w = round(spice_number(params["w"]), 9)
+        l = round(spice_number(params["l"]), 9)
+        values = {key: diffusion.positive(spice_number(params[key]), key) for key in given}
+    except ValueError:
+        raise ValueError(f"{source}: cannot read device line: {line}") from None
+    geometry = None
+    if values:
+        geometry = diffusion.Geometry(diffusion.Side(values["ad"], values["pd"]), diffusion.Side(values["as"], values["ps"]))
+    return Device(words[0], *nodes[:4], nodes[4], w, l, geometry)
+
+
 def parse_subckts(text, source="netlist"):
     """Every .subckt of a SPICE text whose devices are four-terminal transistor instances."""
     lines = []
@@ -127,17 +166,10 @@ def parse_subckts(text, source="netlist"):
             found[current["name"]] = Subckt(current["name"], current["ports"], tuple(current["devices"]), tuple(current["others"]))
             current = None
         elif current is not None and keyword[0] in "xm":
-            nodes = [word for word in words[1:] if "=" not in word]
-            if len(nodes) < 2 or "fet" not in nodes[-1]:
+            if is_device(words):
+                current["devices"].append(parse_device(line, source))
+            else:
                 current["others"].append(line)
-                continue
-            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            if len(nodes) != 5 or "w" not in params or "l" not in params:
-                raise ValueError(f"{source}: cannot read device line: {line}")
-            # Sizes in microns, the models' scaled unit
-            w = round(spice_number(params["w"]), 9)
-            l = round(spice_number(params["l"]), 9)
-            current["devices"].append(Device(words[0], *nodes[:4], nodes[4], w, l))
     return found
 
 
