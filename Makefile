@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 # Run the package of this tree, also in a patched copy whose editable install points elsewhere
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv cells lib table stacks convergence samples doc-figures diff-pairs test signoff clean
+.PHONY: all venv extract cells lib table stacks convergence samples doc-figures diff-pairs test signoff clean
 
 all: lib
 
@@ -15,6 +15,10 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
+
+# Rewrite the committed diffusion tables under cells/ from the kit's layouts; magic's files stay in build/extract
+extract: venv
+	$(PY) -m pileguard extract
 
 cells: venv
 	$(PY) -m pileguard cells

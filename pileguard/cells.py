@@ -1,10 +1,10 @@
 # Cell descriptions, generated subcircuits and Verilog
 import itertools
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import kit
+from . import diffusion, kit
 from .config import ConfigError, project_root, read_toml
 
 POWER = ("VGND", "VNB", "VPB", "VPWR")
@@ -217,18 +217,19 @@ def description_path(root=None):
     return Path(root or project_root()) / "cells" / f"{kit.LIBRARY}.toml"
 
 
-def load_cells(names, root=None):
+def load_cells(names, root=None, geometry=True):
+    """The described cells, each device with its extracted diffusion unless geometry is False."""
     path = description_path(root)
     table = read_toml(path)
     cells = []
     for name in names:
         if name not in table:
             raise CellError(f"cell {name!r} is not described in {path}")
-        cells.append(make_cell(name, table[name], str(path)))
+        cells.append(make_cell(name, table[name], str(path), geometry, root))
     return cells
 
 
-def make_cell(name, entry, source="cell description"):
+def make_cell(name, entry, source="cell description", geometry=True, root=None):
     unknown = set(entry) - CELL_KEYS
     if unknown:
         raise CellError(f"{source}: cell {name} has unknown key {sorted(unknown)[0]!r}")
@@ -250,6 +251,8 @@ def make_cell(name, entry, source="cell description"):
     if extra:
         raise CellError(f"{source}: the kit's {reference.name} has pins {sorted(extra)} that the networks leave out")
     devices = build_devices(name, pull_down, pull_up, output, reference)
+    if geometry:
+        devices = with_geometry(name, devices, diffusion.cell_geometry(root))
     cell = Cell(name, reference.name, entry["function"], inputs, output, reference.ports, pull_down, pull_up, devices)
     check_function(cell)
     return cell
@@ -288,6 +291,19 @@ def build_devices(name, pull_down, pull_up, output, reference):
     place(pull_down, output, "VGND", "n")
     place(pull_up, output, "VPWR", "p")
     return tuple(devices)
+
+
+def with_geometry(name, devices, table):
+    """The devices with the extracted geometry of the table; a cell the table lacks keeps none."""
+    given = {device for cell, device in table if cell == name}
+    if not given:
+        return devices
+    names = {device.name for device in devices}
+    if given != names:
+        stale = sorted(given ^ names)[0]
+        raise CellError(f"the diffusion table of {name} and its description disagree on device {stale}; "
+                        f"run pileguard extract again")
+    return tuple(replace(device, geometry=table[(name, device.name)]) for device in devices)
 
 
 def check_function(cell):
@@ -355,12 +371,18 @@ def device_graph(subckt):
     return graph
 
 
+def same_label(first, second):
+    return first["label"] == second["label"]
+
+
+def same_roles(first, second):
+    return first["roles"] == second["roles"]
+
+
 def matches_kit(subckt, reference):
     """True when two subcircuits are the same transistors on the same nets, by kind, W, L and connectivity."""
     import networkx as nx
 
     if subckt.others or reference.others or set(subckt.ports) != set(reference.ports):
         return False
-    return nx.is_isomorphic(device_graph(subckt), device_graph(reference),
-                            node_match=lambda a, b: a["label"] == b["label"],
-                            edge_match=lambda a, b: a["roles"] == b["roles"])
+    return nx.is_isomorphic(device_graph(subckt), device_graph(reference), node_match=same_label, edge_match=same_roles)

@@ -162,6 +162,13 @@ def diff_study(arguments, outputs):
     return diff.command(arguments.before, arguments.after, studies, arguments.expect, outputs)
 
 
+def extract_command(arguments, outputs):
+    from . import extract
+
+    extract.run(outputs.folder("extract"))
+    return 0
+
+
 def bench_command(arguments, outputs):
     from . import playback, twin
 
@@ -177,6 +184,7 @@ STUDIES = {
     "table": (table_study, ("table",)),
     "diff": (diff_study, ("diff",)),
     "bench": (bench_command, ()),
+    "extract": (extract_command, ("extract",)),
     "leak": (leak_command, ()),
 }
 HELP = {
@@ -186,6 +194,8 @@ HELP = {
     "stacks": "the stack matrix",
     "table": "every state of every cell over a grid of supplies and temperatures, refined until its midpoints hold",
     "diff": "the stack matrix and the cells study under two configurations, and every quantity that moved",
+    "extract": "the diffusion geometry of every described cell and stack device, extracted with magic from the kit's "
+               "layouts into cells/sky130_fd_sc_hd_diffusion.csv and cells/sky130_fd_pr_diffusion.csv",
     "leak": "the leakage of one state at any supply and temperature of the table, interpolated",
     "bench": "a signoff command bench at the corner that signoff sets: twin, the generated cells beside the kit's, "
              "or playback, the leakage table against single-instance decks at points off its grid",
@@ -239,7 +249,8 @@ def parser():
             command.add_argument("--temp", required=True, type=finite, metavar="C", help="temperature in C")
         elif name == "bench":
             command.add_argument("bench", choices=["twin", "playback"], help="the bench to run")
-        else:
+        elif name != "extract":
+            # The extraction reads the cell descriptions and the stack flavours, never a configuration
             command.add_argument("--config", action="append", default=[], metavar="FILE",
                                  help="configuration laid over configs/default.toml; may be given more than once")
     return top
