@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import pandas as pd
 
 from . import config as configmod
-from . import convergence, decks, pool, results
+from . import convergence, decks, diffusion, pool, results
 from .devices import FLAVOURS
 from .errors import ConfigError
 from .modelfile import undefined
@@ -96,7 +96,14 @@ def stack_instance(label, stack, vector):
         # Device k + 1 spans nodes k and k + 1, its drain on the supply side in an nfet stack
         drain, source = (nodes[k], nodes[k + 1]) if flavour.polarity == "n" else (nodes[k + 1], nodes[k])
         gate = "sup" if level == "1" else "0"
-        lines.append(f"x{label}m{k + 1} {drain} {gate} {source} {body}{k + 1} {flavour.model} w={flavour.w:g} l={flavour.l:g}")
+
+        # Take contacted diffusion at the stack's two ends and shared diffusion on every internal node
+        upper = "end" if k == 0 else "internal"
+        lower = "end" if k == depth - 1 else "internal"
+        places = (upper, lower) if flavour.polarity == "n" else (lower, upper)
+        geometry = diffusion.device_geometry(flavour.name, flavour.w, flavour.l, *places)
+        lines.append(f"x{label}m{k + 1} {drain} {gate} {source} {body}{k + 1} {flavour.model} w={flavour.w:g} l={flavour.l:g} "
+                     f"{geometry.words()}")
     probes = {quantity: f"i(v{label}_{name})" for quantity, (name, _, _) in sources.items()}
     for k in range(1, depth):
         probes[f"v_node{k}_v"] = f"v({label}_n{k})"
