@@ -205,9 +205,14 @@ def extract(names, folder, drawn=()):
     folder.mkdir(parents=True, exist_ok=True)
     for name in names:
         copy_layout(name, folder)
+
+    # Remove the netlists of an earlier run, so that one magic fails to write is never read
+    for stem in [*names, *(device.cell for device in drawn)]:
+        (folder / f"{stem}.spice").unlink(missing_ok=True)
     start = time.monotonic()
     run_magic(names, drawn, folder)
-    say(f"extract: magic read {len(names)} layouts and drew {len(drawn)} devices in {time.monotonic() - start:.1f} s")
+    drew = f" and drew {len(drawn)} devices" if drawn else ""
+    say(f"extract: magic read {len(names)} layouts{drew} in {time.monotonic() - start:.1f} s")
     cells = {name: read_cell(name, folder) for name in names}
     sides = {device: read_drawn(device, folder) for device in drawn}
     return cells, sides

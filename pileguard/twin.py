@@ -1,4 +1,4 @@
-# Twin check against the kit's cell SPICE
+# Twin check against magic's netlists of the kit's layouts
 import csv
 import os
 import time
@@ -6,7 +6,8 @@ from dataclasses import dataclass
 
 from . import bench
 from . import config as configmod
-from . import decks, kit, ngspice
+from . import cells as cellmod
+from . import decks, extract, kit, ngspice
 from .bench import ENVIRONMENT, netlist_cells
 from .bounds import state_error, worst
 from .errors import ConfigError
@@ -15,6 +16,7 @@ from .states import cell_instance
 
 PREFIX = "kit_"
 NAME = "twin"
+LAYOUTS = "layouts"
 FIGURE = "twin_worst"
 
 
@@ -36,24 +38,33 @@ def corner_from(environment):
 
 # Deck
 
-def renamed_kit_cell(cell):
-    """The kit's .subckt text of a cell under the kit_ prefix, checked to hold that one subcircuit."""
-    lines = kit.kit_cell_text(cell.name).splitlines()
+def renamed_kit_cell(cell, extracted):
+    """magic's netlist of the kit's layout of a cell under the kit_ prefix, its ports in the kit's order, checked to
+    hold the kit's devices by kind, W, L and connectivity."""
+    subckt = extracted.subckt
+    if not cellmod.matches_kit(subckt, kit.kit_cell(cell.name)):
+        raise ConfigError(f"magic's netlist of the kit's layout of {cell.full} does not hold the kit's devices")
+    lines = [line for line in extracted.text.splitlines() if line.split() and not line.startswith("*")]
     head = lines[0].split()
-    if head[:2] != [".subckt", cell.full]:
-        raise ConfigError(f"the kit's text of {cell.full} does not start with its .subckt line")
-    lines[0] = " ".join([head[0], PREFIX + cell.full, *head[2:]])
-    ends = lines[-1].split()
-    if ends[0].lower() != ".ends":
-        raise ConfigError(f"the kit's text of {cell.full} does not end with .ends")
-    lines[-1] = ".ends" if len(ends) == 1 else f".ends {PREFIX}{ends[1]}"
-    text = "\n".join(lines) + "\n"
+    if head[:2] != [".subckt", cell.full] or lines[-1].split()[0].lower() != ".ends":
+        raise ConfigError(f"magic's netlist of {cell.full} is not its .subckt alone")
 
-    # Check the renamed text against the kit's own devices
+    # Write the kit's port order, because each instance gives its nets in that order
+    lines[0] = " ".join([head[0], PREFIX + cell.full, *cell.ports])
+    lines[-1] = f".ends {PREFIX}{cell.full}"
+    text = "\n".join([f"* {PREFIX}{cell.full}: magic's netlist of the kit's layout", *lines]) + "\n"
+
+    # Check the renamed text against the extracted devices
     parsed = kit.parse_subckts(text, f"renamed {cell.full}")
-    if list(parsed) != [PREFIX + cell.full] or parsed[PREFIX + cell.full].devices != kit.kit_cell(cell.name).devices:
-        raise ConfigError(f"renaming the kit's {cell.full} changed more than its name")
+    if list(parsed) != [PREFIX + cell.full] or parsed[PREFIX + cell.full].devices != subckt.devices:
+        raise ConfigError(f"renaming magic's {cell.full} changed more than its name and port order")
     return text
+
+
+def kit_cells(cells, folder):
+    """The renamed magic netlists of the cells' layouts, extracted in one magic run in folder."""
+    extracted, _ = extract.extract([cell.name for cell in cells], folder)
+    return "".join(renamed_kit_cell(cell, extracted[cell.name]) for cell in cells)
 
 
 def plan(cells, corner, init):
@@ -67,7 +78,7 @@ def plan(cells, corner, init):
     control, blocks = decks.control(points, instances)
     text = decks.render(
         "twin", corner=corner.name, legend=decks.legend(points), header=corner.header, netlist=corner.netlist,
-        kit_cells="".join(renamed_kit_cell(cell) for cell in cells), supply=decks.number(corner.supply),
+        kit_cells=kit_cells(cells, corner.folder / NAME / LAYOUTS), supply=decks.number(corner.supply),
         instances="\n".join("\n".join(instance.lines) for instance in instances) + "\n",
         points="\n".join(control))
     return states, decks.Deck(f"twin-{corner.name}", text, decks.block_keys(blocks), init, blocks)

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from pileguard import bounds, cells, cli, kit, ngspice, twin
+from pileguard import bounds, cells, cli, extract, kit, ngspice, twin
 from conftest import corner_environment
 from pileguard.errors import ConfigError
 
@@ -66,16 +66,34 @@ def test_worst_refuses_nothing():
         bounds.worst([])
 
 
-# Renaming
+# Kit side
+
+@pytest.fixture(scope="module")
+def layouts(tmp_path_factory):
+    # Extract the six layouts once, in one magic run
+    found, _ = extract.extract(SIX, tmp_path_factory.mktemp("layouts"))
+    return found
+
 
 @pytest.mark.parametrize("name", SIX)
-def test_kit_cell_renamed(name):
+def test_kit_cell_renamed(layouts, name):
     cell = cells.load_cells([name])[0]
-    text = twin.renamed_kit_cell(cell)
+    text = twin.renamed_kit_cell(cell, layouts[name])
     parsed = kit.parse_subckts(text)
+    renamed = parsed[f"kit_{cell.full}"]
     assert list(parsed) == [f"kit_{cell.full}"]
-    assert parsed[f"kit_{cell.full}"].devices == kit.kit_cell(name).devices
+    assert renamed.ports == cell.ports
+    assert cells.matches_kit(renamed, kit.kit_cell(name))
+    assert all(device.geometry is not None for device in renamed.devices)
     assert not re.search(rf"(?m)^\.subckt {kit.LIBRARY}__", text)
+
+
+def test_layout_netlist_unlike_the_kit_is_refused(layouts):
+    cell = cells.load_cells(["nand2_1"])[0]
+    text = layouts["nand2_1"].text.replace("w=0.65 l=0.15", "w=0.65 l=0.3", 1)
+    changed = extract.Extracted("nand2_1", text, kit.parse_subckts(text)[cell.full])
+    with pytest.raises(ConfigError, match="does not hold the kit's devices"):
+        twin.renamed_kit_cell(cell, changed)
 
 
 def test_deck_renames_every_kit_subcircuit_and_gives_each_instance_its_nets(tmp_path):
@@ -136,6 +154,22 @@ def test_doubled_length_fails_the_bound(tmp_path, capsys):
     print(printed)
     assert read_figure(printed) > 1
     assert re.search(r"nand4_1\s+worst 0111", printed)
+
+
+def test_swapped_pfet_diffusion_fails_the_bound(tmp_path, capsys):
+    # The nand4_1 pfet on A with its drain and source geometry swapped, at the slow hot corner
+    cell = cells.load_cells(["nand4_1"])[0]
+    text = cells.subckt_text(cell)
+    swapped = text.replace("XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.165 as=0.3 pd=1.33 ps=2.6",
+                           "XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.3 as=0.165 pd=2.6 ps=1.33")
+    assert swapped != text
+    environment = corner_environment(tmp_path, ["nand4_1"], section="ss", supply="1.6", temp="100",
+                                     netlist_text=swapped)
+    assert twin.run(environment) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert read_figure(printed) > 1
+    assert re.search(r"nand4_1\s+worst 1111", printed)
 
 
 def test_failed_run_exits_non_zero(tmp_path, monkeypatch, capsys):
