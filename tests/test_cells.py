@@ -91,3 +91,31 @@ def test_nand2_when():
     assert cell.inputs == ("A", "B")
     assert cell.vectors() == ["00", "01", "10", "11"]
     assert [cell.when(vector) for vector in cell.vectors()] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+
+
+# Diffusion geometry
+
+def test_generated_lines_carry_the_extracted_geometry():
+    cell = cells.load_cells(["nand4_1"])[0]
+    text = cells.subckt_text(cell)
+    assert "XN0 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.195 as=0.10725 pd=1.9 ps=0.98\n" in text
+    assert "XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.165 as=0.3 pd=1.33 ps=2.6\n" in text
+    parsed = kit.parse_subckts(text)[cell.full]
+    assert [device.geometry for device in parsed.devices] == [device.geometry for device in cell.devices]
+
+
+def test_device_without_geometry_is_refused():
+    cell = cells.load_cells(["nand2_1"], geometry=False)[0]
+    with pytest.raises(CellError, match="device XN0 has no diffusion geometry; run pileguard extract"):
+        cells.subckt_text(cell)
+
+
+@pytest.mark.parametrize("words, message", [
+    ("ad=0.169 as=0.169 pd=1.82", "gives ad as pd but not all"),
+    ("ad=0.169 as=0.169 pd=1.82 ps=0", "cannot read device line"),
+    ("ad=0.169 as=0.169 pd=1.82 ps=1.8.2", "cannot read device line"),
+])
+def test_partial_or_garbled_geometry_is_refused(words, message):
+    text = f".subckt one A VGND VNB Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 {words}\n.ends\n"
+    with pytest.raises(ValueError, match=message):
+        kit.parse_subckts(text)

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from conftest import ROOT, STACKS_QUICK, at_nominal, close
-from pileguard import cli, config, decks, pending, pool, stacks, states
+from pileguard import cli, config, decks, diffusion, kit, pending, pool, stacks, states
 from pileguard.devices import FLAVOURS
 from pileguard.errors import ConfigError
 
@@ -132,8 +132,8 @@ def test_nfet_stack_wiring():
     lines = [line for line in instance.lines if not line.startswith("*")]
     assert lines == ["vs0_drn sup s0_d dc 0", "vs0_src s0_s 0 dc 0", "vs0_blk s0_b 0 dc 0",
                      "vs0_blk1 s0_b1 s0_b dc 0", "vs0_blk2 s0_b2 s0_b dc 0",
-                     "xs0m1 s0_d 0 s0_n1 s0_b1 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
-                     "xs0m2 s0_n1 sup s0_s s0_b2 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"]
+                     "xs0m1 s0_d 0 s0_n1 s0_b1 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.08775 pd=1.88 ps=0.92",
+                     "xs0m2 s0_n1 sup s0_s s0_b2 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.08775 as=0.1885 pd=0.92 ps=1.88"]
     assert instance.probes["i_bulk2_a"] == "i(vs0_blk2)" and instance.probes["i_bulk_a"] == "i(vs0_blk)"
 
 
@@ -142,9 +142,33 @@ def test_pfet_stack_wiring():
     lines = [line for line in instance.lines if not line.startswith("*")]
     assert lines == ["vs0_sup sup s0_v dc 0", "vs0_src s0_v s0_s dc 0", "vs0_well s0_v s0_w dc 0", "vs0_drn s0_d 0 dc 0",
                      "vs0_well1 s0_w s0_w1 dc 0", "vs0_well2 s0_w s0_w2 dc 0",
-                     "xs0m1 s0_n1 sup s0_s s0_w1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5",
-                     "xs0m2 s0_d 0 s0_n1 s0_w2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5"]
+                     "xs0m1 s0_n1 sup s0_s s0_w1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+                     "xs0m2 s0_d 0 s0_n1 s0_w2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58"]
     assert instance.probes["i_well1_a"] == "i(vs0_well1)" and instance.probes["i_well_a"] == "i(vs0_well)"
+
+
+@pytest.mark.parametrize("name", ["nfet_01v8", "pfet_01v8_hvt"])
+def test_stack_devices_carry_end_and_internal_geometry(name):
+    # Device k's supply-side terminal is the nfet's drain and the pfet's source
+    flavour = FLAVOURS[name]
+    end, internal = (diffusion.device_sides()[(name, flavour.w, flavour.l)][place][0] for place in ("end", "internal"))
+    instance = stacks.stack_instance("s0", stacks.Stack(flavour, 4), "0000" if flavour.polarity == "n" else "1111")
+    found = [kit.parse_device(line) for line in instance.lines if line.startswith("xs0m")]
+    upper = [end, internal, internal, internal]
+    lower = [internal, internal, internal, end]
+    for device, top, bottom in zip(found, upper, lower):
+        print(device.name, device.drain, device.source, device.geometry)
+        supply_side, rail_side = (device.geometry.drain, device.geometry.source) if flavour.polarity == "n" else \
+            (device.geometry.source, device.geometry.drain)
+        assert (supply_side, rail_side) == (top, bottom)
+    assert end != internal
+
+
+def test_one_deep_stack_is_the_single_device():
+    flavour = FLAVOURS["pfet_01v8"]
+    instance = stacks.stack_instance("s0", stacks.Stack(flavour, 1), "1")
+    (line,) = [line for line in instance.lines if line.startswith("xs0m")]
+    assert kit.parse_device(line).geometry == diffusion.single_device(flavour.name, flavour.w, flavour.l)
 
 
 @pytest.mark.parametrize("vector", ["0", "012", "0a", ""])
