@@ -6,7 +6,7 @@ Each cell is described once, in `cells/sky130_fd_sc_hd.toml`, as a series-parall
 
 ## Set-up
 
-You need Python 3.11, ngspice 45, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. On a fresh machine, two commands cover the normal work:
+You need Python 3.11, ngspice 45, magic 8.3, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. On a fresh machine, two commands cover the normal work:
 
 ```
 make            # creates .venv, characterises the default configuration, writes build/lib/*.lib and the report
@@ -25,11 +25,12 @@ Only the last line of `signoff run signoff/pileguard.toml` counts: the libraries
 | `pileguard convergence` | the cells study, then a fixed sample of states as single-instance decks at `gmin=1e-21 reltol=1e-6` | `build/cells/convergence.txt` |
 | `pileguard table` | every state of every configured cell at each section over a grid of supplies and temperatures, refined until every midpoint holds | `build/table/table.csv`, `midpoints.csv`, `report.txt`, `leak_CELL_SECTION.png` |
 | `pileguard leak CELL VECTOR --section S --supply V --temp C` | the table's leakage of one state at any point within its grid | printed |
-| `pileguard bench twin` | under `signoff run`, every state of the generated cells beside the kit's SPICE of the same cells, at the corner that signoff sets | `twin/twin.csv` in signoff's folder of the corner, and the figure `twin_worst` |
+| `pileguard extract` | magic on the kit's layout of every described cell and on one generated device of each stack flavour and size | `cells/sky130_fd_sc_hd_diffusion.csv`, `cells/sky130_fd_pr_diffusion.csv`, magic's files in `build/extract/` |
+| `pileguard bench twin` | under `signoff run`, every state of the generated cells beside magic's netlist of the kit's layout of the same cells, at the corner that signoff sets | `twin/twin.csv` in signoff's folder of the corner, and the figure `twin_worst` |
 | `pileguard bench playback` | under `signoff run`, every state of the cells played back in single-instance decks at points off the grid of `build/table/table.csv`, against the table | `playback/playback.csv` in signoff's folder of the corner, and the figures `playback_worst` and `playback_fine_worst` |
 | `pileguard diff BEFORE.toml AFTER.toml` | the stack matrix and the cells study under two configurations, and every quantity that moved | `build/diff/moved.csv`, `compared.csv`, `unpaired.csv`, `report.txt` |
 
-Run them as `.venv/bin/pileguard STUDY`, or through `make cells`, `make lib`, `make table`, `make stacks` and `make convergence`. Each study prints a line as each deck finishes. `--config FILE` lays a configuration over `configs/default.toml` and may be repeated. The diff takes its two configurations as arguments, and its exit status follows `diff`.
+Run them as `.venv/bin/pileguard STUDY`, or through `make extract`, `make cells`, `make lib`, `make table`, `make stacks` and `make convergence`. Each study prints a line as each deck finishes. `--config FILE` lays a configuration over `configs/default.toml` and may be repeated. The diff takes its two configurations as arguments, and its exit status follows `diff`.
 
 | exit status | `cells`, `lib`, `convergence`, `stacks`, `table` | `diff` |
 |---|---|---|
@@ -126,6 +127,27 @@ The table is interpolated linearly in the natural log of the current, in supply 
 
 With the six cells, nine points miss, all nand4_1 and o211ai_1 states of 10 to 43 fA at tt and 1.80 V, by 0.53 to 2.12% (0.05 to 0.22 fA). The largest is nand4_1 at 0111 and -40 C, 10.388 fA in the cells deck against 10.172 fA alone. These differences are of the order of the solver's resolution of the VPB current. `tests/test_resolution.py` runs two copies of nand4_1 at 0111 in one deck at tt, 1.80 V and -40 C with the default options. Their VPWR, VGND and VNB currents agree within 0.02%, while their VPB currents read -124.9 aA and -20.8 aA, whole multiples of 2^-57 A (6.9 aA), so the two leakages are 10.160 and 10.266 fA, 1.04% apart. BSIM4's own well terms of the four pfets of each copy (`ibd`, `ibs`, `igidl`, `igisl`, `igb`, `isub`) sum to -6.7e-23 A, so both VPB readings are the solver's rounding and not a current of the cell. In one-off runs of the six-cell tt deck at -40 and 25 C, whose scripts are not kept, no setting of `abstol` (1e-15), `vntol` (1e-9), `pivtol` (1e-21), `pivrel` (1e-6) or `reltol` (1e-2), nor `nobypass`, moved that state's value in its fourth digit.
 
+## Diffusion geometry
+
+Every device in every deck carries its drain and source areas and perimeters (`ad`, `as`, `pd`, `ps`). Without them the sky130 models give each junction a fixed saturation current of 1e-14 A at every size and temperature. The values come from two tables under `cells/`, which `pileguard extract` (or `make extract`) writes and which are committed. Each table starts with a line that names its generator, and its areas are in um2 and its perimeters in um.
+
+| table | rows | source |
+|---|---|---|
+| `sky130_fd_sc_hd_diffusion.csv` | `cell`, `device`, `extracted`, `ad`, `as`, `pd`, `ps` of every generated device | magic's netlist of the kit's layout of each cell described in `cells/sky130_fd_sc_hd.toml` |
+| `sky130_fd_pr_diffusion.csv` | `flavour`, `w`, `l`, `place`, `area`, `perimeter`, `source`, an `end` and an `internal` row per flavour and size | one device drawn by magic's device generator, and the shared diffusion of the hd cells |
+
+The command copies each layout from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/` into `build/extract/` and runs magic there once, with the kit's `sky130A.magicrc`, for every cell and drawn device. magic writes its `.ext` files beside the cell it loads, so the copy is loaded and never the kit's file, and the run fails when magic's log does not show the copy being read. ext2spice splits diffusion shared by two devices between them. Each extracted device is matched to its generated device by the graph match on kind, W, L and connectivity of the structural check, and each side of a generated device takes the geometry of the extracted side on the same net, because magic's drain is often the generated source. A device that no isomorphism matches, or whose geometry differs between two isomorphisms, fails the command with its name.
+
+Each stack flavour is drawn at its W and L, as is every flavour and size of the described cells' devices (`nf 1 m 1` and the generator's other defaults), and a drawn device whose two sides differ is refused. Its contacted side is the `end` row, which a stack takes at its supply-side and rail-side terminals and a single device at both. The `internal` row is the diffusion that the hd cells share between two series devices of the same class and width, where `nfet_01v8` and `nfet_01v8_lvt` form one class and `pfet_01v8` and `pfet_01v8_hvt` the other. Of every internal net that joins exactly two such devices by drain or source and nothing else, the area and perimeter found on most sides is taken, ties going to the smaller area, and the `source` column names the cells and nets. No hd cell uses the 5 V devices, so their internal row repeats the generator's side and says so.
+
+| flavour | end (um2, um) | internal (um2, um) |
+|---|---|---|
+| `nfet_01v8`, `nfet_01v8_lvt`, W = 0.65 um | 0.1885, 1.88 | 0.08775, 0.92 (6 of 12 sides) |
+| `pfet_01v8`, `pfet_01v8_hvt`, W = 1.0 um | 0.29, 2.58 | 0.135, 1.27 (4 of 6 sides) |
+| `nfet_g5v0d10v5`, `pfet_g5v0d10v5`, W = 1.0 um, L = 0.5 um | 0.29, 2.58 | 0.29, 2.58 |
+
+`pileguard extract` takes no configuration. It exits 0 when both tables are written and 2 when magic is missing, a layout is missing, a line of magic's netlist cannot be read, or a device cannot be matched, with one line naming the cause and both tables left as they were. A cell without rows in the cell table can be loaded, but its subcircuit is refused until the tables are written again. CI extracts both tables afresh and requires the committed bytes.
+
 ## Stack matrix
 
 `pileguard stacks` builds off stacks of each flavour in `devices` at each depth of `stacks.depths`, and simulates every gate vector at each section, supply and stack temperature. The 1.8 V devices take the sizes of the hd _1 cells (nfet W = 0.65 um, pfet W = 1.0 um, L = 0.15 um), and the 5 V devices W = 1.0 um and L = 0.5 um. An nfet stack has its top drain at the supply and its bottom source and bulk at 0 V. A pfet stack has its top source and n-well at the supply and its bottom drain at 0 V. Every outer terminal has its own zero-volt source. One deck per section carries the whole default matrix, 588 devices. `configs/stack_temperatures.toml` runs the matrix at -40, 25, 100 and 125 C. In a run of `pileguard stacks --config configs/stack_temperatures.toml` every deck converged at tt, ff and ss: the three matrix decks of eight operating points took 364 to 369 s each on two workers of a shared machine, 793 s in all. That run misses the convergence sample at six points, all pfet_g5v0d10v5 stacks of 10 to 13 fA, five of them at -40 C and one the tt, 1.80 V, 25 C point of the default run, by 0.51 to 0.76%.
@@ -167,7 +189,7 @@ The study also runs the all-off vector of every stack once more, in one small de
 
 ## Twin check
 
-signoff simulates the generated netlists, so it cannot see a wrong width or length in them. `pileguard bench twin` is a signoff command bench that catches such a fault. It reads the corner from `$SIGNOFF_CORNER`, `$SIGNOFF_VDD` and `$SIGNOFF_TEMP`, includes `$SIGNOFF_HEADER` (models, options, temperature) and `$SIGNOFF_NETLIST` (the generated cells), and writes one deck in which every state of every cell is simulated twice: once in the generated cell and once in the kit's own subcircuit of the same cell. Both carry the kit's name, and ngspice keeps the first of two subcircuits of one name, so the kit's subcircuits are renamed with a `kit_` prefix as the deck is written. A redefinition in the log fails the run. Every string that reaches the deck is checked first: each path must be a file without a space or quote, the supply and temperature must be numbers within the kit's range, and every subcircuit of the netlist must be a described cell with the kit's ports.
+signoff simulates the generated netlists, so it cannot see a wrong width or length in them. `pileguard bench twin` is a signoff command bench that catches such a fault. It reads the corner from `$SIGNOFF_CORNER`, `$SIGNOFF_VDD` and `$SIGNOFF_TEMP`, includes `$SIGNOFF_HEADER` (models, options, temperature) and `$SIGNOFF_NETLIST` (the generated cells), and writes one deck in which every state of every cell is simulated twice: once in the generated cell and once in magic's netlist of the kit's layout of the same cell. The bench extracts the layouts of the netlist's cells in one magic run in its own folder (`twin/layouts/`), and refuses a netlist that does not hold the kit's devices by kind, W, L and connectivity. The generated cell takes its geometry from the committed table and the kit's side takes it from the layout afresh, so a wrong area or a swapped drain and source fails the bound (swapping the `ad` and `as`, and `pd` and `ps`, of nand4_1's A pfet moves state 1111 by 35% at ss, 1.60 V and 100 C). Both carry the kit's name, and ngspice keeps the first of two subcircuits of one name, so the kit's subcircuits are renamed with a `kit_` prefix as the deck is written. A redefinition in the log fails the run. Every string that reaches the deck is checked first: each path must be a file without a space or quote, the supply and temperature must be numbers within the kit's range, and every subcircuit of the netlist must be a described cell with the kit's ports.
 
 Each state's leakage (VPWR plus VPB) of the generated cell is compared with the kit cell's, and its error is divided by the locked `[twin]` bound, 5% of the kit's current or 10 fA, whichever is larger. The bench prints the worst state of each cell and then `twin_worst`, the greatest of these ratios, which the spec row `acc_twin` holds to at most 1 at all four corners of the limits. `twin.csv` in signoff's folder `build/signoff/pileguard/spec/twin/CORNER/twin/` gives every state with both currents, its ratio and the term that set the bound. The bench exits 0 once it has printed the figure, 1 when the deck fails, and 2 when an input is refused. In the signoff run of `.ci/run` at commit e128c2c, `twin_worst` was 0.024 at tt_025C_1v80 (o211ai_1 at 1100, 32.58 against 32.34 fA), 0.010 at tt_025C_1v28 (nand4_1 at 1100), 0.0009 at ff_100C_1v95 (nand4_1 at 1000) and 0.014 at ss_100C_1v60 (nand4_1 at 0100).
 
@@ -220,6 +242,6 @@ The planted fault `tests/faults/table_axes_swapped.patch` exchanges the supply a
 
 ## Checks and CI
 
-`bash .ci/run` installs the Python environment, runs `make test`, builds the libraries afresh, runs the default stack matrix twice and the leakage table twice (each second time wholly from the cache, which must write the same bytes), runs the diff of 25 C against 100 C on the default cells with `--expect moved`, runs `signoff run signoff/pileguard.toml` whole, prints `signoff/pending`, and fails when signoff fails or an accuracy row (`acc_*`) stands on the pending list. It needs the machine's ngspice, OpenSTA, Yosys and signoff.
+`bash .ci/run` installs the Python environment, extracts the diffusion tables and requires the committed bytes, runs `make test`, builds the libraries afresh, runs the default stack matrix twice and the leakage table twice (each second time wholly from the cache, which must write the same bytes), runs the diff of 25 C against 100 C on the default cells with `--expect moved`, runs `signoff run signoff/pileguard.toml` whole, prints `signoff/pending`, and fails when signoff fails or an accuracy row (`acc_*`) stands on the pending list. It needs the machine's magic, ngspice, OpenSTA, Yosys and signoff.
 
 Design decisions and the faults found before the first line was written are in `doc/design_review.rst`.
