@@ -3,11 +3,12 @@ import csv
 import functools
 import io
 import math
-from dataclasses import dataclass
 from pathlib import Path
 
 from .config import project_root
 from .errors import ConfigError
+# The value types live apart, so that the kit reader can build them without importing the configuration
+from .geometry import Geometry, Side, number
 
 CELL_FILE = "sky130_fd_sc_hd_diffusion.csv"
 DEVICE_FILE = "sky130_fd_pr_diffusion.csv"
@@ -17,31 +18,6 @@ DEVICE_COLUMNS = ["flavour", "w", "l", "place", "area", "perimeter", "source"]
 # neighbour, uncontacted
 PLACES = ("end", "internal")
 ADVICE = "run pileguard extract to write it"
-
-
-@dataclass(frozen=True)
-class Side:
-    """Area in um2 and perimeter in um of one diffusion of a device."""
-    area: float
-    perimeter: float
-
-
-@dataclass(frozen=True)
-class Geometry:
-    drain: Side
-    source: Side
-
-    def words(self):
-        """The instance parameters as a deck writes them, in the models' micron units."""
-        return (f"ad={number(self.drain.area)} as={number(self.source.area)} "
-                f"pd={number(self.drain.perimeter)} ps={number(self.source.perimeter)}")
-
-    def swapped(self):
-        return Geometry(self.source, self.drain)
-
-
-def number(value):
-    return f"{value:.10g}"
 
 
 def folder(root=None):

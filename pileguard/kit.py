@@ -1,16 +1,13 @@
 # Process kit views
 import functools
+import math
 import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
-from typing import TYPE_CHECKING
 
 from .errors import KitError
-
-# The diffusion reader imports the configuration, which imports this module
-if TYPE_CHECKING:
-    from .diffusion import Geometry
+from .geometry import Geometry, Side
 
 LIBRARY = "sky130_fd_sc_hd"
 NOMINAL_HEADER = "sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -87,7 +84,7 @@ class Device:
     model: str
     w: float
     l: float
-    geometry: "Geometry | None" = None
+    geometry: Geometry | None = None
 
     @property
     def polarity(self):
@@ -121,8 +118,6 @@ def is_device(words):
 
 def parse_device(line, source="netlist"):
     """A four-terminal transistor instance line, with its geometry when the line gives ad, as, pd and ps."""
-    from . import diffusion
-
     words = line.split()
     nodes = [word for word in words[1:] if "=" not in word]
     params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
@@ -135,12 +130,14 @@ def parse_device(line, source="netlist"):
         # Sizes in microns, the models' scaled unit
         w = round(spice_number(params["w"]), 9)
         l = round(spice_number(params["l"]), 9)
-        values = {key: diffusion.positive(spice_number(params[key]), key) for key in given}
+        values = {key: spice_number(params[key]) for key in given}
     except ValueError:
         raise ValueError(f"{source}: cannot read device line: {line}") from None
+    if not all(math.isfinite(value) and value > 0 for value in values.values()):
+        raise ValueError(f"{source}: cannot read device line, an area or perimeter is not positive: {line}")
     geometry = None
     if values:
-        geometry = diffusion.Geometry(diffusion.Side(values["ad"], values["pd"]), diffusion.Side(values["as"], values["ps"]))
+        geometry = Geometry(Side(values["ad"], values["pd"]), Side(values["as"], values["ps"]))
     return Device(words[0], *nodes[:4], nodes[4], w, l, geometry)
 
 
