@@ -14,6 +14,7 @@ from . import diffusion, kit
 from .config import project_root, read_toml
 from .devices import FLAVOURS, PREFIX
 from .errors import ConfigError
+from .interrupt import parent_death_signal
 from .pool import say
 
 GENERATOR = "pileguard extract"
@@ -120,8 +121,6 @@ def run_magic(names, drawn, folder):
     binary = magic_binary()
     rc = rc_file()
     (folder / SCRIPT).write_text(script(names, drawn))
-    from .interrupt import parent_death_signal
-
     try:
         done = subprocess.run([binary, "-dnull", "-noconsole", "-rcfile", str(rc), SCRIPT], cwd=folder,
                               capture_output=True, text=True, errors="replace", stdin=subprocess.DEVNULL,
@@ -132,6 +131,11 @@ def run_magic(names, drawn, folder):
     (folder / LOG).write_text(log)
     if done.returncode:
         raise ExtractError(f"magic exited with {done.returncode}; its log is {folder / LOG}")
+
+    # Refuse a script that stopped early, since magic exits 0 after a Tcl error
+    errors = [line for line in log.splitlines() if line.startswith("Error")]
+    if errors:
+        raise ExtractError(f"magic stopped with {errors[0]!r}; its log is {folder / LOG}")
 
     # Check that each cell was read from the scratch copy, because magic writes its .ext beside the file it loads
     for name in names:

@@ -176,3 +176,10 @@ def test_garbled_netlist_line_fails(project_copy, capsys, monkeypatch, garbled, 
     assert len(captured.err.splitlines()) == 1
     assert message in captured.err
     assert committed(project_copy) == before
+
+
+def test_script_stopped_by_an_error_fails(tmp_path, monkeypatch):
+    # magic exits 0 when a command of its script fails
+    monkeypatch.setattr(extract, "script", lambda names, drawn: "load sky130_fd_sc_hd__inv_1\nnokit_command\nquit -noprompt\n")
+    with pytest.raises(extract.ExtractError, match="magic stopped with 'Error parsing"):
+        extract.extract(["inv_1"], tmp_path)
