@@ -184,7 +184,11 @@ def read_drawn(device, folder):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    found = [line for line in lines if line.split()[:1] and line.split()[0][0] in "Xx" and device.model in line.split()]
+    found = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Xx" and device.model in words:
+            found.append(line)
     if len(found) != 1:
         raise ExtractError(f"{path} holds {len(found)} {device.model} devices, not one")
     try:
@@ -205,6 +209,7 @@ def read_drawn(device, folder):
 
 def extract(names, folder, drawn=()):
     """magic's netlist of each cell's layout and the contacted side of each drawn device, from one run in folder."""
+    # Copy the layouts into the scratch folder
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name in names:
@@ -217,6 +222,8 @@ def extract(names, folder, drawn=()):
     run_magic(names, drawn, folder)
     drew = f" and drew {len(drawn)} devices" if drawn else ""
     say(f"extract: magic read {len(names)} layouts{drew} in {time.monotonic() - start:.1f} s")
+
+    # Read every netlist that magic wrote
     cells = {name: read_cell(name, folder) for name in names}
     sides = {device: read_drawn(device, folder) for device in drawn}
     return cells, sides
@@ -255,10 +262,10 @@ def assign(mapping, extracted, generated):
     for node, target in mapping.items():
         if node[0] != "device":
             continue
-        source_device = by_name[node[1]]
-        sides = {mapping[("net", source_device.drain)][1]: source_device.geometry.drain,
-                 mapping[("net", source_device.source)][1]: source_device.geometry.source}
-        found[target[1]] = source_device.name, sides
+        magic_device = by_name[node[1]]
+        sides = {mapping[("net", magic_device.drain)][1]: magic_device.geometry.drain,
+                 mapping[("net", magic_device.source)][1]: magic_device.geometry.source}
+        found[target[1]] = magic_device.name, sides
     assigned = {}
     for device in generated.devices:
         name, sides = found[device.name]
