@@ -159,7 +159,12 @@ def parse_log(text, expected, returncode=0, blocks=()):
 
 def run(text, expected, folder, init, blocks=()):
     """Run one deck in its own folder with one thread under the .spiceinit text init, and return its values."""
+    # Import late, because the scan imports RunError from this module
+    from .scan import check
+
+    # Refuse a device without its diffusion geometry before anything is written
     folder = Path(folder)
+    check(text, folder, folder / "deck.sp")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(init)

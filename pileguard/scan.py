@@ -1,0 +1,117 @@
+# Deck geometry scan
+import re
+from pathlib import Path
+
+from .ngspice import RunError
+
+GEOMETRY = ("ad", "as", "pd", "ps")
+INCLUDE = re.compile(r"""(?i)^\s*\.inc(?:lude)?\s+(?:"([^"]+)"|'([^']+)'|(\S+))""")
+# A name=value pair, its value a braced or quoted expression or one word
+PAIR = re.compile(r"""([^\s=]+)\s*=\s*(\{[^}]*\}|'[^']*'|"[^"]*"|\S+)""")
+WORD = re.compile(r"""\{[^}]*\}|'[^']*'|"[^"]*"|[^\s=]+""")
+INLINE_COMMENT = re.compile(r"\s\$.*|;.*|\s//.*")
+
+
+def statements(text):
+    """(line number, text) of each netlist statement, continuation lines joined to the line they continue.
+
+    Comments and blank lines may sit between a line and its continuation, and the .control block and whatever
+    follows .end are not netlist.
+    """
+    joined = []
+    control = False
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        keyword = stripped.split()[0].lower()
+        if control:
+            control = keyword != ".endc"
+            continue
+        if keyword == ".control":
+            control = True
+            continue
+        if keyword == ".end":
+            break
+        body = INLINE_COMMENT.sub("", stripped)
+        if body.startswith("+") and joined:
+            joined[-1][1] += " " + body[1:]
+        else:
+            joined.append([number, body])
+    return [tuple(entry) for entry in joined]
+
+
+def fields(statement):
+    """The model name and the parameter names of an instance statement."""
+    names = set()
+    words = []
+    position = 0
+    while position < len(statement):
+        pair = PAIR.match(statement, position)
+        if pair:
+            names.add(pair[1].lower())
+            position = pair.end()
+            continue
+        word = WORD.match(statement, position)
+        if word:
+            words.append(word[0])
+            position = word.end()
+        else:
+            position += 1
+    return (words[-1] if len(words) > 1 else None), names
+
+
+def device_gaps(statement):
+    """The geometry values that a fet device statement lacks, or None for any other statement."""
+    first = statement.split()[0].lower()
+    if first[0] not in "xm":
+        return None
+    model, names = fields(statement)
+    if model is None:
+        return None
+    model = model.lower()
+    if not (model.startswith("sky130_fd_pr__") and "fet" in model):
+        return None
+    return [name for name in GEOMETRY if name not in names]
+
+
+def included(statement, folder):
+    match = INCLUDE.match(statement)
+    if not match:
+        return None
+    name = next(group for group in match.groups() if group)
+    return (Path(folder) / Path(name).expanduser()).resolve()
+
+
+def problems(text, source, folder, seen=None):
+    """One reason for each device statement without its geometry in text and in every file that it includes."""
+    seen = set() if seen is None else seen
+    reasons = []
+    for number, statement in statements(text):
+        gaps = device_gaps(statement)
+        if gaps:
+            reasons.append(f"{source} line {number}: device {statement.split()[0]} has no {', '.join(gaps)} "
+                           f"({statement[:100]})")
+        path = included(statement, folder)
+        if path is None or path in seen:
+            continue
+        seen.add(path)
+
+        # Read the include as ngspice would, without decoding errors
+        try:
+            content = path.read_bytes().decode(errors="replace")
+        except OSError as error:
+            reasons.append(f"{source} line {number}: include {path} cannot be read ({error.strerror or error})")
+            continue
+        reasons += problems(content, path, path.parent, seen)
+    return reasons
+
+
+def check(text, folder, source):
+    """Raise RunError naming every device line of a deck, or of the files it includes, without ad, as, pd and ps.
+
+    Relative includes are resolved against folder, the folder the deck runs in, and .lib lines are not followed.
+    """
+    reasons = problems(text, source, folder)
+    if reasons:
+        raise RunError(reasons)

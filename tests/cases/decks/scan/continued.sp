@@ -1,0 +1,10 @@
+* scan case: an nfet whose ps is on a continuation line, after a comment
+vsup d 0 dc 1.8
+XM1 d 0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
++ ad=0.195 as=0.169 pd = 1.9
+* source perimeter of the VGND end
++ ps=1.82
+.control
+op
+.endc
+.end

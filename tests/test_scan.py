@@ -1,0 +1,82 @@
+# Deck geometry scan
+from pathlib import Path
+
+import pytest
+
+from pileguard import ngspice, scan
+
+CASES = Path(__file__).resolve().parent / "cases" / "decks" / "scan"
+
+
+def reasons_of(name):
+    """The scan's reasons for one case deck, run from the case folder."""
+    text = (CASES / name).read_text()
+    try:
+        scan.check(text, CASES, name)
+    except ngspice.RunError as error:
+        print(f"{name}: {error.reasons}")
+        return error.reasons
+    print(f"{name}: passes")
+    return []
+
+
+def test_device_without_ps_fails_and_is_named():
+    assert reasons_of("no_ps.sp") == [
+        "no_ps.sp line 3: device xm1 has no ps "
+        "(xm1 d 0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.195 as=0.169 pd=1.9)"]
+
+
+def test_device_with_all_four_passes():
+    assert reasons_of("full.sp") == []
+
+
+def test_ps_on_continuation_line_passes():
+    assert reasons_of("continued.sp") == []
+
+    # Drop the continuation line and the same device fails on its first line
+    text = (CASES / "continued.sp").read_text().replace("+ ps=1.82\n", "")
+    with pytest.raises(ngspice.RunError, match=r"^continued line 3: device XM1 has no ps "):
+        scan.check(text, CASES, "continued")
+
+
+def test_device_in_include_fails_and_names_that_file():
+    reasons = reasons_of("includes_bare.sp")
+    included = CASES / "bare_cell.spice"
+    assert [reason.split(" (")[0] for reason in reasons] == [
+        f"{included} line 3: device X0 has no ad, as, pd, ps",
+        f"{included} line 4: device X1 has no ad, as, pd, ps"]
+
+
+def test_lib_line_not_followed():
+    # Name the geometry-less cell file and an absent file with .lib, neither of which is read
+    assert reasons_of("library_only.sp") == []
+
+
+def test_cell_instance_needs_nothing():
+    text = "* cell only\nx0 a b c d e f sky130_fd_sc_hd__nand4_1\nxgen a b sky130_fd_pr__res_generic_po w=1 l=2\n.end\n"
+    scan.check(text, CASES, "cell only")
+
+
+def test_unreadable_include_fails():
+    [reason] = reasons_of("absent_include.sp")
+    assert reason.startswith(f"absent_include.sp line 2: include {CASES / 'absent_cell.spice'} cannot be read")
+
+
+def test_control_block_and_comments_not_scanned():
+    text = ("* title\n* xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1\n.control\nmx sky130_fd_pr__nfet_01v8\n.endc\n"
+            ".end\nxm2 d g s b sky130_fd_pr__nfet_01v8\n")
+    scan.check(text, CASES, "inert")
+
+
+def test_primitive_mosfet_line_scanned():
+    text = "* primitive\nm1 d g s b sky130_fd_pr__pfet_01v8__model.0 w=1 l=0.15 ad={0.3 * 1} as=0.26 pd=2.6\n"
+    with pytest.raises(ngspice.RunError, match=r"^primitive line 2: device m1 has no ps "):
+        scan.check(text, CASES, "primitive")
+
+
+def test_run_refuses_before_writing(tmp_path):
+    folder = tmp_path / "run"
+    with pytest.raises(ngspice.RunError, match=r"deck.sp line 3: device xm1 has no ps"):
+        ngspice.run((CASES / "no_ps.sp").read_text(), ("x",), folder, ngspice.SPICEINIT)
+    assert not folder.exists()
+
