@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from joblib import Parallel, delayed
 from joblib.externals.loky.process_executor import TerminatedWorkerError
 
-from . import ngspice
+from . import ngspice, scan
 from .cache import Cache, CacheError, deck_key
 from .config import project_root
 from .interrupt import Interrupted
@@ -78,6 +78,21 @@ def run_decks(decks, workers=2, cache=None, label="decks"):
     # Hash each model file once for all the decks, which are keyed before any of them runs
     seen = {}
     outcomes = [Outcome(deck, deck_key(deck.text, deck.init, version, seen)) for deck in decks]
+
+    # Scan every deck for device geometry before any runs or is served from the cache
+    scanned = {}
+    for outcome in outcomes:
+        if outcome.key in scanned:
+            continue
+        try:
+            scan.check(outcome.deck.text, runs / outcome.key[:16], outcome.deck.name)
+            scanned[outcome.key] = None
+        except ngspice.RunError as error:
+            scanned[outcome.key] = str(error)
+    lines = [f"  {error}" for error in scanned.values() if error]
+    if lines:
+        raise StudyError(f"{len(lines)} of {len(scanned)} {label} decks failed the geometry scan, so none ran:\n"
+                         + "\n".join(lines))
 
     # Refuse two different decks under one key, since the entry of one would be served as the other's
     first = {}

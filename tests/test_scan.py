@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from pileguard import ngspice, scan
+from pileguard import ngspice, pool, scan
+from pileguard.cache import Cache
+from pileguard.decks import Deck
 
 CASES = Path(__file__).resolve().parent / "cases" / "decks" / "scan"
 
@@ -80,3 +82,22 @@ def test_run_refuses_before_writing(tmp_path):
         ngspice.run((CASES / "no_ps.sp").read_text(), ("x",), folder, ngspice.SPICEINIT)
     assert not folder.exists()
 
+
+def test_pool_refuses_before_cache_or_run(tmp_path, monkeypatch):
+    def no_run(*args, **kwargs):
+        raise AssertionError("a deck went to the workers")
+
+    def no_entry(*args, **kwargs):
+        raise AssertionError("a cache entry was looked up")
+
+    monkeypatch.setattr(pool, "Parallel", no_run)
+    monkeypatch.setattr(Cache, "get", no_entry)
+    decks = [Deck(name, (CASES / f"{name}.sp").read_text(), ("x",), ngspice.SPICEINIT)
+             for name in ("full", "no_ps", "continued")]
+    with pytest.raises(pool.StudyError) as raised:
+        pool.run_decks(decks, cache=Cache(tmp_path / "cache"), label="scan test")
+    print(raised.value)
+    assert str(raised.value).splitlines() == [
+        "1 of 3 scan test decks failed the geometry scan, so none ran:",
+        "  no_ps line 3: device xm1 has no ps "
+        "(xm1 d 0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.195 as=0.169 pd=1.9)"]
