@@ -7,6 +7,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .scan import problems
+
 # ngspice's compatibility modes that a configuration may name: the kit's recommended hsa, or none for ngspice's own
 NGBEHAVIORS = ("hsa", "none")
 
@@ -157,14 +159,21 @@ def parse_log(text, expected, returncode=0, blocks=()):
     return {key: values[key] for key in expected}
 
 
+def scan_deck(text, folder, source):
+    """Refuse a deck with a fet device line, in it or in a file it includes, without ad, as, pd and ps.
+
+    Relative includes are resolved against folder, where the deck runs, and source names the deck in each reason.
+    """
+    reasons = problems(text, source, folder)
+    if reasons:
+        raise RunError(reasons)
+
+
 def run(text, expected, folder, init, blocks=()):
     """Run one deck in its own folder with one thread under the .spiceinit text init, and return its values."""
-    # Import late, because the scan imports RunError from this module
-    from .scan import check
-
     # Refuse a device without its diffusion geometry before anything is written
     folder = Path(folder)
-    check(text, folder, folder / "deck.sp")
+    scan_deck(text, folder, folder / "deck.sp")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(init)

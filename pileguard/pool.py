@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from joblib import Parallel, delayed
 from joblib.externals.loky.process_executor import TerminatedWorkerError
 
-from . import ngspice, scan
+from . import ngspice
 from .cache import Cache, CacheError, deck_key
 from .config import project_root
 from .interrupt import Interrupted
@@ -85,13 +85,13 @@ def run_decks(decks, workers=2, cache=None, label="decks"):
         if outcome.key in scanned:
             continue
         try:
-            scan.check(outcome.deck.text, runs / outcome.key[:16], outcome.deck.name)
+            ngspice.scan_deck(outcome.deck.text, runs / outcome.key[:16], outcome.deck.name)
             scanned[outcome.key] = None
         except ngspice.RunError as error:
             scanned[outcome.key] = str(error)
     lines = [f"  {error}" for error in scanned.values() if error]
     if lines:
-        raise StudyError(f"{len(lines)} of {len(scanned)} {label} decks failed the geometry scan, so none ran:\n"
+        raise StudyError(f"{len(lines)} of {len(scanned)} decks failed the geometry scan, so none ran:\n"
                          + "\n".join(lines))
 
     # Refuse two different decks under one key, since the entry of one would be served as the other's

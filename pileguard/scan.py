@@ -2,8 +2,6 @@
 import re
 from pathlib import Path
 
-from .ngspice import RunError
-
 GEOMETRY = ("ad", "as", "pd", "ps")
 INCLUDE = re.compile(r"""(?i)^\s*\.inc(?:lude)?\s+(?:"([^"]+)"|'([^']+)'|(\S+))""")
 # A name=value pair, its value a braced or quoted expression or one word
@@ -106,12 +104,3 @@ def problems(text, source, folder, seen=None):
         reasons += problems(content, path, path.parent, seen)
     return reasons
 
-
-def check(text, folder, source):
-    """Raise RunError naming every device line of a deck, or of the files it includes, without ad, as, pd and ps.
-
-    Relative includes are resolved against folder, the folder the deck runs in, and .lib lines are not followed.
-    """
-    reasons = problems(text, source, folder)
-    if reasons:
-        raise RunError(reasons)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from pileguard import ngspice, pool, scan
+from pileguard import ngspice, pool
 from pileguard.cache import Cache
 from pileguard.decks import Deck
 
@@ -14,7 +14,7 @@ def reasons_of(name):
     """The scan's reasons for one case deck, run from the case folder."""
     text = (CASES / name).read_text()
     try:
-        scan.check(text, CASES, name)
+        ngspice.scan_deck(text, CASES, name)
     except ngspice.RunError as error:
         print(f"{name}: {error.reasons}")
         return error.reasons
@@ -38,7 +38,7 @@ def test_ps_on_continuation_line_passes():
     # Drop the continuation line and the same device fails on its first line
     text = (CASES / "continued.sp").read_text().replace("+ ps=1.82\n", "")
     with pytest.raises(ngspice.RunError, match=r"^continued line 3: device XM1 has no ps "):
-        scan.check(text, CASES, "continued")
+        ngspice.scan_deck(text, CASES, "continued")
 
 
 def test_device_in_include_fails_and_names_that_file():
@@ -56,7 +56,7 @@ def test_lib_line_not_followed():
 
 def test_cell_instance_needs_nothing():
     text = "* cell only\nx0 a b c d e f sky130_fd_sc_hd__nand4_1\nxgen a b sky130_fd_pr__res_generic_po w=1 l=2\n.end\n"
-    scan.check(text, CASES, "cell only")
+    ngspice.scan_deck(text, CASES, "cell only")
 
 
 def test_unreadable_include_fails():
@@ -67,13 +67,13 @@ def test_unreadable_include_fails():
 def test_control_block_and_comments_not_scanned():
     text = ("* title\n* xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1\n.control\nmx sky130_fd_pr__nfet_01v8\n.endc\n"
             ".end\nxm2 d g s b sky130_fd_pr__nfet_01v8\n")
-    scan.check(text, CASES, "inert")
+    ngspice.scan_deck(text, CASES, "inert")
 
 
 def test_primitive_mosfet_line_scanned():
     text = "* primitive\nm1 d g s b sky130_fd_pr__pfet_01v8__model.0 w=1 l=0.15 ad={0.3 * 1} as=0.26 pd=2.6\n"
     with pytest.raises(ngspice.RunError, match=r"^primitive line 2: device m1 has no ps "):
-        scan.check(text, CASES, "primitive")
+        ngspice.scan_deck(text, CASES, "primitive")
 
 
 def test_run_refuses_before_writing(tmp_path):
@@ -98,6 +98,6 @@ def test_pool_refuses_before_cache_or_run(tmp_path, monkeypatch):
         pool.run_decks(decks, cache=Cache(tmp_path / "cache"), label="scan test")
     print(raised.value)
     assert str(raised.value).splitlines() == [
-        "1 of 3 scan test decks failed the geometry scan, so none ran:",
+        "1 of 3 decks failed the geometry scan, so none ran:",
         "  no_ps line 3: device xm1 has no ps "
         "(xm1 d 0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.195 as=0.169 pd=1.9)"]
