@@ -70,7 +70,8 @@ def stop(results):
 
 
 def run_decks(decks, workers=2, cache=None, label="decks"):
-    """Values of each deck, in input order. Every deck runs before any failure is raised."""
+    """Values of each deck, in input order. Every deck runs before any failure is raised, except a deck without
+    device geometry, which stops the study before any deck runs."""
     cache = cache or Cache()
     cache.check()
     runs = project_root() / "build" / "runs"
@@ -82,17 +83,16 @@ def run_decks(decks, workers=2, cache=None, label="decks"):
     # Scan every deck for device geometry before any runs or is served from the cache
     scanned = {}
     for outcome in outcomes:
-        if outcome.key in scanned:
-            continue
-        try:
-            ngspice.scan_deck(outcome.deck.text, runs / outcome.key[:16], outcome.deck.name)
-            scanned[outcome.key] = None
-        except ngspice.RunError as error:
-            scanned[outcome.key] = str(error)
-    lines = [f"  {error}" for error in scanned.values() if error]
-    if lines:
-        raise StudyError(f"{len(lines)} of {len(scanned)} decks failed the geometry scan, so none ran:\n"
-                         + "\n".join(lines))
+        if outcome.key not in scanned:
+            try:
+                ngspice.scan_deck(outcome.deck.text, runs / outcome.key[:16], outcome.deck.name)
+                scanned[outcome.key] = None
+            except ngspice.RunError as error:
+                scanned[outcome.key] = str(error)
+    refused = [scanned[outcome.key] for outcome in outcomes if scanned[outcome.key]]
+    if refused:
+        lines = "\n".join(f"  {error}" for error in refused)
+        raise StudyError(f"{len(refused)} of {len(outcomes)} decks failed the geometry scan, so none ran:\n{lines}")
 
     # Refuse two different decks under one key, since the entry of one would be served as the other's
     first = {}
