@@ -7,6 +7,7 @@ from matplotlib.lines import Line2D
 from matplotlib.ticker import FuncFormatter, LogLocator, NullLocator
 
 from .figures import FONT, canvas, mark_groups, save
+from .results import BELOW, UNJUDGED
 from .states import STUDY
 
 # Colour of each temperature and marker of each supply, by their place in the configuration
@@ -45,9 +46,13 @@ class Xs:
         if missing:
             raise ValueError(f"the states table lacks columns {sorted(missing)}")
         rows = frame[(frame.study == STUDY) & (frame.quantity == "xs")]
-        self.values, self.twice = {}, set()
-        for key, value in zip(zip(rows.subject, rows.vector.astype(str), rows.section, rows.supply_v.astype(float),
-                                  rows.temp_c.astype(float)), rows.value):
+        resolutions = rows.resolution if "resolution" in rows.columns else [UNJUDGED] * len(rows)
+        self.values, self.twice, self.below = {}, set(), set()
+        for key, value, resolution in zip(zip(rows.subject, rows.vector.astype(str), rows.section,
+                                              rows.supply_v.astype(float), rows.temp_c.astype(float)),
+                                          rows.value, resolutions):
+            if resolution == BELOW:
+                self.below.add(key)
             if key in self.values:
                 self.twice.add(key)
             self.values[key] = value
@@ -60,6 +65,8 @@ class Xs:
         if key not in self.values:
             raise ValueError(f"the states table lacks {named}")
         value = float(self.values[key])
+        if key in self.below and math.isnan(value):
+            return math.nan
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"the states table holds {value:g} for {named}, which a log axis cannot show")
         return value
@@ -107,11 +114,16 @@ def xs_figures(values, cell, config, folder, stamp):
     figure.legend(handles=handles, loc="lower center", ncol=min(len(handles), 3), fontsize=FONT, frameon=False,
                   bbox_to_anchor=(0.5, 0.3 / figure.get_figheight()))
 
-    # Plot Xs at each supply and temperature of every section
+    # Plot Xs at each supply and temperature of every section, leaving out the states below resolution
+    note = axis.text(0.99, 0.02, "", transform=axis.transAxes, ha="right", va="bottom", fontsize=FONT - 1, color="0.35")
     paths = []
     for section in config.sections:
+        left_out = 0
         for line, (temp, supply) in zip(series, points):
-            line.set_ydata([values.get(cell.name, vector, section, supply, temp) for vector in vectors])
+            shown = [values.get(cell.name, vector, section, supply, temp) for vector in vectors]
+            left_out += sum(math.isnan(value) for value in shown)
+            line.set_ydata(shown)
+        note.set_text(f"{left_out} points below resolution left out" if left_out else "")
         axis.relim()
         axis.autoscale_view()
         axis.set_title(f"section {section}", fontsize=FONT + 1, pad=16)

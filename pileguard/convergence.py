@@ -8,7 +8,7 @@ from . import config as configmod
 from . import decks, pool, states
 from .errors import ConfigError
 
-FINE_OPTIONS = "gmin=1e-21 reltol=1e-6"
+FINE_OPTIONS = "gmin=1e-21 itl1=10000 reltol=1e-6"
 # Every state of every cell at tt, and the all-off stack of nand2_1 at the skewed sections
 SAMPLE_SECTIONS = {"tt": None, "ff": {"nand2_1": ["00"]}, "ss": {"nand2_1": ["00"]}}
 SAMPLE_TEMPERATURES = (-40.0, 25.0, 100.0)
@@ -47,7 +47,7 @@ def plan(config, cells):
     fine = fine_config(config)
     planned = []
     for cell, vector, section in sample(config, cells):
-        instance = states.cell_instance("i0", cell, vector)
+        instance = states.slot_states(states.cell_slot("c0", cell), [vector], 0)[0]
         deck = states.leakage_deck(fine, section, [cell], 0, [instance])
         planned.append((cell, vector, section, instance, dataclasses.replace(deck, name=f"fine-{section}-{cell.name}-{vector}")))
     return planned
@@ -64,7 +64,7 @@ def run(config, frame, cache=None):
     compared = []
     for (cell, vector, section, instance, _), outcome in zip(planned, outcomes):
         for index, (temp, supply) in enumerate(fine.points()):
-            fine_leak = outcome.values[f"i0_i_vpwr_a_p{index}"] + outcome.values[f"i0_i_vpb_a_p{index}"]
+            fine_leak = outcome.values[f"s0_i_vpwr_a_p{index}"] + outcome.values[f"s0_i_vpb_a_p{index}"]
             key = (cell.name, vector, section, supply, temp, "i_leak_a")
             if key not in table.index:
                 raise pool.StudyError(f"the main run lacks {cell.name} {vector} at {section}, {supply:g} V, {temp:g} C")

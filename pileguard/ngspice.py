@@ -41,16 +41,29 @@ FAILURES = [
     (re.compile(r"(?i)cannot open|can't open|unable to open|no such file"), "file not found"),
 ]
 PG_LINE = re.compile(r"^pg ([a-z][a-z0-9_]*) = (\S+)\s*$")
+OP_LINE = re.compile(r"^pg op ([a-z][a-z0-9_]*)\s*$")
 BLOCK_LINE = re.compile(r"^pg (block|end) ([a-z][a-z0-9_]*)\s*$")
 PRINTED_LINE = re.compile(r"^(\S+) = (\S+)\s*$")
 
 
 class RunError(Exception):
-    """A deck whose log shows a failure; holds every reason found."""
+    """A deck whose log shows a failure.
 
-    def __init__(self, reasons):
+    reasons holds every failure of the run as a whole. failed maps each block whose own op failed to its reasons,
+    and values holds the values of every other block, so that the failed ops can be solved again alone.
+    """
+
+    def __init__(self, reasons, failed=None, values=None):
         self.reasons = list(reasons)
-        super().__init__("; ".join(self.reasons[:6]) + (f" and {len(self.reasons) - 6} more" if len(self.reasons) > 6 else ""))
+        self.failed = {name: list(found) for name, found in (failed or {}).items()}
+        self.values = dict(values or {})
+        shown = self.reasons + [f"op of block {name}: {found[0]}" for name, found in self.failed.items()]
+        super().__init__("; ".join(shown[:6]) + (f" and {len(shown) - 6} more" if len(shown) > 6 else ""))
+
+    @property
+    def ops_only(self):
+        """True when every failure lies in the op of some block, and the rest of the run stands."""
+        return bool(self.failed) and not self.reasons
 
 
 @functools.lru_cache(maxsize=None)
@@ -84,6 +97,8 @@ def parse_log(text, expected, returncode=0, blocks=()):
     values = {}
     seen = set()
     current, position = None, 0
+    # The block whose op runs, from its 'pg op' line to its 'pg block' line, and the failures of each op
+    solving, failed, solved = None, {}, set()
 
     def store(key, raw, number_of_line, line):
         value = number(raw)
@@ -97,12 +112,31 @@ def parse_log(text, expected, returncode=0, blocks=()):
     for count, line in enumerate(text.splitlines(), 1):
         for pattern, label in FAILURES:
             if pattern.search(line):
-                reasons.append(f"{label} (log line {count}: {line.strip()[:120]})")
+                reason = f"{label} (log line {count}: {line.strip()[:120]})"
+                if solving is None:
+                    reasons.append(reason)
+                else:
+                    failed.setdefault(solving, []).append(reason)
                 break
+        marker = OP_LINE.match(line)
+        if marker:
+            name = marker[1]
+            if solving is not None or current is not None:
+                reasons.append(f"op of block {name} starts inside another block (log line {count})")
+            if name not in known:
+                reasons.append(f"op of block {name}, which is not one of the deck's (log line {count})")
+            elif name in solved:
+                reasons.append(f"op of block {name} runs twice (log line {count})")
+            solved.add(name)
+            solving = name
+            continue
         marker = BLOCK_LINE.match(line)
         if marker:
             kind, name = marker[1], marker[2]
             if kind == "block":
+                if solving is not None and solving != name:
+                    reasons.append(f"block {name} prints after the op of block {solving} (log line {count})")
+                solving = None
                 if current is not None:
                     reasons.append(f"block {name} opens inside block {current} (log line {count})")
                 if name not in known:
@@ -148,14 +182,19 @@ def parse_log(text, expected, returncode=0, blocks=()):
             store(match[1], match[2], count, line)
     if current is not None:
         reasons.append(f"block {current} has no end line")
-    missing = [key for key in expected if key not in values]
+    if solving is not None:
+        reasons.append(f"the op of block {solving} printed no block")
+
+    # Leave out the values of every block whose op failed
+    lost = {key for name in failed for key, _ in known.get(name, ())}
+    missing = [key for key in expected if key not in values and key not in lost]
     if missing:
         reasons.append(f"{len(missing)} expected keys missing, first {missing[0]}")
     unexpected = sorted(set(values) - set(expected))
     if unexpected:
         reasons.append(f"{len(unexpected)} keys not asked for, first {unexpected[0]}")
-    if reasons:
-        raise RunError(reasons)
+    if reasons or failed:
+        raise RunError(reasons, failed, {key: values[key] for key in expected if key in values and key not in lost})
     return {key: values[key] for key in expected}
 
 
@@ -184,11 +223,17 @@ def run(text, expected, folder, init, blocks=()):
     # Start ngspice with a parent-death signal, so that it dies with a worker killed by SIGKILL.
     from .interrupt import parent_death_signal
 
+    # Write the log through ngspice's own -o, which keeps its notes in order with the printed values, so that each
+    # note of a failed op lands between that op's 'pg op' and 'pg block' lines
+    log_path = folder / "ngspice.log"
+    log_path.unlink(missing_ok=True)
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, errors="replace", stdin=subprocess.DEVNULL, preexec_fn=parent_death_signal())
+        done = subprocess.run(["ngspice", "-b", "-o", log_path.name, "deck.sp"], cwd=folder, env=environment,
+                              capture_output=True, text=True, errors="replace", stdin=subprocess.DEVNULL,
+                              preexec_fn=parent_death_signal())
     except subprocess.SubprocessError as error:
         raise RunError([f"ngspice not started, the parent-death signal could not be set: {error}"]) from None
-    log = done.stdout + ("\n" + done.stderr if done.stderr else "")
-    (folder / "ngspice.log").write_text(log)
+    if not log_path.is_file():
+        raise RunError([f"ngspice wrote no log; it printed: {(done.stdout + done.stderr).strip()[-200:]}"])
+    log = log_path.read_text(errors="replace") + (f"\n{done.stderr}" if done.stderr.strip() else "")
     return parse_log(log, expected, done.returncode, blocks)

@@ -129,7 +129,6 @@ def plan(cell, points, corner, section, init):
         for vector in cell.vectors():
             for pin, level in cell.levels(vector).items():
                 lines.append(f"alter {sources[pin]} dc={decks.number(point.supply) if level else '0'}")
-            lines.append("op")
             probes = [(key(quantity, index, vector), expression) for quantity, expression in instance.probes.items()]
             printing, printed = decks.block(f"p{index}_{vector}", probes)
             lines += printing

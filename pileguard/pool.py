@@ -5,11 +5,12 @@ import sys
 import time
 import warnings
 from contextlib import contextmanager
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from joblib import Parallel, delayed
 from joblib.externals.loky.process_executor import TerminatedWorkerError
 
+from . import decks as deckmod
 from . import ngspice
 from .cache import Cache, CacheError, deck_key
 from .config import project_root
@@ -22,12 +23,16 @@ class StudyError(Exception):
 
 @dataclass
 class Outcome:
+    """A deck's values, or its error. failed maps each block whose op failed to its reasons, and retried maps each
+    block whose op was solved again alone to the gmin at which it converged."""
     deck: object
     key: str
     values: dict = None
     error: str = None
     cached: bool = False
     seconds: float = 0.0
+    failed: dict = field(default_factory=dict)
+    retried: dict = field(default_factory=dict)
 
 
 def say(text):
@@ -51,11 +56,14 @@ def simulate(index, deck, folder):
     start = time.monotonic()
     try:
         with holding(folder):
-            return index, ngspice.run(deck.text, deck.expected, folder, deck.init, deck.blocks), None, time.monotonic() - start
+            values = ngspice.run(deck.text, deck.expected, folder, deck.init, deck.blocks)
+            return index, values, None, {}, time.monotonic() - start
     except ngspice.RunError as error:
-        return index, None, str(error), time.monotonic() - start
+        if error.ops_only:
+            return index, error.values, str(error), error.failed, time.monotonic() - start
+        return index, None, str(error), {}, time.monotonic() - start
     except OSError as error:
-        return index, None, f"cannot run ngspice: {error}", time.monotonic() - start
+        return index, None, f"cannot run ngspice: {error}", {}, time.monotonic() - start
 
 
 def stop(results):
@@ -71,8 +79,59 @@ def stop(results):
 
 def run_decks(decks, workers=2, cache=None, label="decks"):
     """Values of each deck, in input order. Every deck runs before any failure is raised, except a deck without
-    device geometry, which stops the study before any deck runs."""
+    device geometry, which stops the study before any deck runs.
+
+    An op that fails inside a deck that otherwise ran is solved again alone, in a deck that keeps every other line,
+    first at the deck's own options and then at gmin ten, a hundred and a thousand times smaller, each time taking
+    the same point of the same circuit from a start of its own. Its values come from the first of these that
+    converged, and outcome.retried names that gmin.
+    """
     cache = cache or Cache()
+    outcomes = run_pass(decks, workers, cache, label)
+    for level, factor in enumerate(deckmod.RETRY_GMIN, 1):
+        pending = [outcome for outcome in outcomes if outcome.failed and outcome.values is not None]
+        if not pending:
+            break
+        retries = []
+        for outcome in pending:
+            base = deckmod.deck_gmin(outcome.deck.text)
+            gmin = None if factor == 1 or base is None else base * factor
+            if base is None and factor != 1:
+                continue
+            retries.append((outcome, gmin, deckmod.retried(outcome.deck, outcome.failed, gmin, level)))
+        if not retries:
+            break
+        blocks = sum(len(outcome.failed) for outcome, _, _ in retries)
+        say(f"{label}: solving {blocks} failed ops again alone in {len(retries)} decks, "
+            + ("at the decks' own options" if factor == 1 else f"at gmin times {factor:g}"))
+        ran = run_pass([deck for *_, deck in retries], workers, cache, f"{label} retry {level}")
+        for (outcome, gmin, _), retry in zip(retries, ran):
+            if retry.values is None:
+                outcome.error = f"{outcome.error}; retry {level}: {retry.error}"
+                outcome.values = None
+                continue
+            outcome.values.update(retry.values)
+            for name in set(outcome.failed) - set(retry.failed):
+                outcome.retried[name] = gmin if gmin is not None else base_gmin(outcome.deck)
+            outcome.failed = retry.failed
+
+    failed = [outcome for outcome in outcomes if outcome.values is None or outcome.failed]
+    if failed:
+        lines = "\n".join(f"  {outcome.deck.name} (run folder build/runs/{outcome.key[:16]}): {outcome.error}"
+                          + (f"; ops still failing after {len(deckmod.RETRY_GMIN)} retries: {', '.join(sorted(outcome.failed))}"
+                             if outcome.failed else "") for outcome in failed)
+        raise StudyError(f"{len(failed)} of {len(outcomes)} decks failed:\n{lines}")
+    for outcome in outcomes:
+        outcome.error = None
+    return outcomes
+
+
+def base_gmin(deck):
+    return deckmod.deck_gmin(deck.text)
+
+
+def run_pass(decks, workers, cache, label):
+    """Outcomes of one pass over the decks, from the cache where it holds them; a failure is kept, not raised."""
     cache.check()
     runs = project_root() / "build" / "runs"
     version = ngspice.version_line()
@@ -102,13 +161,15 @@ def run_decks(decks, workers=2, cache=None, label="decks"):
             raise CacheError(f"stale cache entry: decks {other.deck.name} and {outcome.deck.name} differ and share the "
                              f"cache key {outcome.key[:16]}, so one would be served the other's values")
 
-    # Serve what the cache holds
+    # Serve what the cache holds, with the ops that failed in it
     for outcome in outcomes:
-        stored = cache.get(outcome.key, outcome.deck.text)
+        stored = cache.read(outcome.key, outcome.deck.text)
         if stored is not None:
-            if set(stored) != set(outcome.deck.expected):
+            stored, failed = stored
+            if set(stored) | block_keys(outcome.deck, failed) != set(outcome.deck.expected):
                 raise StudyError(f"cache entry of {outcome.deck.name} holds other keys than its deck prints")
-            outcome.values, outcome.cached = stored, True
+            outcome.values, outcome.cached, outcome.failed = stored, True, failed
+            outcome.error = failure(failed)
     waiting = [outcome for outcome in outcomes if not outcome.cached]
     count = min(workers, len(waiting))
     say(f"{label}: {len(outcomes)} decks, {len(outcomes) - len(waiting)} from the cache, {len(waiting)} to run on {count} workers")
@@ -122,13 +183,18 @@ def run_decks(decks, workers=2, cache=None, label="decks"):
         try:
             # Dispatch a deck only to a free worker, so that none waits in a queue to start after an interrupt.
             results = Parallel(n_jobs=count, return_as="generator_unordered", pre_dispatch="n_jobs")(jobs)
-            for index, values, error, seconds in results:
+            for index, values, error, failed, seconds in results:
                 outcome = waiting[index]
-                outcome.values, outcome.error, outcome.seconds = values, error, seconds
+                outcome.values, outcome.error, outcome.failed, outcome.seconds = values, error, failed, seconds
                 done += 1
                 if error is None:
                     cache.put(outcome.key, outcome.deck.text, values)
                     say(f"  [{done}/{len(outcomes)}] {outcome.deck.name}: {len(values)} values in {seconds:.1f} s")
+                elif failed:
+                    cache.put(outcome.key, outcome.deck.text, values, failed)
+                    say(f"  [{done}/{len(outcomes)}] {outcome.deck.name}: {len(values)} values in {seconds:.1f} s, "
+                        f"the op of {len(failed)} blocks failed: {', '.join(sorted(failed)[:4])}"
+                        + (" and more" if len(failed) > 4 else ""))
                 else:
                     say(f"  [{done}/{len(outcomes)}] {outcome.deck.name}: FAILED after {seconds:.1f} s: {error}")
         except TerminatedWorkerError as error:
@@ -139,9 +205,14 @@ def run_decks(decks, workers=2, cache=None, label="decks"):
             stop(results)
             interrupted.detail = f"stopped {count} workers and their ngspice runs" if count > 1 else "stopped its ngspice run"
             raise
-
-    failed = [outcome for outcome in outcomes if outcome.error is not None]
-    if failed:
-        lines = "\n".join(f"  {outcome.deck.name} (run folder build/runs/{outcome.key[:16]}): {outcome.error}" for outcome in failed)
-        raise StudyError(f"{len(failed)} of {len(outcomes)} decks failed:\n{lines}")
     return outcomes
+
+
+def block_keys(deck, names):
+    """The keys of the blocks in names."""
+    return {key for name, probes in deck.blocks if name in names for key, _ in probes}
+
+
+def failure(failed):
+    """The error text of a deck whose ops failed in the blocks of failed, empty where none did."""
+    return "; ".join(f"op of block {name}: {reasons[0]}" for name, reasons in failed.items()) or None

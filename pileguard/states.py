@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import cells as cellmod
-from . import decks, pool, results
+from . import decks, diffusion, pool, results
 from .errors import ConfigError
 from .modelfile import undefined
 from .pool import StudyError
@@ -14,16 +14,35 @@ STUDY = "cell"
 CELL_QUANTITIES = ("i_vpwr_a", "i_vpb_a", "i_vgnd_a", "i_vnb_a", "v_out_v")
 # An output must settle within this share of the supply from its rail
 OUTPUT_MARGIN = 0.1
+# A state's supply and rail readings must agree within the larger of this share and the [node_order] current
+READING_SHARE = 0.01
 
 
 @dataclass
 class Instance:
+    """A state of a cell, or a reference device, and the probes of its values.
+
+    A state in a leakage deck has no lines of its own: slot is the cell's one circuit instance, which the control
+    block powers and sets to each of its states in turn.
+    """
     label: str
     kind: str
     subject: str
     vector: str
     lines: list
     probes: dict = field(default_factory=dict)
+    slot: object = None
+
+
+@dataclass(eq=False)
+class Slot:
+    """The one circuit instance of a cell in a leakage deck, with its own supply and input sources."""
+    label: str
+    cell: object
+    lines: list
+    probes: dict
+    supply: str
+    inputs: dict
 
 
 def device_subject(model, w, l):
@@ -59,38 +78,121 @@ def cell_instance(label, cell, vector, subckt=None, inputs=None):
     return Instance(label, "cell", cell.name, vector, lines, probes)
 
 
+def cell_slot(label, cell):
+    """A cell's circuit instance, fed by a supply source of its own that the control block switches on for its
+    states alone, and one voltage source per input."""
+    inputs = {pin: f"v{label}_in_{pin.lower()}" for pin in cell.inputs}
+    nodes = []
+    for port in cell.ports:
+        if port in inputs:
+            nodes.append(f"in_{label}_{port.lower()}")
+        elif port == cell.output:
+            nodes.append(f"out_{label}")
+        elif port in cellmod.POWER:
+            nodes.append(f"{port.lower()}_{label}")
+        else:
+            raise ConfigError(f"cell {cell.name}: port {port} is neither input, output nor supply")
+    supply = f"v{label}_sup"
+    lines = [f"* {label}: {cell.full}, off until its states run",
+             f"{supply} sup_{label} 0 dc 0",
+             *(f"{source} in_{label}_{pin.lower()} 0 dc 0" for pin, source in inputs.items()),
+             f"v{label}_vpwr sup_{label} vpwr_{label} dc 0",
+             f"v{label}_vpb sup_{label} vpb_{label} dc 0",
+             f"v{label}_vgnd vgnd_{label} 0 dc 0",
+             f"v{label}_vnb vnb_{label} 0 dc 0",
+             f"x{label} {' '.join(nodes)} {cell.full}"]
+    probes = {"i_vpwr_a": f"i(v{label}_vpwr)", "i_vpb_a": f"i(v{label}_vpb)", "i_vgnd_a": f"i(v{label}_vgnd)",
+              "i_vnb_a": f"i(v{label}_vnb)", "v_out_v": f"v(out_{label})"}
+    return Slot(label, cell, lines, probes, supply, inputs)
+
+
+def slot_states(slot, vectors, first):
+    """The states of a slot as Instances labelled s{first}, s{first + 1} and on, sharing the slot's probes."""
+    return [Instance(f"s{first + k}", "cell", slot.cell.name, vector, [], slot.probes, slot)
+            for k, vector in enumerate(vectors)]
+
+
 def device_instance(label, model, w, l):
-    """One off device with its supply-side terminals at the supply through their own sources."""
+    """One off device with its supply-side terminals at the supply through their own sources.
+
+    It is the stack matrix's one-deep device of its flavour and size, drain facing the supply, so that a cell's
+    reference current and a stack's single device are one current.
+    """
     subject = device_subject(model, w, l)
+    geometry = diffusion.single_device(model.removeprefix("sky130_fd_pr__"), w, l).words()
     if "pfet" in model:
         lines = [f"* {label}: off {subject}, source and n-well at the supply",
                  f"v{label}_src sup src_{label} dc 0",
                  f"v{label}_well sup well_{label} dc 0",
-                 f"x{label} 0 sup src_{label} well_{label} {model} w={w:g} l={l:g}"]
+                 f"x{label} 0 sup src_{label} well_{label} {model} w={w:g} l={l:g} {geometry}"]
         probes = {"i_source_a": f"i(v{label}_src)", "i_well_a": f"i(v{label}_well)"}
     else:
         lines = [f"* {label}: off {subject}, drain at the supply",
                  f"v{label}_drn sup drn_{label} dc 0",
                  f"v{label}_blk blk_{label} 0 dc 0",
-                 f"x{label} drn_{label} 0 0 blk_{label} {model} w={w:g} l={l:g}"]
+                 f"x{label} drn_{label} 0 0 blk_{label} {model} w={w:g} l={l:g} {geometry}"]
         probes = {"i_drain_a": f"i(v{label}_drn)", "i_bulk_a": f"i(v{label}_blk)"}
     return Instance(label, "device", subject, "0", lines, probes)
 
 
-def leakage_deck(config, section, cells, part, instances, points=None, name="cells"):
-    """The leakage deck of instances at points, the configuration's own where none are given.
+def stepped_control(points, instances):
+    """Control lines that run every state of every slot at every point, and the blocks of the deck.
 
-    ngspice solves each op afresh, so a state's value at one point is the same number in every deck of the same
-    instances and options, whatever other points the deck holds.
+    At each point one slot at a time is powered, and its inputs are set by alter for each of its states, so that
+    every other cell of the deck sits at 0 V. A state's block also prints the reference devices on the first state
+    of each point. The key of a value is LABEL_QUANTITY_pINDEX.
+    """
+    states = [instance for instance in instances if instance.kind == "cell"]
+    devices = [instance for instance in instances if instance.kind == "device"]
+    slots = list(dict.fromkeys(instance.slot for instance in states))
+    lines, blocks = [], []
+    for index, (temp, supply) in enumerate(points):
+        level = decks.number(supply)
+        lines += [f"* p{index}: {temp:g} C, {supply:g} V", f"option temp={decks.number(temp)}",
+                  f"alter vsup dc={level}"]
+        first = True
+        for slot in slots:
+            lines.append(f"alter {slot.supply} dc={level}")
+            for state in (instance for instance in states if instance.slot is slot):
+                # Set every input again, because an input at 1 sits at the supply of this point
+                for pin, bit in slot.cell.levels(state.vector).items():
+                    lines.append(f"alter {slot.inputs[pin]} dc={level if bit else '0'}")
+                probes = [(f"{state.label}_{quantity}_p{index}", expression) for quantity, expression in state.probes.items()]
+                if first:
+                    probes += [(f"{device.label}_{quantity}_p{index}", expression)
+                               for device in devices for quantity, expression in device.probes.items()]
+                    first = False
+                printing, printed = decks.block(f"p{index}_{state.label}", probes)
+                lines += printing
+                blocks.append(printed)
+
+            # Leave the cell unpowered for the next
+            lines.append(f"alter {slot.supply} dc=0")
+            lines += [f"alter {source} dc=0" for source in slot.inputs.values()]
+        if first:
+            raise ValueError("a leakage deck needs a state of some cell at every point")
+    return lines, tuple(blocks)
+
+
+def leakage_deck(config, section, cells, part, instances, points=None, name="cells"):
+    """The leakage deck of the states and reference devices in instances at points, the configuration's own where
+    none are given.
+
+    Each cell has one circuit instance, powered for its own states alone. Two instances of cells powered at once
+    kept the op of a cold stacked state from converging in any deck tried, while an unpowered cell sits at 0 V and
+    does not disturb it. ngspice solves each op afresh, so a state's value at one point is the same number in every
+    deck of the same cells and options, whatever other points the deck holds.
     """
     points = config.points() if points is None else list(points)
-    control, blocks = decks.control(points, instances)
-    used = {cell.full: cell for cell in cells if any(i.kind == "cell" and i.subject == cell.name for i in instances)}
+    control, blocks = stepped_control(points, instances)
+    slots = list(dict.fromkeys(instance.slot for instance in instances if instance.kind == "cell"))
+    used = {slot.cell.full: slot.cell for slot in slots}
+    lines = [line for slot in slots for line in slot.lines]
+    lines += [line for instance in instances if instance.kind == "device" for line in instance.lines]
     text = decks.render(
         "cell_leakage", section=section, model_file=config.model_file, options=config.options,
         legend=decks.legend(points), subcircuits="".join(cellmod.subckt_text(cell) for cell in used.values()),
-        supply=decks.number(points[0][1]), instances="\n".join("\n".join(i.lines) for i in instances) + "\n",
-        points="\n".join(control))
+        supply=decks.number(points[0][1]), instances="\n".join(lines) + "\n", points="\n".join(control))
     return decks.Deck(f"{name}-{section}-{part}", text, decks.block_keys(blocks), config.spiceinit(), blocks)
 
 
@@ -105,30 +207,32 @@ def check_models(config, cells):
 
 
 def cell_chunks(config, cells):
-    """The states of the cells, split into the instance lists of decks, and the reference device sizes.
+    """The cells split into the cell lists of decks, and the reference device sizes.
 
-    Each list holds whole cells and leaves room for the reference devices, because a cell's stacking factor takes
-    every state at one operating point.
+    A deck holds one circuit instance of each of its cells and the reference devices, at most deck.max_instances
+    in all, and every state of a cell stays in one deck, because a cell's stacking factor takes every state at one
+    operating point.
     """
     sizes = reference_sizes(cells)
     room = config.max_instances - len(sizes)
-    for cell in cells:
-        if len(cell.vectors()) > room:
-            raise ConfigError(f"cell {cell.name} has {len(cell.vectors())} states, and deck.max_instances = "
-                             f"{config.max_instances} leaves room for {max(room, 0)} beside {len(sizes)} reference devices")
+    if room < 1:
+        raise ConfigError(f"deck.max_instances = {config.max_instances} leaves no room for a cell beside "
+                          f"{len(sizes)} reference devices")
 
-    # Fill each deck with whole cells, in the configured order
+    # Fill each deck with cells, in the configured order
     chunks = [[]]
     for cell in cells:
-        states = [(cell, vector) for vector in cell.vectors()]
-        if len(chunks[-1]) + len(states) > room:
+        if len(chunks[-1]) == room:
             chunks.append([])
-        chunks[-1] += states
+        chunks[-1].append(cell)
     return chunks, sizes
 
 
 def chunk_instances(chunk, sizes):
-    instances = [cell_instance(f"i{k}", cell, vector) for k, (cell, vector) in enumerate(chunk)]
+    """The states of the cells of one deck, each cell in a slot of its own, and the reference devices."""
+    instances = []
+    for k, cell in enumerate(chunk):
+        instances += slot_states(cell_slot(f"c{k}", cell), cell.vectors(), len(instances))
     return instances + [device_instance(f"r{k}", *size) for k, size in enumerate(sizes)]
 
 
@@ -173,6 +277,30 @@ def pick_extremes(values):
     return least, greatest
 
 
+def reading_resolution(supply_reading, rail_reading, floor, share=READING_SHARE):
+    """(verdict, reason) of a state's leakage from its supply reading, VPWR plus VPB, and its rail reading, VGND
+    plus VNB, which must agree by current conservation.
+
+    The well current of a pfet reaches VPB through the models' body resistors at the supply's potential, where the
+    solver resolves a few 1e-17 A, so a current of some femtoamperes can read differently at the two ends. The
+    leakage is below resolution where the readings differ by more than the larger of floor and share of the larger
+    reading, or where the supply reading lies under floor.
+    """
+    numbers = [supply_reading, rail_reading, floor, share]
+    if not all(isinstance(x, (int, float)) and not isinstance(x, bool) and np.isfinite(x) for x in numbers):
+        raise ValueError(f"cannot judge readings {supply_reading!r} and {rail_reading!r} A against {floor!r} A")
+    if not floor > 0 or not share > 0:
+        raise ValueError(f"resolution needs a floor and a share above 0, not {floor!r} A and {share!r}")
+    limit = max(floor, share * max(abs(supply_reading), abs(rail_reading)))
+    apart = abs(supply_reading - rail_reading)
+    if apart > limit:
+        return results.BELOW, (f"supply reads {supply_reading:.4g} A and rail {rail_reading:.4g} A, {apart:.3g} A apart, "
+                               f"past {limit:.3g} A")
+    if abs(supply_reading) < floor:
+        return results.BELOW, f"supply reads {supply_reading:.4g} A, under {floor:g} A"
+    return results.RESOLVED, ""
+
+
 def stacking(currents, reference):
     """Xs per vector, and the paper's Table 1: least and greatest Xs and the Xs of the mean current."""
     if reference <= 0:
@@ -187,6 +315,15 @@ def stacking(currents, reference):
 
 
 def analyse(config, cells, planned, outcomes, study=STUDY):
+    """The long table of every state and reference device at every point.
+
+    A state below resolution keeps its raw readings and gets no Xs. Table 1 takes its least and greatest Xs from
+    the states that remain and writes them as not judged where none remain, and the Xs of the mean current stands
+    only where every state is resolved.
+    """
+    from . import config as configmod
+
+    floor = configmod.tolerances()["node_order"]["min_current_a"]
     rows, problems = [], []
     by_name = {cell.name: cell for cell in cells}
     levels = {(cell.name, vector): cell.output_level(vector) for cell in cells for vector in cell.vectors()}
@@ -196,8 +333,8 @@ def analyse(config, cells, planned, outcomes, study=STUDY):
             def value(instance, quantity):
                 return values[f"{instance.label}_{quantity}_p{index}"]
 
-            def add(subject, vector, quantity, number):
-                rows.append(results.row(study, subject, vector, section, supply, temp, quantity, number))
+            def add(subject, vector, quantity, number, resolution=results.UNJUDGED):
+                rows.append(results.row(study, subject, vector, section, supply, temp, quantity, number, resolution))
 
             # Reference devices
             off = {}
@@ -219,9 +356,12 @@ def analyse(config, cells, planned, outcomes, study=STUDY):
                 for quantity in CELL_QUANTITIES:
                     add(cell.name, instance.vector, quantity, value(instance, quantity))
                 leak = value(instance, "i_vpwr_a") + value(instance, "i_vpb_a")
-                add(cell.name, instance.vector, "i_leak_a", leak)
-                add(cell.name, instance.vector, "p_leak_w", leak * supply)
-                currents.setdefault(cell.name, {})[instance.vector] = leak
+                rail = value(instance, "i_vgnd_a") + value(instance, "i_vnb_a")
+                verdict, _ = reading_resolution(leak, rail, floor)
+                add(cell.name, instance.vector, "i_leak_a", leak, verdict)
+                add(cell.name, instance.vector, "p_leak_w", leak * supply, verdict)
+                add(cell.name, instance.vector, "i_rail_a", rail, verdict)
+                currents.setdefault(cell.name, {})[instance.vector] = (leak, verdict)
                 expected = levels[(cell.name, instance.vector)]
                 output = value(instance, "v_out_v")
                 if not output_settled(output, expected, supply):
@@ -233,21 +373,37 @@ def analyse(config, cells, planned, outcomes, study=STUDY):
                 cell = by_name[name]
                 if len(states) != len(cell.vectors()):
                     raise StudyError(f"cell {name} is split over decks; raise deck.max_instances")
-                reference = sum(off[device_subject(d.model, d.w, d.l)] for d in cell.devices)
+                parts = [off[device_subject(d.model, d.w, d.l)] for d in cell.devices]
+                reference = sum(parts)
+                reference_verdict = results.RESOLVED if min(parts) >= floor else results.BELOW
+                resolved = {vector: current for vector, (current, verdict) in states.items() if verdict == results.RESOLVED}
+                add(name, "-", "i_ref_a", reference, reference_verdict)
+                mean = float(np.mean([current for current, _ in states.values()]))
+                whole = results.RESOLVED if len(resolved) == len(states) else results.BELOW
+                add(name, "-", "i_mean_a", mean, whole)
+                add(name, "-", "p_mean_w", mean * supply, whole)
+                if reference_verdict == results.BELOW or not resolved:
+                    for vector in cell.vectors():
+                        add(name, vector, "xs", np.nan, results.BELOW)
+                    for quantity in ("xs_min", "xs_max", "xs_avg"):
+                        add(name, "-", quantity, np.nan, results.BELOW)
+                    continue
                 try:
-                    xs, least, greatest, average = stacking(states, reference)
+                    xs, least, greatest, average = stacking(resolved, reference)
                 except ValueError as error:
                     problems.append(f"{name} at {section}, {supply:g} V, {temp:g} C: {error}")
                     continue
-                add(name, "-", "i_ref_a", reference)
                 for vector in cell.vectors():
-                    add(name, vector, "xs", xs[vector])
-                add(name, least[0], "xs_min", least[1])
-                add(name, greatest[0], "xs_max", greatest[1])
-                add(name, "-", "xs_avg", average)
-                mean = float(np.mean(list(states.values())))
-                add(name, "-", "i_mean_a", mean)
-                add(name, "-", "p_mean_w", mean * supply)
+                    if vector in xs:
+                        add(name, vector, "xs", xs[vector], results.RESOLVED)
+                    else:
+                        add(name, vector, "xs", np.nan, results.BELOW)
+                add(name, least[0], "xs_min", least[1], results.RESOLVED)
+                add(name, greatest[0], "xs_max", greatest[1], results.RESOLVED)
+                if whole == results.RESOLVED:
+                    add(name, "-", "xs_avg", reference / mean, results.RESOLVED)
+                else:
+                    add(name, "-", "xs_avg", np.nan, results.BELOW)
     if problems:
         raise StudyError("cell states failed their checks:\n  " + "\n  ".join(problems))
     return results.table(rows)
@@ -266,7 +422,11 @@ def femto(value):
 
 def table_one(frame, cells):
     """(cell, section, supply, temp, least, greatest, average, reference) of every cell at every operating point of
-    its states, in table order, where least and greatest are (vector, Xs). A missing or doubled value is refused."""
+    its states, in table order, where least and greatest are (vector, Xs). A missing or doubled value is refused.
+
+    An entry below resolution reads (NOT_JUDGED, nan), or nan for the average: it stands in the table as not judged,
+    never as missing.
+    """
     frame = frame[frame.study == STUDY]
     states = frame[(frame.quantity == "i_leak_a") & frame.subject.isin([cell.name for cell in cells])]
     points = list(dict.fromkeys(zip(states.section, states.supply_v, states.temp_c)))
@@ -285,24 +445,46 @@ def table_one(frame, cells):
                     held = "lacks" if not counts[key] else f"holds {counts[key]} rows of"
                     raise ValueError(f"the states table {held} {key[-1]} of {cell.name} at {section}, "
                                      f"{supply:.2f} V, {temp:g} C")
-            least, greatest, (_, average), (_, reference) = (picks[key] for key in wanted)
+            least, greatest, (_, average), (_, reference) = (judged(picks[key], key) for key in wanted)
             rows.append((cell.name, section, supply, temp, least, greatest, average, reference))
     return rows
+
+
+NOT_JUDGED = "not judged"
+
+
+def judged(pick, key):
+    """A Table 1 entry as (vector, value), with the vector NOT_JUDGED where the value was not formed."""
+    vector, value = pick
+    if np.isfinite(value):
+        return vector, value
+    if vector != "-":
+        raise ValueError(f"the states table holds {key[-1]} of {key[0]} at vector {vector} without a value")
+    return NOT_JUDGED, np.nan
+
+
+def shown(value, width):
+    return f"{'n.j.':>{width}}" if not np.isfinite(value) else f"{value:{width}.4g}"
 
 
 def report(frame, cells, detail_points=(), figures=()):
     """Table 1 of every cell at every point, the state currents at the detail points, and the figures drawn."""
     lines = ["Stacking factor per cell (Table 1 of the paper): least and greatest Xs with their vectors,",
-             "and the Xs of the mean current over equiprobable states. Currents in fA.", ""]
+             "and the Xs of the mean current over equiprobable states. Currents in fA.",
+             "A state whose supply reading (VPWR plus VPB) and rail reading (VGND plus VNB) differ by more than the",
+             f"larger of 100 aA and {READING_SHARE:.0%}, or whose supply reading lies under 100 aA, is below resolution and "
+             "gets no Xs.",
+             "The least and greatest Xs come from the states that remain, and n.j. (not judged) stands where none",
+             "remain; the Xs of the mean current stands only where every state is resolved.", ""]
     header = f"{'cell':10} {'section':7} {'supply_v':>8} {'temp_c':>6} {'xs_min':>9} {'vec':>5} {'xs_max':>9} {'vec':>5} {'xs_avg':>9} {'i_ref':>10}"
     lines.append(header)
     for name, section, supply, temp, (low_vector, low), (high_vector, high), average, reference in table_one(frame, cells):
-        lines.append(f"{name:10} {section:7} {supply:8.2f} {temp:6g} {low:9.4g} {low_vector:>5} {high:9.4g} "
-                     f"{high_vector:>5} {average:9.4g} {femto(reference)}")
+        lines.append(f"{name:10} {section:7} {supply:8.2f} {temp:6g} {shown(low, 9)} {low_vector[:5]:>5} {shown(high, 9)} "
+                     f"{high_vector[:5]:>5} {shown(average, 9)} {femto(reference)}")
     frame = frame[frame.study == STUDY]
     for section, supply, temp in detail_points:
         lines += ["", f"State currents at {section}, {supply:.2f} V, {temp:g} C, in fA (leakage is VPWR plus VPB)"]
-        lines.append(f"{'subject':24} {'vector':>6} {'i_vpwr':>10} {'i_vpb':>10} {'i_leak':>10} {'xs':>9}")
+        lines.append(f"{'subject':24} {'vector':>6} {'i_vpwr':>10} {'i_vpb':>10} {'i_leak':>10} {'i_rail':>10} {'xs':>9}")
         at = frame[(frame.section == section) & np.isclose(frame.supply_v, supply) & (frame.temp_c == temp)]
         if at.empty:
             lines.append("  (not in this run)")
@@ -317,8 +499,9 @@ def report(frame, cells, detail_points=(), figures=()):
                 state = rows[rows.vector == vector].set_index("quantity")["value"]
                 if "i_vpwr_a" not in state:
                     continue
+                mark = " below resolution" if not np.isfinite(state["xs"]) else ""
                 lines.append(f"{subject:24} {vector:>6} {femto(state['i_vpwr_a'])} {femto(state['i_vpb_a'])} "
-                             f"{femto(state['i_leak_a'])} {state['xs']:9.4g}")
+                             f"{femto(state['i_leak_a'])} {femto(state['i_rail_a'])} {shown(state['xs'], 9)}{mark}")
 
     # Name the figures drawn
     if figures:

@@ -7,6 +7,9 @@ from importlib import resources
 
 # Expressions in one print command; a long control line is split
 PRINT_WIDTH = 40
+# Factors on the deck's gmin at which a failed op is solved again alone, in turn; the first keeps the deck's options
+RETRY_GMIN = (1, 0.1, 0.01, 0.001)
+OPTIONS_GMIN = re.compile(r"(?im)^(\.options?\b.*\bgmin=)(\S+)(.*)$")
 KEY = re.compile(r"[a-z][a-z0-9_]*")
 PROBE = re.compile(r"[^\s=\"';]+")
 
@@ -47,10 +50,12 @@ def number(value):
 
 
 def block(name, probes):
-    """Control lines that print a block of values, each as 'EXPRESSION = VALUE', between 'pg block NAME' and
-    'pg end NAME', and the block as Deck.blocks holds it.
+    """Control lines that run op and print a block of values, each as 'EXPRESSION = VALUE', between 'pg block NAME'
+    and 'pg end NAME', and the block as Deck.blocks holds it.
 
-    One print command of many expressions takes a small part of the time of a let and a print for each value.
+    The line 'pg op NAME' before the op ties every note that the op prints to its block, so that a block whose op
+    failed can be solved again alone. One print command of many expressions takes a small part of the time of a
+    let and a print for each value.
     """
     if not KEY.fullmatch(name):
         raise ValueError(f"block name {name!r} is not a plain lower-case name")
@@ -60,7 +65,7 @@ def block(name, probes):
             raise ValueError(f"deck key {key!r} is not a plain lower-case name")
         if not PROBE.fullmatch(expression):
             raise ValueError(f"probe {expression!r} of {key} is not one word without '=' or a quote")
-    lines = [f'echo "pg block {name}"']
+    lines = [f'echo "pg op {name}"', "op", f'echo "pg block {name}"']
     for start in range(0, len(probes), PRINT_WIDTH):
         lines.append("print " + " ".join(expression for _, expression in probes[start:start + PRINT_WIDTH]))
     lines.append(f'echo "pg end {name}"')
@@ -71,7 +76,7 @@ def block(name, probes):
 
 
 def control(points, instances):
-    """Control lines that set each operating point, run op and print every probe of every instance, and the
+    """Control lines that set each operating point, run op there and print every probe of every instance, and the
     blocks of the deck.
 
     An instance needs a label and probes, a map of quantity to ngspice expression. The key of a value is
@@ -80,7 +85,7 @@ def control(points, instances):
     lines, blocks = [], []
     for index, (temp, supply) in enumerate(points):
         lines += [f"* p{index}: {temp:g} C, {supply:g} V", f"option temp={number(temp)}",
-                  f"alter vsup dc={number(supply)}", "op"]
+                  f"alter vsup dc={number(supply)}"]
         probes = [(f"{instance.label}_{quantity}_p{index}", expression)
                   for instance in instances for quantity, expression in instance.probes.items()]
         printing, printed_block = block(f"p{index}", probes)
@@ -96,3 +101,54 @@ def block_keys(blocks):
 
 def legend(points):
     return "\n".join(f"* p{index}: {temp:g} C, {supply:g} V" for index, (temp, supply) in enumerate(points))
+
+
+def deck_gmin(text):
+    """The gmin of a deck's own .options line, None where the deck has none."""
+    from ..kit import spice_number
+
+    found = OPTIONS_GMIN.findall(text)
+    if len(found) > 1:
+        raise ValueError("the deck sets gmin on more than one .options line")
+    return spice_number(found[0][1]) if found else None
+
+
+def retried(deck, names, gmin=None, level=1):
+    """The deck with the ops of the blocks in names alone, each still set up by every alter before it, and gmin set
+    where it is given.
+
+    gmin replaces the value of the deck's own .options line, or is set on a line of its own before the control block
+    where the deck takes its options from an included file, since ngspice takes the last gmin that it reads.
+    """
+    names = set(names)
+    unknown = names - {name for name, _ in deck.blocks}
+    if unknown:
+        raise ValueError(f"deck {deck.name} has no block {sorted(unknown)[0]}")
+    head, separator, rest = deck.text.partition("\n.control\n")
+    if not separator:
+        raise ValueError(f"deck {deck.name} has no control block")
+    control, ending, tail = rest.partition("\n.endc")
+    lines, kept, skipping = [], [], None
+    for line in control.splitlines():
+        marker = re.fullmatch(r'echo "pg op ([a-z][a-z0-9_]*)"', line)
+        if marker and marker[1] not in names:
+            skipping = marker[1]
+        if skipping is None:
+            lines.append(line)
+        elif line == "destroy all":
+            skipping = None
+        if marker and marker[1] in names:
+            kept.append(marker[1])
+    if sorted(kept) != sorted(names):
+        raise ValueError(f"deck {deck.name} does not run the op of every block it is asked to solve again")
+
+    # Set gmin in the deck's own options, or after every included file
+    if gmin is not None:
+        value = f"{gmin:.3g}".replace("e-0", "e-")
+        if OPTIONS_GMIN.search(head):
+            head = OPTIONS_GMIN.sub(lambda match: f"{match[1]}{value}{match[3]}", head, count=1)
+        else:
+            head += f"\n.options gmin={value}"
+    blocks = tuple(entry for entry in deck.blocks if entry[0] in names)
+    text = f"{head}{separator}" + "\n".join(lines) + f"{ending}{tail}"
+    return Deck(f"{deck.name}-retry{level}", text, block_keys(blocks), deck.init, blocks)
