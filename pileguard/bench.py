@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import cells as cellmod
 from . import config as configmod
-from . import kit, modelfile
+from . import decks, kit, modelfile, ngspice
 from .errors import ConfigError
 
 # ngspice cuts an .include path at white space or a quote
@@ -112,3 +112,43 @@ def included(path, seen):
         if match:
             files += included(modelfile.target(path.parent, match)[0], seen)
     return files
+
+
+def header_gmin(header):
+    """The gmin of the options in signoff's header, which every bench deck includes."""
+    gmin = decks.deck_gmin(Path(header).read_text(errors="replace"))
+    if gmin is None:
+        raise ConfigError(f"{header} sets no gmin on an .options line")
+    return gmin
+
+
+def solved(deck, folder, gmin, say):
+    """The values of a bench deck run in folder, each op that failed solved again alone as the pool does, and the gmin
+    of every op solved again.
+
+    A retry runs in a folder of its own under folder, at the deck's own options first and then with gmin set ten,
+    a hundred and a thousand times smaller after the header.
+    """
+    folder = Path(folder)
+    try:
+        return ngspice.run(deck.text, deck.expected, folder, deck.init, deck.blocks), {}
+    except ngspice.RunError as error:
+        if not error.ops_only:
+            raise
+        values, failed = dict(error.values), error.failed
+    retried = {}
+    for level, factor in enumerate(decks.RETRY_GMIN, 1):
+        chosen = gmin * factor
+        say(f"{deck.name}: solving the op of {len(failed)} blocks again alone at gmin={chosen:g}")
+        retry = decks.retried(deck, failed, None if factor == 1 else chosen, level)
+        try:
+            values.update(ngspice.run(retry.text, retry.expected, folder / f"retry{level}", retry.init, retry.blocks))
+            retried.update({name: chosen for name in failed})
+            return values, retried
+        except ngspice.RunError as error:
+            if not error.ops_only:
+                raise
+            values.update(error.values)
+            retried.update({name: chosen for name in set(failed) - set(error.failed)})
+            failed = error.failed
+    raise ngspice.RunError([], failed, values)

@@ -5,10 +5,13 @@ import numpy as np
 
 from . import cells as cellmod
 from . import config as configmod
-from . import decks, pool, states
+from . import decks, pool, results, states
 from .errors import ConfigError
 
-FINE_OPTIONS = "gmin=1e-21 itl1=10000 reltol=1e-6"
+# Tighter than the main run's gmin by a thousand and its reltol by two hundred. reltol=1e-6 left the all-off pfet
+# four-stacks at ss and 25 C without convergence at every gmin down to 1e-24 once the devices carried their
+# diffusion geometry, and 1e-5 converged them.
+FINE_OPTIONS = "gmin=1e-21 itl1=10000 reltol=1e-5"
 # Every state of every cell at tt, and the all-off stack of nand2_1 at the skewed sections
 SAMPLE_SECTIONS = {"tt": None, "ff": {"nand2_1": ["00"]}, "ss": {"nand2_1": ["00"]}}
 SAMPLE_TEMPERATURES = (-40.0, 25.0, 100.0)
@@ -42,14 +45,27 @@ def fine_config(config):
     return dataclasses.replace(config, options=FINE_OPTIONS, temperatures=temperatures)
 
 
-def plan(config, cells):
-    """(cell, vector, section, instance, deck) of every sample deck, at the fine options."""
+def plan(config, cells, frame=None):
+    """(cell, vector, section, instance, points, deck) of every sample deck, at the fine options.
+
+    Given the main run's table, a deck holds only the points at which the main run resolved the state, since no
+    comparison is formed from a reading below resolution; a state resolved at none of them has no deck.
+    """
     fine = fine_config(config)
+    resolved = None
+    if frame is not None:
+        rows = frame[(frame.quantity == "i_leak_a") & (frame.resolution == results.RESOLVED)]
+        resolved = set(zip(rows.subject, rows.vector, rows.section, rows.supply_v, rows.temp_c))
     planned = []
     for cell, vector, section in sample(config, cells):
+        points = [(temp, supply) for temp, supply in fine.points()
+                  if resolved is None or (cell.name, vector, section, supply, temp) in resolved]
+        if not points:
+            continue
         instance = states.slot_states(states.cell_slot("c0", cell), [vector], 0)[0]
-        deck = states.leakage_deck(fine, section, [cell], 0, [instance])
-        planned.append((cell, vector, section, instance, dataclasses.replace(deck, name=f"fine-{section}-{cell.name}-{vector}")))
+        deck = states.leakage_deck(fine, section, [cell], 0, [instance], points)
+        planned.append((cell, vector, section, instance, points,
+                        dataclasses.replace(deck, name=f"fine-{section}-{cell.name}-{vector}")))
     return planned
 
 
@@ -57,21 +73,41 @@ def run(config, frame, cache=None):
     """Rows of (cell, vector, section, supply, temp, main, fine, verdict) for every sample point."""
     bound = configmod.tolerances()["convergence"]
     cells = cellmod.load_cells(config.cells)
-    fine = fine_config(config)
-    planned = plan(config, cells)
-    outcomes = pool.run_decks([deck for *_, deck in planned], config.workers, cache, label="convergence sample")
+    planned = plan(config, cells, frame)
+    outcomes = pool.run_decks([deck for *_, deck in planned], config.workers, cache, label="convergence sample",
+                              keep_failed_ops=True)
     table = frame.set_index(["subject", "vector", "section", "supply_v", "temp_c", "quantity"])["value"]
     compared = []
-    for (cell, vector, section, instance, _), outcome in zip(planned, outcomes):
-        for index, (temp, supply) in enumerate(fine.points()):
-            fine_leak = outcome.values[f"s0_i_vpwr_a_p{index}"] + outcome.values[f"s0_i_vpb_a_p{index}"]
+    for (cell, vector, section, instance, points, _), outcome in zip(planned, outcomes):
+        for index, (temp, supply) in enumerate(points):
             key = (cell.name, vector, section, supply, temp, "i_leak_a")
             if key not in table.index:
                 raise pool.StudyError(f"the main run lacks {cell.name} {vector} at {section}, {supply:g} V, {temp:g} C")
             main = float(table[key])
+
+            # Count an op that converged at no gmin as a miss of the sample
+            if f"p{index}_{instance.label}" in outcome.failed:
+                compared.append((cell.name, vector, section, supply, temp, main, float("nan"), False))
+                continue
+            fine_leak = outcome.values[f"s0_i_vpwr_a_p{index}"] + outcome.values[f"s0_i_vpb_a_p{index}"]
             verdict = within(main, fine_leak, bound["relative"], bound["floor_a"])
             compared.append((cell.name, vector, section, supply, temp, main, fine_leak, verdict))
+
+    # Name the sample points that the main run left below resolution, where no fine deck ran
+    sampled = {(cell.name, vector, section, supply, temp) for cell, vector, section, _, points, _ in planned
+               for temp, supply in points}
+    fine = fine_config(config)
+    for cell, vector, section in sample(config, cells):
+        for temp, supply in fine.points():
+            if (cell.name, vector, section, supply, temp) not in sampled:
+                main = float(table[(cell.name, vector, section, supply, temp, "i_leak_a")])
+                compared.append((cell.name, vector, section, supply, temp, main, float("nan"), None))
     return compared
+
+
+def unconverged_gmin():
+    """The least gmin at which the pool solves a failed op of the sample again, as the miss rows give it."""
+    return f"{decks.deck_gmin('.options ' + FINE_OPTIONS) * decks.RETRY_GMIN[-1]:g}"
 
 
 def point_name(section, supply, temp):
@@ -84,10 +120,13 @@ def misses(compared):
     """{pending key: measured figures} of every sample point outside its bound."""
     found = {}
     for name, vector, section, supply, temp, main, fine, verdict in compared:
-        if verdict is False:
-            found[f"miss:cell-convergence:{name}/{vector}:{point_name(section, supply, temp)}"] = (
-                f"{main * 1e15:.5g} fA in the cells deck and {fine * 1e15:.5g} fA alone at {FINE_OPTIONS}, "
-                f"{abs(main - fine) / abs(fine):.2%} apart")
+        key = f"miss:cell-convergence:{name}/{vector}:{point_name(section, supply, temp)}"
+        if verdict is False and np.isnan(fine):
+            found[key] = (f"{main * 1e15:.5g} fA in the cells deck, and alone at {FINE_OPTIONS} the op converged at no "
+                          f"gmin down to {unconverged_gmin()}")
+        elif verdict is False:
+            found[key] = (f"{main * 1e15:.5g} fA in the cells deck and {fine * 1e15:.5g} fA alone at {FINE_OPTIONS}, "
+                          f"{abs(main - fine) / abs(fine):.2%} apart")
     return found
 
 
@@ -95,10 +134,17 @@ def report(compared):
     lines = [f"Convergence sample at {FINE_OPTIONS}: state leakage against the main run",
              f"{'cell':10} {'vector':>6} {'section':7} {'supply_v':>8} {'temp_c':>6} {'main_fA':>12} {'fine_fA':>12} {'error':>9}  verdict"]
     for name, vector, section, supply, temp, main, fine, verdict in compared:
+        if np.isnan(fine):
+            why = "FAIL (the fine op converged at no gmin)" if verdict is False else "not run (below resolution in the main run)"
+            lines.append(f"{name:10} {vector:>6} {section:7} {supply:8.2f} {temp:6g} {main * 1e15:12.5g} {'-':>12} {'-':>9}  "
+                         f"{why}")
+            continue
         error = abs(main - fine) / abs(fine) if fine else float("inf")
         word = "not judged (below the floor)" if verdict is None else ("pass" if verdict else "FAIL")
         lines.append(f"{name:10} {vector:>6} {section:7} {supply:8.2f} {temp:6g} {main * 1e15:12.5g} {fine * 1e15:12.5g} {error:9.2e}  {word}")
     failed = sum(verdict is False for *_, verdict in compared)
     judged = sum(verdict is not None for *_, verdict in compared)
-    lines.append(f"{judged} of {len(compared)} points judged, {failed} outside the bound")
+    left = sum(bool(np.isnan(fine)) and verdict is None for *_, fine, verdict in compared)
+    lines.append(f"{judged} of {len(compared)} points judged, {failed} outside the bound, {left} not run because the main "
+                 "run left them below resolution")
     return "\n".join(lines) + "\n"

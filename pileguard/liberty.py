@@ -102,6 +102,11 @@ def library_text(corner, cells, states, capacitance, source, digest):
             if len(found) != 1:
                 raise ConfigError(f"{cell.name} state {vector} has {len(found)} leakage values at {corner['name']}")
             powers[vector] = float(found.value.iloc[0])
+
+            # Refuse a reading that Liberty cannot carry, which only a state below resolution can give
+            if not powers[vector] > 0:
+                raise ConfigError(f"{cell.name} state {vector} reads {powers[vector]:.4g} W at {corner['name']}, below "
+                                  "resolution, and a library cannot carry a leakage of zero or less")
         mean = sum(powers.values()) / len(powers)
         lines += [f'  cell ("{cell.full}") {{',
                   f"    area : {number(kit.cell_area(cell.name))};",

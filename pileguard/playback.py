@@ -247,12 +247,13 @@ def run(environment=None):
     # Run one deck per cell, one after another, each in its own folder
     folder = corner.folder / NAME
     folder.mkdir(parents=True, exist_ok=True)
+    gmin = bench.header_gmin(corner.header)
     compared, problems = [], []
     for cell in chosen:
         began = time.monotonic()
         deck = plan(cell, points, corner, section, config.spiceinit())
         try:
-            values = ngspice.run(deck.text, deck.expected, folder / cell.name, deck.init, deck.blocks)
+            values, _ = bench.solved(deck, folder / cell.name, gmin, say)
         except ngspice.RunError as error:
             problems.append(f"{cell.name}: {error} (log in {folder / cell.name})")
             say(f"playback: {cell.name}: deck failed")

@@ -77,14 +77,15 @@ def stop(results):
         results.close()
 
 
-def run_decks(decks, workers=2, cache=None, label="decks"):
+def run_decks(decks, workers=2, cache=None, label="decks", keep_failed_ops=False):
     """Values of each deck, in input order. Every deck runs before any failure is raised, except a deck without
     device geometry, which stops the study before any deck runs.
 
     An op that fails inside a deck that otherwise ran is solved again alone, in a deck that keeps every other line,
     first at the deck's own options and then at gmin ten, a hundred and a thousand times smaller, each time taking
     the same point of the same circuit from a start of its own. Its values come from the first of these that
-    converged, and outcome.retried names that gmin.
+    converged, and outcome.retried names that gmin. With keep_failed_ops, an op that no retry solved is left in
+    outcome.failed for the caller to name, and only a deck that failed as a whole stops the study.
     """
     cache = cache or Cache()
     outcomes = run_pass(decks, workers, cache, label)
@@ -115,14 +116,14 @@ def run_decks(decks, workers=2, cache=None, label="decks"):
                 outcome.retried[name] = gmin if gmin is not None else base_gmin(outcome.deck)
             outcome.failed = retry.failed
 
-    failed = [outcome for outcome in outcomes if outcome.values is None or outcome.failed]
+    failed = [outcome for outcome in outcomes if outcome.values is None or (outcome.failed and not keep_failed_ops)]
     if failed:
         lines = "\n".join(f"  {outcome.deck.name} (run folder build/runs/{outcome.key[:16]}): {outcome.error}"
                           + (f"; ops still failing after {len(deckmod.RETRY_GMIN)} retries: {', '.join(sorted(outcome.failed))}"
                              if outcome.failed else "") for outcome in failed)
         raise StudyError(f"{len(failed)} of {len(outcomes)} decks failed:\n{lines}")
     for outcome in outcomes:
-        outcome.error = None
+        outcome.error = failure(outcome.failed)
     return outcomes
 
 

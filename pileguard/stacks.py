@@ -66,13 +66,13 @@ class Instance:
     probes: dict = field(default_factory=dict)
 
 
-def stack_instance(label, stack, vector):
+def stack_instance(label, stack, vector, supply="sup"):
     """One stack at one gate vector, each outer terminal through its own zero-volt source.
 
     nfet: top drain at the supply, bottom source and bulk at 0 V. pfet: top source and n-well at the supply,
     bottom drain at 0 V. Node K lies between device K and device K + 1, counted from the supply side. Each device's
     bulk reaches the common bulk through a zero-volt source of its own, so that the common source gives the total
-    and each device's share is measured, not summed.
+    and each device's share is measured, not summed. supply names the node that feeds the stack and its gates at 1.
     """
     flavour, depth = stack.flavour, stack.depth
     if len(vector) != depth or set(vector) - {"0", "1"}:
@@ -80,12 +80,12 @@ def stack_instance(label, stack, vector):
     body = f"{label}_b" if flavour.polarity == "n" else f"{label}_w"
     if flavour.polarity == "n":
         top, bottom = f"{label}_d", f"{label}_s"
-        sources = {"i_drain_a": ("drn", "sup", top), "i_source_a": ("src", bottom, "0"), "i_bulk_a": ("blk", body, "0")}
+        sources = {"i_drain_a": ("drn", supply, top), "i_source_a": ("src", bottom, "0"), "i_bulk_a": ("blk", body, "0")}
         sources.update({f"i_bulk{k}_a": (f"blk{k}", f"{body}{k}", body) for k in range(1, depth + 1)})
     else:
         # The source and the n-well draw through one more source, so that their total is measured and not summed
         top, bottom, feed = f"{label}_s", f"{label}_d", f"{label}_v"
-        sources = {"i_supply_a": ("sup", "sup", feed), "i_source_a": ("src", feed, top), "i_well_a": ("well", feed, body),
+        sources = {"i_supply_a": ("sup", supply, feed), "i_source_a": ("src", feed, top), "i_well_a": ("well", feed, body),
                    "i_drain_a": ("drn", bottom, "0")}
         sources.update({f"i_well{k}_a": (f"well{k}", body, f"{body}{k}") for k in range(1, depth + 1)})
     nodes = [top, *(f"{label}_n{k}" for k in range(1, depth)), bottom]
@@ -95,7 +95,7 @@ def stack_instance(label, stack, vector):
     for k, level in enumerate(vector):
         # Device k + 1 spans nodes k and k + 1, its drain on the supply side in an nfet stack
         drain, source = (nodes[k], nodes[k + 1]) if flavour.polarity == "n" else (nodes[k + 1], nodes[k])
-        gate = "sup" if level == "1" else "0"
+        gate = supply if level == "1" else "0"
 
         # Take contacted diffusion at the stack's two ends and shared diffusion on every internal node
         upper = "end" if k == 0 else "internal"
@@ -413,19 +413,46 @@ def current_paths(frame, config):
     return pd.DataFrame(rows, columns=PATH_COLUMNS)
 
 
+def gated_control(points, instances):
+    """Control lines that run each stack alone at every point, fed by a supply of its own that is switched on for its
+    op and off again, and the blocks of the deck."""
+    lines, blocks = [], []
+    for index, (temp, supply) in enumerate(points):
+        lines += [f"* p{index}: {temp:g} C, {supply:g} V", f"option temp={decks.number(temp)}",
+                  f"alter vsup dc={decks.number(supply)}"]
+        for instance in instances:
+            lines.append(f"alter v{instance.label}_on dc={decks.number(supply)}")
+            probes = [(f"{instance.label}_{quantity}_p{index}", expression) for quantity, expression in instance.probes.items()]
+            printing, printed = decks.block(f"p{index}_{instance.label}", probes)
+            lines += printing + [f"alter v{instance.label}_on dc=0"]
+            blocks.append(printed)
+    return lines, tuple(blocks)
+
+
 def sample_plan(config):
     """One deck per section at the convergence sample's tight options, holding the all-off vector of every stack.
 
-    The deck is kept small, because at tight tolerances the design review saw the whole matrix deck fall back to a
-    transient operating point.
+    Each stack is powered for its own op alone, because at the tight options a deck of every stack powered at once
+    fell back to a transient operating point at 25 C once the devices carried their diffusion geometry.
     """
     fine = dataclasses.replace(config, options=convergence.FINE_OPTIONS)
     stacks = [Stack(FLAVOURS[name], depth) for name in config.devices for depth in config.depths]
+    points = config.stack_points()
     planned = []
     for section in config.sections:
-        instances = [stack_instance(f"c{k}", stack, stack.off_vector) for k, stack in enumerate(stacks)]
-        deck = stack_deck(fine, section, "fine", instances)
-        planned.append((section, instances, dataclasses.replace(deck, name=f"stacks-fine-{section}")))
+        instances = []
+        for k, stack in enumerate(stacks):
+            instance = stack_instance(f"c{k}", stack, stack.off_vector, supply=f"sup_c{k}")
+            instance.lines.insert(1, f"vc{k}_on sup_c{k} 0 dc 0")
+            instances.append(instance)
+        control, blocks = gated_control(points, instances)
+        text = decks.render(
+            "stack_leakage", section=section, model_file=fine.model_file, options=fine.options,
+            legend=decks.legend(points), supply=decks.number(points[0][1]),
+            instances="\n".join("\n".join(instance.lines) for instance in instances) + "\n",
+            points="\n".join(control))
+        deck = decks.Deck(f"stacks-fine-{section}", text, decks.block_keys(blocks), fine.spiceinit(), blocks)
+        planned.append((section, instances, deck))
     return planned
 
 
