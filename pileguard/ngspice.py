@@ -134,7 +134,9 @@ def parse_log(text, expected, returncode=0, blocks=()):
         if marker:
             kind, name = marker[1], marker[2]
             if kind == "block":
-                if solving is not None and solving != name:
+                if solving is None:
+                    reasons.append(f"block {name} prints without a 'pg op' line of its own (log line {count})")
+                elif solving != name:
                     reasons.append(f"block {name} prints after the op of block {solving} (log line {count})")
                 solving = None
                 if current is not None:

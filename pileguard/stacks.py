@@ -413,6 +413,13 @@ def current_paths(frame, config):
     return pd.DataFrame(rows, columns=PATH_COLUMNS)
 
 
+def gated(label, stack, vector):
+    """A stack instance fed by a supply source of its own, which gated_control switches on for its op alone."""
+    instance = stack_instance(label, stack, vector, supply=f"sup_{label}")
+    instance.lines.insert(1, f"v{label}_on sup_{label} 0 dc 0")
+    return instance
+
+
 def gated_control(points, instances):
     """Control lines that run each stack alone at every point, fed by a supply of its own that is switched on for its
     op and off again, and the blocks of the deck."""
@@ -440,11 +447,7 @@ def sample_plan(config):
     points = config.stack_points()
     planned = []
     for section in config.sections:
-        instances = []
-        for k, stack in enumerate(stacks):
-            instance = stack_instance(f"c{k}", stack, stack.off_vector, supply=f"sup_c{k}")
-            instance.lines.insert(1, f"vc{k}_on sup_c{k} 0 dc 0")
-            instances.append(instance)
+        instances = [gated(f"c{k}", stack, stack.off_vector) for k, stack in enumerate(stacks)]
         control, blocks = gated_control(points, instances)
         text = decks.render(
             "stack_leakage", section=section, model_file=fine.model_file, options=fine.options,

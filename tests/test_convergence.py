@@ -2,9 +2,10 @@
 import re
 from pathlib import Path
 
+import pandas
 import pytest
 
-from pileguard import cells, config, convergence, pending, states
+from pileguard import cells, config, convergence, pending, results, states
 
 PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 
@@ -75,3 +76,32 @@ def test_sample_decks_hold_fine_options():
         assert held == fine, deck.name
         assert float(held["gmin"]) < float(main["gmin"]), deck.name
         assert float(held["reltol"]) < float(main["reltol"]), deck.name
+
+
+def test_sample_decks_take_the_resolved_points_alone():
+    # A made-up main table of inv_1 at tt, in which state 0 is resolved at 25 C alone and state 1 at no point
+    default = config.load()
+    chosen = cells.load_cells(["inv_1"])
+    rows = []
+    for vector in ("0", "1"):
+        for temp, supply in convergence.fine_config(default).points():
+            verdict = results.RESOLVED if (vector, temp) == ("0", 25.0) else results.BELOW
+            rows.append(results.row("cell", "inv_1", vector, "tt", supply, temp, "i_leak_a", 1e-14, verdict))
+    frame = results.table(rows)
+    planned = [entry for entry in convergence.plan(default, chosen, frame) if entry[2] == "tt"]
+    assert [(cell.name, vector, points) for cell, vector, _, _, points, _ in planned] == [
+        ("inv_1", "0", [(25.0, supply) for supply in default.supplies])]
+
+
+@pytest.mark.parametrize("verdict, listed", [(False, True), (None, False)])
+def test_unconverged_fine_op_is_a_miss(verdict, listed):
+    row = ("nor3_1", "111", "tt", 1.8, -40.0, 1.5e-12, float("nan"), verdict)
+    found = convergence.misses([row])
+    key = "miss:cell-convergence:nor3_1/111:tt_n40C_1v80"
+    assert (key in found) is listed
+    if listed:
+        print(found[key])
+        assert "converged at no gmin down to 1e-24" in found[key]
+    text = convergence.report([row])
+    print(text)
+    assert ("FAIL (the fine op converged at no gmin)" in text) is listed

@@ -1,9 +1,9 @@
-# Diff against the kit's own netlist
+# Diff against magic's netlist of the kit's layout
 import time
 
 import pytest
 
-from pileguard import cli, config, decks, diffdoc, kit, ngspice, pool
+from pileguard import cli, config, decks, diffdoc, extract, kit, ngspice, pool
 from pileguard.diff import COMPARED_COLUMNS
 
 CELL = "nand2_1"
@@ -23,9 +23,11 @@ def read_compared(path):
     return frame
 
 
-def kit_deck(section, supply, temp, model_file, options):
-    """One instance of the kit's nand2_1 at state 00, printing the current that VPWR and VPB deliver."""
-    subckt = kit.kit_cell_text(CELL)
+def kit_deck(section, supply, temp, model_file, options, layouts):
+    """One instance of the kit's nand2_1 at state 00, as magic extracts it from the kit's layout with the diffusion
+    geometry of its devices, printing the current that VPWR and VPB deliver."""
+    extracted, _ = extract.extract([CELL], layouts)
+    subckt = "\n".join(line for line in extracted[CELL].text.splitlines() if line.strip() and not line.startswith("*"))
     ports = subckt.split("\n", 1)[0].split()[2:]
     assert sorted(ports) == sorted(NODES), f"the kit's {CELL} has ports {ports}"
     lines = [f"* kit {CELL} state {VECTOR}, section {section}",
@@ -87,7 +89,8 @@ def test_tt_to_ff_leakage_matches_kit_netlist(project_copy, capsys):
     sections = ("tt", "ff")
     kit_decks = [decks.Deck(f"kit-{CELL}-{section}",
                             kit_deck(section, row.supply_before_v, row.temp_before_c, default.model_file,
-                                     default.options), ("i_vpwr_a", "i_vpb_a"), ngspice.SPICEINIT)
+                                     default.options, project_copy / "build" / "layouts"),
+                            ("i_vpwr_a", "i_vpb_a"), ngspice.SPICEINIT)
                  for section in sections]
     with capsys.disabled():
         outcomes = pool.run_decks(kit_decks, workers=2, label="kit")

@@ -132,8 +132,7 @@ def printed():
     from pileguard import cells, config, states
 
     chosen = cells.load_cells(["nand2_1"])
-    instances = [states.cell_instance(f"i{k}", chosen[0], vector) for k, vector in enumerate(chosen[0].vectors())]
-    instances += [states.device_instance(f"r{k}", *size) for k, size in enumerate(states.reference_sizes(chosen))]
+    instances = states.chunk_instances(chosen, states.reference_sizes(chosen))
     settings = config.load(overrides={"sections": ["tt"], "temperatures": [25], "supplies": ["nominal"]})
     return read("nand2_1_block_tt_25C_1v80"), states.leakage_deck(settings, "tt", chosen, 0, instances)
 
@@ -142,23 +141,28 @@ def test_good_block(printed):
     text, deck = printed
     values = parse_log(text, deck.expected, 0, deck.blocks)
     assert len(values) == 24
-    assert values["i0_i_vpwr_a_p0"] == pytest.approx(3.2606729816e-14, rel=1e-10, abs=0)
-    assert values["r1_i_well_a_p0"] == pytest.approx(1.5090706462e-12, rel=1e-10, abs=0)
+    assert values["s0_i_vpwr_a_p0"] == pytest.approx(9.7647584463e-15, rel=1e-10, abs=0)
+    assert values["r1_i_well_a_p0"] == pytest.approx(1.4997586506e-12, rel=1e-10, abs=0)
 
 
 @pytest.mark.parametrize("old, new, reason", [
-    ("i(vi2_vgnd) = 8.5723685323e-14\n", "", r"prints i\(vi2_vnb\) where i\(vi2_vgnd\) of i2_i_vgnd_a_p0 is due"),
-    ("i(vr1_well) = 1.5090706462e-12\n", "", "block p0 printed 23 of its 24 values"),
-    ("i(vi1_vpb) = -6.245004514e-17\ni(vi1_vgnd)", "i(vi1_vgnd) = 1.1310630141e-13\ni(vi1_vpb)",
-     r"prints i\(vi1_vgnd\) where i\(vi1_vpb\)"),
-    ("i(vi1_vpwr) = 1.2319225501e-13", "i(vi1_vpwr) = 1.23192x5501e-13", "garbled value .*1.23192x5501e-13"),
-    ("i(vi1_vpwr) = 1.2319225501e-13", "i(vi1_vpwr) = nan", "garbled value"),
-    ("i(vi1_vpwr) = 1.2319225501e-13", "i(vi1_vpwr) 1.2319225501e-13", r"unparsed line .* in block p0"),
-    ("pg end p0\n", "", "block p0 has no end line"),
-    ("pg end p0\n", "pg end p0\npg block p0\npg end p0\n", "block p0 printed twice"),
-    ("pg block p0\n", "pg block p9\n", "block p9 is not one of the deck's"),
-    ("v(out_i3) = 8.4828329397e-09\n", "v(out_i3) = 8.4828329397e-09\npg block p0\n", "opens inside block p0"),
-    ("pg end p0\n", "i(vr1_well) = 1.5090706462e-12\npg end p0\n", "prints more than its 24 values"),
+    ("i(vc0_vgnd) = 8.6181057886e-14\n", "", r"prints i\(vc0_vnb\) where i\(vc0_vgnd\) of s2_i_vgnd_a_p0 is due"),
+    ("i(vr1_well) = 1.4997586506e-12\n", "", "block p0_s0 printed 8 of its 9 values"),
+    ("i(vc0_vpb) = -6.938893904e-18\ni(vc0_vgnd)", "i(vc0_vgnd) = 1.1310618685e-13\ni(vc0_vpb)",
+     r"prints i\(vc0_vgnd\) where i\(vc0_vpb\)"),
+    ("i(vc0_vpwr) = 1.1381433990e-13", "i(vc0_vpwr) = 1.13814x3990e-13", "garbled value .*1.13814x3990e-13"),
+    ("i(vc0_vpwr) = 1.1381433990e-13", "i(vc0_vpwr) = nan", "garbled value"),
+    ("i(vc0_vpwr) = 1.1381433990e-13", "i(vc0_vpwr) 1.1381433990e-13", r"unparsed line .* in block p0_s1"),
+    ("pg end p0_s1\n", "", "opens inside block p0_s1"),
+    ("pg end p0_s3\n", "", "block p0_s3 has no end line"),
+    ("pg end p0_s1\n", "pg end p0_s1\npg block p0_s1\npg end p0_s1\n", "block p0_s1 printed twice"),
+    ("pg block p0_s2\n", "pg block p9_s2\n", "block p9_s2 is not one of the deck's"),
+    ("v(out_c0) = 8.4274551324e-09\n", "v(out_c0) = 8.4274551324e-09\npg block p0_s3\n", "opens inside block p0_s3"),
+    ("pg end p0_s3\n", "i(vc0_vnb) = 2.1445708901e-22\npg end p0_s3\n", "prints more than its 5 values"),
+    ("pg op p0_s2\n", "pg op p0_s9\n", "op of block p0_s9, which is not one of the deck's"),
+    ("pg op p0_s2\n", "", "block p0_s2 prints without a 'pg op' line of its own"),
+    ("pg op p0_s2\n", "pg op p0_s1\n", "op of block p0_s1 runs twice"),
+    ("pg op p0_s3\n", "pg op p0_s3\npg op p0_s3\n", "op of block p0_s3 runs twice"),
 ])
 def test_broken_block_fails(printed, old, new, reason):
     text, deck = printed
@@ -170,5 +174,44 @@ def test_broken_block_fails(printed, old, new, reason):
 
 def test_block_not_asked_for_fails(printed):
     text, deck = printed
-    with pytest.raises(RunError, match="block p0 is not one of the deck's"):
+    with pytest.raises(RunError, match="block p0_s0 is not one of the deck's"):
         parse_log(text, (), 0, ())
+
+
+# A failed op belongs to its block, and the rest of the run stands
+
+@pytest.fixture(scope="module")
+def failed_op():
+    """The recorded log of the six cells at tt, cut to the blocks beside the one whose op failed, and the blocks of the
+    deck that wrote it, rebuilt as record.py builds it."""
+    from pileguard import cells, config, states
+
+    settings = config.load()
+    chosen = cells.load_cells(list(settings.cells))
+    deck = states.leakage_deck(settings, "tt", chosen, 0, states.chunk_instances(chosen, states.reference_sizes(chosen)))
+    text = read("cells_tt_op_failed")
+    kept = tuple(block for block in deck.blocks if f"pg block {block[0]}\n" in text)
+    return text, kept
+
+
+def test_failed_op_names_its_block(failed_op):
+    text, blocks = failed_op
+    assert [name for name, _ in blocks] == ["p1_s36", "p1_s37", "p1_s38"]
+    with pytest.raises(RunError) as raised:
+        parse_log(text, [key for _, probes in blocks for key, _ in probes], 0, blocks)
+    error = raised.value
+    print(error)
+    assert error.ops_only
+    assert list(error.failed) == ["p1_s37"]
+    assert any("transient op" in reason for reason in error.failed["p1_s37"])
+    assert sorted(error.values) == sorted(key for name, probes in blocks if name != "p1_s37" for key, _ in probes)
+
+
+def test_failure_outside_an_op_fails_the_run(failed_op):
+    text, blocks = failed_op
+    moved = text.replace("Warning: source stepping failed\n", "").replace("pg end p1_s38\n",
+                                                                        "pg end p1_s38\nWarning: source stepping failed\n")
+    with pytest.raises(RunError) as raised:
+        parse_log(moved, [key for _, probes in blocks for key, _ in probes], 0, blocks)
+    assert not raised.value.ops_only
+    assert "source stepping failed" in raised.value.reasons[0]

@@ -28,26 +28,35 @@ def deck_cells(plan):
 
 
 def test_cells_stay_whole():
-    # Two reference devices leave room for four states: nand2_1 cannot join inv_1
-    held = deck_cells(planned(6))
+    # Two reference devices leave room for one cell a deck
+    held = deck_cells(planned(3))
     assert held == {("tt", 0): {"inv_1": 2}, ("tt", 1): {"nand2_1": 4},
                     ("ff", 0): {"inv_1": 2}, ("ff", 1): {"nand2_1": 4}}
 
 
 def test_one_deck_a_section_when_room():
-    assert deck_cells(planned(8)) == {("tt", 0): {"inv_1": 2, "nand2_1": 4}, ("ff", 0): {"inv_1": 2, "nand2_1": 4}}
+    assert deck_cells(planned(4)) == {("tt", 0): {"inv_1": 2, "nand2_1": 4}, ("ff", 0): {"inv_1": 2, "nand2_1": 4}}
 
 
-@pytest.mark.parametrize("max_instances, cell, room", [(5, "nand2_1", 3), (3, "inv_1", 1), (1, "inv_1", 0)])
-def test_cell_larger_than_deck_refused(max_instances, cell, room):
-    with pytest.raises(ConfigError, match=f"cell {cell} has .* room for {room} beside 2 reference devices"):
+def test_each_cell_has_one_instance():
+    run = config.load(overrides={"sections": ["tt"], "cells": ["inv_1", "nand2_1"]})
+    [(_, _, instances, _, deck)] = states.plan(run, cells.load_cells(run.cells))
+    slots = {instance.subject: instance.slot for instance in instances if instance.kind == "cell"}
+    assert all(instance.slot is slots[instance.subject] for instance in instances if instance.kind == "cell")
+    assert len(re.findall(r"(?m)^xc\d+ ", deck.text)) == 2
+    assert len(re.findall(r"(?m)^xc\d+ .* sky130_fd_sc_hd__nand2_1$", deck.text)) == 1
+
+
+@pytest.mark.parametrize("max_instances", [2, 1])
+def test_deck_without_room_for_a_cell_refused(max_instances):
+    with pytest.raises(ConfigError, match=f"deck.max_instances = {max_instances} leaves no room for a cell beside 2 reference"):
         planned(max_instances)
 
 
 # Refusals before any deck runs, each with exit status 2
 
 @pytest.mark.parametrize("arguments, reason", [
-    ("cells tiny_decks", "cell inv_1 has 2 states"),
+    ("cells tiny_decks", "deck.max_instances = 2 leaves no room for a cell"),
     ("stacks max_devices_97", "the nfet_01v8 stacks of depths 1, 2, 3, 4 hold 98 devices, and deck.max_devices is 97"),
     ("stacks no_pfet_g5v0d10v5", r"section tt of \S+no_pfet_g5v0d10v5.lib.spice defines no sky130_fd_pr__pfet_g5v0d10v5"),
     ("cells no_pfet_01v8_hvt", r"cell inv_1 uses sky130_fd_pr__pfet_01v8_hvt, which section tt of \S+no_pfet_01v8_hvt.lib.spice "

@@ -17,8 +17,10 @@ SIZE = "w=1 l=0.15"
 # Drain biases from 0 to 1.8 V in steps of 0.1 V, labelled d00 to d18 by tenths of a volt
 BIASES = {f"d{tenths:02d}": tenths / 10 for tenths in range(19)}
 # Drain and source area and perimeter of the probe g00, a 0.26 um diffusion on either side of the 1.0 um gate.
-# The kit's subcircuit leaves both at 0, as the reference devices and the hd cells do.
+# The other probes give 0, as the kit's subcircuit and hd SPICE leave them, written out because every deck is
+# scanned for all four values.
 GEOMETRY = "ad=0.26 as=0.26 pd=2.52 ps=2.52"
+NO_AREA = "ad=0 as=0 pd=0 ps=0"
 TERMINALS = ("i_well_a", "i_source_a", "i_drain_a", "i_gate_a")
 DEVICE = ("igidl", "igisl", "ibd", "ibs", "isub", "id")
 # Sign of each device current in the current that flows from the well source into the n-well.
@@ -39,15 +41,15 @@ class Probe:
     probes: dict
 
 
-def probe(label, drain_v, geometry=""):
+def probe(label, drain_v, geometry=NO_AREA):
     """One off pfet with its drain at drain_v and its own zero-volt source on the source, gate and n-well."""
     device = f"@m.x{label}.m{MODEL}"
-    lines = [f"* {label}: drain at {drain_v:g} V{', ' + geometry if geometry else ''}",
+    lines = [f"* {label}: drain at {drain_v:g} V, {geometry}",
              f"v{label}_well sup {label}_w dc 0",
              f"v{label}_src sup {label}_s dc 0",
              f"v{label}_gate sup {label}_g dc 0",
              f"v{label}_drn {label}_d 0 dc {decks.number(drain_v)}",
-             f"x{label} {label}_d {label}_g {label}_s {label}_w {MODEL} {SIZE} {geometry}".rstrip()]
+             f"x{label} {label}_d {label}_g {label}_s {label}_w {MODEL} {SIZE} {geometry}"]
     probes = {"i_well_a": f"i(v{label}_well)", "i_source_a": f"i(v{label}_src)", "i_gate_a": f"i(v{label}_gate)",
               "i_drain_a": f"i(v{label}_drn)"}
     probes |= {name: f"{device}[{name}]" for name in DEVICE}

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from conftest import ROOT, STACKS_QUICK, at_nominal, close
-from pileguard import cli, config, decks, diffusion, kit, pending, pool, stacks, states
+from pileguard import cli, config, convergence, decks, diffusion, kit, pending, pool, stacks, states
 from pileguard.devices import FLAVOURS
 from pileguard.errors import ConfigError
 
@@ -309,8 +309,8 @@ def test_channel_s_n_of_nfet_2_stack_against_hand_calculation(stack_run):
           f"supply S_2 {two['00', 's_n']:.5g}")
     assert two["00", "s_n_channel"] == close(hand)
 
-    # The channel factor is a quarter or less of the supply factor, so a swap of the two would show
-    assert two["00", "s_n_channel"] < 0.5 * two["00", "s_n"]
+    # The channel and supply factors differ by 10% at this point, so a swap of the two would show
+    assert abs(two["00", "s_n_channel"] - two["00", "s_n"]) > 0.05 * two["00", "s_n"]
 
 
 def test_pfet_leakage_counts_source_and_well(stack_run):
@@ -330,8 +330,8 @@ def test_nfet_leakage_is_the_drain_alone(stack_run):
     values = at_nominal(frame, "nfet_01v8/4")["0000"]
     assert values["i_leak_a"] == close(values["i_drain_a"])
 
-    # Check that adding the bulk would show: it returns most of the drain current
-    assert values["i_bulk_a"] > 0.5 * values["i_drain_a"]
+    # Check that adding the bulk would show: it returns 1.5 of the drain's 4.1 fA
+    assert values["i_bulk_a"] > 0.1 * values["i_drain_a"]
 
 
 def test_all_on_stack_has_no_xs(stack_run):
@@ -360,12 +360,12 @@ def test_node_voltage_matches_nand2_internal_node(quick_run, stack_run, session_
     quick, cells, _, _ = quick_run
     _, frame, _, _, _ = stack_run
     nand2 = next(cell for cell in cells if cell.name == "nand2_1")
-    instance = states.cell_instance("i0", nand2, "00")
-    instance.probes["v_node1_v"] = "v(xi0.n1)"
+    instance = states.slot_states(states.cell_slot("c0", nand2), ["00"], 0)[0]
+    instance.probes["v_node1_v"] = "v(xc0.n1)"
     deck = states.leakage_deck(quick, "tt", [nand2], 0, [instance])
     outcome, = pool.run_decks([deck], 1, session_cache, label="nand2_1 internal node")
     index = quick.points().index((25.0, 1.8))
-    cell_node = outcome.values[f"i0_v_node1_v_p{index}"]
+    cell_node = outcome.values[f"s0_v_node1_v_p{index}"]
     stack_node = at_nominal(frame, "nfet_01v8/2")["00", "v_node1_v"]
     print(f"node between the nfets: nand2_1 00 {cell_node * 1e3:.5g} mV, nfet_01v8/2 00 {stack_node * 1e3:.5g} mV")
     assert stack_node == close(cell_node, rel=0.01)
@@ -405,7 +405,7 @@ def test_convergence_sample(stack_run):
 def test_sample_decks_hold_fine_options():
     for section, instances, deck in stacks.sample_plan(config.load([STACKS_QUICK])):
         options = [line for line in deck.text.splitlines() if line.startswith(".options")]
-        assert options == [".options gmin=1e-21 reltol=1e-6"]
+        assert options == [f".options {convergence.FINE_OPTIONS}"]
         assert [instance.vector for instance in instances] == [instance.stack.off_vector for instance in instances]
 
 
@@ -545,14 +545,14 @@ def test_per_device_bulk_currents_sum_to_the_total(stack_run):
     assert checked == sum(2 ** depth for depth in (1, 2, 3, 4)) * 3
 
 
-def test_measured_channel_at_the_current_step_gives_no_factor(stack_run):
-    # The all-off pfet_01v8_hvt four-stack at tt, 1.80 V and 25 C carries a channel current of 0 A or of one or two
-    # current steps of 2^-60 A, depending on the deck around it
+def test_measured_channel_below_the_floor_gives_no_factor(stack_run):
+    # The all-off pfet_01v8_hvt four-stack at tt, 1.80 V and 25 C reads a channel current of some current steps of
+    # 2^-57 A at its top source, under the floor of 100 aA
     _, frame, _, _, _ = stack_run
     rows = frame[(frame.subject == "pfet_01v8_hvt/4") & (frame.vector == "1111") & (frame.section == "tt")
                  & (frame.supply_v == 1.8) & (frame.temp_c == 25)].set_index("quantity")
     print(rows[["value", "resolution"]].to_string())
-    assert abs(rows.loc["i_source_a", "value"]) < 2e-18
+    assert abs(rows.loc["i_source_a", "value"]) < 1e-16
     assert rows.loc["i_source_a", "resolution"] == "below"
     assert rows.loc["s_n_channel", "resolution"] == "below" and rows.loc["s_n_channel", "value"] != rows.loc["s_n_channel", "value"]
     assert rows.loc["s_n", "resolution"] == "-" and rows.loc["s_n", "value"] > 0.9
@@ -563,9 +563,10 @@ def test_current_paths_name_starved_stacks(stack_run):
     paths = stacks.current_paths(frame, quick)
     print(paths.to_string())
     assert len(paths) == 3 * 4
+    # With the diffusion geometry of the layouts no stack starves at this point; test_starved_at_160_uv judges the rule
     starving = set(paths[paths.starved].subject)
-    assert starving >= {"pfet_01v8_hvt/4"}
-    assert not starving & {"nfet_01v8/2", "nfet_01v8/3", "nfet_01v8/4", "pfet_01v8/2", "pfet_01v8/3", "pfet_01v8/4"}
+    assert starving == set()
+    assert (paths.channel_end_vds_v.abs() >= stacks.STARVED_V)[paths.depth > 1].all()
 
 
 def test_bulk_split_of_nfet_4_stack_against_a_second_deck(stack_run, session_cache):
@@ -579,9 +580,12 @@ def test_bulk_split_of_nfet_4_stack_against_a_second_deck(stack_run, session_cac
     second = SimpleNamespace(label="t", probes=probes)
     points = quick.stack_points()
     control, blocks = decks.control(points, [second])
+    places = [("end", "internal"), ("internal", "internal"), ("internal", "internal"), ("internal", "end")]
+    geometry = {f"geometry{k}": diffusion.device_geometry("nfet_01v8", 0.65, 0.15, *place).words()
+                for k, place in enumerate(places, 1)}
     text = string.Template((ROOT / "tests" / "cases" / "decks" / "nfet4_bulk_split.sp").read_text()).substitute(
         section="tt", legend=decks.legend(points), model_file=quick.model_file, options=quick.options,
-        supply=decks.number(points[0][1]), points="\n".join(control))
+        supply=decks.number(points[0][1]), points="\n".join(control), **geometry)
     deck = decks.Deck("nfet4-bulk-split", text, decks.block_keys(blocks), quick.spiceinit(), blocks)
     outcome, = pool.run_decks([deck], 1, session_cache,
                               label="second deck")

@@ -40,8 +40,9 @@ def test_reference_nfet_counts_its_drain_alone(quick_run):
           f"leakage {nfet['i_leak_a'] * 1e15:.4g} fA")
     assert nfet["i_leak_a"] == close(nfet["i_drain_a"])
 
-    # Check that the bulk current would show in the sum, about 10 of 123 fA at tt, 1.8 V and 25 C
-    assert abs(nfet["i_bulk_a"]) > 0.01 * nfet["i_drain_a"]
+    # Check that the bulk current would show in the sum, 0.76 of 114 fA at tt, 1.8 V and 25 C with the drain's
+    # diffusion area, far above the 1e-9 of the check above
+    assert abs(nfet["i_bulk_a"]) > 1e-3 * nfet["i_drain_a"]
 
 
 @pytest.mark.parametrize("name, count", [("nand2_1", 2), ("nand4_1", 4)])

@@ -1,7 +1,7 @@
-# Three instances a deck leave room for one state beside the two reference devices, too few for inv_1
+# Two instances a deck leave no room for a cell beside the two reference devices
 sections = ["tt"]
 temperatures = [25]
 supplies = ["nominal"]
 
 [deck]
-max_instances = 3
+max_instances = 2

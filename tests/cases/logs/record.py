@@ -1,9 +1,10 @@
 # Recorder of the ngspice logs in this folder
+import re
 import sys
 import tempfile
 from pathlib import Path
 
-from pileguard import cells, config, kit, ngspice, states
+from pileguard import cells, config, ngspice, states
 
 HERE = Path(__file__).resolve().parent
 POINT = {"sections": ["tt"], "temperatures": [25], "supplies": ["nominal"]}
@@ -31,14 +32,9 @@ MADE_UP = {
 }
 
 
-def deck_of(settings, cell_names, copies):
+def deck_of(settings, cell_names):
     chosen = cells.load_cells(cell_names)
-    instances = []
-    for _ in range(copies):
-        for cell in chosen:
-            for vector in cell.vectors():
-                instances.append(states.cell_instance(f"i{len(instances)}", cell, vector))
-    instances += [states.device_instance(f"r{k}", *size) for k, size in enumerate(states.reference_sizes(chosen))]
+    instances = states.chunk_instances(chosen, states.reference_sizes(chosen))
     return states.leakage_deck(settings, "tt", chosen, 0, instances)
 
 
@@ -53,21 +49,21 @@ def record(target, text, expected, init, blocks=()):
     print(f"{target.name}: {verdict}")
 
 
-def record_cells():
-    nominal = config.load(overrides=POINT)
+def record_ops():
+    # The six cells at tt and the default points, where the op of one cold state fails
+    default = config.load()
+    deck = deck_of(default, list(default.cells))
+    target = HERE / "cells_tt_op_failed.out"
+    record(target, deck.text, deck.expected, deck.init, deck.blocks)
 
-    # Good run of nand2_1 at tt, 25 C, 1.8 V
-    good = deck_of(nominal, ["nand2_1"], 1)
-    record(HERE / "nand2_1_tt_25C_1v80.out", good.text, good.expected, good.init, good.blocks)
-
-    # The kit's nand2_1 beside the generated one of the same name
-    clash = good.text.replace("* Supply", kit.kit_cell_text("nand2_1") + "* Supply", 1)
-    record(HERE / "nand2_1_redefinition.out", clash, good.expected, good.init, good.blocks)
-
-    # 54 states at tight tolerances, which fall back to a transient operating point
-    tight = config.load(overrides={**POINT, "options": "gmin=1e-18 abstol=1e-18 reltol=1e-6"})
-    fallback = deck_of(tight, ["inv_1", "nand2_1"], 9)
-    record(HERE / "states_x9_transient_op.out", fallback.text, fallback.expected, fallback.init, fallback.blocks)
+    # Keep the lines before the first op and the blocks next to each failed op, dropping the rest of 324 blocks
+    text = target.read_text()
+    head, *parts = re.split(r'(?m)^(?=pg op )', text)
+    failed = [k for k, part in enumerate(parts) if re.search(r"(?m)^Note: Transient op started", part)]
+    kept = sorted({k + step for k in failed for step in (-1, 0, 1) if 0 <= k + step < len(parts)})
+    target.write_text(head + "".join(parts[k] for k in kept))
+    names = [part.split()[2] for part in (parts[k] for k in kept)]
+    print(f"{target.name}: kept blocks {', '.join(names)}")
 
 
 def write_made_up():
@@ -83,11 +79,11 @@ def write_made_up():
 
 def record_blocks():
     # Good run of nand2_1 at tt, 25 C, 1.8 V, whose values one print command writes
-    good = deck_of(config.load(overrides=POINT), ["nand2_1"], 1)
+    good = deck_of(config.load(overrides=POINT), ["nand2_1"])
     record(HERE / "nand2_1_block_tt_25C_1v80.out", good.text, good.expected, good.init, good.blocks)
 
 
-GROUPS = {"cells": record_cells, "blocks": record_blocks, "made_up": write_made_up}
+GROUPS = {"blocks": record_blocks, "ops": record_ops, "made_up": write_made_up}
 
 
 # Run from the project's root with PYTHONPATH=., naming the groups to record (all when none is named)
