@@ -1,5 +1,6 @@
 # Cell figures
 import dataclasses
+import math
 import re
 from collections import Counter
 
@@ -142,3 +143,16 @@ def test_cells_study_names_the_figures_it_drew(quick_run, session_cache, project
     assert sorted(named) == drawn
     rows = [line.split()[0] for line in text.splitlines() if re.match(r"\S+\s+tt\s+1\.80\s+25 ", line)]
     assert rows == [cell.name for cell in cells]
+
+
+def test_xs_below_resolution_is_left_out(quick_run, tmp_path):
+    # An Xs that the study left unformed is a gap in the figure, which counts it; one not marked below is refused
+    frame = quick_run[2].copy()
+    at = (frame.subject == "nor3_1") & (frame.vector == "000") & (frame.quantity == "xs")
+    frame.loc[at, ["value", "resolution"]] = [float("nan"), "below"]
+    values = cellfigures.Xs(frame)
+    assert math.isnan(values.get("nor3_1", "000", "tt", 1.8, 25.0))
+    draw(quick_run, tmp_path / "figures", frame=frame)
+    frame.loc[at, "resolution"] = "resolved"
+    with pytest.raises(ValueError, match="which a log axis cannot show"):
+        cellfigures.Xs(frame).get("nor3_1", "000", "tt", 1.8, 25.0)

@@ -91,3 +91,14 @@ def test_when_strings_cover_every_state_once_at_its_simulated_level(quick_run):
             level = cells.evaluate(function, levels)
             assert abs(outputs[vector] - level * CORNER["vdd"]) < 0.1 * CORNER["vdd"], (cell.name, vector, outputs[vector])
         print(f"{cell.name}: {len(whens)} when strings, each state matched once")
+
+
+@pytest.mark.parametrize("watts", [0.0, -1.2e-19])
+def test_leakage_of_zero_or_less_refused(quick_run, watts):
+    _, chosen, frame, _ = quick_run
+    frame = frame.copy()
+    at = (frame.subject == "nand2_1") & (frame.vector == "11") & (frame.quantity == "p_leak_w")
+    assert at.sum() == 1
+    frame.loc[at, "value"] = watts
+    with pytest.raises(ConfigError, match="nand2_1 state 11 reads .* below resolution"):
+        liberty.library_text(CORNER, chosen, frame, capacitance_table(chosen), "a test", DIGEST)

@@ -1,7 +1,9 @@
 # Deck pool
+from types import SimpleNamespace
+
 import pytest
 
-from pileguard import ngspice, pool
+from pileguard import bench, decks, ngspice, pool
 from pileguard.cache import Cache, deck_key
 from pileguard.decks import Deck
 
@@ -79,3 +81,120 @@ def test_identical_decks_may_share_a_key(cache):
     store(cache, VALUES)
     outcomes = pool.run_decks([DECK, DECK], cache=cache, label="pool test")
     assert [outcome.values for outcome in outcomes] == [VALUES, VALUES]
+
+
+# Ops solved again alone
+
+def two_point_deck(options="gmin=1e-18 itl1=10000 reltol=2e-3"):
+    """A deck of one resistor at two points, whose ops each print one block."""
+    probe = SimpleNamespace(label="r", probes={"i_a": "i(vsup)"})
+    control, blocks = decks.control([(25.0, 1.8), (100.0, 1.8)], [probe])
+    text = f"* pool retry test\n.options {options}\nvsup sup 0 dc 1.8\nrload sup 0 1meg\n.control\n" \
+           + "\n".join(control) + "\n.endc\n.end\n"
+    return Deck("pool-retry", text, decks.block_keys(blocks), ngspice.SPICEINIT, blocks)
+
+
+def test_retried_deck_keeps_the_asked_ops_alone():
+    deck = two_point_deck()
+    retry = decks.retried(deck, ["p1"], 1e-19, 2)
+    print(retry.text)
+    assert retry.name == "pool-retry-retry2"
+    assert retry.expected == ("r_i_a_p1",) and [name for name, _ in retry.blocks] == ["p1"]
+    assert 'echo "pg op p0"' not in retry.text and 'echo "pg op p1"' in retry.text
+    assert retry.text.count("\nop\n") == 1
+    assert "option temp=25" in retry.text and "option temp=100" in retry.text
+    assert ".options gmin=1e-19 itl1=10000 reltol=2e-3" in retry.text
+
+
+def test_retried_deck_sets_gmin_after_an_included_header():
+    deck = two_point_deck()
+    bench = Deck(deck.name, deck.text.replace(".options gmin=1e-18 itl1=10000 reltol=2e-3", '.include "header.spice"'),
+                 deck.expected, deck.init, deck.blocks)
+    retry = decks.retried(bench, ["p0"], 1e-20)
+    assert retry.text.index(".options gmin=1e-20") > retry.text.index('.include "header.spice"')
+    assert retry.text.index(".options gmin=1e-20") < retry.text.index(".control")
+
+
+def test_retried_deck_refuses_an_unknown_block():
+    with pytest.raises(ValueError, match="has no block p7"):
+        decks.retried(two_point_deck(), ["p7"])
+
+
+def test_retried_deck_refuses_a_deck_without_control():
+    deck = two_point_deck()
+    with pytest.raises(ValueError, match="has no control block"):
+        decks.retried(Deck(deck.name, "* no control\n.end\n", deck.expected, deck.init, deck.blocks), ["p0"])
+
+
+def fake_run(solved_at):
+    """An ngspice.run whose op of block p1 fails unless the deck's gmin is at or below solved_at."""
+    def run(text, expected, folder, init, blocks=()):
+        gmin = decks.deck_gmin(text)
+        values = {key: 1e-12 for key in expected}
+        if "p1" in dict(blocks) and gmin > solved_at:
+            raise ngspice.RunError([], {"p1": ["transient op in place of a DC operating point"]},
+                                   {key: value for key, value in values.items() if not key.endswith("_p1")})
+        return values
+    return run
+
+
+@pytest.mark.parametrize("solved_at, retried", [(1e-18, 1e-18), (1e-19, 1e-19), (1e-21, 1e-21)])
+def test_failed_op_solved_again_alone(tmp_path, monkeypatch, solved_at, retried):
+    # One worker runs in this process, so that the stand-in for ngspice reaches it
+    monkeypatch.setattr(ngspice, "run", fake_run(solved_at))
+    attempts = []
+    real = decks.retried
+    monkeypatch.setattr(decks, "retried", lambda *args: attempts.append(args[2]) or real(*args))
+    first = True
+
+    def once(text, expected, folder, init, blocks=()):
+        nonlocal first
+        if first:
+            first = False
+            raise ngspice.RunError([], {"p1": ["gmin stepping failed"]}, {"r_i_a_p0": 1e-12})
+        return fake_run(solved_at)(text, expected, folder, init, blocks)
+
+    monkeypatch.setattr(ngspice, "run", once)
+    [outcome] = pool.run_decks([two_point_deck()], workers=1, cache=Cache(tmp_path / "cache"), label="retry test")
+    print(f"retries at gmin {attempts}, solved {outcome.retried}")
+    assert outcome.values == {"r_i_a_p0": 1e-12, "r_i_a_p1": 1e-12}
+    assert outcome.retried == {"p1": pytest.approx(retried)}
+    assert not outcome.failed
+
+
+def test_op_that_no_retry_solves_fails_the_study(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", fake_run(1e-30))
+    with pytest.raises(pool.StudyError, match="ops still failing after 4 retries: p1"):
+        pool.run_decks([two_point_deck()], workers=1, cache=Cache(tmp_path / "cache"), label="retry test")
+
+
+def test_op_that_no_retry_solves_is_kept_on_request(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", fake_run(1e-30))
+    [outcome] = pool.run_decks([two_point_deck()], workers=1, cache=Cache(tmp_path / "cache"), label="retry test",
+                               keep_failed_ops=True)
+    assert list(outcome.failed) == ["p1"] and outcome.values == {"r_i_a_p0": 1e-12}
+
+
+def test_failed_op_served_from_the_cache(tmp_path, monkeypatch):
+    # A rerun takes the failed op from the cache entry and the retries from theirs, running nothing
+    cache = Cache(tmp_path / "cache")
+    monkeypatch.setattr(ngspice, "run", fake_run(1e-19))
+    pool.run_decks([two_point_deck()], workers=1, cache=cache, label="retry test")
+    monkeypatch.setattr(pool, "Parallel", lambda *args, **kwargs: (_ for _ in ()).throw(AssertionError("ran a deck")))
+    [outcome] = pool.run_decks([two_point_deck()], workers=1, cache=cache, label="retry test")
+    assert outcome.cached and outcome.retried == {"p1": pytest.approx(1e-19)}
+
+
+def test_bench_solves_a_failed_op_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", fake_run(1e-20))
+    deck = two_point_deck()
+    values, retried = bench.solved(deck, tmp_path, 1e-18, print)
+    assert values == {"r_i_a_p0": 1e-12, "r_i_a_p1": 1e-12}
+    assert retried == {"p1": pytest.approx(1e-20)}
+
+
+def test_bench_fails_when_no_retry_solves(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", fake_run(1e-30))
+    with pytest.raises(ngspice.RunError) as raised:
+        bench.solved(two_point_deck(), tmp_path, 1e-18, print)
+    assert list(raised.value.failed) == ["p1"]

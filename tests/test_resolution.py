@@ -48,3 +48,37 @@ def test_one_state_in_two_decks_differs_in_vpb_alone(tmp_path):
 
         # The devices' own well current is far below one step, so the VPB reading is the solver's rounding
         assert abs(reading["devices"]) < STEP / 1000
+
+
+# Supply reading against rail reading
+
+FLOOR = 1e-16
+
+
+@pytest.mark.parametrize("supply, rail, verdict", [
+    # 1% of the larger reading, in both orders
+    (1.0e-13, 1.0099e-13, "resolved"), (1.0099e-13, 1.0e-13, "resolved"),
+    (1.0e-13, 1.0102e-13, "below"), (1.0102e-13, 1.0e-13, "below"),
+    # 100 aA between the readings, in both orders
+    (2.0e-15, 2.0999e-15, "resolved"), (2.0999e-15, 2.0e-15, "resolved"),
+    (2.0e-15, 2.1001e-15, "below"), (2.1001e-15, 2.0e-15, "below"),
+    # 100 aA of the supply reading itself
+    (1.0001e-16, 1.0e-16, "resolved"), (0.9999e-16, 1.0e-16, "below"), (1.0e-16, 0.9999e-16, "resolved"),
+])
+def test_readings_at_each_limit(supply, rail, verdict):
+    found, reason = states.reading_resolution(supply, rail, FLOOR)
+    print(f"supply {supply:.5g} A, rail {rail:.5g} A: {found} {reason}")
+    assert found == verdict
+
+
+@pytest.mark.parametrize("supply, rail", [(-5e-17, 2e-17), (5e-17, 5e-17)])
+def test_reading_under_the_floor_is_below(supply, rail):
+    found, reason = states.reading_resolution(supply, rail, FLOOR)
+    assert found == "below" and "under" in reason
+
+
+@pytest.mark.parametrize("supply, rail, floor", [(float("nan"), 1e-14, FLOOR), (1e-14, float("inf"), FLOOR),
+                                                 (1e-14, 1e-14, 0.0), ("1e-14", 1e-14, FLOOR), (True, 1e-14, FLOOR)])
+def test_reading_refuses_garbled_input(supply, rail, floor):
+    with pytest.raises(ValueError):
+        states.reading_resolution(supply, rail, floor)

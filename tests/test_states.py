@@ -1,6 +1,7 @@
 # Cell states and stacking factor
 import re
 
+import numpy
 import pandas
 import pytest
 
@@ -171,3 +172,68 @@ def test_output_margin(volts, level, settled):
 def test_output_margin_refuses_bad_input(volts, level):
     with pytest.raises(ValueError):
         states.output_settled(volts, level, 1.8)
+
+
+# States below resolution
+
+def analysed(readings, reference=(1.2e-13, 1.5e-12)):
+    """The long table of inv_1 at tt, 1.80 V and 25 C from made-up readings {vector: (vpwr, vpb, vgnd, vnb)}."""
+    from pileguard import cells, config
+    from types import SimpleNamespace
+
+    run = config.load(overrides={"sections": ["tt"], "temperatures": [25], "supplies": ["nominal"], "cells": ["inv_1"],
+                                 "lib_corners": []})
+    chosen = cells.load_cells(run.cells)
+    planned = states.plan(run, chosen)
+    values = {}
+    for instance in planned[0][2]:
+        if instance.kind == "cell":
+            vpwr, vpb, vgnd, vnb = readings[instance.vector]
+            level = chosen[0].output_level(instance.vector) * run.supplies[0]
+            values |= {f"{instance.label}_i_vpwr_a_p0": vpwr, f"{instance.label}_i_vpb_a_p0": vpb,
+                       f"{instance.label}_i_vgnd_a_p0": vgnd, f"{instance.label}_i_vnb_a_p0": vnb,
+                       f"{instance.label}_v_out_v_p0": level}
+        elif "i_drain_a" in instance.probes:
+            values |= {f"{instance.label}_i_drain_a_p0": reference[0], f"{instance.label}_i_bulk_a_p0": 1e-15}
+        else:
+            values |= {f"{instance.label}_i_source_a_p0": 0.0, f"{instance.label}_i_well_a_p0": reference[1]}
+    frame = states.analyse(run, chosen, planned, [SimpleNamespace(values=values)])
+    return frame.set_index(["vector", "quantity"])[["value", "resolution"]], chosen
+
+
+def test_state_below_resolution_gets_no_xs():
+    # State 1 reads 3.0 fA at the supply and 2.0 fA at the rails, 1 fA apart, past 100 aA and 1%
+    table, chosen = analysed({"0": (1.2e-13, 0.0, 1.1e-13, 1.0e-14), "1": (1.0e-15, 2.0e-15, 2.0e-15, 0.0)})
+    print(table.to_string())
+    assert table.loc[("1", "i_leak_a"), "resolution"] == "below"
+    assert table.loc[("1", "i_leak_a"), "value"] == pytest.approx(3.0e-15, rel=1e-12)
+    assert table.loc[("1", "i_rail_a"), "value"] == pytest.approx(2.0e-15, rel=1e-12)
+    assert table.loc[("1", "xs"), "resolution"] == "below" and numpy.isnan(table.loc[("1", "xs"), "value"])
+    assert table.loc[("0", "xs"), "resolution"] == "resolved"
+
+    # Table 1 takes its extremes from state 0 alone and forms no Xs of the mean current
+    assert table.loc[("0", "xs_min"), "value"] == table.loc[("0", "xs_max"), "value"] == table.loc[("0", "xs"), "value"]
+    assert table.loc[("-", "xs_avg"), "resolution"] == "below"
+    [row] = states.table_one(table.reset_index().assign(study="cell", subject="inv_1", section="tt", supply_v=1.8,
+                                                        temp_c=25.0), chosen)
+    assert row[4][0] == row[5][0] == "0" and numpy.isnan(row[6])
+
+
+def test_every_state_below_resolution_leaves_table_one_not_judged():
+    table, chosen = analysed({"0": (1.0e-15, 1.0e-15, 1.0e-16, 0.0), "1": (5.0e-17, 0.0, 4.0e-17, 0.0)})
+    for quantity in ("xs_min", "xs_max", "xs_avg"):
+        assert table.loc[("-", quantity), "resolution"] == "below"
+    frame = table.reset_index().assign(study="cell", subject="inv_1", section="tt", supply_v=1.8, temp_c=25.0)
+    [row] = states.table_one(frame, chosen)
+    assert row[4][0] == row[5][0] == states.NOT_JUDGED
+    text = states.report(frame, chosen)
+    print(text)
+    assert "n.j." in text
+
+
+def test_table_one_value_without_a_number_refused():
+    table, chosen = analysed({"0": (1.2e-13, 0.0, 1.1e-13, 1.0e-14), "1": (1.0e-15, 2.0e-15, 2.0e-15, 0.0)})
+    frame = table.reset_index().assign(study="cell", subject="inv_1", section="tt", supply_v=1.8, temp_c=25.0)
+    frame.loc[frame.quantity == "xs_max", "value"] = numpy.nan
+    with pytest.raises(ValueError, match="holds xs_max of inv_1 at vector 0 without a value"):
+        states.table_one(frame, chosen)
