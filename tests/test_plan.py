@@ -127,3 +127,27 @@ def test_unwritable_cache_refused_before_any_deck_runs(project_copy, tmp_path, m
     assert cli.main(["cells", "--config", "tests/cases/configs/quick.toml"]) == 2
     assert "cache_file cannot be written" in capsys.readouterr().err
     assert not (project_copy / "build" / "runs").exists()
+
+
+def test_each_op_powers_its_own_cell_alone():
+    run = config.load(overrides={"sections": ["tt"], "cells": ["inv_1", "nand2_1"]})
+    [(_, _, instances, points, deck)] = states.plan(run, cells.load_cells(run.cells))
+    by_label = {instance.label: instance for instance in instances}
+    control = deck.text.split("\n.control\n", 1)[1].splitlines()
+    powered, inputs, checked = set(), {}, 0
+    for line in control:
+        setting = re.fullmatch(r"alter v(c\d+)_sup dc=(\S+)", line)
+        if setting:
+            (powered.add if setting[2] != "0" else powered.discard)(setting[1])
+        level = re.fullmatch(r"alter v(c\d+)_in_(\w+) dc=(\S+)", line)
+        if level:
+            inputs[level[1], level[2]] = level[3] != "0"
+        op = re.fullmatch(r'echo "pg op p\d+_(s\d+)"', line)
+        if op:
+            state = by_label[op[1]]
+            assert powered == {state.slot.label}, (line, powered)
+            for pin, bit in state.slot.cell.levels(state.vector).items():
+                assert inputs[state.slot.label, pin.lower()] == bool(bit), (line, pin)
+            assert not any(high for (slot, _), high in inputs.items() if slot != state.slot.label), line
+            checked += 1
+    assert checked == 6 * len(points)

@@ -611,3 +611,18 @@ def test_bulk_split_of_nfet_4_stack_against_a_second_deck(stack_run, session_cac
     total = sum(values[f"i_bulk{k}_a"] for k in range(1, 5))
     print(f"  {'sum':20} {sum(split.values()) * 1e15:9.4g} fA against {total * 1e15:.5g} fA through the bulk sources")
     assert sum(split.values()) == close(total, rel=0.01)
+
+
+def test_sample_deck_powers_each_stack_alone():
+    for section, instances, deck in stacks.sample_plan(config.load([STACKS_QUICK])):
+        control = deck.text.split("\n.control\n", 1)[1].splitlines()
+        powered, checked = set(), 0
+        for line in control:
+            setting = re.fullmatch(r"alter v(c\d+)_on dc=(\S+)", line)
+            if setting:
+                (powered.add if setting[2] != "0" else powered.discard)(setting[1])
+            op = re.fullmatch(r'echo "pg op p\d+_(c\d+)"', line)
+            if op:
+                assert powered == {op[1]}, (section, line, powered)
+                checked += 1
+        assert checked == len(instances) * len(config.load([STACKS_QUICK]).stack_points())
