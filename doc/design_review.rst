@@ -224,3 +224,42 @@ J4    junction current includes gmin times the node   medium    the fit key reco
 ====  ==============================================  ========  ==========================================  ==============================================
 
 Found while repairing J1, and open: the junction currents that set the floor of a deep nfet stack are BSIM4's fixed saturation current of 1e-14 A for a junction without area or perimeter. The kit's device subcircuits default ``ad``, ``as``, ``pd`` and ``ps`` to 0, and neither the kit's hd cell SPICE nor the decks of this bench give them. Such a junction draws about 10 fA once it is reverse-biased by more than a few kT/q, whatever the device's size, and the current does not change with temperature. ``tests/test_reference_well.py`` measures the drain junction of an off pfet_01v8_hvt at 10.0 fA at 25 and 100 C, against 0.66 fA and 1687 fA for the same drain given an area and a perimeter. Every junction figure of the bench follows the kit's netlists as they are drawn, and ``doc/stacks.rst`` says so.
+
+Review of the diffusion geometry change
+---------------------------------------
+
+One reviewer read the change that gives every device the diffusion area and perimeter of a kit layout, extracted the six cells with magic and checked each case in ngspice 45 with the combined models. G1, G2 and G5 are built. G3 and G4 belong to the mechanism deck of the effective leakage width, which is not built and stands on ``signoff/pending`` as ``unbuilt:elw``.
+
+====  ==============================================  ========  ==============================================  ====================================================================
+No.   Finding                                         Severity  Fix                                             Test or run
+====  ==============================================  ========  ==============================================  ====================================================================
+G1    with geometry, cold stacked states do not       critical  options ``gmin=1e-18 itl1=10000 reltol=2e-3``;  tests/test_plan.py: test_each_op_powers_its_own_cell_alone;
+      converge at ``gmin=1e-18 reltol=1e-4``, and               one instance per cell in a leakage deck,        tests/test_stacks.py: test_sample_deck_powers_each_stack_alone;
+      their supply readings are rounding                        powered for its own states alone; a failed op   tests/test_pool.py: test_failed_op_solved_again_alone and the
+                                                                solved again alone at the same options, then    tests after it; tests/test_ngspice_log.py:
+                                                                at gmin ten to a thousand times smaller; a      test_failed_op_names_its_block on the recorded log
+                                                                state whose supply and rail readings differ     cells_tt_op_failed.out; tests/test_resolution.py: the reading
+                                                                past 100 aA or 1% is below resolution and gets  limits in both orders and test_one_state_in_two_decks_differs_in_vpb_alone;
+                                                                no Xs; the samples at ``reltol=1e-5`` on the    tests/test_states.py: test_state_below_resolution_gets_no_xs;
+                                                                resolved points                                 the runs of .ci/run
+G2    four stack flavours have no geometry source     high      each flavour drawn by magic's device            tests/test_extract.py; the byte check of the extracted tables in
+      in the hd cells                                           generator at its W and L and extracted; stack   .ci/run; tests/test_stacks.py: test_nfet_stack_wiring,
+                                                                ends take its contacted side, internal nodes    test_pfet_stack_wiring; doc/stacks.rst names every flavour's source
+                                                                the most common shared side of the hd cells
+G3    ``ids`` does not exist, and a stack's channel   high      not built                                       open: the mechanism deck (``unbuilt:elw``)
+      current is not one number
+G4    per-device terms break the budgets              high      not built                                       open: the mechanism deck (``unbuilt:elw``)
+G5    per-device reference devices overflow the deck  medium    a cell's reference current uses the stack       tests/test_stacks.py: test_single_device_matches_cell_reference
+      cap                                                       matrix's one-deep device of each flavour and
+                                                                size, drain facing the supply
+====  ==============================================  ========  ==============================================  ====================================================================
+
+The review's check converged nand4_1 at 0000, tt, 1.80 V and -40 C with ``abstol=1e-18``, a deck of that one state. On decks of the six cells that line did not hold. The options were tried on decks of one instance of each cell at 56 points from -40 to 125 C and 1.28 to 1.95 V at tt, ff and ss (3,024 ops a section), in one-off runs whose scripts are not kept:
+
+* Every deck that powered two cell instances at once, even two copies of one state, fell back to a transient operating point at -40 C, with ``reltol`` from 1e-4 to 1e-2, ``abstol`` from 1e-15 to 1e-20, ``vntol`` up to 1e-3, ``itl1`` up to 1e4, ``gmin`` up to 1e-15, ``gshunt`` or ``pivtol`` set. So a cell's instance is powered for its own states alone.
+* On the decks of the six cells powered one at a time, ``gmin=1e-18 reltol=1e-4`` left 23 (ff) to 90 (ss) of 594 ops a section without convergence at 11 points, and ``gmin=1e-18 itl1=10000 reltol=2e-3`` five of 9,072 ops at the 56 points, all cold stacked states. Alone in a deck of one state, three of those five converged at the same options and two at ``gmin=1e-19``. A lower ``gmin`` for the whole deck (1e-19, 1e-20) left more ops without convergence.
+* KLU (``.options klu``) converged every op, but the ops of o211ai_1 at 0110 and 1110 stopped at points that were not solutions: their VGND read up to 7.4 nA against a supply reading of femtoamperes, and the same ops in the sparse solver read 0.33 fA at both ends.
+* ``reltol=2e-3`` and ``1e-3`` gave the same states within the VPB rounding, against decks at ``gmin=1e-21 reltol=1e-6`` at 25 to 125 C. ``reltol=1e-2`` moved nor3_1 at 101, ff, 1.95 V and 125 C by 0.98% (0.64 pA).
+* Of the six cells' decks at the default points, one op failed (a21oi_1 at 111, tt, 1.28 V, -40 C), failed again alone at the same options and converged at ``gmin=1e-19``.
+
+The supply reading of a cold state is the solver's rounding: each pfet's body resistors of 50 ohm sit at the supply, where a double resolves a few 1e-16 V, so VPB reads in steps of 2^-57 A and a state of a few aA reads some tens of aA. ``tests/test_resolution.py`` shows one state read in two decks with VGND and VNB equal and VPB 11 and 8 steps, while BSIM4's own well terms sum to 1e-30 A.

@@ -22,7 +22,7 @@ Only the last line of `signoff run signoff/pileguard.toml` counts: the libraries
 | `pileguard cells` | every input state of every configured cell at each section, supply and temperature | `build/cells/states.csv`, `build/cells/report.txt`, `build/cells/xs_CELL_SECTION.png`, `build/cells/*.sp`, `build/verilog/*.v` |
 | `pileguard lib` | the cells study, then input capacitance at each written corner | `build/lib/pileguard_CORNER.lib`, `build/lib/pincap.csv` |
 | `pileguard stacks` | off stacks one to four deep of six device flavours at every gate vector, section and supply | `build/stacks/stacks.csv`, `node_order.csv`, `paths.csv`, `convergence.csv`, `misses.txt`, `report.txt`, three figures per section |
-| `pileguard convergence` | the cells study, then a fixed sample of states as single-instance decks at `gmin=1e-21 reltol=1e-6` | `build/cells/convergence.txt` |
+| `pileguard convergence` | the cells study, then a fixed sample of states as single-instance decks at `gmin=1e-21 itl1=10000 reltol=1e-5` | `build/cells/convergence.txt` |
 | `pileguard table` | every state of every configured cell at each section over a grid of supplies and temperatures, refined until every midpoint holds | `build/table/table.csv`, `midpoints.csv`, `report.txt`, `leak_CELL_SECTION.png` |
 | `pileguard leak CELL VECTOR --section S --supply V --temp C` | the table's leakage of one state at any point within its grid | printed |
 | `pileguard extract` | magic on the kit's layout of every described cell and on one generated device of each stack flavour and size | `cells/sky130_fd_sc_hd_diffusion.csv`, `cells/sky130_fd_pr_diffusion.csv`, magic's files in `build/extract/` |
@@ -51,14 +51,14 @@ A refusal prints one line on standard error and starts no deck. A configuration,
 | `sections` | `tt`, `ff`, `ss` | sections of the model library, each once |
 | `supplies` | `nominal`, `reduced` | read from the hd Liberty headers at run time, or volts above 0 and up to 1.95 V |
 | `temperatures` | -40, 25, 100 | in C, refused outside -40 to 125 C |
-| `options` | `gmin=1e-18 reltol=1e-4` | the ngspice `.options` line, see below |
+| `options` | `gmin=1e-18 itl1=10000 reltol=2e-3` | the ngspice `.options` line, see below |
 | `ngbehavior` | `hsa` | ngspice's compatibility mode in `.spiceinit`: `hsa`, as the kit recommends, or `none` for ngspice's own mode |
 | `cells` | `inv_1`, `nand2_1`, `nand4_1`, `nor3_1`, `a21oi_1`, `o211ai_1` | names in `cells/sky130_fd_sc_hd.toml`, each once |
 | `lib_corners` | `tt_025C_1v80`, `tt_025C_1v28` | corners of `signoff/pileguard.limits.toml` that `pileguard lib` writes |
 | `devices` | the six flavours of the stack matrix | `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_hvt`, `nfet_g5v0d10v5`, `pfet_g5v0d10v5`, each once |
 | `stacks.depths` | 1, 2, 3, 4 | stack depths, each 1 to 4; 1 must be among them |
 | `stacks.temperatures` | 25 | temperatures of the stack matrix, in C, within -40 to 125 C |
-| `deck.max_instances` | 60 | instances in one leakage deck, reference devices included; a cell's states always share a deck, so a cell with more states than fit is refused |
+| `deck.max_instances` | 8 | instances in one leakage deck: one per cell, which holds all its states, and the reference devices |
 | `deck.max_devices` | 588 | devices in one stack deck, under 2,500; a flavour's stacks always share a deck |
 | `pool.workers` | 2 | ngspice runs at once |
 | `table.max_rounds` | 8 | refinement rounds of the leakage table before a midpoint that still misses fails the study |
@@ -66,19 +66,23 @@ A refusal prints one line on standard error and starts no deck. A configuration,
 | `table.points_per_deck` | 60 | operating points in one table deck |
 | `playback.draws`, `playback.seed` | 16, 1 | points of playback drawn at random over the grid, and the seed of the draw |
 
-Every command checks the whole configuration before any deck runs, whichever study it runs. It plans the stack matrix and the cells study without running them, and checks each of `lib_corners` by name and against the sections, supplies and temperatures that the configuration runs. A configuration written for one study must therefore suit the other, so a file that narrows the supplies, sections or temperatures also sets `lib_corners` to the corners it still runs, or to none. Among the refusals are a stack or cell flavour that some section of the model library does not define, a flavour whose stacks exceed `deck.max_devices`, and a cell whose states exceed `deck.max_instances`. A refused key is named with the file that gave it and its value as the file gives it.
+Every command checks the whole configuration before any deck runs, whichever study it runs. It plans the stack matrix and the cells study without running them, and checks each of `lib_corners` by name and against the sections, supplies and temperatures that the configuration runs. A configuration written for one study must therefore suit the other, so a file that narrows the supplies, sections or temperatures also sets `lib_corners` to the corners it still runs, or to none. Among the refusals are a stack or cell flavour that some section of the model library does not define, a flavour whose stacks exceed `deck.max_devices`, and a `deck.max_instances` that leaves no room for a cell beside the reference devices. A refused key is named with the file that gave it and its value as the file gives it.
 
 Decks write each supply and temperature to ten significant digits, so 25 and 25.0000000001 are one temperature to ngspice. Two values of `supplies`, `temperatures` or `stacks.temperatures` that a deck writes alike are refused, and every value is kept as the deck writes it, so that the tables and the decks agree.
 
 The nominal supply is the `nom_voltage` of the kit's `tt_025C_1v80` hd library, the reduced supply is the lowest `nom_voltage` among the shipped hd libraries (1.28 V), and no supply may exceed the highest (1.95 V). Only the header of each Liberty file is parsed.
 
-`options` must be one line of `name=value` pairs. The names are `abstol`, `chgtol`, `gmin`, `gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `pivrel`, `pivtol`, `reltol`, `srcsteps`, `trtol` and `vntol`, in any case and each once, and every value is a positive number (SPICE scale letters such as `f` are read). ngspice takes an unknown option name without a warning and keeps the first of two `gmin` values, so anything else is refused, as is a character that would end the line or start a comment. `gmin` must be given, at 1e-18 or below. Keep `gmin` at 1e-18 or below, because ngspice's default of 1e-12 adds about 1.8 pA per junction at 1.8 V, many times the leakage of a two-high stack. Do not tighten `abstol` or `reltol` for whole decks either: at `abstol=1e-18 reltol=1e-6` a deck of 54 states fails every stepping method, falls back to a transient operating point and reports nanoamperes where the answer is femtoamperes (the recorded log is `tests/cases/logs/states_x9_transient_op.out`). The convergence sample re-runs states alone at tight options instead.
+`options` must be one line of `name=value` pairs. The names are `abstol`, `chgtol`, `gmin`, `gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `pivrel`, `pivtol`, `reltol`, `srcsteps`, `trtol` and `vntol`, in any case and each once, and every value is a positive number (SPICE scale letters such as `f` are read). ngspice takes an unknown option name without a warning and keeps the first of two `gmin` values, so anything else is refused, as is a character that would end the line or start a comment. `gmin` must be given, at 1e-18 or below. Keep `gmin` at 1e-18 or below, because ngspice's default of 1e-12 adds about 1.8 pA per junction at 1.8 V, many times the leakage of a two-high stack. Do not tighten `abstol` or `reltol` for whole decks either: at `abstol=1e-18 reltol=1e-6` a deck of 54 states fails every stepping method, falls back to a transient operating point and reports nanoamperes where the answer is femtoamperes (the recorded log is `tests/cases/logs/states_x9_transient_op.out`, from a deck of one instance per state). The convergence sample re-runs states alone at tight options instead.
 
-The options line is written in one form, so that one setting always makes the same decks, cache keys and configuration digest. Names are written in lower case and in alphabetical order, the whole-number options (`gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `srcsteps`) as integers, and every other value as a mantissa of at most ten significant digits, without trailing zeros, and an unpadded exponent (`1e-18`, `2.5e-6`). `RELTOL=0.1m GMIN=1e-18` is therefore written `gmin=1e-18 reltol=1e-4`, which is the default line and the `[spice] options` of `signoff/pileguard.toml`. The rule on `gmin` applies to the value as given, so `gmin=1.00000000001e-18` is refused although it would be written `1e-18`.
+The default line `gmin=1e-18 itl1=10000 reltol=2e-3` was chosen once every device carried its diffusion geometry. A cold stacked state then has internal nodes held by currents of a few aA, and at `reltol=1e-4` the op of several such states took thousands of Newton iterations or found none. The options were tried on decks of the six cells over -40 to 125 C and 1.28 to 1.95 V at tt, ff and ss (the design review, G1, gives the runs). `reltol=2e-3` with `itl1=10000` converged all but a few ops of some 9,000, and its values agreed with single-state decks at `gmin=1e-21 reltol=1e-6` within the VPB rounding below wherever those converged, while `reltol=1e-2` moved a 65 pA state by 1%. ngspice's KLU solver converged every op but left some ops at points that were not solutions: their VGND currents read up to 7 nA for states of a few femtoamperes, so the bench keeps the default sparse solver.
+
+The options line is written in one form, so that one setting always makes the same decks, cache keys and configuration digest. Names are written in lower case and in alphabetical order, the whole-number options (`gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `srcsteps`) as integers, and every other value as a mantissa of at most ten significant digits, without trailing zeros, and an unpadded exponent (`1e-18`, `2.5e-6`). `RELTOL=2m ITL1=1e4 GMIN=1e-18` is therefore written `gmin=1e-18 itl1=10000 reltol=2e-3`, which is the default line and the `[spice] options` of `signoff/pileguard.toml`. The rule on `gmin` applies to the value as given, so `gmin=1.00000000001e-18` is refused although it would be written `1e-18`.
 
 ## Runs, failures and the cache
 
-Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two decks at a time. A run fails when ngspice exits non-zero or its log shows an error, a singular matrix, a time step too small, a failed gmin or source stepping, a transient operating point, a subcircuit redefinition or a convergence failure, or when an expected value is missing or does not parse. The control block prints the values of each operating point with one `print` command between the lines `pg block pN` and `pg end pN`, and each line of the block must name the expression that the deck asked for at that place. One `print` of many expressions takes a small part of the time of a `let` and a `print` for each value, and `destroy all` after each block keeps ngspice from slowing with every plot it holds. The design review gives the measured times. ngspice exits 0 after most of these, so the log is read rather than the exit status. A failed deck gives no value, and the study names every failed deck with its run folder after the others finish.
+Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two decks at a time. Before any deck runs, every deck and every file it includes is scanned, and a transistor line without all four of `ad`, `as`, `pd` and `ps` stops the study with the line named. A run fails when ngspice exits non-zero or its log shows an error, a singular matrix, a time step too small, a failed gmin or source stepping, a transient operating point, a subcircuit redefinition or a convergence failure, or when an expected value is missing or does not parse. The control block runs each `op` after a line `pg op NAME` and prints its values with one `print` command between the lines `pg block NAME` and `pg end NAME`, and each line of the block must name the expression that the deck asked for at that place. ngspice writes its log with `-o`, which keeps its notes in order with the printed values, so a note between `pg op NAME` and `pg block NAME` belongs to that op. One `print` of many expressions takes a small part of the time of a `let` and a `print` for each value, and `destroy all` after each block keeps ngspice from slowing with every plot it holds. The design review gives the measured times. ngspice exits 0 after most of these, so the log is read rather than the exit status. A failed deck gives no value, and the study names every failed deck with its run folder after the others finish.
+
+A deck in which only some ops failed keeps the values of the others, and each failed op is solved again alone: in a deck that keeps every other line and every `alter` that sets it up, but runs only the failed ops, first at the deck's own options and then at `gmin` ten, a hundred and a thousand times smaller. The first of these that converges gives the op's values, and the pool prints each retry. An op that none of them solves fails the study. The cache keeps each deck with its failed ops, and each retry deck as a deck of its own, so a rerun runs nothing. The signoff benches solve their ops again in the same way, in folders of their own. With geometry the same op converges or not with the ops that ran before it in the deck, so an op that failed in a deck of six cells often converges alone at the same options.
 
 A failed dynamic gmin stepping fails the run even where ngspice's true gmin stepping then completes. The whole stack matrix at ss and `reltol=1e-5` took that path at 25 C and 1.80 V before each device's body had a source of its own (the recorded log is `tests/cases/logs/stacks_ss_reltol_1e-5.out`), and the matrix of today converges there by dynamic gmin stepping. A route that accepted the recovered deck was tried and withdrawn, because its values did not agree with the one-flavour-a-deck run of the same options within the `[diff]` tolerances (`doc/diff.rst`).
 
@@ -90,17 +94,20 @@ A study stopped by SIGINT or SIGTERM kills its workers together with their ngspi
 
 ## Results
 
-`build/cells/states.csv` starts with one `#` line that names the configuration and its digest, then holds a long table with the columns `study`, `subject`, `vector`, `section`, `supply_v`, `temp_c`, `quantity`, `value`, `class` and `resolution`. The stack matrix judges some of its currents against the solver's resolution (see below) and writes `resolved` or `below` there; every other row carries `-`. Vectors list the inputs in the kit's pin order, so `01` on nand2_1 is A=0, B=1.
+`build/cells/states.csv` starts with one `#` line that names the configuration and its digest, then holds a long table with the columns `study`, `subject`, `vector`, `section`, `supply_v`, `temp_c`, `quantity`, `value`, `class` and `resolution`. The cells study and the stack matrix judge some of their currents against the solver's resolution (see below) and write `resolved` or `below` there; every other row carries `-`. Vectors list the inputs in the kit's pin order, so `01` on nand2_1 is A=0, B=1.
 
 | quantity | meaning |
 |---|---|
 | `i_vpwr_a`, `i_vpb_a` | current delivered by the VPWR and VPB sources |
 | `i_vgnd_a`, `i_vnb_a` | current returned through VGND and VNB, recorded apart |
-| `i_leak_a`, `p_leak_w` | VPWR plus VPB, and that current times the supply |
+| `i_leak_a`, `p_leak_w` | VPWR plus VPB (the supply reading), and that current times the supply |
+| `i_rail_a` | VGND plus VNB (the rail reading), which equals the supply reading by current conservation |
 | `v_out_v` | the output, which must lie within 10% of the supply from the rail that the function gives |
 | `i_ref_a` | the sum over the cell's devices of the off current of one device of the same flavour and size |
-| `xs` | `i_ref_a / i_leak_a` of one state, the paper's equation 3 with measured reference currents |
+| `xs` | `i_ref_a / i_leak_a` of one state, the paper's equation 3 with measured reference currents, not formed below resolution |
 | `xs_min`, `xs_max`, `xs_avg` | Table 1 of the paper: least and greatest Xs with their vectors, and the reference over the mean current of equiprobable states |
+
+Each cell has one instance in a deck, fed by a supply source of its own that is switched on for its states alone, and its inputs are set by `alter` for each state. The other cells of the deck sit at 0 V meanwhile. Two cell instances powered at once kept the op of a cold stacked state from converging in every deck tried, while an unpowered cell does not disturb it. Each state's supply reading is held against its rail reading. Where they differ by more than the larger of 100 aA (the `[node_order]` current) and 1% of the larger reading, or where the supply reading lies under 100 aA, the state is below resolution: its rows carry `below`, its readings stand raw, and it gets no Xs. The well current of a pfet reaches VPB through the models' body resistors at the potential of the supply, where ngspice resolves currents in steps of 2^-57 A (6.9 aA), so a few femtoamperes can read differently at the two ends. Table 1 takes its least and greatest Xs from the states that remain and marks them not judged where none remain, the Xs of the mean current stands only where every state is resolved, and a figure leaves the states below resolution out and says how many.
 
 `build/cells/report.txt` gives Table 1 of every cell at every section, supply and temperature, and the current of every state at the operating points of `lib_corners`. The study fails when a Table 1 value of any cell and point is missing or stands twice. It also draws figure 3 of the paper for each cell and section, `xs_CELL_SECTION.png`, with the Xs of every vector grouped by the number of inputs at 1 and one series per supply and temperature, and the report names each figure. In a run of `pileguard cells` on the default configuration at commit d48e16c, the study took 49.5 s on an empty cache, 9.1 s of it drawing the 18 figures, and 9.8 s on a rerun from the cache, 8.4 s of it drawing. The Cells page of the user guide gives Table 1 of the six cells at tt, 1.80 V and 25 C beside the paper's, and the figure of nand4_1.
 
@@ -123,7 +130,7 @@ The table is interpolated linearly in the natural log of the current, in supply 
 
 ## Convergence sample of the cells
 
-`pileguard convergence` runs the cells study, then every state of every cell at tt, and nand2_1 at 00 at ff and ss, once more as a deck of one instance at `gmin=1e-21 reltol=1e-6`, at -40, 25 and 100 C and both supplies. Each state's leakage must lie within the locked `[convergence]` bound of the main run's, 0.5% above 100 aA. `build/cells/convergence.txt` gives every comparison. A point outside the bound is a miss, written into `build/cells/convergence_misses.txt` as a row for `signoff/pending`, and the study exits 1. `tests/test_convergence.py` passes only when the misses are exactly the `miss:cell-convergence:` rows of `signoff/pending`.
+`pileguard convergence` runs the cells study, then every state of every cell at tt, and nand2_1 at 00 at ff and ss, once more as a deck of one instance at `gmin=1e-21 itl1=10000 reltol=1e-5`, at -40, 25 and 100 C and both supplies. A deck holds only the points at which the main run resolved the state, and the report names the others as not run. `reltol=1e-6` left the all-off pfet four-stacks of the stack matrix's sample at ss and 25 C without an op at every `gmin` down to 1e-24, and `1e-5` converged them. An op of the sample that converges at no `gmin` is a miss of its own. Each state's leakage must lie within the locked `[convergence]` bound of the main run's, 0.5% above 100 aA. `build/cells/convergence.txt` gives every comparison. A point outside the bound is a miss, written into `build/cells/convergence_misses.txt` as a row for `signoff/pending`, and the study exits 1. `tests/test_convergence.py` passes only when the misses are exactly the `miss:cell-convergence:` rows of `signoff/pending`.
 
 With the six cells, nine points miss, all nand4_1 and o211ai_1 states of 10 to 43 fA at tt and 1.80 V, by 0.53 to 2.12% (0.05 to 0.22 fA). The largest is nand4_1 at 0111 and -40 C, 10.388 fA in the cells deck against 10.172 fA alone. These differences are of the order of the solver's resolution of the VPB current. `tests/test_resolution.py` runs two copies of nand4_1 at 0111 in one deck at tt, 1.80 V and -40 C with the default options. Their VPWR, VGND and VNB currents agree within 0.02%, while their VPB currents read -124.9 aA and -20.8 aA, whole multiples of 2^-57 A (6.9 aA), so the two leakages are 10.160 and 10.266 fA, 1.04% apart. BSIM4's own well terms of the four pfets of each copy (`ibd`, `ibs`, `igidl`, `igisl`, `igb`, `isub`) sum to -6.7e-23 A, so both VPB readings are the solver's rounding and not a current of the cell. In one-off runs of the six-cell tt deck at -40 and 25 C, whose scripts are not kept, no setting of `abstol` (1e-15), `vntol` (1e-9), `pivtol` (1e-21), `pivrel` (1e-6) or `reltol` (1e-2), nor `nobypass`, moved that state's value in its fourth digit.
 
@@ -173,7 +180,7 @@ A channel or per-device body current is below resolution when its size is under 
 
 The all-off vector of each stack deeper than one is judged for node order, as in figure 1 of the paper. Its node voltages must fall from the supply through node 1 to node n-1 and the rail. The order is judged where every step is at least 10 uV and the channel current is above 100 aA, the locked `[node_order]` limits of `configs/tolerances.toml`. Below either limit the solver decides the order, so the stack is reported as not judged, with its steps and current. `build/stacks/node_order.csv` holds each verdict with its steps.
 
-The study also runs the all-off vector of every stack once more, in one small deck per section at `gmin=1e-21 reltol=1e-6`, and holds each all-off leakage of the matrix to it within the locked `[convergence]` bound, 0.5% above 100 aA. The comparisons are in `build/stacks/convergence.csv`. A failed node order or a comparison outside the bound is a miss. The study writes each miss into `build/stacks/misses.txt` as a row for `signoff/pending`, such as `miss:stack-convergence:pfet_g5v0d10v5/4:tt_025C_1v28` with its measured currents, and exits 1. One such row stands on `signoff/pending` today, the pfet_g5v0d10v5 four-stack at tt and 1.80 V, whose 12.650 fA lies 0.67% from the sample's 12.565 fA. `.ci/run` passes only when the misses of the default matrix are exactly the `miss:stack-` rows of `signoff/pending`.
+The study also runs the all-off vector of every stack once more, in one small deck per section at `gmin=1e-21 itl1=10000 reltol=1e-5`, each stack powered for its own op alone, and holds each all-off leakage of the matrix to it within the locked `[convergence]` bound, 0.5% above 100 aA. The comparisons are in `build/stacks/convergence.csv`. A failed node order or a comparison outside the bound is a miss. The study writes each miss into `build/stacks/misses.txt` as a row for `signoff/pending`, such as `miss:stack-convergence:pfet_g5v0d10v5/4:tt_025C_1v28` with its measured currents, and exits 1. One such row stands on `signoff/pending` today, the pfet_g5v0d10v5 four-stack at tt and 1.80 V, whose 12.650 fA lies 0.67% from the sample's 12.565 fA. `.ci/run` passes only when the misses of the default matrix are exactly the `miss:stack-` rows of `signoff/pending`.
 
 `build/stacks/report.txt` gives, for each section, supply and temperature, the S_n of the supply and of the channel current and the Xs of every flavour and depth beside the paper's S_x2 < 1/8, S_x3 < 1/20 and S_x4 < 1/45, which are reported and are not pass marks. It also gives the current paths of every all-off stack, the starved stacks and the node order verdicts. Each section has three figures, `nodes_SECTION.png` (node voltages of the deepest all-off stacks), `xs_SECTION.png` (Xs per vector, grouped by the number of on devices) and `sn_SECTION.png` (S_n of the supply and of the channel current against depth). The user guide page `doc/stacks.rst` shows them.
 
