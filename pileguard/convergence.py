@@ -46,26 +46,32 @@ def fine_config(config):
 
 
 def plan(config, cells, frame=None):
-    """(cell, vector, section, instance, points, deck) of every sample deck, at the fine options.
+    """(cell, section, instances, points, only, deck) of every sample deck, at the fine options.
 
-    Given the main run's table, a deck holds only the points at which the main run resolved the state, since no
-    comparison is formed from a reading below resolution; a state resolved at none of them has no deck.
+    A deck holds one instance of one cell, stepped through the sampled states of that cell and section. Given the
+    main run's table, it runs a state only at the points at which the main run resolved it, since no comparison is
+    formed from a reading below resolution, and only names those (label, point index) pairs.
     """
     fine = fine_config(config)
+    points = fine.points()
     resolved = None
     if frame is not None:
         rows = frame[(frame.quantity == "i_leak_a") & (frame.resolution == results.RESOLVED)]
         resolved = set(zip(rows.subject, rows.vector, rows.section, rows.supply_v, rows.temp_c))
-    planned = []
+    grouped, by_name = {}, {cell.name: cell for cell in cells}
     for cell, vector, section in sample(config, cells):
-        points = [(temp, supply) for temp, supply in fine.points()
-                  if resolved is None or (cell.name, vector, section, supply, temp) in resolved]
-        if not points:
+        grouped.setdefault((cell.name, section), []).append(vector)
+    planned = []
+    for (name, section), vectors in grouped.items():
+        cell = by_name[name]
+        instances = states.slot_states(states.cell_slot("c0", cell), vectors, 0)
+        only = {(instance.label, index) for instance in instances for index, (temp, supply) in enumerate(points)
+                if resolved is None or (cell.name, instance.vector, section, supply, temp) in resolved}
+        if not only:
             continue
-        instance = states.slot_states(states.cell_slot("c0", cell), [vector], 0)[0]
-        deck = states.leakage_deck(fine, section, [cell], 0, [instance], points)
-        planned.append((cell, vector, section, instance, points,
-                        dataclasses.replace(deck, name=f"fine-{section}-{cell.name}-{vector}")))
+        deck = states.leakage_deck(fine, section, [cell], 0, instances, points, only=only)
+        planned.append((cell, section, instances, points, only,
+                        dataclasses.replace(deck, name=f"fine-{section}-{cell.name}")))
     return planned
 
 
@@ -77,25 +83,29 @@ def run(config, frame, cache=None):
     outcomes = pool.run_decks([deck for *_, deck in planned], config.workers, cache, label="convergence sample",
                               keep_failed_ops=True)
     table = frame.set_index(["subject", "vector", "section", "supply_v", "temp_c", "quantity"])["value"]
-    compared = []
-    for (cell, vector, section, instance, points, _), outcome in zip(planned, outcomes):
-        for index, (temp, supply) in enumerate(points):
-            key = (cell.name, vector, section, supply, temp, "i_leak_a")
-            if key not in table.index:
-                raise pool.StudyError(f"the main run lacks {cell.name} {vector} at {section}, {supply:g} V, {temp:g} C")
-            main = float(table[key])
+    compared, sampled = [], set()
+    for (cell, section, instances, points, only, _), outcome in zip(planned, outcomes):
+        for instance in instances:
+            for index, (temp, supply) in enumerate(points):
+                if (instance.label, index) not in only:
+                    continue
+                sampled.add((cell.name, instance.vector, section, supply, temp))
+                key = (cell.name, instance.vector, section, supply, temp, "i_leak_a")
+                if key not in table.index:
+                    raise pool.StudyError(f"the main run lacks {cell.name} {instance.vector} at {section}, {supply:g} V, "
+                                          f"{temp:g} C")
+                main = float(table[key])
 
-            # Count an op that converged at no gmin as a miss of the sample
-            if f"p{index}_{instance.label}" in outcome.failed:
-                compared.append((cell.name, vector, section, supply, temp, main, float("nan"), False))
-                continue
-            fine_leak = outcome.values[f"s0_i_vpwr_a_p{index}"] + outcome.values[f"s0_i_vpb_a_p{index}"]
-            verdict = within(main, fine_leak, bound["relative"], bound["floor_a"])
-            compared.append((cell.name, vector, section, supply, temp, main, fine_leak, verdict))
+                # Count an op that converged at no gmin as a miss of the sample
+                if f"p{index}_{instance.label}" in outcome.failed:
+                    compared.append((cell.name, instance.vector, section, supply, temp, main, float("nan"), False))
+                    continue
+                fine_leak = (outcome.values[f"{instance.label}_i_vpwr_a_p{index}"]
+                             + outcome.values[f"{instance.label}_i_vpb_a_p{index}"])
+                verdict = within(main, fine_leak, bound["relative"], bound["floor_a"])
+                compared.append((cell.name, instance.vector, section, supply, temp, main, fine_leak, verdict))
 
-    # Name the sample points that the main run left below resolution, where no fine deck ran
-    sampled = {(cell.name, vector, section, supply, temp) for cell, vector, section, _, points, _ in planned
-               for temp, supply in points}
+    # Name the sample points that the main run left below resolution, where no fine op ran
     fine = fine_config(config)
     for cell, vector, section in sample(config, cells):
         for temp, supply in fine.points():

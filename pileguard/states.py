@@ -135,12 +135,13 @@ def device_instance(label, model, w, l):
     return Instance(label, "device", subject, "0", lines, probes)
 
 
-def stepped_control(points, instances):
+def stepped_control(points, instances, only=None):
     """Control lines that run every state of every slot at every point, and the blocks of the deck.
 
     At each point one slot at a time is powered, and its inputs are set by alter for each of its states, so that
     every other cell of the deck sits at 0 V. A state's block also prints the reference devices on the first state
-    of each point. The key of a value is LABEL_QUANTITY_pINDEX.
+    of each point. The key of a value is LABEL_QUANTITY_pINDEX. only, where given, holds the (label, index) of every
+    state and point to run, and the others are left out.
     """
     states = [instance for instance in instances if instance.kind == "cell"]
     devices = [instance for instance in instances if instance.kind == "device"]
@@ -152,8 +153,12 @@ def stepped_control(points, instances):
                   f"alter vsup dc={level}"]
         first = True
         for slot in slots:
+            chosen = [instance for instance in states if instance.slot is slot
+                      and (only is None or (instance.label, index) in only)]
+            if not chosen:
+                continue
             lines.append(f"alter {slot.supply} dc={level}")
-            for state in (instance for instance in states if instance.slot is slot):
+            for state in chosen:
                 # Set every input again, because an input at 1 sits at the supply of this point
                 for pin, bit in slot.cell.levels(state.vector).items():
                     lines.append(f"alter {slot.inputs[pin]} dc={level if bit else '0'}")
@@ -169,12 +174,14 @@ def stepped_control(points, instances):
             # Leave the cell unpowered for the next
             lines.append(f"alter {slot.supply} dc=0")
             lines += [f"alter {source} dc=0" for source in slot.inputs.values()]
-        if first:
-            raise ValueError("a leakage deck needs a state of some cell at every point")
+        if first and devices:
+            raise ValueError("a leakage deck with reference devices needs a state of some cell at every point")
+    if not blocks:
+        raise ValueError("a leakage deck needs a state of some cell at some point")
     return lines, tuple(blocks)
 
 
-def leakage_deck(config, section, cells, part, instances, points=None, name="cells"):
+def leakage_deck(config, section, cells, part, instances, points=None, name="cells", only=None):
     """The leakage deck of the states and reference devices in instances at points, the configuration's own where
     none are given.
 
@@ -184,7 +191,7 @@ def leakage_deck(config, section, cells, part, instances, points=None, name="cel
     deck of the same cells and options, whatever other points the deck holds.
     """
     points = config.points() if points is None else list(points)
-    control, blocks = stepped_control(points, instances)
+    control, blocks = stepped_control(points, instances, only)
     slots = list(dict.fromkeys(instance.slot for instance in instances if instance.kind == "cell"))
     used = {slot.cell.full: slot.cell for slot in slots}
     lines = [line for slot in slots for line in slot.lines]

@@ -88,9 +88,12 @@ def test_sample_decks_take_the_resolved_points_alone():
             verdict = results.RESOLVED if (vector, temp) == ("0", 25.0) else results.BELOW
             rows.append(results.row("cell", "inv_1", vector, "tt", supply, temp, "i_leak_a", 1e-14, verdict))
     frame = results.table(rows)
-    planned = [entry for entry in convergence.plan(default, chosen, frame) if entry[2] == "tt"]
-    assert [(cell.name, vector, points) for cell, vector, _, _, points, _ in planned] == [
-        ("inv_1", "0", [(25.0, supply) for supply in default.supplies])]
+    planned = [entry for entry in convergence.plan(default, chosen, frame) if entry[1] == "tt"]
+    [(cell, _, instances, points, only, deck)] = planned
+    labels = {instance.label: instance.vector for instance in instances}
+    assert sorted((labels[label], points[index]) for label, index in only) == [
+        ("0", (25.0, supply)) for supply in sorted(default.supplies)]
+    assert deck.text.count("\nop\n") == len(default.supplies)
 
 
 @pytest.mark.parametrize("verdict, listed", [(False, True), (None, False)])
