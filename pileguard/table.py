@@ -2,6 +2,7 @@
 import bisect
 import math
 import re
+import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -84,43 +85,84 @@ def interpolate(grid, logs, supply, temp):
     return math.exp((1 - along_supply) * low + along_supply * high)
 
 
+@dataclass(frozen=True)
+class Corner:
+    """A grid point of a state with its raw supply reading and whether that reading is resolved."""
+    supply: float
+    temp: float
+    current: float
+    resolved: bool
+
+
 @dataclass
 class Table:
-    """Currents of one section over its grid, keyed by (subject, vector)."""
+    """Currents of one section over its grid, keyed by (subject, vector).
+
+    currents holds each state's raw supply reading at every grid point and logs the natural log of each resolved
+    reading, NaN at a point below resolution, both indexed [supply][temperature].
+    """
     section: str
     grid: Grid
     logs: dict = field(default_factory=dict)
+    currents: dict = field(default_factory=dict)
 
     @classmethod
-    def from_values(cls, section, grid, values):
-        """values maps (subject, vector) to {(supply, temp): current}; every grid point once, every current above 0."""
+    def from_values(cls, section, grid, values, below=None):
+        """values maps (subject, vector) to {(supply, temp): current}, every grid point once; below maps a state to
+        the points at which its reading is below resolution. Every reading is finite, and one not below is above 0."""
+        below = below or {}
         table = cls(section, grid)
         wanted = {(supply, temp) for temp, supply in grid.points()}
+        for state in below:
+            if state not in values:
+                raise ValueError(f"{section} {state[0]} {state[1]} is marked below resolution and holds no value")
         for state, currents in values.items():
-            extra = sorted(set(currents) - wanted)
+            extra = sorted((set(currents) | set(below.get(state, ()))) - wanted)
             if extra:
                 raise ValueError(f"{section} {state[0]} {state[1]} holds {extra[0][0]:g} V, {extra[0][1]:g} C, "
                                  "which is no point of the grid")
-            logs = []
+            logs, raws = [], []
             for supply in grid.supplies:
-                row = []
+                row, raw = [], []
                 for temp in grid.temps:
                     if (supply, temp) not in currents:
                         raise ValueError(f"{section} {state[0]} {state[1]} lacks {supply:g} V, {temp:g} C")
                     current = currents[(supply, temp)]
-                    if not (math.isfinite(current) and current > 0):
+                    if not (isinstance(current, (int, float)) and math.isfinite(current)):
+                        raise ValueError(f"{section} {state[0]} {state[1]} reads {current!r} A at {supply:g} V, "
+                                         f"{temp:g} C, which is no finite current")
+                    if (supply, temp) in below.get(state, ()):
+                        row.append(math.nan)
+                    elif current > 0:
+                        row.append(math.log(current))
+                    else:
                         raise ValueError(f"{section} {state[0]} {state[1]} draws {current!r} A at {supply:g} V, "
-                                         f"{temp:g} C; the log of the current needs a current above 0")
-                    row.append(math.log(current))
+                                         f"{temp:g} C, which is not marked below resolution; the log of the "
+                                         "current needs a current above 0")
+                    raw.append(float(current))
                 logs.append(row)
+                raws.append(raw)
             table.logs[state] = logs
+            table.currents[state] = raws
         if not table.logs:
             raise ValueError(f"the table of {section} holds no state")
         return table
 
-    def value(self, subject, vector, supply, temp):
+    def corners(self, subject, vector, supply, temp):
+        """The four corners of the grid cell that holds (supply, temp), low supply and low temperature first."""
         if (subject, vector) not in self.logs:
             raise KeyError(f"the table of {self.section} holds no {subject} state {vector}")
+        i, _ = interval(self.grid.supplies, supply, "supply")
+        j, _ = interval(self.grid.temps, temp, "temperature")
+        logs, currents = self.logs[(subject, vector)], self.currents[(subject, vector)]
+        return [Corner(self.grid.supplies[a], self.grid.temps[b], currents[a][b], not math.isnan(logs[a][b]))
+                for a in (i, i + 1) for b in (j, j + 1)]
+
+    def value(self, subject, vector, supply, temp):
+        """The current at (supply, temp), or NaN where a corner of the grid cell that holds the point is below
+        resolution, because the table forms no value there. Every caller checks for NaN."""
+        if not all(corner.resolved for corner in self.corners(subject, vector, supply, temp)):
+            return math.nan
         return interpolate(self.grid, self.logs[(subject, vector)], supply, temp)
 
     def states(self):
@@ -128,7 +170,9 @@ class Table:
 
 
 def tables_of(frame):
-    """{section: Table} of the cell states of a long table; a missing, doubled or non-positive value is refused.
+    """{section: Table} of the cell states of a long table, with the resolution of each reading. A missing or
+    doubled value, a resolution other than resolved or below, and a reading at or under 0 that is not marked below
+    are refused.
 
     The reference devices, whose subjects name a width and length after a space, are left out.
     """
@@ -137,13 +181,19 @@ def tables_of(frame):
     for section in dict.fromkeys(frame.section):
         rows = frame[frame.section == section]
         grid = Grid(tuple(sorted(set(rows.supply_v))), tuple(sorted(set(rows.temp_c))))
-        values = {}
-        for subject, vector, supply, temp, value in zip(rows.subject, rows.vector, rows.supply_v, rows.temp_c, rows.value):
+        values, below = {}, {}
+        for subject, vector, supply, temp, value, resolution in zip(rows.subject, rows.vector, rows.supply_v,
+                                                                    rows.temp_c, rows.value, rows.resolution):
             held = values.setdefault((subject, vector), {})
             if (supply, temp) in held:
                 raise ValueError(f"{section} {subject} {vector} holds {supply:g} V, {temp:g} C twice")
+            if resolution not in (results.RESOLVED, results.BELOW):
+                raise ValueError(f"{section} {subject} {vector} at {supply:g} V, {temp:g} C has the resolution "
+                                 f"{resolution!r}, neither {results.RESOLVED} nor {results.BELOW}")
             held[(supply, temp)] = value
-        tables[section] = Table.from_values(section, grid, values)
+            if resolution == results.BELOW:
+                below.setdefault((subject, vector), set()).add((supply, temp))
+        tables[section] = Table.from_values(section, grid, values, below)
     if not tables:
         raise ValueError("the long table holds no leakage current of the table study")
     return tables
@@ -151,8 +201,15 @@ def tables_of(frame):
 
 # Refinement
 
+# Reasons that a midpoint comparison is not judged
+MIDPOINT_BELOW = "midpoint below resolution"
+NOT_FORMED = "table forms no value"
+
+
 @dataclass(frozen=True)
 class Compared:
+    """A state at a midpoint against the table. A comparison not judged has a reason, and NaN for its ratio, and
+    for its table value where the table forms none."""
     section: str
     axis: str
     supply: float
@@ -163,6 +220,12 @@ class Compared:
     tabled: float
     ratio: float
     term: str
+    resolution: str = results.RESOLVED
+    reason: str = ""
+
+    @property
+    def judged(self):
+        return not self.reason
 
 
 class RefinementError(StudyError):
@@ -186,34 +249,61 @@ def midpoints(grid):
     return found
 
 
+def checked_reading(section, state, point, reading):
+    """(current, resolution) of a simulated state, refused unless its resolution is resolved or below."""
+    current, resolution = reading
+    if resolution not in (results.RESOLVED, results.BELOW):
+        raise StudyError(f"{section} {state[0]} {state[1]} at {point[1]:g} V, {point[0]:g} C came back with the "
+                         f"resolution {resolution!r}, neither {results.RESOLVED} nor {results.BELOW}")
+    return current, resolution
+
+
 def grid_table(section, grid, known):
-    """The Table of a grid from the simulated values, known[(temp, supply)] = {state: current}."""
-    values = {}
+    """The Table of a grid from the simulated values, known[(temp, supply)] = {state: (current, resolution)}."""
+    values, below = {}, {}
     for temp, supply in grid.points():
-        for state, current in known[(temp, supply)].items():
+        for state, reading in known[(temp, supply)].items():
+            current, resolution = checked_reading(section, state, (temp, supply), reading)
             values.setdefault(state, {})[(supply, temp)] = current
-    return Table.from_values(section, grid, values)
+            if resolution == results.BELOW:
+                below.setdefault(state, set()).add((supply, temp))
+    return Table.from_values(section, grid, values, below)
 
 
 def judge_midpoints(section, grid, known, relative, floor):
-    """Every state at every midpoint against the table of the grid, in midpoint order."""
+    """Every state at every midpoint against the table of the grid, in midpoint order. A comparison is not judged
+    where the midpoint's state is below resolution or the table forms no value there."""
     table = grid_table(section, grid, known)
     compared = []
     for axis, _, points in midpoints(grid):
         for temp, supply in points:
-            for state, current in known[(temp, supply)].items():
+            for state, reading in known[(temp, supply)].items():
+                current, resolution = checked_reading(section, state, (temp, supply), reading)
                 tabled = table.value(*state, supply, temp)
+                reasons = [reason for reason, applies in ((MIDPOINT_BELOW, resolution == results.BELOW),
+                                                          (NOT_FORMED, math.isnan(tabled))) if applies]
+                if reasons:
+                    compared.append(Compared(section, axis, supply, temp, *state, current, tabled, math.nan, "",
+                                             resolution, " and ".join(reasons)))
+                    continue
                 ratio, term = bounds.state_error(current, tabled, relative, floor)
-                compared.append(Compared(section, axis, supply, temp, *state, current, tabled, ratio, term))
+                compared.append(Compared(section, axis, supply, temp, *state, current, tabled, ratio, term, resolution))
     return compared
 
 
+def judged(compared):
+    return [item for item in compared if item.judged]
+
+
+def misses(compared):
+    return [item for item in compared if item.judged and item.ratio > 1]
+
+
 def refined(grid, compared):
-    """The grid with every midpoint line at which some state missed its bound added."""
+    """The grid with every midpoint line at which some state missed its bound in a judged comparison added."""
     supplies, temps = set(grid.supplies), set(grid.temps)
-    for item in compared:
-        if item.ratio > 1:
-            (temps if item.axis == "temperature" else supplies).add(item.temp if item.axis == "temperature" else item.supply)
+    for item in misses(compared):
+        (temps if item.axis == "temperature" else supplies).add(item.temp if item.axis == "temperature" else item.supply)
     return Grid(tuple(sorted(supplies)), tuple(sorted(temps)))
 
 
@@ -224,16 +314,18 @@ def describe(item):
 
 
 def worst_lines(compared, count=5):
-    missed = sorted((item for item in compared if item.ratio > 1), key=lambda item: -item.ratio)
+    missed = sorted(misses(compared), key=lambda item: -item.ratio)
     return [describe(item) for item in missed[:count]]
 
 
 def refine(grids, simulate, relative, floor, max_rounds, max_lines, say=pool.say):
-    """Refine the grid of each section until no midpoint of any state misses its bound.
+    """Refine the grid of each section until no judged midpoint comparison of any state misses its bound.
 
-    simulate({section: [(temp, supply), ...]}) returns {section: {(temp, supply): {state: current}}}. Returns the
-    final grids, the simulated values and the comparisons of every round as [(round, section, compared)].
-    A round with a miss at the last round allowed, or a grid that would pass max_lines, stops with RefinementError.
+    simulate({section: [(temp, supply), ...]}) returns {section: {(temp, supply): {state: (current, resolution)}}},
+    the resolution of each state being resolved or below. Returns the final grids, the simulated values and the
+    comparisons of every round as [(round, section, compared)]. A round with a miss at the last round allowed, a
+    grid that would pass max_lines, or a section of a round that judges no comparison at all stops with
+    RefinementError.
     """
     grids = dict(grids)
     known = {section: {} for section in grids}
@@ -253,14 +345,18 @@ def refine(grids, simulate, relative, floor, max_rounds, max_lines, say=pool.say
                                      f"{missing[0][1]:g} V, {missing[0][0]:g} C")
                 known[section].update(found[section])
 
-        # Judge the midpoints and add a line at each that missed
+        # Judge the midpoints and add a line at each judged miss
         missed = []
         for section, grid in grids.items():
             compared = judge_midpoints(section, grid, known[section], relative, floor)
             rounds.append((number, section, compared))
-            worse = [item for item in compared if item.ratio > 1]
+            worse = misses(compared)
+            skipped = len(compared) - len(judged(compared))
             say(f"table: round {number}, {section}: {grid.size()}, {len(compared)} comparisons at midpoints, "
-                f"{len(worse)} past the bound")
+                f"{skipped} not judged, {len(worse)} past the bound")
+            if skipped == len(compared):
+                raise RefinementError(f"round {number} of {section} judges none of its {len(compared)} midpoint "
+                                      "comparisons, since every one is below resolution or has no table value")
             if not worse:
                 continue
             missed += worse
@@ -294,7 +390,8 @@ def table_decks(config, cells, wanted, number):
 
 
 def simulation(config, cells, cache, outcomes, frames, counter):
-    """The simulate callback of refine: the wanted points of each section in table decks, through the pool."""
+    """The simulate callback of refine: the wanted points of each section in table decks, through the pool, each
+    state's leakage with its resolution."""
     def simulate(wanted):
         counter[0] += 1
         planned = table_decks(config, cells, wanted, counter[0])
@@ -304,9 +401,10 @@ def simulation(config, cells, cache, outcomes, frames, counter):
         frames.append(frame)
         currents = frame[(frame.quantity == QUANTITY) & ~frame.subject.str.contains(" ")]
         found = {}
-        for section, temp, supply, subject, vector, value in zip(currents.section, currents.temp_c, currents.supply_v,
-                                                                 currents.subject, currents.vector, currents.value):
-            found.setdefault(section, {}).setdefault((temp, supply), {})[(subject, vector)] = value
+        for section, temp, supply, subject, vector, value, resolution in zip(
+                currents.section, currents.temp_c, currents.supply_v, currents.subject, currents.vector,
+                currents.value, currents.resolution):
+            found.setdefault(section, {}).setdefault((temp, supply), {})[(subject, vector)] = (value, resolution)
         return found
     return simulate
 
@@ -343,29 +441,64 @@ def run(config, cache=None):
 # Outputs
 
 def midpoint_rows(rounds):
-    """Every comparison of every round as a table."""
+    """Every comparison of every round as a table; a comparison not judged names its reason and leaves its error
+    over the bound empty."""
     import pandas as pd
 
     rows = [{"round": number, "section": item.section, "axis": item.axis, "supply_v": item.supply, "temp_c": item.temp,
-             "subject": item.subject, "vector": item.vector, "simulated_a": item.simulated, "table_a": item.tabled,
-             "error_over_bound": item.ratio, "bound_term": item.term}
+             "subject": item.subject, "vector": item.vector, "simulated_a": item.simulated,
+             "resolution": item.resolution, "table_a": item.tabled, "error_over_bound": item.ratio,
+             "bound_term": item.term, "not_judged": item.reason}
             for number, _, compared in rounds for item in compared]
     return pd.DataFrame(rows)
 
 
+# Short marks of the reasons in the report's list
+REASON_MARKS = {MIDPOINT_BELOW: "b", NOT_FORMED: "t", f"{MIDPOINT_BELOW} and {NOT_FORMED}": "bt"}
+
+
+def unjudged_lines(number, section, compared):
+    """The comparisons of one round and section that were not judged, one line per midpoint, wrapped."""
+    skipped = [item for item in compared if not item.judged]
+    lines = [f"round {number}, {section}: {len(skipped)} of {len(compared)} not judged"]
+    by_point = {}
+    for item in skipped:
+        by_point.setdefault((item.axis, item.supply, item.temp), []).append(item)
+    for (axis, supply, temp), items in by_point.items():
+        named = ", ".join(f"{item.subject} {item.vector} ({REASON_MARKS[item.reason]})" for item in items)
+        lines += textwrap.wrap(f"{supply:g} V, {temp:g} C ({axis}): {named}", width=116, initial_indent="  ",
+                               subsequent_indent="      ")
+    return lines
+
+
 def report(grids, rounds, config, figures=()):
     lines = ["Leakage table: every state of every cell, linear in the log of the current in supply and temperature,",
-             "refined until every midpoint lies within 5% or 10 fA of the table.", ""]
+             "refined until every judged midpoint comparison lies within 5% or 10 fA of the table. A comparison is",
+             "not judged where the midpoint's state is below resolution or a corner of its grid cell is, because the",
+             "table forms no value there.", ""]
     for section, grid in grids.items():
         lines += [f"{section}: {grid.size()}",
                   f"  supplies (V): {', '.join(f'{value:g}' for value in grid.supplies)}",
                   f"  temperatures (C): {', '.join(f'{value:g}' for value in grid.temps)}"]
-    lines += ["", f"{'round':>5} {'section':7} {'compared':>8} {'missed':>6} {'worst':>8}  worst midpoint"]
+    lines += ["", f"{'round':>5} {'section':7} {'compared':>8} {'not judged':>10} {'missed':>6} {'worst':>8}  "
+              "worst midpoint"]
     for number, section, compared in rounds:
-        item = bounds.worst(compared)
-        missed = sum(entry.ratio > 1 for entry in compared)
-        lines.append(f"{number:5d} {section:7} {len(compared):8d} {missed:6d} {item.ratio:8.3g}  {item.subject} "
-                     f"{item.vector} at {item.supply:g} V, {item.temp:g} C ({item.axis})")
+        counted = judged(compared)
+        head = f"{number:5d} {section:7} {len(compared):8d} {len(compared) - len(counted):10d} {len(misses(compared)):6d}"
+        if not counted:
+            lines.append(f"{head} {'-':>8}  none judged")
+            continue
+        item = bounds.worst(counted)
+        lines.append(f"{head} {item.ratio:8.3g}  {item.subject} {item.vector} at {item.supply:g} V, {item.temp:g} C "
+                     f"({item.axis})")
+
+    # Name the comparisons not judged
+    if any(not item.judged for _, _, compared in rounds for item in compared):
+        lines += ["", "Midpoint comparisons not judged, by round, section and midpoint: (b) the midpoint's state is "
+                  "below", "resolution, (t) the table forms no value there, (bt) both."]
+        for number, section, compared in rounds:
+            if any(not item.judged for item in compared):
+                lines += unjudged_lines(number, section, compared)
 
     # Name the figures drawn
     if figures:
@@ -449,7 +582,9 @@ def read(path):
 
 def lookup(cell, vector, section, supply, temp, path=None):
     """The text that pileguard leak prints: the interpolated current and power of one state, the grid cell that
-    it came from and the configuration digest of the table."""
+    it came from and the configuration digest of the table. Where a corner of the grid cell is below resolution
+    the text says so and gives the raw supply reading of every corner in place of a current, which is an answer
+    and no refusal."""
     path = path or written_path()
     if not path.is_file():
         raise ConfigError(f"no leakage table at {path}; run pileguard table first")
@@ -474,9 +609,23 @@ def lookup(cell, vector, section, supply, temp, path=None):
     grid = chosen.grid
     i, _ = interval(grid.supplies, supply, "supply")
     j, _ = interval(grid.temps, temp, "temperature")
+    cell_text = (f"  grid cell       {grid.supplies[i]:g} to {grid.supplies[i + 1]:g} V, {grid.temps[j]:g} to "
+                 f"{grid.temps[j + 1]:g} C, linear in the log of the current\n")
+    digest_text = f"  configuration   sha256 {digest}\n"
+    if math.isnan(current):
+        corners = chosen.corners(name, vector, supply, temp)
+        below = sum(not corner.resolved for corner in corners)
+        lines = [f"{name} {vector} at {section}, {supply:g} V, {temp:g} C",
+                 f"  below resolution at {below} of the 4 corners of its grid cell, so the table forms no current "
+                 "here",
+                 cell_text.rstrip("\n"),
+                 "  corners, raw supply reading (VPWR plus VPB)"]
+        for corner in corners:
+            where = f"{corner.supply:g} V, {corner.temp:g} C"
+            lines.append(f"    {where:16} {corner.current:.6g} A ({corner.current * 1e15:.5g} fA), "
+                         f"{'resolved' if corner.resolved else 'below resolution'}")
+        return "\n".join(lines) + "\n" + digest_text
     return (f"{name} {vector} at {section}, {supply:g} V, {temp:g} C\n"
             f"  leakage current {current:.6g} A ({current * 1e15:.5g} fA)\n"
             f"  leakage power   {current * supply:.6g} W\n"
-            f"  grid cell       {grid.supplies[i]:g} to {grid.supplies[i + 1]:g} V, {grid.temps[j]:g} to "
-            f"{grid.temps[j + 1]:g} C, linear in the log of the current\n"
-            f"  configuration   sha256 {digest}\n")
+            + cell_text + digest_text)

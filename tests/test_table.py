@@ -1,12 +1,16 @@
 # Leakage table tests
 import math
+import re
+import shutil
+from pathlib import Path
 
 import pandas as pd
 import pytest
 
-from pileguard import config, results, table
+from pileguard import bounds, config, results, table
 
 # Made-up 3 by 3 table: supplies 1.0, 1.5, 2.0 V and temperatures 0, 50, 100 C, every value different
+CASES = Path(__file__).parent / "cases" / "table"
 SMALL = table.Grid((1.0, 1.5, 2.0), (0.0, 50.0, 100.0))
 CURRENTS = [[1e-15, 4e-15, 32e-15],
             [3e-15, 9e-15, 81e-15],
@@ -74,6 +78,60 @@ def test_exponential_in_temperature_is_exact():
         assert got == pytest.approx(current(1.8, temp), rel=1e-12)
 
 
+# Interpolation beside a point below resolution
+
+# A point inside each grid cell of SMALL, and the top corner, with the indices of the cell that holds it
+INSIDE = [(1.2, 10.0, (0, 0)), (1.9, 30.0, (1, 0)), (1.1, 90.0, (0, 1)), (1.75, 75.0, (1, 1)), (2.0, 100.0, (1, 1))]
+
+
+@pytest.mark.parametrize("corner, unformed", [
+    ((1.5, 0.0), {(1.2, 10.0), (1.9, 30.0)}),         # shared by both supply intervals at 0 C
+    ((1.0, 50.0), {(1.2, 10.0), (1.1, 90.0)}),        # shared by both temperature intervals at 1 V
+    ((2.0, 100.0), {(1.75, 75.0), (2.0, 100.0)}),     # held by the last interval of both axes alone
+])
+def test_interpolation_beside_a_corner_below_resolution_is_not_formed(corner, unformed):
+    # Give the corner a raw reading under 0, which a corner marked below may hold
+    i, j = SMALL.supplies.index(corner[0]), SMALL.temps.index(corner[1])
+    currents = [list(row) for row in CURRENTS]
+    currents[i][j] = -3e-18
+    values = {("nand2_1", "00"): {(supply, temp): currents[a][b] for a, supply in enumerate(SMALL.supplies)
+                                  for b, temp in enumerate(SMALL.temps)}}
+    made = table.Table.from_values("tt", SMALL, values, {("nand2_1", "00"): {corner}})
+    for supply, temp, cell in INSIDE:
+        got = made.value("nand2_1", "00", supply, temp)
+        fractions = ((supply - SMALL.supplies[cell[0]]) / 0.5, (temp - SMALL.temps[cell[1]]) / 50.0)
+        print(f"corner {corner} below: {supply} V, {temp} C reads {got!r}")
+        if (supply, temp) in unformed:
+            assert math.isnan(got)
+        else:
+            assert got == pytest.approx(written_out(*cell, *fractions), rel=1e-12)
+
+    # Keep the raw reading of the corner beside the others of its grid cell
+    held = made.corners("nand2_1", "00", *next((s, t) for s, t in unformed))
+    print(held)
+    assert [(item.supply, item.temp) for item in held if not item.resolved] == [corner]
+    assert {item.current for item in held} >= {-3e-18}
+
+
+def test_every_state_keeps_its_own_points_below():
+    other = [[2 * value for value in row] for row in CURRENTS]
+    values = {("nand2_1", vector): {(supply, temp): currents[i][j] for i, supply in enumerate(SMALL.supplies)
+                                    for j, temp in enumerate(SMALL.temps)}
+              for vector, currents in (("00", CURRENTS), ("11", other))}
+    made = table.Table.from_values("tt", SMALL, values, {("nand2_1", "00"): {(1.0, 0.0)}})
+    assert math.isnan(made.value("nand2_1", "00", 1.2, 10.0))
+    assert made.value("nand2_1", "11", 1.2, 10.0) == pytest.approx(2 * written_out(0, 0, 0.4, 0.2), rel=1e-12)
+
+
+def test_point_below_off_the_grid_refused():
+    values = {("nand2_1", "00"): {(supply, temp): CURRENTS[i][j] for i, supply in enumerate(SMALL.supplies)
+                                  for j, temp in enumerate(SMALL.temps)}}
+    with pytest.raises(ValueError, match="holds 1.2 V, 0 C, which is no point of the grid"):
+        table.Table.from_values("tt", SMALL, values, {("nand2_1", "00"): {(1.2, 0.0)}})
+    with pytest.raises(ValueError, match="nand2_1 11 is marked below resolution and holds no value"):
+        table.Table.from_values("tt", SMALL, values, {("nand2_1", "11"): {(1.0, 0.0)}})
+
+
 # Refusals
 
 @pytest.fixture(scope="module")
@@ -102,8 +160,10 @@ def test_point_outside_the_grid_refused(starting, supply, temp, axis):
         made.value("inv_1", "1", supply, temp)
 
 
-def long_rows(currents=CURRENTS, grid=SMALL):
-    return [results.row(table.STUDY, "nand2_1", "00", "tt", supply, temp, "i_leak_a", currents[i][j])
+def long_rows(currents=CURRENTS, grid=SMALL, below=()):
+    """Rows of the table study, every reading resolved but those at the (supply, temp) points of below."""
+    return [results.row(table.STUDY, "nand2_1", "00", "tt", supply, temp, "i_leak_a", currents[i][j],
+                        results.BELOW if (supply, temp) in below else results.RESOLVED)
             for i, supply in enumerate(grid.supplies) for j, temp in enumerate(grid.temps)]
 
 
@@ -127,11 +187,58 @@ def test_repeated_point_refused():
         table.tables_of(results.table(rows))
 
 
-@pytest.mark.parametrize("value", [0.0, -1e-17, math.nan])
-def test_current_at_or_below_zero_refused(value):
+LINE_BELOW = "table,nand2_1,00,tt,1.5,-40.0,i_leak_a,-1.2e-17,current,below"
+# nand2_1 00 of the case at 1.2 V and 70 C, 0.4 through 1 to 1.5 V and 0.6 through 25 to 100 C, written out
+CASE_AT_70 = math.exp(0.6 * 0.4 * math.log(2.0e-15) + 0.4 * 0.4 * math.log(3.1e-15) + 0.6 * 0.6 * math.log(3.1e-14)
+                      + 0.4 * 0.6 * math.log(4.7e-14))
+
+
+def test_table_file_marked_below_is_read():
+    tables, _ = table.read(CASES / "below.csv")
+    made = tables["tt"]
+    held = made.corners("nand2_1", "00", 1.2, -10.0)
+    print(held)
+    assert [(item.current, item.resolved) for item in held] == [(4.2e-17, False), (2.0e-15, True), (-1.2e-17, False),
+                                                                (3.1e-15, True)]
+    assert math.isnan(made.value("nand2_1", "00", 1.2, -10.0))
+    assert math.isnan(made.value("nand2_1", "00", 1.7, 0.0))
+
+    # Form values where every corner is resolved, in the same state and in the other
+    assert made.value("nand2_1", "00", 1.2, 70.0) == pytest.approx(CASE_AT_70, rel=1e-12)
+    assert made.value("nand2_1", "11", 1.2, -10.0) > 0
+
+
+
+
+@pytest.mark.parametrize("mark, message", [
+    ("resolved", "tt nand2_1 00 draws -1.2e-17 A at 1.5 V, -40 C, which is not marked below resolution"),
+    ("", "tt nand2_1 00 at 1.5 V, -40 C has the resolution '', neither resolved nor below"),
+    ("-", "has the resolution '-', neither resolved nor below"),
+    ("Below", "has the resolution 'Below', neither resolved nor below"),
+])
+def test_table_file_with_an_unmarked_or_garbled_resolution_refused(tmp_path, mark, message):
+    text = (CASES / "below.csv").read_text()
+    assert LINE_BELOW in text
+    path = tmp_path / "table.csv"
+    path.write_text(text.replace(LINE_BELOW, LINE_BELOW.rsplit(",", 1)[0] + "," + mark))
+    with pytest.raises(ValueError, match=re.escape(message)):
+        table.read(path)
+
+
+def test_table_file_with_a_garbled_value_below_refused(tmp_path):
+    path = tmp_path / "table.csv"
+    path.write_text((CASES / "below.csv").read_text().replace(LINE_BELOW, LINE_BELOW.replace("-1.2e-17", "nan")))
+    with pytest.raises(ValueError, match="reads nan A at 1.5 V, -40 C, which is no finite current"):
+        table.read(path)
+
+
+@pytest.mark.parametrize("value, message", [(0.0, "not marked below resolution"),
+                                            (-1e-17, "not marked below resolution"),
+                                            (math.nan, "no finite current")])
+def test_current_at_or_below_zero_refused(value, message):
     currents = [list(row) for row in CURRENTS]
     currents[2][1] = value
-    with pytest.raises(ValueError, match="needs a current above 0"):
+    with pytest.raises(ValueError, match=message):
         small_table(currents)
 
 
@@ -160,8 +267,8 @@ def kinked(supply, temp):
 def simulate_kink(calls):
     def simulate(wanted):
         calls.append({section: list(points) for section, points in wanted.items()})
-        return {section: {(temp, supply): {("inv_1", "0"): kinked(supply, temp)} for temp, supply in points}
-                for section, points in wanted.items()}
+        return {section: {(temp, supply): {("inv_1", "0"): (kinked(supply, temp), results.RESOLVED)}
+                          for temp, supply in points} for section, points in wanted.items()}
     return simulate
 
 
@@ -215,6 +322,75 @@ def test_refinement_line_cap_met_and_exceeded():
 def test_refinement_failure_names_the_worst_midpoint():
     with pytest.raises(table.RefinementError, match=r"worst midpoints:\n  tt inv_1 0 at .* 62.5 C \(temperature midpoint\)"):
         refine_kink(max_rounds=1)
+
+
+def smooth(supply, temp):
+    """A current exponential in supply and temperature, which the table holds exactly."""
+    return 3e-14 * math.exp(1.3 * supply + 0.02 * temp)
+
+
+def test_midpoint_below_resolution_is_not_judged_and_adds_no_line():
+    # inv_1 0 is the kinked current, which misses at 62.5 C, but below resolution there; inv_1 1 is below at the
+    # grid point 1.8 V, 125 C, so the table forms no value in the grid cells beside it
+    def simulate(wanted):
+        found = {}
+        for section, points in wanted.items():
+            for temp, supply in points:
+                found.setdefault(section, {})[(temp, supply)] = {
+                    ("inv_1", "0"): (kinked(supply, temp), results.BELOW if temp == 62.5 else results.RESOLVED),
+                    ("inv_1", "1"): (-2e-18 if (supply, temp) == (1.8, 125.0) else smooth(supply, temp),
+                                     results.BELOW if (supply, temp) == (1.8, 125.0) else results.RESOLVED)}
+        return found
+
+    grids, _, rounds = table.refine({"tt": START}, simulate, 0.05, 1e-14, 20, 40, say=print)
+    assert grids["tt"] == START
+    assert len(rounds) == 1
+    compared = rounds[0][2]
+    skipped = {(item.subject, item.vector, item.supply, item.temp): item for item in compared if not item.judged}
+    print(sorted(skipped))
+    assert set(skipped) == {("inv_1", "0", 1.28, 62.5), ("inv_1", "0", 1.8, 62.5),
+                            ("inv_1", "1", 1.28, 112.5), ("inv_1", "1", 1.8, 112.5),
+                            ("inv_1", "1", 1.54, 100.0), ("inv_1", "1", 1.54, 125.0)}
+    assert len(compared) == 20
+    for (_, vector, supply, temp), item in skipped.items():
+        assert math.isnan(item.ratio) and item.term == ""
+        assert item.reason == (table.MIDPOINT_BELOW if vector == "0" else table.NOT_FORMED)
+
+    # The same midpoint judged would have missed its bound and added 62.5 C
+    missed = skipped[("inv_1", "0", 1.8, 62.5)]
+    ratio, _ = bounds.state_error(missed.simulated, missed.tabled, 0.05, 1e-14)
+    print(f"inv_1 0 at 1.8 V, 62.5 C, had it been judged: {ratio:.3g} of its bound")
+    assert ratio > 1
+
+    # Name the comparisons not judged in midpoints.csv and count them in the report
+    rows = table.midpoint_rows(rounds)
+    named = rows[rows.not_judged != ""]
+    assert len(named) == 6 and named.error_over_bound.isna().all()
+    assert set(named.resolution[named.vector == "0"]) == {results.BELOW}
+    text = table.report(grids, rounds, None)
+    print(text)
+    assert re.search(r"(?m)^    1 tt\s+20\s+6\s+0 ", text)
+    assert "round 1, tt: 6 of 20 not judged" in text
+    assert "1.8 V, 62.5 C (temperature): inv_1 0 (b)" in text
+    assert "1.54 V, 125 C (supply): inv_1 1 (t)" in text
+
+
+def test_round_that_judges_nothing_fails():
+    def simulate(wanted):
+        return {section: {point: {("inv_1", "0"): (1e-17, results.BELOW)} for point in points}
+                for section, points in wanted.items()}
+
+    with pytest.raises(table.RefinementError, match="round 1 of tt judges none of its 10 midpoint comparisons"):
+        table.refine({"tt": START}, simulate, 0.05, 1e-14, 4, 40, say=print)
+
+
+def test_reading_without_a_resolution_fails():
+    def simulate(wanted):
+        return {section: {point: {("inv_1", "0"): (1e-12, results.UNJUDGED)} for point in points}
+                for section, points in wanted.items()}
+
+    with pytest.raises(table.StudyError, match="came back with the resolution '-'"):
+        table.refine({"tt": START}, simulate, 0.05, 1e-14, 4, 40, say=print)
 
 
 # Playback points
@@ -308,8 +484,8 @@ def test_cells_study_and_table_give_one_number(tmp_path):
 
 def test_round_without_values_fails():
     def simulate(wanted):
-        return {section: {point: {("inv_1", "0"): kinked(point[1], point[0])} for point in points[1:]}
-                for section, points in wanted.items()}
+        return {section: {point: {("inv_1", "0"): (kinked(point[1], point[0]), results.RESOLVED)}
+                          for point in points[1:]} for section, points in wanted.items()}
 
     with pytest.raises(table.StudyError, match="round 1 of tt gave no values at 1 points, first 1.28 V, -40 C"):
         table.refine({"tt": START}, simulate, 0.05, 1e-14, 4, 40, say=print)
@@ -357,6 +533,31 @@ def test_leak_command(project_copy, capsys, arguments, status, printed):
     print(out + error)
     assert printed in (out if status == 0 else error)
     assert (project_copy / "build" / "table" / "table.csv").is_file()
+
+
+def test_leak_command_below_resolution(project_copy, capsys):
+    from pileguard import cli
+
+    folder = project_copy / "build" / "table"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "below.csv", folder / "table.csv")
+    assert cli.main(["leak", "nand2_1", "00", "--section", "tt", "--supply", "1.2", "--temp", "-10"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "below resolution at 2 of the 4 corners of its grid cell, so the table forms no current here" in out
+    assert "grid cell       1 to 1.5 V, -40 to 25 C" in out
+    for where, reading, verdict in (("1 V, -40 C", "4.2e-17 A", "below resolution"), ("1 V, 25 C", "2e-15 A", "resolved"),
+                                    ("1.5 V, -40 C", "-1.2e-17 A", "below resolution"),
+                                    ("1.5 V, 25 C", "3.1e-15 A", "resolved")):
+        assert re.search(rf"(?m)^    {re.escape(where)} +{re.escape(reading)} \(.* fA\), {verdict}$", out)
+    assert "leakage current" not in out
+    assert "sha256 " + "cd" * 32 in out
+
+    # Give the current where every corner is resolved, and keep refusing a point outside the grid
+    assert cli.main(["leak", "nand2_1", "00", "--section", "tt", "--supply", "1.2", "--temp", "70"]) == 0
+    assert f"leakage current {CASE_AT_70:.6g} A" in capsys.readouterr().out
+    assert cli.main(["leak", "nand2_1", "00", "--section", "tt", "--supply", "1.2", "--temp", "-41"]) == 2
+    assert "temperature -41 C lies outside" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("lines, message", [
