@@ -52,16 +52,28 @@ def cell_vectors(table, cell):
     return sorted(held)
 
 
-def mean_log(table, cell, vector):
-    logs = [value for row in table.logs[(cell.name, vector)] for value in row]
-    return math.fsum(logs) / len(logs)
+def resolved_points(table, cell, vectors):
+    """The grid points, as [supply][temperature] indices, at which every state of cell is resolved."""
+    grid = table.grid
+    return [(i, j) for i in range(len(grid.supplies)) for j in range(len(grid.temps))
+            if all(not math.isnan(table.logs[(cell.name, vector)][i][j]) for vector in vectors)]
+
+
+def mean_log(table, cell, vector, points):
+    logs = table.logs[(cell.name, vector)]
+    return math.fsum(logs[i][j] for i, j in points) / len(points)
 
 
 def extremes(table, cell):
-    """(highest, lowest) state of cell by the geometric mean of its current over the grid; a tie goes to the first
-    vector in binary order."""
+    """(highest, lowest) state of cell by the geometric mean of its current over the grid points at which every
+    state of the cell is resolved; a tie goes to the first vector in binary order. A cell with no such point is
+    refused."""
     vectors = cell_vectors(table, cell)
-    means = {vector: mean_log(table, cell, vector) for vector in vectors}
+    points = resolved_points(table, cell, vectors)
+    if not points:
+        raise ValueError(f"the table of {table.section} holds no grid point at which every state of {cell.name} is "
+                         "resolved, so no highest and lowest state can be picked")
+    means = {vector: mean_log(table, cell, vector, points) for vector in vectors}
 
     # Rely on max and min returning the first of equal keys, which is the first in binary order
     return max(vectors, key=means.__getitem__), min(vectors, key=means.__getitem__)
@@ -127,7 +139,9 @@ class Sheet:
                            bbox_to_anchor=(0.5, 0.55 / height))
         self.figure.text(0.5, 0.36 / height,
                          "The playback bench simulates every state at these points under signoff. The figure shows "
-                         "the table's value there. Straight segments on the log axis are exactly the table.",
+                         "the table's value there. Straight segments on the log axis are exactly the table.\n"
+                         "A grid point below the solver's resolution leaves a gap, and a playback point whose grid "
+                         "cell holds one is not drawn. Each panel counts those it left out.",
                          ha="center", va="bottom", fontsize=FONT - 1)
         self.heading = self.figure.text(0.5, 1 - 0.2 / height, "", ha="center", va="top", fontsize=FONT + 2)
 
@@ -142,30 +156,47 @@ class Sheet:
             artist.set_visible(True)
 
     def draw(self, cell):
-        """Fill both panels with the highest and the lowest state of cell."""
+        """Fill both panels with the highest and the lowest state of cell, leaving out every point below
+        resolution."""
         grid = self.table.grid
+        vectors = cell_vectors(self.table, cell)
+        common = resolved_points(self.table, cell, vectors)
         chosen = dict(zip(PANELS, extremes(self.table, cell)))
         for axis, lines, marks, panel in zip(self.axes, self.lines, self.marks, PANELS):
             vector = chosen[panel]
             logs = self.table.logs[(cell.name, vector)]
             for line, row in zip(lines, logs):
-                line.set_ydata([math.exp(value) * FEMTO for value in row])
+                line.set_ydata([math.nan if math.isnan(value) else math.exp(value) * FEMTO for value in row])
+            gaps = sum(math.isnan(value) for row in logs for value in row)
 
-            # Place each playback point at the table's value at its own supply and temperature
+            # Place each playback point at the table's value at its own supply and temperature, where it is formed
+            unformed = 0
             for kind, mark in marks.items():
-                chosen_points = [(temp, supply) for temp, supply, each in self.points if each == kind]
-                heights = [(temp, self.table.value(cell.name, vector, supply, temp) * FEMTO)
-                           for temp, supply in chosen_points]
-                mark.set_offsets(numpy.array(heights, dtype=float).reshape(-1, 2))
-            low = math.exp(min(min(row) for row in logs)) * FEMTO / 1.4
-            high = math.exp(max(max(row) for row in logs)) * FEMTO * 1.4
+                placed = []
+                for temp, supply, each in self.points:
+                    if each != kind:
+                        continue
+                    value = self.table.value(cell.name, vector, supply, temp)
+                    if math.isnan(value):
+                        unformed += 1
+                        continue
+                    placed.append((temp, supply, value * FEMTO))
+                mark.set_offsets(numpy.array([(temp, height) for temp, _, height in placed], dtype=float).reshape(-1, 2))
+                mark.set_array(numpy.array([supply for _, supply, _ in placed], dtype=float))
+            resolved = [value for row in logs for value in row if not math.isnan(value)]
+            low = math.exp(min(resolved)) * FEMTO / 1.4
+            high = math.exp(max(resolved)) * FEMTO * 1.4
             axis.set_ylim(low, high)
 
             # Label 1, 2 and 5 of each decade where the panel spans under two decades, which may hold one decade tick
             axis.yaxis.set_major_locator(LogLocator(subs=(1.0,) if high / low >= 100 else (1.0, 2.0, 5.0)))
-            mean = math.exp(mean_log(self.table, cell, vector))
-            axis.set_title(f"{panel} state, {' '.join(cell.inputs)} = {vector}, geometric mean {femto(mean)}",
-                           fontsize=FONT + 1)
+            mean = math.exp(mean_log(self.table, cell, vector, common))
+            title = f"{panel} state, {' '.join(cell.inputs)} = {vector}, geometric mean {femto(mean)}"
+            if len(common) < len(grid.supplies) * len(grid.temps):
+                title += f"\nover the {len(common)} grid points at which every state is resolved"
+            if gaps or unformed:
+                title += f"\nleft out below resolution: {gaps} grid points, {unformed} playback points"
+            axis.set_title(title, fontsize=FONT + 1)
         self.heading.set_text(f"Leakage of {cell.name} in the table, section {self.table.section}, {grid.size()}")
 
         # Lay the panels and the heading over the shared parts
