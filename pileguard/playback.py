@@ -8,7 +8,7 @@ from collections import Counter
 from dataclasses import dataclass
 
 
-from . import bench, decks, kit, ngspice, states
+from . import bench, decks, kit, ngspice, results, states
 from . import config as configmod
 from . import table as tablemod
 from .bounds import state_error, worst
@@ -29,8 +29,15 @@ class Point:
     kind: str
 
 
+# Reasons that a comparison is not judged
+NOT_FORMED = "the table forms no value"
+STATE_BELOW = "the state is below resolution"
+
+
 @dataclass(frozen=True)
 class Compared:
+    """A played-back state against the table under one bound. A comparison not judged has a reason, NaN for its
+    ratio, and NaN for its table value where the table forms none."""
     bound: str
     cell: str
     vector: str
@@ -41,6 +48,13 @@ class Compared:
     tabled: float
     ratio: float
     term: str
+    rail: float = math.nan
+    resolution: str = results.RESOLVED
+    reason: str = ""
+
+    @property
+    def judged(self):
+        return not self.reason
 
 
 # Table
@@ -158,27 +172,46 @@ def unsettled(cell, points, values):
     return found
 
 
-def compare(cell, points, values, table, limits):
-    """Each state's leakage (VPWR plus VPB) at each point against the table, under every bound of limits."""
+def compare(cell, points, values, table, limits, floor):
+    """Each state's leakage (VPWR plus VPB) at each point against the table, under every bound of limits.
+
+    A comparison is not judged where the table forms no value at the point, or where the state's leakage is below
+    resolution against its rail reading (VGND plus VNB) and floor.
+    """
     compared = []
     for index, point in enumerate(points):
         for vector in cell.vectors():
             simulated = values[key("i_vpwr_a", index, vector)] + values[key("i_vpb_a", index, vector)]
+            rail = values[key("i_vgnd_a", index, vector)] + values[key("i_vnb_a", index, vector)]
+            resolution, _ = states.reading_resolution(simulated, rail, floor)
             tabled = table.value(cell.name, vector, point.supply, point.temp)
+            reasons = [reason for reason, applies in ((NOT_FORMED, math.isnan(tabled)),
+                                                      (STATE_BELOW, resolution == results.BELOW)) if applies]
             for bound, limit in limits.items():
+                if reasons:
+                    compared.append(Compared(bound, cell.name, vector, point.supply, point.temp, point.kind, simulated,
+                                             tabled, math.nan, "", rail, resolution, " and ".join(reasons)))
+                    continue
                 ratio, term = state_error(simulated, tabled, limit["relative"], limit["floor_a"])
                 compared.append(Compared(bound, cell.name, vector, point.supply, point.temp, point.kind, simulated,
-                                         tabled, ratio, term))
+                                         tabled, ratio, term, rail, resolution))
     return compared
 
 
 def worst_of(compared, bound):
-    return worst([item for item in compared if item.bound == bound])
+    """The judged comparison of bound with the greatest ratio."""
+    return worst([item for item in compared if item.bound == bound and item.judged])
 
 
 def term_counts(compared, bound):
-    counts = Counter(item.term for item in compared if item.bound == bound)
+    counts = Counter(item.term for item in compared if item.bound == bound and item.judged)
     return counts["relative"], counts["floor"]
+
+
+def reason_counts(compared):
+    """{reason: count} of the comparisons not judged, each state at each point once."""
+    first = next(iter(dict.fromkeys(item.bound for item in compared)), None)
+    return Counter(item.reason for item in compared if item.bound == first and not item.judged)
 
 
 # Words
@@ -205,19 +238,26 @@ def describe(item, limit):
 
 
 def write_table(compared, path):
+    """Every comparison, one row per state and point; a row not judged names its reason and leaves its ratios
+    and terms empty."""
     rows = {}
     for item in compared:
         rows.setdefault((item.cell, item.vector, item.supply, item.temp, item.kind), []).append(item)
     bounds = list(FIGURES)
     with open(path, "w", newline="") as handle:
         table = csv.writer(handle)
-        table.writerow(["cell", "vector", "supply_v", "temp_c", "kind", "simulated_a", "table_a"]
-                       + [f"{bound}_{column}" for bound in bounds for column in ("ratio", "term")])
+        table.writerow(["cell", "vector", "supply_v", "temp_c", "kind", "simulated_a", "rail_a", "resolution",
+                        "table_a"] + [f"{bound}_{column}" for bound in bounds for column in ("ratio", "term")]
+                       + ["not_judged"])
         for (cell, vector, supply, temp, kind), items in rows.items():
-            judged = {item.bound: item for item in items}
-            table.writerow([cell, vector, decks.number(supply), decks.number(temp), kind, f"{items[0].simulated:.10g}",
-                            f"{items[0].tabled:.10g}"]
-                           + [value for bound in bounds for value in (f"{judged[bound].ratio:.6g}", judged[bound].term)])
+            by_bound = {item.bound: item for item in items}
+            first = items[0]
+            tabled = "" if math.isnan(first.tabled) else f"{first.tabled:.10g}"
+            table.writerow([cell, vector, decks.number(supply), decks.number(temp), kind, f"{first.simulated:.10g}",
+                            f"{first.rail:.10g}", first.resolution, tabled]
+                           + [value for bound in bounds for value in
+                              ((f"{by_bound[bound].ratio:.6g}", by_bound[bound].term) if first.judged else ("", ""))]
+                           + [first.reason])
 
 
 # Bench
@@ -236,6 +276,7 @@ def run(environment=None):
     config = configmod.load()
     tolerances = configmod.tolerances()
     limits = {bound: tolerances[bound] for bound in FIGURES}
+    floor = tolerances["node_order"]["min_current_a"]
     points = checked_points(tablemod.playback_points(table.grid, config.playback_draws, config.playback_seed),
                             table.grid)
     third = sum(point.kind == "third" for point in points)
@@ -262,15 +303,30 @@ def run(environment=None):
             problems += wrong
             say(f"playback: {cell.name}: {len(wrong)} outputs away from their logic level")
             continue
-        found = compare(cell, points, values, table, limits)
+        found = compare(cell, points, values, table, limits, floor)
         compared += found
-        judged = ", ".join(f"{worst_of(found, bound).ratio:.4g} of {bound_text(limit)} "
-                           f"(by {term_text(worst_of(found, bound).term, limit)})" for bound, limit in limits.items())
+        skipped = sum(reason_counts(found).values())
+        if skipped == len(found) // len(limits):
+            judged = "no comparison judged"
+        else:
+            judged = "worst " + ", ".join(f"{worst_of(found, bound).ratio:.4g} of {bound_text(limit)} (by "
+                                          f"{term_text(worst_of(found, bound).term, limit)})"
+                                          for bound, limit in limits.items())
         say(f"playback: {cell.name}: {len(cell.vectors())} states at {len(points)} points in "
-            f"{time.monotonic() - began:.1f} s, worst {judged}")
+            f"{time.monotonic() - began:.1f} s, {skipped} not judged, {judged}")
     if problems:
         raise StudyError(f"{len(problems)} playback failures:\n  " + "\n  ".join(problems))
     write_table(compared, folder / "playback.csv")
+
+    # Count the comparisons not judged, by reason, and fail where none was judged
+    total = len(compared) // len(limits)
+    reasons = reason_counts(compared)
+    skipped = sum(reasons.values())
+    said = ", ".join(f"{count} where {reason}" for reason, count in sorted(reasons.items())) or "none"
+    say(f"playback: {skipped} of {total} comparisons not judged: {said}")
+    if skipped == total:
+        raise StudyError(f"playback judged none of its {total} comparisons, since every one has no table value or "
+                         f"a state below resolution; see {folder / 'playback.csv'}")
 
     # Count the deciding terms, name the worst comparison of each bound, then the figures
     for bound, limit in limits.items():
@@ -279,7 +335,7 @@ def run(environment=None):
             f"{floor} by {term_text('floor', limit)}")
     for bound, limit in limits.items():
         say(f"playback: worst under {bound_text(limit)}: {describe(worst_of(compared, bound), limit)}")
-    say(f"playback: {len(compared) // len(limits)} comparisons in {time.monotonic() - start:.1f} s")
+    say(f"playback: {total} comparisons, {total - skipped} judged, in {time.monotonic() - start:.1f} s")
     for bound, figure in FIGURES.items():
         say(f"{figure} = {worst_of(compared, bound).ratio:.6g}")
     return 0

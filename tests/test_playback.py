@@ -1,6 +1,8 @@
 # Playback bench
+import csv
 import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -13,31 +15,46 @@ from conftest import corner_environment
 SPEC = {"relative": 0.05, "floor_a": 1e-12}
 FINE = {"relative": 0.05, "floor_a": 1e-14}
 LIMITS = {"playback": SPEC, "playback_fine": FINE}
+# The resolution floor of a state's readings, [node_order] min_current_a
+FLOOR = 1e-16
 # A grid of two lines each way, whose one third point sits at 1.75 V and 30 C
 SMALL_GRID = tablemod.Grid((1.7, 1.85), (25.0, 40.0))
 
 
-def write_table(root, names, grid=SMALL_GRID, section="tt", current=1e-13, skip=None):
-    """A long table of the table study over grid, every state of the cells drawing current, except the
-    (subject, vector, supply, temp) named by skip."""
+def distinct(current, cell, vector, supply, temp):
+    """current scaled so that every corner of every state differs: up by the supply, the temperature and the
+    state's place among the cell's vectors."""
+    place = cell.vectors().index(vector)
+    return current * (1 + place / 7) * (supply / 1.7) ** 2 * math.exp((temp - 25.0) / 30.0)
+
+
+def write_table(root, names, grid=SMALL_GRID, section="tt", current=1e-13, skip=None, below=()):
+    """A long table of the table study over grid, every state of the cells drawing a current of its own, except
+    the (subject, vector, supply, temp) named by skip; those named in below are marked below resolution."""
     rows = []
     for cell in cells.load_cells(names):
         for vector in cell.vectors():
             for temp, supply in grid.points():
-                if (cell.name, vector, supply, temp) != skip:
-                    rows.append(results.row(tablemod.STUDY, cell.name, vector, section, supply, temp, "i_leak_a", current))
+                point = (cell.name, vector, supply, temp)
+                if point != skip:
+                    rows.append(results.row(tablemod.STUDY, cell.name, vector, section, supply, temp, "i_leak_a",
+                                            distinct(current, cell, vector, supply, temp),
+                                            results.BELOW if point in below else results.RESOLVED))
     path = playback.table_path(root)
     results.write(results.table(rows), path, ["made up for a refusal test", *tablemod.grid_lines({section: grid})])
     return path
 
 
 def values_of(cell, points, leakage):
-    """Deck values in which every state draws leakage from VPWR alone and settles its output."""
+    """Deck values in which every state draws leakage from VPWR alone, returns it through VGND and settles its
+    output."""
     values = {}
     for index, point in enumerate(points):
         for vector in cell.vectors():
             values[playback.key("i_vpwr_a", index, vector)] = leakage
             values[playback.key("i_vpb_a", index, vector)] = 0.0
+            values[playback.key("i_vgnd_a", index, vector)] = leakage
+            values[playback.key("i_vnb_a", index, vector)] = 0.0
             values[playback.key("v_out_v", index, vector)] = cell.output_level(vector) * point.supply
     return values
 
@@ -68,7 +85,7 @@ def test_bound_terms(bound, simulated, tabled, inside, term):
     table = tablemod.Table.from_values("tt", grid, {(cell.name, vector): {(supply, temp): tabled for temp, supply in
                                                                            grid.points()} for vector in cell.vectors()})
     points = [playback.Point(30.0, 1.75, "third")]
-    compared = playback.compare(cell, points, values_of(cell, points, simulated), table, LIMITS)
+    compared = playback.compare(cell, points, values_of(cell, points, simulated), table, LIMITS, FLOOR)
     item = playback.worst_of(compared, bound)
     print(f"{bound}: simulated {simulated:.6g} A against {item.tabled:.6g} A, {item.ratio:.5f} of the bound by {item.term}")
     assert (item.ratio <= 1) == inside
@@ -84,10 +101,12 @@ def test_leakage_is_vpwr_plus_vpb():
     values = values_of(cell, points, 1e-13)
     for vector in cell.vectors():
         values[playback.key("i_vpb_a", 0, vector)] = 2e-13
-        values[playback.key("i_vgnd_a", 0, vector)] = 5e-13
-    compared = playback.compare(cell, points, values, table, LIMITS)
+        values[playback.key("i_vgnd_a", 0, vector)] = 1.2e-13
+        values[playback.key("i_vnb_a", 0, vector)] = 1.8e-13
+    compared = playback.compare(cell, points, values, table, LIMITS, FLOOR)
     print(f"{len(compared)} comparisons, simulated {[item.simulated for item in compared]}")
     assert all(item.simulated == pytest.approx(3e-13, rel=1e-12) and item.ratio < 1e-6 for item in compared)
+    assert all(item.judged and item.rail == pytest.approx(3e-13, rel=1e-12) for item in compared)
 
 
 def test_zero_table_fails_the_fine_bound_only():
@@ -97,10 +116,70 @@ def test_zero_table_fails_the_fine_bound_only():
     table = tablemod.Table.from_values("tt", grid, {(cell.name, vector): {(supply, temp): 1e-30 for temp, supply in
                                                                           grid.points()} for vector in cell.vectors()})
     points = [playback.Point(30.0, 1.75, "third")]
-    compared = playback.compare(cell, points, values_of(cell, points, 300e-15), table, LIMITS)
+    compared = playback.compare(cell, points, values_of(cell, points, 300e-15), table, LIMITS, FLOOR)
     spec, fine = (playback.worst_of(compared, bound) for bound in LIMITS)
     print(f"table of zeros: {spec.ratio:.3g} of 5% or 1 pA, {fine.ratio:.3g} of 5% or 10 fA")
     assert spec.ratio <= 1 < fine.ratio
+
+
+# Comparisons not judged
+
+GRID_3 = tablemod.Grid((1.7, 1.8, 1.9), (25.0, 40.0, 55.0))
+
+
+def test_comparisons_not_judged_are_counted_and_left_out_of_the_worst(tmp_path):
+    # nand2_1 with 01 below resolution at the corner 1.7 V, 25 C, so the table forms no 01 value at the first point
+    cell = cells.load_cells(["nand2_1"])[0]
+    values = {(cell.name, vector): {(supply, temp): distinct(1e-13, cell, vector, supply, temp)
+                                    for temp, supply in GRID_3.points()} for vector in cell.vectors()}
+    table = tablemod.Table.from_values("tt", GRID_3, values, {(cell.name, "01"): {(1.7, 25.0)}})
+    points = [playback.Point(30.0, 1.75, "third"), playback.Point(50.0, 1.85, "drawn")]
+    played = values_of(cell, points, 0.0)
+    for index, point in enumerate(points):
+        for vector in cell.vectors():
+            tabled = table.value(cell.name, vector, point.supply, point.temp)
+            simulated = 1.01 * tabled if not math.isnan(tabled) else 2e-13
+            played[playback.key("i_vpwr_a", index, vector)] = played[playback.key("i_vgnd_a", index, vector)] = simulated
+
+    # At the second point 10 reads three times the table, which would be the worst, but its rail reading disagrees;
+    # 00 reads 50 aA at both ends, under the floor
+    tabled = table.value(cell.name, "10", 1.85, 50.0)
+    played[playback.key("i_vpwr_a", 1, "10")] = 3 * tabled
+    played[playback.key("i_vgnd_a", 1, "10")] = 2 * tabled
+    played[playback.key("i_vpwr_a", 1, "00")] = played[playback.key("i_vgnd_a", 1, "00")] = 5e-17
+    compared = playback.compare(cell, points, played, table, LIMITS, FLOOR)
+
+    skipped = {(item.vector, item.temp): item.reason for item in compared if not item.judged and item.bound == "playback"}
+    print(skipped)
+    assert skipped == {("01", 30.0): playback.NOT_FORMED, ("10", 50.0): playback.STATE_BELOW,
+                       ("00", 50.0): playback.STATE_BELOW}
+    assert playback.reason_counts(compared) == {playback.NOT_FORMED: 1, playback.STATE_BELOW: 2}
+    for bound in LIMITS:
+        worst = playback.worst_of(compared, bound)
+        print(f"{bound}: worst judged {worst.vector} at {worst.temp} C, {worst.ratio:.4g}")
+        assert worst.ratio < 1
+        assert sum(playback.term_counts(compared, bound)) == 5
+
+    # Mark them in playback.csv, with no ratio or term
+    playback.write_table(compared, tmp_path / "playback.csv")
+    rows = {(row["vector"], row["temp_c"]): row for row in csv.DictReader(open(tmp_path / "playback.csv"))}
+    assert rows[("01", "30")]["not_judged"] == playback.NOT_FORMED and rows[("01", "30")]["table_a"] == ""
+    assert rows[("10", "50")]["resolution"] == results.BELOW and rows[("10", "50")]["playback_fine_ratio"] == ""
+    assert rows[("11", "50")]["not_judged"] == "" and float(rows[("11", "50")]["playback_fine_ratio"]) < 1
+
+
+def test_state_below_where_the_table_forms_no_value_names_both():
+    cell = cells.load_cells(["inv_1"])[0]
+    values = {(cell.name, vector): {(supply, temp): distinct(1e-13, cell, vector, supply, temp)
+                                    for temp, supply in SMALL_GRID.points()} for vector in cell.vectors()}
+    table = tablemod.Table.from_values("tt", SMALL_GRID, values, {(cell.name, "1"): {(1.85, 40.0)}})
+    points = [playback.Point(30.0, 1.75, "third")]
+    played = values_of(cell, points, 1e-13)
+    played[playback.key("i_vgnd_a", 0, "1")] = 4e-13
+    compared = playback.compare(cell, points, played, table, LIMITS, FLOOR)
+    reasons = {item.vector: item.reason for item in compared}
+    print(reasons)
+    assert reasons == {"0": "", "1": f"{playback.NOT_FORMED} and {playback.STATE_BELOW}"}
 
 
 # Worst pick and counts
@@ -279,6 +358,40 @@ def test_failed_deck_exits_non_zero(bench_environment, project_copy, tmp_path, c
     assert not re.search(r"(?m)^playback_\w+ = ", captured.out)
 
 
+def test_bench_counts_the_comparisons_it_did_not_judge(bench_environment, project_copy, tmp_path, capsys):
+    # inv_1 1 below resolution at a corner of the one grid cell, so that none of its comparisons is judged
+    environment = bench_environment(["inv_1"])
+    write_table(project_copy, ["inv_1"], below={("inv_1", "1", 1.85, 40.0)})
+    status = cli.main(["bench", "playback"])
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert status == 0
+    points = 1 + config.load().playback_draws
+    found = re.search(r"(?m)^playback: (\d+) of (\d+) comparisons not judged: (.*)$", captured.out)
+    assert found and int(found[2]) == 2 * points
+    assert f"{points} where {playback.NOT_FORMED}" in found[3]
+    assert re.search(r"(?m)^playback_fine_worst = ", captured.out)
+
+    # Mark every comparison of state 1 in playback.csv
+    path = Path(environment["SIGNOFF_DIR"]) / "playback" / "playback.csv"
+    rows = list(csv.DictReader(open(path)))
+    assert len(rows) == 2 * points
+    assert all(row["not_judged"].startswith(playback.NOT_FORMED) for row in rows if row["vector"] == "1")
+
+
+def test_bench_with_no_comparison_judged_fails(bench_environment, project_copy, capsys):
+    bench_environment(["inv_1"])
+    write_table(project_copy, ["inv_1"], below={("inv_1", "0", 1.7, 25.0), ("inv_1", "1", 1.85, 40.0)})
+    status = cli.main(["bench", "playback"])
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    points = 1 + config.load().playback_draws
+    assert status == 1
+    assert f"playback judged none of its {2 * points} comparisons" in captured.err
+    assert "inv_1: 2 states at" in captured.out and "no comparison judged" in captured.out
+    assert not re.search(r"(?m)^playback_\w+ = ", captured.out)
+
+
 # Second simulation against a table built here
 
 def swapped_interpolate(grid, logs, supply, temp):
@@ -312,7 +425,7 @@ def test_playback_at_a_grid_point_matches_the_table(tmp_path, monkeypatch):
     deck = playback.plan(cell, points, corner, "tt", loaded.spiceinit())
     played = ngspice.run(deck.text, deck.expected, tmp_path / "playback", deck.init, deck.blocks)
     assert not playback.unsettled(cell, points, played)
-    compared = [item for item in playback.compare(cell, points, played, table, LIMITS) if item.bound == "playback_fine"]
+    compared = [item for item in playback.compare(cell, points, played, table, LIMITS, FLOOR) if item.bound == "playback_fine"]
 
     for found in compared:
         share = abs(found.simulated - found.tabled) / found.tabled
