@@ -140,8 +140,8 @@ class Sheet:
         self.figure.text(0.5, 0.36 / height,
                          "The playback bench simulates every state at these points under signoff. The figure shows "
                          "the table's value there. Straight segments on the log axis are exactly the table.\n"
-                         "A grid point below the solver's resolution leaves a gap, and a playback point whose grid "
-                         "cell holds one is not drawn. Each panel counts those it left out.",
+                         "Points below the solver's resolution are left out and counted under each panel. Geometric "
+                         "means take the grid points where every state is resolved.",
                          ha="center", va="bottom", fontsize=FONT - 1)
         self.heading = self.figure.text(0.5, 1 - 0.2 / height, "", ha="center", va="top", fontsize=FONT + 2)
 
@@ -191,12 +191,14 @@ class Sheet:
             # Label 1, 2 and 5 of each decade where the panel spans under two decades, which may hold one decade tick
             axis.yaxis.set_major_locator(LogLocator(subs=(1.0,) if high / low >= 100 else (1.0, 2.0, 5.0)))
             mean = math.exp(mean_log(self.table, cell, vector, common))
-            title = f"{panel} state, {' '.join(cell.inputs)} = {vector}, geometric mean {femto(mean)}"
-            if len(common) < len(grid.supplies) * len(grid.temps):
-                title += f"\nover the {len(common)} grid points at which every state is resolved"
+            axis.set_title(f"{panel} state, {' '.join(cell.inputs)} = {vector}, geometric mean {femto(mean)}",
+                           fontsize=FONT + 1)
+
+            # Count what was left out under the axis, where the panel has room for a second line
+            label = "temperature (C)"
             if gaps or unformed:
-                title += f"\nleft out below resolution: {gaps} grid points, {unformed} playback points"
-            axis.set_title(title, fontsize=FONT + 1)
+                label += f"\nleft out below resolution: {gaps} grid points, {unformed} playback points"
+            axis.set_xlabel(label, fontsize=FONT)
         self.heading.set_text(f"Leakage of {cell.name} in the table, section {self.table.section}, {grid.size()}")
 
         # Lay the panels and the heading over the shared parts

@@ -26,9 +26,9 @@ def currents(scale, spike=1.0):
     return values
 
 
-def made_up(scales, subject="nand2_1", section="tt"):
+def made_up(scales, subject="nand2_1", section="tt", below=None):
     return table.Table.from_values(section, GRID, {(subject, vector): currents(scale) for vector, scale in
-                                                   scales.items()})
+                                                   scales.items()}, below)
 
 
 @pytest.mark.parametrize("scales, highest, lowest", [
@@ -65,6 +65,57 @@ def test_pick_is_by_geometric_mean(cell_list):
     picked = tablefigures.extremes(made, cell_list["nand2_1"])
     print(f"highest and lowest by the geometric mean: {picked}")
     assert picked == ("10", "00")
+
+
+def test_highest_and_lowest_picked_among_resolved_values(cell_list):
+    # 00 and 01 are below resolution at -40 C, with raw readings of -5 aA and 1 nA there. Over each state's own
+    # resolved points 01 would rank above 10 and 11 below 00, because dropping -40 C lifts a geometric mean by e ** 1.15.
+    cold = {(supply, -40.0) for supply in GRID.supplies}
+    values = {("nand2_1", vector): currents(scale) for vector, scale in (("00", 0.4), ("01", 1.2), ("10", 1.5),
+                                                                          ("11", 0.5))}
+    for point in cold:
+        values[("nand2_1", "00")][point] = -5e-18
+        values[("nand2_1", "01")][point] = 1e-9
+    made = table.Table.from_values("tt", GRID, values, {("nand2_1", "00"): cold, ("nand2_1", "01"): cold})
+    picked = tablefigures.extremes(made, cell_list["nand2_1"])
+    print(f"highest and lowest over the points where every state is resolved: {picked}")
+    assert picked == ("10", "00")
+
+
+def test_cell_without_a_point_where_every_state_is_resolved_refused(cell_list):
+    # State 0 is below resolution on the lowest supply, and state 1 on every other
+    low = {point for point in currents(1.0) if point[0] == 1.28}
+    made = made_up({"0": 1.0, "1": 2.0}, "inv_1", below={("inv_1", "0"): low,
+                                                          ("inv_1", "1"): set(currents(1.0)) - low})
+    with pytest.raises(ValueError, match="no grid point at which every state of inv_1 is resolved"):
+        tablefigures.extremes(made, cell_list["inv_1"])
+
+
+def test_points_below_resolution_leave_gaps_and_are_counted(cell_list):
+    # The highest state, 10, is below resolution at -40 C on the two lower supplies
+    below = {("nand2_1", "10"): {(1.28, -40.0), (1.6, -40.0)}}
+    made = made_up({"00": 1.0, "01": 2.0, "10": 3.0, "11": 0.5}, below=below)
+    sheet = tablefigures.Sheet(made, 16, 1, STAMP)
+    sheet.draw(cell_list["nand2_1"])
+    highest, lowest = sheet.axes
+    for line, supply in zip(highest.get_lines(), GRID.supplies):
+        heights = list(line.get_ydata())
+        print(f"highest panel, {supply} V: {heights}")
+        assert math.isnan(heights[0]) == (supply in (1.28, 1.6))
+        assert all(math.isfinite(value) for value in heights[1:])
+
+    # Leave out the playback points whose grid cell holds one of them, and say how many
+    points = table.playback_points(GRID, 16, 1)
+    unformed = sum(math.isnan(made.value("nand2_1", "10", supply, temp)) for temp, supply, _ in points)
+    marked = sum(len(mark.get_offsets()) for mark in highest.collections)
+    print(f"{highest.get_xlabel()!r}: {marked} of {len(points)} playback points marked")
+    assert unformed > 0 and marked == len(points) - unformed
+    assert f"left out below resolution: 2 grid points, {unformed} playback points" in highest.get_xlabel()
+
+    # Draw the lowest state whole, without a count
+    assert lowest.get_xlabel() == "temperature (C)"
+    assert sum(len(mark.get_offsets()) for mark in lowest.collections) == len(points)
+    assert all(math.isfinite(value) for line in lowest.get_lines() for value in line.get_ydata())
 
 
 def test_made_up_table_draws_a_figure(cell_list, tmp_path):
