@@ -2,7 +2,6 @@
 import bisect
 import math
 import re
-import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -453,6 +452,8 @@ def midpoint_rows(rounds):
     return pd.DataFrame(rows)
 
 
+# Width of the report's list of comparisons not judged
+WIDTH = 116
 # Short marks of the reasons in the report's list
 REASON_MARKS = {MIDPOINT_BELOW: "b", NOT_FORMED: "t", f"{MIDPOINT_BELOW} and {NOT_FORMED}": "bt"}
 
@@ -465,17 +466,23 @@ def unjudged_lines(number, section, compared):
     for item in skipped:
         by_point.setdefault((item.axis, item.supply, item.temp), []).append(item)
     for (axis, supply, temp), items in by_point.items():
-        named = ", ".join(f"{item.subject} {item.vector} ({REASON_MARKS[item.reason]})" for item in items)
-        lines += textwrap.wrap(f"{supply:g} V, {temp:g} C ({axis}): {named}", width=116, initial_indent="  ",
-                               subsequent_indent="      ")
+        # Break lines between states only, so that no state's name is split
+        line = f"  {supply:g} V, {temp:g} C ({axis}):"
+        for item in items:
+            entry = f" {item.subject} {item.vector} ({REASON_MARKS[item.reason]}),"
+            if len(line) + len(entry) > WIDTH:
+                lines.append(line)
+                line = "     "
+            line += entry
+        lines.append(line.rstrip(","))
     return lines
 
 
 def report(grids, rounds, config, figures=()):
     lines = ["Leakage table: every state of every cell, linear in the log of the current in supply and temperature,",
              "refined until every judged midpoint comparison lies within 5% or 10 fA of the table. A comparison is",
-             "not judged where the midpoint's state is below resolution or a corner of its grid cell is, because the",
-             "table forms no value there.", ""]
+             "not judged where the midpoint's state is below resolution, or where a corner of its grid cell is, since",
+             "the table forms no value there.", ""]
     for section, grid in grids.items():
         lines += [f"{section}: {grid.size()}",
                   f"  supplies (V): {', '.join(f'{value:g}' for value in grid.supplies)}",
