@@ -7,6 +7,7 @@
 vdrn d 0 dc 1.8
 xm1 d 0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=${area} as=${area} pd=${perimeter} ps=${perimeter}
 .control
+echo "pg op junction"
 op
 echo "pg block junction"
 print ${probes}
