@@ -75,13 +75,18 @@ def interval(lines, value, axis):
 def interpolate(grid, logs, supply, temp):
     """A current at (supply, temp), linear in the log of the current in supply and in temperature.
 
-    logs holds the natural log of the current at every grid point, indexed [supply][temperature].
+    logs holds the natural log of the current at every grid point, indexed [supply][temperature], NaN where the
+    point is below resolution. A corner that carries no weight at the point is not read, so a point on a grid line
+    takes the two corners of that line alone, and the current is NaN where a corner that carries weight is NaN.
     """
     i, along_supply = interval(grid.supplies, supply, "supply")
     j, along_temp = interval(grid.temps, temp, "temperature")
-    low = (1 - along_temp) * logs[i][j] + along_temp * logs[i][j + 1]
-    high = (1 - along_temp) * logs[i + 1][j] + along_temp * logs[i + 1][j + 1]
-    return math.exp((1 - along_supply) * low + along_supply * high)
+    total = 0.0
+    for row, supply_weight in ((i, 1 - along_supply), (i + 1, along_supply)):
+        for column, temp_weight in ((j, 1 - along_temp), (j + 1, along_temp)):
+            if supply_weight * temp_weight:
+                total += supply_weight * temp_weight * logs[row][column]
+    return math.exp(total)
 
 
 @dataclass(frozen=True)
@@ -158,10 +163,10 @@ class Table:
                 for a in (i, i + 1) for b in (j, j + 1)]
 
     def value(self, subject, vector, supply, temp):
-        """The current at (supply, temp), or NaN where a corner of the grid cell that holds the point is below
-        resolution, because the table forms no value there. Every caller checks for NaN."""
-        if not all(corner.resolved for corner in self.corners(subject, vector, supply, temp)):
-            return math.nan
+        """The current at (supply, temp), or NaN where a corner of the grid cell that carries weight at the point is
+        below resolution, because the table forms no value there. Every caller checks for NaN."""
+        if (subject, vector) not in self.logs:
+            raise KeyError(f"the table of {self.section} holds no {subject} state {vector}")
         return interpolate(self.grid, self.logs[(subject, vector)], supply, temp)
 
     def states(self):
@@ -231,16 +236,25 @@ class RefinementError(StudyError):
     """Refinement reached a cap with a midpoint that still misses."""
 
 
+# Where refinement judges each interval, as fractions of it. The log of a junction current bends in temperature,
+# and between -40 and 25 C a midpoint whose current lay near the 10 fA floor passed where the upper half of the
+# interval missed by 19 fA, so each temperature interval is judged at its quarters as well.
+FRACTIONS = {"temperature": (0.25, 0.5, 0.75), "supply": (0.5,)}
+
+
 def midpoints(grid):
-    """(axis, line, points) of the midpoint of every interval: a temperature midpoint at every grid supply and a
-    supply midpoint at every grid temperature, points as (temp, supply)."""
+    """(axis, line, points) of every point at which refinement judges the table: the quarters and the midpoint of
+    every temperature interval at every grid supply, and the midpoint of every supply interval at every grid
+    temperature, points as (temp, supply)."""
     found = []
     for low, high in zip(grid.temps, grid.temps[1:]):
-        line = written((low + high) / 2)
-        found.append(("temperature", line, [(line, supply) for supply in grid.supplies]))
+        for fraction in FRACTIONS["temperature"]:
+            line = written(low + fraction * (high - low))
+            found.append(("temperature", line, [(line, supply) for supply in grid.supplies]))
     for low, high in zip(grid.supplies, grid.supplies[1:]):
-        line = written((low + high) / 2)
-        found.append(("supply", line, [(temp, line) for temp in grid.temps]))
+        for fraction in FRACTIONS["supply"]:
+            line = written(low + fraction * (high - low))
+            found.append(("supply", line, [(temp, line) for temp in grid.temps]))
     for axis, line, _ in found:
         lines = grid.temps if axis == "temperature" else grid.supplies
         if line in lines:
@@ -480,9 +494,11 @@ def unjudged_lines(number, section, compared):
 
 def report(grids, rounds, config, figures=()):
     lines = ["Leakage table: every state of every cell, linear in the log of the current in supply and temperature,",
-             "refined until every judged midpoint comparison lies within 5% or 10 fA of the table. A comparison is",
-             "not judged where the midpoint's state is below resolution, or where a corner of its grid cell is, since",
-             "the table forms no value there.", ""]
+             "refined until every judged midpoint comparison lies within 5% or 10 fA of the table. The midpoints are",
+             "the quarters and the middle of every temperature interval at every grid supply, and the middle of every",
+             "supply interval at every grid temperature. A comparison is not judged where the midpoint's state is",
+             "below resolution, or where a corner of its grid cell that carries weight there is, since the table",
+             "forms no value there.", ""]
     for section, grid in grids.items():
         lines += [f"{section}: {grid.size()}",
                   f"  supplies (V): {', '.join(f'{value:g}' for value in grid.supplies)}",

@@ -286,10 +286,11 @@ def test_refinement_adds_lines_where_the_midpoint_misses():
     grid, known, rounds, calls = refine_kink()
     print(f"final temperatures {grid.temps} after {len(rounds)} rounds")
 
-    # The first round misses at the midpoint of 25 to 100 C, which holds the kink, and nowhere else
+    # The first round misses at the quarters and the middle of 25 to 100 C, which holds the kink, and nowhere else
     first = [item for number, _, compared in rounds if number == 1 for item in compared if item.ratio > 1]
-    assert {item.temp for item in first} == {62.5}
-    assert 62.5 in grid.temps and -7.5 not in grid.temps and 112.5 not in grid.temps
+    assert {item.temp for item in first} == {43.75, 62.5, 81.25}
+    assert {43.75, 62.5, 81.25} <= set(grid.temps)
+    assert not {-23.75, -7.5, 8.75, 106.25, 112.5, 118.75} & set(grid.temps)
     assert grid.supplies == START.supplies
 
     # The lines close in on the kink, and the last round holds everywhere
@@ -320,7 +321,7 @@ def test_refinement_line_cap_met_and_exceeded():
 
 
 def test_refinement_failure_names_the_worst_midpoint():
-    with pytest.raises(table.RefinementError, match=r"worst midpoints:\n  tt inv_1 0 at .* 62.5 C \(temperature midpoint\)"):
+    with pytest.raises(table.RefinementError, match=r"worst midpoints:\n  tt inv_1 0 at .* 43.75 C \(temperature midpoint\)"):
         refine_kink(max_rounds=1)
 
 
@@ -330,14 +331,15 @@ def smooth(supply, temp):
 
 
 def test_midpoint_below_resolution_is_not_judged_and_adds_no_line():
-    # inv_1 0 is the kinked current, which misses at 62.5 C, but below resolution there; inv_1 1 is below at the
-    # grid point 1.8 V, 125 C, so the table forms no value in the grid cells beside it
+    # inv_1 0 is the kinked current, which misses between 25 and 100 C, but below resolution there; inv_1 1 is below at the
+    # grid point 1.8 V, 125 C, so the table forms no value at the midpoints that take weight from it, and forms one
+    # at the midpoints of the lines 1.28 V and 100 C, which do not
     def simulate(wanted):
         found = {}
         for section, points in wanted.items():
             for temp, supply in points:
                 found.setdefault(section, {})[(temp, supply)] = {
-                    ("inv_1", "0"): (kinked(supply, temp), results.BELOW if temp == 62.5 else results.RESOLVED),
+                    ("inv_1", "0"): (kinked(supply, temp), results.BELOW if 25.0 < temp < 100.0 else results.RESOLVED),
                     ("inv_1", "1"): (-2e-18 if (supply, temp) == (1.8, 125.0) else smooth(supply, temp),
                                      results.BELOW if (supply, temp) == (1.8, 125.0) else results.RESOLVED)}
         return found
@@ -348,10 +350,9 @@ def test_midpoint_below_resolution_is_not_judged_and_adds_no_line():
     compared = rounds[0][2]
     skipped = {(item.subject, item.vector, item.supply, item.temp): item for item in compared if not item.judged}
     print(sorted(skipped))
-    assert set(skipped) == {("inv_1", "0", 1.28, 62.5), ("inv_1", "0", 1.8, 62.5),
-                            ("inv_1", "1", 1.28, 112.5), ("inv_1", "1", 1.8, 112.5),
-                            ("inv_1", "1", 1.54, 100.0), ("inv_1", "1", 1.54, 125.0)}
-    assert len(compared) == 20
+    assert set(skipped) == {("inv_1", "0", supply, temp) for supply in (1.28, 1.8) for temp in (43.75, 62.5, 81.25)} | {
+        ("inv_1", "1", 1.8, temp) for temp in (106.25, 112.5, 118.75)} | {("inv_1", "1", 1.54, 125.0)}
+    assert len(compared) == 44
     for (_, vector, supply, temp), item in skipped.items():
         assert math.isnan(item.ratio) and item.term == ""
         assert item.reason == (table.MIDPOINT_BELOW if vector == "0" else table.NOT_FORMED)
@@ -365,12 +366,12 @@ def test_midpoint_below_resolution_is_not_judged_and_adds_no_line():
     # Name the comparisons not judged in midpoints.csv and count them in the report
     rows = table.midpoint_rows(rounds)
     named = rows[rows.not_judged != ""]
-    assert len(named) == 6 and named.error_over_bound.isna().all()
+    assert len(named) == 10 and named.error_over_bound.isna().all()
     assert set(named.resolution[named.vector == "0"]) == {results.BELOW}
     text = table.report(grids, rounds, None)
     print(text)
-    assert re.search(r"(?m)^    1 tt\s+20\s+6\s+0 ", text)
-    assert "round 1, tt: 6 of 20 not judged" in text
+    assert re.search(r"(?m)^    1 tt\s+44\s+10\s+0 ", text)
+    assert "round 1, tt: 10 of 44 not judged" in text
     assert "1.8 V, 62.5 C (temperature): inv_1 0 (b)" in text
     assert "1.54 V, 125 C (supply): inv_1 1 (t)" in text
 
@@ -380,7 +381,7 @@ def test_round_that_judges_nothing_fails():
         return {section: {point: {("inv_1", "0"): (1e-17, results.BELOW)} for point in points}
                 for section, points in wanted.items()}
 
-    with pytest.raises(table.RefinementError, match="round 1 of tt judges none of its 10 midpoint comparisons"):
+    with pytest.raises(table.RefinementError, match="round 1 of tt judges none of its 22 midpoint comparisons"):
         table.refine({"tt": START}, simulate, 0.05, 1e-14, 4, 40, say=print)
 
 
@@ -457,7 +458,7 @@ def test_garbled_table_refused(tmp_path):
 
 # One number from the cells study and the table
 
-def test_cells_study_and_table_give_one_number(tmp_path):
+def test_cells_study_and_table_agree_within_resolution(tmp_path):
     from pileguard import cache, cells, pool, states
 
     settings = config.load(overrides={"sections": ["tt"]})
@@ -470,16 +471,24 @@ def test_cells_study_and_table_give_one_number(tmp_path):
     cell_frame = states.analyse(settings, chosen, studied, outcomes[:len(studied)])
     table_frame = states.analyse(settings, chosen, tabled, outcomes[len(studied):], study=table.STUDY)
 
-    # Compare every state's leakage power at the shared point, to the last bit
-    def powers(frame):
-        at = frame[(frame.quantity == "p_leak_w") & (frame.temp_c == shared[0]) & (frame.supply_v == shared[1])]
+    # Compare every state's leakage at the shared point. An op stops once its Newton step falls within reltol, from a
+    # start that the ops before it in the deck set, so the two decks agree within reltol of the current or the floor
+    # of 100 aA below which a reading is below resolution, and not to the last bit.
+    def currents(frame):
+        at = frame[(frame.quantity == "i_leak_a") & (frame.temp_c == shared[0]) & (frame.supply_v == shared[1])]
         return dict(zip(zip(at.subject, at.vector), at.value))
 
-    from_cells, from_table = powers(cell_frame), powers(table_frame)
-    print(f"{len(from_cells)} states at {shared[1]} V, {shared[0]} C; nand4_1 0111: "
-          f"{from_cells[('nand4_1', '0111')]!r} W and {from_table[('nand4_1', '0111')]!r} W")
-    assert len(from_cells) == 54
-    assert from_cells == from_table
+    reltol = config.option_pairs(settings.options)["reltol"][1]
+    floor = config.tolerances()["node_order"]["min_current_a"]
+    from_cells, from_table = currents(cell_frame), currents(table_frame)
+    # The 54 states and the two reference devices
+    assert len(from_cells) == 56 and set(from_table) == set(from_cells)
+    apart = {state: abs(from_cells[state] - from_table[state]) for state in from_cells}
+    worst = max(apart, key=lambda state: apart[state] / max(reltol * abs(from_cells[state]), floor))
+    print(f"{len(from_cells)} states at {shared[1]} V, {shared[0]} C; {sum(value > 0 for value in apart.values())} differ, "
+          f"most {worst}: {from_cells[worst]!r} A and {from_table[worst]!r} A")
+    for state, difference in apart.items():
+        assert difference <= max(reltol * abs(from_cells[state]), floor), state
 
 
 def test_round_without_values_fails():
