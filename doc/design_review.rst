@@ -233,7 +233,7 @@ One reviewer read the change that gives every device the diffusion area and peri
 ====  ==============================================  ========  ==============================================  ====================================================================
 No.   Finding                                         Severity  Fix                                             Test or run
 ====  ==============================================  ========  ==============================================  ====================================================================
-G1    with geometry, cold stacked states do not       critical  options ``gmin=1e-18 itl1=10000 reltol=2e-3``;  tests/test_plan.py: test_each_op_powers_its_own_cell_alone;
+G1    with geometry, cold stacked states do not       critical  options ``gmin=1e-18 itl1=1000 reltol=2e-3``;  tests/test_plan.py: test_each_op_powers_its_own_cell_alone;
       converge at ``gmin=1e-18 reltol=1e-4``, and               one instance per cell in a leakage deck,        tests/test_stacks.py: test_sample_deck_powers_each_stack_alone;
       their supply readings are rounding                        powered for its own states alone; a failed op   tests/test_pool.py: test_failed_op_solved_again_alone and the
                                                                 solved again alone at the same options, then    tests after it; tests/test_ngspice_log.py:
@@ -257,7 +257,8 @@ G5    per-device reference devices overflow the deck  medium    a cell's referen
 The review's check converged nand4_1 at 0000, tt, 1.80 V and -40 C with ``abstol=1e-18``, a deck of that one state. On decks of the six cells that line did not hold. The options were tried on decks of one instance of each cell at 56 points from -40 to 125 C and 1.28 to 1.95 V at tt, ff and ss (3,024 ops a section), in one-off runs whose scripts are not kept:
 
 * Every deck that powered two cell instances at once, even two copies of one state, fell back to a transient operating point at -40 C, with ``reltol`` from 1e-4 to 1e-2, ``abstol`` from 1e-15 to 1e-20, ``vntol`` up to 1e-3, ``itl1`` up to 1e4, ``gmin`` up to 1e-15, ``gshunt`` or ``pivtol`` set. So a cell's instance is powered for its own states alone.
-* On the decks of the six cells powered one at a time, ``gmin=1e-18 reltol=1e-4`` left 23 (ff) to 90 (ss) of 594 ops a section without convergence at 11 points, and ``gmin=1e-18 itl1=10000 reltol=2e-3`` five of 9,072 ops at the 56 points, all cold stacked states. Alone in a deck of one state, three of those five converged at the same options and two at ``gmin=1e-19``. A lower ``gmin`` for the whole deck (1e-19, 1e-20) left more ops without convergence.
+* On the decks of the six cells powered one at a time, ``gmin=1e-18 reltol=1e-4`` left 23 (ff) to 90 (ss) of 594 ops a section without convergence at 11 points, and ``gmin=1e-18 itl1=10000 reltol=2e-3`` five of 9,072 ops at the 56 points, all cold stacked states. Alone in a deck of one state, three of those five converged at the same options and two at ``gmin=1e-19``. A lower ``gmin`` for the whole deck (1e-19, 1e-20) left more ops without convergence. ``itl1=1000`` left 18 of the 9,072 ops, and ``itl1=300`` 28.
+* ``itl1=10000`` spent 460 s on one table deck at ss, 110 points from 25 to 100 C, because at 81.25 C 46 of its 54 states ran out of direct iterations before dynamic gmin stepping converged them. The same deck took 88 s at ``itl1=1000`` and 56 s at ``itl1=300``, with no op left without convergence, so the default takes ``itl1=1000``.
 * KLU (``.options klu``) converged every op, but the ops of o211ai_1 at 0110 and 1110 stopped at points that were not solutions: their VGND read up to 7.4 nA against a supply reading of femtoamperes, and the same ops in the sparse solver read 0.33 fA at both ends.
 * ``reltol=2e-3`` and ``1e-3`` gave the same states within the VPB rounding, against decks at ``gmin=1e-21 reltol=1e-6`` at 25 to 125 C. ``reltol=1e-2`` moved nor3_1 at 101, ff, 1.95 V and 125 C by 0.98% (0.64 pA).
 * Of the six cells' decks at the default points, one op failed (a21oi_1 at 111, tt, 1.28 V, -40 C), failed again alone at the same options and converged at ``gmin=1e-19``.

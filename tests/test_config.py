@@ -124,8 +124,8 @@ def test_options_written_in_one_form(options, written):
     assert config.load(overrides={"options": options}).options == written
 
 
-@pytest.mark.parametrize("options", ["RELTOL=2e-3 ITL1=10000 GMIN=1e-18", "reltol=2e-3 gmin=1e-18 itl1=10000",
-                                     "gmin=1e-18 itl1=1e4 reltol=2m"])
+@pytest.mark.parametrize("options", ["RELTOL=2e-3 ITL1=1000 GMIN=1e-18", "reltol=2e-3 gmin=1e-18 itl1=1000",
+                                     "gmin=1e-18 itl1=1e3 reltol=2m"])
 def test_options_written_alike_make_the_same_decks(options):
     plain = config.load([CASES / "quick.toml"])
     other = config.load([CASES / "quick.toml"], overrides={"options": options})

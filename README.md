@@ -51,7 +51,7 @@ A refusal prints one line on standard error and starts no deck. A configuration,
 | `sections` | `tt`, `ff`, `ss` | sections of the model library, each once |
 | `supplies` | `nominal`, `reduced` | read from the hd Liberty headers at run time, or volts above 0 and up to 1.95 V |
 | `temperatures` | -40, 25, 100 | in C, refused outside -40 to 125 C |
-| `options` | `gmin=1e-18 itl1=10000 reltol=2e-3` | the ngspice `.options` line, see below |
+| `options` | `gmin=1e-18 itl1=1000 reltol=2e-3` | the ngspice `.options` line, see below |
 | `ngbehavior` | `hsa` | ngspice's compatibility mode in `.spiceinit`: `hsa`, as the kit recommends, or `none` for ngspice's own mode |
 | `cells` | `inv_1`, `nand2_1`, `nand4_1`, `nor3_1`, `a21oi_1`, `o211ai_1` | names in `cells/sky130_fd_sc_hd.toml`, each once |
 | `lib_corners` | `tt_025C_1v80`, `tt_025C_1v28` | corners of `signoff/pileguard.limits.toml` that `pileguard lib` writes |
@@ -74,9 +74,9 @@ The nominal supply is the `nom_voltage` of the kit's `tt_025C_1v80` hd library, 
 
 `options` must be one line of `name=value` pairs. The names are `abstol`, `chgtol`, `gmin`, `gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `pivrel`, `pivtol`, `reltol`, `srcsteps`, `trtol` and `vntol`, in any case and each once, and every value is a positive number (SPICE scale letters such as `f` are read). ngspice takes an unknown option name without a warning and keeps the first of two `gmin` values, so anything else is refused, as is a character that would end the line or start a comment. `gmin` must be given, at 1e-18 or below. Keep `gmin` at 1e-18 or below, because ngspice's default of 1e-12 adds about 1.8 pA per junction at 1.8 V, many times the leakage of a two-high stack. Do not tighten `abstol` or `reltol` for whole decks either: at `abstol=1e-18 reltol=1e-6` a deck of 54 states fails every stepping method, falls back to a transient operating point and reports nanoamperes where the answer is femtoamperes (the recorded log is `tests/cases/logs/states_x9_transient_op.out`, from a deck of one instance per state). The convergence sample re-runs states alone at tight options instead.
 
-The default line `gmin=1e-18 itl1=10000 reltol=2e-3` was chosen once every device carried its diffusion geometry. A cold stacked state then has internal nodes held by currents of a few aA, and at `reltol=1e-4` the op of several such states took thousands of Newton iterations or found none. The options were tried on decks of the six cells over -40 to 125 C and 1.28 to 1.95 V at tt, ff and ss (the design review, G1, gives the runs). `reltol=2e-3` with `itl1=10000` converged all but a few ops of some 9,000, and its values agreed with single-state decks at `gmin=1e-21 reltol=1e-6` within the VPB rounding below wherever those converged, while `reltol=1e-2` moved a 65 pA state by 1%. ngspice's KLU solver converged every op but left some ops at points that were not solutions: their VGND currents read up to 7 nA for states of a few femtoamperes, so the bench keeps the default sparse solver.
+The default line `gmin=1e-18 itl1=1000 reltol=2e-3` was chosen once every device carried its diffusion geometry. A cold stacked state then has internal nodes held by currents of a few aA, and at `reltol=1e-4` the op of many such states found no solution. The options were tried on decks of the six cells over -40 to 125 C and 1.28 to 1.95 V at tt, ff and ss (the design review, G1, gives the runs). `reltol=2e-3` left 18 of 9,072 ops without convergence at `itl1=1000` and 5 at `itl1=10000`, and each such op is solved again alone (below). Its values agreed with decks at `gmin=1e-21 reltol=1e-6` within the VPB rounding below wherever those converged, while `reltol=1e-2` moved a 65 pA state by 1%. `itl1=10000` spent 460 s on one table deck at ss, whose ops at 81.25 C needed gmin stepping after their direct iterations ran out, and `itl1=1000` ran the same deck in 88 s. ngspice's KLU solver converged every op but left some ops at points that were not solutions: their VGND currents read up to 7 nA for states of a few femtoamperes, so the bench keeps the default sparse solver.
 
-The options line is written in one form, so that one setting always makes the same decks, cache keys and configuration digest. Names are written in lower case and in alphabetical order, the whole-number options (`gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `srcsteps`) as integers, and every other value as a mantissa of at most ten significant digits, without trailing zeros, and an unpadded exponent (`1e-18`, `2.5e-6`). `RELTOL=2m ITL1=1e4 GMIN=1e-18` is therefore written `gmin=1e-18 itl1=10000 reltol=2e-3`, which is the default line and the `[spice] options` of `signoff/pileguard.toml`. The rule on `gmin` applies to the value as given, so `gmin=1.00000000001e-18` is refused although it would be written `1e-18`.
+The options line is written in one form, so that one setting always makes the same decks, cache keys and configuration digest. Names are written in lower case and in alphabetical order, the whole-number options (`gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `srcsteps`) as integers, and every other value as a mantissa of at most ten significant digits, without trailing zeros, and an unpadded exponent (`1e-18`, `2.5e-6`). `RELTOL=2m ITL1=1e3 GMIN=1e-18` is therefore written `gmin=1e-18 itl1=1000 reltol=2e-3`, which is the default line and the `[spice] options` of `signoff/pileguard.toml`. The rule on `gmin` applies to the value as given, so `gmin=1.00000000001e-18` is refused although it would be written `1e-18`.
 
 ## Runs, failures and the cache
 
