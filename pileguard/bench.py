@@ -114,20 +114,21 @@ def included(path, seen):
     return files
 
 
-def header_gmin(header):
-    """The gmin of the options in signoff's header, which every bench deck includes."""
-    gmin = decks.deck_gmin(Path(header).read_text(errors="replace"))
+def header_options(header):
+    """The gmin and itl1 of the options in signoff's header, which every bench deck includes."""
+    text = Path(header).read_text(errors="replace")
+    gmin = decks.deck_option(text, "gmin")
     if gmin is None:
         raise ConfigError(f"{header} sets no gmin on an .options line")
-    return gmin
+    return gmin, decks.deck_option(text, "itl1")
 
 
-def solved(deck, folder, gmin, say):
-    """The values of a bench deck run in folder, each op that failed solved again alone as the pool does, and the gmin
-    of every op solved again.
+def solved(deck, folder, options, say):
+    """The values of a bench deck run in folder, each op that failed solved again alone as the pool does, and the
+    options at which each op solved again converged.
 
-    A retry runs in a folder of its own under folder, at the deck's own options first and then with gmin set ten,
-    a hundred and a thousand times smaller after the header.
+    options holds the gmin and itl1 of the header. A retry runs in a folder of its own under folder, and its
+    options go on a line after the header, which ngspice reads last.
     """
     folder = Path(folder)
     try:
@@ -137,18 +138,18 @@ def solved(deck, folder, gmin, say):
             raise
         values, failed = dict(error.values), error.failed
     retried = {}
-    for level, factor in enumerate(decks.RETRY_GMIN, 1):
-        chosen = gmin * factor
-        say(f"{deck.name}: solving the op of {len(failed)} blocks again alone at gmin={chosen:g}")
-        retry = decks.retried(deck, failed, None if factor == 1 else chosen, level)
+    for level in range(1, len(decks.RETRIES) + 1):
+        chosen = decks.retry_options(level, *options)
+        say(f"{deck.name}: solving the op of {len(failed)} blocks again alone at {decks.described(chosen)}")
+        retry = decks.retried(deck, failed, chosen, level)
         try:
             values.update(ngspice.run(retry.text, retry.expected, folder / f"retry{level}", retry.init, retry.blocks))
-            retried.update({name: chosen for name in failed})
+            retried.update({name: decks.described(chosen) for name in failed})
             return values, retried
         except ngspice.RunError as error:
             if not error.ops_only:
                 raise
             values.update(error.values)
-            retried.update({name: chosen for name in set(failed) - set(error.failed)})
+            retried.update({name: decks.described(chosen) for name in set(failed) - set(error.failed)})
             failed = error.failed
     raise ngspice.RunError([], failed, values)

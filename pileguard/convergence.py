@@ -115,9 +115,11 @@ def run(config, frame, cache=None):
     return compared
 
 
-def unconverged_gmin():
-    """The least gmin at which the pool solves a failed op of the sample again, as the miss rows give it."""
-    return f"{decks.deck_gmin('.options ' + FINE_OPTIONS) * decks.RETRY_GMIN[-1]:g}"
+def last_retry():
+    """The options of the pool's last retry of a failed op of the sample, as the miss rows give them."""
+    text = ".options " + FINE_OPTIONS
+    return decks.described(decks.retry_options(len(decks.RETRIES), decks.deck_option(text, "gmin"),
+                                               decks.deck_option(text, "itl1")))
 
 
 def point_name(section, supply, temp):
@@ -132,8 +134,8 @@ def misses(compared):
     for name, vector, section, supply, temp, main, fine, verdict in compared:
         key = f"miss:cell-convergence:{name}/{vector}:{point_name(section, supply, temp)}"
         if verdict is False and np.isnan(fine):
-            found[key] = (f"{main * 1e15:.5g} fA in the cells deck, and alone at {FINE_OPTIONS} the op converged at no "
-                          f"gmin down to {unconverged_gmin()}")
+            found[key] = (f"{main * 1e15:.5g} fA in the cells deck, and alone at {FINE_OPTIONS} the op converged in no "
+                          f"retry down to {last_retry()}")
         elif verdict is False:
             found[key] = (f"{main * 1e15:.5g} fA in the cells deck and {fine * 1e15:.5g} fA alone at {FINE_OPTIONS}, "
                           f"{abs(main - fine) / abs(fine):.2%} apart")
@@ -145,7 +147,7 @@ def report(compared):
              f"{'cell':10} {'vector':>6} {'section':7} {'supply_v':>8} {'temp_c':>6} {'main_fA':>12} {'fine_fA':>12} {'error':>9}  verdict"]
     for name, vector, section, supply, temp, main, fine, verdict in compared:
         if np.isnan(fine):
-            why = "FAIL (the fine op converged at no gmin)" if verdict is False else "not run (below resolution in the main run)"
+            why = "FAIL (the fine op converged in no retry)" if verdict is False else "not run (below resolution in the main run)"
             lines.append(f"{name:10} {vector:>6} {section:7} {supply:8.2f} {temp:6g} {main * 1e15:12.5g} {'-':>12} {'-':>9}  "
                          f"{why}")
             continue

@@ -288,13 +288,13 @@ def run(environment=None):
     # Run one deck per cell, one after another, each in its own folder
     folder = corner.folder / NAME
     folder.mkdir(parents=True, exist_ok=True)
-    gmin = bench.header_gmin(corner.header)
+    options = bench.header_options(corner.header)
     compared, problems = [], []
     for cell in chosen:
         began = time.monotonic()
         deck = plan(cell, points, corner, section, config.spiceinit())
         try:
-            values, _ = bench.solved(deck, folder / cell.name, gmin, say)
+            values, _ = bench.solved(deck, folder / cell.name, options, say)
         except ngspice.RunError as error:
             problems.append(f"{cell.name}: {error} (log in {folder / cell.name})")
             say(f"playback: {cell.name}: deck failed")

@@ -24,7 +24,7 @@ class StudyError(Exception):
 @dataclass
 class Outcome:
     """A deck's values, or its error. failed maps each block whose op failed to its reasons, and retried maps each
-    block whose op was solved again alone to the gmin at which it converged."""
+    block whose op was solved again alone to the options at which it converged."""
     deck: object
     key: str
     values: dict = None
@@ -82,53 +82,47 @@ def run_decks(decks, workers=2, cache=None, label="decks", keep_failed_ops=False
     device geometry, which stops the study before any deck runs.
 
     An op that fails inside a deck that otherwise ran is solved again alone, in a deck that keeps every other line,
-    first at the deck's own options and then at gmin ten, a hundred and a thousand times smaller, each time taking
-    the same point of the same circuit from a start of its own. Its values come from the first of these that
-    converged, and outcome.retried names that gmin. With keep_failed_ops, an op that no retry solved is left in
-    outcome.failed for the caller to name, and only a deck that failed as a whole stops the study.
+    first at the deck's own options, then with ten times its itl1, then with gmin ten and a hundred times smaller as
+    well, each time taking the same point of the same circuit from a start of its own. Its values come from the first
+    of these that converged, and outcome.retried names the options of that one. With keep_failed_ops, an op that no
+    retry solved is left in outcome.failed for the caller to name, and only a deck that failed as a whole stops the
+    study.
     """
     cache = cache or Cache()
     outcomes = run_pass(decks, workers, cache, label)
-    for level, factor in enumerate(deckmod.RETRY_GMIN, 1):
+    for level in range(1, len(deckmod.RETRIES) + 1):
         pending = [outcome for outcome in outcomes if outcome.failed and outcome.values is not None]
         if not pending:
             break
         retries = []
         for outcome in pending:
-            base = deckmod.deck_gmin(outcome.deck.text)
-            gmin = None if factor == 1 or base is None else base * factor
-            if base is None and factor != 1:
-                continue
-            retries.append((outcome, gmin, deckmod.retried(outcome.deck, outcome.failed, gmin, level)))
-        if not retries:
-            break
+            options = deckmod.retry_options(level, deckmod.deck_option(outcome.deck.text, "gmin"),
+                                            deckmod.deck_option(outcome.deck.text, "itl1"))
+            retries.append((outcome, options, deckmod.retried(outcome.deck, outcome.failed, options, level)))
         blocks = sum(len(outcome.failed) for outcome, _, _ in retries)
-        say(f"{label}: solving {blocks} failed ops again alone in {len(retries)} decks, "
-            + ("at the decks' own options" if factor == 1 else f"at gmin times {factor:g}"))
+        say(f"{label}: solving {blocks} failed ops again alone in {len(retries)} decks, at "
+            + ("the decks' own options" if level == 1 else "the decks' " + deckmod.described(
+                {"gmin": f"times {deckmod.RETRIES[level - 1][0]:g}", "itl1": f"times {deckmod.RETRIES[level - 1][1]:g}"})))
         ran = run_pass([deck for *_, deck in retries], workers, cache, f"{label} retry {level}")
-        for (outcome, gmin, _), retry in zip(retries, ran):
+        for (outcome, options, _), retry in zip(retries, ran):
             if retry.values is None:
                 outcome.error = f"{outcome.error}; retry {level}: {retry.error}"
                 outcome.values = None
                 continue
             outcome.values.update(retry.values)
             for name in set(outcome.failed) - set(retry.failed):
-                outcome.retried[name] = gmin if gmin is not None else base_gmin(outcome.deck)
+                outcome.retried[name] = deckmod.described(options)
             outcome.failed = retry.failed
 
     failed = [outcome for outcome in outcomes if outcome.values is None or (outcome.failed and not keep_failed_ops)]
     if failed:
         lines = "\n".join(f"  {outcome.deck.name} (run folder build/runs/{outcome.key[:16]}): {outcome.error}"
-                          + (f"; ops still failing after {len(deckmod.RETRY_GMIN)} retries: {', '.join(sorted(outcome.failed))}"
+                          + (f"; ops still failing after {len(deckmod.RETRIES)} retries: {', '.join(sorted(outcome.failed))}"
                              if outcome.failed else "") for outcome in failed)
         raise StudyError(f"{len(failed)} of {len(outcomes)} decks failed:\n{lines}")
     for outcome in outcomes:
         outcome.error = failure(outcome.failed)
     return outcomes
-
-
-def base_gmin(deck):
-    return deckmod.deck_gmin(deck.text)
 
 
 def run_pass(decks, workers, cache, label):

@@ -112,7 +112,7 @@ def run(environment=None):
     states, deck = plan(chosen, corner, init)
     say(f"twin: {len(states)} states of {len(chosen)} cells at {corner.name}, {corner.supply:g} V, {corner.temp:g} C")
 
-    values, _ = bench.solved(deck, corner.folder / NAME, bench.header_gmin(corner.header), say)
+    values, _ = bench.solved(deck, corner.folder / NAME, bench.header_options(corner.header), say)
     compared = compare(states, values, limits["relative"], limits["floor_a"])
     write_table(compared, corner.folder / NAME / "twin.csv")
 

@@ -104,7 +104,7 @@ def test_unconverged_fine_op_is_a_miss(verdict, listed):
     assert (key in found) is listed
     if listed:
         print(found[key])
-        assert "converged at no gmin down to 1e-24" in found[key]
+        assert "converged in no retry down to gmin=1e-23 itl1=100000" in found[key]
     text = convergence.report([row])
     print(text)
-    assert ("FAIL (the fine op converged at no gmin)" in text) is listed
+    assert ("FAIL (the fine op converged in no retry)" in text) is listed

@@ -96,23 +96,38 @@ def two_point_deck(options="gmin=1e-18 itl1=10000 reltol=2e-3"):
 
 def test_retried_deck_keeps_the_asked_ops_alone():
     deck = two_point_deck()
-    retry = decks.retried(deck, ["p1"], 1e-19, 2)
+    retry = decks.retried(deck, ["p1"], {"gmin": "1e-19", "itl1": "10000"}, 3)
     print(retry.text)
-    assert retry.name == "pool-retry-retry2"
+    assert retry.name == "pool-retry-retry3"
     assert retry.expected == ("r_i_a_p1",) and [name for name, _ in retry.blocks] == ["p1"]
     assert 'echo "pg op p0"' not in retry.text and 'echo "pg op p1"' in retry.text
     assert retry.text.count("\nop\n") == 1
     assert "option temp=25" in retry.text and "option temp=100" in retry.text
-    assert ".options gmin=1e-19 itl1=10000 reltol=2e-3" in retry.text
+    assert ".options gmin=1e-19 itl1=10000 reltol=2e-3\n" in retry.text
 
 
-def test_retried_deck_sets_gmin_after_an_included_header():
+def test_retried_deck_adds_an_option_its_line_leaves_out():
+    retry = decks.retried(two_point_deck("gmin=1e-18 reltol=2e-3"), ["p0"], {"itl1": "1000"})
+    assert ".options gmin=1e-18 reltol=2e-3 itl1=1000\n" in retry.text
+
+
+def test_retried_deck_sets_options_after_an_included_header():
     deck = two_point_deck()
     bench = Deck(deck.name, deck.text.replace(".options gmin=1e-18 itl1=10000 reltol=2e-3", '.include "header.spice"'),
                  deck.expected, deck.init, deck.blocks)
-    retry = decks.retried(bench, ["p0"], 1e-20)
-    assert retry.text.index(".options gmin=1e-20") > retry.text.index('.include "header.spice"')
-    assert retry.text.index(".options gmin=1e-20") < retry.text.index(".control")
+    retry = decks.retried(bench, ["p0"], {"gmin": "1e-20", "itl1": "10000"})
+    assert retry.text.index(".options gmin=1e-20 itl1=10000\n") > retry.text.index('.include "header.spice"')
+    assert retry.text.index(".options gmin=1e-20 itl1=10000\n") < retry.text.index(".control")
+
+
+@pytest.mark.parametrize("level, options", [(1, {}), (2, {"gmin": "1e-18", "itl1": "10000"}),
+                                            (3, {"gmin": "1e-19", "itl1": "10000"}), (4, {"gmin": "1e-20", "itl1": "10000"})])
+def test_retry_levels(level, options):
+    assert decks.retry_options(level, 1e-18, 1000) == options
+
+
+def test_retry_without_itl1_starts_from_ngspice_own():
+    assert decks.retry_options(2, 1e-18, None)["itl1"] == "1000"
 
 
 def test_retried_deck_refuses_an_unknown_block():
@@ -126,25 +141,24 @@ def test_retried_deck_refuses_a_deck_without_control():
         decks.retried(Deck(deck.name, "* no control\n.end\n", deck.expected, deck.init, deck.blocks), ["p0"])
 
 
-def fake_run(solved_at):
-    """An ngspice.run whose op of block p1 fails unless the deck's gmin is at or below solved_at."""
+def fake_run(solved_at, iterations=0):
+    """An ngspice.run whose op of block p1 fails unless the deck's gmin is at or below solved_at and its itl1 at or
+    above iterations."""
     def run(text, expected, folder, init, blocks=()):
-        gmin = decks.deck_gmin(text)
+        gmin, itl1 = decks.deck_option(text, "gmin"), decks.deck_option(text, "itl1") or decks.ITL1
         values = {key: 1e-12 for key in expected}
-        if "p1" in dict(blocks) and gmin > solved_at:
+        if "p1" in dict(blocks) and (gmin > solved_at or itl1 < iterations):
             raise ngspice.RunError([], {"p1": ["transient op in place of a DC operating point"]},
                                    {key: value for key, value in values.items() if not key.endswith("_p1")})
         return values
     return run
 
 
-@pytest.mark.parametrize("solved_at, retried", [(1e-18, 1e-18), (1e-19, 1e-19), (1e-21, 1e-21)])
-def test_failed_op_solved_again_alone(tmp_path, monkeypatch, solved_at, retried):
-    # One worker runs in this process, so that the stand-in for ngspice reaches it
-    monkeypatch.setattr(ngspice, "run", fake_run(solved_at))
-    attempts = []
-    real = decks.retried
-    monkeypatch.setattr(decks, "retried", lambda *args: attempts.append(args[2]) or real(*args))
+@pytest.mark.parametrize("solved_at, iterations, retried", [
+    (1e-18, 0, "the deck's own options"), (1e-18, 100000, "gmin=1e-18 itl1=100000"),
+    (1e-19, 0, "gmin=1e-19 itl1=100000"), (1e-20, 0, "gmin=1e-20 itl1=100000")])
+def test_failed_op_solved_again_alone(tmp_path, monkeypatch, solved_at, iterations, retried):
+    # One worker runs in this process, so that the stand-in for ngspice reaches it; the first run fails p1 whatever
     first = True
 
     def once(text, expected, folder, init, blocks=()):
@@ -152,13 +166,13 @@ def test_failed_op_solved_again_alone(tmp_path, monkeypatch, solved_at, retried)
         if first:
             first = False
             raise ngspice.RunError([], {"p1": ["gmin stepping failed"]}, {"r_i_a_p0": 1e-12})
-        return fake_run(solved_at)(text, expected, folder, init, blocks)
+        return fake_run(solved_at, iterations)(text, expected, folder, init, blocks)
 
     monkeypatch.setattr(ngspice, "run", once)
     [outcome] = pool.run_decks([two_point_deck()], workers=1, cache=Cache(tmp_path / "cache"), label="retry test")
-    print(f"retries at gmin {attempts}, solved {outcome.retried}")
+    print(f"solved {outcome.retried}")
     assert outcome.values == {"r_i_a_p0": 1e-12, "r_i_a_p1": 1e-12}
-    assert outcome.retried == {"p1": pytest.approx(retried)}
+    assert outcome.retried == {"p1": retried}
     assert not outcome.failed
 
 
@@ -182,19 +196,18 @@ def test_failed_op_served_from_the_cache(tmp_path, monkeypatch):
     pool.run_decks([two_point_deck()], workers=1, cache=cache, label="retry test")
     monkeypatch.setattr(pool, "Parallel", lambda *args, **kwargs: (_ for _ in ()).throw(AssertionError("ran a deck")))
     [outcome] = pool.run_decks([two_point_deck()], workers=1, cache=cache, label="retry test")
-    assert outcome.cached and outcome.retried == {"p1": pytest.approx(1e-19)}
+    assert outcome.cached and outcome.retried == {"p1": "gmin=1e-19 itl1=100000"}
 
 
 def test_bench_solves_a_failed_op_again(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run", fake_run(1e-20))
-    deck = two_point_deck()
-    values, retried = bench.solved(deck, tmp_path, 1e-18, print)
+    values, retried = bench.solved(two_point_deck(), tmp_path, (1e-18, 10000), print)
     assert values == {"r_i_a_p0": 1e-12, "r_i_a_p1": 1e-12}
-    assert retried == {"p1": pytest.approx(1e-20)}
+    assert retried == {"p1": "gmin=1e-20 itl1=100000"}
 
 
 def test_bench_fails_when_no_retry_solves(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run", fake_run(1e-30))
     with pytest.raises(ngspice.RunError) as raised:
-        bench.solved(two_point_deck(), tmp_path, 1e-18, print)
+        bench.solved(two_point_deck(), tmp_path, (1e-18, 10000), print)
     assert list(raised.value.failed) == ["p1"]

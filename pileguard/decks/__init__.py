@@ -7,9 +7,13 @@ from importlib import resources
 
 # Expressions in one print command; a long control line is split
 PRINT_WIDTH = 40
-# Factors on the deck's gmin at which a failed op is solved again alone, in turn; the first keeps the deck's options
-RETRY_GMIN = (1, 0.1, 0.01, 0.001)
-OPTIONS_GMIN = re.compile(r"(?im)^(\.options?\b.*\bgmin=)(\S+)(.*)$")
+# Factors on the deck's gmin and itl1 at which a failed op is solved again alone, in turn. The first keeps the
+# deck's own options, the second gives an op that ran out of direct iterations ten times as many, and the last two
+# take gmin ten and a hundred times smaller as well.
+RETRIES = ((1, 1), (1, 10), (0.1, 10), (0.01, 10))
+# ngspice's own itl1, for a deck whose options leave it out
+ITL1 = 100
+OPTIONS_LINE = re.compile(r"(?im)^\.options?\b.*$")
 KEY = re.compile(r"[a-z][a-z0-9_]*")
 PROBE = re.compile(r"[^\s=\"';]+")
 
@@ -103,22 +107,32 @@ def legend(points):
     return "\n".join(f"* p{index}: {temp:g} C, {supply:g} V" for index, (temp, supply) in enumerate(points))
 
 
-def deck_gmin(text):
-    """The gmin of a deck's own .options line, None where the deck has none."""
+def deck_option(text, name):
+    """The value of one option on a deck's own .options lines, None where they leave it out."""
     from ..kit import spice_number
 
-    found = OPTIONS_GMIN.findall(text)
+    found = [match[1] for line in OPTIONS_LINE.findall(text)
+             for match in re.finditer(rf"(?i)\b{name}=(\S+)", line)]
     if len(found) > 1:
-        raise ValueError("the deck sets gmin on more than one .options line")
-    return spice_number(found[0][1]) if found else None
+        raise ValueError(f"the deck sets {name} more than once")
+    return spice_number(found[0]) if found else None
 
 
-def retried(deck, names, gmin=None, level=1):
-    """The deck with the ops of the blocks in names alone, each still set up by every alter before it, and gmin set
-    where it is given.
+def retry_options(level, gmin, itl1):
+    """The options that retry level (1 to len(RETRIES)) sets, from the deck's gmin and itl1; none at level 1."""
+    gmin_factor, itl1_factor = RETRIES[level - 1]
+    if level == 1:
+        return {}
+    return {"gmin": f"{gmin * gmin_factor:.3g}".replace("e-0", "e-"), "itl1": str(int((itl1 or ITL1) * itl1_factor))}
 
-    gmin replaces the value of the deck's own .options line, or is set on a line of its own before the control block
-    where the deck takes its options from an included file, since ngspice takes the last gmin that it reads.
+
+def retried(deck, names, options=None, level=1):
+    """The deck with the ops of the blocks in names alone, each still set up by every alter before it, and the
+    options in options set.
+
+    Each option replaces its value on the deck's own .options line, or is added to it, or goes on a line of its own
+    before the control block where the deck takes its options from an included file, since ngspice takes the last
+    value that it reads.
     """
     names = set(names)
     unknown = names - {name for name, _ in deck.blocks}
@@ -142,13 +156,20 @@ def retried(deck, names, gmin=None, level=1):
     if sorted(kept) != sorted(names):
         raise ValueError(f"deck {deck.name} does not run the op of every block it is asked to solve again")
 
-    # Set gmin in the deck's own options, or after every included file
-    if gmin is not None:
-        value = f"{gmin:.3g}".replace("e-0", "e-")
-        if OPTIONS_GMIN.search(head):
-            head = OPTIONS_GMIN.sub(lambda match: f"{match[1]}{value}{match[3]}", head, count=1)
+    # Set the options on the deck's own line, or after every included file
+    for name, value in (options or {}).items():
+        own = OPTIONS_LINE.search(head)
+        if own is None:
+            head += f"\n.options {name}={value}"
+        elif re.search(rf"(?i)\b{name}=\S+", own[0]):
+            head = head[:own.start()] + re.sub(rf"(?i)\b{name}=\S+", f"{name}={value}", own[0]) + head[own.end():]
         else:
-            head += f"\n.options gmin={value}"
+            head = head[:own.start()] + f"{own[0]} {name}={value}" + head[own.end():]
     blocks = tuple(entry for entry in deck.blocks if entry[0] in names)
     text = f"{head}{separator}" + "\n".join(lines) + f"{ending}{tail}"
     return Deck(f"{deck.name}-retry{level}", text, block_keys(blocks), deck.init, blocks)
+
+
+def described(options):
+    """Retry options as a report names them."""
+    return " ".join(f"{name}={value}" for name, value in options.items()) or "the deck's own options"
