@@ -82,7 +82,7 @@ The options line is written in one form, so that one setting always makes the sa
 
 Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two decks at a time. Before any deck runs, every deck and every file it includes is scanned, and a transistor line without all four of `ad`, `as`, `pd` and `ps` stops the study with the line named. A run fails when ngspice exits non-zero or its log shows an error, a singular matrix, a time step too small, a failed gmin or source stepping, a transient operating point, a subcircuit redefinition or a convergence failure, or when an expected value is missing or does not parse. The control block runs each `op` after a line `pg op NAME` and prints its values with one `print` command between the lines `pg block NAME` and `pg end NAME`, and each line of the block must name the expression that the deck asked for at that place. ngspice writes its log with `-o`, which keeps its notes in order with the printed values, so a note between `pg op NAME` and `pg block NAME` belongs to that op. One `print` of many expressions takes a small part of the time of a `let` and a `print` for each value, and `destroy all` after each block keeps ngspice from slowing with every plot it holds. The design review gives the measured times. ngspice exits 0 after most of these, so the log is read rather than the exit status. A failed deck gives no value, and the study names every failed deck with its run folder after the others finish.
 
-A deck in which only some ops failed keeps the values of the others, and each failed op is solved again alone: in a deck that keeps every other line and every `alter` that sets it up, but runs only the failed ops, first at the deck's own options and then at `gmin` ten, a hundred and a thousand times smaller. The first of these that converges gives the op's values, and the pool prints each retry. An op that none of them solves fails the study. The cache keeps each deck with its failed ops, and each retry deck as a deck of its own, so a rerun runs nothing. The signoff benches solve their ops again in the same way, in folders of their own. With geometry the same op converges or not with the ops that ran before it in the deck, so an op that failed in a deck of six cells often converges alone at the same options.
+A deck in which only some ops failed keeps the values of the others, and each failed op is solved again alone: in a deck that keeps every other line and every `alter` that sets it up, but runs only the failed ops, first at the deck's own options, then with ten times its `itl1`, then with `gmin` ten and a hundred times smaller as well. The first of these that converges gives the op's values, and the pool prints each retry. An op that none of them solves fails the study. The cache keeps each deck with its failed ops, and each retry deck as a deck of its own, so a rerun runs nothing. The signoff benches solve their ops again in the same way, in folders of their own. With geometry the same op converges or not with the ops that ran before it in the deck, so an op that failed in a deck of six cells often converges alone at the same options.
 
 A failed dynamic gmin stepping fails the run even where ngspice's true gmin stepping then completes. The whole stack matrix at ss and `reltol=1e-5` took that path at 25 C and 1.80 V before each device's body had a source of its own (the recorded log is `tests/cases/logs/stacks_ss_reltol_1e-5.out`), and the matrix of today converges there by dynamic gmin stepping. A route that accepted the recovered deck was tried and withdrawn, because its values did not agree with the one-flavour-a-deck run of the same options within the `[diff]` tolerances (`doc/diff.rst`).
 
