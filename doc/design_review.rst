@@ -237,7 +237,7 @@ G1    with geometry, cold stacked states do not       critical  options ``gmin=1
       converge at ``gmin=1e-18 reltol=1e-4``, and               one instance per cell in a leakage deck,        tests/test_stacks.py: test_sample_deck_powers_each_stack_alone;
       their supply readings are rounding                        powered for its own states alone; a failed op   tests/test_pool.py: test_failed_op_solved_again_alone and the
                                                                 solved again alone at the same options, then    tests after it; tests/test_ngspice_log.py:
-                                                                at gmin ten to a thousand times smaller; a      test_failed_op_names_its_block on the recorded log
+                                                                with ten times the itl1 and smaller gmin; a     test_failed_op_names_its_block on the recorded log
                                                                 state whose supply and rail readings differ     cells_tt_op_failed.out; tests/test_resolution.py: the reading
                                                                 past 100 aA or 1% is below resolution and gets  limits in both orders and test_one_state_in_two_decks_differs_in_vpb_alone;
                                                                 no Xs; the samples at ``reltol=1e-5`` on the    tests/test_states.py: test_state_below_resolution_gets_no_xs;
