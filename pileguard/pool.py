@@ -100,9 +100,11 @@ def run_decks(decks, workers=2, cache=None, label="decks", keep_failed_ops=False
                                             deckmod.deck_option(outcome.deck.text, "itl1"))
             retries.append((outcome, options, deckmod.retried(outcome.deck, outcome.failed, options, level)))
         blocks = sum(len(outcome.failed) for outcome, _, _ in retries)
-        say(f"{label}: solving {blocks} failed ops again alone in {len(retries)} decks, at "
-            + ("the decks' own options" if level == 1 else "the decks' " + deckmod.described(
-                {"gmin": f"times {deckmod.RETRIES[level - 1][0]:g}", "itl1": f"times {deckmod.RETRIES[level - 1][1]:g}"})))
+        gmin_factor, itl1_factor = deckmod.RETRIES[level - 1]
+        changes = [f"{name} times {factor:g}" for name, factor in (("itl1", itl1_factor), ("gmin", gmin_factor))
+                   if factor != 1]
+        say(f"{label}: solving {blocks} failed ops again alone in {len(retries)} decks, "
+            + (f"with the decks' {' and '.join(changes)}" if changes else "at the decks' own options"))
         ran = run_pass([deck for *_, deck in retries], workers, cache, f"{label} retry {level}")
         for (outcome, options, _), retry in zip(retries, ran):
             if retry.values is None:
