@@ -3,7 +3,7 @@ import dataclasses
 
 import pytest
 
-from pileguard import cells, config, ngspice, states
+from pileguard import bench, cells, config, decks, states
 
 # ngspice writes the VPB current of these states in whole steps of 2^-57 A
 STEP = 2.0 ** -57
@@ -29,7 +29,13 @@ def test_one_state_in_two_decks_differs_in_vpb_alone(tmp_path):
             for term in WELL_TERMS:
                 state.slot.probes[f"{pfet}_{term}"] = f"@m.x{state.slot.label}.{pfet}.m{MODEL}[{term}]"
         deck = states.leakage_deck(chosen, "tt", group, 0, instances)
-        values = ngspice.run(deck.text, deck.expected, tmp_path / name.replace(" ", "_"), deck.init, deck.blocks)
+
+        # An op that fails in the shared deck is solved again alone, as the pool does, but the state compared
+        # must have solved in the deck itself, or both readings would come from a deck of one cell
+        options = (decks.deck_option(deck.text, "gmin"), decks.deck_option(deck.text, "itl1"))
+        values, retried = bench.solved(deck, tmp_path / name.replace(" ", "_"), options, print)
+        print(f"{name}: {len(retried)} ops solved again alone: {sorted(retried)}")
+        assert f"p0_{state.label}" not in retried
         readings[name] = {quantity: values[f"{state.label}_{quantity}_p0"] for quantity in TERMINALS}
         readings[name]["devices"] = sum(values[f"{state.label}_{pfet}_{term}_p0"] for pfet in pfets for term in WELL_TERMS)
         print(f"{name}: " + ", ".join(f"{quantity} {readings[name][quantity] * 1e18:.4f} aA" for quantity in TERMINALS)

@@ -72,7 +72,7 @@ Decks write each supply and temperature to ten significant digits, so 25 and 25.
 
 The nominal supply is the `nom_voltage` of the kit's `tt_025C_1v80` hd library, the reduced supply is the lowest `nom_voltage` among the shipped hd libraries (1.28 V), and no supply may exceed the highest (1.95 V). Only the header of each Liberty file is parsed.
 
-`options` must be one line of `name=value` pairs. The names are `abstol`, `chgtol`, `gmin`, `gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `pivrel`, `pivtol`, `reltol`, `srcsteps`, `trtol` and `vntol`, in any case and each once, and every value is a positive number (SPICE scale letters such as `f` are read). ngspice takes an unknown option name without a warning and keeps the first of two `gmin` values, so anything else is refused, as is a character that would end the line or start a comment. `gmin` must be given, at 1e-18 or below. Keep `gmin` at 1e-18 or below, because ngspice's default of 1e-12 adds about 1.8 pA per junction at 1.8 V, many times the leakage of a two-high stack. Do not tighten `abstol` or `reltol` for whole decks either: at `abstol=1e-18 reltol=1e-6` a deck of 54 states fails every stepping method, falls back to a transient operating point and reports nanoamperes where the answer is femtoamperes (the recorded log is `tests/cases/logs/states_x9_transient_op.out`, from a deck of one instance per state). The convergence sample re-runs states alone at tight options instead.
+`options` must be one line of `name=value` pairs. The names are `abstol`, `chgtol`, `gmin`, `gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `pivrel`, `pivtol`, `reltol`, `srcsteps`, `trtol` and `vntol`, in any case and each once, and every value is a positive number (SPICE scale letters such as `f` are read). ngspice takes an unknown option name without a warning, and of two `gmin` values it keeps the first on one `.options` line and the last across two lines (measured with ngspice 45 on a diode reverse-biased at 1 V), so anything else is refused, as is a character that would end the line or start a comment. `gmin` must be given, at 1e-18 or below. Keep `gmin` at 1e-18 or below, because ngspice's default of 1e-12 adds about 1.8 pA per junction at 1.8 V, many times the leakage of a two-high stack. Do not tighten `abstol` or `reltol` for whole decks either: at `abstol=1e-18 reltol=1e-6` a deck of 54 states fails every stepping method, falls back to a transient operating point and reports nanoamperes where the answer is femtoamperes (the recorded log is `tests/cases/logs/states_x9_transient_op.out`, from a deck of one instance per state). The convergence sample re-runs states alone at tight options instead.
 
 The default line `gmin=1e-18 itl1=1000 reltol=2e-3` was chosen once every device carried its diffusion geometry. A cold stacked state then has internal nodes held by currents of a few aA, and at `reltol=1e-4` the op of many such states found no solution. The options were tried on decks of the six cells over -40 to 125 C and 1.28 to 1.95 V at tt, ff and ss (the design review, G1, gives the runs). `reltol=2e-3` left 18 of 9,072 ops without convergence at `itl1=1000` and 5 at `itl1=10000`, and each such op is solved again alone (below). Its values agreed with decks at `gmin=1e-21 reltol=1e-6` within the VPB rounding below wherever those converged, while `reltol=1e-2` moved a 65 pA state by 1%. `itl1=10000` spent 460 s on one table deck at ss, whose ops at 81.25 C needed gmin stepping after their direct iterations ran out, and `itl1=1000` ran the same deck in 88 s. ngspice's KLU solver converged every op but left some ops at points that were not solutions: their VGND currents read up to 7 nA for states of a few femtoamperes, so the bench keeps the default sparse solver.
 
