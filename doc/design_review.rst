@@ -21,9 +21,9 @@ The design review of the bench found eight faults before any code was written, e
 
 Failing case: 54 cell states in one tt deck at 25 C and 1.8 V with ``abstol=1e-18 reltol=1e-6``. Dynamic gmin, true gmin and source stepping all fail, ngspice falls back to a transient operating point, exits 0 and reports nanoamperes where the states leak femtoamperes.
 
-Fix: the default options are ``gmin=1e-18 reltol=1e-4`` with ngspice's own ``abstol``. The log parser fails a run on any stepping failure, transient op, subcircuit redefinition, time-step error or convergence failure, whatever the exit status, and on a missing or unparsed ``pg`` line. Leakage decks carry at most ``deck.max_instances`` instances.
+Fix: the default options are ``gmin=1e-18 itl1=1000 reltol=2e-3`` with ngspice's own ``abstol`` (they were ``gmin=1e-18 reltol=1e-4`` until the diffusion geometry change, see G1 below). ngspice writes its log with ``-o``, so each stepping note stands after the ``pg op`` line of its own operating point. The log parser fails an op on any stepping failure or transient op, and the whole run on a subcircuit redefinition, a time-step error, a note outside an op, or a missing or unparsed ``pg`` line, whatever the exit status. A failed op is solved again alone, at the deck's options, then with ten times its ``itl1``, then also with ``gmin`` ten and a hundred times smaller, and fails the study when no level converges it. A leakage deck holds one instance per cell, powered for its own states alone, and at most ``deck.max_instances`` instances.
 
-Covered by: ``tests/test_ngspice_log.py`` feeds the recorded fallback log ``tests/cases/logs/states_x9_transient_op.out`` (54 states, recorded by ``record.py`` beside it) to the parser and expects a failed run. ``tests/test_convergence.py`` re-runs every state of inv_1 and nand2_1 at tt, and nand2_1 at 00 at ff and ss, as single-instance decks at ``gmin=1e-21 reltol=1e-6``, and holds each to the locked ``[convergence]`` bound of 0.5% above 100 aA. ``test_sample_decks_hold_fine_options`` in the same file reads the ``.options`` line of every sample deck and expects a gmin below the main run's. Stack decks carry at most ``deck.max_devices`` devices, 588 by default, the whole matrix of one section, which converged at tt, ff and ss, both supplies and -40, 25, 100 and 125 C in a run of ``pileguard stacks --config configs/stack_temperatures.toml``. ``pileguard stacks`` runs its own sample, the all-off vector of every stack in one small deck per section at the same tight options, held to the same bound. In the default run three pfet_g5v0d10v5 points miss it by 0.77 to 0.93%, and they stand on ``signoff/pending`` as ``miss:stack-convergence`` rows.
+Covered by: ``tests/test_ngspice_log.py`` feeds the recorded fallback log ``tests/cases/logs/states_x9_transient_op.out`` (54 states) to the parser and expects a failed run, and on ``cells_tt_op_failed.out`` it expects the one op that fell back to fail alone while the blocks beside it keep their values. ``tests/test_pool.py`` solves a failed op again alone and expects a study to fail when no retry level converges it. ``tests/test_convergence.py`` re-runs every state of the six cells at tt, and nand2_1 at 00 at ff and ss, as single-instance decks at ``gmin=1e-21 itl1=10000 reltol=1e-5``, and holds each to the locked ``[convergence]`` bound of 0.5% above 100 aA. ``test_sample_decks_hold_fine_options`` in the same file reads the ``.options`` line of every sample deck and expects a gmin below the main run's. Stack decks carry at most ``deck.max_devices`` devices, 588 by default, the whole matrix of one section, which converges at tt, ff and ss at 25 C and both supplies in every run of the default matrix. ``pileguard stacks`` runs its own sample, the all-off vector of every stack in one small deck per section at the same tight options, held to the same bound. The misses of both samples stand on ``signoff/pending`` as ``miss:cell-convergence`` and ``miss:stack-convergence`` rows.
 
 2. Bulk source of the nfet stack
 --------------------------------
@@ -233,7 +233,7 @@ One reviewer read the change that gives every device the diffusion area and peri
 ====  ==============================================  ========  ==============================================  ====================================================================
 No.   Finding                                         Severity  Fix                                             Test or run
 ====  ==============================================  ========  ==============================================  ====================================================================
-G1    with geometry, cold stacked states do not       critical  options ``gmin=1e-18 itl1=1000 reltol=2e-3``;  tests/test_plan.py: test_each_op_powers_its_own_cell_alone;
+G1    with geometry, cold stacked states do not       critical  options ``gmin=1e-18 itl1=1000 reltol=2e-3``;   tests/test_plan.py: test_each_op_powers_its_own_cell_alone;
       converge at ``gmin=1e-18 reltol=1e-4``, and               one instance per cell in a leakage deck,        tests/test_stacks.py: test_sample_deck_powers_each_stack_alone;
       their supply readings are rounding                        powered for its own states alone; a failed op   tests/test_pool.py: test_failed_op_solved_again_alone and the
                                                                 solved again alone at the same options, then    tests after it; tests/test_ngspice_log.py:
@@ -261,6 +261,6 @@ The review's check converged nand4_1 at 0000, tt, 1.80 V and -40 C with ``abstol
 * ``itl1=10000`` spent 460 s on one table deck at ss, 110 points from 25 to 100 C, because at 81.25 C 46 of its 54 states ran out of direct iterations before dynamic gmin stepping converged them. The same deck took 88 s at ``itl1=1000`` and 56 s at ``itl1=300``, with no op left without convergence, so the default takes ``itl1=1000``.
 * KLU (``.options klu``) converged every op, but the ops of o211ai_1 at 0110 and 1110 stopped at points that were not solutions: their VGND read up to 7.4 nA against a supply reading of femtoamperes, and the same ops in the sparse solver read 0.33 fA at both ends.
 * ``reltol=2e-3`` and ``1e-3`` gave the same states within the VPB rounding, against decks at ``gmin=1e-21 reltol=1e-6`` at 25 to 125 C. ``reltol=1e-2`` moved nor3_1 at 101, ff, 1.95 V and 125 C by 0.98% (0.64 pA).
-* Of the six cells' decks at the default points, one op failed (a21oi_1 at 111, tt, 1.28 V, -40 C), failed again alone at the same options and converged at ``gmin=1e-19``.
+* In the run of ``pileguard lib`` at commit 5570646 (configuration ``default``, SHA-256 ``0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1``) the ops of nor3_1 at 111, -40 C, at tt and both supplies and at ss and 1.28 V failed in the six cells' decks, failed again alone at the same options and converged alone with ``itl1=10000``. Every other op of the default points converged in its deck.
 
 The supply reading of a cold state is the solver's rounding: each pfet's body resistors of 50 ohm sit at the supply, where a double resolves a few 1e-16 V, so VPB reads in steps of 2^-57 A and a state of a few aA reads some tens of aA. ``tests/test_resolution.py`` shows one state read in two decks with VGND and VNB equal and VPB 11 and 8 steps, while BSIM4's own well terms sum to 1e-30 A.

@@ -39,6 +39,10 @@ def say(text):
     print(text, file=sys.stdout, flush=True)
 
 
+def counted(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
+
 @contextmanager
 def holding(folder):
     """Lock a run folder, waiting for any other holder, so that two studies running one deck take turns in it."""
@@ -103,7 +107,7 @@ def run_decks(decks, workers=2, cache=None, label="decks", keep_failed_ops=False
         gmin_factor, itl1_factor = deckmod.RETRIES[level - 1]
         changes = [f"{name} times {factor:g}" for name, factor in (("itl1", itl1_factor), ("gmin", gmin_factor))
                    if factor != 1]
-        say(f"{label}: solving {blocks} failed ops again alone in {len(retries)} decks, "
+        say(f"{label}: solving {counted(blocks, 'failed op')} again alone in {counted(len(retries), 'deck')}, "
             + (f"with the decks' {' and '.join(changes)}" if changes else "at the decks' own options"))
         ran = run_pass([deck for *_, deck in retries], workers, cache, f"{label} retry {level}")
         for (outcome, options, _), retry in zip(retries, ran):
@@ -190,7 +194,7 @@ def run_pass(decks, workers, cache, label):
                 elif failed:
                     cache.put(outcome.key, outcome.deck.text, values, failed)
                     say(f"  [{done}/{len(outcomes)}] {outcome.deck.name}: {len(values)} values in {seconds:.1f} s, "
-                        f"the op of {len(failed)} blocks failed: {', '.join(sorted(failed)[:4])}"
+                        f"the op of {counted(len(failed), 'block')} failed: {', '.join(sorted(failed)[:4])}"
                         + (" and more" if len(failed) > 4 else ""))
                 else:
                     say(f"  [{done}/{len(outcomes)}] {outcome.deck.name}: FAILED after {seconds:.1f} s: {error}")
