@@ -1,4 +1,4 @@
-/* pileguard_tt_025C_1v28: written by pileguard lib from its own ngspice runs (configs/default.toml, configuration sha256 8efe63c954902d1466247cdfc8752c22cdc8a87e34af7fddef7eb759aca3a121).
+/* pileguard_tt_025C_1v28: written by pileguard lib from its own ngspice runs (configs/default.toml, configuration sha256 0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1).
    Do not edit; run make lib. */
 library ("pileguard_tt_025C_1v28") {
   technology ("cmos");
@@ -33,7 +33,7 @@ library ("pileguard_tt_025C_1v28") {
   default_cell_leakage_power : 0;
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
-    cell_leakage_power : 6.741e-05;
+    cell_leakage_power : 5.54667e-05;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -54,17 +54,17 @@ library ("pileguard_tt_025C_1v28") {
     }
     leakage_power () {
       when : "!A";
-      value : 0.000100301;
+      value : 8.83371e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A";
-      value : 3.45191e-05;
+      value : 2.25964e-05;
       related_pg_pin : "VPWR";
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00185825;
+      capacitance : 0.00185623;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -77,7 +77,7 @@ library ("pileguard_tt_025C_1v28") {
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536;
-    cell_leakage_power : 7.8017e-05;
+    cell_leakage_power : 5.30645e-05;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -98,33 +98,33 @@ library ("pileguard_tt_025C_1v28") {
     }
     leakage_power () {
       when : "!A&!B";
-      value : 3.79186e-05;
+      value : 1.16918e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B";
-      value : 0.000100309;
+      value : 8.8366e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B";
-      value : 0.000104776;
+      value : 6.84641e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B";
-      value : 6.90648e-05;
+      value : 4.37361e-05;
       related_pg_pin : "VPWR";
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00185644;
+      capacitance : 0.00185756;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.00180688;
+      capacitance : 0.00180491;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -137,7 +137,7 @@ library ("pileguard_tt_025C_1v28") {
   }
   cell ("sky130_fd_sc_hd__nand4_1") {
     area : 6.256;
-    cell_leakage_power : 7.48697e-05;
+    cell_leakage_power : 3.04111e-05;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -158,105 +158,105 @@ library ("pileguard_tt_025C_1v28") {
     }
     leakage_power () {
       when : "!A&!B&!C&!D";
-      value : 3.62299e-05;
+      value : 5.39013e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&!B&!C&D";
-      value : 3.64464e-05;
+      value : 7.01883e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&!B&C&!D";
-      value : 3.69682e-05;
+      value : 7.16205e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&!B&C&D";
-      value : 3.79274e-05;
+      value : 1.19438e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B&!C&!D";
-      value : 4.67626e-05;
+      value : 7.46181e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B&!C&D";
-      value : 4.78195e-05;
+      value : 1.22924e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B&C&!D";
-      value : 5.49039e-05;
+      value : 1.27243e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B&C&D";
-      value : 0.000100433;
+      value : 8.85314e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B&!C&!D";
-      value : 6.01685e-05;
+      value : 7.48512e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B&!C&D";
-      value : 6.14808e-05;
+      value : 1.20903e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B&C&!D";
-      value : 6.94256e-05;
+      value : 1.25011e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B&C&D";
-      value : 0.000104851;
+      value : 6.8745e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B&!C&!D";
-      value : 8.67084e-05;
+      value : 1.25788e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B&!C&D";
-      value : 0.000127749;
+      value : 6.68288e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B&C&!D";
-      value : 0.000151947;
+      value : 6.62448e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B&C&D";
-      value : 0.000138094;
+      value : 8.75788e-05;
       related_pg_pin : "VPWR";
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00185648;
+      capacitance : 0.00185693;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.00180409;
+      capacitance : 0.00180426;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : "input";
-      capacitance : 0.00179921;
+      capacitance : 0.00179829;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("D") {
       direction : "input";
-      capacitance : 0.00179483;
+      capacitance : 0.00179532;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -269,7 +269,7 @@ library ("pileguard_tt_025C_1v28") {
   }
   cell ("sky130_fd_sc_hd__nor3_1") {
     area : 5.0048;
-    cell_leakage_power : 7.33748e-05;
+    cell_leakage_power : 4.46959e-05;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -290,59 +290,59 @@ library ("pileguard_tt_025C_1v28") {
     }
     leakage_power () {
       when : "!A&!B&!C";
-      value : 0.000300888;
+      value : 0.000263939;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 3.46168e-05;
+      value : 2.26708e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 4.13136e-05;
+      value : 4.57301e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 3.40128e-05;
+      value : 1.97509e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 6.67211e-05;
+      value : 4.64073e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 3.42937e-05;
+      value : 1.98641e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 4.10394e-05;
+      value : 2.53797e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B&C";
-      value : 3.41127e-05;
+      value : 1.9591e-05;
       related_pg_pin : "VPWR";
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00181046;
+      capacitance : 0.00181089;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.00181522;
+      capacitance : 0.0018159;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : "input";
-      capacitance : 0.00185668;
+      capacitance : 0.00185552;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -355,7 +355,7 @@ library ("pileguard_tt_025C_1v28") {
   }
   cell ("sky130_fd_sc_hd__a21oi_1") {
     area : 5.0048;
-    cell_leakage_power : 9.2326e-05;
+    cell_leakage_power : 6.59145e-05;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -376,59 +376,59 @@ library ("pileguard_tt_025C_1v28") {
     }
     leakage_power () {
       when : "!A1&!A2&!B1";
-      value : 0.000138209;
+      value : 9.90674e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&B1";
-      value : 3.45057e-05;
+      value : 2.26863e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&!B1";
-      value : 0.000200696;
+      value : 0.000175709;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&B1";
-      value : 3.46079e-05;
+      value : 2.26885e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&!B1";
-      value : 0.000205124;
+      value : 0.000155844;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&B1";
-      value : 3.45435e-05;
+      value : 2.26885e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&!B1";
-      value : 5.67324e-05;
+      value : 8.28004e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&B1";
-      value : 3.41893e-05;
+      value : 2.03515e-05;
       related_pg_pin : "VPWR";
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.00181653;
+      capacitance : 0.00181388;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.00176264;
+      capacitance : 0.00176115;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B1") {
       direction : "input";
-      capacitance : 0.00185725;
+      capacitance : 0.00185621;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -441,7 +441,7 @@ library ("pileguard_tt_025C_1v28") {
   }
   cell ("sky130_fd_sc_hd__o211ai_1") {
     area : 7.5072;
-    cell_leakage_power : 8.80733e-05;
+    cell_leakage_power : 5.44707e-05;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -462,105 +462,105 @@ library ("pileguard_tt_025C_1v28") {
     }
     leakage_power () {
       when : "!A1&!A2&!B1&!C1";
-      value : 3.69949e-05;
+      value : 9.08273e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&!B1&C1";
-      value : 6.92268e-05;
+      value : 2.01095e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&B1&!C1";
-      value : 5.47995e-05;
+      value : 2.10809e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&B1&C1";
-      value : 0.000201675;
+      value : 0.000129834;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&!B1&!C1";
-      value : 3.8024e-05;
+      value : 1.23346e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&!B1&C1";
-      value : 0.000104887;
+      value : 6.90625e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&B1&!C1";
-      value : 0.000100374;
+      value : 8.90954e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&B1&C1";
-      value : 0.000103583;
+      value : 6.70486e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&!B1&!C1";
-      value : 3.80063e-05;
+      value : 1.23235e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&!B1&C1";
-      value : 0.000104856;
+      value : 6.9057e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&B1&!C1";
-      value : 0.000100395;
+      value : 8.90932e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&B1&C1";
-      value : 0.000110337;
+      value : 4.88221e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&!B1&!C1";
-      value : 3.78797e-05;
+      value : 1.23268e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&!B1&C1";
-      value : 0.000104762;
+      value : 6.90881e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&B1&!C1";
-      value : 0.000100346;
+      value : 8.90876e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&B1&C1";
-      value : 0.000103025;
+      value : 6.40843e-05;
       related_pg_pin : "VPWR";
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.00175609;
+      capacitance : 0.00175493;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.00179699;
+      capacitance : 0.00179647;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B1") {
       direction : "input";
-      capacitance : 0.00180429;
+      capacitance : 0.0018043;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C1") {
       direction : "input";
-      capacitance : 0.00185705;
+      capacitance : 0.00185689;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }

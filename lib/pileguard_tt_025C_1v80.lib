@@ -1,4 +1,4 @@
-/* pileguard_tt_025C_1v80: written by pileguard lib from its own ngspice runs (configs/default.toml, configuration sha256 8efe63c954902d1466247cdfc8752c22cdc8a87e34af7fddef7eb759aca3a121).
+/* pileguard_tt_025C_1v80: written by pileguard lib from its own ngspice runs (configs/default.toml, configuration sha256 0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1).
    Do not edit; run make lib. */
 library ("pileguard_tt_025C_1v80") {
   technology ("cmos");
@@ -33,7 +33,7 @@ library ("pileguard_tt_025C_1v80") {
   default_cell_leakage_power : 0;
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
-    cell_leakage_power : 0.00147311;
+    cell_leakage_power : 0.00145636;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -54,17 +54,17 @@ library ("pileguard_tt_025C_1v80") {
     }
     leakage_power () {
       when : "!A";
-      value : 0.000221687;
+      value : 0.000204958;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A";
-      value : 0.00272454;
+      value : 0.00270777;
       related_pg_pin : "VPWR";
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00205339;
+      capacitance : 0.00205544;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -77,7 +77,7 @@ library ("pileguard_tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536;
-    cell_leakage_power : 0.0014844;
+    cell_leakage_power : 0.00144829;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -98,33 +98,33 @@ library ("pileguard_tt_025C_1v80") {
     }
     leakage_power () {
       when : "!A&!B";
-      value : 5.85875e-05;
+      value : 1.75937e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B";
-      value : 0.000221648;
+      value : 0.000204895;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B";
-      value : 0.000208249;
+      value : 0.00015711;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B";
-      value : 0.00544913;
+      value : 0.00541354;
       related_pg_pin : "VPWR";
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00205244;
+      capacitance : 0.00205481;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.00200889;
+      capacitance : 0.0020124;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -137,7 +137,7 @@ library ("pileguard_tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__nand4_1") {
     area : 6.256;
-    cell_leakage_power : 0.000795306;
+    cell_leakage_power : 0.00072847;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -158,105 +158,105 @@ library ("pileguard_tt_025C_1v80") {
     }
     leakage_power () {
       when : "!A&!B&!C&!D";
-      value : 5.57741e-05;
+      value : 7.79689e-06;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&!B&!C&D";
-      value : 5.56586e-05;
+      value : 1.02153e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&!B&C&!D";
-      value : 5.63362e-05;
+      value : 1.03761e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&!B&C&D";
-      value : 5.86437e-05;
+      value : 1.79544e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B&!C&!D";
-      value : 7.49557e-05;
+      value : 1.09022e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B&!C&D";
-      value : 7.75208e-05;
+      value : 1.85742e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B&C&!D";
-      value : 9.21216e-05;
+      value : 1.91893e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B&C&D";
-      value : 0.000221513;
+      value : 0.000205134;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B&!C&!D";
-      value : 8.9352e-05;
+      value : 1.08616e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B&!C&D";
-      value : 9.16548e-05;
+      value : 1.8262e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B&C&!D";
-      value : 0.000107862;
+      value : 1.88178e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B&C&D";
-      value : 0.000208282;
+      value : 0.000157449;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B&!C&!D";
-      value : 0.000127245;
+      value : 1.89224e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B&!C&D";
-      value : 0.000238347;
+      value : 0.000152781;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B&C&!D";
-      value : 0.000271617;
+      value : 0.000151138;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B&C&D";
-      value : 0.010898;
+      value : 0.0108272;
       related_pg_pin : "VPWR";
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00205564;
+      capacitance : 0.00205562;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.00201543;
+      capacitance : 0.00201465;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : "input";
-      capacitance : 0.00201009;
+      capacitance : 0.00201017;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("D") {
       direction : "input";
-      capacitance : 0.00200548;
+      capacitance : 0.00200788;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -269,7 +269,7 @@ library ("pileguard_tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__nor3_1") {
     area : 5.0048;
-    cell_leakage_power : 0.00151011;
+    cell_leakage_power : 0.00147138;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -290,59 +290,59 @@ library ("pileguard_tt_025C_1v80") {
     }
     leakage_power () {
       when : "!A&!B&!C";
-      value : 0.000665312;
+      value : 0.00061328;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 0.00272455;
+      value : 0.00270785;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 0.000171596;
+      value : 0.000125623;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 0.00272284;
+      value : 0.00270091;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 0.000179453;
+      value : 9.98654e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 0.00272366;
+      value : 0.00270113;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 0.000170603;
+      value : 0.000121913;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A&B&C";
-      value : 0.00272288;
+      value : 0.00270049;
       related_pg_pin : "VPWR";
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00202338;
+      capacitance : 0.00202216;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : "input";
-      capacitance : 0.00202542;
+      capacitance : 0.00202818;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : "input";
-      capacitance : 0.00205611;
+      capacitance : 0.0020536;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -355,7 +355,7 @@ library ("pileguard_tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__a21oi_1") {
     area : 5.0048;
-    cell_leakage_power : 0.00154111;
+    cell_leakage_power : 0.00150419;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -376,59 +376,59 @@ library ("pileguard_tt_025C_1v80") {
     }
     leakage_power () {
       when : "!A1&!A2&!B1";
-      value : 0.000280466;
+      value : 0.000221204;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&B1";
-      value : 0.00272466;
+      value : 0.0027077;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&!B1";
-      value : 0.000443481;
+      value : 0.000408506;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&B1";
-      value : 0.00272455;
+      value : 0.00270776;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&!B1";
-      value : 0.000430022;
+      value : 0.000360765;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&B1";
-      value : 0.00272466;
+      value : 0.00270774;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&!B1";
-      value : 0.000277548;
+      value : 0.000217933;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&B1";
-      value : 0.00272352;
+      value : 0.0027019;
       related_pg_pin : "VPWR";
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.00202681;
+      capacitance : 0.00202114;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.00198185;
+      capacitance : 0.00198213;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B1") {
       direction : "input";
-      capacitance : 0.0020573;
+      capacitance : 0.00205144;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -441,7 +441,7 @@ library ("pileguard_tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__o211ai_1") {
     area : 7.5072;
-    cell_leakage_power : 0.00150539;
+    cell_leakage_power : 0.00145627;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -462,105 +462,105 @@ library ("pileguard_tt_025C_1v80") {
     }
     leakage_power () {
       when : "!A1&!A2&!B1&!C1";
-      value : 5.65704e-05;
+      value : 1.32831e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&!B1&C1";
-      value : 0.00010785;
+      value : 3.16996e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&B1&!C1";
-      value : 9.17407e-05;
+      value : 3.28893e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&!A2&B1&C1";
-      value : 0.000400022;
+      value : 0.000298669;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&!B1&!C1";
-      value : 5.84813e-05;
+      value : 1.84758e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&!B1&C1";
-      value : 0.000207888;
+      value : 0.000157953;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&B1&!C1";
-      value : 0.000221526;
+      value : 0.000205912;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "!A1&A2&B1&C1";
-      value : 0.0081734;
+      value : 0.00812197;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&!B1&!C1";
-      value : 5.86312e-05;
+      value : 1.85336e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&!B1&C1";
-      value : 0.00020829;
+      value : 0.00015798;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&B1&!C1";
-      value : 0.000221501;
+      value : 0.000205956;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&!A2&B1&C1";
-      value : 0.00562041;
+      value : 0.0055397;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&!B1&!C1";
-      value : 5.86531e-05;
+      value : 1.85133e-05;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&!B1&C1";
-      value : 0.000208096;
+      value : 0.00015795;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&B1&!C1";
-      value : 0.000221503;
+      value : 0.000206001;
       related_pg_pin : "VPWR";
     }
     leakage_power () {
       when : "A1&A2&B1&C1";
-      value : 0.00817168;
+      value : 0.00811486;
       related_pg_pin : "VPWR";
     }
     pin ("A1") {
       direction : "input";
-      capacitance : 0.00197806;
+      capacitance : 0.00197665;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A2") {
       direction : "input";
-      capacitance : 0.0020132;
+      capacitance : 0.00200678;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B1") {
       direction : "input";
-      capacitance : 0.00200909;
+      capacitance : 0.00201447;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C1") {
       direction : "input";
-      capacitance : 0.00205567;
+      capacitance : 0.00205568;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
