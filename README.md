@@ -157,7 +157,7 @@ Each stack flavour is drawn at its W and L, as is every flavour and size of the 
 
 ## Stack matrix
 
-`pileguard stacks` builds off stacks of each flavour in `devices` at each depth of `stacks.depths`, and simulates every gate vector at each section, supply and stack temperature. The 1.8 V devices take the sizes of the hd _1 cells (nfet W = 0.65 um, pfet W = 1.0 um, L = 0.15 um), and the 5 V devices W = 1.0 um and L = 0.5 um. An nfet stack has its top drain at the supply and its bottom source and bulk at 0 V. A pfet stack has its top source and n-well at the supply and its bottom drain at 0 V. Every outer terminal has its own zero-volt source. One deck per section carries the whole default matrix, 588 devices. `configs/stack_temperatures.toml` runs the matrix at -40, 25, 100 and 125 C. In a run of `pileguard stacks --config configs/stack_temperatures.toml` every deck converged at tt, ff and ss: the three matrix decks of eight operating points took 364 to 369 s each on two workers of a shared machine, 793 s in all. That run misses the convergence sample at six points, all pfet_g5v0d10v5 stacks of 10 to 13 fA, five of them at -40 C and one the tt, 1.80 V, 25 C point of the default run, by 0.51 to 0.76%.
+`pileguard stacks` builds off stacks of each flavour in `devices` at each depth of `stacks.depths`, and simulates every gate vector at each section, supply and stack temperature. The 1.8 V devices take the sizes of the hd _1 cells (nfet W = 0.65 um, pfet W = 1.0 um, L = 0.15 um), and the 5 V devices W = 1.0 um and L = 0.5 um. An nfet stack has its top drain at the supply and its bottom source and bulk at 0 V. A pfet stack has its top source and n-well at the supply and its bottom drain at 0 V. Every outer terminal has its own zero-volt source. Each device carries the diffusion area and perimeter of `cells/sky130_fd_pr_diffusion.csv`, the contacted side of magic's generated device at the stack's two ends and the side that the hd cells share at its internal nodes (see Diffusion geometry). One deck per section carries the whole default matrix, 588 devices. `configs/stack_temperatures.toml` runs the matrix at -40, 25, 100 and 125 C. In a run of `pileguard stacks --config configs/stack_temperatures.toml` every deck converged at tt, ff and ss: the three matrix decks of eight operating points took 364 to 369 s each on two workers of a shared machine, 793 s in all. That run misses the convergence sample at six points, all pfet_g5v0d10v5 stacks of 10 to 13 fA, five of them at -40 C and one the tt, 1.80 V, 25 C point of the default run, by 0.51 to 0.76%.
 
 `build/stacks/stacks.csv` is a long table like `states.csv`. A vector gives the gate levels from the supply side, so an nfet stack is all off at `0000` and a pfet stack at `1111`.
 
@@ -174,13 +174,13 @@ Each stack flavour is drawn at its W and L, as is every flavour and size of the 
 | `s_n` | the all-off current over the single device's, the paper's S_xn (section 3.1) |
 | `s_n_channel` | the same for the channel current, left without a value where a channel current is below resolution |
 
-The nfet bulk is not part of the leakage: it sits at 0 V, delivers no power, and returns most of the drain current of a deep stack. The pfet n-well is part of it. `build/stacks/paths.csv` and `report.txt` give, for each all-off stack, the supply current, the channel current, the body current in all and per device, S_n of the supply and of the channel current, and the voltage across the device at the channel end. In the default run at tt, 1.80 V and 25 C the all-off nfet_01v8 four-stack draws 30.94 fA, of which 30.49 fA returns through the bulk and 0.44 fA passes the channel, so its supply S_n stays near 0.25 at every depth while its channel S_2 to S_4 are 0.065, 0.016 and 0.004. These junction currents come from BSIM4's fixed saturation current of 1e-14 A for a junction drawn without area or perimeter, as every device of the kit's hd netlists and of these decks is; `doc/stacks.rst` gives the measured split.
+The nfet bulk is not part of the leakage: it sits at 0 V, delivers no power, and returns part of the drain current of a deep stack. The pfet n-well is part of it. `build/stacks/paths.csv` and `report.txt` give, for each all-off stack, the supply current, the channel current, the body current in all and per device, S_n of the supply and of the channel current, and the voltage across the device at the channel end. In a run of `pileguard stacks` on the default configuration at commit 5570646 (SHA-256 `0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1`), the all-off nfet_01v8 four-stack at tt, 1.80 V and 25 C draws 4.136 fA, of which 2.665 fA passes the channel and 1.471 fA returns through the bulk. Its supply S_2 to S_4 are 0.086, 0.048 and 0.036, and its channel S_2 to S_4 0.077, 0.037 and 0.024. The supply factors lie above the channel factors by the bulk current, which grows with depth while the channel current falls. `tests/test_stacks.py::test_bulk_split_of_nfet_4_stack_against_a_second_deck` splits that bulk current by junction, and the user guide page `doc/stacks.rst` gives the split.
 
 A channel or per-device body current is below resolution when its size is under the larger of 100 aA and 1e-5 of the stack's supply current, or when the voltage that sets it is under 10 uV (the least drain-source step along the stack for the channel, the larger junction bias for a device). Such a value is written raw with `below` in the `resolution` column, and no ratio, sum or diff move is formed from it. A stack whose device at the channel end has under 160 uV across it is reported as starved, because its channel current then follows that voltage, not stacking.
 
 The all-off vector of each stack deeper than one is judged for node order, as in figure 1 of the paper. Its node voltages must fall from the supply through node 1 to node n-1 and the rail. The order is judged where every step is at least 10 uV and the channel current is above 100 aA, the locked `[node_order]` limits of `configs/tolerances.toml`. Below either limit the solver decides the order, so the stack is reported as not judged, with its steps and current. `build/stacks/node_order.csv` holds each verdict with its steps.
 
-The study also runs the all-off vector of every stack once more, in one small deck per section at `gmin=1e-21 itl1=10000 reltol=1e-5`, each stack powered for its own op alone, and holds each all-off leakage of the matrix to it within the locked `[convergence]` bound, 0.5% above 100 aA. The comparisons are in `build/stacks/convergence.csv`. A failed node order or a comparison outside the bound is a miss. The study writes each miss into `build/stacks/misses.txt` as a row for `signoff/pending`, such as `miss:stack-convergence:pfet_g5v0d10v5/4:tt_025C_1v28` with its measured currents, and exits 1. One such row stands on `signoff/pending` today, the pfet_g5v0d10v5 four-stack at tt and 1.80 V, whose 12.650 fA lies 0.67% from the sample's 12.565 fA. `.ci/run` passes only when the misses of the default matrix are exactly the `miss:stack-` rows of `signoff/pending`.
+The study also runs the all-off vector of every stack once more, in one small deck per section at `gmin=1e-21 itl1=10000 reltol=1e-5`, each stack powered for its own op alone, and holds each all-off leakage of the matrix to it within the locked `[convergence]` bound, 0.5% above 100 aA. The comparisons are in `build/stacks/convergence.csv`. A failed node order or a comparison outside the bound is a miss. The study writes each miss into `build/stacks/misses.txt` as a row for `signoff/pending`, such as `miss:stack-convergence:pfet_g5v0d10v5/4:tt_025C_1v28` with its measured currents, and exits 1. In the run of commit 5570646, 13 of the 144 points miss, all pfet_g5v0d10v5 stacks of 0.12 to 3.1 fA at tt, ff and ss, by 6.9 to 42.5 aA (0.55 to 17.9%), and these rows stand on `signoff/pending`. `.ci/run` passes only when the misses of the default matrix are exactly the `miss:stack-` rows of `signoff/pending`.
 
 `build/stacks/report.txt` gives, for each section, supply and temperature, the S_n of the supply and of the channel current and the Xs of every flavour and depth beside the paper's S_x2 < 1/8, S_x3 < 1/20 and S_x4 < 1/45, which are reported and are not pass marks. It also gives the current paths of every all-off stack, the starved stacks and the node order verdicts. Each section has three figures, `nodes_SECTION.png` (node voltages of the deepest all-off stacks), `xs_SECTION.png` (Xs per vector, grouped by the number of on devices) and `sn_SECTION.png` (S_n of the supply and of the channel current against depth). The user guide page `doc/stacks.rst` shows them.
 
