@@ -28,11 +28,11 @@ Covered by: ``tests/test_ngspice_log.py`` feeds the recorded fallback log ``test
 2. Bulk source of the nfet stack
 --------------------------------
 
-Failing case: an all-off nfet_01v8 four-stack at tt and 25 C. The top drain delivers 30.94 fA and the bulk returns 30.49 fA, so a sum over every source reads 0.45 fA and Xs reads 1009 in place of about 16.
+Failing case: an all-off nfet_01v8 four-stack at tt and 25 C. Before the diffusion geometry change the top drain delivered 30.94 fA and the bulk returned 30.49 fA, so a sum over every source read 0.45 fA and Xs read 1009 in place of about 16. In the stack matrix run of commit 5570646 (configuration ``default``, SHA-256 ``0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1``) the top drain delivers 4.136 fA at 1.80 V and the bulk returns 1.471 fA, so such a sum would read 2.665 fA and Xs 170.9 in place of 110.1.
 
 Fix: leakage is the sum of the currents delivered by the sources at the supply. In a cell these are VPWR and VPB; VGND and VNB are recorded apart as ``i_vgnd_a`` and ``i_vnb_a``. A reference nfet counts its drain alone and records its bulk as ``i_bulk_a``.
 
-Covered by: ``tests/test_states.py::test_leakage_sums_supply_terminals`` holds ``i_leak_a`` to VPWR plus VPB. ``test_reference_nfet_counts_its_drain_alone`` holds the reference nfet to its drain current and checks that its bulk current (10.1 fA of 123.2 fA at tt, 25 C and 1.8 V in the test's run) is large enough to be seen, and ``test_reference_pfet_counts_its_well`` holds the reference pfet to its source plus well current. ``tests/test_stacks.py::test_nand2_00_matches_nfet_2_stack`` holds nand2_1 at 00 and the all-off nfet_01v8 two-stack to 1% at tt, 25 C and 1.8 V (32.54 and 32.61 fA in the test's run). ``test_nfet_leakage_is_the_drain_alone`` holds the all-off nfet_01v8 four-stack to its drain current and checks that its bulk returns more than half of it, and ``test_single_device_matches_cell_reference`` holds the single nfet_01v8 and pfet_01v8_hvt of the stack matrix to the cells study's reference devices, terminal by terminal, within 0.1%.
+Covered by: ``tests/test_states.py::test_leakage_sums_supply_terminals`` holds ``i_leak_a`` to VPWR plus VPB. ``test_reference_nfet_counts_its_drain_alone`` holds the reference nfet to its drain current and checks that its bulk current (0.7597 fA of 113.9 fA at tt, 25 C and 1.8 V in a run of the test at commit 3d238f9) is large enough to be seen, and ``test_reference_pfet_counts_its_well`` holds the reference pfet to its source plus well current. ``tests/test_stacks.py::test_nand2_00_matches_nfet_2_stack`` holds nand2_1 at 00 and the all-off nfet_01v8 two-stack to 1% at tt, 25 C and 1.8 V (9.7639 and 9.8168 fA in a run of the test at commit 3d238f9). ``test_nfet_leakage_is_the_drain_alone`` holds the all-off nfet_01v8 four-stack to its drain current and checks that its bulk returns more than a tenth of it, and ``test_single_device_matches_cell_reference`` holds the single nfet_01v8 and pfet_01v8_hvt of the stack matrix to the cells study's reference devices, terminal by terminal, within 0.1%.
 
 3. Name collision in the twin deck
 ----------------------------------
@@ -223,7 +223,7 @@ J4    junction current includes gmin times the node   medium    the fit key reco
       gmin of 1e-12 S is meaningless                            rule feeds a fit                            effective leakage width study
 ====  ==============================================  ========  ==========================================  ==============================================
 
-Found while repairing J1, and open: the junction currents that set the floor of a deep nfet stack are BSIM4's fixed saturation current of 1e-14 A for a junction without area or perimeter. The kit's device subcircuits default ``ad``, ``as``, ``pd`` and ``ps`` to 0, and neither the kit's hd cell SPICE nor the decks of this bench give them. Such a junction draws about 10 fA once it is reverse-biased by more than a few kT/q, whatever the device's size, and the current does not change with temperature. ``tests/test_reference_well.py`` measures the drain junction of an off pfet_01v8_hvt at 10.0 fA at 25 and 100 C, against 0.66 fA and 1687 fA for the same drain given an area and a perimeter. Every junction figure of the bench follows the kit's netlists as they are drawn, and ``doc/stacks.rst`` says so.
+Found while repairing J1: the junction currents that set the floor of a deep nfet stack were BSIM4's fixed saturation current of 1e-14 A for a junction without area or perimeter, because the kit's device subcircuits default ``ad``, ``as``, ``pd`` and ``ps`` to 0 and neither the kit's hd cell SPICE nor the decks gave them. Such a junction draws about 10 fA once it is reverse-biased by more than a few kT/q, whatever the device's size and temperature. ``tests/test_reference_well.py`` measures the drain junction of an off pfet_01v8_hvt at 10.0 fA at 25 and 100 C, against 0.66 fA and 1687 fA for the same drain given an area and a perimeter. The diffusion geometry change below closed it: every device now carries the area and perimeter of a kit layout.
 
 Review of the diffusion geometry change
 ---------------------------------------
