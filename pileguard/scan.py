@@ -8,6 +8,8 @@ INCLUDE = re.compile(r"""(?i)^\s*\.inc(?:lude)?\s+(?:"([^"]+)"|'([^']+)'|(\S+))"
 PAIR = re.compile(r"""([^\s=]+)\s*=\s*(\{[^}]*\}|'[^']*'|"[^"]*"|\S+)""")
 WORD = re.compile(r"""\{[^}]*\}|'[^']*'|"[^"]*"|[^\s=]+""")
 INLINE_COMMENT = re.compile(r"\s\$.*|;.*|\s//.*")
+# A transistor of the kit, but not a diode whose name ends in defet (the extended-drain fet's parasitics)
+FET_MODEL = re.compile(r"(?i)sky130_fd_pr__(?:esd_)?[np]fet_")
 
 
 def statements(text):
@@ -67,8 +69,7 @@ def device_gaps(statement):
     model, names = fields(statement)
     if model is None:
         return None
-    model = model.lower()
-    if not (model.startswith("sky130_fd_pr__") and "fet" in model):
+    if not FET_MODEL.match(model):
         return None
     return [name for name in GEOMETRY if name not in names]
 

@@ -1,4 +1,5 @@
 # Deck geometry scan
+import os
 from pathlib import Path
 
 import pytest
@@ -101,3 +102,24 @@ def test_pool_refuses_before_cache_or_run(tmp_path, monkeypatch):
         "1 of 3 decks failed the geometry scan, so none ran:",
         "  no_ps line 3: device xm1 has no ps "
         "(xm1 d 0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.195 as=0.169 pd=1.9)"]
+
+
+def test_parasitic_diode_of_a_fet_needs_nothing():
+    # The kit's extended-drain fets place junction diodes whose model names end in defet
+    text = ("* diode\nxdNDrain1 b d sky130_fd_pr__model__parasitic__diode_pw2dn_defet area = {ad} perim = {pd} m = 0.5\n"
+            "xdNSrc b s sky130_fd_pr__diode_pw2nd_05v5_defet area = {as} perim = {ps}\n")
+    ngspice.scan_deck(text, CASES, "diode")
+
+
+def test_esd_fet_scanned():
+    text = "* esd\nx1 d g s b sky130_fd_pr__esd_nfet_g5v0d10v5 w=20 l=0.6 ad=5 as=5 pd=21\n"
+    with pytest.raises(ngspice.RunError, match=r"^esd line 2: device x1 has no ps "):
+        ngspice.scan_deck(text, CASES, "esd")
+
+
+def test_kit_models_included_as_signoff_does_pass():
+    # signoff's header includes the combined models file by file, and every fet in them passes its geometry on
+    continuous = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "continuous"
+    names = ["parameters_fet_tt.spice", "models_global.spice", "models_fet.spice", "models_diodes.spice"]
+    text = "* header\n" + "".join(f".include {continuous / name}\n" for name in names) + ".end\n"
+    ngspice.scan_deck(text, CASES, "header")
