@@ -107,32 +107,45 @@ A study stopped by SIGINT or SIGTERM kills its workers together with their ngspi
 | `xs` | `i_ref_a / i_leak_a` of one state, the paper's equation 3 with measured reference currents, not formed below resolution |
 | `xs_min`, `xs_max`, `xs_avg` | Table 1 of the paper: least and greatest Xs with their vectors, and the reference over the mean current of equiprobable states |
 
-Each cell has one instance in a deck, fed by a supply source of its own that is switched on for its states alone, and its inputs are set by `alter` for each state. The other cells of the deck sit at 0 V meanwhile. Two cell instances powered at once kept the op of a cold stacked state from converging in every deck tried, while an unpowered cell does not disturb it. Each state's supply reading is held against its rail reading. Where they differ by more than the larger of 100 aA (the `[node_order]` current) and 1% of the larger reading, or where the supply reading lies under 100 aA, the state is below resolution: its rows carry `below`, its readings stand raw, and it gets no Xs. The well current of a pfet reaches VPB through the models' body resistors at the potential of the supply, where ngspice resolves currents in steps of 2^-57 A (6.9 aA), so a few femtoamperes can read differently at the two ends. Table 1 takes its least and greatest Xs from the states that remain and marks them not judged where none remain, the Xs of the mean current stands only where every state is resolved, and a figure leaves the states below resolution out and says how many.
+Each cell has one instance in a deck, fed by a supply source of its own that is switched on for its states alone, and its inputs are set by `alter` for each state. The other cells of the deck sit at 0 V meanwhile. Two cell instances powered at once kept the op of a cold stacked state from converging in every deck tried, while an unpowered cell does not disturb it (the design review, G1, gives the runs).
 
-`build/cells/report.txt` gives Table 1 of every cell at every section, supply and temperature, and the current of every state at the operating points of `lib_corners`. The study fails when a Table 1 value of any cell and point is missing or stands twice. It also draws figure 3 of the paper for each cell and section, `xs_CELL_SECTION.png`, with the Xs of every vector grouped by the number of inputs at 1 and one series per supply and temperature, and the report names each figure. In a run of `pileguard cells` on the default configuration at commit d48e16c, the study took 49.5 s on an empty cache, 9.1 s of it drawing the 18 figures, and 9.8 s on a rerun from the cache, 8.4 s of it drawing. The Cells page of the user guide gives Table 1 of the six cells at tt, 1.80 V and 25 C beside the paper's, and the figure of nand4_1.
+Each state's supply reading is held against its rail reading. Where they differ by more than the larger of 100 aA (the `[node_order]` current) and 1% of the larger reading, or where the supply reading lies under 100 aA, the state is below resolution: its rows carry `below`, its readings stand raw, and it gets no Xs. `tests/test_resolution.py` shows why the rail reading is needed. It reads nand4_1 at 0111 (tt, 1.80 V, -40 C) alone and in the deck of the six cells, and finds VGND and VNB equal in both while VPB reads 11 and 8 whole steps of 2^-57 A (6.9 aA). BSIM4's own well terms of the four pfets sum to about 1e-30 A, so that VPB reading is the solver's rounding and not a current of the cell (the Cells page of the user guide gives the readings). A reference device under 100 aA leaves its cells without Xs at that point. Table 1 takes its least and greatest Xs from the states that remain and marks them not judged where none remain, the Xs of the mean current stands only where every state is resolved, and a figure leaves the states below resolution out and says how many.
 
-A reference nfet has its drain at the supply and its source, gate and bulk at 0 V. A reference pfet has its source and n-well at the supply, its gate at the supply and its drain at 0 V, so its well current is part of its leakage, as it is in a cell. For the pfet_01v8_hvt of the hd _1 cells at tt and 1.80 V, the well current is 1509 fA at both 25 and 100 C. Of it, 1499 fA is gate-induced drain leakage (GIDL, BSIM4's `igidl`) and 10.0 fA is drain junction current (`ibd`), while the source draws 4.57 fA at 25 C and 5658 fA at 100 C. At a drain bias of 1.0 V the GIDL falls to 1.3 aA, and the well current of 10.0 fA at both temperatures is drain junction current. Neither part changes with temperature. The drain junction stays at 10.0 fA because the kit's subcircuit gives the drain no area or perimeter, and neither the kit's hd SPICE nor the decks of this bench give one. The same device with a drain and source area of 0.26 um² and perimeter of 2.52 um draws 0.66 fA from its drain junction at 25 C and 1687 fA at 100 C. These figures were printed by `.venv/bin/python -m pytest -s tests/test_reference_well.py`, whose deck `tests/cases/decks/reference_pfet_well.sp` steps the drain from 0 to 1.8 V in 0.1 V steps.
+`build/cells/report.txt` gives Table 1 of every cell at every section, supply and temperature, and the current of every state at the operating points of `lib_corners`. The study fails when a Table 1 value of any cell and point is missing or stands twice. It also draws figure 3 of the paper for each cell and section, `xs_CELL_SECTION.png`, with the Xs of every vector grouped by the number of inputs at 1 and one series per supply and temperature, and the report names each figure. In the run of `pileguard lib` at commit 5570646 on the default configuration (SHA-256 `0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1`, ngspice-45, two workers of a shared machine), the study took 64.4 s on an empty cache, 9.5 s of it drawing the 18 figures, and the whole command with the input capacitance took 87 s. The `pileguard convergence` that followed it ran the study from the cache in 11.0 s, 9.1 s of it drawing. In that run 210 of the 972 states were below resolution, 194 of them at -40 C and the other 16 at 1.28 V and 25 C. The Cells page of the user guide gives Table 1 of the six cells at tt, 1.80 V and 25 C beside the paper's, and the figure of nand4_1.
+
+A reference nfet has its drain at the supply and its source, gate and bulk at 0 V. A reference pfet has its source and n-well at the supply, its gate at the supply and its drain at 0 V, so its well current is part of its leakage, as it is in a cell. Each takes the `end` row of its flavour and size (section Diffusion geometry below) on both sides. In the run above, the pfet_01v8_hvt of the hd _1 cells at tt and 1.80 V draws 1499.1 fA from its n-well at -40 C, 1499.8 fA at 25 C and 3254 fA at 100 C, and 4.57 fA from its source at 25 C and 5658 fA at 100 C.
+
+`.venv/bin/python -m pytest -s tests/test_reference_well.py` splits the well current of the same pfet at tt and 1.80 V, at 25 and 100 C. Its deck `tests/cases/decks/reference_pfet_well.sp` steps the drain from 0 to 1.8 V in 0.1 V steps. With the drain at 0 V, gate-induced drain leakage (GIDL, BSIM4's `igidl`) is 1499 fA at both temperatures, and at a drain bias of 1.0 V it falls to 1.3 aA. A drain of 0.26 um² and 2.52 um, a little smaller than the `end` row's 0.29 um² and 2.58 um, draws 0.66 fA of drain junction current (`ibd`) at 25 C and 1687 fA at 100 C. A drain without area or perimeter, as the kit's hd SPICE leaves its devices, draws 10.0 fA at both temperatures.
 
 ## Leakage table
 
-`pileguard table` gives a leakage figure at any supply and temperature of the operating range. Its grid starts from every `nom_voltage` and `nom_temperature` of the shipped hd Liberty headers, read at run time (ten supplies from 1.28 to 1.95 V, and -40, 25 and 100 C), and the top of the temperature range, 125 C. Every state of every configured cell, and the reference devices, is simulated at every point of the grid in each section, in decks that the cells study also uses at its own points. ngspice solves each `op` afresh, so a state's value at a point is the same number in the table and in the cells study, and a Liberty value equals the table's value at its corner (`tests/test_table.py::test_cells_study_and_table_give_one_number`).
+`pileguard table` gives a leakage figure at any supply and temperature of the operating range. Its grid starts from every `nom_voltage` and `nom_temperature` of the shipped hd Liberty headers, read at run time (ten supplies from 1.28 to 1.95 V, and -40, 25 and 100 C), and the top of the temperature range, 125 C. Every state of every configured cell, and the reference devices, is simulated at every point of the grid in each section, in decks that the cells study also uses at its own points, and each state is judged against the solver's resolution as in the cells study. The table and the cells study are not bit-identical at a shared point. `tests/test_table.py::test_cells_study_and_table_agree_within_resolution` holds them within the larger of `reltol` times the current and 100 aA, and in the runs at commit 5570646 the 56 currents at the Liberty corner tt_025C_1v80 differed by at most 21.7 aA between the two.
 
-The table is interpolated linearly in the natural log of the current, in supply and in temperature, within the grid cell that holds the point. A point outside the grid is refused. The grid is refined in rounds. Each round simulates the midpoint of every interval of each axis at every line of the other axis, the last interval included, and compares each state there with the table of the grid so far. The error is divided by the locked `[playback_fine]` bound, 5% of the table's value or 10 fA, whichever is larger. A midpoint at which any state misses becomes a grid line, and the next round begins. The study fails, naming its worst midpoints, when a round at `table.max_rounds` still misses or a grid would pass `table.max_lines`.
+The table is interpolated linearly in the natural log of the current, in supply and in temperature, within the grid cell that holds the point. A point outside the grid is refused, and where a corner that carries weight at the point is below resolution the table forms no value. The grid is refined in rounds. Each round simulates the quarter points and the midpoint of every temperature interval at every grid supply, and the midpoint of every supply interval at every grid temperature, the last interval included, and compares each state there with the table of the grid so far. The error is divided by the locked `[playback_fine]` bound, 5% of the table's value or 10 fA, whichever is larger. A comparison is not judged where the state at the midpoint is below resolution or the table forms no value there. A midpoint at which any judged comparison misses becomes a grid line, and the next round begins. The study fails, naming its worst midpoints, when a round at `table.max_rounds` still misses, a grid would pass `table.max_lines`, or a round judges none of a section's comparisons.
 
 | file in `build/table/` | content |
 |---|---|
 | `table.csv` | the long table, like `states.csv`, at every point of each section's final grid, after a line with the configuration digest and one line naming each section's grid |
-| `midpoints.csv` | every midpoint comparison of every round, with both values, the error over its bound and the term that set the bound |
-| `report.txt` | each section's final grid and, per round and section, the comparisons, the misses and the worst midpoint |
+| `midpoints.csv` | every midpoint comparison of every round, with both values, the error over its bound and the term that set the bound, or the reason it was not judged |
+| `report.txt` | each section's final grid and, per round and section, the comparisons, those not judged, the misses and the worst midpoint, then the comparisons not judged by midpoint |
 | `leak_CELL_SECTION.png` | leakage against temperature at every grid supply for the cell's highest and lowest state, with the playback points marked |
 
-`pileguard leak nand4_1 0111 --section tt --supply 1.5 --temp 30` prints the state's current and power, the grid cell that they came from and the configuration digest of the table. The user guide page `doc/table.rst` gives the grids, the rounds and the figures of a named run.
+`pileguard leak nand4_1 0111 --section tt --supply 1.5 --temp 30` prints the state's current and power, the grid cell that they came from and the configuration digest of the table. Where the table forms no value at the point, it prints the raw supply reading of each corner of the grid cell and its resolution instead. In the run of `pileguard table` at commit 5570646 on the default configuration (SHA-256 `0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1`), three rounds refined the grids to 10 supplies by 22 temperatures at tt, 25 at ff and 19 at ss, in 56 decks and 1382.6 s on two workers of a shared machine. The Leakage table page of the user guide gives the grids, the rounds and the figures of that run.
 
 ## Convergence sample of the cells
 
-`pileguard convergence` runs the cells study, then every state of every cell at tt, and nand2_1 at 00 at ff and ss, once more as a deck of one instance at `gmin=1e-21 itl1=10000 reltol=1e-5`, at -40, 25 and 100 C and both supplies. A deck holds only the points at which the main run resolved the state, and the report names the others as not run. `reltol=1e-6` left the all-off pfet four-stacks of the stack matrix's sample at ss and 25 C without an op at every `gmin` down to 1e-24, and `1e-5` converged them. An op of the sample that converges at no `gmin` is a miss of its own. Each state's leakage must lie within the locked `[convergence]` bound of the main run's, 0.5% above 100 aA. `build/cells/convergence.txt` gives every comparison. A point outside the bound is a miss, written into `build/cells/convergence_misses.txt` as a row for `signoff/pending`, and the study exits 1. `tests/test_convergence.py` passes only when the misses are exactly the `miss:cell-convergence:` rows of `signoff/pending`.
+`pileguard convergence` runs the cells study, then every state of every cell at tt, and nand2_1 at 00 at ff and ss, once more at `gmin=1e-21 itl1=10000 reltol=1e-5`, at -40, 25 and 100 C and both supplies. Each cell of each section has a deck of its own with one instance. A deck holds only the points at which the main run resolved the state, and the report names the others as not run. A failed op is solved again alone, as in the main run, and an op that no retry solves, down to `gmin=1e-23 itl1=100000`, is a miss of its own. Each state's leakage must lie within the locked `[convergence]` bound of the sample's, 0.5% wherever the sample reads more than 100 aA. `build/cells/convergence.txt` gives every comparison. A point outside the bound is a miss, written into `build/cells/convergence_misses.txt` as a row for `signoff/pending`, and the study exits 1. `tests/test_convergence.py` passes only when the misses are exactly the `miss:cell-convergence:` rows of `signoff/pending`.
 
-With the six cells, nine points miss, all nand4_1 and o211ai_1 states of 10 to 43 fA at tt and 1.80 V, by 0.53 to 2.12% (0.05 to 0.22 fA). The largest is nand4_1 at 0111 and -40 C, 10.388 fA in the cells deck against 10.172 fA alone. These differences are of the order of the solver's resolution of the VPB current. `tests/test_resolution.py` runs two copies of nand4_1 at 0111 in one deck at tt, 1.80 V and -40 C with the default options. Their VPWR, VGND and VNB currents agree within 0.02%, while their VPB currents read -124.9 aA and -20.8 aA, whole multiples of 2^-57 A (6.9 aA), so the two leakages are 10.160 and 10.266 fA, 1.04% apart. BSIM4's own well terms of the four pfets of each copy (`ibd`, `ibs`, `igidl`, `igisl`, `igb`, `isub`) sum to -6.7e-23 A, so both VPB readings are the solver's rounding and not a current of the cell. In one-off runs of the six-cell tt deck at -40 and 25 C, whose scripts are not kept, no setting of `abstol` (1e-15), `vntol` (1e-9), `pivtol` (1e-21), `pivrel` (1e-6) or `reltol` (1e-2), nor `nobypass`, moved that state's value in its fourth digit.
+The figures below come from the run of `pileguard convergence` at commit 5570646 on the default configuration (SHA-256 `0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1`, ngspice-45), which took 199 s on two workers of a shared machine with the cells study served from the cache. Of the 336 sample points, 71 were not run because the main run left them below resolution, 65 of them at -40 C and 6 at tt, 1.28 V and 25 C. Of the 265 points judged, 24 miss.
+
+| kind of miss | points | where | figures |
+|---|---|---|---|
+| outside the bound | 21 | 18 at tt (at -40 C, or at 1.28 V and 25 C), and nand2_1 at 00 at ff (1.28 V, -40 C) and at ss (25 C, both supplies) | states of 0.14 to 9.63 fA, 0.50 to 14.5% apart, 1.7 to 77.2 aA |
+| no op in any retry | 3 | nor3_1 at 110 at 1.28 V, and at 111 at both supplies, all at tt and -40 C | 0.1353, 1499.2 and 14.23 fA in the cells deck |
+
+The largest share is nand4_1 at 1011 (tt, 1.80 V, -40 C), 0.2654 fA in the cells deck against 0.3105 fA alone, and the largest difference is nand2_1 at 00 (ss, 1.28 V, 25 C), 3.548 against 3.471 fA. Wherever the sample solved the op, every state above 10 fA lies within the bound. The main run solved nor3_1 at 111 and -40 C only alone and with ten times its `itl1`.
+
+nand4_1 at 0111 (tt, 1.80 V, -40 C) is one of the misses, 0.3461 fA in the cells deck against 0.3886 fA alone. `tests/test_resolution.py` runs that state at the default options. In the deck of the six cells it reads 346.08 aA, as the main run does, and in a deck of its own 367.76 aA, 21.7 aA more, 20.8 aA of it in VPB. A deck of its own therefore moves the state by 6.3% at the same options.
 
 ## Diffusion geometry
 
@@ -196,20 +209,20 @@ The study also runs the all-off vector of every stack once more, in one small de
 
 ## Twin check
 
-signoff simulates the generated netlists, so it cannot see a wrong width or length in them. `pileguard bench twin` is a signoff command bench that catches such a fault. It reads the corner from `$SIGNOFF_CORNER`, `$SIGNOFF_VDD` and `$SIGNOFF_TEMP`, includes `$SIGNOFF_HEADER` (models, options, temperature) and `$SIGNOFF_NETLIST` (the generated cells), and writes one deck in which every state of every cell is simulated twice: once in the generated cell and once in magic's netlist of the kit's layout of the same cell. The bench extracts the layouts of the netlist's cells in one magic run in its own folder (`twin/layouts/`), and refuses a netlist that does not hold the kit's devices by kind, W, L and connectivity. The generated cell takes its geometry from the committed table and the kit's side takes it from the layout afresh, so a wrong area or a swapped drain and source fails the bound (swapping the `ad` and `as`, and `pd` and `ps`, of nand4_1's A pfet moves state 1111 by 35% at ss, 1.60 V and 100 C). Both carry the kit's name, and ngspice keeps the first of two subcircuits of one name, so the kit's subcircuits are renamed with a `kit_` prefix as the deck is written. A redefinition in the log fails the run. Every string that reaches the deck is checked first: each path must be a file without a space or quote, the supply and temperature must be numbers within the kit's range, and every subcircuit of the netlist must be a described cell with the kit's ports.
+signoff simulates the generated netlists, so it cannot see a wrong width or length in them. `pileguard bench twin` is a signoff command bench that catches such a fault. It reads the corner from `$SIGNOFF_CORNER`, `$SIGNOFF_VDD` and `$SIGNOFF_TEMP`, includes `$SIGNOFF_HEADER` (models, options, temperature) and `$SIGNOFF_NETLIST` (the generated cells), and writes one deck in which every state of every cell is simulated twice: once in the generated cell and once in magic's netlist of the kit's layout of the same cell. The bench extracts the layouts of the netlist's cells in one magic run in its own folder (`twin/layouts/`), and refuses a netlist that does not hold the kit's devices by kind, W, L and connectivity. The generated cell takes its geometry from the committed table and the kit's side takes it from the layout afresh, so a wrong area or a swapped drain and source fails the bound. Swapping the `ad` and `as`, and `pd` and `ps`, of nand4_1's A pfet makes state 1111 read 5473 fA against the kit's 4065 fA at ss, 1.60 V and 100 C, 6.92 times the bound (`tests/test_twin.py::test_swapped_pfet_diffusion_fails_the_bound`, run at commit 20def02). Both carry the kit's name, and ngspice keeps the first of two subcircuits of one name, so the kit's subcircuits are renamed with a `kit_` prefix as the deck is written. A redefinition in the log fails the run. Every string that reaches the deck is checked first: each path must be a file without a space or quote, the supply and temperature must be numbers within the kit's range, and every subcircuit of the netlist must be a described cell with the kit's ports.
 
-Each state's leakage (VPWR plus VPB) of the generated cell is compared with the kit cell's, and its error is divided by the locked `[twin]` bound, 5% of the kit's current or 10 fA, whichever is larger. The bench prints the worst state of each cell and then `twin_worst`, the greatest of these ratios, which the spec row `acc_twin` holds to at most 1 at all four corners of the limits. `twin.csv` in signoff's folder `build/signoff/pileguard/spec/twin/CORNER/twin/` gives every state with both currents, its ratio and the term that set the bound. The bench exits 0 once it has printed the figure, 1 when the deck fails, and 2 when an input is refused. In the signoff run of `.ci/run` at commit e128c2c, `twin_worst` was 0.024 at tt_025C_1v80 (o211ai_1 at 1100, 32.58 against 32.34 fA), 0.010 at tt_025C_1v28 (nand4_1 at 1100), 0.0009 at ff_100C_1v95 (nand4_1 at 1000) and 0.014 at ss_100C_1v60 (nand4_1 at 0100).
+Each state's leakage (VPWR plus VPB) of the generated cell is compared with the kit cell's, and its error is divided by the locked `[twin]` bound, 5% of the kit's current or 10 fA, whichever is larger. The bench prints the worst state of each cell and then `twin_worst`, the greatest of these ratios, which the spec row `acc_twin` holds to at most 1 at all four corners of the limits. `twin.csv` in signoff's folder `build/signoff/pileguard/spec/twin/CORNER/twin/` gives every state with both currents, its ratio and the term that set the bound. The bench exits 0 once it has printed the figure, 1 when the deck fails, and 2 when an input is refused. In the signoff run at commit f4041cb, on the build of commit 5570646 (configuration default, SHA-256 `0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1`), `twin_worst` was 0.0139 at tt_025C_1v80 (o211ai_1 at 1101, 87.67 against 87.80 fA), 0.0064 at tt_025C_1v28 (o211ai_1 at 0011), 0.0009 at ff_100C_1v95 (o211ai_1 at 1000) and 0.0008 at ss_100C_1v60 (o211ai_1 at 0100).
 
-The planted fault `tests/faults/nand4_long_l.patch` doubles the length of the nand4_1 pull-down device on input A in the generated cell, and its `[[fault]]` expects `acc_twin` to fail. In the signoff fault run of `.ci/run` at commit e128c2c, state 0111 was the worst of nand4_1 at every corner:
+The planted fault `tests/faults/nand4_long_l.patch` doubles the length of the nand4_1 pull-down device on input A in the generated cell, and its `[[fault]]` expects `acc_twin` to fail. In the fault run of the same signoff, state 0111 was the worst of nand4_1 at every corner:
 
 | corner | generated (fA) | kit (fA) | error over bound |
 |---|---|---|---|
-| tt_025C_1v80 | 126.3 | 122.9 | 0.33 |
-| tt_025C_1v28 | 98.82 | 78.46 | 2.04 |
-| ff_100C_1v95 | 13185 | 38539 | 13.16 |
-| ss_100C_1v60 | 3726 | 2827 | 6.36 |
+| tt_025C_1v80 | 117.2 | 114.0 | 0.32 |
+| tt_025C_1v28 | 89.49 | 69.11 | 2.04 |
+| ff_100C_1v95 | 14584 | 39938 | 12.70 |
+| ss_100C_1v60 | 5125 | 4226 | 4.26 |
 
-The longer device leaks 66% less at ff_100C_1v95 and more at the other three corners, and the fault is caught at three of the four.
+The generated cell with the longer device leaks 63% less than the kit's at ff_100C_1v95 and more at the other three corners, and the fault is caught at three of the four.
 
 ## Playback
 
@@ -224,28 +237,28 @@ Each state's leakage (VPWR plus VPB) is compared with the table's value at the s
 | `playback_worst` | `[playback]`, 5% of the table's current or 1 pA, whichever is larger (the specification's bound) | `acc_playback` |
 | `playback_fine_worst` | `[playback_fine]`, 5% or 10 fA | `acc_playback_fine` |
 
-The 1 pA floor decides nearly every comparison, so a table of zeros would pass the specification's bound alone, and the finer bound is the one that judges the table. The bench prints a line as each deck finishes, with the cell's worst ratio under each bound and the term that set it. It then prints how many comparisons each term of each bound decided, the worst comparison of each bound, and last the two figures. `playback.csv` gives every comparison with the simulated and tabled currents and the ratio and deciding term under each bound.
+A comparison is not judged where the table forms no value at the point, or where the state's supply and rail readings put it below resolution, as in the cells study. The 1 pA floor decides most judged comparisons of the specification's bound (9732 of 10369 at tt in the run below), so the finer bound is the one that judges the table. The bench prints a line as each deck finishes, with the cell's comparisons not judged and its worst ratio under each bound and the term that set it. It then prints how many comparisons were not judged and why, how many each term of each bound decided, the worst comparison of each bound, and last the two figures. `playback.csv` gives every comparison with the simulated, rail and tabled currents, the resolution, and the ratio and deciding term under each bound, or the reason it was not judged.
 
 | exit status | meaning |
 |---|---|
 | 0 | every deck ran and both figures were printed |
-| 1 | a deck failed, or an output lay more than 10% of the supply from its logic level |
+| 1 | a deck failed, an output lay more than 10% of the supply from its logic level, or no comparison was judged |
 | 2 | refused before any deck ran: a signoff input is missing or garbled, the table is missing, garbled or incomplete, the table lacks the section, or it lacks a cell of the netlist or one of its states |
 
 A refused table is named with the advice to run `pileguard table`, and `make signoff` and `.ci/run` write the table before signoff runs.
 
-The figures below come from the signoff run of `bash .ci/run` on a fresh clone at commit 2d38760, on the table that its `pileguard table` wrote (10 supplies by 14 temperatures at tt, by 16 at ff and by 12 at ss). Both tt corners play back the same tt table at the same points, so their figures are the same. Every corner met both rows.
+The figures below come from the signoff run at commit f4041cb, on the table that `pileguard table` wrote at commit 5570646 (configuration default, SHA-256 `0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1`), whose grids are 10 supplies by 22 temperatures at tt, by 25 at ff and by 19 at ss. Both tt corners play back the same tt table at the same points, so their figures are the same. Every corner met both rows.
 
-| corner | points | comparisons | `playback_worst` | decided by 5% and by 1 pA | `playback_fine_worst` | decided by 5% and by 10 fA | time printed by the bench |
-|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 133 | 7182 | 0.454 | 140 and 7042 | 0.775 | 4172 and 3010 | 7.6 s |
-| tt_025C_1v28 | 133 | 7182 | 0.454 | 140 and 7042 | 0.775 | 4172 and 3010 | 6.5 s |
-| ff_100C_1v95 | 151 | 8154 | 0.454 | 1139 and 7015 | 0.918 | 5576 and 2578 | 7.6 s |
-| ss_100C_1v60 | 115 | 6210 | 0.408 | 3 and 6207 | 0.911 | 2912 and 3298 | 6.0 s |
+| corner | points | comparisons | not judged | `playback_worst` | decided by 5% and by 1 pA | `playback_fine_worst` | decided by 5% and by 10 fA | time printed by the bench |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 205 | 11070 | 701 | 0.294 | 637 and 9732 | 0.575 | 7877 and 2492 | 38.4 s |
+| tt_025C_1v28 | 205 | 11070 | 701 | 0.294 | 637 and 9732 | 0.575 | 7877 and 2492 | 37.2 s |
+| ff_100C_1v95 | 232 | 12528 | 936 | 0.296 | 1339 and 10253 | 0.582 | 8442 and 3150 | 39.4 s |
+| ss_100C_1v60 | 178 | 9612 | 687 | 0.331 | 147 and 8778 | 0.582 | 6662 and 2263 | 36.9 s |
 
-The worst comparisons under the finer bound were o211ai_1 at 1011 at tt (1.48 V, 56.25 C, 578.2 fA simulated against 601.6 fA in the table), nand4_1 at 1111 at ff (1.303 V, -2.08 C, 149.3 against 158.5 fA) and nor3_1 at 111 at ss (1.48 V, 104.2 C, 195.0 against 204.3 fA). All three lie one third through a grid interval.
+The worst comparisons under the finer bound were nor3_1 at 111 at tt (1.48 V, 68.75 C, 272.6 fA simulated against 280.7 fA in the table), nor3_1 at 101 at ff (1.85 V, 84.38 C, 5347 against 5507 fA) and nor3_1 at 101 at ss (1.48 V, 68.75 C, 200.8 against 206.8 fA). All three lie one third through a grid interval.
 
-The planted fault `tests/faults/table_axes_swapped.patch` exchanges the supply and temperature fractions in the table's interpolation, and its `[[fault]]` expects `acc_playback_fine` to fail. In the fault run of the same signoff, `playback_worst` was 6.93 at both tt corners, 6.67 at ff_100C_1v95 and 4.42 at ss_100C_1v60, and `playback_fine_worst` 18.36, 17.79 and 19.72, each at a drawn point. Only the drawn points catch it. At a point one third through both intervals the two fractions agree to the ten digits that a deck writes, so the exchange reads the same value there. In a run of the bench on a patched scratch copy at commit 5605c44, the table's value at the 5346 comparisons of such points at ss moved by at most 1e-8 of itself, while 332 of the 864 comparisons at drawn points missed the finer bound.
+The planted fault `tests/faults/table_axes_swapped.patch` exchanges the supply and temperature fractions in the table's interpolation, and its `[[fault]]` expects `acc_playback_fine` to fail. In the fault run of the same signoff, `playback_worst` was 9.07 at both tt corners, 7.58 at ff_100C_1v95 and 8.04 at ss_100C_1v60, and `playback_fine_worst` 18.31, 18.13 and 17.84, each at a drawn point. Only the drawn points catch it. At a point one third through both intervals the two fractions agree to the ten digits that a deck writes, so the exchange reads the same value there. In the fault run the table's value at the comparisons of such points moved by at most 5e-8 of itself and missed no bound, while 429 of the 692 judged comparisons at drawn points at tt missed the finer bound.
 
 ## Checks and CI
 
