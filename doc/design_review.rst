@@ -263,4 +263,4 @@ The review's check converged nand4_1 at 0000, tt, 1.80 V and -40 C with ``abstol
 * ``reltol=2e-3`` and ``1e-3`` gave the same states within the VPB rounding, against decks at ``gmin=1e-21 reltol=1e-6`` at 25 to 125 C. ``reltol=1e-2`` moved nor3_1 at 101, ff, 1.95 V and 125 C by 0.98% (0.64 pA).
 * In the run of ``pileguard lib`` at commit 5570646 (configuration ``default``, SHA-256 ``0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1``) the ops of nor3_1 at 111, -40 C, at tt and both supplies and at ss and 1.28 V failed in the six cells' decks, failed again alone at the same options and converged alone with ``itl1=10000``. Every other op of the default points converged in its deck.
 
-The supply reading of a cold state is the solver's rounding: each pfet's body resistors of 50 ohm sit at the supply, where a double resolves a few 1e-16 V, so VPB reads in steps of 2^-57 A and a state of a few aA reads some tens of aA. ``tests/test_resolution.py`` shows one state read in two decks with VGND and VNB equal and VPB 11 and 8 steps, while BSIM4's own well terms sum to 1e-30 A.
+The supply reading of a cold state is the solver's rounding, not a current of the devices. ``tests/test_resolution.py`` reads nand4_1 at 0111, tt, 1.80 V and -40 C in a deck of its own and in the deck of the six cells. VGND and VNB read the same in both, while VPB reads 11 and 8 whole steps of 2^-57 A (76.33 and 55.51 aA) and BSIM4's own well terms of the pfets sum to about 1e-30 A. The pfet model cards of the kit set ``rbodymod = 1`` with body resistors of 50 ohm, so VPB reaches each well through a resistor at the supply's potential. No run here shows that these resistors set the step.

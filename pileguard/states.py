@@ -288,9 +288,8 @@ def reading_resolution(supply_reading, rail_reading, floor, share=READING_SHARE)
     """(verdict, reason) of a state's leakage from its supply reading, VPWR plus VPB, and its rail reading, VGND
     plus VNB, which must agree by current conservation.
 
-    The well current of a pfet reaches VPB through the models' body resistors at the supply's potential, where the
-    solver resolves a few 1e-17 A, so a current of some femtoamperes can read differently at the two ends. The
-    leakage is below resolution where the readings differ by more than the larger of floor and share of the larger
+    A cold state's VPB reading comes in whole steps of 2^-57 A, far above the pfets' own well terms, so a current
+    of some femtoamperes can read differently at the two ends. The leakage is below resolution where the readings differ by more than the larger of floor and share of the larger
     reading, or where the supply reading lies under floor.
     """
     numbers = [supply_reading, rail_reading, floor, share]
@@ -486,8 +485,9 @@ def report(frame, cells, detail_points=(), figures=()):
     header = f"{'cell':10} {'section':7} {'supply_v':>8} {'temp_c':>6} {'xs_min':>9} {'vec':>5} {'xs_max':>9} {'vec':>5} {'xs_avg':>9} {'i_ref':>10}"
     lines.append(header)
     for name, section, supply, temp, (low_vector, low), (high_vector, high), average, reference in table_one(frame, cells):
-        lines.append(f"{name:10} {section:7} {supply:8.2f} {temp:6g} {shown(low, 9)} {low_vector[:5]:>5} {shown(high, 9)} "
-                     f"{high_vector[:5]:>5} {shown(average, 9)} {femto(reference)}")
+        low_vector, high_vector = ("-" if vector == NOT_JUDGED else vector for vector in (low_vector, high_vector))
+        lines.append(f"{name:10} {section:7} {supply:8.2f} {temp:6g} {shown(low, 9)} {low_vector:>5} {shown(high, 9)} "
+                     f"{high_vector:>5} {shown(average, 9)} {femto(reference)}")
     frame = frame[frame.study == STUDY]
     for section, supply, temp in detail_points:
         lines += ["", f"State currents at {section}, {supply:.2f} V, {temp:g} C, in fA (leakage is VPWR plus VPB)"]
