@@ -236,9 +236,9 @@ class RefinementError(StudyError):
     """Refinement reached a cap with a midpoint that still misses."""
 
 
-# Where refinement judges each interval, as fractions of it. The log of a junction current bends in temperature,
-# and between -40 and 25 C a midpoint whose current lay near the bound's 10 fA floor passed where the upper half of
-# the interval missed by 19 fA, so each temperature interval is judged at its quarters as well.
+# Where refinement judges each interval, as fractions of it. Between -40 and 25 C a midpoint whose current lay near
+# the bound's 10 fA floor passed where the upper half of the interval missed by 19 fA, so each temperature interval
+# is judged at its quarters as well.
 FRACTIONS = {"temperature": (0.25, 0.5, 0.75), "supply": (0.5,)}
 
 
