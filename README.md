@@ -76,6 +76,8 @@ The nominal supply is the `nom_voltage` of the kit's `tt_025C_1v80` hd library, 
 
 The default line `gmin=1e-18 itl1=1000 reltol=2e-3` was chosen once every device carried its diffusion geometry. A cold stacked state then has internal nodes held by currents of a few aA, and at `reltol=1e-4` the op of many such states found no solution. The options were tried on decks of the six cells over -40 to 125 C and 1.28 to 1.95 V at tt, ff and ss (the design review, G1, gives the runs). `reltol=2e-3` left 18 of 9,072 ops without convergence at `itl1=1000` and 5 at `itl1=10000`, and each such op is solved again alone (below). Its values agreed with decks at `gmin=1e-21 reltol=1e-6` within the VPB rounding below wherever those converged, while `reltol=1e-2` moved a 65 pA state by 1%. `itl1=10000` spent 460 s on one table deck at ss, whose ops at 81.25 C needed gmin stepping after their direct iterations ran out, and `itl1=1000` ran the same deck in 88 s. ngspice's KLU solver converged every op but left some ops at points that were not solutions: their VGND currents read up to 7 nA for states of a few femtoamperes, so the bench keeps the default sparse solver.
 
+The runs that show the default line and `deck.max_instances = 8` (the six default cells and the two reference devices in one deck) were made at commit 5570646 with the configuration `default`: `pileguard lib`, `pileguard convergence` and `pileguard table`, and the twin and playback benches of `signoff run signoff/pileguard.toml` at commit f4041cb on the same build. Every op of every deck converged, in its deck or when solved again alone. In the cells study three ops of nor3_1 at 111 and -40 C failed in their decks and converged alone with ten times the `itl1`, and in the table 26 of its 170,856 ops failed in their decks (22 in the first round, 4 in the second, none in the third). Alone, 19 of them converged at the deck's options, 5 with ten times the `itl1` and 2 also with `gmin` ten times smaller. In the convergence sample three ops of nor3_1 at -40 C converged at no retry level, and they stand on `signoff/pending` as misses. The stack matrix converges at 25 C, where the default configuration runs it, but not at -40 C (section Stack matrix).
+
 The options line is written in one form, so that one setting always makes the same decks, cache keys and configuration digest. Names are written in lower case and in alphabetical order, the whole-number options (`gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `srcsteps`) as integers, and every other value as a mantissa of at most ten significant digits, without trailing zeros, and an unpadded exponent (`1e-18`, `2.5e-6`). `RELTOL=2m ITL1=1e3 GMIN=1e-18` is therefore written `gmin=1e-18 itl1=1000 reltol=2e-3`, which is the default line and the `[spice] options` of `signoff/pileguard.toml`. The rule on `gmin` applies to the value as given, so `gmin=1.00000000001e-18` is refused although it would be written `1e-18`.
 
 ## Runs, failures and the cache
