@@ -228,7 +228,10 @@ def test_every_state_below_resolution_leaves_table_one_not_judged():
     assert row[4][0] == row[5][0] == states.NOT_JUDGED
     text = states.report(frame, chosen)
     print(text)
-    assert "n.j." in text
+
+    # The row gives n.j. for each value and a dash for each vector
+    [line] = [line for line in text.splitlines() if line.startswith("inv_1")]
+    assert line.split()[4:9] == ["n.j.", "-", "n.j.", "-", "n.j."]
 
 
 def test_table_one_value_without_a_number_refused():
