@@ -92,3 +92,38 @@ def undefined(path, sections, models):
         defined = subckt_names(path, section)
         missing += [(section, model) for model in models if model.lower() not in defined]
     return missing
+
+
+
+# Statements that would end or steer the deck that carries a section
+CONTROL = re.compile(r"(?i)^\.(control|endc|end|endl|lib|options?|temp|include|inc)\b")
+SAFE_PATH = re.compile(r"[^\s\"'{};$]+")
+
+
+def section_text(path, section):
+    """The lines of a model file's named section, each file that it names given by its resolved path, for a deck to
+    carry in place of a .lib line.
+
+    ngspice reads every section of the combined library to find one .lib section, about 10 s a deck, while the same
+    lines written out take under a second. A line that would end or steer the deck (.control, .end, .options, .temp,
+    an unmatched .lib or .endl) is refused, as is a path that a deck could not carry.
+    """
+    folder = Path(path).resolve().parent
+    lines = [f"* section {section} of {Path(path).resolve()}, written out"]
+    for line in model_lines(path, section)[1]:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        match = reference(stripped)
+        if match:
+            included, part = target(folder, match)
+            quoted = re.findall(r"""["']([^"']*)["']""", stripped)
+            if not SAFE_PATH.fullmatch(str(included)) or any(not SAFE_PATH.fullmatch(name) for name in quoted):
+                raise ModelFileError(f"section {section} of {path} names {stripped[:80]!r}, a path that a deck cannot carry")
+            lines.append(f".lib {included} {part}" if part else f".include {included}")
+        elif CONTROL.match(stripped):
+            raise ModelFileError(f"section {section} of {path} holds {stripped[:80]!r}, which would steer the deck "
+                                 "that carries it")
+        else:
+            lines.append(line.rstrip())
+    return "\n".join(lines)

@@ -10,6 +10,8 @@ WORD = re.compile(r"""\{[^}]*\}|'[^']*'|"[^"]*"|[^\s=]+""")
 INLINE_COMMENT = re.compile(r"\s\$.*|;.*|\s//.*")
 # A transistor of the kit, but not a diode whose name ends in defet (the extended-drain fet's parasitics)
 FET_MODEL = re.compile(r"(?i)sky130_fd_pr__(?:esd_)?[np]fet_")
+# Reasons of each included file already scanned, by path, modification time and size
+SCANNED = {}
 
 
 def statements(text):
@@ -82,9 +84,11 @@ def included(statement, folder):
     return (Path(folder) / Path(name).expanduser()).resolve()
 
 
-def problems(text, source, folder, seen=None):
-    """One reason for each device statement without its geometry in text and in every file that it includes."""
-    seen = set() if seen is None else seen
+def problems(text, source, folder, chain=()):
+    """One reason for each device statement without its geometry in text and in every file that it includes.
+
+    chain holds the files that include text, so that a file including itself is read once.
+    """
     reasons = []
     for number, statement in statements(text):
         gaps = device_gaps(statement)
@@ -92,16 +96,21 @@ def problems(text, source, folder, seen=None):
             reasons.append(f"{source} line {number}: device {statement.split()[0]} has no {', '.join(gaps)} "
                            f"({statement[:100]})")
         path = included(statement, folder)
-        if path is None or path in seen:
+        if path is None or path in chain:
             continue
-        seen.add(path)
 
         # Read the include as ngspice would, without decoding errors
         try:
-            content = path.read_bytes().decode(errors="replace")
+            stamp = path.stat()
+            known = SCANNED.get((path, stamp.st_mtime_ns, stamp.st_size))
+            content = None if known is not None else path.read_bytes().decode(errors="replace")
         except OSError as error:
             reasons.append(f"{source} line {number}: include {path} cannot be read ({error.strerror or error})")
             continue
-        reasons += problems(content, path, path.parent, seen)
-    return reasons
 
+        # Scan an unchanged file once a process, since every deck includes the kit's models
+        if known is None:
+            known = problems(content, path, path.parent, (*chain, path))
+            SCANNED[(path, stamp.st_mtime_ns, stamp.st_size)] = known
+        reasons += known
+    return reasons

@@ -66,12 +66,12 @@ def stack_run(session_cache):
 def corner_environment(folder, names, section="tt", supply="1.8", temp="25", netlist_text=None):
     """A header, netlist and folder as signoff sets them for a command bench, in folder, with the configuration's
     options and the section as the process of the corner."""
-    from pileguard import cells, kit
+    from pileguard import cells, kit, modelfile
 
     folder.mkdir(parents=True, exist_ok=True)
     loaded = config.load()
     header = folder / "header.spice"
-    header.write_text(f'* test corner\n.lib "{loaded.model_file}" {section}\n.option {loaded.options}\n'
+    header.write_text(f"* test corner\n{modelfile.section_text(loaded.model_file, section)}\n.option {loaded.options}\n"
                       f".temp {temp}\n.param vdd={supply}\n")
     views = folder / "cells"
     cells.write_views(cells.load_cells(names), views, views)

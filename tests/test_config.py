@@ -312,7 +312,7 @@ def test_relative_model_file_joined_to_root(tmp_path, monkeypatch):
         loaded = config.load([CASES / "stub_devices.toml"])
         assert loaded.model_file == expected
         *_, deck = stacks.plan(loaded)[0]
-        assert f'.lib "{expected}" tt' in deck.text.splitlines()
+        assert f"* section tt of {expected}, written out" in deck.text.splitlines()
 
 
 # Imports

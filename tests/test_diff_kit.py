@@ -3,7 +3,7 @@ import time
 
 import pytest
 
-from pileguard import cli, config, decks, diffdoc, extract, kit, ngspice, pool
+from pileguard import cli, config, decks, diffdoc, extract, kit, modelfile, ngspice, pool
 from pileguard.diff import COMPARED_COLUMNS
 
 CELL = "nand2_1"
@@ -31,7 +31,7 @@ def kit_deck(section, supply, temp, model_file, options, layouts):
     ports = subckt.split("\n", 1)[0].split()[2:]
     assert sorted(ports) == sorted(NODES), f"the kit's {CELL} has ports {ports}"
     lines = [f"* kit {CELL} state {VECTOR}, section {section}",
-             f'.lib "{model_file}" {section}',
+             modelfile.section_text(model_file, section),
              f".options {options}",
              "",
              subckt,

@@ -123,3 +123,24 @@ def test_kit_models_included_as_signoff_does_pass():
     names = ["parameters_fet_tt.spice", "models_global.spice", "models_fet.spice", "models_diodes.spice"]
     text = "* header\n" + "".join(f".include {continuous / name}\n" for name in names) + ".end\n"
     ngspice.scan_deck(text, CASES, "header")
+
+
+def test_include_through_two_paths_named_in_each_deck(tmp_path):
+    # Deck one reaches the bare cell directly and through a wrapper; deck two through the wrapper alone
+    bare = tmp_path / "bare.spice"
+    bare.write_text("* bare\nxm1 d g s b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n")
+    wrapper = tmp_path / "wrapper.spice"
+    wrapper.write_text(f"* wrapper\n.include {bare}\n")
+    for text in (f"* one\n.include {bare}\n.include {wrapper}\n", f"* two\n.include {wrapper}\n"):
+        with pytest.raises(ngspice.RunError) as raised:
+            ngspice.scan_deck(text, tmp_path, "deck")
+        print(raised.value.reasons)
+        assert any(reason.startswith(f"{bare} line 2: device xm1 has no ad, as, pd, ps") for reason in raised.value.reasons)
+
+
+def test_file_including_itself_read_once(tmp_path):
+    loop = tmp_path / "loop.spice"
+    loop.write_text(f"* loop\n.include {loop}\nxm1 d g s b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n")
+    with pytest.raises(ngspice.RunError) as raised:
+        ngspice.scan_deck(f"* deck\n.include {loop}\n", tmp_path, "deck")
+    assert len(raised.value.reasons) == 1

@@ -4,6 +4,8 @@ import string
 from dataclasses import dataclass
 from importlib import resources
 
+from ..modelfile import section_text
+
 
 # Expressions in one print command; a long control line is split
 PRINT_WIDTH = 40
@@ -36,6 +38,9 @@ def template(name):
 
 
 def render(name, **slots):
+    # Write the model section out, which ngspice reads in a small part of the time of its .lib line
+    if "model_file" in slots:
+        slots["models"] = section_text(slots["model_file"], slots["section"])
     try:
         return template(name).substitute(**slots)
     except KeyError as error:

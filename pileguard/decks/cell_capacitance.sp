@@ -1,5 +1,5 @@
 * pileguard input capacitance, section ${section}, ${supply} V, ${temp} C
-.lib "${model_file}" ${section}
+${models}
 .options ${options}
 .temp ${temp}
 

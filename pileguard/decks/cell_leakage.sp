@@ -1,6 +1,6 @@
 * pileguard cell leakage, section ${section}
 ${legend}
-.lib "${model_file}" ${section}
+${models}
 .options ${options}
 
 * Cells

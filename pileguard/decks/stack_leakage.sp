@@ -1,6 +1,6 @@
 * pileguard stack leakage, section ${section}
 ${legend}
-.lib "${model_file}" ${section}
+${models}
 .options ${options}
 
 * Supply, stepped by alter in the control block; gates at 1 sit on it
