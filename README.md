@@ -47,7 +47,7 @@ A refusal prints one line on standard error and starts no deck. A configuration,
 
 | key | default | meaning |
 |---|---|---|
-| `model_file` | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` | model library; its path may hold no space or quote, because ngspice cuts a `.lib` path there |
+| `model_file` | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` | model library, whose section of each corner every deck carries written out (see below); its path and those it names may hold no space or quote, because ngspice cuts an include path there |
 | `sections` | `tt`, `ff`, `ss` | sections of the model library, each once |
 | `supplies` | `nominal`, `reduced` | read from the hd Liberty headers at run time, or volts above 0 and up to 1.95 V |
 | `temperatures` | -40, 25, 100 | in C, refused outside -40 to 125 C |
@@ -81,6 +81,8 @@ The runs that show the default line and `deck.max_instances = 8` (the six defaul
 The options line is written in one form, so that one setting always makes the same decks, cache keys and configuration digest. Names are written in lower case and in alphabetical order, the whole-number options (`gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `srcsteps`) as integers, and every other value as a mantissa of at most ten significant digits, without trailing zeros, and an unpadded exponent (`1e-18`, `2.5e-6`). `RELTOL=2m ITL1=1e3 GMIN=1e-18` is therefore written `gmin=1e-18 itl1=1000 reltol=2e-3`, which is the default line and the `[spice] options` of `signoff/pileguard.toml`. The rule on `gmin` applies to the value as given, so `gmin=1.00000000001e-18` is refused although it would be written `1e-18`.
 
 ## Runs, failures and the cache
+
+A deck carries the model section of its corner written out, in place of a `.lib` line: the section's `.param` lines as they stand and each file that it includes by its resolved path. With the `.lib` line, ngspice 45 read every section of the combined library to find the one named, which took 9.6 s of a cells deck's 10 s, and the same deck written out ran in 0.44 s and printed the same digits (measured on one cells deck of tt from the run of commit 5570646, in a one-off run of the two decks; `tests/test_modelfile.py::test_written_out_section_reads_as_the_lib_line` compares one off nfet both ways). A section line that would steer the deck, such as `.control`, `.end`, `.options` or `.temp`, or a path with a space or quote, is refused before any deck is written.
 
 Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two decks at a time. Before any deck runs, every deck and every file it includes is scanned, and a transistor line without all four of `ad`, `as`, `pd` and `ps` stops the study with the line named. A run fails when ngspice exits non-zero or its log shows an error, a singular matrix, a time step too small, a failed gmin or source stepping, a transient operating point, a subcircuit redefinition or a convergence failure, or when an expected value is missing or does not parse. The control block runs each `op` after a line `pg op NAME` and prints its values with one `print` command between the lines `pg block NAME` and `pg end NAME`, and each line of the block must name the expression that the deck asked for at that place. ngspice writes its log with `-o`, which keeps its notes in order with the printed values, so a note between `pg op NAME` and `pg block NAME` belongs to that op. One `print` of many expressions takes a small part of the time of a `let` and a `print` for each value, and `destroy all` after each block keeps ngspice from slowing with every plot it holds. The design review gives the measured times. ngspice exits 0 after most of these, so the log is read rather than the exit status. A failed deck gives no value, and the study names every failed deck with its run folder after the others finish.
 
