@@ -61,14 +61,14 @@ The ``ngbehavior`` key sets ngspice's compatibility mode in the ``.spiceinit`` o
 The pairs
 ---------
 
-``configs/diff/`` holds the configuration pairs below, and ``make diff-pairs`` runs each on the default cells and stacks, keeps each report under ``build/diff-pairs/`` and writes the tables that follow into ``doc/diff_pairs.rst``. Each pair changes one key against the default configuration.
+``configs/diff/`` holds the configuration pairs below, and ``make diff-pairs`` runs each on the default cells and stacks, keeps each report under ``build/diff-pairs/`` and writes the tables that follow into ``doc/diff_pairs.rst``. The two files of a pair differ only in the change named for it below.
 
 ==================================================  ================================================================
  Pair                                                What changes
 ==================================================  ================================================================
  ``section_tt`` against ``section_ff``               the model section, tt against ff
  ``temp_025C`` against ``temp_100C``                 the temperature of the cells and of the stack matrix
- ``reltol_1e-4`` against ``reltol_1e-5``             ngspice's ``reltol``
+ ``reltol_1e-4`` against ``reltol_1e-5``             ngspice's ``reltol``, ten times tighter
  ``gmin_1e-18`` against ``gmin_1e-21``               ngspice's ``gmin``, a thousand times smaller
  ``gmin_1e-18`` against ``gmin_1e-12``               ngspice's ``gmin`` at its own default, outside the rule
  ``ngbehavior_hsa`` against ``ngbehavior_none``      the compatibility mode, ``hsa`` against ngspice's own
@@ -76,42 +76,72 @@ The pairs
                                                      library, at tt, ff and ss
 ==================================================  ================================================================
 
-``reltol_1e-4_flavour_decks`` against ``reltol_1e-5_flavour_decks`` repeats the ``reltol`` pair with each flavour of the stack matrix in a deck of its own (``deck.max_devices = 98``). ``reltol_1e-4`` against ``reltol_1e-4_flavour_decks`` and ``reltol_1e-5_matrix_deck`` against ``reltol_1e-5_flavour_decks`` keep the options and change only the deck layout, the whole matrix of a section in one deck against one flavour a deck. They show how far the solutions of the two layouts lie apart at each ``reltol``.
+Every ``reltol`` file sets ``gmin=1e-18 reltol=1e-4`` or ``gmin=1e-18 reltol=1e-5`` without ``itl1``. The first is the default from before every device carried its diffusion area and perimeter, and today's default is ``gmin=1e-18 itl1=1000 reltol=2e-3``, which the other pairs use. ``reltol_1e-4_flavour_decks`` against ``reltol_1e-5_flavour_decks`` repeats the ``reltol`` pair with each flavour of the stack matrix in a deck of its own (``deck.max_devices = 98``). ``reltol_1e-4`` against ``reltol_1e-4_flavour_decks`` and ``reltol_1e-5_matrix_deck`` against ``reltol_1e-5_flavour_decks`` keep the options and change only the deck layout, the whole matrix of a section in one deck against one flavour a deck. They compare the solutions of the two layouts at each ``reltol``.
 
 What the pairs found
 --------------------
 
-The figures below come from the tables that follow, made by ``make diff-pairs`` at the commit that their first line names.
+The figures below come from ``make diff-pairs`` at commit ``3fe32eb``, run with the configuration files as committed there, and the same run wrote the tables that follow. Three pairs ran to the end. The other seven stopped with status 2 and gave no tables. The section of such a pair below shows at most the last six lines of the error that the diff printed, and ``build/diff-pairs/BEFORE--AFTER/failed.txt`` keeps the whole error. A quantity below resolution on either side is counted apart and is never judged as moved.
 
-- tt against ff moves 2762 of 4416 quantities. The off current of the pfet_01v8_hvt reference device, which sets the leakage of inv_1 at 1 and nand2_1 at 11, rises from 5.658 pA to 150.6 pA at 1.80 V and 100 C.
-- 25 C against 100 C moves 7570 of 12456 quantities, and no voltage of the cells.
-- ``reltol=1e-5`` against the default ``reltol=1e-4`` moves 1 of 13248 quantities: the Xs of the pfet_g5v0d10v5 four-stack at 1101, ss and 1.80 V, from 3.994 to 4.039 (+1.12%). Every deck converges at ``reltol=1e-5``. Before each device's body had a source of its own, the whole-matrix deck at ss failed its dynamic gmin stepping there, and the pair stopped with status 2.
-- The deck layout alone moves 3 quantities at ``reltol=1e-4`` and 5 at ``reltol=1e-5``, each of 13248. All are ratios of the pfet_g5v0d10v5 four-stack at tt or ss and 1.80 V, by 1.02 to 1.45%, except the channel S_n of the pfet_01v8_hvt four-stack at ff and 1.80 V, which moves by 1.23%. With one flavour a deck, ``reltol=1e-5`` moves one quantity, the channel S_n of the pfet_g5v0d10v5 two-stack at tt and 1.28 V, by 1.67%. These stacks draw 10 to 20 fA, almost all of it n-well current, and their ratios move by about 1% whatever is changed. Their currents lie within the 1 fA floor of the ``[diff]`` current tolerance, while a ratio has no floor.
-- ``gmin=1e-21`` against the default ``gmin=1e-18`` moves 1 of 13248 quantities, the Xs of the pfet_g5v0d10v5 four-stack at 1001, tt and 1.80 V (+1.51%).
-- ngspice's own ``gmin=1e-12`` moves 8942 of 13248 quantities. nand2_1 at 00, tt, 1.80 V and 25 C reads 1.866 pA in place of 32.54 fA, since each junction then carries about 1.8 pA through gmin.
-- ngspice's own compatibility mode in place of ``hsa`` moves 1718 of 13248 quantities, 2 of them at tt (two ratios of the pfet_g5v0d10v5 stacks, by 1.2 and 1.3%). At ff and 1.80 V the pfet_01v8_hvt off current rises from 221.7 fA to 284.1 fA at 25 C (28.2%), and the Xs of the cells' states at 100 C moves by up to 21.6%. The cells' currents that move at ss move by 1.0 to 3.9%.
-- The kit's ngspice model library in place of the combined model file moves 6582 of 13248 quantities, at every section. At 1.80 V and 25 C the leakage of the cells' states falls by 5.1 to 44.8% at tt, rises by 140 to 321% at ff and falls by 41 to 71% at ss.
+====================================================================  ======================  =========  ======  =================
+ Pair                                                                  outcome                 compared   moved   below resolution
+====================================================================  ======================  =========  ======  =================
+ ``section_tt`` against ``section_ff``                                 completed               7188       3973    1128
+ ``temp_025C`` against ``temp_100C``                                   completed               15228      11072   2441
+ ``reltol_1e-4`` against ``reltol_1e-5``                               10 of 12 decks failed   none       none    none
+ ``reltol_1e-4_flavour_decks`` against ``reltol_1e-5_flavour_decks``   11 of 42 decks failed   none       none    none
+ ``reltol_1e-4`` against ``reltol_1e-4_flavour_decks``                 5 of 24 decks failed    none       none    none
+ ``reltol_1e-5_matrix_deck`` against ``reltol_1e-5_flavour_decks``     10 of 24 decks failed   none       none    none
+ ``gmin_1e-18`` against ``gmin_1e-21``                                 1 of 12 decks failed    none       none    none
+ ``gmin_1e-18`` against ``gmin_1e-12``                                 completed               21564      13649   3462
+ ``ngbehavior_hsa`` against ``ngbehavior_none``                        1 of 12 decks failed    none       none    none
+ ``models_combined`` against ``models_ngspice``                        stack checks failed     none       none    none
+====================================================================  ======================  =========  ======  =================
+
+In the failed decks below, the operating points are those of the default configuration. A cells deck runs p0 at -40 C and 1.80 V and p1 at -40 C and 1.28 V, and p2 to p5 at 25 C and 100 C. A stack deck runs p0 at 25 C and 1.80 V and p1 at 25 C and 1.28 V. An op is named as failed here only when it converged at no retry level (see Run times). In the first pass, ngspice's log of each such op reads ``Warning: Dynamic gmin stepping failed``.
+
+tt against ff moves 3973 of 7188 quantities, and no voltage of the cells. The off current of the pfet_01v8_hvt reference device rises from 5.658 pA to 150.6 pA at 1.80 V and 100 C, and inv_1 at 1 reads the same current on VPWR and nand2_1 at 11 twice it. In the stack matrix the single pfet_01v8 rises from 278.9 pA to 2.641 nA at 1.80 V and 25 C, and the Xs of the pfet_01v8_hvt four-stack at 1111 and 1.28 V from 4.625 to 20.87. nor3_1 at 111 and -40 C converged at tt only when solved again alone with ten times the deck's ``itl1``.
+
+25 C against 100 C moves 11072 of 15228 quantities, again with no voltage of the cells, and no op failed. The leakage of a21oi_1 at 110 (ff, 1.28 V) rises from 113.2 fA to 97.13 pA, and the Xs of nor3_1 at 111 (ff, 1.80 V) from 4.364 to 74.62. The single pfet_01v8_hvt of the stack matrix at ff and 1.80 V rises from 221.7 fA to 150.6 pA, and the largest voltage move is a fall of 98.7 mV at the third internal node of the pfet_01v8_hvt four-stack at 1110 (tt, 1.80 V).
+
+``reltol=1e-4`` (the default options before the diffusion geometry) against ``reltol=1e-5``, both with ``gmin=1e-18`` and without ``itl1``, fails 10 of its 12 decks. Every cells deck fails at both values. The failed ops of the cells decks all lie at -40 C, at p0 and p1, and number 7 at tt, 2 at ff and 21 at ss with ``reltol=1e-4``, against 24, 14 and 35 with ``reltol=1e-5``. They are states of nand4_1, nor3_1 and o211ai_1, and at ff and ``reltol=1e-5`` also a21oi_1 at 111. Of the whole-matrix stack decks, the one at ss fails with ``reltol=1e-4`` and all three fail with ``reltol=1e-5``, each at p0 and p1 except the ff deck, which fails at p0 alone.
+
+With one flavour of the stack matrix a deck, the ``reltol`` pair fails 11 of its 42 decks. They are the six cells decks above, the pfet_g5v0d10v5 deck at ss with ``reltol=1e-4``, and the pfet_01v8_hvt and pfet_g5v0d10v5 decks at tt and ss with ``reltol=1e-5``, each stack deck at p0 and p1. The pfet_g5v0d10v5 deck at ff and ``reltol=1e-5`` converged only when its ops were solved again alone, p1 with ten times the ``itl1`` and p0 also with ``gmin`` ten times smaller.
+
+The two layout pairs ran every deck and retry from the cache of the pairs before them. At ``reltol=1e-4``, 5 of 24 decks fail: the three cells decks, which both sides share, the whole-matrix deck at ss and the pfet_g5v0d10v5 deck at ss. At ``reltol=1e-5``, 10 of 24 fail: the three cells decks, the three whole-matrix decks, and the pfet_01v8_hvt and pfet_g5v0d10v5 decks at tt and ss. Each fails at the operating points given for the two ``reltol`` pairs above.
+
+``gmin=1e-21`` against the default ``gmin=1e-18`` fails 1 of 12 decks, the cells deck at tt and ``gmin=1e-21``, where nor3_1 at 111 fails at p0 and p1. Every stack deck converged. The cells deck at ss and ``gmin=1e-21``, whose ops failed in 27 blocks at first, was completed by the retries.
+
+ngspice's own ``gmin=1e-12`` moves 13649 of 21564 quantities, and no voltage of the cells. The drain current of the off nfet_01v8 reference device at tt, 1.80 V and -40 C reads 1.800 pA in place of 288.0 aA, and nand2_1 at 00 (tt, 1.80 V, 25 C) reads 1.852 pA in place of 9.774 fA. In the stack matrix the bulk current of the nfet_01v8_lvt four-stack at 1110 (ff, 1.80 V, 25 C) rises from 2.162 fA to 11.19 pA, and the S_n of the nfet_01v8 four-stack at ff and 1.80 V from 0.02085 to 0.7838.
+
+ngspice's own compatibility mode in place of ``hsa`` fails 1 of 12 decks, the cells deck at ss in ngspice's mode, where nor3_1 at 111 fails at p0. Every stack deck converged in both modes.
+
+The kit's ngspice model library in place of the combined model file fails no deck, and the diff stops when the stacks study checks its results. At ss, 1.80 V and 25 C the pfet_g5v0d10v5 three-stack at 110 draws -8.9019e-18 A and the four-stack at 0110 draws -2.27954e-17 A, so the Xs of each is undefined. The error does not name the side. The decks that commit ``3fe32eb`` writes for ``models_combined`` have the same SHA-256 of deck and ``.spiceinit`` text as those for ``gmin_1e-18``, whose stacks passed these checks in the ``gmin=1e-12`` pair, so the negative currents come from the kit's ngspice library.
 
 Run times
 ---------
 
-The pairs were run once in the order of the table below, by ``make diff-pairs`` at commit ``616179c`` with one cache shared by every pair, each diff with its two workers, on an eight-core machine that other runs shared. A pair's first time therefore covers only the decks that no earlier pair had run, which the third column counts. They were then run again from that cache at commit ``80c4134``, whose deck texts are the same and which made the tables below.
+The pairs ran once, one after another in the order of the table below, by ``make diff-pairs`` at commit ``3fe32eb`` with the configuration files as committed there. The whole run took 45 min 55 s of wall time on two cores of an eight-core machine that other runs shared. Each diff had its two workers, and one cache, empty at the start, served every pair, so a pair ran only the decks that no earlier pair had run. A deck whose ops failed is followed by up to four retry decks, which solve those ops again alone at the deck's options, then with ten times its ``itl1``, and then also with ``gmin`` ten and a hundred times smaller. The diff stops with status 2 when an op converges at none of these levels.
 
-=====================================================================  ============  ===========  ============
- Pair                                                                   first run     decks run    from cache
-=====================================================================  ============  ===========  ============
- ``section_tt`` against ``section_ff``                                  69 s          2 of 4       4.4 s
- ``temp_025C`` against ``temp_100C``                                    156 s         10 of 12     8.7 s
- ``reltol_1e-4`` against ``reltol_1e-5``                                127 s         7 of 12      8.4 s
- ``reltol_1e-4_flavour_decks`` against ``reltol_1e-5_flavour_decks``    175 s         36 of 42     12.0 s
- ``reltol_1e-4`` against ``reltol_1e-4_flavour_decks``                  6.0 s         0 of 24      9.3 s
- ``reltol_1e-5_matrix_deck`` against ``reltol_1e-5_flavour_decks``      5.9 s         0 of 24      9.9 s
- ``gmin_1e-18`` against ``gmin_1e-21``                                  162 s         6 of 12      7.0 s
- ``gmin_1e-18`` against ``gmin_1e-12``                                  154 s         6 of 12      7.9 s
- ``ngbehavior_hsa`` against ``ngbehavior_none``                         114 s         6 of 12      7.5 s
- ``models_combined`` against ``models_ngspice``                         193 s         6 of 12      12.5 s
-=====================================================================  ============  ===========  ============
+A diff prints its wall time in its last line, and a pair that stopped prints none. The decks columns count the decks of the first pass and then the retry decks. The last column adds the times printed for every deck that ran, retries included, so it is worker time rather than wall time.
 
-A whole stack matrix deck, with a source on each device's body and two operating points, took 47 to 75 s on this machine, and a deck of one flavour 7 to 11 s. A cells deck took 40 to 51 s with the kit's ngspice model library and 8 to 11 s with the combined file.
+====================================================================  ======================  =============  ===============  =================
+ Pair                                                                  wall time               decks run      from the cache   deck time summed
+====================================================================  ======================  =============  ===============  =================
+ ``section_tt`` against ``section_ff``                                 63.0 s                  4, 2 retry     0, 0 retry       95.5 s
+ ``temp_025C`` against ``temp_100C``                                   102.1 s                 10, 0 retry    2, 0 retry       172.3 s
+ ``reltol_1e-4`` against ``reltol_1e-5``                               not printed, status 2   12, 38 retry   0, 4 retry       2624.2 s
+ ``reltol_1e-4_flavour_decks`` against ``reltol_1e-5_flavour_decks``   not printed, status 2   36, 19 retry   6, 30 retry      720.4 s
+ ``reltol_1e-4`` against ``reltol_1e-4_flavour_decks``                 not printed, status 2   0, 0 retry     24, 24 retry     none ran
+ ``reltol_1e-5_matrix_deck`` against ``reltol_1e-5_flavour_decks``     not printed, status 2   0, 0 retry     24, 43 retry     none ran
+ ``gmin_1e-18`` against ``gmin_1e-21``                                 not printed, status 2   7, 10 retry    5, 2 retry       348.9 s
+ ``gmin_1e-18`` against ``gmin_1e-12``                                 73.6 s                  6, 0 retry     6, 4 retry       111.8 s
+ ``ngbehavior_hsa`` against ``ngbehavior_none``                        not printed, status 2   6, 8 retry     6, 4 retry       234.6 s
+ ``models_combined`` against ``models_ngspice``                        not printed, status 2   6, 0 retry     6, 4 retry       459.4 s
+====================================================================  ======================  =============  ===============  =================
+
+The three completed pairs took 238.7 s together. The other 41 min 56 s of the total went to the seven pairs that stopped, to starting each diff and to writing the page.
+
+With the combined model file a whole stack matrix deck took 20.4 to 39.7 s where every op converged and 58.2 to 101.1 s where some failed, and each of its retry decks took 16.4 to 166.4 s. A deck of one flavour took 8.5 to 11.6 s, or 12.2 to 16.8 s with failed ops. A cells deck of six operating points took 11.5 to 15.4 s where every op converged and 14.0 to 53.7 s where some failed, and one of two operating points (a single temperature) took 8.5 to 12.6 s. With the kit's ngspice model library a cells deck took 40.5 to 81.1 s and a whole stack matrix deck 96.3 to 99.9 s. The decks of commit ``3fe32eb`` name the model library in a ``.lib`` line. Later commits write the model section into the deck, so their decks differ from these and their times were not measured here.
 
 .. include:: diff_pairs.rst
