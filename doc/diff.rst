@@ -81,7 +81,7 @@ Every ``reltol`` file sets ``gmin=1e-18 reltol=1e-4`` or ``gmin=1e-18 reltol=1e-
 What the pairs found
 --------------------
 
-The figures below come from ``make diff-pairs`` at commit ``3fe32eb``, run with the configuration files as committed there, and the same run wrote the tables that follow. Three pairs ran to the end. The other seven stopped with status 2 and gave no tables. The section of such a pair below shows at most the last six lines of the error that the diff printed, and ``build/diff-pairs/BEFORE--AFTER/failed.txt`` keeps the whole error. A quantity below resolution on either side is counted apart and is never judged as moved.
+The figures below come from ``make diff-pairs`` at commit ``3fe32eb``, run with the configuration files as committed there. The tables that follow were written from the same run's folders by ``pileguard.diffdoc`` at a later commit, which gives the whole error of a failed pair where the generator of ``3fe32eb`` kept its last six lines. Three pairs ran to the end. The other seven stopped with status 2 and gave no tables, and the section of such a pair below shows the error that the diff printed. A quantity below resolution on either side is counted apart and is never judged as moved.
 
 ====================================================================  ======================  =========  ======  =================
  Pair                                                                  outcome                 compared   moved   below resolution

@@ -78,7 +78,7 @@ def failed_section(folder):
     title = f"``{before}`` against ``{after}``"
     return [title, "-" * len(title), "", f"The diff of ``configs/diff/{before}.toml`` against "
             f"``configs/diff/{after}.toml`` stopped with status 2 and compared nothing. It printed:", "", "::", "",
-            *[f"    {line}" for line in error[-6:]], ""]
+            *[f"    {line}" for line in error], ""]
 
 
 def section(folder):

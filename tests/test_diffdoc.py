@@ -93,6 +93,20 @@ def test_failed_pair_gives_its_error(tmp_path, capsys):
     assert "    after stacks-ss-0 (run folder build/runs/0): gmin stepping failed" in text
 
 
+def test_failed_pair_keeps_every_line_of_its_error(tmp_path, capsys):
+    # An error of ten lines stands whole on the page, its first deck included
+    folder = tmp_path / "reltol_1e-4--reltol_1e-5"
+    folder.mkdir()
+    lines = ["pileguard diff: error: 9 of 12 decks failed:"] + [f"  after cells-tt-{k} (run folder build/runs/{k}): failed"
+                                                                for k in range(9)]
+    (folder / "failed.txt").write_text("\n".join(lines) + "\n")
+    text = "\n".join(diffdoc.failed_section(folder))
+    print(text)
+    for line in lines:
+        assert f"    {line}" in text
+
+
+
 @pytest.mark.parametrize("name, text, message", [("nopair", "error\n", "not named BEFORE--AFTER"),
                                                  ("a--b", "\n", "holds no error")])
 def test_failed_pair_without_its_error_refused(tmp_path, capsys, name, text, message):

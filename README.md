@@ -88,7 +88,7 @@ Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two 
 
 A deck in which only some ops failed keeps the values of the others, and each failed op is solved again alone: in a deck that keeps every other line and every `alter` that sets it up, but runs only the failed ops, first at the deck's own options, then with ten times its `itl1`, then with `gmin` ten and a hundred times smaller as well. The first of these that converges gives the op's values, and the pool prints each retry. An op that none of them solves fails the study. The cache keeps each deck with its failed ops, and each retry deck as a deck of its own, so a rerun runs nothing. The signoff benches solve their ops again in the same way, in folders of their own. With geometry the same op converges or not with the ops that ran before it in the deck, so an op that failed in a deck of six cells often converges alone at the same options.
 
-A failed dynamic gmin stepping fails the run even where ngspice's true gmin stepping then completes. The whole stack matrix at ss and `reltol=1e-5` took that path at 25 C and 1.80 V before each device's body had a source of its own (the recorded log is `tests/cases/logs/stacks_ss_reltol_1e-5.out`), and the matrix of today converges there by dynamic gmin stepping. A route that accepted the recovered deck was tried and withdrawn, because its values did not agree with the one-flavour-a-deck run of the same options within the `[diff]` tolerances (`doc/diff.rst`).
+A failed dynamic gmin stepping fails the run even where ngspice's true gmin stepping then completes. The whole stack matrix at ss and `reltol=1e-5` took that path at 25 C and 1.80 V before each device's body had a source of its own (the recorded log is `tests/cases/logs/stacks_ss_reltol_1e-5.out`), and with each device's body on a source of its own it converged there by dynamic gmin stepping until the devices carried their diffusion geometry. In the run of `make diff-pairs` at commit 3fe32eb the whole matrix at `gmin=1e-18 reltol=1e-5` failed at 25 C at tt and ss at both supplies and at ff at 1.80 V, also when solved again alone at every retry level (`doc/diff.rst`). A route that accepted the recovered deck was tried and withdrawn, because its values did not agree with the one-flavour-a-deck run of the same options within the `[diff]` tolerances (`doc/diff.rst`).
 
 A study owns its folders under `build/` (`cells` and `verilog`, `lib` for `pileguard lib`, `table` for `pileguard table`). It locks itself and each of these folders, through files in `build/.locks/`, before it removes anything. A second run of the same study in the same tree, or of a study that owns one of the same folders (`cells`, `lib` and `convergence` all own `build/cells`), is refused with exit status 2, and the message names the process that holds the lock. `pileguard bench` owns no folder under `build/` and takes no lock, because signoff runs it at several corners at once, and `pileguard leak` only reads `build/table/table.csv`, so it owns none either and exits 0 once it has printed the value or 2 when its input is refused. Two studies may still need one deck at once, and each worker locks its run folder while its ngspice runs, so the worker that comes second waits and then runs the deck in the folder alone. The study removes its folders before it runs and writes into `build/.staging/STUDY/`, whose folders take their place only when the study ends without an error. After a failed run, or one refused for its configuration or command line, none of that study's outputs is left. A study whose own check is missed, such as a convergence point outside its bound, still writes its report, names the miss there, and exits 1. `states.csv`, `pincap.csv`, `report.txt` and each library record the SHA-256 of the configuration that made them: the resolved keys, the content of the model sections and the cell descriptions.
 
@@ -205,7 +205,7 @@ The study also runs the all-off vector of every stack once more, in one small de
 
 `pileguard diff BEFORE.toml AFTER.toml` lays each file over `configs/default.toml`, runs the stack matrix and the cells study under both (`--study cells` or `--study stacks` runs one), and compares the two long tables. The keys whose lists changed, such as the supplies 1.80 and 1.28 V against 1.80 and 1.35 V, are paired value by value: a value in both lists with itself, then the rest one to one in the order the files list them. Every other key is joined as it is, with an outer join. A row without a partner, or with two, is listed and fails the diff. Each quantity is held to the locked `[diff]` tolerances of its class: a current within 1% or 1 fA, whichever is larger (a power likewise, with 1 fA times the supply), a voltage within 1 mV, a ratio within 1%. `build/diff/moved.csv` lists every moved quantity with both values, its change and the limit that decided it. Both configurations are checked whole, as every command checks its own, before any deck of either side runs. The diff accepts a configuration whose `gmin` breaks the characterisation rule, says so, and no such configuration can write Liberty, but its `lib_corners` are still checked by name and operating point. `--expect moved` makes a move the passing outcome, for a pair that must move.
 
-`configs/diff/` holds nine pairs, and `make diff-pairs` runs them all and writes their tables into `doc/diff_pairs.rst`. The user guide page `doc/diff.rst` explains the pairing and gives each pair's results.
+`configs/diff/` holds ten pairs, and `make diff-pairs` runs them all and writes their tables into `doc/diff_pairs.rst`. The user guide page `doc/diff.rst` explains the pairing and gives each pair's results.
 
 ## Liberty
 
