@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from pileguard import bounds, cells, cli, extract, kit, ngspice, twin
+from pileguard import bounds, cells, cli, config, extract, kit, ngspice, twin
 from conftest import corner_environment
 from pileguard.errors import ConfigError
 
@@ -174,9 +174,9 @@ def test_swapped_pfet_diffusion_fails_the_bound(tmp_path, capsys):
 
 def test_failed_run_exits_non_zero(tmp_path, monkeypatch, capsys):
     environment = corner_environment(tmp_path, ["inv_1"])
-    # A header whose model section does not exist makes ngspice fail
+    # A header that names a model section which does not exist makes ngspice fail
     header = tmp_path / "header.spice"
-    header.write_text(header.read_text().replace(" tt\n", " nokit\n"))
+    header.write_text(header.read_text() + f'.lib "{config.load().model_file}" nokit\n')
     for name, value in environment.items():
         monkeypatch.setenv(name, value)
     assert cli.main(["bench", "twin"]) == 1
