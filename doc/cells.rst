@@ -93,7 +93,7 @@ The state currents of the report's detail table at this point show where the val
 * The greatest Xs is 1389 times the least, where the paper gives a factor of about 40.
 * The mean current of the 16 states is 404.7 fA, and the state 1111 gives 92.9% of it. The mean of the other 15 states is 30.68 fA.
 
-The cells study before every device carried its diffusion geometry (configuration SHA-256 ``8efe63c954902d1466247cdfc8752c22cdc8a87e34af7fddef7eb759aca3a121``, options ``gmin=1e-18 reltol=1e-4``) gave nand4_1 at this point 30.99 fA at 0000, 30.92 fA at 0001 and 6054 fA at 1111, and its greatest Xs was 211.7 at 0001. Against that run the states 0000 to 1110 draw 0.12 to 0.93 times their former current, and 1111 draws 0.7% less. The two runs differ in their options and decks as well as in the geometry, so the comparison does not divide the change among them. ``tests/test_junction.py`` computes the reverse current of the drain of nand4_1's A nfet on Y (0.195 um², 1.90 um, tt, 1.8 V, 25 C) by hand as 0.6924 fA, and ngspice's ``ibd`` reads 0.6942 fA, the rest being gmin across the junction. A pfet drain without area or perimeter reads 10.0 fA in ``tests/test_reference_well.py``, at both 25 and 100 C.
+The cells study before every device carried its diffusion geometry (configuration SHA-256 ``8efe63c954902d1466247cdfc8752c22cdc8a87e34af7fddef7eb759aca3a121``, options ``gmin=1e-18 reltol=1e-4``) gave nand4_1 at this point 30.99 fA at 0000, 30.92 fA at 0001 and 6054 fA at 1111, and its greatest Xs was 211.7 at 0001. Against that run the states 0000 to 1110 draw 0.12 to 0.93 times their former current, and 1111 draws 0.7% less. The two runs differ in their options and decks as well as in the geometry, so the comparison does not divide the change among them. ``tests/test_junction.py`` computes the reverse current of the drain of nand4_1's A nfet on Y (0.195 um², 1.90 um, tt, 1.8 V, 25 C) from the model card as 0.6924 fA, and ngspice's ``ibd`` reads 0.6942 fA, the rest being gmin across the junction. A pfet drain without area or perimeter reads 10.0 fA in ``tests/test_reference_well.py``, at both 25 and 100 C.
 
 Figure 3 of nand4_1
 -------------------

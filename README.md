@@ -82,7 +82,7 @@ The options line is written in one form, so that one setting always makes the sa
 
 ## Runs, failures and the cache
 
-A deck carries the model section of its corner written out, in place of a `.lib` line: the section's `.param` lines as they stand and each file that it includes by its resolved path. With the `.lib` line, ngspice 45 read every section of the combined library to find the one named, which took 9.6 s of a cells deck's 10 s, and the same deck written out ran in 0.44 s and printed the same digits (measured on one cells deck of tt from the run of commit 5570646, in a one-off run of the two decks; `tests/test_modelfile.py::test_written_out_section_reads_as_the_lib_line` compares one off nfet both ways). A section line that would steer the deck, such as `.control`, `.end`, `.options` or `.temp`, or a path with a space or quote, is refused before any deck is written. At commit 20c4a29, with the section written out, `pileguard lib`, `pileguard stacks`, `pileguard convergence` and `pileguard table` wrote every file of `build/cells`, `build/lib`, `build/stacks` and `build/table` byte for byte as at commit 5570646 (the figures included, and apart from the not-judged rows of `build/cells/report.txt`, whose format changed in between), in 38, 67, 99 and 779 s on two cores against 87, 88, 199 and 1390 s.
+A deck carries the model section of its corner written out, in place of a `.lib` line: the section's `.param` lines as they stand and each file that it includes by its resolved path. With the `.lib` line, ngspice 45 read every section of the combined library to find the one named, which took 9.6 s of a cells deck's 10 s, and the same deck written out ran in 0.44 s and printed the same digits (measured on one cells deck of tt from the run of commit 5570646, in a one-off run of the two decks; `tests/test_modelfile.py::test_written_out_section_reads_as_the_lib_line` compares one off nfet both ways). A section line that would steer the deck, such as `.control`, `.end`, `.options` or `.temp`, or a path with a space or quote, is refused before any deck is written. At commit 20c4a29, with the section written out, `pileguard lib`, `pileguard stacks`, `pileguard convergence` and `pileguard table` wrote every file of `build/cells`, `build/lib`, `build/stacks` and `build/table` byte for byte as at commit 5570646 (the figures included, and apart from the not-judged rows of `build/cells/report.txt`, whose format changed in between), in 38, 67, 99 and 779 s with two workers pinned to two cores, where the runs of commit 5570646 took 87, 88, 199 and 1390 s with two workers on an eight-core machine that other runs shared.
 
 Each deck runs in its own folder `build/runs/KEY/` with one ngspice thread, two decks at a time. Before any deck runs, every deck and every file it includes is scanned, and a transistor line without all four of `ad`, `as`, `pd` and `ps` stops the study with the line named. A run fails when ngspice exits non-zero or its log shows an error, a singular matrix, a time step too small, a failed gmin or source stepping, a transient operating point, a subcircuit redefinition or a convergence failure, or when an expected value is missing or does not parse. The control block runs each `op` after a line `pg op NAME` and prints its values with one `print` command between the lines `pg block NAME` and `pg end NAME`, and each line of the block must name the expression that the deck asked for at that place. ngspice writes its log with `-o`, which keeps its notes in order with the printed values, so a note between `pg op NAME` and `pg block NAME` belongs to that op. One `print` of many expressions takes a small part of the time of a `let` and a `print` for each value, and `destroy all` after each block keeps ngspice from slowing with every plot it holds. The design review gives the measured times. ngspice exits 0 after most of these, so the log is read rather than the exit status. A failed deck gives no value, and the study names every failed deck with its run folder after the others finish.
 
