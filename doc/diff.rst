@@ -33,7 +33,7 @@ Each quantity carries its class and is held to the locked ``[diff]`` tolerances 
  ratio       1% of the before value (Xs, S_n)
 ==========  ==============================================================
 
-A class without a tolerance, a value that is not a finite number, or a table without one of its columns stops the diff with status 2.
+A class without a tolerance, a table without one of its columns, or a value that is not a finite number stops the diff with status 2. The one exception is a value left unformed because it lies below resolution (a ratio formed from such a current), which the table marks ``below`` and the diff counts apart and never judges as moved.
 
 Outputs
 -------
@@ -51,7 +51,7 @@ The diff owns ``build/diff/``.
  ``report.txt``     the printed report
 =================  ===================================================================================
 
-The report names both configurations with their SHA-256, the keys that differ and how their values were paired. Then it gives, per study and class, the number of quantities compared, moved, unpaired and matched twice, and the five largest moves of each class, measured in multiples of their limits. A move measured that way is the same as its percentage where the 1% decides, and it ranks a move of a few attoamperes, which the 1 fA floor decides, below a large relative move of a leaking state.
+The report names both configurations with their SHA-256, the keys that differ and how their values were paired. Then it gives, per study and class, the number of quantities compared, moved, below resolution on a side, unpaired and matched twice, and the five largest moves of each class, measured in multiples of their limits. A move measured that way is the same as its percentage where the 1% decides, and it ranks a move of a few attoamperes, which the 1 fA floor decides, below a large relative move of a leaking state.
 
 Compatibility mode
 ------------------
