@@ -174,7 +174,7 @@ Each stack flavour is drawn at its W and L, as is every flavour and size of the 
 
 ## Stack matrix
 
-`pileguard stacks` builds off stacks of each flavour in `devices` at each depth of `stacks.depths`, and simulates every gate vector at each section, supply and stack temperature. The 1.8 V devices take the sizes of the hd _1 cells (nfet W = 0.65 um, pfet W = 1.0 um, L = 0.15 um), and the 5 V devices W = 1.0 um and L = 0.5 um. An nfet stack has its top drain at the supply and its bottom source and bulk at 0 V. A pfet stack has its top source and n-well at the supply and its bottom drain at 0 V. Every outer terminal has its own zero-volt source. Each device carries the diffusion area and perimeter of `cells/sky130_fd_pr_diffusion.csv`, the contacted side of magic's generated device at the stack's two ends and the side that the hd cells share at its internal nodes (see Diffusion geometry). One deck per section carries the whole default matrix, 588 devices. `configs/stack_temperatures.toml` runs the matrix at -40, 25, 100 and 125 C, and it does not pass. In a run of `pileguard stacks --config configs/stack_temperatures.toml` at commit 20def02 the three matrix decks of eight operating points took 159 to 172 s each on two workers of a shared machine. Their ops at 25, 100 and 125 C converged, but the ops at -40 C failed at both supplies in every section, and failed again when solved alone at the same options, as did ops at -40 C of the convergence sample. The run was stopped in its second retry level. Two other deck layouts were tried at tt and -40 C alone, with a one-off change of the stack decks that is not kept. With each flavour in a deck of its own (`deck.max_devices = 98`) the ops of the nfet_01v8, pfet_01v8_hvt and pfet_g5v0d10v5 decks failed at the deck's options at both supplies, and those of the two pfet flavours at both supplies and of nfet_01v8 at 1.28 V failed again with ten times the `itl1`. With each stack powered for its own op alone, as the convergence sample does, the one section took 560 s, and 6 of its 360 ops failed, 2 of them still with ten times the `itl1`. Once a deck no longer paid for a model load (commit 5c0dbfd), two more layouts were tried at -40 C in all three sections, again with a one-off change: one deck per stack with every vector powered at once left the ops of the nfet_01v8 four-stack, the pfet_01v8_hvt and pfet_g5v0d10v5 three- and four-stacks without convergence at the deck's options, and most of them still with ten times the `itl1`. One deck per stack with each vector powered for its own op alone left only the pfet_01v8_hvt three- and four-stacks, with 7 ops still failing at ten times the `itl1`, and that run was stopped before the smaller `gmin` levels ended. The matrix is therefore not characterised at -40 C.
+`pileguard stacks` builds off stacks of each flavour in `devices` at each depth of `stacks.depths`, and simulates every gate vector at each section, supply and stack temperature. The 1.8 V devices take the sizes of the hd _1 cells (nfet W = 0.65 um, pfet W = 1.0 um, L = 0.15 um), and the 5 V devices W = 1.0 um and L = 0.5 um. An nfet stack has its top drain at the supply and its bottom source and bulk at 0 V. A pfet stack has its top source and n-well at the supply and its bottom drain at 0 V. Every outer terminal has its own zero-volt source. Each device carries the diffusion area and perimeter of `cells/sky130_fd_pr_diffusion.csv`, the contacted side of magic's generated device at the stack's two ends and the side that the hd cells share at its internal nodes (see Diffusion geometry). One deck per section carries the whole default matrix, 588 devices. `configs/stack_temperatures.toml` runs the matrix at -40, 25, 100 and 125 C, and it does not pass. In a run of `pileguard stacks --config configs/stack_temperatures.toml` at commit 20def02 the three matrix decks of eight operating points took 159 to 172 s each on two workers of a shared machine. Their ops at 25, 100 and 125 C converged, but the ops at -40 C failed at both supplies in every section, and failed again when solved alone at the same options, as did ops at -40 C of the convergence sample. The run was stopped in its second retry level. Two other deck layouts were tried at tt and -40 C alone, with a one-off change of the stack decks that is not kept. With each flavour in a deck of its own (`deck.max_devices = 98`) the ops of the nfet_01v8, pfet_01v8_hvt and pfet_g5v0d10v5 decks failed at the deck's options at both supplies, and those of the two pfet flavours at both supplies and of nfet_01v8 at 1.28 V failed again with ten times the `itl1`. With each stack powered for its own op alone, as the convergence sample does, the one section took 560 s, and 6 of its 360 ops failed, 2 of them still with ten times the `itl1`. Once a deck no longer paid for a model load (commit 5c0dbfd), two more layouts were tried at -40 C in all three sections, again with a one-off change: one deck per stack with every vector powered at once left ops of the nfet_01v8, pfet_01v8_hvt and pfet_g5v0d10v5 three- and four-stacks without convergence at the deck's options, and most of them still with ten times the `itl1`. One deck per stack with each vector powered for its own op alone left only the pfet_01v8_hvt three- and four-stacks, with 7 ops still failing at ten times the `itl1`, and that run was stopped before the smaller `gmin` levels ended. The matrix is therefore not characterised at -40 C.
 
 `build/stacks/stacks.csv` is a long table like `states.csv`. A vector gives the gate levels from the supply side, so an nfet stack is all off at `0000` and a pfet stack at `1111`.
 
