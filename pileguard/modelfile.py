@@ -5,7 +5,8 @@ from pathlib import Path
 
 from .errors import ConfigError
 
-INCLUDE = re.compile(r"""(?i)^\s*\.(lib|include|inc)\s+["']?([^"'\s]+)["']?(?:\s+(\S+))?""")
+INCLUDE = re.compile(r"""(?i)^\s*\.(?P<kind>lib|include|inc)\s+(?:"(?P<double>[^"]+)"|'(?P<single>[^']+)'|(?P<bare>[^"'\s]+))"""
+                     r"""(?:\s+(?P<section>\S+))?""")
 
 
 class ModelFileError(ConfigError):
@@ -15,7 +16,7 @@ class ModelFileError(ConfigError):
 def reference(line):
     """The match of a line that names another file; a one-word .lib line opens a section and names none."""
     match = INCLUDE.match(line)
-    if match and match[1].lower() == "lib" and not match[3]:
+    if match and match["kind"].lower() == "lib" and not match["section"]:
         return None
     return match
 
@@ -43,9 +44,15 @@ def model_lines(path, section=None):
         raise ModelFileError(f"{path} has no section {section}") from None
 
 
+def named(match):
+    """The path as a .lib or .include line writes it, without its quotes."""
+    return match["double"] or match["single"] or match["bare"]
+
+
 def target(folder, match):
     """The file that a .lib or .include line names, and the section of a .lib line."""
-    return (Path(folder) / match[2]).resolve(), (match[3] if match[1].lower() == "lib" else None)
+    return ((Path(folder) / Path(named(match)).expanduser()).resolve(),
+            match["section"] if match["kind"].lower() == "lib" else None)
 
 
 def file_digest(path, section=None, seen=None):
@@ -63,7 +70,7 @@ def file_digest(path, section=None, seen=None):
         match = reference(line)
         if match:
             included, part = target(Path(path).parent, match)
-            digest.update(f"\n{match[2]} {part or ''} {file_digest(str(included), part, seen)}".encode())
+            digest.update(f"\n{named(match)} {part or ''} {file_digest(str(included), part, seen)}".encode())
     seen[str(path), section] = digest.hexdigest()
     return seen[str(path), section]
 
@@ -117,8 +124,7 @@ def section_text(path, section):
         match = reference(stripped)
         if match:
             included, part = target(folder, match)
-            quoted = re.findall(r"""["']([^"']*)["']""", stripped)
-            if not SAFE_PATH.fullmatch(str(included)) or any(not SAFE_PATH.fullmatch(name) for name in quoted):
+            if not SAFE_PATH.fullmatch(str(included)):
                 raise ModelFileError(f"section {section} of {path} names {stripped[:80]!r}, a path that a deck cannot carry")
             lines.append(f".lib {included} {part}" if part else f".include {included}")
         elif CONTROL.match(stripped):

@@ -1,9 +1,9 @@
 # Deck geometry scan
 import re
-from pathlib import Path
+
+from .modelfile import reference, target
 
 GEOMETRY = ("ad", "as", "pd", "ps")
-INCLUDE = re.compile(r"""(?i)^\s*\.inc(?:lude)?\s+(?:"([^"]+)"|'([^']+)'|(\S+))""")
 # A name=value pair, its value a braced or quoted expression or one word
 PAIR = re.compile(r"""([^\s=]+)\s*=\s*(\{[^}]*\}|'[^']*'|"[^"]*"|\S+)""")
 WORD = re.compile(r"""\{[^}]*\}|'[^']*'|"[^"]*"|[^\s=]+""")
@@ -77,11 +77,11 @@ def device_gaps(statement):
 
 
 def included(statement, folder):
-    match = INCLUDE.match(statement)
-    if not match:
+    """The file that an .include line names; a .lib line is not followed."""
+    match = reference(statement)
+    if not match or match["kind"].lower() == "lib":
         return None
-    name = next(group for group in match.groups() if group)
-    return (Path(folder) / Path(name).expanduser()).resolve()
+    return target(folder, match)[0]
 
 
 def problems(text, source, folder, chain=()):

@@ -22,10 +22,11 @@ def test_one_word_lib_line_names_no_file():
 
 @pytest.mark.parametrize("line, named, section", [('.lib "models/all.lib.spice" tt', "models/all.lib.spice", "tt"),
                                                   (".include params.spice", "params.spice", None),
-                                                  (".inc 'params.spice'", "params.spice", None)])
+                                                  (".inc 'params.spice'", "params.spice", None),
+                                                  ('.include "two words.spice"', "two words.spice", None)])
 def test_line_that_names_a_file(line, named, section):
     match = reference(line)
-    assert match[2] == named and match[3] == section
+    assert modelfile.named(match) == named and (match["section"] if match["kind"] == "lib" else None) == section
 
 
 # Digest

@@ -211,3 +211,9 @@ def test_bench_fails_when_no_retry_solves(tmp_path, monkeypatch):
     with pytest.raises(ngspice.RunError) as raised:
         bench.solved(two_point_deck(), tmp_path, (1e-18, 10000), print)
     assert list(raised.value.failed) == ["p1"]
+
+
+def test_retry_without_gmin_refused():
+    assert decks.retry_options(1, None, None) == {}
+    with pytest.raises(ValueError, match="set no gmin"):
+        decks.retry_options(2, None, 1000)

@@ -128,6 +128,8 @@ def retry_options(level, gmin, itl1):
     gmin_factor, itl1_factor = RETRIES[level - 1]
     if level == 1:
         return {}
+    if gmin is None:
+        raise ValueError("a deck whose options set no gmin cannot be solved again at a smaller gmin")
     return {"gmin": f"{gmin * gmin_factor:.3g}".replace("e-0", "e-"), "itl1": str(int((itl1 or ITL1) * itl1_factor))}
 
 
