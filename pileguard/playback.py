@@ -276,7 +276,7 @@ def run(environment=None):
     config = configmod.load()
     tolerances = configmod.tolerances()
     limits = {bound: tolerances[bound] for bound in FIGURES}
-    floor = tolerances["node_order"]["min_current_a"]
+    floor = states.reading_floor(tolerances)
     points = checked_points(tablemod.playback_points(table.grid, config.playback_draws, config.playback_seed),
                             table.grid)
     third = sum(point.kind == "third" for point in points)

@@ -284,6 +284,13 @@ def pick_extremes(values):
     return least, greatest
 
 
+def reading_floor(tolerances=None):
+    """The least supply reading of a resolved state, the stack matrix's least judged current."""
+    from . import config as configmod
+
+    return (tolerances or configmod.tolerances())["node_order"]["min_current_a"]
+
+
 def reading_resolution(supply_reading, rail_reading, floor, share=READING_SHARE):
     """(verdict, reason) of a state's leakage from its supply reading, VPWR plus VPB, and its rail reading, VGND
     plus VNB, which must agree by current conservation.
@@ -327,9 +334,7 @@ def analyse(config, cells, planned, outcomes, study=STUDY):
     the states that remain and writes them as not judged where none remain, and the Xs of the mean current stands
     only where every state is resolved.
     """
-    from . import config as configmod
-
-    floor = configmod.tolerances()["node_order"]["min_current_a"]
+    floor = reading_floor()
     rows, problems = [], []
     by_name = {cell.name: cell for cell in cells}
     levels = {(cell.name, vector): cell.output_level(vector) for cell in cells for vector in cell.vectors()}
