@@ -64,19 +64,24 @@ def mean_log(table, cell, vector, points):
     return math.fsum(logs[i][j] for i, j in points) / len(points)
 
 
-def extremes(table, cell):
-    """(highest, lowest) state of cell by the geometric mean of its current over the grid points at which every
-    state of the cell is resolved; a tie goes to the first vector in binary order. A cell with no such point is
-    refused."""
+def state_means(table, cell):
+    """{vector: mean log of the current} of every state of cell, in binary order, over the grid points at which
+    every state of the cell is resolved. A cell with no such point is refused."""
     vectors = cell_vectors(table, cell)
     points = resolved_points(table, cell, vectors)
     if not points:
         raise ValueError(f"the table of {table.section} holds no grid point at which every state of {cell.name} is "
                          "resolved, so no highest and lowest state can be picked")
-    means = {vector: mean_log(table, cell, vector, points) for vector in vectors}
+    return {vector: mean_log(table, cell, vector, points) for vector in vectors}
+
+
+def extremes(table, cell, means=None):
+    """(highest, lowest) state of cell by the geometric mean of its current over the grid points at which every
+    state of the cell is resolved; a tie goes to the first vector in binary order."""
+    means = means or state_means(table, cell)
 
     # Rely on max and min returning the first of equal keys, which is the first in binary order
-    return max(vectors, key=means.__getitem__), min(vectors, key=means.__getitem__)
+    return max(means, key=means.__getitem__), min(means, key=means.__getitem__)
 
 
 class Sheet:
@@ -159,9 +164,8 @@ class Sheet:
         """Fill both panels with the highest and the lowest state of cell, leaving out every point below
         resolution."""
         grid = self.table.grid
-        vectors = cell_vectors(self.table, cell)
-        common = resolved_points(self.table, cell, vectors)
-        chosen = dict(zip(PANELS, extremes(self.table, cell)))
+        means = state_means(self.table, cell)
+        chosen = dict(zip(PANELS, extremes(self.table, cell, means)))
         for axis, lines, marks, panel in zip(self.axes, self.lines, self.marks, PANELS):
             vector = chosen[panel]
             logs = self.table.logs[(cell.name, vector)]
@@ -190,7 +194,7 @@ class Sheet:
 
             # Label 1, 2 and 5 of each decade where the panel spans under two decades, which may hold one decade tick
             axis.yaxis.set_major_locator(LogLocator(subs=(1.0,) if high / low >= 100 else (1.0, 2.0, 5.0)))
-            mean = math.exp(mean_log(self.table, cell, vector, common))
+            mean = math.exp(means[vector])
             axis.set_title(f"{panel} state, {' '.join(cell.inputs)} = {vector}, geometric mean {femto(mean)}",
                            fontsize=FONT + 1)
 
