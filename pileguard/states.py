@@ -296,8 +296,9 @@ def reading_resolution(supply_reading, rail_reading, floor, share=READING_SHARE)
     plus VNB, which must agree by current conservation.
 
     A cold state's VPB reading comes in whole steps of 2^-57 A, far above the pfets' own well terms, so a current
-    of some femtoamperes can read differently at the two ends. The leakage is below resolution where the readings differ by more than the larger of floor and share of the larger
-    reading, or where the supply reading lies under floor.
+    of some femtoamperes can read differently at the two ends. The leakage is below resolution where the readings
+    differ by more than the larger of floor and share of the larger reading, or where the supply reading lies under
+    floor.
     """
     numbers = [supply_reading, rail_reading, floor, share]
     if not all(isinstance(x, (int, float)) and not isinstance(x, bool) and np.isfinite(x) for x in numbers):
