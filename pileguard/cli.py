@@ -131,7 +131,7 @@ def table_study(arguments, outputs):
     digest = configuration_digest(config)
     stamp = f"pileguard table, configuration {config.name}, sha256 {digest}"
     folder = outputs.folder("table")
-    results.write(frame, folder / table.TABLE_FILE, [stamp, *table.grid_lines(grids)])
+    results.write(frame, folder / table.TABLE_FILE, [stamp, table.layers_line(config), *table.grid_lines(grids)])
     results.write_rows(table.midpoint_rows(rounds), folder / "midpoints.csv", [stamp])
     ran = sum(not outcome.cached for outcome in outcomes)
 

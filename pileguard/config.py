@@ -1,10 +1,11 @@
 # Run configuration
+import dataclasses
 import math
 import os
 import re
 import tomllib
 from contextlib import contextmanager
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import decks, kit, ngspice
@@ -17,6 +18,8 @@ TABLES = {"deck": {"max_instances", "max_devices"}, "pool": {"workers"}, "stacks
           "table": {"max_rounds", "max_lines", "points_per_deck"}, "playback": {"draws", "seed"}}
 # A deck is kept under this many devices: each costs about 0.67 MB in ngspice, and two decks run at once
 DEVICE_LIMIT = 2500
+# Points that playback may draw over a grid, beside its points one third through every interval
+MAX_DRAWS = 1000
 
 # ngspice takes any .options name without a word, so a misspelt one would be dropped unseen.
 # Only these numeric options are passed on; names are matched in any case, as ngspice does.
@@ -101,6 +104,11 @@ class RunConfig:
     # Points of playback drawn at random, and their seed
     playback_draws: int = 16
     playback_seed: int = 1
+    # The files laid over configs/default.toml and the overrides after them, which load takes to build this again,
+    # and the file that gave each key
+    files: tuple = field(default=(), compare=False)
+    overrides: dict = field(default=None, compare=False)
+    origins: dict = field(default_factory=dict, compare=False, repr=False)
 
     def spiceinit(self):
         """The .spiceinit text of every deck of this configuration."""
@@ -162,7 +170,9 @@ def load(paths=(), overrides=None, root=None, characterisation=True):
         name = Path(path).stem
     if overrides:
         data = merged(data, overrides, "command line", origins)
-    return build(data, name, root, characterisation, origins)
+    config = build(data, name, root, characterisation, origins)
+    return dataclasses.replace(config, files=tuple(str(Path(path).resolve()) for path in paths),
+                               overrides=overrides or None, origins=origins)
 
 
 def option_pairs(text):
@@ -410,6 +420,9 @@ def build(data, name, root, characterisation=True, origins=None):
         table_points_per_deck = whole_number(table, "table", "points_per_deck", 60)
     with naming_source(origins, "playback.draws"):
         playback_draws = whole_number(playback, "playback", "draws", 16, least=0)
+        if playback_draws > MAX_DRAWS:
+            raise ConfigError(f"playback.draws = {playback_draws} is more than {MAX_DRAWS}, the most points that "
+                              "playback draws")
     with naming_source(origins, "playback.seed"):
         playback_seed = whole_number(playback, "playback", "seed", 1, least=0)
 

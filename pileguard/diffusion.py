@@ -5,6 +5,7 @@ import io
 import math
 from pathlib import Path
 
+from . import seal
 from .config import project_root
 from .errors import ConfigError
 # The value types live apart, so that the kit reader can build them without importing the configuration
@@ -44,11 +45,12 @@ def positive(text, what):
 
 
 def read_table(path, columns):
-    """The rows of a generated CSV after its '#' lines, refused when a column, a value or the file is missing."""
+    """The rows of a generated CSV after its '#' lines, refused when it was cut or edited, or when a column, a value
+    or the file is missing."""
     path = Path(path)
     if not path.is_file():
         raise ConfigError(f"the diffusion table {path} is missing; {ADVICE}")
-    lines = path.read_text().splitlines()
+    lines = seal.opened(path, f"{ADVICE} again").splitlines()
     body = [line for line in lines if not line.startswith("#")]
     if not lines or not lines[0].startswith("#"):
         raise ConfigError(f"{path} does not start with the line that names its generator; {ADVICE} again")

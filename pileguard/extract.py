@@ -1,6 +1,7 @@
 # Diffusion geometry from the kit's layouts
 import csv
 import os
+import io
 import re
 import shutil
 import subprocess
@@ -10,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as cellmod
-from . import diffusion, kit
+from . import diffusion, kit, seal
 from .config import project_root, read_toml
 from .devices import FLAVOURS, PREFIX
 from .errors import ConfigError
@@ -381,13 +382,15 @@ def device_rows(sides, extracted):
 
 
 def write_table(path, first, columns, rows):
-    """Write a generated CSV through a temporary name, so that a failed write leaves the earlier file."""
+    """Write a generated CSV, sealed by its end line, through a temporary name, so that a failed write leaves the
+    earlier file."""
+    stream = io.StringIO()
+    stream.write(f"# {first}\n")
+    table = csv.writer(stream, lineterminator="\n")
+    table.writerow(columns)
+    table.writerows(rows)
     temporary = path.with_name(path.name + ".tmp")
-    with open(temporary, "w", newline="") as handle:
-        handle.write(f"# {first}\n")
-        table = csv.writer(handle, lineterminator="\n")
-        table.writerow(columns)
-        table.writerows(rows)
+    temporary.write_text(seal.sealed(stream.getvalue()))
     os.replace(temporary, path)
     return path
 

@@ -273,7 +273,7 @@ def run(environment=None):
     tables, header = load_table(path)
     table = section_table(tables, section, path)
     check_states(table, chosen, path)
-    config = configmod.load()
+    config = tablemod.configuration_of(header, path)
     tolerances = configmod.tolerances()
     limits = {bound: tolerances[bound] for bound in FIGURES}
     floor = states.reading_floor(tolerances)

@@ -1,5 +1,6 @@
 # Leakage table over supply and temperature
 import bisect
+import json
 import math
 import re
 from dataclasses import dataclass, field
@@ -17,6 +18,11 @@ STUDY = "table"
 QUANTITY = "i_leak_a"
 TABLE_FILE = "table.csv"
 GRID_LINE = re.compile(r"grid ([A-Za-z0-9_]+): supplies ([^;]+); temperatures (.+)")
+STAMP = re.compile(r"pileguard table, configuration (.+), sha256 ([0-9a-f]{64})")
+LAYERS = "configuration files and overrides "
+ADVICE = "run pileguard table again"
+# Draws of playback points allowed per point kept, for those that land on a grid line
+TRIES_PER_DRAW = 100
 
 
 # Grid
@@ -535,19 +541,30 @@ def report(grids, rounds, config, figures=()):
 
 def playback_points(grid, draws, seed):
     """Points that the grid never saw, as (temp, supply, kind): one third of the way through every interval in both
-    axes at once, kind 'third', and draws points drawn evenly over the grid with the seed, kind 'drawn'."""
+    axes at once, kind 'third', and draws points drawn evenly over the grid with the seed, kind 'drawn'. A draw that
+    lands on a grid line is drawn again, at most TRIES_PER_DRAW times per point on the whole."""
+    if not 0 <= draws <= configmod.MAX_DRAWS:
+        raise ConfigError(f"playback.draws = {draws} lies outside 0 to {configmod.MAX_DRAWS}")
     points = []
     for low_temp, high_temp in zip(grid.temps, grid.temps[1:]):
         for low_supply, high_supply in zip(grid.supplies, grid.supplies[1:]):
             points.append((written(low_temp + (high_temp - low_temp) / 3),
                            written(low_supply + (high_supply - low_supply) / 3), "third"))
+
+    # Draw, skipping a draw on a grid line, which is no unseen point
     generator = np.random.default_rng(seed)
-    while len(points) < (len(grid.temps) - 1) * (len(grid.supplies) - 1) + draws:
+    tries = TRIES_PER_DRAW * draws
+    drawn = 0
+    while drawn < draws:
+        if tries == 0:
+            raise StudyError(f"playback drew {TRIES_PER_DRAW * draws} points with seed {seed} over the grid of "
+                             f"{grid.size()} and kept {drawn} of the {draws} it needs; the rest lay on a grid line")
+        tries -= 1
         temp = written(generator.uniform(grid.temps[0], grid.temps[-1]))
         supply = written(generator.uniform(grid.supplies[0], grid.supplies[-1]))
-        # Draw again where a draw lands on a grid line, which is no unseen point
         if temp not in grid.temps and supply not in grid.supplies:
             points.append((temp, supply, "drawn"))
+            drawn += 1
     return points
 
 
@@ -595,12 +612,53 @@ def written_path(root=None):
 
 
 def read(path):
-    """{section: Table} of a written table, and its header lines; a missing, garbled or incomplete table is refused."""
-    frame = results.read(path)
+    """{section: Table} of a written table, and its header lines; a missing, cut, edited or incomplete table, or one
+    that names no configuration, is refused."""
+    frame = results.read(path, ADVICE)
+    header = frame.attrs["header"]
+    if not header or not STAMP.fullmatch(header[0]):
+        raise ConfigError(f"{path} does not begin with the line that names its configuration digest; {ADVICE}")
+    if frame.empty:
+        raise ConfigError(f"{path} holds no rows; {ADVICE}")
     for column in ("supply_v", "temp_c", "value"):
         if not pd.api.types.is_numeric_dtype(frame[column]):
-            raise ValueError(f"{path} holds a {column} that is not a number")
-    return checked(tables_of(frame), frame.attrs["header"]), frame.attrs["header"]
+            raise ConfigError(f"{path} holds a {column} that is not a number; {ADVICE}")
+    return checked(tables_of(frame), header), header
+
+
+def digest_of(header):
+    """The configuration digest that the first header line of a table read by read names."""
+    return STAMP.fullmatch(header[0])[2]
+
+
+def layers_line(config):
+    """The header line that names the files and overrides of the table's configuration, as JSON."""
+    return LAYERS + json.dumps({"files": list(config.files), "overrides": config.overrides}, sort_keys=True)
+
+
+def configuration_of(header, path):
+    """The configuration that made a table read by read, loaded again from the files that its header names and
+    refused unless it gives the digest that the header names."""
+    from .outputs import configuration_digest
+
+    lines = [line for line in header if line.startswith(LAYERS)]
+    if len(lines) != 1:
+        raise ConfigError(f"{path} names the files of its configuration on {len(lines)} lines, not one; {ADVICE}")
+    try:
+        layers = json.loads(lines[0][len(LAYERS):])
+        files, overrides = layers["files"], layers["overrides"]
+        if not (isinstance(files, list) and all(isinstance(name, str) for name in files)
+                and (overrides is None or isinstance(overrides, dict))):
+            raise ValueError("files must be a list of paths and overrides a table")
+    except (ValueError, KeyError, TypeError) as error:
+        raise ConfigError(f"{path} holds a garbled line of configuration files ({error}); {ADVICE}") from None
+    config = configmod.load(files, overrides)
+    digest = configuration_digest(config)
+    if digest != digest_of(header):
+        raise ConfigError(f"{path} was made under the configuration sha256 {digest_of(header)[:16]}, and its files "
+                          f"({', '.join(files) or 'configs/default.toml alone'}) now give sha256 {digest[:16]}; "
+                          f"{ADVICE}")
+    return config
 
 
 def lookup(cell, vector, section, supply, temp, path=None):
@@ -612,9 +670,7 @@ def lookup(cell, vector, section, supply, temp, path=None):
     if not path.is_file():
         raise ConfigError(f"no leakage table at {path}; run pileguard table first")
     tables, header = read(path)
-    digest = header[0].rsplit("sha256 ", 1)[-1] if header and "sha256 " in header[0] else None
-    if not digest:
-        raise ConfigError(f"{path} names no configuration digest in its header")
+    digest = digest_of(header)
     name = cell.removeprefix(kit.LIBRARY + "__")
     if section not in tables:
         raise ConfigError(f"the table holds no section {section!r}; it holds {', '.join(tables)}")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from pileguard import diff, diffdoc, results
+from pileguard import diff, diffdoc, results, seal
 
 CASES = Path(__file__).resolve().parent / "cases" / "diff"
 TOLERANCES = diff.diff_tolerances(Path(__file__).resolve().parents[1])
@@ -63,6 +63,7 @@ def test_page_of_a_pair_that_moves_nothing(tmp_path, capsys):
     ("heading", "the first line is not a diff heading"),
     ("summary", "no summary line"),
     ("moved", "a moved flag is neither True nor False"),
+    ("edited", "no longer matches the digest of its end line"),
 ])
 def test_damaged_pair_folder_refused(tmp_path, capsys, damage, message):
     folder = tmp_path / "pair"
@@ -74,8 +75,13 @@ def test_damaged_pair_folder_refused(tmp_path, capsys, damage, message):
     elif damage == "summary":
         text = (folder / "report.txt").read_text()
         (folder / "report.txt").write_text(text[:text.rindex("diff: ")])
+    elif damage == "moved":
+        # Seal the edited table again, as a writer of bad flags would
+        path = folder / "compared.csv"
+        path.write_text(seal.sealed(seal.opened(path, "").replace(",True\n", ",yes\n", 1)))
     else:
-        (folder / "compared.csv").write_text((folder / "compared.csv").read_text().replace(",True\n", ",yes\n", 1))
+        path = folder / "compared.csv"
+        path.write_text(path.read_text().replace(",True\n", ",yes\n", 1))
     status, _, error = page(capsys, folder)
     assert status == 2
     assert message in error

@@ -9,6 +9,7 @@ import pytest
 from pileguard import bench, bounds, cells, cli, config, ngspice, playback, results, states
 from pileguard import table as tablemod
 from pileguard.errors import ConfigError
+from pileguard.outputs import configuration_digest
 from pileguard.pool import Outcome
 from conftest import corner_environment
 
@@ -28,9 +29,16 @@ def distinct(current, cell, vector, supply, temp):
     return current * (1 + place / 7) * (supply / 1.7) ** 2 * math.exp((temp - 25.0) / 30.0)
 
 
-def write_table(root, names, grid=SMALL_GRID, section="tt", current=1e-13, skip=None, below=()):
-    """A long table of the table study over grid, every state of the cells drawing a current of its own, except
-    the (subject, vector, supply, temp) named by skip; those named in below are marked below resolution."""
+def table_header(settings):
+    """The first two header lines that pileguard table writes for the configuration settings."""
+    return [f"pileguard table, configuration {settings.name}, sha256 {configuration_digest(settings)}",
+            tablemod.layers_line(settings)]
+
+
+def write_table(root, names, grid=SMALL_GRID, section="tt", current=1e-13, skip=None, below=(), settings=None):
+    """A long table of the table study over grid under the configuration settings (the default where None), every
+    state of the cells drawing a current of its own, except the (subject, vector, supply, temp) named by skip;
+    those named in below are marked below resolution."""
     rows = []
     for cell in cells.load_cells(names):
         for vector in cell.vectors():
@@ -41,7 +49,8 @@ def write_table(root, names, grid=SMALL_GRID, section="tt", current=1e-13, skip=
                                             distinct(current, cell, vector, supply, temp),
                                             results.BELOW if point in below else results.RESOLVED))
     path = playback.table_path(root)
-    results.write(results.table(rows), path, ["made up for a refusal test", *tablemod.grid_lines({section: grid})])
+    header = [*table_header(settings or config.load()), "made up for a bench test"]
+    results.write(results.table(rows), path, [*header, *tablemod.grid_lines({section: grid})])
     return path
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from pileguard import bounds, config, results, table
+from pileguard import bounds, config, results, seal, table
 
 # Made-up 3 by 3 table: supplies 1.0, 1.5, 2.0 V and temperatures 0, 50, 100 C, every value different
 CASES = Path(__file__).parent / "cases" / "table"
@@ -217,17 +217,18 @@ def test_table_file_marked_below_is_read():
     ("Below", "has the resolution 'Below', neither resolved nor below"),
 ])
 def test_table_file_with_an_unmarked_or_garbled_resolution_refused(tmp_path, mark, message):
-    text = (CASES / "below.csv").read_text()
+    text = seal.opened(CASES / "below.csv", "")
     assert LINE_BELOW in text
     path = tmp_path / "table.csv"
-    path.write_text(text.replace(LINE_BELOW, LINE_BELOW.rsplit(",", 1)[0] + "," + mark))
+    path.write_text(seal.sealed(text.replace(LINE_BELOW, LINE_BELOW.rsplit(",", 1)[0] + "," + mark)))
     with pytest.raises(ValueError, match=re.escape(message)):
         table.read(path)
 
 
 def test_table_file_with_a_garbled_value_below_refused(tmp_path):
     path = tmp_path / "table.csv"
-    path.write_text((CASES / "below.csv").read_text().replace(LINE_BELOW, LINE_BELOW.replace("-1.2e-17", "nan")))
+    text = seal.opened(CASES / "below.csv", "")
+    path.write_text(seal.sealed(text.replace(LINE_BELOW, LINE_BELOW.replace("-1.2e-17", "nan"))))
     with pytest.raises(ValueError, match="reads nan A at 1.5 V, -40 C, which is no finite current"):
         table.read(path)
 
@@ -445,14 +446,14 @@ def test_lookup_without_table_or_digest(tmp_path):
     with pytest.raises(config.ConfigError, match="run pileguard table first"):
         table.lookup("nand2_1", "00", "tt", 1.5, 20.0, tmp_path / "table.csv")
     path = write_small(tmp_path / "bare.csv", header=("pileguard table", *table.grid_lines({"tt": SMALL})))
-    with pytest.raises(config.ConfigError, match="names no configuration digest"):
+    with pytest.raises(config.ConfigError, match="does not begin with the line that names its configuration digest"):
         table.lookup("nand2_1", "00", "tt", 1.5, 20.0, path)
 
 
 def test_garbled_table_refused(tmp_path):
     path = tmp_path / "table.csv"
-    path.write_text("# pileguard table, configuration default, sha256 " + "ab" * 32 + "\nstudy,subject\ntable,x\n")
-    with pytest.raises(ValueError, match="lacks columns"):
+    path.write_text(seal.sealed("# pileguard table, configuration default, sha256 " + "ab" * 32 + "\nstudy,subject\ntable,x\n"))
+    with pytest.raises(config.ConfigError, match="lacks columns"):
         table.lookup("nand2_1", "00", "tt", 1.5, 20.0, path)
 
 
