@@ -1,4 +1,5 @@
 # Convergence sample
+import itertools
 import re
 from pathlib import Path
 
@@ -108,3 +109,27 @@ def test_unconverged_fine_op_is_a_miss(verdict, listed):
     text = convergence.report([row])
     print(text)
     assert ("FAIL (the fine op converged in no retry)" in text) is listed
+
+
+# Input count of each default cell, from its Liberty function in cells/sky130_fd_sc_hd.toml
+INPUT_COUNTS = {"inv_1": 1, "nand2_1": 2, "nand4_1": 4, "nor3_1": 3, "a21oi_1": 3, "o211ai_1": 4}
+
+
+def test_sample_holds_every_tt_state_and_the_skewed_all_off_nand2():
+    default = config.load()
+    assert list(default.cells) == list(INPUT_COUNTS) and set(default.sections) == {"tt", "ff", "ss"}
+
+    # Write out the sample by hand: every state of every cell at tt, and nand2_1 00 at ff and ss
+    expected = [(name, "".join(bits), "tt") for name, count in INPUT_COUNTS.items()
+                for bits in itertools.product("01", repeat=count)]
+    expected += [("nand2_1", "00", "ff"), ("nand2_1", "00", "ss")]
+    assert len(expected) == 56
+
+    # Compare the sample entry by entry, each once
+    chosen = [(cell.name, vector, section)
+              for cell, vector, section in convergence.sample(default, cells.load_cells(default.cells))]
+    print(f"{len(chosen)} sample entries, {len(expected)} written out")
+    print(f"missing {sorted(set(expected) - set(chosen))}, extra {sorted(set(chosen) - set(expected))}")
+    assert len(chosen) == len(set(chosen)), "an entry of the sample is repeated"
+    assert sorted(chosen) == sorted(expected)
+    assert len(chosen) == 56

@@ -1,4 +1,6 @@
 # Liberty writer
+import re
+
 import pytest
 from liberty.parser import parse_liberty
 
@@ -102,3 +104,28 @@ def test_leakage_of_zero_or_less_refused(quick_run, watts):
     frame.loc[at, "value"] = watts
     with pytest.raises(ConfigError, match="nand2_1 state 11 reads .* below resolution"):
         liberty.library_text(CORNER, chosen, frame, capacitance_table(chosen), "a test", DIGEST)
+
+
+# Farads of each unit name that capacitive_load_unit may take
+UNIT_FARADS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
+
+
+def test_pin_capacitance_in_the_written_load_unit():
+    # Give nand2_1 made-up state powers and a capacitance of its own to each pin
+    [nand2] = cells.load_cells(["nand2_1"])
+    farads = {"A": 1.7e-15, "B": 2.3e-15}
+    states = results.table([results.row("cells", "nand2_1", vector, "tt", 1.8, 25, "p_leak_w", 1e-11 * (k + 1))
+                            for k, vector in enumerate(nand2.vectors())])
+    capacitance = results.table([results.row(pincap.STUDY, f"nand2_1/{pin}", "0", "tt", 1.8, 25, "c_in_f", value)
+                                 for pin, value in farads.items()])
+    text = liberty.library_text(CORNER, [nand2], states, capacitance, "a test", DIGEST)
+
+    # Read the load unit and each pin's capacitance back from the written text
+    [(scale, unit)] = re.findall(r'(?m)^\s*capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"(\w+)"\s*\)\s*;', text)
+    unit_farads = float(scale) * UNIT_FARADS[unit.lower()]
+    pins = parse_liberty(text).get_group("cell", nand2.full).get_groups("pin")
+    written = {pin.args[0].value: pin["capacitance"] for pin in pins if pin["direction"].value == "input"}
+    print(f"capacitive_load_unit ({scale}, {unit}), pin capacitances {written}")
+    assert set(written) == set(farads)
+    for pin, value in farads.items():
+        assert written[pin] == pytest.approx(value / unit_farads, rel=1e-5), pin

@@ -239,6 +239,18 @@ def test_points_refused(found, message):
         playback.checked_points(found, SMALL_GRID)
 
 
+@pytest.mark.parametrize("found", [
+    [(30.0, 1.75, "third")],
+    [(30.0, 1.75, "third"), (25.0, 1.7, "drawn"), (40.0, 1.85, "drawn"), (33.5, 1.72, "drawn")],
+])
+def test_points_on_the_grid_come_back_in_order(found):
+    # Take the corners of the grid as well as points inside it, and one of each kind
+    points = playback.checked_points(found, SMALL_GRID)
+    print(f"{len(found)} points given, {len(points)} returned: {points}")
+    assert [(point.temp, point.supply, point.kind) for point in points] == found
+    assert points[-1] == playback.Point(*found[-1])
+
+
 def test_deck_holds_one_instance_stepped_by_alter(tmp_path):
     environment = corner_environment(tmp_path, ["nand2_1"])
     corner = bench.corner_from(environment, "playback")

@@ -591,3 +591,75 @@ def test_table_that_lost_a_whole_line_refused(tmp_path):
     path = results.write(results.table(rows), tmp_path / "table.csv", (STAMP, *table.grid_lines({"tt": SMALL})))
     with pytest.raises(ValueError, match="covers 3 supplies by 2 temperatures"):
         table.read(path)
+
+
+# Table study on a fake pool
+
+INV_ALONE = CASES.parent / "configs" / "table_inv_1.toml"
+
+
+def bent(supply, temp):
+    """A current whose log bends at 37 C, which the starting grid resolves in three rounds."""
+    return 1e-12 * supply * math.exp(0.01 * min(temp, 37.0) + 0.05 * max(temp - 37.0, 0.0))
+
+
+def made_up_values(planned, by_name):
+    """Values of one table deck: each state draws its own multiple of bent through VPWR and VGND and settles its
+    output, and each reference device draws ten times bent."""
+    _, _, instances, points, deck = planned
+    values = {}
+    for index, (temp, supply) in enumerate(points):
+        for place, instance in enumerate(instances):
+            if instance.kind == "device":
+                for quantity in instance.probes:
+                    value = 0.0 if quantity == "i_well_a" else 10 * bent(supply, temp)
+                    values[f"{instance.label}_{quantity}_p{index}"] = value
+                continue
+            current = bent(supply, temp) * (1 + place / 50)
+            level = by_name[instance.subject].output_level(instance.vector)
+            for quantity, value in (("i_vpwr_a", current), ("i_vpb_a", 0.0), ("i_vgnd_a", current), ("i_vnb_a", 0.0),
+                                    ("v_out_v", level * supply)):
+                values[f"{instance.label}_{quantity}_p{index}"] = value
+    missing = set(deck.expected) - set(values)
+    assert not missing, f"{deck.name}: the fake pool gives no value of {sorted(missing)[:3]}"
+    return values
+
+
+def test_table_rounds_numbered_one_by_one(project_copy, monkeypatch, capsys):
+    from pileguard import cells, cli, pool
+
+    by_name = {cell.name: cell for cell in cells.load_cells(config.load([INV_ALONE]).cells)}
+
+    # Record the planned entry of every table deck and answer the pool with made-up values
+    planned_of, calls = {}, []
+    plan_decks = table.table_decks
+
+    def recorded(settings, chosen, wanted, number):
+        planned = plan_decks(settings, chosen, wanted, number)
+        planned_of.update({id(entry[-1]): entry for entry in planned})
+        return planned
+
+    def fake_pool(decks, workers=2, cache=None, label="decks", keep_failed_ops=False):
+        calls.append((label, [deck.name for deck in decks]))
+        print(f"fake pool: {label}, decks {[deck.name for deck in decks]}")
+        return [pool.Outcome(deck, deck.name, values=made_up_values(planned_of[id(deck)], by_name)) for deck in decks]
+
+    monkeypatch.setattr(table, "table_decks", recorded)
+    monkeypatch.setattr(pool, "run_decks", fake_pool)
+
+    # Run the table study of inv_1 alone
+    status = cli.main(["table", "--config", str(INV_ALONE)])
+    out, error = capsys.readouterr()
+    print(out + error)
+    assert status == 0
+
+    # Label the rounds and name their decks 1, 2 and 3 in order
+    assert [label for label, _ in calls] == ["table round 1", "table round 2", "table round 3"]
+    for number, (_, names) in enumerate(calls, start=1):
+        assert names and all(name.startswith(f"table-r{number}-") for name in names), (number, names)
+
+    # Read the same round numbers, in order, from the written midpoints.csv
+    rows = pd.read_csv(project_copy / "build" / "table" / "midpoints.csv", comment="#")
+    print(rows.groupby("round").size().to_string())
+    assert list(dict.fromkeys(rows["round"])) == [1, 2, 3]
+    assert rows["round"].is_monotonic_increasing
