@@ -335,10 +335,11 @@ def pairings_of(study, before, after):
 
 
 def changed_keys(before, after):
-    """The names of the resolved configuration fields that differ, the configuration's name aside."""
-    skip = {"name", "outside_rule"}
+    """The names of the resolved configuration fields that differ, aside from the configuration's name and the files
+    and overrides that it was built from."""
     return [field.name for field in dataclasses.fields(before)
-            if field.name not in skip and getattr(before, field.name) != getattr(after, field.name)]
+            if field.compare and field.name not in ("name", "outside_rule")
+            and getattr(before, field.name) != getattr(after, field.name)]
 
 
 def plan_study(study, config):

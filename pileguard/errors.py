@@ -2,7 +2,12 @@
 
 
 class ConfigError(Exception):
-    """A configuration that cannot be run, with the reason."""
+    """A configuration that cannot be run, with the reason, and the key of the configuration that it refuses where
+    it refuses one."""
+
+    def __init__(self, message, key=None):
+        super().__init__(message)
+        self.key = key
 
 
 class KitError(ConfigError):

@@ -34,14 +34,17 @@ def named_corners(config, root=None):
     chosen = []
     for name in config.lib_corners:
         if name not in known:
-            raise ConfigError(f"lib corner {name} is not a corner of {LIMITS}")
+            raise ConfigError(f"lib_corners lists {name}, which is not a corner of {LIMITS}", "lib_corners")
         corner = known[name]
         if corner["process"] not in config.sections:
-            raise ConfigError(f"lib corner {name} needs section {corner['process']}, which the configuration does not run")
+            raise ConfigError(f"lib_corners lists {name}, which needs section {corner['process']}, and the "
+                              "configuration does not run it", "lib_corners")
         if not any(math.isclose(corner["vdd"], supply, abs_tol=1e-9) for supply in config.supplies):
-            raise ConfigError(f"lib corner {name} needs {corner['vdd']} V, which the configuration does not run")
+            raise ConfigError(f"lib_corners lists {name}, which needs {corner['vdd']} V, and the configuration does not "
+                              "run it", "lib_corners")
         if float(corner["temp"]) not in config.temperatures:
-            raise ConfigError(f"lib corner {name} needs {corner['temp']} C, which the configuration does not run")
+            raise ConfigError(f"lib_corners lists {name}, which needs {corner['temp']} C, and the configuration does not "
+                              "run it", "lib_corners")
         chosen.append(corner)
     return chosen
 

@@ -209,7 +209,9 @@ def check_models(config):
     missing = undefined(config.model_file, config.sections, [FLAVOURS[name].model for name in config.devices])
     if missing:
         section, model = missing[0]
-        raise ConfigError(f"section {section} of {config.model_file} defines no {model}")
+        flavour = next(name for name in config.devices if FLAVOURS[name].model == model)
+        raise ConfigError(f"model_file {config.model_file} defines no {model} in section {section}, and devices lists "
+                          f"{flavour}", "model_file")
 
 
 def stack_deck(config, section, part, instances):
@@ -232,8 +234,8 @@ def plan(config):
     for name in config.devices:
         count = devices_of(FLAVOURS[name], config.depths)
         if count > config.max_devices:
-            raise ConfigError(f"the {name} stacks of depths {', '.join(map(str, config.depths))} hold {count} devices, "
-                             f"and deck.max_devices is {config.max_devices}")
+            raise ConfigError(f"deck.max_devices = {config.max_devices} is less than the {count} devices of the {name} "
+                              f"stacks of depths {', '.join(map(str, config.depths))}", "deck.max_devices")
         if used + count > config.max_devices:
             chunks.append([])
             used = 0

@@ -210,7 +210,8 @@ def check_models(config, cells):
     if missing:
         section, model = missing[0]
         user = next(name for name, used in models.items() if model in used)
-        raise ConfigError(f"cell {user} uses {model}, which section {section} of {config.model_file} does not define")
+        raise ConfigError(f"model_file {config.model_file} defines no {model} in section {section}, and cell {user} "
+                          "uses it", "model_file")
 
 
 def cell_chunks(config, cells):
@@ -224,7 +225,7 @@ def cell_chunks(config, cells):
     room = config.max_instances - len(sizes)
     if room < 1:
         raise ConfigError(f"deck.max_instances = {config.max_instances} leaves no room for a cell beside "
-                          f"{len(sizes)} reference devices")
+                          f"{len(sizes)} reference devices", "deck.max_instances")
 
     # Fill each deck with cells, in the configured order
     chunks = [[]]

@@ -428,6 +428,16 @@ def simulation(config, cells, cache, outcomes, frames, counter):
     return simulate
 
 
+def check_lines(config):
+    """The starting grid, refused where it holds more lines than table.max_lines."""
+    start = starting_grid()
+    lines = len(start.supplies) + len(start.temps)
+    if lines > config.table_lines:
+        raise ConfigError(f"table.max_lines = {config.table_lines} is less than the {lines} lines of the starting grid",
+                          "table.max_lines")
+    return start
+
+
 def run(config, cache=None):
     """Refine the grid of every section and return the cells, the final grids, the long table at the grid points,
     the comparisons of every round and the outcomes of every deck, for a configuration that planning.check passed."""
@@ -435,10 +445,7 @@ def run(config, cache=None):
 
     cells = cellmod.load_cells(config.cells)
     states.cell_chunks(config, cells)
-    start = starting_grid()
-    if len(start.supplies) + len(start.temps) > config.table_lines:
-        raise ConfigError(f"the starting grid has {len(start.supplies) + len(start.temps)} lines, more than "
-                          f"table.max_lines = {config.table_lines}")
+    start = check_lines(config)
     limits = configmod.tolerances()["playback_fine"]
     outcomes, frames = [], []
     simulate = simulation(config, cells, cache, outcomes, frames, [0])

@@ -56,16 +56,23 @@ def test_deck_without_room_for_a_cell_refused(max_instances):
 # Refusals before any deck runs, each with exit status 2
 
 @pytest.mark.parametrize("arguments, reason", [
-    ("cells tiny_decks", "deck.max_instances = 2 leaves no room for a cell"),
-    ("stacks max_devices_97", "the nfet_01v8 stacks of depths 1, 2, 3, 4 hold 98 devices, and deck.max_devices is 97"),
-    ("stacks no_pfet_g5v0d10v5", r"section tt of \S+no_pfet_g5v0d10v5.lib.spice defines no sky130_fd_pr__pfet_g5v0d10v5"),
-    ("cells no_pfet_01v8_hvt", r"cell inv_1 uses sky130_fd_pr__pfet_01v8_hvt, which section tt of \S+no_pfet_01v8_hvt.lib.spice "
-                               "does not define"),
-    ("lib no_pfet_01v8_hvt", "cell inv_1 uses sky130_fd_pr__pfet_01v8_hvt"),
-    ("cells max_devices_97", "hold 98 devices, and deck.max_devices is 97"),
-    ("cells quick bogus_lib_corner", "lib corner bogus_corner is not a corner of signoff/pileguard.limits.toml"),
-    ("stacks quick bogus_lib_corner", "lib corner bogus_corner is not a corner"),
-    ("convergence quick lib_corner_1v28", "lib corner tt_025C_1v28 needs 1.28 V, which the configuration does not run"),
+    ("cells tiny_decks", "tests/cases/configs/tiny_decks.toml: deck.max_instances = 2 leaves no room for a cell"),
+    ("stacks max_devices_97", "tests/cases/configs/max_devices_97.toml: deck.max_devices = 97 is less than the 98 devices "
+                              "of the nfet_01v8 stacks of depths 1, 2, 3, 4"),
+    ("stacks no_pfet_g5v0d10v5", r"tests/cases/configs/no_pfet_g5v0d10v5.toml: model_file \S+no_pfet_g5v0d10v5.lib.spice "
+                                 "defines no sky130_fd_pr__pfet_g5v0d10v5 in section tt, and devices lists pfet_g5v0d10v5"),
+    ("cells no_pfet_01v8_hvt", r"tests/cases/configs/no_pfet_01v8_hvt.toml: model_file \S+no_pfet_01v8_hvt.lib.spice defines "
+                               "no sky130_fd_pr__pfet_01v8_hvt in section tt, and cell inv_1 uses it"),
+    ("lib no_pfet_01v8_hvt", "and cell inv_1 uses it"),
+    ("cells max_devices_97", "max_devices_97.toml: deck.max_devices = 97 is less than the 98 devices"),
+    ("cells quick bogus_lib_corner", "tests/cases/configs/bogus_lib_corner.toml: lib_corners lists bogus_corner, which is "
+                                     "not a corner of signoff/pileguard.limits.toml"),
+    ("stacks quick bogus_lib_corner", "bogus_lib_corner.toml: lib_corners lists bogus_corner, which is not a corner"),
+    ("convergence quick lib_corner_1v28", "lib_corner_1v28.toml: lib_corners lists tt_025C_1v28, which needs 1.28 V, and "
+                                          "the configuration does not run it"),
+    ("cells narrow_table", "tests/cases/configs/narrow_table.toml: table.max_lines = 13 is less than the 14 lines of the "
+                           "starting grid"),
+    ("stacks narrow_table", "narrow_table.toml: table.max_lines = 13 is less than the 14 lines"),
 ])
 def test_refused_before_any_deck_runs(project_copy, capsys, arguments, reason):
     study, *names = arguments.split()
@@ -81,8 +88,8 @@ def test_refused_before_any_deck_runs(project_copy, capsys, arguments, reason):
 
 
 @pytest.mark.parametrize("study, after, reason", [
-    ("cells", "max_devices_97", "hold 98 devices, and deck.max_devices is 97"),
-    ("stacks", "no_pfet_01v8_hvt", "cell inv_1 uses sky130_fd_pr__pfet_01v8_hvt"),
+    ("cells", "max_devices_97", "deck.max_devices = 97 is less than the 98 devices"),
+    ("stacks", "no_pfet_01v8_hvt", "and cell inv_1 uses it"),
 ])
 def test_diff_refuses_either_study_before_any_deck_runs(project_copy, capsys, study, after, reason):
     status = cli.main(["diff", "tests/cases/configs/quick.toml", f"tests/cases/configs/{after}.toml", "--study", study])
@@ -106,13 +113,13 @@ def test_outside_rule_checked_by_corner_alone():
     planning.check(loaded)
     bogus = config.load(overrides={"options": "gmin=1e-12 reltol=1e-4", "lib_corners": ["bogus_corner"]}, root=ROOT,
                         characterisation=False)
-    with pytest.raises(ConfigError, match="lib corner bogus_corner is not a corner"):
+    with pytest.raises(ConfigError, match="command line: lib_corners lists bogus_corner, which is not a corner"):
         planning.check(bogus)
 
 
 def test_cell_flavour_missing_from_a_section_refused():
     loaded = config.load([ROOT / "tests/cases/configs/no_pfet_01v8_hvt.toml"], root=ROOT)
-    with pytest.raises(ConfigError, match="cell inv_1 uses sky130_fd_pr__pfet_01v8_hvt, which section tt of"):
+    with pytest.raises(ConfigError, match="defines no sky130_fd_pr__pfet_01v8_hvt in section tt, and cell inv_1 uses it"):
         states.plan(loaded, cells.load_cells(loaded.cells))
     assert loaded.sections == ("ff", "tt")
 

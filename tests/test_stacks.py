@@ -203,18 +203,19 @@ def test_decks_hold_whole_flavours():
 
 
 def test_flavour_larger_than_deck_refused():
-    with pytest.raises(ConfigError, match="the nfet_01v8 stacks of depths 1, 2, 3, 4 hold 98 devices, and deck.max_devices is 97"):
+    with pytest.raises(ConfigError, match="deck.max_devices = 97 is less than the 98 devices of the nfet_01v8 stacks of "
+                                          "depths 1, 2, 3, 4"):
         stacks.plan(config.load(overrides={"deck": {"max_devices": 97}}))
 
 
 def test_flavour_missing_from_model_refused_before_any_deck(project_copy):
-    with pytest.raises(ConfigError, match="section tt of .*no_devices.lib.spice defines no sky130_fd_pr__nfet_01v8"):
+    with pytest.raises(ConfigError, match="no_devices.lib.spice defines no sky130_fd_pr__nfet_01v8 in section tt, and devices lists nfet_01v8"):
         stacks.run(config.load(["tests/cases/configs/no_devices.toml"]))
     assert not (project_copy / "build" / "runs").exists()
 
 
 def test_flavour_missing_from_one_section_refused_before_any_deck(project_copy):
-    with pytest.raises(ConfigError, match="section b of .*empty_section.lib.spice defines no sky130_fd_pr__nfet_01v8$"):
+    with pytest.raises(ConfigError, match="empty_section.lib.spice defines no sky130_fd_pr__nfet_01v8 in section b, and devices lists nfet_01v8$"):
         stacks.run(config.load(["tests/cases/configs/empty_section.toml"]))
     assert not (project_copy / "build" / "runs").exists()
 

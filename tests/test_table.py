@@ -525,7 +525,7 @@ def test_starting_grid_past_the_line_cap_refused_before_any_deck(project_copy, c
     assert not (project_copy / "build" / "runs").exists()
     error = capsys.readouterr().err
     print(error)
-    assert "the starting grid has 14 lines, more than table.max_lines = 13" in error
+    assert f"{path}: table.max_lines = 13 is less than the 14 lines of the starting grid" in error
 
 
 @pytest.mark.parametrize("arguments, status, printed", [

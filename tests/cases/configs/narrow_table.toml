@@ -1,0 +1,3 @@
+# Table refinement capped below the 14 lines of the starting grid, which every study refuses
+[table]
+max_lines = 13
