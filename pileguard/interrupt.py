@@ -3,10 +3,14 @@ import ctypes
 import os
 import signal
 import sys
+import threading
+import time
 from contextlib import contextmanager
 
 SIGNALS = (signal.SIGINT, signal.SIGTERM)
 PR_SET_PDEATHSIG = 1
+# Seconds between two looks of a worker at its parent
+PARENT_POLL = 0.2
 
 
 class Interrupted(BaseException):
@@ -71,3 +75,17 @@ def parent_death_signal():
             os._exit(1)
 
     return arm
+
+
+def exit_with_parent(parent):
+    """Start a daemon thread that ends this worker once the process parent has died, whatever killed it. The worker's
+    ngspice run then dies of its own parent-death signal."""
+
+    # Poll the parent's id in place of setting a parent-death signal, because loky starts a replacement worker from
+    # its manager thread, and the signal would fire when that thread ends and not when the study does.
+    def watch():
+        while os.getppid() == parent:
+            time.sleep(PARENT_POLL)
+        os._exit(1)
+
+    threading.Thread(target=watch, name="parent watch", daemon=True).start()

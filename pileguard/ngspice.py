@@ -223,7 +223,7 @@ def run(text, expected, folder, init, blocks=()):
         raise RunError(["ngspice is not on PATH"])
 
     # Start ngspice with a parent-death signal, so that it dies with a worker killed by SIGKILL.
-    from .interrupt import parent_death_signal
+    from .interrupt import Interrupted, parent_death_signal
 
     # Write the log through ngspice's own -o, which keeps its notes in order with the printed values, so that each
     # note of a failed op lands between that op's 'pg op' and 'pg block' lines
@@ -233,6 +233,10 @@ def run(text, expected, folder, init, blocks=()):
         done = subprocess.run(["ngspice", "-b", "-o", log_path.name, "deck.sp"], cwd=folder, env=environment,
                               capture_output=True, text=True, errors="replace", stdin=subprocess.DEVNULL,
                               preexec_fn=parent_death_signal())
+    except Interrupted as interrupted:
+        # subprocess.run has killed and reaped ngspice before the signal reaches here
+        interrupted.detail = "stopped its ngspice run"
+        raise
     except subprocess.SubprocessError as error:
         raise RunError([f"ngspice not started, the parent-death signal could not be set: {error}"]) from None
     if not log_path.is_file():

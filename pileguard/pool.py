@@ -14,7 +14,7 @@ from . import decks as deckmod
 from . import ngspice
 from .cache import Cache, CacheError, deck_key
 from .config import project_root
-from .interrupt import Interrupted
+from .interrupt import Interrupted, exit_with_parent
 
 
 class StudyError(Exception):
@@ -182,8 +182,10 @@ def run_pass(decks, workers, cache, label):
                 for index, outcome in enumerate(waiting))
         results = None
         try:
-            # Dispatch a deck only to a free worker, so that none waits in a queue to start after an interrupt.
-            results = Parallel(n_jobs=count, return_as="generator_unordered", pre_dispatch="n_jobs")(jobs)
+            # Dispatch a deck only to a free worker, so that none waits in a queue to start after an interrupt, and
+            # have each worker exit once the study has died, because loky's workers outlive even a SIGKILL of it.
+            results = Parallel(n_jobs=count, return_as="generator_unordered", pre_dispatch="n_jobs",
+                               initializer=exit_with_parent, initargs=(os.getpid(),))(jobs)
             for index, values, error, failed, seconds in results:
                 outcome = waiting[index]
                 outcome.values, outcome.error, outcome.failed, outcome.seconds = values, error, failed, seconds

@@ -4,6 +4,7 @@ import signal
 import subprocess
 import sys
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import pytest
@@ -15,7 +16,9 @@ START_POLLS = 200
 EXIT_POLLS = 100
 GONE_POLLS = 30
 WATCH_POLLS = 40
+KILLED_POLLS = 100
 RUNNING_LINE = "to run on"
+SLOW_DECK = ROOT / "tests" / "cases" / "decks" / "slow_transient.sp"
 
 
 def say(text):
@@ -92,20 +95,28 @@ def project(tmp_path):
     return tmp_path
 
 
-@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT], ids=["SIGTERM", "SIGINT"])
-def test_interrupted_study(project, number):
+def command_line(pid):
+    try:
+        return Path(f"/proc/{pid}/cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace").strip()
+    except (FileNotFoundError, ProcessLookupError):
+        return "(ended)"
+
+
+@contextmanager
+def cells_study(project, label):
+    """The cells study, started with an empty cache and held until both of its ngspice runs are mid-run, with every
+    process under it recorded. Whatever it leaves running is killed on exit."""
     folder = project / "project"
     runs = (folder / "build" / "runs").resolve()
-    cache = project / "cache"
     out, err = project / "stdout.txt", project / "stderr.txt"
-    environment = {**os.environ, "PYTHONPATH": str(ROOT), "PILEGUARD_CACHE": str(cache)}
+    environment = {**os.environ, "PYTHONPATH": str(ROOT), "PILEGUARD_CACHE": str(project / "cache")}
     recorded = {}
 
     # Start the cells study with an empty cache
     with open(out, "w") as stdout, open(err, "w") as stderr:
         study = subprocess.Popen([sys.executable, "-m", "pileguard", "cells"], cwd=folder, env=environment,
                                  stdout=stdout, stderr=stderr, stdin=subprocess.DEVNULL)
-    say(f"{signal.Signals(number).name}: started pileguard cells as process {study.pid}")
+    say(f"{label}: started pileguard cells as process {study.pid}")
     try:
         # Wait for the decks to run
         for _ in range(START_POLLS):
@@ -131,7 +142,23 @@ def test_interrupted_study(project, number):
         say(f"recorded {len(recorded)} processes: {sorted((pid, command) for pid, (_, command) in recorded.items())}")
         assert study.poll() is None, "the study ended before the signal"
         assert set(running) <= set(recorded)
+        yield study, recorded, runs
+    finally:
+        # Stop whatever this test started and left running
+        if study.poll() is None:
+            study.kill()
+            study.wait(timeout=10)
+        for pid, (start, _) in recorded.items():
+            if alive(pid, start):
+                os.kill(pid, signal.SIGKILL)
 
+
+@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT], ids=["SIGTERM", "SIGINT"])
+def test_interrupted_study(project, number):
+    folder = project / "project"
+    cache = project / "cache"
+    out, err = project / "stdout.txt", project / "stderr.txt"
+    with cells_study(project, signal.Signals(number).name) as (study, recorded, runs):
         # Send the signal and wait for the exit
         study.send_signal(number)
         sent = time.monotonic()
@@ -177,11 +204,90 @@ def test_interrupted_study(project, number):
         # Check that the study left none of its outputs
         left_behind = [path for name in ("cells", "verilog", ".staging") for path in (folder / "build" / name).rglob("*")]
         assert not left_behind, left_behind
+
+
+def test_killed_study_leaves_no_process(project):
+    with cells_study(project, "SIGKILL") as (study, recorded, runs):
+        # Kill the study, which no handler sees
+        recorded.update(tree(study.pid))
+        study.kill()
+        study.wait(timeout=10)
+        say(f"killed pileguard cells, {len(recorded)} processes under it")
+
+        # Wait for the workers, their ngspice runs and loky's helpers to end
+        for count in range(1, KILLED_POLLS + 1):
+            left = [pid for pid, (start, _) in recorded.items() if alive(pid, start)]
+            if not left:
+                break
+            time.sleep(POLL)
+        survivors = [f"{pid}: {command_line(pid)}" for pid in left]
+        assert not survivors, f"still alive after {KILLED_POLLS} polls:\n" + "\n".join(survivors)
+        say(f"all {len(recorded)} recorded processes ended within {count} polls")
+
+        # Check for an ngspice run that started after the recording
+        late = ngspice_under(runs)
+        assert not late, f"ngspice still running under build/runs: {[command_line(pid) for pid in late]}"
+
+
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM], ids=["SIGINT", "SIGTERM"])
+def test_interrupted_bench_stops_its_ngspice_run(tmp_path, number):
+    folder = (tmp_path / "run").resolve()
+    err = tmp_path / "stderr.txt"
+    name = signal.Signals(number).name
+
+    # Run the slow deck in the main process, as a bench does, and print the line that the command line prints
+    script = (
+        "import sys\n"
+        "from pathlib import Path\n"
+        "from pileguard import ngspice\n"
+        "from pileguard.interrupt import Interrupted, raising_on_signal\n"
+        "with raising_on_signal():\n"
+        "    try:\n"
+        "        ngspice.run(Path(sys.argv[1]).read_text(), ('done',), Path(sys.argv[2]), ngspice.SPICEINIT)\n"
+        "    except Interrupted as interrupted:\n"
+        "        print(interrupted.line('bench'), file=sys.stderr)\n"
+        "        sys.exit(interrupted.status)\n")
+    environment = {**os.environ, "PYTHONPATH": str(ROOT)}
+    with open(err, "w") as stderr:
+        bench = subprocess.Popen([sys.executable, "-c", script, str(SLOW_DECK), str(folder)], env=environment,
+                                 stdout=subprocess.DEVNULL, stderr=stderr, stdin=subprocess.DEVNULL)
+    say(f"{name}: started the slow deck in process {bench.pid}")
+    recorded = {}
+    try:
+        # Wait for ngspice to run
+        for _ in range(START_POLLS):
+            recorded.update(tree(bench.pid))
+            if ngspice_under(folder) or bench.poll() is not None:
+                break
+            time.sleep(POLL)
+        running = ngspice_under(folder)
+        assert len(running) == 1, f"expected one ngspice run, found {len(running)}; stderr:\n{err.read_text()}"
+        time.sleep(0.5)
+        recorded.update(tree(bench.pid))
+        assert bench.poll() is None, "the deck ended before the signal"
+        say(f"ngspice {running[0]} running")
+
+        # Send the signal and wait for the exit
+        bench.send_signal(number)
+        for _ in range(EXIT_POLLS):
+            if bench.poll() is not None:
+                break
+            time.sleep(POLL)
+        assert bench.poll() is not None, f"still running {EXIT_POLLS * POLL:.0f} s after the signal"
+        lines = err.read_text().splitlines()
+        say(f"exit status {bench.returncode}, stderr: {lines}")
+        assert bench.returncode == 128 + number
+        assert lines == [f"pileguard bench: interrupted by {name}; stopped its ngspice run"]
+
+        # Check that ngspice has ended
+        left = [pid for pid, (start, _) in recorded.items() if alive(pid, start)]
+        assert not left, f"still alive: {[command_line(pid) for pid in left]}"
+        say(f"ngspice {running[0]} ended with the bench")
     finally:
         # Stop whatever this test started and left running
-        if study.poll() is None:
-            study.kill()
-            study.wait(timeout=10)
+        if bench.poll() is None:
+            bench.kill()
+            bench.wait(timeout=10)
         for pid, (start, _) in recorded.items():
             if alive(pid, start):
                 os.kill(pid, signal.SIGKILL)
