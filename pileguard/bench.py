@@ -36,12 +36,14 @@ def include_path(variable, value, bench):
     return path.resolve()
 
 
-def corner_from(environment, bench):
-    """The corner that signoff sets in the environment of a bench, every value parsed and checked."""
-    missing = [name for name in ENVIRONMENT if not environment.get(name)]
+def corner_from(environment, bench, also=()):
+    """The corner that signoff sets in the environment of a bench, every value parsed and checked; also names the
+    further variables that the bench needs, which are checked for presence here."""
+    needed = (*ENVIRONMENT, *also)
+    missing = [name for name in needed if not environment.get(name)]
     if missing:
         raise ConfigError(f"${missing[0]} is not set; the {bench} bench runs under signoff run, which sets "
-                          + ", ".join(f"${name}" for name in ENVIRONMENT))
+                          + ", ".join(f"${name}" for name in needed))
     name = environment["SIGNOFF_CORNER"]
     if not PLAIN_NAME.fullmatch(name):
         raise ConfigError(f"$SIGNOFF_CORNER = {name!r} is not a plain corner name")

@@ -15,7 +15,7 @@ from . import diffusion, kit, seal
 from .config import project_root, read_toml
 from .devices import FLAVOURS, PREFIX
 from .errors import ConfigError
-from .interrupt import parent_death_signal
+from .interrupt import Interrupted, parent_death_signal
 from .pool import say
 
 GENERATOR = "pileguard extract"
@@ -126,6 +126,9 @@ def run_magic(names, drawn, folder):
         done = subprocess.run([binary, "-dnull", "-noconsole", "-rcfile", str(rc), SCRIPT], cwd=folder,
                               capture_output=True, text=True, errors="replace", stdin=subprocess.DEVNULL,
                               preexec_fn=parent_death_signal())
+    except Interrupted as interrupted:
+        interrupted.detail = "stopped its magic run"
+        raise
     except (OSError, subprocess.SubprocessError) as error:
         raise ExtractError(f"magic did not start: {error}") from None
     log = done.stdout + done.stderr

@@ -102,9 +102,9 @@ def checked_points(found, grid):
         if not all(isinstance(value, float) and math.isfinite(value) for value in (temp, supply)):
             raise ConfigError(f"playback point {temp!r} C, {supply!r} V is not a pair of finite numbers")
         if not (limits["temp_min_c"] <= temp <= limits["temp_max_c"] and grid.temps[0] <= temp <= grid.temps[-1]):
-            raise ConfigError(f"playback point at {temp:g} C lies outside the grid or the range of the kit")
+            raise ConfigError(f"playback point at {temp:.15g} C lies outside the grid or the range of the kit")
         if not (0 < supply <= highest and grid.supplies[0] <= supply <= grid.supplies[-1]):
-            raise ConfigError(f"playback point at {supply:g} V lies outside the grid or the range of the kit")
+            raise ConfigError(f"playback point at {supply:.15g} V lies outside the grid or the range of the kit")
         if kind not in ("third", "drawn"):
             raise ConfigError(f"playback point of kind {kind!r} is neither third nor drawn")
         points.append(Point(temp, supply, kind))
@@ -266,7 +266,7 @@ def run(environment=None):
     """Play back the table of the corner's section at unseen points and print both figures; returns the exit status."""
     start = time.monotonic()
     environment = os.environ if environment is None else environment
-    corner = bench.corner_from(environment, NAME)
+    corner = bench.corner_from(environment, NAME, also=("SIGNOFF_PROCESS",))
     section = bench.process_from(environment, NAME)
     chosen = bench.netlist_cells(corner.netlist)
     path = table_path()

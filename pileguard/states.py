@@ -16,6 +16,8 @@ CELL_QUANTITIES = ("i_vpwr_a", "i_vpb_a", "i_vgnd_a", "i_vnb_a", "v_out_v")
 OUTPUT_MARGIN = 0.1
 # A state's supply and rail readings must agree within the larger of this share and the [node_order] current
 READING_SHARE = 0.01
+# Joins the vectors of a Table 1 extreme that the solver cannot tell apart
+TIE = "/"
 
 
 @dataclass
@@ -316,15 +318,28 @@ def reading_resolution(supply_reading, rail_reading, floor, share=READING_SHARE)
     return results.RESOLVED, ""
 
 
-def stacking(currents, reference):
-    """Xs per vector, and the paper's Table 1: least and greatest Xs and the Xs of the mean current."""
+def tied(currents, vector, floor, share=READING_SHARE):
+    """The vectors whose currents lie within the resolution of the current of vector, which is the larger of floor
+    and share of the larger current, vector among them, in vector order."""
+    pivot = currents[vector]
+    return [other for other in sorted(currents)
+            if abs(currents[other] - pivot) <= max(floor, share * max(abs(currents[other]), abs(pivot)))]
+
+
+def stacking(currents, reference, floor=None):
+    """Xs per vector, and the paper's Table 1: least and greatest Xs and the Xs of the mean current.
+
+    The vector of an extreme is every vector whose current lies within the resolution of the extreme's, joined by
+    TIE, because the solver cannot order currents closer than that.
+    """
     if reference <= 0:
         raise ValueError(f"reference current {reference:g} A is not positive")
     for vector, current in currents.items():
         if not current > 0:
             raise ValueError(f"state {vector} draws {current:g} A, so its Xs is undefined")
+    floor = reading_floor() if floor is None else floor
     xs = {vector: reference / current for vector, current in currents.items()}
-    least, greatest = pick_extremes(xs)
+    least, greatest = ((TIE.join(tied(currents, vector, floor)), value) for vector, value in pick_extremes(xs))
     average = reference / float(np.mean(list(currents.values())))
     return xs, least, greatest, average
 
@@ -402,7 +417,7 @@ def analyse(config, cells, planned, outcomes, study=STUDY):
                         add(name, "-", quantity, np.nan, results.BELOW)
                     continue
                 try:
-                    xs, least, greatest, average = stacking(resolved, reference)
+                    xs, least, greatest, average = stacking(resolved, reference, floor)
                 except ValueError as error:
                     problems.append(f"{name} at {section}, {supply:g} V, {temp:g} C: {error}")
                     continue
@@ -488,13 +503,28 @@ def report(frame, cells, detail_points=(), figures=()):
              f"larger of 100 aA and {READING_SHARE:.0%}, or whose supply reading lies under 100 aA, is below resolution and "
              "gets no Xs.",
              "The least and greatest Xs come from the states that remain, and n.j. (not judged) stands where none",
-             "remain; the Xs of the mean current stands only where every state is resolved.", ""]
-    header = f"{'cell':10} {'section':7} {'supply_v':>8} {'temp_c':>6} {'xs_min':>9} {'vec':>5} {'xs_max':>9} {'vec':>5} {'xs_avg':>9} {'i_ref':>10}"
+             "remain; the Xs of the mean current stands only where every state is resolved.",
+             "Where other states draw within the resolution of an extreme's current, the extreme is a tie of all",
+             "of them, and the ties are listed below the table.", ""]
+    header = (f"{'cell':10} {'section':7} {'supply_v':>8} {'temp_c':>6} {'xs_min':>9} {'vec':>9} {'xs_max':>9} {'vec':>9} "
+              f"{'xs_avg':>9} {'i_ref':>10}")
     lines.append(header)
+    ties = []
     for name, section, supply, temp, (low_vector, low), (high_vector, high), average, reference in table_one(frame, cells):
-        low_vector, high_vector = ("-" if vector == NOT_JUDGED else vector for vector in (low_vector, high_vector))
-        lines.append(f"{name:10} {section:7} {supply:8.2f} {temp:6g} {shown(low, 9)} {low_vector:>5} {shown(high, 9)} "
-                     f"{high_vector:>5} {shown(average, 9)} {femto(reference)}")
+        written = []
+        for quantity, vector in (("xs_min", low_vector), ("xs_max", high_vector)):
+            if vector == NOT_JUDGED:
+                vector = "-"
+            elif TIE in vector:
+                tie = vector.split(TIE)
+                ties.append(f"  {name} {section} {supply:.2f} V {temp:g} C {quantity}: {' '.join(tie)}")
+                vector = f"tie of {len(tie)}"
+            written.append(vector)
+        lines.append(f"{name:10} {section:7} {supply:8.2f} {temp:6g} {shown(low, 9)} {written[0]:>9} {shown(high, 9)} "
+                     f"{written[1]:>9} {shown(average, 9)} {femto(reference)}")
+    if ties:
+        lines += ["", "Ties: every vector whose current lies within the resolution of the extreme's"]
+        lines += ties
     frame = frame[frame.study == STUDY]
     for section, supply, temp in detail_points:
         lines += ["", f"State currents at {section}, {supply:.2f} V, {temp:g} C, in fA (leakage is VPWR plus VPB)"]

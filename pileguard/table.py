@@ -73,7 +73,9 @@ def interval(lines, value, axis):
     """(index of the interval holding value, fraction of the way through it); the top line ends the last interval."""
     unit = UNITS[axis]
     if not lines[0] <= value <= lines[-1]:
-        raise ValueError(f"{axis} {value:g} {unit} lies outside the table's {lines[0]:g} to {lines[-1]:g} {unit}")
+        # Give the value to 15 digits, so that one just outside the range never reads as its end
+        raise ValueError(f"{axis} {value:.15g} {unit} lies outside the table's {lines[0]:.15g} to {lines[-1]:.15g} "
+                         f"{unit}")
     index = min(bisect.bisect_right(lines, value) - 1, len(lines) - 2)
     return index, (value - lines[index]) / (lines[index + 1] - lines[index])
 

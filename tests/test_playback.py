@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from pileguard import bench, bounds, cells, cli, config, ngspice, playback, results, states
+from pileguard import bench, bounds, cells, cli, config, ngspice, playback, results, seal, states
 from pileguard import table as tablemod
 from pileguard.errors import ConfigError
 from pileguard.outputs import configuration_digest
@@ -325,6 +325,95 @@ def test_garbled_table_refused(bench_environment, project_copy, capsys, text):
     assert "run pileguard table" in refused(capsys, str(path))
 
 
+def cut_points(length):
+    """A fixed list of lengths to cut a table of length bytes to: every third byte of the last 600 and the first
+    few, which take the last rows, the end line and the header apart."""
+    return sorted({*range(max(length - 600, 0), length, 3), length - 1, length - 2, 0, 1, 40, 200})
+
+
+def test_cut_or_edited_table_refused_by_leak_and_playback(bench_environment, project_copy, capsys):
+    bench_environment(["inv_1"])
+    path = write_table(project_copy, ["inv_1"], grid=tablemod.Grid((1.7, 1.75, 1.85), (25.0, 30.0, 40.0)))
+    whole = path.read_bytes()
+    leak = ["leak", "inv_1", "1", "--section", "tt", "--supply", "1.8", "--temp", "35"]
+    assert cli.main(leak) == 0
+    capsys.readouterr()
+
+    # Cut the table at each point, then flip one exponent of the whole table
+    damaged = [whole[:length] for length in cut_points(len(whole))]
+    last_value = whole.rindex(b"e-13")
+    damaged.append(whole[:last_value] + b"e+13" + whole[last_value + 4:])
+    for number, text in enumerate(damaged):
+        path.write_bytes(text)
+        for command in (leak, ["bench", "playback"]):
+            status = cli.main(command)
+            error = capsys.readouterr().err
+            assert status == 2 and len(error.splitlines()) == 1 and str(path) in error, (number, command[0], error)
+    print(f"{len(damaged)} damaged tables of {len(whole)} bytes, each refused by leak and by playback")
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no stamp", "does not begin with the line that names its configuration digest"),
+    ("no rows", "holds no rows"),
+    ("empty", "is empty"),
+    ("no layers", "names the files of its configuration on 0 lines, not one"),
+    ("garbled layers", "holds a garbled line of configuration files"),
+])
+def test_table_without_its_header_refused(bench_environment, project_copy, capsys, damage, message):
+    bench_environment(["inv_1"])
+    path = write_table(project_copy, ["inv_1"])
+    lines = seal.opened(path, "").splitlines(keepends=True)
+    if damage == "no stamp":
+        lines = lines[1:]
+    elif damage == "no rows":
+        lines = [line for line in lines if line.startswith("#")] + [",".join(results.COLUMNS) + "\n"]
+    elif damage == "no layers":
+        lines = [line for line in lines if not line.startswith("# " + tablemod.LAYERS)]
+    elif damage == "garbled layers":
+        lines = [line.replace('"files"', '"file"') for line in lines]
+    path.write_text("" if damage == "empty" else seal.sealed("".join(lines)))
+    error = refused(capsys, message)
+    assert str(path) in error and len(error.splitlines()) == 1
+
+
+def test_value_not_a_number_refused_without_warning(bench_environment, project_copy, capsys, recwarn):
+    # A long table, so that pandas would read it in chunks of other types and warn
+    bench_environment(["inv_1"])
+    path = write_table(project_copy, ["inv_1"])
+    lines = seal.opened(path, "").splitlines(keepends=True)
+    body = [line for line in lines if not line.startswith("#")]
+    rows = body[1:] * 40000
+    fields = rows[len(rows) // 2].split(",")
+    fields[results.COLUMNS.index("value")] = "abc"
+    rows[len(rows) // 2] = ",".join(fields)
+    header = [line for line in lines if line.startswith("#")]
+    path.write_text(seal.sealed("".join(header + body[:1] + rows)))
+    refused(capsys, "holds a value that is not a number")
+    assert not [warning for warning in recwarn if "DtypeWarning" in type(warning.message).__name__]
+
+
+def test_bench_takes_the_configuration_of_the_table(bench_environment, project_copy, capsys):
+    bench_environment(["inv_1"])
+    other = config.load(overrides={"playback": {"draws": 3, "seed": 7}})
+    write_table(project_copy, ["inv_1"], settings=other)
+    assert cli.main(["bench", "playback"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "(1 one third through an interval, 3 drawn with seed 7)" in out
+
+
+def test_table_of_a_changed_configuration_refused(bench_environment, project_copy, capsys):
+    bench_environment(["inv_1"])
+    layer = project_copy / "draws.toml"
+    layer.write_text("[playback]\ndraws = 3\n")
+    write_table(project_copy, ["inv_1"], settings=config.load([layer]))
+
+    # Change the file after the table was made
+    layer.write_text("[playback]\ndraws = 4\n")
+    error = refused(capsys, "was made under the configuration sha256")
+    assert f"its files ({layer.resolve()}) now give sha256" in error
+
+
 def test_incomplete_table_refused(bench_environment, project_copy, capsys):
     bench_environment(["inv_1"])
     write_table(project_copy, ["inv_1"], skip=("inv_1", "1", 1.85, 40.0))
@@ -359,9 +448,10 @@ def test_missing_process_refused(bench_environment, project_copy, capsys, monkey
 
 
 def test_outside_signoff_refused(monkeypatch, capsys):
-    for name in bench.ENVIRONMENT:
+    for name in (*bench.ENVIRONMENT, "SIGNOFF_PROCESS"):
         monkeypatch.delenv(name, raising=False)
-    refused(capsys, "$SIGNOFF_HEADER is not set; the playback bench runs under signoff run")
+    error = refused(capsys, "$SIGNOFF_HEADER is not set; the playback bench runs under signoff run, which sets")
+    assert error.rstrip().endswith("$SIGNOFF_TEMP, $SIGNOFF_PROCESS")
 
 
 def test_failed_deck_exits_non_zero(bench_environment, project_copy, tmp_path, capsys):

@@ -159,6 +159,28 @@ def test_stacking_by_definition():
     assert average == pytest.approx(8e-14 / 2.5e-14)
 
 
+# The least current of the pair sits on the first vector or the second; a third state draws far more
+@pytest.mark.parametrize("low, high, tie", [
+    (100e-15, 100e-15 * 1.0101, True), (100e-15, 100e-15 * 1.0102, False),
+    (1e-15, 1.099e-15, True), (1e-15, 1.101e-15, False),
+])
+@pytest.mark.parametrize("order", ["low first", "high first"])
+def test_extremes_within_resolution_tie(low, high, tie, order):
+    first, second = (low, high) if order == "low first" else (high, low)
+    currents = {"00": first, "01": second, "11": 5e-12}
+    _, least, greatest, _ = states.stacking(currents, 1e-11, floor=1e-16)
+    print(f"{order}: {low:.5g} and {high:.5g} A give xs_max at {greatest[0]}, xs_min at {least[0]}")
+    lowest = "00" if order == "low first" else "01"
+    assert greatest == ("00/01" if tie else lowest, 1e-11 / low)
+    assert least == ("11", 1e-11 / 5e-12)
+
+
+def test_extreme_ties_every_state_within_resolution():
+    currents = {"00": 10.0e-15, "01": 10.05e-15, "10": 10.2e-15, "11": 10.09e-15}
+    assert states.tied(currents, "00", 1e-16) == ["00", "01", "11"]
+    assert states.tied(currents, "10", 1e-16) == ["10"]
+
+
 @pytest.mark.parametrize("volts, level, settled", [
     (0.1799, 0, True), (0.1801, 0, False),
     (1.6201, 1, True), (1.6199, 1, False),

@@ -409,6 +409,45 @@ def test_playback_points_lie_off_the_grid():
     assert table.playback_points(START, 8, 2) != points
 
 
+class LineDraws:
+    """A stand-in for numpy's generator whose first on_line tries (two draws each, a temperature and a supply) land on
+    the lowest grid line and the rest one third of the way through the grid."""
+
+    def __init__(self, on_line):
+        self.left = 2 * on_line
+
+    def uniform(self, low, high):
+        self.left -= 1
+        return low if self.left >= 0 else low + (high - low) / 3
+
+
+@pytest.mark.parametrize("on_line, kept", [(table.TRIES_PER_DRAW * 2 - 2, True), (table.TRIES_PER_DRAW * 2 - 1, False)])
+def test_draws_on_grid_lines_bounded_by_count(monkeypatch, on_line, kept):
+    # Two points to draw allow 2 * TRIES_PER_DRAW tries, of which the last two must keep a point each
+    monkeypatch.setattr(table.np.random, "default_rng", lambda seed: LineDraws(on_line))
+    if kept:
+        points = table.playback_points(START, 2, 1)
+        assert [kind for *_, kind in points].count("drawn") == 2
+        print(f"{on_line} tries on a grid line, then both points drawn")
+    else:
+        with pytest.raises(table.StudyError, match=f"drew {table.TRIES_PER_DRAW * 2} points with seed 1 .* kept 1 of "
+                                                   "the 2 it needs; the rest lay on a grid line"):
+            table.playback_points(START, 2, 1)
+
+
+@pytest.mark.parametrize("draws, allowed", [(config.MAX_DRAWS, True), (config.MAX_DRAWS + 1, False),
+                                            (1_000_000_000, False)])
+def test_draws_bounded(draws, allowed):
+    if allowed:
+        assert config.load(overrides={"playback": {"draws": draws}}).playback_draws == draws
+        assert len(table.playback_points(START, draws, 1)) == 3 + draws
+        return
+    with pytest.raises(config.ConfigError, match=f"playback.draws = {draws} is more than {config.MAX_DRAWS}"):
+        config.load(overrides={"playback": {"draws": draws}})
+    with pytest.raises(config.ConfigError, match=f"playback.draws = {draws} lies outside 0 to {config.MAX_DRAWS}"):
+        table.playback_points(START, draws, 1)
+
+
 # The leak command
 
 STAMP = "pileguard table, configuration default, sha256 " + "ab" * 32
@@ -568,6 +607,12 @@ def test_leak_command_below_resolution(project_copy, capsys):
     assert f"leakage current {CASE_AT_70:.6g} A" in capsys.readouterr().out
     assert cli.main(["leak", "nand2_1", "00", "--section", "tt", "--supply", "1.2", "--temp", "-41"]) == 2
     assert "temperature -41 C lies outside" in capsys.readouterr().err
+
+    # Name a point just outside the grid as given, never as the grid line beside it
+    assert cli.main(["leak", "nand2_1", "00", "--section", "tt", "--supply", "1.2", "--temp", "-40.000001"]) == 2
+    assert "temperature -40.000001 C lies outside the table's -40 to 100 C" in capsys.readouterr().err
+    assert cli.main(["leak", "nand2_1", "00", "--section", "tt", "--supply", "2.0000001", "--temp", "0"]) == 2
+    assert "supply 2.0000001 V lies outside the table's 1 to 2 V" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("lines, message", [
