@@ -34,7 +34,7 @@ The supply and rail readings of a state must agree, because the current that ent
 
 ``tests/test_resolution.py`` shows what the rail reading guards against. It reads nand4_1 at 0111 (tt, 1.80 V, -40 C, default options) in a deck of its own and in the deck of the six cells. Run at commit ``20def02``, it printed VGND and VNB at 283.3535 aA and 2.0363 aA in both decks, VPWR at 291.4335 and 290.5662 aA, and VPB at 76.3278 and 55.5112 aA, which are 11 and 8 whole steps of 2^-57 A (6.9 aA). BSIM4's own well terms of the four pfets (``ibd``, ``ibs``, ``igidl``, ``igisl``, ``igb``, ``isub``) sum to -1.9e-30 A and -5.5e-30 A there. The VPB reading of such a state is therefore the solver's rounding, not a current of the cell.
 
-Xs of a state is I_ref / I(v). Where every device has one I_off per micron this is the paper's equation 3. Table 1 gives, per cell and operating point, the least and the greatest Xs of the resolved states with their vectors (``xs_min``, ``xs_max``), and ``xs_avg``, which is I_ref over the mean of I(v) over the equiprobable states. Where two states tie, the first in vector order is picked. Where no state of the cell is resolved, both read not judged (``n.j.``), and ``xs_avg`` stands only where every state is resolved.
+Xs of a state is I_ref / I(v). Where every device has one I_off per micron this is the paper's equation 3. Table 1 gives, per cell and operating point, the least and the greatest Xs of the resolved states with their vectors (``xs_min``, ``xs_max``), and ``xs_avg``, which is I_ref over the mean of I(v) over the equiprobable states. Where other resolved states draw within the resolution of an extreme's current (the larger of 100 aA and 1% of the larger current), the extreme is a tie of all of them: the vector column of ``states.csv`` joins their vectors with ``/``, and the report writes ``tie of N`` and lists the vectors below its table. Where no state of the cell is resolved, both read not judged (``n.j.``), and ``xs_avg`` stands only where every state is resolved.
 
 Running the study
 -----------------
@@ -63,18 +63,18 @@ In that run 210 of the 972 states were below resolution. 194 of them lie at -40 
 Table 1 of the six cells
 ------------------------
 
-The table gives Table 1 at tt, 1.80 V and 25 C from the run above, where every state of the six cells is resolved. Currents are in fA.
+The table gives Table 1 at tt, 1.80 V and 25 C from the run above, where every state of the six cells is resolved. Currents are in fA. The vectors of the three ties come from ``pileguard lib`` at commit ``bbf55cf`` on the same configuration, whose every value in ``states.csv`` equals the run above. In the report's detail table of that run the tied states of nor3_1 and a21oi_1 draw 1500 to 1504 fA and those of o211ai_1 4508 and 4512 fA, of which VPB (the n-well of the off pfets) delivers all but 0.2 to 14 fA.
 
-==========  ========  ========  ========  ========  ========  ========
- Cell        Xs min    vector    Xs max    vector    Xs avg    I_ref
-==========  ========  ========  ========  ========  ========  ========
- inv_1       1.076     1         14.21     0         2.000     1618
- nand2_1     1.076     11        331.1     00        4.022     3236
- nand4_1     1.076     1111      1494      0000      15.99     6473
- nor3_1      3.227     001       87.50     100       5.939     4855
- a21oi_1     3.227     011       40.10     110       5.809     4855
- o211ai_1    1.435     0111      877.1     0000      8.001     6473
-==========  ========  ========  ========  ========  ========  ========
+==========  ========  ===================  ========  ========  ========  ========
+ Cell        Xs min    vector               Xs max    vector    Xs avg    I_ref
+==========  ========  ===================  ========  ========  ========  ========
+ inv_1       1.076     1                    14.21     0         2.000     1618
+ nand2_1     1.076     11                   331.1     00        4.022     3236
+ nand4_1     1.076     1111                 1494      0000      15.99     6473
+ nor3_1      3.227     001/011/101/111      87.50     100       5.939     4855
+ a21oi_1     3.227     001/011/101/111      40.10     110       5.809     4855
+ o211ai_1    1.435     0111/1111            877.1     0000      8.001     6473
+==========  ========  ===================  ========  ========  ========  ========
 
 The nand4_1 row beside the 4-input NAND of the paper (section 2.2) is a comparison, not a pass mark.
 

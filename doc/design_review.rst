@@ -264,3 +264,57 @@ The review's check converged nand4_1 at 0000, tt, 1.80 V and -40 C with ``abstol
 * In the run of ``pileguard lib`` at commit 5570646 (configuration ``default``, SHA-256 ``0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1``) the ops of nor3_1 at 111, -40 C, at tt and both supplies and at ss and 1.28 V failed in the six cells' decks, failed again alone at the same options and converged alone with ``itl1=10000``. Every other op of the default points converged in its deck.
 
 The supply reading of a cold state is the solver's rounding, not a current of the devices. ``tests/test_resolution.py`` reads nand4_1 at 0111, tt, 1.80 V and -40 C in a deck of its own and in the deck of the six cells. VGND and VNB read the same in both, while VPB reads 11 and 8 whole steps of 2^-57 A (76.33 and 55.51 aA) and BSIM4's own well terms of the pfets sum to about 1e-30 A. The pfet model cards of the kit set ``rbodymod = 1`` with body resistors of 50 ohm, so VPB reaches each well through a resistor at the supply's potential. No run here shows that these resistors set the step.
+
+Repairs after the third landing
+-------------------------------
+
+A third review tried the diffusion geometry landing as a new user would, with about 150 bad inputs, held Table 1 against three deck layouts of its own and drew 16 mutants with the seed 20261221, of which the tests killed 12. The faults below are numbered as the review numbered them. Each has a test that fails on the code before the repair, except the survivors of item 9, whose code was right.
+
+====  ============================================  ==============================================  ======================================================================
+No.   Fault                                         Fix                                             Test
+====  ============================================  ==============================================  ======================================================================
+1     a table cut inside its last value, or with    every CSV that a study writes ends with a line  tests/test_seal.py: test_table_cut_at_any_byte_refused,
+      an exponent flipped, was read by leak and by  that counts the lines above and gives their     test_edited_table_refused, test_damaged_end_refused,
+      playback (101 of 157 cut points accepted, 14  SHA-256; every reader takes a table only        test_cut_diffusion_table_refused; tests/test_playback.py:
+      with a wrong value)                           through that line, the extracted diffusion      test_cut_or_edited_table_refused_by_leak_and_playback
+                                                    tables included
+2     playback read a table without its digest      leak and playback read the table through one    tests/test_playback.py: test_table_without_its_header_refused,
+      line, a value abc printed a pandas warning,   reader, which refuses a table without its       test_value_not_a_number_refused_without_warning
+      an empty table named no path                  first line, without rows or with a value that
+                                                    is not a number, naming the path in one line
+3     playback.draws = 1000000000 ran, and draws    playback.draws at most 1000, and at most 100    tests/test_table.py: test_draws_bounded,
+      on a grid line were retried without limit     tries per drawn point in all, after which the   test_draws_on_grid_lines_bounded_by_count
+                                                    bench fails
+4     the bench took configs/default.toml whatever  the table names its configuration files and     tests/test_playback.py:
+      configuration made the table                  overrides; the bench loads them again and       test_bench_takes_the_configuration_of_the_table,
+                                                    refuses a table whose configuration no longer   test_table_of_a_changed_configuration_refused
+                                                    gives the digest of its first line
+5     cells took table.max_lines = 13, and          every command checks the table's starting grid  tests/test_plan.py: test_refused_before_any_deck_runs (the
+      refusals of a deck cap, the line cap,         with the rest of the plan; a refusal names the  narrow_table cases and the file of every case)
+      lib_corners or a flavour missing from a       key and the file that set it
+      section named neither the file nor the key
+6     SIGKILL of a study left its workers, ngspice  each worker watches its parent and exits when   tests/test_interrupt.py: test_killed_study_leaves_no_process
+      and loky's resource trackers running          it dies, so its ngspice gets its parent-death
+                                                    signal and the trackers end
+7     SIGINT to a bench said no ngspice run was in  the bench and the extraction say which run      tests/test_interrupt.py: test_interrupted_bench_stops_its_ngspice_run;
+      progress, -40.000001 C was printed as -40 C,  they stopped; a point off the grid is given to  tests/test_table.py: test_leak_command_below_resolution;
+      and playback did not name $SIGNOFF_PROCESS    15 digits; playback lists $SIGNOFF_PROCESS      tests/test_playback.py: test_outside_signoff_refused
+8     Table 1 picked the first of states that the   an extreme is a tie of every resolved state     tests/test_states.py: test_extremes_within_resolution_tie,
+      solver cannot tell apart                      whose current lies within the larger of 100 aA  test_extreme_ties_every_state_within_resolution
+                                                    and 1% of the extreme's
+9     survivors: the convergence sample one entry   tests added; the code was right                 tests/test_convergence.py:
+      short, checked_points dropping its last                                                       test_sample_holds_every_tt_state_and_the_skewed_all_off_nand2;
+      point, FARADS_PER_UNIT doubled, the table's                                                   tests/test_playback.py: test_points_on_the_grid_come_back_in_order;
+      round counter stepping by 2                                                                   tests/test_liberty.py: test_pin_capacitance_in_the_written_load_unit;
+                                                                                                    tests/test_table.py: test_table_rounds_numbered_one_by_one
+10    the twin deck held 108 instances, all         the twin decks are held to deck.max_instances,  tests/test_twin.py: the cap, packing and exactly-once tests
+      powered at once, above the cap of leakage     each instance powered for its own states
+      decks                                         alone, and a deck above the cap is refused
+                                                    before any run
+11    doc/cells.rst cited a configuration that was  the page cites the run of commit 5570646 under  the default's digest computed at commit bbf55cf
+      no longer the default                         the default's SHA-256 0ef8f40c, and the ties
+                                                    of Table 1 from commit bbf55cf
+====  ============================================  ==============================================  ======================================================================
+
+
+With the tie rule, the run of ``pileguard lib`` at commit ``bbf55cf`` (configuration ``default``, SHA-256 ``0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1``) reports 34 of its Table 1 extremes as ties, and its every value in ``states.csv`` equals the run of commit ``5570646``. The review's example, nand4_1 at ss, 1.28 V and -40 C, is not judged at all, because the reference nfet draws 36.4 aA there.

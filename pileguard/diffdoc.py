@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import diff, results
+from . import diff, results, seal
 
 HEADING = re.compile(r"^pileguard diff, before (\S+) \(sha256 ([0-9a-f]{64})\), after (\S+) \(sha256 ([0-9a-f]{64})\)$")
 SUMMARY = re.compile(r"^diff: \d+ quantities compared, .* (\d+\.\d) s$")
@@ -21,9 +21,11 @@ class PageError(ValueError):
 def read_table(path, columns):
     """A table of the diff, refused when it is missing or lacks one of columns."""
     try:
-        return results.read_rows(path, columns, text=TEXT)
+        return results.read_rows(path, columns, text=TEXT, advice="run the pair again")
     except FileNotFoundError:
         raise PageError(f"{path} is missing; run the pair again") from None
+    except seal.TableError as error:
+        raise PageError(str(error)) from None
 
 
 def read_pair(folder):

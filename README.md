@@ -109,7 +109,7 @@ A study stopped by SIGINT or SIGTERM kills its workers together with their ngspi
 | `v_out_v` | the output, which must lie within 10% of the supply from the rail that the function gives |
 | `i_ref_a` | the sum over the cell's devices of the off current of one device of the same flavour and size |
 | `xs` | `i_ref_a / i_leak_a` of one state, the paper's equation 3 with measured reference currents, not formed below resolution |
-| `xs_min`, `xs_max`, `xs_avg` | Table 1 of the paper: least and greatest Xs with their vectors, and the reference over the mean current of equiprobable states |
+| `xs_min`, `xs_max`, `xs_avg` | Table 1 of the paper: least and greatest Xs with their vectors, and the reference over the mean current of equiprobable states; an extreme whose current lies within the resolution of other states' currents carries all their vectors, joined by `/` |
 
 Each cell has one instance in a deck, fed by a supply source of its own that is switched on for its states alone, and its inputs are set by `alter` for each state. The other cells of the deck sit at 0 V meanwhile. Two cell instances powered at once kept the op of a cold stacked state from converging in every deck tried, while an unpowered cell does not disturb it (the design review, G1, gives the runs).
 
@@ -213,9 +213,9 @@ The study also runs the all-off vector of every stack once more, in one small de
 
 ## Twin check
 
-signoff simulates the generated netlists, so it cannot see a wrong width or length in them. `pileguard bench twin` is a signoff command bench that catches such a fault. It reads the corner from `$SIGNOFF_CORNER`, `$SIGNOFF_VDD` and `$SIGNOFF_TEMP`, includes `$SIGNOFF_HEADER` (models, options, temperature) and `$SIGNOFF_NETLIST` (the generated cells), and writes one deck in which every state of every cell is simulated twice: once in the generated cell and once in magic's netlist of the kit's layout of the same cell. The bench extracts the layouts of the netlist's cells in one magic run in its own folder (`twin/layouts/`), and refuses a netlist that does not hold the kit's devices by kind, W, L and connectivity. The generated cell takes its geometry from the committed table and the kit's side takes it from the layout afresh, so a wrong area or a swapped drain and source fails the bound. Swapping the `ad` and `as`, and `pd` and `ps`, of nand4_1's A pfet makes state 1111 read 5473 fA against the kit's 4065 fA at ss, 1.60 V and 100 C, 6.92 times the bound (`tests/test_twin.py::test_swapped_pfet_diffusion_fails_the_bound`, run at commit 20def02). Both carry the kit's name, and ngspice keeps the first of two subcircuits of one name, so the kit's subcircuits are renamed with a `kit_` prefix as the deck is written. A redefinition in the log fails the run. Every string that reaches the deck is checked first: each path must be a file without a space or quote, the supply and temperature must be numbers within the kit's range, and every subcircuit of the netlist must be a described cell with the kit's ports.
+signoff simulates the generated netlists, so it cannot see a wrong width or length in them. `pileguard bench twin` is a signoff command bench that catches such a fault. It reads the corner from `$SIGNOFF_CORNER`, `$SIGNOFF_VDD` and `$SIGNOFF_TEMP`, includes `$SIGNOFF_HEADER` (models, options, temperature) and `$SIGNOFF_NETLIST` (the generated cells), and simulates every state of every cell twice: once in the generated cell and once in magic's netlist of the kit's layout of the same cell. The decks hold the generated and the kit instance of as many cells as fit under `deck.max_instances` (with 8, two decks of four and two cells), each instance powered for its own states alone and set to each state by `alter` of its own input sources, and a deck above the cap is refused before any run. The bench extracts the layouts of the netlist's cells in one magic run in its own folder (`twin/layouts/`), and refuses a netlist that does not hold the kit's devices by kind, W, L and connectivity. The generated cell takes its geometry from the committed table and the kit's side takes it from the layout afresh, so a wrong area or a swapped drain and source fails the bound. Swapping the `ad` and `as`, and `pd` and `ps`, of nand4_1's A pfet makes state 1111 read 5473 fA against the kit's 4065 fA at ss, 1.60 V and 100 C, 6.92 times the bound (`tests/test_twin.py::test_swapped_pfet_diffusion_fails_the_bound`, run at commit 20def02). Both carry the kit's name, and ngspice keeps the first of two subcircuits of one name, so the kit's subcircuits are renamed with a `kit_` prefix as the deck is written. A redefinition in the log fails the run. Every string that reaches the deck is checked first: each path must be a file without a space or quote, the supply and temperature must be numbers within the kit's range, and every subcircuit of the netlist must be a described cell with the kit's ports.
 
-Each state's leakage (VPWR plus VPB) of the generated cell is compared with the kit cell's, and its error is divided by the locked `[twin]` bound, 5% of the kit's current or 10 fA, whichever is larger. The bench prints the worst state of each cell and then `twin_worst`, the greatest of these ratios, which the spec row `acc_twin` holds to at most 1 at all four corners of the limits. `twin.csv` in signoff's folder `build/signoff/pileguard/spec/twin/CORNER/twin/` gives every state with both currents, its ratio and the term that set the bound. The bench exits 0 once it has printed the figure, 1 when the deck fails, and 2 when an input is refused. In the signoff run at commit f4041cb, on the build of commit 5570646 (configuration default, SHA-256 `0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1`), `twin_worst` was 0.0139 at tt_025C_1v80 (o211ai_1 at 1101, 87.67 against 87.80 fA), 0.0064 at tt_025C_1v28 (o211ai_1 at 0011), 0.0009 at ff_100C_1v95 (o211ai_1 at 1000) and 0.0008 at ss_100C_1v60 (o211ai_1 at 0100).
+Each state's leakage (VPWR plus VPB) of the generated cell is compared with the kit cell's, and its error is divided by the locked `[twin]` bound, 5% of the kit's current or 10 fA, whichever is larger. The bench prints the worst state of each cell and then `twin_worst`, the greatest of these ratios, which the spec row `acc_twin` holds to at most 1 at all four corners of the limits. `twin.csv` in signoff's folder `build/signoff/pileguard/spec/twin/CORNER/twin/` gives every state with both currents, its ratio and the term that set the bound. The bench exits 0 once it has printed the figure, 1 when a deck fails, and 2 when an input is refused. In the signoff run at commit f4041cb, which still ran every state in one deck of 108 instances, on the build of commit 5570646 (configuration default, SHA-256 `0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1`), `twin_worst` was 0.0139 at tt_025C_1v80 (o211ai_1 at 1101, 87.67 against 87.80 fA), 0.0064 at tt_025C_1v28 (o211ai_1 at 0011), 0.0009 at ff_100C_1v95 (o211ai_1 at 1000) and 0.0008 at ss_100C_1v60 (o211ai_1 at 0100).
 
 The planted fault `tests/faults/nand4_long_l.patch` doubles the length of the nand4_1 pull-down device on input A in the generated cell, and its `[[fault]]` expects `acc_twin` to fail. In the fault run of the same signoff, state 0111 was the worst of nand4_1 at every corner:
 
