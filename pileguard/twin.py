@@ -2,7 +2,7 @@
 import csv
 import os
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from . import bench
 from . import config as configmod
@@ -12,12 +12,21 @@ from .bench import ENVIRONMENT, netlist_cells
 from .bounds import state_error, worst
 from .errors import ConfigError
 from .pool import say
-from .states import cell_instance
+from .states import cell_slot, slot_states, stepped_control
 
 PREFIX = "kit_"
 NAME = "twin"
 LAYOUTS = "layouts"
 FIGURE = "twin_worst"
+
+
+@dataclass(frozen=True)
+class Pair:
+    """A state of a cell and the labels of its generated and kit instance states, whose values it compares."""
+    cell: object
+    vector: str
+    generated: str
+    reference: str
 
 
 @dataclass(frozen=True)
@@ -62,34 +71,86 @@ def renamed_kit_cell(cell, extracted):
 
 
 def kit_cells(cells, folder):
-    """The renamed magic netlists of the cells' layouts, extracted in one magic run in folder."""
+    """{cell name: renamed magic netlist} of the cells' layouts, extracted in one magic run in folder."""
     extracted, _ = extract.extract([cell.name for cell in cells], folder)
-    return "".join(renamed_kit_cell(cell, extracted[cell.name]) for cell in cells)
+    return {cell.name: renamed_kit_cell(cell, extracted[cell.name]) for cell in cells}
 
 
-def plan(cells, corner, init):
-    """One deck of every state of every cell, each beside the kit's cell in the same state."""
-    instances = []
-    states = [(cell, vector) for cell in cells for vector in cell.vectors()]
-    for index, (cell, vector) in enumerate(states):
-        instances.append(cell_instance(f"g{index}", cell, vector))
-        instances.append(cell_instance(f"k{index}", cell, vector, subckt=PREFIX + cell.full))
+def chunks(cells, cap):
+    """The cells in deck order, split so that each deck holds as many cells as fit their generated and kit
+    instances under cap, and at least one."""
+    size = max(1, cap // 2)
+    return [cells[start:start + size] for start in range(0, len(cells), size)]
+
+
+def instance_count(text):
+    """The circuit instances of a deck: its X lines outside subcircuit definitions and the control block."""
+    count, depth = 0, 0
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".control":
+            break
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            if depth == 0:
+                raise ConfigError(f"deck line {line!r} ends a subcircuit that was never opened")
+            depth -= 1
+        elif depth == 0 and word.startswith("x"):
+            count += 1
+    if depth:
+        raise ConfigError("deck leaves a subcircuit open")
+    return count
+
+
+def check_cap(planned, cap):
+    """Refuse a deck that holds more circuit instances than deck.max_instances."""
+    for deck in planned:
+        count = instance_count(deck.text)
+        if count == 0:
+            raise ConfigError(f"deck {deck.name} holds no instance")
+        if count > cap:
+            raise ConfigError(f"deck {deck.name} holds {count} instances, above deck.max_instances = {cap}")
+
+
+def plan(cells, corner, init, kit_texts, cap):
+    """(pairs, decks) of the twin check: a Pair for every state of every cell, and the decks that run them, each
+    within cap instances.
+
+    A deck holds the generated and the kit instance of each of its cells, set to every state by alter of its own
+    input sources. Each instance is powered for its own states alone, as in the leakage decks, so that no op has two
+    cells powered at once.
+    """
+    pairs, planned = [], []
     points = [(corner.temp, corner.supply)]
-    control, blocks = decks.control(points, instances)
-    text = decks.render(
-        "twin", corner=corner.name, legend=decks.legend(points), header=corner.header, netlist=corner.netlist,
-        kit_cells=kit_cells(cells, corner.folder / NAME / LAYOUTS), supply=decks.number(corner.supply),
-        instances="\n".join("\n".join(instance.lines) for instance in instances) + "\n",
-        points="\n".join(control))
-    return states, decks.Deck(f"twin-{corner.name}", text, decks.block_keys(blocks), init, blocks)
+    for part, chunk in enumerate(chunks(cells, cap)):
+        instances = []
+        for k, cell in enumerate(chunk):
+            vectors = cell.vectors()
+            generated = slot_states(cell_slot(f"g{k}", cell), vectors, len(pairs) * 2)
+            reference = slot_states(cell_slot(f"k{k}", replace(cell, full=PREFIX + cell.full)), vectors,
+                                    len(pairs) * 2 + len(vectors))
+            pairs += [Pair(cell, vector, first.label, second.label)
+                      for vector, first, second in zip(vectors, generated, reference)]
+            instances += generated + reference
+        control, blocks = stepped_control(points, instances)
+        slots = list(dict.fromkeys(instance.slot for instance in instances))
+        text = decks.render(
+            NAME, corner=corner.name, legend=decks.legend(points), header=corner.header, netlist=corner.netlist,
+            kit_cells="".join(kit_texts[cell.name] for cell in chunk), supply=decks.number(corner.supply),
+            instances="\n".join(line for slot in slots for line in slot.lines) + "\n", points="\n".join(control))
+        planned.append(decks.Deck(f"{NAME}-{corner.name}-{part}", text, decks.block_keys(blocks), init, blocks))
+    check_cap(planned, cap)
+    return pairs, planned
 
 
-def compare(states, values, relative, floor):
+def compare(pairs, values, relative, floor):
     compared = []
-    for index, (cell, vector) in enumerate(states):
-        currents = [values[f"{label}{index}_i_vpwr_a_p0"] + values[f"{label}{index}_i_vpb_a_p0"] for label in "gk"]
+    for pair in pairs:
+        currents = [values[f"{label}_i_vpwr_a_p0"] + values[f"{label}_i_vpb_a_p0"]
+                    for label in (pair.generated, pair.reference)]
         ratio, term = state_error(currents[0], currents[1], relative, floor)
-        compared.append(Compared(cell.name, vector, currents[0], currents[1], ratio, term))
+        compared.append(Compared(pair.cell.name, pair.vector, currents[0], currents[1], ratio, term))
     return compared
 
 
@@ -103,18 +164,31 @@ def write_table(compared, path):
 
 
 def run(environment=None):
-    """Run the twin deck of the corner that signoff sets and print twin_worst; returns the exit status."""
+    """Run the twin decks of the corner that signoff sets and print twin_worst; returns the exit status."""
     start = time.monotonic()
     corner = corner_from(os.environ if environment is None else environment)
     chosen = netlist_cells(corner.netlist)
     limits = configmod.tolerances()[NAME]
-    init = configmod.load().spiceinit()
-    states, deck = plan(chosen, corner, init)
-    say(f"twin: {len(states)} states of {len(chosen)} cells at {corner.name}, {corner.supply:g} V, {corner.temp:g} C")
+    config = configmod.load()
+    folder = corner.folder / NAME
+    pairs, planned = plan(chosen, corner, config.spiceinit(), kit_cells(chosen, folder / LAYOUTS),
+                          config.max_instances)
+    say(f"twin: {len(pairs)} states of {len(chosen)} cells at {corner.name}, {corner.supply:g} V, {corner.temp:g} C")
+    counts = ", ".join(str(instance_count(deck.text)) for deck in planned)
+    say(f"twin: {len(planned)} {'deck' if len(planned) == 1 else 'decks'} of {counts} instances, "
+        f"deck.max_instances = {config.max_instances}")
 
-    values, _ = bench.solved(deck, corner.folder / NAME, bench.header_options(corner.header), say)
-    compared = compare(states, values, limits["relative"], limits["floor_a"])
-    write_table(compared, corner.folder / NAME / "twin.csv")
+    # Run the decks one after another, each in its own folder
+    options = bench.header_options(corner.header)
+    values = {}
+    for deck in planned:
+        began = time.monotonic()
+        found, _ = bench.solved(deck, folder / deck.name, options, say)
+        values.update(found)
+        say(f"twin: {deck.name}: {instance_count(deck.text)} instances, {len(deck.blocks)} ops in "
+            f"{time.monotonic() - began:.1f} s")
+    compared = compare(pairs, values, limits["relative"], limits["floor_a"])
+    write_table(compared, folder / "twin.csv")
 
     # Name the worst state of each cell, then the figure
     for cell in chosen:

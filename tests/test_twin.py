@@ -1,15 +1,19 @@
 # Twin bench
 import math
 import re
+from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
 from pileguard import bounds, cells, cli, config, extract, kit, ngspice, twin
 from conftest import corner_environment
+from pileguard.decks import Deck
 from pileguard.errors import ConfigError
 
 SIX = ["inv_1", "nand2_1", "nand4_1", "nor3_1", "a21oi_1", "o211ai_1"]
 RELATIVE, FLOOR = 0.05, 1e-14
+CASES = Path(__file__).resolve().parent / "cases" / "decks" / "twin"
 
 
 def read_figure(text):
@@ -96,32 +100,175 @@ def test_layout_netlist_unlike_the_kit_is_refused(layouts):
         twin.renamed_kit_cell(cell, changed)
 
 
-def test_deck_renames_every_kit_subcircuit_and_gives_each_instance_its_nets(tmp_path):
-    environment = corner_environment(tmp_path, SIX)
-    corner = twin.corner_from(environment)
+def kit_texts(layouts, chosen):
+    return {cell.name: twin.renamed_kit_cell(cell, layouts[cell.name]) for cell in chosen}
+
+
+def planned(layouts, tmp_path, cap, names=SIX):
+    corner = twin.corner_from(corner_environment(tmp_path, names))
     chosen = twin.netlist_cells(corner.netlist)
-    states, deck = twin.plan(chosen, corner, ngspice.SPICEINIT)
-    assert len(states) == 54
+    return chosen, *twin.plan(chosen, corner, ngspice.SPICEINIT, kit_texts(layouts, chosen), cap)
 
-    # Every subcircuit the deck defines is a renamed kit cell
-    defined = re.findall(r"(?m)^\.subckt (\S+)", deck.text)
-    assert sorted(defined) == sorted(f"kit_{cell.full}" for cell in chosen)
 
-    # Each state has a generated and a kit instance, and no net but the supply and ground is shared
-    instances = re.findall(r"(?m)^x([gk]\d+) (.*) (\S+)$", deck.text)
-    assert len(instances) == 108
-    owners = {}
-    for label, nodes, subckt in instances:
-        assert subckt.startswith("kit_") == label.startswith("k")
-        for node in nodes.split():
-            if node not in ("sup", "0"):
+def test_deck_renames_every_kit_subcircuit_and_gives_each_instance_its_nets(layouts, tmp_path):
+    chosen, pairs, decks = planned(layouts, tmp_path, config.load().max_instances)
+    assert len(pairs) == 54
+    defined, instances = [], 0
+    for deck in decks:
+        print(f"{deck.name}: {twin.instance_count(deck.text)} instances, {len(deck.blocks)} ops")
+
+        # Collect the subcircuits that each deck defines
+        defined += re.findall(r"(?m)^\.subckt (\S+)", deck.text)
+
+        # Check that each cell has a generated and a kit instance, and that no two instances share a net
+        found = re.findall(r"(?m)^x([gk]\d+) (.*) (\S+)$", deck.text)
+        instances += len(found)
+        owners = {}
+        for label, nodes, subckt in found:
+            assert subckt.startswith("kit_") == label.startswith("k")
+            for node in nodes.split():
                 assert owners.setdefault(node, label) == label, f"{node} is shared by {owners[node]} and {label}"
 
+        # Check that each source feeds the nets of its own instance alone
+        for name, *nodes in re.findall(r"(?m)^v(\S+) (\S+) (\S+) dc", deck.text):
+            label = name.split("_")[0]
+            for node in nodes:
+                if name != "sup" and node != "0":
+                    assert owners.get(node, label) == label, f"source v{name} reaches {node} of {owners[node]}"
+    assert sorted(defined) == sorted(f"kit_{cell.full}" for cell in chosen)
+    assert instances == 12
 
-def test_deck_without_the_prefix_fails_on_the_redefinition(tmp_path):
+
+# Cap
+
+def test_no_deck_above_the_cap(layouts, tmp_path):
+    cap = config.load().max_instances
+    _, _, decks = planned(layouts, tmp_path, cap)
+    counts = [twin.instance_count(deck.text) for deck in decks]
+    print(f"deck.max_instances = {cap}: {len(decks)} decks of {counts} instances")
+    assert counts == [8, 4]
+    assert max(counts) <= cap
+
+
+@pytest.mark.parametrize("cap, counts", [(2, [2] * 6), (3, [2] * 6), (5, [4, 4, 4]), (7, [6, 6])])
+def test_decks_fill_to_the_cap(layouts, tmp_path, cap, counts):
+    _, pairs, decks = planned(layouts, tmp_path, cap)
+    found = [twin.instance_count(deck.text) for deck in decks]
+    print(f"deck.max_instances = {cap}: {found}")
+    assert found == counts
+    assert len(pairs) == 54
+
+
+def test_cap_one_below_the_largest_deck_refused(layouts, tmp_path):
+    _, _, decks = planned(layouts, tmp_path, config.load().max_instances)
+    largest = max(twin.instance_count(deck.text) for deck in decks)
+
+    # Refuse the largest deck whether it comes first or last
+    for ordered in (decks, decks[::-1]):
+        with pytest.raises(ConfigError, match=rf"^deck twin-tt_test-0 holds {largest} instances, above "
+                                              rf"deck\.max_instances = {largest - 1}$"):
+            twin.check_cap(ordered, largest - 1)
+    twin.check_cap(decks, largest)
+    print(f"largest deck {largest} instances: refused at {largest - 1}, kept at {largest}")
+
+
+def test_cap_below_one_cell_refused(layouts, tmp_path):
+    with pytest.raises(ConfigError, match=r"^deck twin-tt_test-0 holds 2 instances, above deck\.max_instances = 1$"):
+        planned(layouts, tmp_path, 1, ["inv_1"])
+
+
+def test_bench_refuses_before_any_ngspice_run(tmp_path, monkeypatch, capsys):
     environment = corner_environment(tmp_path, ["inv_1"])
-    corner = twin.corner_from(environment)
-    states, deck = twin.plan(twin.netlist_cells(corner.netlist), corner, ngspice.SPICEINIT)
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    loaded = config.load()
+    monkeypatch.setattr(twin.configmod, "load", lambda: replace(loaded, max_instances=1))
+
+    def refused(*arguments, **keywords):
+        raise AssertionError("ngspice ran a deck above the cap")
+
+    monkeypatch.setattr(ngspice, "run", refused)
+    assert cli.main(["bench", "twin"]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert "holds 2 instances, above deck.max_instances = 1" in error
+
+
+def test_instance_count():
+    # Count the top-level X lines alone, in any case
+    assert twin.instance_count((CASES / "three_instances.sp").read_text()) == 3
+
+
+@pytest.mark.parametrize("name, message", [("open_subckt", "leaves a subcircuit open"),
+                                           ("stray_ends", "never opened")])
+def test_instance_count_refuses_a_garbled_deck(name, message):
+    with pytest.raises(ConfigError, match=message):
+        twin.instance_count((CASES / f"{name}.sp").read_text())
+
+
+def test_deck_without_instances_refused():
+    empty = Deck("twin-empty", (CASES / "no_instance.sp").read_text(), (), "")
+    with pytest.raises(ConfigError, match="deck twin-empty holds no instance"):
+        twin.check_cap([empty], 8)
+
+
+# States
+
+def control_levels(deck):
+    """{block: {source: volts}} of every source that the control block has set by alter before each op."""
+    levels, found = {}, {}
+    for line in deck.text.partition("\n.control\n")[2].splitlines():
+        altered = re.fullmatch(r"alter (\S+) dc=(\S+)", line)
+        if altered:
+            levels[altered[1]] = float(altered[2])
+        op = re.fullmatch(r'echo "pg op (\S+)"', line)
+        if op:
+            assert op[1] not in found, f"{deck.name} runs the op of {op[1]} twice"
+            found[op[1]] = dict(levels)
+    return found
+
+
+def test_every_state_compared_exactly_once(layouts, tmp_path):
+    chosen, pairs, decks = planned(layouts, tmp_path, config.load().max_instances)
+    supply = 1.8
+
+    # Pair each state of each cell once
+    states = [(pair.cell.name, pair.vector) for pair in pairs]
+    assert sorted(states) == sorted((cell.name, vector) for cell in chosen for vector in cell.vectors())
+    assert len(set(states)) == len(states) == 54
+
+    # Run each label's op in exactly one deck, and no op that no pair reads
+    runs = {}
+    for deck in decks:
+        for block, levels in control_levels(deck).items():
+            assert block not in runs, f"{block} runs in two decks"
+            runs[block] = (deck, levels)
+    labels = [label for pair in pairs for label in (pair.generated, pair.reference)]
+    assert len(set(labels)) == len(labels)
+    assert sorted(runs) == sorted(f"p0_{label}" for label in labels)
+
+    # Power the instance of each op alone and set its inputs to the state
+    for pair in pairs:
+        for side, label in (("g", pair.generated), ("k", pair.reference)):
+            deck, levels = runs[f"p0_{label}"]
+            probes = dict(next(probes for name, probes in deck.blocks if name == f"p0_{label}"))
+            slot = re.fullmatch(r"i\(v([gk]\d+)_vpwr\)", probes[f"{label}_i_vpwr_a_p0"])[1]
+            assert slot[0] == side
+            assert re.search(rf"(?m)^x{slot} .* {'kit_' if side == 'k' else ''}{pair.cell.full}$", deck.text)
+            powered = [source for source, volts in levels.items() if source.endswith("_sup") and volts]
+            assert powered == [f"v{slot}_sup"] and levels[f"v{slot}_sup"] == supply
+            for pin, bit in pair.cell.levels(pair.vector).items():
+                assert levels[f"v{slot}_in_{pin.lower()}"] == (supply if bit else 0)
+    print(f"{len(pairs)} states, {len(runs)} ops in {len(decks)} decks")
+
+    # Give compare a value for each key and get one comparison of each state
+    values = {key: 1e-13 + index * 1e-18 for index, key in enumerate(key for deck in decks for key in deck.expected)}
+    compared = twin.compare(pairs, values, RELATIVE, FLOOR)
+    assert [(item.cell, item.vector) for item in compared] == states
+
+
+def test_deck_without_the_prefix_fails_on_the_redefinition(layouts, tmp_path):
+    _, _, (deck,) = planned(layouts, tmp_path, config.load().max_instances, ["inv_1"])
     plain = deck.text.replace("kit_sky130_fd_sc_hd__", "sky130_fd_sc_hd__")
     with pytest.raises(ngspice.RunError, match="subcircuit redefinition"):
         ngspice.run(plain, deck.expected, tmp_path / "plain", deck.init, deck.blocks)
