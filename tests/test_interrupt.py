@@ -291,3 +291,55 @@ def test_interrupted_bench_stops_its_ngspice_run(tmp_path, number):
         for pid, (start, _) in recorded.items():
             if alive(pid, start):
                 os.kill(pid, signal.SIGKILL)
+
+
+def test_interrupted_extraction_stops_its_magic_run(tmp_path):
+    folder = tmp_path / "extract"
+    folder.mkdir()
+    err = tmp_path / "stderr.txt"
+    started = tmp_path / "magic.started"
+
+    # Stand a magic on PATH that marks its start and waits, in place of the real one
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    (binary / "magic").write_text(f"#!/bin/sh\ntouch {started}\nexec sleep 60\n")
+    (binary / "magic").chmod(0o755)
+    script = (
+        "import sys\n"
+        "from pathlib import Path\n"
+        "from pileguard import extract\n"
+        "from pileguard.interrupt import Interrupted, raising_on_signal\n"
+        "with raising_on_signal():\n"
+        "    try:\n"
+        "        extract.run_magic(['inv_1'], [], Path(sys.argv[1]))\n"
+        "    except Interrupted as interrupted:\n"
+        "        print(interrupted.line('extract'), file=sys.stderr)\n"
+        "        sys.exit(interrupted.status)\n")
+    environment = {**os.environ, "PYTHONPATH": str(ROOT), "PATH": f"{binary}:{os.environ['PATH']}"}
+    with open(err, "w") as stderr:
+        run = subprocess.Popen([sys.executable, "-c", script, str(folder)], env=environment, stdout=subprocess.DEVNULL,
+                               stderr=stderr, stdin=subprocess.DEVNULL)
+    try:
+        # Wait for magic to start, then interrupt
+        for _ in range(START_POLLS):
+            if started.exists() or run.poll() is not None:
+                break
+            time.sleep(POLL)
+        assert started.exists() and run.poll() is None, f"magic did not start; stderr:\n{err.read_text()}"
+        recorded = tree(run.pid)
+        run.send_signal(signal.SIGINT)
+        for _ in range(EXIT_POLLS):
+            if run.poll() is not None:
+                break
+            time.sleep(POLL)
+        assert run.poll() is not None, f"still running {EXIT_POLLS * POLL:.0f} s after the signal"
+        lines = err.read_text().splitlines()
+        say(f"exit status {run.returncode}, stderr: {lines}")
+        assert run.returncode == 128 + signal.SIGINT
+        assert lines == ["pileguard extract: interrupted by SIGINT; stopped its magic run"]
+        left = [pid for pid, (start, _) in recorded.items() if alive(pid, start)]
+        assert not left, f"still alive: {[command_line(pid) for pid in left]}"
+    finally:
+        if run.poll() is None:
+            run.kill()
+            run.wait(timeout=10)
