@@ -296,9 +296,10 @@ No.   Fault                                         Fix                         
 6     SIGKILL of a study left its workers, ngspice  each worker watches its parent and exits when   tests/test_interrupt.py: test_killed_study_leaves_no_process
       and loky's resource trackers running          it dies, so its ngspice gets its parent-death
                                                     signal and the trackers end
-7     SIGINT to a bench said no ngspice run was in  the bench and the extraction say which run      tests/test_interrupt.py: test_interrupted_bench_stops_its_ngspice_run;
-      progress, -40.000001 C was printed as -40 C,  they stopped; a point off the grid is given to  tests/test_table.py: test_leak_command_below_resolution;
-      and playback did not name $SIGNOFF_PROCESS    15 digits; playback lists $SIGNOFF_PROCESS      tests/test_playback.py: test_outside_signoff_refused
+7     SIGINT to a bench said no ngspice run was in  the bench and the extraction say which run      tests/test_interrupt.py: test_interrupted_bench_stops_its_ngspice_run,
+      progress, -40.000001 C was printed as -40 C,  they stopped; a point off the grid is given to  test_interrupted_extraction_stops_its_magic_run; tests/test_table.py:
+      and playback did not name $SIGNOFF_PROCESS    15 digits; playback lists $SIGNOFF_PROCESS      test_leak_command_below_resolution; tests/test_playback.py:
+                                                                                                    test_outside_signoff_refused
 8     Table 1 picked the first of states that the   an extreme is a tie of every resolved state     tests/test_states.py: test_extremes_within_resolution_tie,
       solver cannot tell apart                      whose current lies within the larger of 100 aA  test_extreme_ties_every_state_within_resolution
                                                     and 1% of the extreme's
@@ -315,6 +316,5 @@ No.   Fault                                         Fix                         
       no longer the default                         the default's SHA-256 0ef8f40c, and the ties
                                                     of Table 1 from commit bbf55cf
 ====  ============================================  ==============================================  ======================================================================
-
 
 With the tie rule, the run of ``pileguard lib`` at commit ``bbf55cf`` (configuration ``default``, SHA-256 ``0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1``) reports 34 of its Table 1 extremes as ties, and its every value in ``states.csv`` equals the run of commit ``5570646``. The review's example, nand4_1 at ss, 1.28 V and -40 C, is not judged at all, because the reference nfet draws 36.4 aA there.
