@@ -76,7 +76,7 @@ The nominal supply is the `nom_voltage` of the kit's `tt_025C_1v80` hd library, 
 
 The default line `gmin=1e-18 itl1=1000 reltol=2e-3` was chosen once every device carried its diffusion geometry. A cold stacked state then has internal nodes held by currents of a few aA, and at `reltol=1e-4` the op of many such states found no solution. The options were tried on decks of the six cells over -40 to 125 C and 1.28 to 1.95 V at tt, ff and ss (the design review, G1, gives the runs). `reltol=2e-3` left 18 of 9,072 ops without convergence at `itl1=1000` and 5 at `itl1=10000`, and each such op is solved again alone (below). Its values agreed with decks at `gmin=1e-21 reltol=1e-6` within the VPB rounding below wherever those converged, while `reltol=1e-2` moved a 65 pA state by 1%. `itl1=10000` spent 460 s on one table deck at ss, whose ops at 81.25 C needed gmin stepping after their direct iterations ran out, and `itl1=1000` ran the same deck in 88 s. ngspice's KLU solver converged every op but left some ops at points that were not solutions: their VGND currents read up to 7 nA for states of a few femtoamperes, so the bench keeps the default sparse solver.
 
-The runs that show the default line and `deck.max_instances = 8` (the six default cells and the two reference devices in one deck) were made at commit 5570646 with the configuration `default`: `pileguard lib`, `pileguard convergence` and `pileguard table`, and the twin and playback benches of `signoff run signoff/pileguard.toml` at commit f4041cb on the same build. Every op of every deck converged, in its deck or when solved again alone. In the cells study three ops of nor3_1 at 111 and -40 C failed in their decks and converged alone with ten times the `itl1`, and in the table 26 of its 170,856 ops failed in their decks (22 in the first round, 4 in the second, none in the third). Alone, 19 of them converged at the deck's options, 5 with ten times the `itl1` and 2 also with `gmin` ten times smaller. In the convergence sample three ops of nor3_1 at -40 C converged at no retry level, and they stand on `signoff/pending` as misses. The stack matrix converges at 25 C, where the default configuration runs it, but not at -40 C (section Stack matrix).
+The runs that show the default line and `deck.max_instances = 8` (the six default cells and the two reference devices in one deck) were made at commit 5570646 with the configuration `default`: `pileguard lib`, `pileguard convergence` and `pileguard table`, and the twin and playback benches of `signoff run signoff/pileguard.toml` at commit f4041cb on the same build, whose twin deck still held 108 instances. Every op of every deck converged, in its deck or when solved again alone. The twin decks under the cap, two of 8 and 4 instances per corner, converged every op in their decks in the CI run at commit 9c6f179. In the cells study three ops of nor3_1 at 111 and -40 C failed in their decks and converged alone with ten times the `itl1`, and in the table 26 of its 170,856 ops failed in their decks (22 in the first round, 4 in the second, none in the third). Alone, 19 of them converged at the deck's options, 5 with ten times the `itl1` and 2 also with `gmin` ten times smaller. In the convergence sample three ops of nor3_1 at -40 C converged at no retry level, and they stand on `signoff/pending` as misses. The stack matrix converges at 25 C, where the default configuration runs it, but not at -40 C (section Stack matrix).
 
 The options line is written in one form, so that one setting always makes the same decks, cache keys and configuration digest. Names are written in lower case and in alphabetical order, the whole-number options (`gminsteps`, `itl1`, `itl2`, `itl4`, `itl5`, `srcsteps`) as integers, and every other value as a mantissa of at most ten significant digits, without trailing zeros, and an unpadded exponent (`1e-18`, `2.5e-6`). `RELTOL=2m ITL1=1e3 GMIN=1e-18` is therefore written `gmin=1e-18 itl1=1000 reltol=2e-3`, which is the default line and the `[spice] options` of `signoff/pileguard.toml`. The rule on `gmin` applies to the value as given, so `gmin=1.00000000001e-18` is refused although it would be written `1e-18`.
 
@@ -215,14 +215,14 @@ The study also runs the all-off vector of every stack once more, in one small de
 
 signoff simulates the generated netlists, so it cannot see a wrong width or length in them. `pileguard bench twin` is a signoff command bench that catches such a fault. It reads the corner from `$SIGNOFF_CORNER`, `$SIGNOFF_VDD` and `$SIGNOFF_TEMP`, includes `$SIGNOFF_HEADER` (models, options, temperature) and `$SIGNOFF_NETLIST` (the generated cells), and simulates every state of every cell twice: once in the generated cell and once in magic's netlist of the kit's layout of the same cell. The decks hold the generated and the kit instance of as many cells as fit under `deck.max_instances` (with 8, two decks of four and two cells), each instance powered for its own states alone and set to each state by `alter` of its own input sources, and a deck above the cap is refused before any run. The bench extracts the layouts of the netlist's cells in one magic run in its own folder (`twin/layouts/`), and refuses a netlist that does not hold the kit's devices by kind, W, L and connectivity. The generated cell takes its geometry from the committed table and the kit's side takes it from the layout afresh, so a wrong area or a swapped drain and source fails the bound. Swapping the `ad` and `as`, and `pd` and `ps`, of nand4_1's A pfet makes state 1111 read 5473 fA against the kit's 4065 fA at ss, 1.60 V and 100 C, 6.92 times the bound (`tests/test_twin.py::test_swapped_pfet_diffusion_fails_the_bound`, run at commit 20def02). Both carry the kit's name, and ngspice keeps the first of two subcircuits of one name, so the kit's subcircuits are renamed with a `kit_` prefix as the deck is written. A redefinition in the log fails the run. Every string that reaches the deck is checked first: each path must be a file without a space or quote, the supply and temperature must be numbers within the kit's range, and every subcircuit of the netlist must be a described cell with the kit's ports.
 
-Each state's leakage (VPWR plus VPB) of the generated cell is compared with the kit cell's, and its error is divided by the locked `[twin]` bound, 5% of the kit's current or 10 fA, whichever is larger. The bench prints the worst state of each cell and then `twin_worst`, the greatest of these ratios, which the spec row `acc_twin` holds to at most 1 at all four corners of the limits. `twin.csv` in signoff's folder `build/signoff/pileguard/spec/twin/CORNER/twin/` gives every state with both currents, its ratio and the term that set the bound. The bench exits 0 once it has printed the figure, 1 when a deck fails, and 2 when an input is refused. In the signoff run at commit f4041cb, which still ran every state in one deck of 108 instances, on the build of commit 5570646 (configuration default, SHA-256 `0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1`), `twin_worst` was 0.0139 at tt_025C_1v80 (o211ai_1 at 1101, 87.67 against 87.80 fA), 0.0064 at tt_025C_1v28 (o211ai_1 at 0011), 0.0009 at ff_100C_1v95 (o211ai_1 at 1000) and 0.0008 at ss_100C_1v60 (o211ai_1 at 0100).
+Each state's leakage (VPWR plus VPB) of the generated cell is compared with the kit cell's, and its error is divided by the locked `[twin]` bound, 5% of the kit's current or 10 fA, whichever is larger. The bench prints the worst state of each cell and then `twin_worst`, the greatest of these ratios, which the spec row `acc_twin` holds to at most 1 at all four corners of the limits. `twin.csv` in signoff's folder `build/signoff/pileguard/spec/twin/CORNER/twin/` gives every state with both currents, its ratio and the term that set the bound. The bench exits 0 once it has printed the figure, 1 when a deck fails, and 2 when an input is refused. In the signoff run of `bash .ci/run` at commit 9c6f179 (configuration default, SHA-256 `0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1`), `twin_worst` was 0.0153 at tt_025C_1v80 (a21oi_1 at 110, 121.18 against 121.03 fA), 0.0095 at tt_025C_1v28 (o211ai_1 at 1110), 0.0008 at ff_100C_1v95 (nand4_1 at 0000) and 0.0012 at ss_100C_1v60 (nor3_1 at 101). Each corner ran two decks of 8 and 4 instances and took 4.4 to 6.8 s.
 
 The planted fault `tests/faults/nand4_long_l.patch` doubles the length of the nand4_1 pull-down device on input A in the generated cell, and its `[[fault]]` expects `acc_twin` to fail. In the fault run of the same signoff, state 0111 was the worst of nand4_1 at every corner:
 
 | corner | generated (fA) | kit (fA) | error over bound |
 |---|---|---|---|
-| tt_025C_1v80 | 117.2 | 114.0 | 0.32 |
-| tt_025C_1v28 | 89.49 | 69.11 | 2.04 |
+| tt_025C_1v80 | 117.1 | 113.9 | 0.32 |
+| tt_025C_1v28 | 89.50 | 69.13 | 2.04 |
 | ff_100C_1v95 | 14584 | 39938 | 12.70 |
 | ss_100C_1v60 | 5125 | 4226 | 4.26 |
 
