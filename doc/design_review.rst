@@ -290,9 +290,9 @@ No.   Fault                                         Fix                         
                                                     refuses a table whose configuration no longer   test_table_of_a_changed_configuration_refused
                                                     gives the digest of its first line
 5     cells took table.max_lines = 13, and          every command checks the table's starting grid  tests/test_plan.py: test_refused_before_any_deck_runs (the
-      refusals of a deck cap, the line cap,         with the rest of the plan; a refusal names the  narrow_table cases and the file of every case)
-      lib_corners or a flavour missing from a       key and the file that set it
-      section named neither the file nor the key
+      refusals of a deck cap, the line cap,         beside the other checks made before any deck    narrow_table cases and the file of every case)
+      lib_corners or a flavour missing from a       runs; a refusal names the key and the file
+      section named neither the file nor the key    that set it
 6     SIGKILL of a study left its workers, ngspice  each worker watches its parent and exits when   tests/test_interrupt.py: test_killed_study_leaves_no_process
       and loky's resource trackers running          it dies, so its ngspice gets its parent-death
                                                     signal and the trackers end

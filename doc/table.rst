@@ -117,7 +117,7 @@ Playback
 
 The bench loads the configuration that made the table again, from the files and overrides that its header names, and refuses the table where that configuration no longer gives the digest of its first line. So its draws, seed and ngspice settings are those of the table's run. ``playback.draws`` may not exceed 1000, and a draw that lands on a grid line is drawn again, at most 100 times per point on the whole, after which the bench fails.
 
-Every CSV that a study writes ends with a line that counts the lines above it and gives their SHA-256 (``# end of table, N lines above, sha256 ...``). ``leak``, the benches and the diff's page generator read a table only through that line, so a table cut at any byte or edited after it was written is refused with exit status 2 and the advice to run its study again. The extracted diffusion tables under ``cells/`` carry the same line. A table written by hand for the tests is sealed with ``python -m pileguard.seal FILE``.
+Every CSV that a study writes ends with a line that counts the lines above it and gives their SHA-256 (``# end of table, N lines above, sha256 ...``). ``leak``, the benches and the diff's page generator read a table only through that line, so a table cut at any byte or edited after it was written is refused with exit status 2 and the advice to run its study again. The extracted diffusion tables under ``cells/`` carry the same line. A test case written as text is sealed with ``python -m pileguard.seal FILE``.
 
 Each state's leakage is compared with the table's value at the same point under two bounds. ``playback_worst`` is the worst error over 5% or 1 pA, the specification's bound, and ``playback_fine_worst`` the worst over 5% or 10 fA. The spec rows ``acc_playback`` and ``acc_playback_fine`` hold each to at most 1 at every corner. A comparison is not judged where the table forms no value at the point, or where the state's supply and rail readings put it below resolution. The 1 pA floor decides most judged comparisons of the first bound, so the finer bound is the one that judges the table. The bench prints how many comparisons each term of each bound decided.
 

@@ -51,7 +51,7 @@ def opened(path, advice):
 
 
 def main(argv=None):
-    # Seal a table written by hand for the tests, in place
+    # Seal a table that a test case writes as text, in place
     paths = sys.argv[1:] if argv is None else argv
     if not paths:
         print("usage: python -m pileguard.seal TABLE.csv ...", file=sys.stderr)

@@ -119,7 +119,7 @@ def test_sample_holds_every_tt_state_and_the_skewed_all_off_nand2():
     default = config.load()
     assert list(default.cells) == list(INPUT_COUNTS) and set(default.sections) == {"tt", "ff", "ss"}
 
-    # Write out the sample by hand: every state of every cell at tt, and nand2_1 00 at ff and ss
+    # Write out the sample from its rule: every state of every cell at tt, and nand2_1 00 at ff and ss
     expected = [(name, "".join(bits), "tt") for name, count in INPUT_COUNTS.items()
                 for bits in itertools.product("01", repeat=count)]
     expected += [("nand2_1", "00", "ff"), ("nand2_1", "00", "ss")]
