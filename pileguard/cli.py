@@ -129,7 +129,7 @@ def table_study(arguments, outputs):
     start = time.monotonic()
     cell_list, grids, frame, rounds, outcomes = table.run(config)
     digest = configuration_digest(config)
-    stamp = f"pileguard table, configuration {config.name}, sha256 {digest}"
+    stamp = table.stamp_line(config, digest)
     folder = outputs.folder("table")
     results.write(frame, folder / table.TABLE_FILE, [stamp, table.layers_line(config), *table.grid_lines(grids)])
     results.write_rows(table.midpoint_rows(rounds), folder / "midpoints.csv", [stamp])

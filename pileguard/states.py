@@ -294,6 +294,12 @@ def reading_floor(tolerances=None):
     return (tolerances or configmod.tolerances())["node_order"]["min_current_a"]
 
 
+def resolution_limit(first, second, floor, share=READING_SHARE):
+    """How far apart two currents may lie and still be one current to the solver: the larger of floor and share of
+    the larger of the two."""
+    return max(floor, share * max(abs(first), abs(second)))
+
+
 def reading_resolution(supply_reading, rail_reading, floor, share=READING_SHARE):
     """(verdict, reason) of a state's leakage from its supply reading, VPWR plus VPB, and its rail reading, VGND
     plus VNB, which must agree by current conservation.
@@ -308,7 +314,7 @@ def reading_resolution(supply_reading, rail_reading, floor, share=READING_SHARE)
         raise ValueError(f"cannot judge readings {supply_reading!r} and {rail_reading!r} A against {floor!r} A")
     if not floor > 0 or not share > 0:
         raise ValueError(f"resolution needs a floor and a share above 0, not {floor!r} A and {share!r}")
-    limit = max(floor, share * max(abs(supply_reading), abs(rail_reading)))
+    limit = resolution_limit(supply_reading, rail_reading, floor, share)
     apart = abs(supply_reading - rail_reading)
     if apart > limit:
         return results.BELOW, (f"supply reads {supply_reading:.4g} A and rail {rail_reading:.4g} A, {apart:.3g} A apart, "
@@ -323,7 +329,7 @@ def tied(currents, vector, floor, share=READING_SHARE):
     and share of the larger current, vector among them, in vector order."""
     pivot = currents[vector]
     return [other for other in sorted(currents)
-            if abs(currents[other] - pivot) <= max(floor, share * max(abs(currents[other]), abs(pivot)))]
+            if abs(currents[other] - pivot) <= resolution_limit(currents[other], pivot, floor, share)]
 
 
 def stacking(currents, reference, floor=None):

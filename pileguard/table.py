@@ -635,6 +635,11 @@ def read(path):
     return checked(tables_of(frame), header), header
 
 
+def stamp_line(config, digest):
+    """The first header line of a written table, which names its configuration and that configuration's digest."""
+    return f"pileguard table, configuration {config.name}, sha256 {digest}"
+
+
 def digest_of(header):
     """The configuration digest that the first header line of a table read by read names."""
     return STAMP.fullmatch(header[0])[2]

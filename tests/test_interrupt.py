@@ -51,6 +51,25 @@ def processes():
     return table
 
 
+def wait_for_exit(process, after):
+    """Poll a process until it exits, failing after EXIT_POLLS polls."""
+    for _ in range(EXIT_POLLS):
+        if process.poll() is not None:
+            return process.returncode
+        time.sleep(POLL)
+    raise AssertionError(f"still running {EXIT_POLLS * POLL:.0f} s after {after}")
+
+
+def stop_all(process, recorded):
+    """Kill a process that a test started and every recorded process of its tree that is still alive."""
+    if process.poll() is None:
+        process.kill()
+        process.wait(timeout=10)
+    for pid, (start, _) in recorded.items():
+        if alive(pid, start):
+            os.kill(pid, signal.SIGKILL)
+
+
 def tree(root):
     """Every live descendant of root as {pid: (start time, command)}."""
     table = processes()
@@ -145,12 +164,7 @@ def cells_study(project, label):
         yield study, recorded, runs
     finally:
         # Stop whatever this test started and left running
-        if study.poll() is None:
-            study.kill()
-            study.wait(timeout=10)
-        for pid, (start, _) in recorded.items():
-            if alive(pid, start):
-                os.kill(pid, signal.SIGKILL)
+        stop_all(study, recorded)
 
 
 @pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT], ids=["SIGTERM", "SIGINT"])
@@ -162,11 +176,7 @@ def test_interrupted_study(project, number):
         # Send the signal and wait for the exit
         study.send_signal(number)
         sent = time.monotonic()
-        for _ in range(EXIT_POLLS):
-            if study.poll() is not None:
-                break
-            time.sleep(POLL)
-        assert study.poll() is not None, f"study still running {EXIT_POLLS * POLL:.0f} s after the signal"
+        wait_for_exit(study, "the signal")
         say(f"exit status {study.returncode} after {time.monotonic() - sent:.2f} s")
 
         # Check the status and the one line on standard error
@@ -269,11 +279,7 @@ def test_interrupted_bench_stops_its_ngspice_run(tmp_path, number):
 
         # Send the signal and wait for the exit
         bench.send_signal(number)
-        for _ in range(EXIT_POLLS):
-            if bench.poll() is not None:
-                break
-            time.sleep(POLL)
-        assert bench.poll() is not None, f"still running {EXIT_POLLS * POLL:.0f} s after the signal"
+        wait_for_exit(bench, "the signal")
         lines = err.read_text().splitlines()
         say(f"exit status {bench.returncode}, stderr: {lines}")
         assert bench.returncode == 128 + number
@@ -285,12 +291,7 @@ def test_interrupted_bench_stops_its_ngspice_run(tmp_path, number):
         say(f"ngspice {running[0]} ended with the bench")
     finally:
         # Stop whatever this test started and left running
-        if bench.poll() is None:
-            bench.kill()
-            bench.wait(timeout=10)
-        for pid, (start, _) in recorded.items():
-            if alive(pid, start):
-                os.kill(pid, signal.SIGKILL)
+        stop_all(bench, recorded)
 
 
 def test_interrupted_extraction_stops_its_magic_run(tmp_path):
@@ -319,6 +320,7 @@ def test_interrupted_extraction_stops_its_magic_run(tmp_path):
     with open(err, "w") as stderr:
         run = subprocess.Popen([sys.executable, "-c", script, str(folder)], env=environment, stdout=subprocess.DEVNULL,
                                stderr=stderr, stdin=subprocess.DEVNULL)
+    recorded = {}
     try:
         # Wait for magic to start, then interrupt
         for _ in range(START_POLLS):
@@ -326,13 +328,9 @@ def test_interrupted_extraction_stops_its_magic_run(tmp_path):
                 break
             time.sleep(POLL)
         assert started.exists() and run.poll() is None, f"magic did not start; stderr:\n{err.read_text()}"
-        recorded = tree(run.pid)
+        recorded.update(tree(run.pid))
         run.send_signal(signal.SIGINT)
-        for _ in range(EXIT_POLLS):
-            if run.poll() is not None:
-                break
-            time.sleep(POLL)
-        assert run.poll() is not None, f"still running {EXIT_POLLS * POLL:.0f} s after the signal"
+        wait_for_exit(run, "the signal")
         lines = err.read_text().splitlines()
         say(f"exit status {run.returncode}, stderr: {lines}")
         assert run.returncode == 128 + signal.SIGINT
@@ -340,6 +338,4 @@ def test_interrupted_extraction_stops_its_magic_run(tmp_path):
         left = [pid for pid, (start, _) in recorded.items() if alive(pid, start)]
         assert not left, f"still alive: {[command_line(pid) for pid in left]}"
     finally:
-        if run.poll() is None:
-            run.kill()
-            run.wait(timeout=10)
+        stop_all(run, recorded)

@@ -31,7 +31,7 @@ def distinct(current, cell, vector, supply, temp):
 
 def table_header(settings):
     """The first two header lines that pileguard table writes for the configuration settings."""
-    return [f"pileguard table, configuration {settings.name}, sha256 {configuration_digest(settings)}",
+    return [tablemod.stamp_line(settings, configuration_digest(settings)),
             tablemod.layers_line(settings)]
 
 
