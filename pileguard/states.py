@@ -137,13 +137,14 @@ def device_instance(label, model, w, l):
     return Instance(label, "device", subject, "0", lines, probes)
 
 
-def stepped_control(points, instances, only=None):
+def stepped_control(points, instances, only=None, once=()):
     """Control lines that run every state of every slot at every point, and the blocks of the deck.
 
     At each point one slot at a time is powered, and its inputs are set by alter for each of its states, so that
     every other cell of the deck sits at 0 V. A state's block also prints the reference devices on the first state
     of each point. The key of a value is LABEL_QUANTITY_pINDEX. only, where given, holds the (label, index) of every
-    state and point to run, and the others are left out.
+    state and point to run, and the others are left out. once holds (KEY, EXPRESSION) pairs that the deck's first
+    block alone prints, each key as given.
     """
     states = [instance for instance in instances if instance.kind == "cell"]
     devices = [instance for instance in instances if instance.kind == "device"]
@@ -169,6 +170,8 @@ def stepped_control(points, instances, only=None):
                     probes += [(f"{device.label}_{quantity}_p{index}", expression)
                                for device in devices for quantity, expression in device.probes.items()]
                     first = False
+                if not blocks:
+                    probes += list(once)
                 printing, printed = decks.block(f"p{index}_{state.label}", probes)
                 lines += printing
                 blocks.append(printed)
@@ -183,7 +186,8 @@ def stepped_control(points, instances, only=None):
     return lines, tuple(blocks)
 
 
-def leakage_deck(config, section, cells, part, instances, points=None, name="cells", only=None):
+def leakage_deck(config, section, cells, part, instances, points=None, name="cells", only=None, once=(),
+                 template="cell_leakage"):
     """The leakage deck of the states and reference devices in instances at points, the configuration's own where
     none are given.
 
@@ -193,13 +197,13 @@ def leakage_deck(config, section, cells, part, instances, points=None, name="cel
     deck of the same cells and options, whatever other points the deck holds.
     """
     points = config.points() if points is None else list(points)
-    control, blocks = stepped_control(points, instances, only)
+    control, blocks = stepped_control(points, instances, only, once)
     slots = list(dict.fromkeys(instance.slot for instance in instances if instance.kind == "cell"))
     used = {slot.cell.full: slot.cell for slot in slots}
     lines = [line for slot in slots for line in slot.lines]
     lines += [line for instance in instances if instance.kind == "device" for line in instance.lines]
     text = decks.render(
-        "cell_leakage", section=section, model_file=config.model_file, options=config.options,
+        template, section=section, model_file=config.model_file, options=config.options,
         legend=decks.legend(points), subcircuits="".join(cellmod.subckt_text(cell) for cell in used.values()),
         supply=decks.number(points[0][1]), instances="\n".join(lines) + "\n", points="\n".join(control))
     return decks.Deck(f"{name}-{section}-{part}", text, decks.block_keys(blocks), config.spiceinit(), blocks)
