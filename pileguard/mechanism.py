@@ -1,9 +1,15 @@
 # Leakage by mechanism: BSIM4's own terms of every device at the operating point, and the split of a supply
 # reading into channel, GIDL, junction and impact-ionisation current
 import math
+from collections import Counter
 from dataclasses import dataclass
 
-from . import results
+import pandas as pd
+
+from . import config as configmod
+from . import cells as cellmod
+from . import decks, pool, results, states
+from .pool import StudyError
 
 # BSIM4's terms of a device, by ngspice's names: the channel current (ngspice has no ids, and asking for it loses the
 # whole print line), the GIDL at the drain and the GISL at the source, the drain and source junction currents, and the
@@ -160,13 +166,14 @@ def split(terminals, terms, voltages, supply_net):
     return totals, crossing
 
 
-def check_sum(totals, supply_reading, floor, what):
-    """Refuse a split whose terms do not sum to the supply reading within the resolution limit; the difference."""
+def check_sum(totals, supply_reading, floor, what, share=None):
+    """Refuse a split whose terms do not sum to the reading within the resolution limit of the stack matrix, or,
+    where share is given, within the larger of floor and share of the larger of the two; the difference."""
     total = sum(totals[quantity] for quantity in SPLIT)
     apart = abs(total - supply_reading)
-    limit = resolution_limit(supply_reading, floor)
+    limit = resolution_limit(supply_reading, floor) if share is None else max(floor, share * max(abs(total), abs(supply_reading)))
     if apart > limit:
-        raise MechanismError(f"{what}: the split sums to {total:.6g} A and the supply reads {supply_reading:.6g} A, "
+        raise MechanismError(f"{what}: the split sums to {total:.6g} A and the reading is {supply_reading:.6g} A, "
                              f"{apart:.3g} A apart, past {limit:.3g} A")
     return apart
 
@@ -188,6 +195,10 @@ def judge(totals, supply_reading, verdict, crossing_steps, floor, min_step):
 # The cells study
 
 STUDY = "cell"
+# A bulk source whose nodes sit at the supply reads in steps of 2^-58 A, and in the first runs its reading lay up to
+# 1.6e-16 A off its devices' terms whatever reltol and abstol were; with the deck's ground moved to the supply it
+# agreed with them within 3e-18 A, while the ground at the supply left every op at -40 C without convergence. So
+# the n-well check names each state past the limit as a miss, and the split is held against the rail reading.
 # Columns of the per-device table of the cells study
 DEVICE_COLUMNS = ["subject", "vector", "section", "supply_v", "temp_c", "device", "flavour", "on", "drain", "source",
                   "vds_v", *TERMS]
@@ -221,6 +232,20 @@ def gate_probes(devices, models):
                  for device, model in zip(devices, models) for term in GATE_TERMS)
 
 
+def mechanism_deck(config, section, cells, part, instances, points, gates):
+    """One mechanism deck of the states and reference devices in instances at points."""
+    control, blocks = states.stepped_control(points, instances, once=gates)
+    slots = list(dict.fromkeys(instance.slot for instance in instances if instance.kind == "cell"))
+    used = {slot.cell.full: slot.cell for slot in slots}
+    lines = [line for slot in slots for line in slot.lines]
+    lines += [line for instance in instances if instance.kind == "device" for line in instance.lines]
+    text = decks.render(
+        "mechanism", section=section, model_file=config.model_file, options=config.options,
+        legend=decks.legend(points), subcircuits="".join(cellmod.subckt_text(cell) for cell in used.values()),
+        supply=decks.number(points[0][1]), instances="\n".join(lines) + "\n", points="\n".join(control))
+    return decks.Deck(f"mechanism-{section}-{part}", text, decks.block_keys(blocks), config.spiceinit(), blocks)
+
+
 def plan(config, cells):
     """(section, part, instances, points, deck) of every mechanism deck: the cells study's states, slots and
     reference devices at its points, each device printed with its terms.
@@ -228,11 +253,10 @@ def plan(config, cells):
     A written corner lies on the cells study's points (liberty.named_corners refuses one that does not), so these
     decks cover every written corner too.
     """
-    from . import states
-
     states.check_models(config, cells)
     chunks, sizes = states.cell_chunks(config, cells)
     points = config.points()
+    models = [model for model, _, _ in sizes]
     planned = []
     for section in config.sections:
         for part, chunk in enumerate(chunks):
@@ -242,11 +266,208 @@ def plan(config, cells):
                 slot.probes = cell_probes(slot)
                 instances += states.slot_states(slot, cell.vectors(), len(instances))
             devices = [states.device_instance(f"r{k}", *size) for k, size in enumerate(sizes)]
-            models = [model for model, _, _ in sizes]
             for device, model in zip(devices, models):
                 device.probes = reference_probes(device, model)
             instances += devices
-            deck = states.leakage_deck(config, section, cells, part, instances, points, name="mechanism",
-                                       once=gate_probes(devices, models), template="mechanism")
+            deck = mechanism_deck(config, section, cells, part, instances, points, gate_probes(devices, models))
             planned.append((section, part, instances, points, deck))
     return planned
+
+
+def net_voltages(cell, vector, supply, values, key):
+    """The voltage of every net of a cell's devices in one state: supply and ground ports, inputs at their levels,
+    and the output and internal nets as printed."""
+    voltages = {"VPWR": supply, "VPB": supply, "VGND": 0.0, "VNB": 0.0, cell.output: values[key("v_out_v")]}
+    voltages.update({pin: supply * level for pin, level in cell.levels(vector).items()})
+    for net in internal_nets(cell):
+        voltages[net] = values[key(f"v_{net.lower()}_v")]
+    return voltages
+
+
+def cell_terminals(cell, vector):
+    """The devices of a cell as the split sees them in one state: an nfet is on with its gate at 1, a pfet at 0."""
+    levels = cell.levels(vector)
+    return [Terminal(device.name, device.polarity, device.drain, device.source,
+                     levels[device.gate] == (1 if device.polarity == "n" else 0)) for device in cell.devices]
+
+
+class Tally:
+    """Counts of the checks of the mechanism decks by name, judged and not judged, the failures that stop the study,
+    and the named misses of the n-well check."""
+
+    def __init__(self):
+        self.judged, self.unjudged, self.problems, self.misses = Counter(), Counter(), [], {}
+
+    def check(self, name, function, *arguments):
+        self.judged[name] += 1
+        try:
+            function(*arguments)
+        except MechanismError as error:
+            self.problems.append(str(error))
+
+    def skip(self, name):
+        self.unjudged[name] += 1
+
+
+def reference_channels(instances, values, index, at, floor, tally):
+    """The channel current of each reference device, by subject, with its resolution; the bulk reading of the nfet
+    is held against its terms."""
+    channels = {}
+    for instance in (i for i in instances if i.kind == "device"):
+        def key(quantity, label=instance.label):
+            return f"{label}_{quantity}_p{index}"
+        terms = device_terms({f"m_{t}": values[key(f"m_{t}")] for t in TERMS}, "m", f"{instance.subject} at {at}")
+        if "i_drain_a" in instance.probes:
+            tally.check("reference bulk", check_bulk, values[key("i_bulk_a")], [terms], values[key("i_drain_a")], floor,
+                        f"reference {instance.subject} at {at}")
+        verdict = results.RESOLVED if abs(terms["id"]) >= floor else results.BELOW
+        channels[instance.subject] = (terms["id"], verdict)
+    return channels
+
+
+def analyse(config, cells, planned, outcomes):
+    """The split rows of every state, the channel's stacking factor and its Table 1, the per-device table, and the
+    tally of the checks.
+
+    Where a state is resolved and the junctions of a bulk have at least the [node_order] step across them, its bulk
+    reading is held against its devices' bulk terms: a VNB reading off them fails the study, and a VPB reading off
+    them is a named miss, because a source at the supply reads in steps of 2^-58 A. The split is held against the
+    rail reading, VGND plus VNB, which by current conservation is the supply's current and is read at 0 V, within
+    the cells study's reading rule, because the device terms come from the op's last iterate and at 100 C lay up to
+    4e-4 of the reading off it in the first runs. The gate terms of each reference device must read 0 in every deck.
+    """
+    floor = states.reading_floor()
+    min_step = configmod.tolerances()["node_order"]["min_step_v"]
+    by_name = {cell.name: cell for cell in cells}
+    rows, devices = [], []
+    tally = Tally()
+    for (section, part, instances, points, deck), outcome in zip(planned, outcomes):
+        values = outcome.values
+        tally.check("gate terms", check_gate, {key: values[key] for key, _ in deck.blocks[0][1] if key.endswith("_gate")},
+                    f"mechanism deck {deck.name}")
+
+        for index, (temp, supply) in enumerate(points):
+            at = f"{section}, {supply:g} V, {temp:g} C"
+
+            def add(subject, vector, quantity, number, resolution=results.UNJUDGED):
+                rows.append(results.row(STUDY, subject, vector, section, supply, temp, quantity, number, resolution))
+
+            channels = reference_channels(instances, values, index, at, floor, tally)
+            if part == 0:
+                for subject, (current, verdict) in channels.items():
+                    add(subject, "0", "i_channel_a", current, verdict)
+
+            # Cell states
+            split_of = {}
+            for instance in (i for i in instances if i.kind == "cell"):
+                cell = by_name[instance.subject]
+                what = f"{cell.name} state {instance.vector} at {at}"
+
+                def key(quantity, label=instance.label):
+                    return f"{label}_{quantity}_p{index}"
+                supply_reading = values[key("i_vpwr_a")] + values[key("i_vpb_a")]
+                rail_reading = values[key("i_vgnd_a")] + values[key("i_vnb_a")]
+                verdict, _ = states.reading_resolution(supply_reading, rail_reading, floor)
+                terms = {device.name: device_terms({f"{device.name.lower()}_{t}": values[key(f"{device.name.lower()}_{t}")]
+                                                    for t in TERMS}, device.name, what) for device in cell.devices}
+                voltages = net_voltages(cell, instance.vector, supply, values, key)
+
+                # Bulk readings against the devices' terms
+                for polarity, port, bulk_net in (("n", "i_vnb_a", "VNB"), ("p", "i_vpb_a", "VPB")):
+                    chosen = [d for d in cell.devices if d.polarity == polarity]
+                    bias = max(abs(voltages[net] - voltages[bulk_net]) for d in chosen for net in (d.drain, d.source))
+                    if verdict != results.RESOLVED or bias < min_step:
+                        tally.skip(f"{bulk_net} bulk")
+                        continue
+                    arguments = (values[key(port)], [terms[d.name] for d in chosen], supply_reading, floor,
+                                 f"{what}, {bulk_net}")
+                    if polarity == "n":
+                        tally.check("VNB bulk", check_bulk, *arguments)
+                        continue
+                    tally.judged["VPB bulk"] += 1
+                    try:
+                        check_bulk(*arguments)
+                    except MechanismError as error:
+                        point = point_name(section, supply, temp)
+                        tally.misses[f"miss:bulk-vpb:{cell.name}/{instance.vector}:{point}"] = str(error).split(": ", 1)[1]
+
+                # Split of the supply's current
+                terminals = cell_terminals(cell, instance.vector)
+                totals, crossing = split(terminals, terms, voltages, "VPWR")
+                if verdict == results.RESOLVED:
+                    tally.check("split sum", check_sum, totals, rail_reading, floor, what, states.READING_SHARE)
+                else:
+                    tally.skip("split sum")
+                steps = [voltages[d.drain] - voltages[d.source] for d in cell.devices if d.name in crossing]
+                judged = judge(totals, rail_reading, verdict, steps, floor, min_step)
+                for quantity in SPLIT:
+                    add(cell.name, instance.vector, quantity, totals[quantity], judged[quantity])
+                split_of[instance.vector, cell.name] = (totals["i_channel_a"], judged["i_channel_a"])
+                for device, terminal in zip(cell.devices, terminals):
+                    devices.append({"subject": cell.name, "vector": instance.vector, "section": section,
+                                    "supply_v": float(supply), "temp_c": float(temp), "device": device.name,
+                                    "flavour": device.flavour, "on": terminal.on, "drain": device.drain,
+                                    "source": device.source,
+                                    "vds_v": voltages[device.drain] - voltages[device.source], **terms[device.name]})
+            rows += channel_table_one(cells, instances, channels, split_of, section, supply, temp, floor, tally)
+    if tally.problems:
+        count = len(tally.problems)
+        raise StudyError(f"the mechanism decks failed {count} checks:\n  " + "\n  ".join(tally.problems[:40])
+                         + (f"\n  and {count - 40} more" if count > 40 else ""))
+    return results.table(rows), pd.DataFrame(devices, columns=DEVICE_COLUMNS), tally
+
+
+def point_name(section, supply, temp):
+    from .convergence import point_name as named
+
+    return named(section, supply, temp)
+
+
+def channel_table_one(cells, instances, channels, split_of, section, supply, temp, floor, tally):
+    """Rows of the stacking factor of the channel current of each cell at one point: Xs per vector and Table 1, from
+    the states whose channel current is resolved, against the sum of the reference devices' channel currents."""
+    rows = []
+
+    def add(subject, vector, quantity, number, resolution=results.UNJUDGED):
+        rows.append(results.row(STUDY, subject, vector, section, supply, temp, quantity, number, resolution))
+
+    names = dict.fromkeys(i.subject for i in instances if i.kind == "cell")
+    for cell in (c for c in cells if c.name in names):
+        parts = [channels[states.device_subject(d.model, d.w, d.l)] for d in cell.devices]
+        reference = sum(current for current, _ in parts)
+        reference_verdict = results.RESOLVED if all(v == results.RESOLVED for _, v in parts) else results.BELOW
+        add(cell.name, "-", "i_ref_channel_a", reference, reference_verdict)
+        currents = {vector: split_of[vector, cell.name] for vector in cell.vectors()}
+        resolved = {vector: current for vector, (current, verdict) in currents.items() if verdict == results.RESOLVED}
+        if reference_verdict == results.BELOW or not resolved:
+            for vector in cell.vectors():
+                add(cell.name, vector, "xs_channel", math.nan, results.BELOW)
+            for quantity in ("xs_channel_min", "xs_channel_max", "xs_channel_avg"):
+                add(cell.name, "-", quantity, math.nan, results.BELOW)
+            continue
+        try:
+            xs, least, greatest, _ = states.stacking(resolved, reference, floor)
+        except ValueError as error:
+            tally.problems.append(f"{cell.name} at {section}, {supply:g} V, {temp:g} C, channel current: {error}")
+            continue
+        for vector in cell.vectors():
+            if vector in xs:
+                add(cell.name, vector, "xs_channel", xs[vector], results.RESOLVED)
+            else:
+                add(cell.name, vector, "xs_channel", math.nan, results.BELOW)
+        add(cell.name, least[0], "xs_channel_min", least[1], results.RESOLVED)
+        add(cell.name, greatest[0], "xs_channel_max", greatest[1], results.RESOLVED)
+        if len(resolved) == len(currents):
+            add(cell.name, "-", "xs_channel_avg", reference / (sum(resolved.values()) / len(resolved)), results.RESOLVED)
+        else:
+            add(cell.name, "-", "xs_channel_avg", math.nan, results.BELOW)
+    return rows
+
+
+def run(config, cells, cache=None):
+    """The split rows, the per-device table, the check counts and every deck's outcome of the cells study's
+    mechanism decks."""
+    planned = plan(config, cells)
+    outcomes = pool.run_decks([deck for *_, deck in planned], config.workers, cache, label="mechanism")
+    frame, devices, tally = analyse(config, cells, planned, outcomes)
+    return frame, devices, tally, outcomes

@@ -186,8 +186,7 @@ def stepped_control(points, instances, only=None, once=()):
     return lines, tuple(blocks)
 
 
-def leakage_deck(config, section, cells, part, instances, points=None, name="cells", only=None, once=(),
-                 template="cell_leakage"):
+def leakage_deck(config, section, cells, part, instances, points=None, name="cells", only=None):
     """The leakage deck of the states and reference devices in instances at points, the configuration's own where
     none are given.
 
@@ -197,13 +196,13 @@ def leakage_deck(config, section, cells, part, instances, points=None, name="cel
     deck of the same cells and options, whatever other points the deck holds.
     """
     points = config.points() if points is None else list(points)
-    control, blocks = stepped_control(points, instances, only, once)
+    control, blocks = stepped_control(points, instances, only)
     slots = list(dict.fromkeys(instance.slot for instance in instances if instance.kind == "cell"))
     used = {slot.cell.full: slot.cell for slot in slots}
     lines = [line for slot in slots for line in slot.lines]
     lines += [line for instance in instances if instance.kind == "device" for line in instance.lines]
     text = decks.render(
-        template, section=section, model_file=config.model_file, options=config.options,
+        "cell_leakage", section=section, model_file=config.model_file, options=config.options,
         legend=decks.legend(points), subcircuits="".join(cellmod.subckt_text(cell) for cell in used.values()),
         supply=decks.number(points[0][1]), instances="\n".join(lines) + "\n", points="\n".join(control))
     return decks.Deck(f"{name}-{section}-{part}", text, decks.block_keys(blocks), config.spiceinit(), blocks)
