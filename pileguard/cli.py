@@ -29,15 +29,21 @@ def cells_study(arguments, outputs):
 
 
 def characterise(config, outputs):
-    from . import cellfigures, cells, liberty, results, states
+    import pandas as pd
+
+    from . import cellfigures, cells, liberty, mechanism, results, states
 
     start = time.monotonic()
     cell_list, frame, outcomes = states.run(config)
+    split, devices, tally, mechanism_outcomes = mechanism.run(config, cell_list)
+    frame = pd.concat([frame, split], ignore_index=True)
+    outcomes = outcomes + mechanism_outcomes
     digest = configuration_digest(config)
     stamp = f"configuration {config.name}, sha256 {digest}"
     folder = outputs.folder("cells")
     cells.write_views(cell_list, folder, outputs.folder("verilog"))
     results.write(frame, folder / "states.csv", [f"pileguard cells, {stamp}"])
+    results.write_rows(devices, folder / "mechanism.csv", [f"pileguard cells, {stamp}"])
     detail = [(corner["process"], corner["vdd"], corner["temp"]) for corner in liberty.signoff_corners().values()
               if corner["name"] in config.lib_corners]
     drawn = time.monotonic()
@@ -46,6 +52,12 @@ def characterise(config, outputs):
     text = f"pileguard cells, {stamp}\n\n" + states.report(frame, cell_list, detail, [path.name for path in figures])
     (folder / "report.txt").write_text(text)
     print(text, end="")
+
+    # Name each n-well reading past its limit as a row for signoff/pending
+    (folder / "mechanism_misses.txt").write_text("".join(f"{key}   {text}\n" for key, text in tally.misses.items()))
+    (folder / "mechanism.txt").write_text(f"pileguard cells, {stamp}\n\n" + mechanism.report(frame, cell_list, tally))
+    print(f"cells: split every state by mechanism in build/cells/mechanism.txt; {len(tally.misses)} VPB readings lie "
+          "past their limit, named in build/cells/mechanism_misses.txt")
     ran = sum(not outcome.cached for outcome in outcomes)
     points = len(config.points()) * len(config.sections)
     print(f"cells: {len(outcomes)} decks ({ran} run, {len(outcomes) - ran} from the cache), {points} operating points, "

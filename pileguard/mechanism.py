@@ -471,3 +471,66 @@ def run(config, cells, cache=None):
     outcomes = pool.run_decks([deck for *_, deck in planned], config.workers, cache, label="mechanism")
     frame, devices, tally = analyse(config, cells, planned, outcomes)
     return frame, devices, tally, outcomes
+
+
+# Report
+
+CHANNEL_TABLE = ("xs_channel_min", "xs_channel_max", "xs_channel_avg", "i_ref_channel_a")
+
+
+def femto(value, resolution=results.RESOLVED):
+    mark = "b" if resolution == results.BELOW else " "
+    return f"{value * 1e15:10.4g}{mark}"
+
+
+def report(frame, cells, tally):
+    """The checks of the mechanism decks, Table 1 of the channel current, and the split of every state at every
+    point."""
+    lines = ["Leakage by mechanism: BSIM4's own terms of every device at the cells study's points (mechanism decks).",
+             "The channel current is the id of each off device that leads out of the nets joined to VPWR through devices",
+             "that are on, the off device nearest the supply. GIDL, junction and impact are the terms of every nfet",
+             "diffusion on those nets and of every pfet diffusion off them, which the supply feeds directly; a term on a",
+             "net below the off devices is carried by their channel current. The four sum to the state's current.",
+             "",
+             "Checks, judged and not judged (a state below resolution, or a bulk whose junctions have under the",
+             "[node_order] step across them, is not judged):"]
+    for name in sorted(set(tally.judged) | set(tally.unjudged)):
+        lines.append(f"  {name:16} {tally.judged[name]:5} judged {tally.unjudged[name]:5} not judged")
+    lines.append(f"  Every gate term read 0, every VNB reading and every split held their limits. {len(tally.misses)} VPB "
+                 "readings lay past the limit and are named in mechanism_misses.txt.")
+
+    # Table 1 of the channel current
+    lines += ["", "Stacking factor of the channel current (Table 1 of the paper, on its own quantity): Xs = I_ref / I_channel,",
+              "with I_ref the sum of the reference devices' channel currents. n.j. stands where no state's channel",
+              "current is resolved.",
+              f"{'cell':10} {'section':7} {'supply_v':>8} {'temp_c':>6} {'xs_min':>9} {'vec':>9} {'xs_max':>9} {'vec':>9} "
+              f"{'xs_avg':>9} {'i_ref_ch':>10}"]
+    for name, section, supply, temp, (low_vector, low), (high_vector, high), average, reference in \
+            states.table_one(frame, cells, CHANNEL_TABLE):
+        shown = [("-" if vector == states.NOT_JUDGED else (f"tie of {len(vector.split(states.TIE))}"
+                                                            if states.TIE in vector else vector))
+                 for vector in (low_vector, high_vector)]
+        lines.append(f"{name:10} {section:7} {supply:8.2f} {temp:6g} {states.shown(low, 9)} {shown[0]:>9} "
+                     f"{states.shown(high, 9)} {shown[1]:>9} {states.shown(average, 9)} {reference * 1e15:10.4g}")
+
+    # Split of every state
+    frame = frame[frame.study == STUDY]
+    wanted = frame[frame.quantity.isin(["i_leak_a", *SPLIT])]
+    table = {key: (value, resolution) for key, value, resolution in
+             zip(zip(wanted.subject, wanted.vector, wanted.section, wanted.supply_v, wanted.temp_c, wanted.quantity),
+                 wanted.value, wanted.resolution)}
+    points = list(dict.fromkeys(zip(wanted.section, wanted.supply_v, wanted.temp_c)))
+    lines += ["", "Split of each state's current by mechanism, in fA; b marks a value below resolution."]
+    for section, supply, temp in points:
+        lines += ["", f"== {section}, {supply:.2f} V, {temp:g} C ==",
+                  f"{'cell':10} {'vector':>6} {'supply':>11} {'channel':>11} {'GIDL':>11} {'junction':>11} {'impact':>11}"]
+        for cell in cells:
+            for vector in cell.vectors():
+                def cell_value(quantity):
+                    key = (cell.name, vector, section, supply, temp, quantity)
+                    if key not in table:
+                        raise ValueError(f"the states table lacks {quantity} of {cell.name} at {vector}, {section}, "
+                                         f"{supply:.2f} V, {temp:g} C")
+                    return femto(*table[key])
+                lines.append(f"{cell.name:10} {vector:>6} " + " ".join(cell_value(q) for q in ("i_leak_a", *SPLIT)))
+    return "\n".join(lines) + "\n"

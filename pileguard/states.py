@@ -457,9 +457,10 @@ def femto(value):
     return f"{value * 1e15:10.4g}"
 
 
-def table_one(frame, cells):
+def table_one(frame, cells, names=("xs_min", "xs_max", "xs_avg", "i_ref_a")):
     """(cell, section, supply, temp, least, greatest, average, reference) of every cell at every operating point of
-    its states, in table order, where least and greatest are (vector, Xs). A missing or doubled value is refused.
+    its states, in table order, where least and greatest are (vector, Xs), from the quantities in names. A missing
+    or doubled value is refused.
 
     An entry below resolution reads (NOT_JUDGED, nan), or nan for the average: it stands in the table as not judged,
     never as missing.
@@ -476,7 +477,7 @@ def table_one(frame, cells):
     rows = []
     for section, supply, temp in points:
         for cell in cells:
-            wanted = [(cell.name, section, supply, temp, quantity) for quantity in ("xs_min", "xs_max", "xs_avg", "i_ref_a")]
+            wanted = [(cell.name, section, supply, temp, quantity) for quantity in names]
             for key in wanted:
                 if counts[key] != 1:
                     held = "lacks" if not counts[key] else f"holds {counts[key]} rows of"
