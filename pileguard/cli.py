@@ -174,6 +174,25 @@ def diff_study(arguments, outputs):
     return diff.command(arguments.before, arguments.after, studies, arguments.expect, outputs)
 
 
+def elw_study(arguments, outputs):
+    from . import elw, results
+
+    config = loaded(arguments)
+    start = time.monotonic()
+    data, factors = elw.run(config)
+    digest = configuration_digest(config)
+    stamp = f"pileguard elw fit, configuration {config.name}, sha256 {digest}"
+    folder = outputs.folder("elw")
+    results.write_rows(data, folder / "fit_data.csv", [stamp])
+    results.write_rows(factors, folder / "factors.csv", [stamp])
+    text = f"{stamp}\n\n" + elw.report(data, factors, config)
+    (folder / "report.txt").write_text(text)
+    print(text, end="")
+    print(f"elw: fitted {len(factors)} factors on {len(data)} data in {time.monotonic() - start:.1f} s; "
+          "tables in build/elw/")
+    return 0
+
+
 def extract_command(arguments, outputs):
     from . import extract
 
@@ -195,6 +214,7 @@ STUDIES = {
     "stacks": (stacks_study, ("stacks",)),
     "table": (table_study, ("table",)),
     "diff": (diff_study, ("diff",)),
+    "elw": (elw_study, ("elw",)),
     "bench": (bench_command, ()),
     "extract": (extract_command, ("extract",)),
     "leak": (leak_command, ()),
@@ -206,6 +226,8 @@ HELP = {
     "stacks": "the stack matrix",
     "table": "every state of every cell over a grid of supplies and temperatures, refined until its midpoints hold",
     "diff": "the stack matrix and the cells study under two configurations, and every quantity that moved",
+    "elw": "the effective leakage width: fit, the stacking factors S_x2 to S_x4 fitted on the channel currents of "
+           "the stack matrix and of the fit gates",
     "extract": "the diffusion geometry of every described cell and stack device, extracted with magic from the kit's "
                "layouts into cells/sky130_fd_sc_hd_diffusion.csv and cells/sky130_fd_pr_diffusion.csv",
     "leak": "the leakage of one state at any supply and temperature of the table, interpolated",
@@ -245,6 +267,8 @@ def parser():
     commands = top.add_subparsers(dest="study", required=True, metavar="STUDY")
     for name in sorted(STUDIES):
         command = commands.add_parser(name, help=HELP[name], description=HELP[name])
+        if name == "elw":
+            command.add_argument("step", choices=["fit"], help="the step of the study to run")
         if name == "diff":
             command.add_argument("before", metavar="BEFORE.toml", help="configuration laid over configs/default.toml")
             command.add_argument("after", metavar="AFTER.toml", help="configuration laid over configs/default.toml")
