@@ -19,9 +19,10 @@ Only the last line of `signoff run signoff/pileguard.toml` counts: the libraries
 
 | command | what it runs | output |
 |---|---|---|
-| `pileguard cells` | every input state of every configured cell at each section, supply and temperature | `build/cells/states.csv`, `build/cells/report.txt`, `build/cells/xs_CELL_SECTION.png`, `build/cells/*.sp`, `build/verilog/*.v` |
+| `pileguard cells` | every input state of every configured cell at each section, supply and temperature, and the same states in mechanism decks that print BSIM4's terms of every device | `build/cells/states.csv`, `report.txt`, `mechanism.csv`, `mechanism.txt`, `mechanism_misses.txt`, `xs_CELL_SECTION.png`, `build/cells/*.sp`, `build/verilog/*.v` |
 | `pileguard lib` | the cells study, then input capacitance at each written corner | `build/lib/pileguard_CORNER.lib`, `build/lib/pincap.csv` |
 | `pileguard stacks` | off stacks one to four deep of six device flavours at every gate vector, section and supply | `build/stacks/stacks.csv`, `node_order.csv`, `paths.csv`, `convergence.csv`, `misses.txt`, `report.txt`, three figures per section |
+| `pileguard elw fit` | the stack matrix and the cells study (mostly from the cache), then S_x2, S_x3 and S_x4 fitted on their channel currents | `build/elw/factors.csv`, `fit_data.csv`, `report.txt` |
 | `pileguard convergence` | the cells study, then a fixed sample of states as single-instance decks at `gmin=1e-21 itl1=10000 reltol=1e-5` | `build/cells/convergence.txt` |
 | `pileguard table` | every state of every configured cell at each section over a grid of supplies and temperatures, refined until every midpoint holds | `build/table/table.csv`, `midpoints.csv`, `report.txt`, `leak_CELL_SECTION.png` |
 | `pileguard leak CELL VECTOR --section S --supply V --temp C` | the table's leakage of one state at any point within its grid | printed |
@@ -109,6 +110,8 @@ A study stopped by SIGINT or SIGTERM kills its workers together with their ngspi
 | `v_out_v` | the output, which must lie within 10% of the supply from the rail that the function gives |
 | `i_ref_a` | the sum over the cell's devices of the off current of one device of the same flavour and size |
 | `xs` | `i_ref_a / i_leak_a` of one state, the paper's equation 3 with measured reference currents, not formed below resolution |
+| `i_channel_a`, `i_gidl_a`, `i_junction_a`, `i_impact_a` | the state's current by mechanism (section Leakage by mechanism), each judged against resolution; on a reference device, its `id` |
+| `i_ref_channel_a`, `xs_channel`, `xs_channel_min`, `xs_channel_max`, `xs_channel_avg` | the same stacking factor and Table 1 on the channel current |
 | `xs_min`, `xs_max`, `xs_avg` | Table 1 of the paper: least and greatest Xs with their vectors, and the reference over the mean current of equiprobable states; an extreme whose current lies within the resolution of other states' currents carries all their vectors, joined by `/` |
 
 Each cell has one instance in a deck, fed by a supply source of its own that is switched on for its states alone, and its inputs are set by `alter` for each state. The other cells of the deck sit at 0 V meanwhile. Two cell instances powered at once kept the op of a cold stacked state from converging in every deck tried, while an unpowered cell does not disturb it (the design review, G1, gives the runs).
@@ -120,6 +123,31 @@ Each state's supply reading is held against its rail reading. Where they differ 
 A reference nfet has its drain at the supply and its source, gate and bulk at 0 V. A reference pfet has its source and n-well at the supply, its gate at the supply and its drain at 0 V, so its well current is part of its leakage, as it is in a cell. Each takes the `end` row of its flavour and size (section Diffusion geometry below) on both sides. In the run above, the pfet_01v8_hvt of the hd _1 cells at tt and 1.80 V draws 1499.1 fA from its n-well at -40 C, 1499.8 fA at 25 C and 3254 fA at 100 C, and 4.57 fA from its source at 25 C and 5658 fA at 100 C.
 
 `.venv/bin/python -m pytest -s tests/test_reference_well.py` splits the well current of the same pfet at tt and 1.80 V, at 25 and 100 C. Its deck `tests/cases/decks/reference_pfet_well.sp` steps the drain from 0 to 1.8 V in 0.1 V steps. With the drain at 0 V, gate-induced drain leakage (GIDL, BSIM4's `igidl`) is 1499 fA at both temperatures, and at a drain bias of 1.0 V it falls to 1.3 aA. A drain of 0.26 um² and 2.52 um, a little smaller than the `end` row's 0.29 um² and 2.58 um, draws 0.66 fA of drain junction current (`ibd`) at 25 C and 1687 fA at 100 C. A drain without area or perimeter, as the kit's hd SPICE leaves its devices, draws 10.0 fA at both temperatures.
+
+## Leakage by mechanism
+
+The cells study runs every state a second time in a mechanism deck (`pileguard/decks/mechanism.sp`) that holds the same instances, sources and options as its leakage deck and prints BSIM4's own terms of every device at every point: the channel current `id`, the GIDL currents `igidl` and `igisl`, the junction currents `ibd` and `ibs`, and the impact-ionisation current `isub`, type-normalised on a pfet. ngspice has no `ids`, and a print command that names it loses its whole line, so a deck that asks for a term ngspice lacks fails on its missing keys. The mechanism decks run at the cells study's points only, never in the leakage table or playback, because each term adds to the time of every op. A written corner always lies on those points, because `lib_corners` is refused otherwise. The terminal readings of a mechanism deck equal those of the leakage deck bit for bit, since ngspice solves each op afresh (`tests/test_mechanism.py`).
+
+Each state's current is split into four quantities. The nets joined to VPWR through devices that are on form the supply side. The channel current is the `id` of each off device that leads out of the supply side, which is the off device nearest the supply. The GIDL, junction and impact currents are the terms of every nfet diffusion on the supply side, which run into the p-well, and of every pfet diffusion off it, which the n-well at the supply feeds. A term on a net below the off devices is fed by their channel and lies within the channel current, so the four add up to the state's current by current conservation. Along a stack the channel current falls, because internal junctions take part of it to the bulk, and `mechanism.csv` gives every device's terms and drain-source voltage.
+
+Each split term is below resolution under the larger of 100 aA and 1e-5 of the state's current, as in the stack matrix, and the channel also where an off device that carries it has under 10 uV across it. A state below resolution has every term below. The report `build/cells/mechanism.txt` gives the checks, Table 1 of the channel current, which is the quantity of the paper's stacking factor, and the split of every state at every point.
+
+The study holds the terms against the readings:
+
+| check | held | on failure |
+|---|---|---|
+| gate terms `igs`, `igd`, `igb` of each reference device, once per flavour and section (the models set `igcmod` and `igbmod` to 0) | exactly 0 | the study fails |
+| VNB reading against the sum of its nfets' `isub + igidl + igisl - ibd - ibs` | within the larger of 100 aA and 1e-5 of the state's current | the study fails |
+| VPB reading against the same sum of its pfets | as VNB | the state is a `miss:bulk-vpb:` row of `signoff/pending` |
+| the four terms against the rail reading | within the larger of 100 aA and 1% of the larger, as the supply and rail readings | the study fails |
+
+A reading is held where its state is resolved and the junctions of its bulk have at least 10 uV across them. A source whose nodes sit at the supply reads in steps of 2^-58 A, and in the run of `pileguard cells` at commit ff2140d on the default configuration 52 of the 317 VPB readings held lay 1.0e-16 to 1.16e-15 A off their pfets' terms, while all 455 VNB readings held. The VPB differences did not change with `reltol=1e-4` or `abstol=1e-18` on nor3_1 and nand4_1 at tt and 25 C. With the deck's ground moved to the supply the same VPB readings agreed with their terms within 3e-18 A, but every op at -40 C then failed to converge, so the decks keep the rail as ground and the misses stand on the pending list. The largest misses, nor3_1 at 011 and 101 at ss and 100 C, lie 5.8e-16 to 1.16e-15 A off, 2e-4 to 4.3e-4 of the reading, and the four split terms of such states lay up to 4e-4 off their rail reading, so the split is held to the readings' own 1%. In that run the three mechanism decks took 6.1 to 7.8 s each on two workers, and the three ops that failed in them converged alone with ten times the `itl1` in 0.8 and 1.5 s.
+
+In that run nand4_1 at tt, 1.80 V and 25 C draws 4.33 fA at 0000, of which 3.55 fA is channel and 0.69 fA is junction current, while at 1111 its four off pfets carry 18.3 fA of channel beside 5996 fA of GIDL.
+
+## Stacking factors of the channel
+
+`pileguard elw fit` fits S_x2, S_x3 and S_x4 with scipy on channel currents. A datum is the channel current of a series chain of k off devices over the `id` of the single device of the same flavour and size at the same point: every all-off stack of the stack matrix deeper than one, over its one-deep device, and every state of the fit gates `nand2_1`, `nand4_1` and `nor3_1` whose off network collapses to one series chain of at least two once every branch that conducts is dropped, over the cell's reference device. Each factor is keyed by flavour, section, supply, temperature, gmin and depth, because the factors move with temperature. A datum with a current below resolution is not fitted, and the report lists every key left without a factor. A configuration whose `gmin` lies above 1e-18 is refused before any deck runs, and the fit itself refuses a datum at such a gmin. The report gives each factor, the largest relative error of the factor against its data, and the paper's S_x2 < 1/8, S_x3 < 1/20 and S_x4 < 1/45 beside it. The paper's bounds are reported and are not pass marks. The collapse of off networks with these factors and its comparison on gates left out of the fit are not built yet.
 
 ## Leakage table
 
