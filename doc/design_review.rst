@@ -201,7 +201,7 @@ No.   Fault                                         Severity  Fix               
 Review of the junction change
 -----------------------------
 
-One reviewer read the change that gives every device of a stack its own bulk source and reports S_n of the channel beside S_n of the supply current, and checked each case in ngspice 45 with the combined models. J1 is repaired by the resolution rule above. J2 to J4 stand open, and their fix is the effective leakage width study, which is not built yet and stands on ``signoff/pending`` as ``unbuilt:elw``.
+One reviewer read the change that gives every device of a stack its own bulk source and reports S_n of the channel beside S_n of the supply current, and checked each case in ngspice 45 with the combined models. J1 is repaired by the resolution rule above, and J3 and J4 by the factor fit. J2 stands open with the collapse of the effective leakage width, which is not built yet and stands on ``signoff/pending`` as ``unbuilt:elw``.
 
 ====  ==============================================  ========  ==========================================  ==============================================
 No.   Finding                                         Severity  Fix                                         Test or state
@@ -215,12 +215,12 @@ J2    the comparison of the effective width on gates  high      compare per vect
       factors, because the GIDL of one off                      fail
       pfet_01v8_hvt carries most of a21oi_1's
       leakage
-J3    one set of factors cannot span -40 to 125 C:    high      fit and key S_xk by flavour, section,       open: the effective leakage width study
-      nfet_01v8 channel S_4 is 2.8e-10 at -40 C and             supply, temperature and gmin, and compare
-      4.2e-2 at 125 C                                           with the paper at each point
+J3    one set of factors cannot span -40 to 125 C:    high      fit and key S_xk by flavour, section,       built: ``pileguard elw fit`` keys each factor
+      nfet_01v8 channel S_4 is 2.8e-10 at -40 C and             supply, temperature and gmin, and compare   so, and the stack matrix runs at -40, 25 and
+      4.2e-2 at 125 C                                           with the paper at each point                100 C; tests/test_elw.py
 J4    junction current includes gmin times the node   medium    the fit key records gmin, and no            the gmin rule's tests of tests/test_config.py;
-      voltage, so a fit made at ngspice's default               configuration outside the characterisation  the fit's own refusal is open with the
-      gmin of 1e-12 S is meaningless                            rule feeds a fit                            effective leakage width study
+      voltage, so a fit made at ngspice's default               configuration outside the characterisation  tests/test_elw.py:
+      gmin of 1e-12 S is meaningless                            rule feeds a fit                            test_factor_outside_the_gmin_rule_is_refused
 ====  ==============================================  ========  ==========================================  ==============================================
 
 Found while repairing J1: the junction currents that set the floor of a deep nfet stack were BSIM4's fixed saturation current of 1e-14 A for a junction without area or perimeter, because the kit's device subcircuits default ``ad``, ``as``, ``pd`` and ``ps`` to 0 and neither the kit's hd cell SPICE nor the decks gave them. Such a junction draws about 10 fA once it is reverse-biased by more than a few kT/q, whatever the device's size and temperature. ``tests/test_reference_well.py`` measures the drain junction of an off pfet_01v8_hvt at 10.0 fA at 25 and 100 C, against 0.66 fA and 1687 fA for the same drain given an area and a perimeter. The diffusion geometry change below closed it: every device now carries the area and perimeter of a kit layout.
@@ -228,7 +228,7 @@ Found while repairing J1: the junction currents that set the floor of a deep nfe
 Review of the diffusion geometry change
 ---------------------------------------
 
-One reviewer read the change that gives every device the diffusion area and perimeter of a kit layout, extracted the six cells with magic and checked each case in ngspice 45 with the combined models. G1, G2 and G5 are built. G3 and G4 belong to the mechanism deck of the effective leakage width, which is not built and stands on ``signoff/pending`` as ``unbuilt:elw``.
+One reviewer read the change that gives every device the diffusion area and perimeter of a kit layout, extracted the six cells with magic and checked each case in ngspice 45 with the combined models. Every finding is built, G3 and G4 with the mechanism decks of the cells study.
 
 ====  ==============================================  ========  ==============================================  ====================================================================
 No.   Finding                                         Severity  Fix                                             Test or run
@@ -246,9 +246,13 @@ G2    four stack flavours have no geometry source     high      each flavour dra
       in the hd cells                                           generator at its W and L and extracted; stack   .ci/run; tests/test_stacks.py: test_nfet_stack_wiring,
                                                                 ends take its contacted side, internal nodes    test_pfet_stack_wiring; doc/stacks.rst names every flavour's source
                                                                 the most common shared side of the hd cells
-G3    ``ids`` does not exist, and a stack's channel   high      not built                                       open: the mechanism deck (``unbuilt:elw``)
-      current is not one number
-G4    per-device terms break the budgets              high      not built                                       open: the mechanism deck (``unbuilt:elw``)
+G3    ``ids`` does not exist, and a stack's channel   high      the mechanism deck reads ``id``; the channel    tests/test_mechanism.py: test_mechanism_deck_with_a_term_ngspice_lacks
+      current is not one number                                 current is the ``id`` of the off device at the  _fails, test_split_takes_the_channel_at_the_supply_and_the_terms_it
+                                                                supply, and a channel below resolution leaves   _feeds, test_channel_table_one_stands_beside_the_supply_one
+                                                                its Table 1 entry not judged
+G4    per-device terms break the budgets              high      a mechanism deck of its own at the cells        the run of ``pileguard cells`` at ff2140d: three mechanism decks of
+                                                                study's points; the table and playback decks    6.1 to 7.8 s (README, section Leakage by mechanism)
+                                                                keep terminal currents
 G5    per-device reference devices overflow the deck  medium    a cell's reference current uses the stack       tests/test_stacks.py: test_single_device_matches_cell_reference
       cap                                                       matrix's one-deep device of each flavour and
                                                                 size, drain facing the supply
