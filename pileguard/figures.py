@@ -52,9 +52,12 @@ def where(section, supply, temp):
 
 
 class Values:
-    """The stack rows of the long table by key, refusing a key that is missing, doubled or not a number."""
+    """The stack rows of the long table by key, refusing a key that is missing, doubled or not a number. A key of a
+    flavour with an op that converged in no retry at its point (frame.attrs["failed_ops"]) reads as None."""
 
     def __init__(self, frame):
+        self.lost = {(subject.split("/")[0], section, float(supply), float(temp))
+                     for subject, _, section, supply, temp in frame.attrs.get("failed_ops", {})}
         missing = {"study", "subject", "vector", "section", "supply_v", "temp_c", "quantity", "value"} - set(frame.columns)
         if missing:
             raise ValueError(f"the stacks table lacks columns {sorted(missing)}")
@@ -76,6 +79,8 @@ class Values:
         if key in self.twice:
             raise ValueError(f"the stacks table holds {named} twice")
         if key not in self.values:
+            if (stack.flavour.name, section, float(supply), float(temp)) in self.lost:
+                return None
             raise ValueError(f"the stacks table lacks {named}")
         if unresolved and self.resolutions[key] == BELOW:
             return None
@@ -159,6 +164,9 @@ def node_figure(values, verdicts, config, section, stamp, path):
         for name in config.devices:
             stack = Stack(FLAVOURS[name], depth)
             nodes = [values.get(stack, stack.off_vector, section, supply, temp, f"v_node{k}_v") for k in range(1, depth)]
+            # Leave out a stack whose op converged in no retry
+            if None in nodes:
+                continue
             shares = [1.0, *(node / supply for node in nodes), 0.0]
             verdict = verdicts.get(stack, section, supply, temp) if depth > 1 else PASS
             # Draw hollow markers, so that a flavour lying under another stays in sight
@@ -211,6 +219,9 @@ def xs_figure(values, config, section, stamp, path):
             xs = []
             for pattern in patterns:
                 value = values.get(stack, by_pattern[pattern], section, supply, temp, "xs")
+                if value is None:
+                    xs.append(math.nan)
+                    continue
                 if not value > 0:
                     raise ValueError(f"xs of {stack.subject} at vector {by_pattern[pattern]}, "
                                      f"{where(section, supply, temp)} is {value:g}, which a log axis cannot show")
@@ -246,6 +257,7 @@ def factor_figure(values, starving, config, section, stamp, path):
         for name in config.devices:
             stacks = [Stack(FLAVOURS[name], depth) for depth in config.depths]
             supplied = [values.get(stack, stack.off_vector, section, supply, temp, "s_n") for stack in stacks]
+            supplied = [math.nan if value is None else value for value in supplied]
             axis.plot(config.depths, supplied, **look(name), linestyle="-", linewidth=1.2, markersize=6)
             channel = [(stack.depth, values.get(stack, stack.off_vector, section, supply, temp, "s_n_channel",
                                                 unresolved=True), stack) for stack in stacks]

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import pandas as pd
 
 from . import config as configmod
-from . import convergence, decks, diffusion, pool, results
+from . import convergence, decks, diffusion, mechanism, pool, results
 from .devices import FLAVOURS
 from .errors import ConfigError
 from .modelfile import undefined
@@ -27,6 +27,8 @@ STARVED_V = 160e-6
 SAMPLE_COLUMNS = ["subject", "section", "supply_v", "temp_c", "main_a", "fine_a", "verdict"]
 ORDER_COLUMNS = ["subject", "flavour", "depth", "section", "supply_v", "temp_c", "verdict", "i_channel_a",
                  "least_step_v", "steps_v", "reason"]
+MECHANISM_COLUMNS = ["subject", "vector", "section", "supply_v", "temp_c", "device", "flavour", "vds_v",
+                     *mechanism.TERMS]
 PATH_COLUMNS = ["subject", "flavour", "depth", "section", "supply_v", "temp_c", "i_leak_a", "i_channel_a", "channel",
                 "i_body_a", "s_n", "s_n_channel", "channel_end_vds_v", "starved", "reason"]
 
@@ -64,6 +66,7 @@ class Instance:
     vector: str
     lines: list
     probes: dict = field(default_factory=dict)
+    terms: dict = field(default_factory=dict)
 
 
 def stack_instance(label, stack, vector, supply="sup"):
@@ -93,8 +96,7 @@ def stack_instance(label, stack, vector, supply="sup"):
     lines = [f"* {label}: {stack.subject} vector {vector}"]
     lines += [f"v{label}_{name} {plus} {minus} dc 0" for name, plus, minus in sources.values()]
     for k, level in enumerate(vector):
-        # Device k + 1 spans nodes k and k + 1, its drain on the supply side in an nfet stack
-        drain, source = (nodes[k], nodes[k + 1]) if flavour.polarity == "n" else (nodes[k + 1], nodes[k])
+        drain, source = device_nets(stack, nodes, k + 1)
         gate = supply if level == "1" else "0"
 
         # Take contacted diffusion at the stack's two ends and shared diffusion on every internal node
@@ -214,41 +216,59 @@ def check_models(config):
                           f"{flavour}", "model_file")
 
 
-def stack_deck(config, section, part, instances):
+def stack_deck(config, section, name, instances, options=None, once=()):
     points = config.stack_points()
-    control, blocks = decks.control(points, instances)
+    control, blocks = gated_control(points, instances, once)
     text = decks.render(
-        "stack_leakage", section=section, model_file=config.model_file, options=config.options,
+        "stack_leakage", section=section, model_file=config.model_file, options=options or config.options,
         legend=decks.legend(points), supply=decks.number(points[0][1]),
         instances="\n".join("\n".join(instance.lines) for instance in instances) + "\n",
         points="\n".join(control))
-    return decks.Deck(f"stacks-{section}-{part}", text, decks.block_keys(blocks), config.spiceinit(), blocks)
+    return decks.Deck(f"stacks-{section}-{name}", text, decks.block_keys(blocks), config.spiceinit(), blocks)
+
+
+def gate_probes(instance):
+    """(KEY, EXPRESSION) of the gate terms of device 1 of an instance, which the deck's first block prints."""
+    path = mechanism.device_path(f"x{instance.label}m1", instance.stack.flavour.model)
+    return tuple((f"{instance.label}_m1_{term}_gate", f"{path}[{term}]") for term in mechanism.GATE_TERMS)
+
+
+def flavour_instances(flavour, depths):
+    """Every vector of every stack of one flavour, each a gated instance, with the terms of every all-off device."""
+    instances = []
+    for depth in depths:
+        stack = Stack(flavour, depth)
+        for vector in stack.vectors():
+            instance = gated(f"s{len(instances)}", stack, vector)
+            if vector == stack.off_vector:
+                for k in range(1, depth + 1):
+                    instance.terms.update(mechanism.term_probes(f"m{k}", f"x{instance.label}m{k}", flavour.model))
+            instances.append(instance)
+    return instances
 
 
 def plan(config):
-    """Stack decks of every section. A flavour's stacks stay in one deck, so that S_n and Xs divide currents
-    of one run; decks are filled with whole flavours up to deck.max_devices."""
+    """Stack decks of every section, one per flavour with its stacks of every depth, each vector powered for its
+    own op alone. A flavour's stacks stay in one deck, so that S_n and Xs divide currents of one run, and a flavour
+    with more devices than deck.max_devices is refused before any deck runs.
+
+    A deck of every stack of a section powered at once converged at no retry at -40 C. With each vector powered
+    alone, one deck per flavour was measured against one deck per stack at tt and -40 C on two workers: 1 of 360
+    ops failed at every retry in 89 s, against 2 in 109 s.
+    """
     check_models(config)
-    chunks = [[]]
-    used = 0
     for name in config.devices:
         count = devices_of(FLAVOURS[name], config.depths)
         if count > config.max_devices:
             raise ConfigError(f"deck.max_devices = {config.max_devices} is less than the {count} devices of the {name} "
                               f"stacks of depths {', '.join(map(str, config.depths))}", "deck.max_devices")
-        if used + count > config.max_devices:
-            chunks.append([])
-            used = 0
-        chunks[-1].append(name)
-        used += count
 
     planned = []
     for section in config.sections:
-        for part, names in enumerate(chunks):
-            stacks = [Stack(FLAVOURS[name], depth) for name in names for depth in config.depths]
-            instances = [stack_instance(f"s{k}", stack, vector)
-                         for k, (stack, vector) in enumerate((s, v) for s in stacks for v in s.vectors())]
-            planned.append((section, part, instances, stack_deck(config, section, part, instances)))
+        for name in config.devices:
+            instances = flavour_instances(FLAVOURS[name], config.depths)
+            deck = stack_deck(config, section, name, instances, once=gate_probes(instances[0]))
+            planned.append((section, name, instances, deck))
     return planned
 
 
@@ -316,11 +336,68 @@ def channel_factor(single, single_judged, current, judged):
     return current / single, results.RESOLVED
 
 
+def last_retry(options):
+    """The options of the pool's last retry of a failed op of a deck at options, as the miss rows give them."""
+    text = f".options {options}"
+    return decks.described(decks.retry_options(len(decks.RETRIES), decks.deck_option(text, "gmin"),
+                                               decks.deck_option(text, "itl1")))
+
+
+def device_nets(stack, nets, k):
+    """Drain and source net of device k (1 from the supply side) among nets, supply side first: an nfet's drain and a
+    pfet's source face the supply."""
+    upper, lower = nets[k - 1], nets[k]
+    return (upper, lower) if stack.flavour.polarity == "n" else (lower, upper)
+
+
+def terminals(stack):
+    """The devices of an all-off stack as the split sees them, on nets named supply, n1 to nK and rail."""
+    nets = ["supply", *(f"n{k}" for k in range(1, stack.depth)), "rail"]
+    return [mechanism.Terminal(f"m{k}", stack.flavour.polarity, *device_nets(stack, nets, k), False)
+            for k in range(1, stack.depth + 1)]
+
+
+def split_stack(stack, supply, values, terms, floor, min_step, what):
+    """The split of an all-off stack's supply reading by mechanism, its resolution, and the drain-source voltage of
+    each device. Refuses a device whose bulk source its terms do not explain, and a split that misses the reading."""
+    reading = leakage(stack, values)
+    for k in range(1, stack.depth + 1):
+        mechanism.check_bulk(values[body_quantity(stack, k)], [terms[f"m{k}"]], reading, floor, f"{what}, device {k}")
+    voltages = dict(zip(["supply", *(f"n{k}" for k in range(1, stack.depth)), "rail"], levels(stack, supply, values)))
+    devices = terminals(stack)
+    totals, crossing = mechanism.split(devices, terms, voltages, "supply")
+    mechanism.check_sum(totals, reading, floor, what)
+    vds = {device.name: voltages[device.drain] - voltages[device.source] for device in devices}
+    verdict = results.BELOW if abs(reading) < floor else results.RESOLVED
+    judged = mechanism.judge(totals, reading, verdict, [vds[name] for name in crossing], floor, min_step)
+    return totals, judged, vds
+
+
 def analyse(config, planned, outcomes):
-    """The long table of every stack and vector, and the node order of every all-off stack deeper than one."""
+    """The long table of every stack and vector, the node order of every all-off stack deeper than one, and the
+    terms of every device of the all-off stacks.
+
+    An op that converged at no retry gives no values, and no ratio is formed from it; orders.attrs["failed_ops"]
+    maps its (subject, vector, section, supply, temp) to its failure, and orders.attrs["devices"] holds the terms.
+    A gate term that is not 0, a bulk source that its device's terms do not explain, or a split that misses its
+    supply reading fails the study.
+    """
     limits = configmod.tolerances()["node_order"]
-    rows, orders, problems = [], [], []
-    for (section, _part, instances, _deck), outcome in zip(planned, outcomes):
+    floor, min_step = limits["min_current_a"], limits["min_step_v"]
+    rows, orders, devices, problems, failed_ops = [], [], [], [], {}
+    for (section, _name, instances, deck), outcome in zip(planned, outcomes):
+        # Check the gate terms, once per flavour and section
+        first, probes = deck.blocks[0]
+        gate = {key: outcome.values.get(key) for key, _ in probes if key.endswith("_gate")}
+        if first in outcome.failed or len(gate) != len(mechanism.GATE_TERMS):
+            problems.append(f"deck {deck.name} printed no gate terms, because the op of its first block failed"
+                            if first in outcome.failed else f"deck {deck.name} prints no gate terms")
+        else:
+            try:
+                mechanism.check_gate(gate, f"deck {deck.name}")
+            except mechanism.MechanismError as error:
+                problems.append(str(error))
+
         for index, (temp, supply) in enumerate(config.stack_points()):
             def add(subject, vector, quantity, number, resolved=results.UNJUDGED):
                 rows.append(results.row(STUDY, subject, vector, section, supply, temp, quantity, number, resolved))
@@ -328,28 +405,79 @@ def analyse(config, planned, outcomes):
             at = f"{section}, {supply:g} V, {temp:g} C"
             measured, currents, resolutions = {}, {}, {}
             for instance in instances:
+                stack, vector = instance.stack, instance.vector
+
+                # Leave out an op that no retry solved
+                block = f"p{index}_{instance.label}"
+                if block in outcome.failed:
+                    failed_ops[stack.subject, vector, section, float(supply), float(temp)] = outcome.failed[block][0]
+                    continue
+
                 values = {quantity: outcome.values[f"{instance.label}_{quantity}_p{index}"] for quantity in instance.probes}
-                judged = resolution(instance.stack, supply, values, limits["min_current_a"], limits["min_step_v"])
+                judged = resolution(stack, supply, values, floor, min_step)
                 for quantity, value in values.items():
-                    add(instance.stack.subject, instance.vector, quantity, value,
+                    add(stack.subject, vector, quantity, value,
                         judged[quantity].verdict if quantity in judged else results.UNJUDGED)
                 # Record an all-on stack's supply current as its on current: it conducts, so it has no leakage or Xs
-                current = leakage(instance.stack, values)
-                if instance.stack.on_count(instance.vector) == instance.stack.depth:
-                    add(instance.stack.subject, instance.vector, "i_on_a", current)
+                current = leakage(stack, values)
+                if stack.on_count(vector) == stack.depth:
+                    add(stack.subject, vector, "i_on_a", current)
                     continue
-                add(instance.stack.subject, instance.vector, "i_leak_a", current)
-                measured[instance.stack, instance.vector] = values
-                resolutions[instance.stack, instance.vector] = judged
-                currents.setdefault(instance.stack, {})[instance.vector] = current
+                add(stack.subject, vector, "i_leak_a", current)
+                measured[stack, vector] = values
+                resolutions[stack, vector] = judged
+                currents.setdefault(stack, {})[vector] = current
+
+                # Split the all-off stack by mechanism
+                if not instance.terms:
+                    continue
+                what = f"{stack.subject} vector {vector} at {at}"
+                try:
+                    printed = {key: outcome.values[f"{instance.label}_{key}_p{index}"] for key in instance.terms
+                               if f"{instance.label}_{key}_p{index}" in outcome.values}
+                    terms = {f"m{k}": mechanism.device_terms(printed, f"m{k}", what) for k in range(1, stack.depth + 1)}
+                    totals, split_judged, vds = split_stack(stack, supply, values, terms, floor, min_step, what)
+                except mechanism.MechanismError as error:
+                    problems.append(str(error))
+                    continue
+                for quantity in mechanism.SPLIT:
+                    add(stack.subject, vector, quantity, totals[quantity], split_judged[quantity])
+                for k in range(1, stack.depth + 1):
+                    devices.append({"subject": stack.subject, "vector": vector, "section": section,
+                                    "supply_v": float(supply), "temp_c": float(temp), "device": k,
+                                    "flavour": stack.flavour.name, "vds_v": vds[f"m{k}"], **terms[f"m{k}"]})
 
             for stack, by_vector in currents.items():
+                # Judge the node order of an all-off stack
+                if stack.depth > 1 and stack.off_vector in by_vector:
+                    values = measured[stack, stack.off_vector]
+                    nodes = [values[f"v_node{k}_v"] for k in range(1, stack.depth)]
+                    order = node_order(supply, nodes, channel(values), min_step, floor)
+                    orders.append({"subject": stack.subject, "flavour": stack.flavour.name, "depth": stack.depth,
+                                   "section": section, "supply_v": float(supply), "temp_c": float(temp),
+                                   "verdict": order.verdict, "i_channel_a": order.current,
+                                   "least_step_v": order.least_step,
+                                   "steps_v": " ".join(f"{step:.6g}" for step in order.steps), "reason": order.reason})
+
+                # Form no ratio of a flavour whose single device has no value here
                 single_stack = Stack(stack.flavour, 1)
-                single = currents[single_stack][single_stack.off_vector]
+                single = currents.get(single_stack, {}).get(single_stack.off_vector)
+                if single is None:
+                    continue
+                try:
+                    xs = stacking(stack.depth, single, by_vector)
+                except ValueError as error:
+                    problems.append(f"{stack.subject} at {at}: {error}")
+                    continue
+                for vector in stack.leaking():
+                    if vector in xs:
+                        add(stack.subject, vector, "xs", xs[vector])
+                if stack.off_vector not in by_vector:
+                    continue
+
                 values = measured[stack, stack.off_vector]
                 single_values = measured[single_stack, single_stack.off_vector]
                 try:
-                    xs = stacking(stack.depth, single, by_vector)
                     factor = s_n(single, by_vector[stack.off_vector])
                     channel_s_n, channel_resolved = channel_factor(
                         channel(single_values), resolutions[single_stack, single_stack.off_vector]["i_source_a"],
@@ -357,22 +485,25 @@ def analyse(config, planned, outcomes):
                 except ValueError as error:
                     problems.append(f"{stack.subject} at {at}: {error}")
                     continue
-                for vector in stack.leaking():
-                    add(stack.subject, vector, "xs", xs[vector])
                 add(stack.subject, stack.off_vector, "s_n", factor)
                 add(stack.subject, stack.off_vector, "s_n_channel", channel_s_n, channel_resolved)
-
-                if stack.depth > 1:
-                    nodes = [values[f"v_node{k}_v"] for k in range(1, stack.depth)]
-                    order = node_order(supply, nodes, channel(values), limits["min_step_v"], limits["min_current_a"])
-                    orders.append({"subject": stack.subject, "flavour": stack.flavour.name, "depth": stack.depth,
-                                   "section": section, "supply_v": float(supply), "temp_c": float(temp),
-                                   "verdict": order.verdict, "i_channel_a": order.current,
-                                   "least_step_v": order.least_step,
-                                   "steps_v": " ".join(f"{step:.6g}" for step in order.steps), "reason": order.reason})
     if problems:
-        raise StudyError("stacks failed their checks:\n  " + "\n  ".join(problems))
-    return results.table(rows), pd.DataFrame(orders, columns=ORDER_COLUMNS)
+        raise StudyError(f"stacks failed {len(problems)} checks:\n  " + "\n  ".join(problems[:40])
+                         + (f"\n  and {len(problems) - 40} more" if len(problems) > 40 else ""))
+    orders = pd.DataFrame(orders, columns=ORDER_COLUMNS)
+    orders.attrs["failed_ops"] = failed_ops
+    orders.attrs["options"] = config.options
+    orders.attrs["devices"] = pd.DataFrame(devices, columns=MECHANISM_COLUMNS)
+    frame = results.table(rows)
+    frame.attrs["failed_ops"] = failed_ops
+    return frame, orders
+
+
+def failed_ops(orders):
+    """{(subject, vector, section, supply, temp): failure} of every op of the matrix that no retry solved."""
+    if "failed_ops" not in orders.attrs:
+        raise ValueError("the node order table carries no record of the matrix's failed ops")
+    return orders.attrs["failed_ops"]
 
 
 def table_value(table, stack, vector, section, supply, temp, quantity):
@@ -391,25 +522,35 @@ def stack_values(table, stack, vector, section, supply, temp):
 
 
 def current_paths(frame, config):
-    """Supply, channel and body currents of every all-off stack with its S_n, channel S_n and the starved check."""
+    """Supply, channel and body currents of every all-off stack with its S_n, channel S_n and the starved check.
+
+    A stack whose all-off op converged in no retry (frame.attrs["failed_ops"], as analyse leaves it) has no row,
+    and one whose single device's op did so has no S_n.
+    """
     limits = configmod.tolerances()["node_order"]
+    failed = frame.attrs.get("failed_ops", {})
     frame = frame[frame.study == STUDY]
     table = frame.set_index(["subject", "vector", "section", "supply_v", "temp_c", "quantity"])["value"]
     rows = []
     for section in config.sections:
         for temp, supply in config.stack_points():
             for name in config.devices:
+                single = Stack(FLAVOURS[name], 1)
+                lost = (single.subject, single.off_vector, section, float(supply), float(temp)) in failed
                 for depth in config.depths:
                     stack = Stack(FLAVOURS[name], depth)
+                    if (stack.subject, stack.off_vector, section, float(supply), float(temp)) in failed:
+                        continue
                     values = stack_values(table, stack, stack.off_vector, section, supply, temp)
                     judged = resolution(stack, supply, values, limits["min_current_a"], limits["min_step_v"])["i_source_a"]
                     why = starved(stack, supply, values)
                     key = (table, stack, stack.off_vector, section, supply, temp)
+                    factors = (math.nan, math.nan) if lost else (table_value(*key, "s_n"), table_value(*key, "s_n_channel"))
                     rows.append({"subject": stack.subject, "flavour": name, "depth": depth, "section": section,
                                  "supply_v": float(supply), "temp_c": float(temp),
                                  "i_leak_a": table_value(*key, "i_leak_a"), "i_channel_a": channel(values),
                                  "channel": judged.verdict, "i_body_a": values[body_quantity(stack)],
-                                 "s_n": table_value(*key, "s_n"), "s_n_channel": table_value(*key, "s_n_channel"),
+                                 "s_n": factors[0], "s_n_channel": factors[1],
                                  "channel_end_vds_v": channel_end_vds(stack, supply, values), "starved": bool(why),
                                  "reason": "; ".join(filter(None, [judged.reason, why]))})
     return pd.DataFrame(rows, columns=PATH_COLUMNS)
@@ -422,16 +563,20 @@ def gated(label, stack, vector):
     return instance
 
 
-def gated_control(points, instances):
+def gated_control(points, instances, once=()):
     """Control lines that run each stack alone at every point, fed by a supply of its own that is switched on for its
-    op and off again, and the blocks of the deck."""
+    op and off again, and the blocks of the deck. Each block prints the probes and terms of its instance, and the
+    first block also the pairs of once, each key as given."""
     lines, blocks = [], []
     for index, (temp, supply) in enumerate(points):
         lines += [f"* p{index}: {temp:g} C, {supply:g} V", f"option temp={decks.number(temp)}",
                   f"alter vsup dc={decks.number(supply)}"]
         for instance in instances:
             lines.append(f"alter v{instance.label}_on dc={decks.number(supply)}")
-            probes = [(f"{instance.label}_{quantity}_p{index}", expression) for quantity, expression in instance.probes.items()]
+            probes = [(f"{instance.label}_{quantity}_p{index}", expression)
+                      for quantity, expression in {**instance.probes, **instance.terms}.items()]
+            if not blocks:
+                probes += list(once)
             printing, printed = decks.block(f"p{index}_{instance.label}", probes)
             lines += printing + [f"alter v{instance.label}_on dc=0"]
             blocks.append(printed)
@@ -439,56 +584,72 @@ def gated_control(points, instances):
 
 
 def sample_plan(config):
-    """One deck per section at the convergence sample's tight options, holding the all-off vector of every stack.
+    """Decks at the convergence sample's tight options, one per section and flavour like the matrix's, holding the
+    all-off vector of each of the flavour's stacks, each powered for its own op alone.
 
-    Each stack is powered for its own op alone, because at the tight options a deck of every stack powered at once
-    fell back to a transient operating point at 25 C once the devices carried their diffusion geometry.
+    A deck of every stack of a section powered at once fell back to a transient operating point at 25 C at these
+    options. One deck per section with each stack powered alone left 11 of its 48 ops at tt and -40 C failing at
+    its first retry as well, so the sample takes the matrix's layout.
     """
     fine = dataclasses.replace(config, options=convergence.FINE_OPTIONS)
-    stacks = [Stack(FLAVOURS[name], depth) for name in config.devices for depth in config.depths]
-    points = config.stack_points()
     planned = []
     for section in config.sections:
-        instances = [gated(f"c{k}", stack, stack.off_vector) for k, stack in enumerate(stacks)]
-        control, blocks = gated_control(points, instances)
-        text = decks.render(
-            "stack_leakage", section=section, model_file=fine.model_file, options=fine.options,
-            legend=decks.legend(points), supply=decks.number(points[0][1]),
-            instances="\n".join("\n".join(instance.lines) for instance in instances) + "\n",
-            points="\n".join(control))
-        deck = decks.Deck(f"stacks-fine-{section}", text, decks.block_keys(blocks), fine.spiceinit(), blocks)
-        planned.append((section, instances, deck))
+        for name in config.devices:
+            stacks = [Stack(FLAVOURS[name], depth) for depth in config.depths]
+            instances = [gated(f"c{k}", stack, stack.off_vector) for k, stack in enumerate(stacks)]
+            planned.append((section, instances, stack_deck(fine, section, f"fine-{name}", instances)))
     return planned
 
 
-def compare_sample(config, frame, sampled, outcomes):
-    """The all-off leakage of the main decks against the tight-option sample, point by point."""
+def compare_sample(config, frame, sampled, outcomes, failed=None):
+    """The all-off leakage of the main decks against the tight-option sample, point by point.
+
+    A sample op that no retry solved has no fine current and fails; a point whose op failed in the main decks
+    (in failed) has no main current and is not judged.
+    """
     bound = configmod.tolerances()["convergence"]
+    failed = failed or {}
     table = frame.set_index(["subject", "vector", "section", "supply_v", "temp_c", "quantity"])["value"]
     rows = []
     for (section, instances, _), outcome in zip(sampled, outcomes):
         for index, (temp, supply) in enumerate(config.stack_points()):
             for instance in instances:
-                values = {quantity: outcome.values[f"{instance.label}_{quantity}_p{index}"] for quantity in instance.probes}
-                key = (instance.stack.subject, instance.vector, section, supply, temp, "i_leak_a")
-                if key not in table.index:
-                    raise StudyError(f"the main decks lack {instance.stack.subject} at {section}, {supply:g} V, {temp:g} C")
-                main, fine = float(table[key]), leakage(instance.stack, values)
-                verdict = convergence.within(main, fine, bound["relative"], bound["floor_a"])
-                rows.append({"subject": instance.stack.subject, "section": section, "supply_v": float(supply),
-                             "temp_c": float(temp), "main_a": main, "fine_a": fine,
-                             "verdict": NOT_JUDGED if verdict is None else (PASS if verdict else FAIL)})
+                subject = instance.stack.subject
+                key = (subject, instance.vector, section, supply, temp, "i_leak_a")
+                if (subject, instance.vector, section, float(supply), float(temp)) in failed:
+                    main = math.nan
+                elif key in table.index:
+                    main = float(table[key])
+                else:
+                    raise StudyError(f"the main decks lack {subject} at {section}, {supply:g} V, {temp:g} C")
+
+                # Count an op that converged in no retry as a miss of the sample
+                if f"p{index}_{instance.label}" in outcome.failed:
+                    fine, verdict = math.nan, FAIL
+                else:
+                    values = {quantity: outcome.values[f"{instance.label}_{quantity}_p{index}"]
+                              for quantity in instance.probes}
+                    fine = leakage(instance.stack, values)
+                    judged = None if math.isnan(main) else convergence.within(main, fine, bound["relative"],
+                                                                             bound["floor_a"])
+                    verdict = NOT_JUDGED if judged is None else (PASS if judged else FAIL)
+                rows.append({"subject": subject, "section": section, "supply_v": float(supply), "temp_c": float(temp),
+                             "main_a": main, "fine_a": fine, "verdict": verdict})
     return pd.DataFrame(rows, columns=SAMPLE_COLUMNS)
 
 
 def run(config, cache=None):
-    """The long table, the node order of every all-off stack and the convergence sample, with every deck's outcome."""
+    """The long table, the node order of every all-off stack and the convergence sample, with every deck's outcome.
+
+    An op that converged in no retry is kept out of the tables and named by misses; the node order table carries
+    those ops and the terms of every all-off device in its attrs (see analyse).
+    """
     planned = plan(config)
     sampled = sample_plan(config)
     decks = [deck for *_, deck in planned] + [deck for *_, deck in sampled]
-    outcomes = pool.run_decks(decks, config.workers, cache, label="stacks")
+    outcomes = pool.run_decks(decks, config.workers, cache, label="stacks", keep_failed_ops=True)
     frame, orders = analyse(config, planned, outcomes[:len(planned)])
-    sample = compare_sample(config, frame, sampled, outcomes[len(planned):])
+    sample = compare_sample(config, frame, sampled, outcomes[len(planned):], failed_ops(orders))
     return frame, orders, sample, outcomes
 
 
@@ -496,17 +657,28 @@ point_name = convergence.point_name
 
 
 def misses(orders, sample):
-    """{pending key: measured figures} of every failed node order and every sample point outside its bound."""
+    """{pending key: measured figures} of every op of the matrix that converged in no retry, every failed node
+    order and every sample point outside its bound or without convergence."""
     found = {}
+    last = last_retry(orders.attrs["options"])
+    for (subject, vector, section, supply, temp), reason in failed_ops(orders).items():
+        found[f"miss:stack-op:{subject}/{vector}:{point_name(section, supply, temp)}"] = (
+            f"the op converged in no retry down to {last}: {reason}")
     for _, order in orders[orders.verdict == FAIL].iterrows():
         point = point_name(order.section, order.supply_v, order.temp_c)
         found[f"miss:stack-order:{order.subject}:{point}"] = f"node order fails, {order.reason}; steps {order.steps_v} V"
     for _, row in sample[sample.verdict == FAIL].iterrows():
         point = point_name(row.section, row.supply_v, row.temp_c)
+        key = f"miss:stack-convergence:{row.subject}:{point}"
+        main = ("no value in the matrix, whose op failed" if math.isnan(row.main_a)
+                else f"{row.main_a * 1e15:.5g} fA in the matrix")
+        if math.isnan(row.fine_a):
+            found[key] = (f"{main}, and alone at {convergence.FINE_OPTIONS} the op converged in no retry down to "
+                          f"{convergence.last_retry()}")
+            continue
         error = abs(row.main_a - row.fine_a) / abs(row.fine_a)
-        found[f"miss:stack-convergence:{row.subject}:{point}"] = (
-            f"{row.main_a * 1e15:.5g} fA in the matrix and {row.fine_a * 1e15:.5g} fA alone at {convergence.FINE_OPTIONS}, "
-            f"{error:.2%} apart")
+        found[key] = (f"{main} and {row.fine_a * 1e15:.5g} fA alone at {convergence.FINE_OPTIONS}, "
+                      f"{error:.2%} apart")
     return found
 
 
@@ -524,25 +696,37 @@ def factor_text(value, resolved, bound, starving=False):
 
 def report(frame, orders, paths, sample, config):
     """Text report per section, supply and temperature."""
+    limits = configmod.tolerances()
     lines = ["Stack matrix: S_n is the all-off current of an n-stack over the single device's, and Xs = n I_1 / I_n",
              "of the all-off vector (the paper's equation 3 with W_tot = n W). The supply current is the current from",
              "the supply-side terminals only: an nfet's top drain, a pfet's top source and n-well. The channel current",
              "is the current at the stack's source end (an nfet's bottom source, a pfet's top source), and S_n of the",
              "channel is the channel current of the all-off stack over the single device's. Currents in fA.",
              "The paper's bounds (section 3.1) stand beside the measured S_n; they are reported, not pass marks.",
-             f"A channel or per-device current under the larger of {configmod.tolerances()['node_order']['min_current_a']:g} A "
+             f"A channel or per-device current under the larger of {limits['node_order']['min_current_a']:g} A "
              f"and {RELATIVE_RESOLUTION:g} of the stack's supply current,",
-             f"or set by a voltage under {configmod.tolerances()['node_order']['min_step_v']:g} V, is below resolution: "
-             "its raw value is printed and no ratio is formed from it."]
-    limits = configmod.tolerances()
+             f"or set by a voltage under {limits['node_order']['min_step_v']:g} V, is below resolution: "
+             "its raw value is printed and no ratio is formed from it.",
+             "An op that converged in no retry gives no values, and no ratio is formed from it (marked 'no op')."]
+    failed = failed_ops(orders)
     frame = frame[frame.study == STUDY]
     keys = list(zip(frame.subject, frame.vector, frame.section, frame.supply_v, frame.temp_c, frame.quantity))
     values, resolutions = dict(zip(keys, frame.value)), dict(zip(keys, frame.resolution))
     depths = [depth for depth in config.depths if depth > 1]
     for section in config.sections:
         for temp, supply in config.stack_points():
+            lost = {(subject, vector) for subject, vector, *point in failed if tuple(point) == (section, supply, temp)}
+            lost_flavours = {subject.split("/")[0] for subject, _ in lost}
+
             def value(stack, vector, quantity):
-                return float(values[stack.subject, vector, section, supply, temp, quantity])
+                """The value, or None where it is missing because an op of its flavour failed here."""
+                key = (stack.subject, vector, section, supply, temp, quantity)
+                if key not in values:
+                    if stack.flavour.name in lost_flavours:
+                        return None
+                    raise ValueError(f"the stacks table lacks {quantity} of {stack.subject} at vector {vector}, "
+                                     f"{section}, {supply:.2f} V, {temp:g} C")
+                return float(values[key])
 
             def resolved(stack, vector, quantity):
                 return resolutions[stack.subject, vector, section, supply, temp, quantity]
@@ -550,6 +734,24 @@ def report(frame, orders, paths, sample, config):
             here = paths[(paths.section == section) & (paths.supply_v == supply) & (paths.temp_c == temp)]
             starving = set(here[here.starved.astype(bool)].subject)
             lines += ["", f"== {section}, {supply:.2f} V, {temp:g} C =="]
+
+            # Ops without convergence and what they leave unformed
+            if lost:
+                lines.append("Ops that converged in no retry, left out of the tables with every ratio that needs them:")
+                for subject, vector in sorted(lost):
+                    reason = failed[subject, vector, section, supply, temp]
+                    depth = int(subject.split("/")[1])
+                    stack = Stack(FLAVOURS[subject.split("/")[0]], depth)
+                    if depth == 1 and vector == stack.off_vector:
+                        unformed = (f"S_n, channel S_n and Xs of every {stack.flavour.name} stack, and its own current "
+                                    "paths and split")
+                    elif vector == stack.off_vector:
+                        unformed = "its S_n, channel S_n, Xs, node order, current paths and split"
+                    else:
+                        unformed = "its Xs" if stack.on_count(vector) < depth else "its on current"
+                    lines.append(f"  {subject} {vector}: {reason}; not formed: {unformed}")
+                lines.append("")
+
             head = f"{'flavour':16} {'I_1':>10}" + "".join(f" {'S_' + str(d):>8}  " for d in depths) \
                 + "".join(f" {'chS_' + str(d):>8}  " for d in depths) + "".join(f" {'Xs_' + str(d):>8}" for d in depths)
             lines.append(head.rstrip())
@@ -557,17 +759,19 @@ def report(frame, orders, paths, sample, config):
             lines.append((f"{'paper, S below':16} {'':>10}" + bounds + bounds).rstrip())
             for name in config.devices:
                 single = Stack(FLAVOURS[name], 1)
-                text = f"{name:16} {femto(value(single, single.off_vector, 'i_leak_a'))}"
+                current = value(single, single.off_vector, "i_leak_a")
+                text = f"{name:16} " + (f"{'no op':>10}" if current is None else femto(current))
                 for quantity in ("s_n", "s_n_channel"):
                     for depth in depths:
                         stack = Stack(FLAVOURS[name], depth)
-                        text += factor_text(value(stack, stack.off_vector, quantity),
-                                            resolved(stack, stack.off_vector, quantity),
-                                            PAPER_BOUNDS.get(depth, math.inf),
-                                            quantity == "s_n_channel" and stack.subject in starving)
+                        factor = value(stack, stack.off_vector, quantity)
+                        text += f" {'no op':>8}  " if factor is None else factor_text(
+                            factor, resolved(stack, stack.off_vector, quantity), PAPER_BOUNDS.get(depth, math.inf),
+                            quantity == "s_n_channel" and stack.subject in starving)
                 for depth in depths:
                     stack = Stack(FLAVOURS[name], depth)
-                    text += f" {value(stack, stack.off_vector, 'xs'):8.4g}"
+                    xs = value(stack, stack.off_vector, "xs")
+                    text += f" {'no op':>8}" if xs is None else f" {xs:8.4g}"
                 lines.append(text.rstrip())
             lines.append("* not below the paper's bound   s starved (see below)   below: the channel factor is not formed")
 
@@ -582,6 +786,9 @@ def report(frame, orders, paths, sample, config):
                 for depth_here in config.depths:
                     stack = Stack(FLAVOURS[name], depth_here)
                     vector = stack.off_vector
+                    if (stack.subject, vector) in lost:
+                        lines.append(f"{stack.subject:20} {'no op':>10}")
+                        continue
 
                     def shown(quantity):
                         mark = "b" if resolved(stack, vector, quantity) == results.BELOW else " "
@@ -590,6 +797,24 @@ def report(frame, orders, paths, sample, config):
                     text = (f"{stack.subject:20} {femto(value(stack, vector, 'i_leak_a'))} {shown('i_source_a')} "
                             f"{femto(value(stack, vector, body_quantity(stack)))}")
                     text += "".join(f" {shown(body_quantity(stack, k))}" for k in range(1, depth_here + 1))
+                    lines.append(text.rstrip())
+
+            # Split of the all-off stacks by mechanism
+            lines.append("")
+            lines.append("Split of the all-off supply current by mechanism, from BSIM4's terms of each device, fA. The")
+            lines.append("channel is the id of the device at the supply; a value marked b is below resolution.")
+            lines.append(f"{'all-off stack':20} {'supply':>10}" + "".join(f" {mechanism.NAMES[q]:>11}" for q in mechanism.SPLIT))
+            for name in config.devices:
+                for depth_here in config.depths:
+                    stack = Stack(FLAVOURS[name], depth_here)
+                    vector = stack.off_vector
+                    if (stack.subject, vector) in lost:
+                        lines.append(f"{stack.subject:20} {'no op':>10}")
+                        continue
+                    text = f"{stack.subject:20} {femto(value(stack, vector, 'i_leak_a'))}"
+                    for quantity in mechanism.SPLIT:
+                        mark = "b" if resolved(stack, vector, quantity) == results.BELOW else " "
+                        text += f" {femto(value(stack, vector, quantity))}{mark}"
                     lines.append(text.rstrip())
 
             # Starved stacks
@@ -612,13 +837,22 @@ def report(frame, orders, paths, sample, config):
                 lines.append(f"{order.subject:20} {order.verdict:11} {order.least_step_v * 1e6:13.4g} {femto(order.i_channel_a)}  {order.steps_v}")
                 if order.verdict != PASS:
                     lines.append(f"{'':20} {order.reason}")
+            for subject, vector in sorted(lost):
+                name, depth = subject.split("/")
+                if int(depth) > 1 and vector == Stack(FLAVOURS[name], int(depth)).off_vector:
+                    lines.append(f"{subject:20} {'no op':11}")
     bound = limits["convergence"]
     lines += ["", f"Convergence sample: every all-off stack again in one small deck per section at {convergence.FINE_OPTIONS},",
               f"held to {bound['relative']:.1%} where the sample's current is above {bound['floor_a']:g} A",
               f"{'stack':20} {'section':7} {'supply_v':>8} {'temp_c':>6} {'main_fA':>12} {'fine_fA':>12} {'error':>9}  verdict"]
     for _, row in sample.iterrows():
+        main = f"{'no op':>12}" if math.isnan(row.main_a) else f"{row.main_a * 1e15:12.5g}"
+        if math.isnan(row.fine_a):
+            lines.append(f"{row.subject:20} {row.section:7} {row.supply_v:8.2f} {row.temp_c:6g} {main} {'-':>12} {'-':>9}  "
+                         f"{row.verdict} (the fine op converged in no retry)")
+            continue
         error = abs(row.main_a - row.fine_a) / abs(row.fine_a) if row.fine_a else math.inf
-        lines.append(f"{row.subject:20} {row.section:7} {row.supply_v:8.2f} {row.temp_c:6g} {row.main_a * 1e15:12.5g} "
+        lines.append(f"{row.subject:20} {row.section:7} {row.supply_v:8.2f} {row.temp_c:6g} {main} "
                      f"{row.fine_a * 1e15:12.5g} {error:9.2e}  {row.verdict}")
 
     counts = {verdict: int((orders.verdict == verdict).sum()) for verdict in (PASS, FAIL, NOT_JUDGED)}
@@ -627,4 +861,5 @@ def report(frame, orders, paths, sample, config):
     counts = {verdict: int((sample.verdict == verdict).sum()) for verdict in (PASS, FAIL, NOT_JUDGED)}
     lines.append(f"Convergence sample: {counts[PASS]} pass, {counts[FAIL]} fail, {counts[NOT_JUDGED]} not judged, "
                  f"of {len(sample)} points")
+    lines.append(f"Ops of the matrix that converged in no retry: {len(failed)}")
     return "\n".join(lines) + "\n"

@@ -3,10 +3,11 @@ import re
 import string
 from types import SimpleNamespace
 
+import pandas as pd
 import pytest
 
 from conftest import ROOT, STACKS_QUICK, at_nominal, close
-from pileguard import cli, config, convergence, decks, diffusion, kit, pending, pool, stacks, states
+from pileguard import cli, config, convergence, decks, diffusion, kit, mechanism, pending, pool, results, stacks, states
 from pileguard.devices import FLAVOURS
 from pileguard.errors import ConfigError
 
@@ -186,20 +187,62 @@ def test_point_names(section, supply, temp, name):
 
 # Planning
 
-def test_default_matrix_is_one_deck_per_section():
+def test_default_matrix_is_one_deck_per_flavour_and_section():
     default = config.load()
     planned = stacks.plan(default)
-    assert [(section, part) for section, part, *_ in planned] == [("tt", 0), ("ff", 0), ("ss", 0)]
-    devices = sum(len([line for line in instance.lines if line.startswith("x")]) for instance in planned[0][2])
-    print(f"default matrix: {devices} devices in each of {len(planned)} decks")
-    assert devices == 588
+    assert [(section, name) for section, name, *_ in planned] == [(section, name) for section in default.sections
+                                                                  for name in default.devices]
+    for section, name, instances, _ in planned:
+        devices = sum(len([line for line in instance.lines if line.startswith("x")]) for instance in instances)
+        assert {instance.stack.flavour.name for instance in instances} == {name}
+        assert devices == 98
+    print(f"default matrix: 98 devices in each of {len(planned)} decks")
 
 
-def test_decks_hold_whole_flavours():
-    planned = stacks.plan(config.load(overrides={"deck": {"max_devices": 196}, "sections": ["tt"]}))
-    flavours = [sorted({instance.stack.flavour.name for instance in instances}) for *_, instances, _ in planned]
-    assert flavours == [["nfet_01v8", "nfet_01v8_lvt"], ["pfet_01v8", "pfet_01v8_hvt"],
-                        ["nfet_g5v0d10v5", "pfet_g5v0d10v5"]]
+def control_lines(deck):
+    return deck.text.split("\n.control\n", 1)[1].splitlines()
+
+
+def test_planned_decks_power_each_vector_alone_and_print_the_terms():
+    planned = stacks.plan(config.load(overrides={"sections": ["tt"]}))
+    points = config.load().stack_points()
+    for section, name, instances, deck in planned:
+        by_label = {instance.label: instance for instance in instances}
+
+        # Follow the supply of every instance through the control block
+        powered, checked = set(), 0
+        for line in control_lines(deck):
+            setting = re.fullmatch(r"alter v(s\d+)_on dc=(\S+)", line)
+            if setting:
+                (powered.add if setting[2] != "0" else powered.discard)(setting[1])
+            op = re.fullmatch(r'echo "pg op p\d+_(s\d+)"', line)
+            if op:
+                assert powered == {op[1]}, (deck.name, line, powered)
+                checked += 1
+        assert checked == len(instances) * len(points)
+
+        # Check the terms of every device of each all-off stack, and of no other
+        for block, probes in deck.blocks:
+            instance = by_label[block.split("_", 1)[1]]
+            keys = {key for key, _ in probes}
+            terms = {f"{instance.label}_m{k}_{term}_{block.split('_')[0]}" for k in range(1, instance.stack.depth + 1)
+                     for term in mechanism.TERMS}
+            if instance.vector == instance.stack.off_vector:
+                assert terms <= keys, (deck.name, block)
+            else:
+                assert not any("_m1_id_" in key for key in keys), (deck.name, block)
+
+        # Check the gate terms of the single device, in the first block alone
+        gates = [(block, key) for block, probes in deck.blocks for key, _ in probes if key.endswith("_gate")]
+        first = deck.blocks[0][0]
+        assert by_label[first.split("_", 1)[1]].stack.depth == 1
+        assert gates == [(first, f"s0_m1_{term}_gate") for term in mechanism.GATE_TERMS]
+        print(f"{deck.name}: {checked} ops, each with its own vector powered; gate terms in {first}")
+
+
+def test_flavour_at_the_device_cap_accepted():
+    planned = stacks.plan(config.load(overrides={"deck": {"max_devices": 98}, "sections": ["tt"]}))
+    assert len(planned) == 6
 
 
 def test_flavour_larger_than_deck_refused():
@@ -235,18 +278,19 @@ def test_refused_from_the_command_line(project_copy, capsys, case, reason):
 
 def test_rerun_from_the_cache_with_zero_difference(project_copy, capsys):
     print("running the quick stack matrix on an empty cache")
-    assert cli.main(["stacks", "--config", str(STACKS_QUICK)]) == 0
+    code = cli.main(["stacks", "--config", str(STACKS_QUICK)])
     first = {path.name: path.read_bytes() for path in sorted((project_copy / "build" / "stacks").iterdir())}
     assert {"stacks.csv", "node_order.csv", "paths.csv", "convergence.csv", "report.txt", "sn_tt.png"} <= set(first)
-    assert "stacks: 2 decks, 0 from the cache, 2 to run" in capsys.readouterr().out
+    assert "stacks: 4 decks, 0 from the cache, 4 to run" in capsys.readouterr().out
+    print(f"exit {code}, misses:\n{first['misses.txt'].decode()}")
+    assert code == (1 if first["misses.txt"] else 0)
 
     # Rerun with nothing changed
     print("running it again")
-    assert cli.main(["stacks", "--config", str(STACKS_QUICK)]) == 0
-    assert "stacks: 2 decks, 2 from the cache, 0 to run" in capsys.readouterr().out
+    assert cli.main(["stacks", "--config", str(STACKS_QUICK)]) == code
+    assert "stacks: 4 decks, 4 from the cache, 0 to run" in capsys.readouterr().out
     again = {path.name: path.read_bytes() for path in sorted((project_copy / "build" / "stacks").iterdir())}
     assert again == first
-    assert first["misses.txt"] == b""
 
 
 # Measured stacks against a second simulation and a hand calculation
@@ -345,6 +389,7 @@ def test_all_on_stack_has_no_xs(stack_run):
 
 def test_measured_node_order(stack_run):
     _, _, orders, _, _ = stack_run
+    orders = orders[orders.temp_c == 25]
     verdicts = dict(zip(orders.subject, orders.verdict))
     print(verdicts)
     assert set(orders.verdict) <= {stacks.PASS, stacks.NOT_JUDGED}
@@ -389,16 +434,19 @@ def test_failed_node_order_exits_1_and_reports_it(project_copy, stack_run, sessi
     print(error, end="")
     assert "stacks: MISSED miss:stack-order:nfet_01v8/3:tt_025C_1v80   node order fails, node2 lies 1 V above node1; steps " in error
     listed = pending.read(project_copy / "build" / "stacks" / "misses.txt")
-    assert sorted(listed) == [f"miss:stack-order:{subject}/3:tt_025C_1v80" for subject in ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")]
+    nominal = sorted(key for key in listed if key.startswith("miss:stack-order:") and key.endswith(":tt_025C_1v80"))
+    assert nominal == [f"miss:stack-order:{subject}/3:tt_025C_1v80" for subject in ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")]
     report = (project_copy / "build" / "stacks" / "report.txt").read_text()
     assert re.search(r"(?m)^nfet_01v8/3\s+fail\s", report)
-    assert "Node order: " in report and ", 3 fail, " in report
+    _, _, orders, _, _ = stack_run
+    assert "Node order: " in report and f", {(orders.depth == 3).sum()} fail, " in report
 
 
 def test_convergence_sample(stack_run):
-    _, _, _, sample, _ = stack_run
+    quick, _, _, sample, _ = stack_run
+    assert len(sample) == 3 * 4 * len(quick.stack_points())
+    sample = sample[sample.temp_c == 25]
     print(sample.to_string())
-    assert len(sample) == 3 * 4
     assert set(sample.verdict) <= {stacks.PASS, stacks.NOT_JUDGED}
     assert (sample.verdict == stacks.PASS).sum() >= 10
 
@@ -543,7 +591,9 @@ def test_per_device_bulk_currents_sum_to_the_total(stack_run):
         assert parts == close(total, rel=1e-3), f"{subject} {vector}: devices {parts:.6g} A, total {total:.6g} A"
         checked += 1
     print(f"{checked} stacks and vectors: per-device body currents sum to the total within 0.1%")
-    assert checked == sum(2 ** depth for depth in (1, 2, 3, 4)) * 3
+    quick, *_ = stack_run
+    lost = stacks.failed_ops(stack_run[2])
+    assert checked == sum(2 ** depth for depth in (1, 2, 3, 4)) * 3 * len(quick.stack_points()) - len(lost)
 
 
 def test_measured_channel_below_the_floor_gives_no_factor(stack_run):
@@ -562,6 +612,7 @@ def test_measured_channel_below_the_floor_gives_no_factor(stack_run):
 def test_current_paths_name_starved_stacks(stack_run):
     quick, frame, _, _, _ = stack_run
     paths = stacks.current_paths(frame, quick)
+    paths = paths[paths.temp_c == 25]
     print(paths.to_string())
     assert len(paths) == 3 * 4
     # With the diffusion geometry of the layouts no stack starves at this point; test_starved_at_160_uv judges the rule
@@ -627,3 +678,150 @@ def test_sample_deck_powers_each_stack_alone():
                 assert powered == {op[1]}, (section, line, powered)
                 checked += 1
         assert checked == len(instances) * len(config.load([STACKS_QUICK]).stack_points())
+
+
+# Split by mechanism
+
+def test_split_of_nfet_2_stack_sums_to_its_supply_reading(session_cache):
+    # Run the all-off nfet_01v8 two-stack alone at tt, 1.80 V and 25 C with BSIM4's terms of both devices
+    quick = config.load([STACKS_QUICK], overrides={"stacks": {"temperatures": [25]}})
+    stack = stacks.Stack(FLAVOURS["nfet_01v8"], 2)
+    instance, = [instance for instance in stacks.flavour_instances(stack.flavour, [2]) if instance.vector == "00"]
+    deck = stacks.stack_deck(quick, "tt", "nfet_01v8-2-split", [instance])
+    print("running the all-off nfet_01v8 two-stack at tt, 1.80 V, 25 C")
+    outcome, = pool.run_decks([deck], 1, session_cache, label="split deck")
+    values = {key.removeprefix(f"{instance.label}_").removesuffix("_p0"): value for key, value in outcome.values.items()}
+    terms = {f"m{k}": mechanism.device_terms(values, f"m{k}", "nfet_01v8/2") for k in (1, 2)}
+    totals, judged, vds = stacks.split_stack(stack, 1.8, values, terms, CURRENT, STEP, "nfet_01v8/2")
+
+    # By hand: the top device's channel, and its drain junction, GIDL and impact current, which the supply feeds
+    top = terms["m1"]
+    hand = top["id"] + top["igidl"] - top["ibd"] + top["isub"]
+    print(f"id {top['id'] * 1e15:.5g} fA + igidl {top['igidl'] * 1e15:.5g} fA - ibd {top['ibd'] * 1e15:.5g} fA "
+          f"+ isub {top['isub'] * 1e15:.5g} fA = {hand * 1e15:.5g} fA; drain {values['i_drain_a'] * 1e15:.5g} fA; "
+          f"split {', '.join(f'{q} {v * 1e15:.5g} fA' for q, v in totals.items())}")
+    assert totals == {"i_channel_a": close(top["id"]), "i_gidl_a": close(top["igidl"]),
+                      "i_junction_a": close(-top["ibd"]), "i_impact_a": close(top["isub"])}
+    assert hand == pytest.approx(values["i_drain_a"], rel=0, abs=CURRENT)
+    assert judged["i_channel_a"] == results.RESOLVED
+    assert vds["m1"] == close(1.8 - values["v_node1_v"]) and vds["m2"] == close(values["v_node1_v"])
+
+
+NFET_ONLY = ROOT / "tests" / "cases" / "stack_nfet_tt_25c.toml"
+
+
+@pytest.fixture(scope="module")
+def nfet_run(session_cache):
+    # Run the nfet_01v8 stacks at tt, 25 C and both supplies once per module
+    quick = config.load([NFET_ONLY])
+    print("running the nfet_01v8 stacks at tt, 25 C, 1.80 and 1.28 V")
+    planned = stacks.plan(quick)
+    outcomes = pool.run_decks([deck for *_, deck in planned], 1, session_cache, label="nfet stacks", keep_failed_ops=True)
+    return quick, planned, outcomes
+
+
+def synthetic(run, change):
+    """The run's configuration, planned decks and a copy of their outcomes, with change applied to each copy."""
+    quick, planned, outcomes = run
+    copies = []
+    for (section, name, instances, deck), outcome in zip(planned, outcomes):
+        copy = pool.Outcome(outcome.deck, outcome.key, dict(outcome.values), failed=dict(outcome.failed))
+        change(name, instances, copy)
+        copies.append(copy)
+    return quick, planned, copies
+
+
+def label_of(instances, subject, vector):
+    return next(instance.label for instance in instances if (instance.stack.subject, instance.vector) == (subject, vector))
+
+
+def test_nfet_run_passes_its_checks(nfet_run):
+    frame, orders = stacks.analyse(*nfet_run)
+    assert stacks.failed_ops(orders) == {}
+    split = frame[frame.quantity.isin(mechanism.SPLIT)]
+    print(split[["subject", "quantity", "value", "resolution"]].to_string())
+    assert len(split) == 4 * 4 * 2 and len(orders.attrs["devices"]) == (1 + 2 + 3 + 4) * 2
+
+
+@pytest.mark.parametrize("subject, vector, unformed", [
+    ("nfet_01v8/4", "0000", ["nfet_01v8/4"]),
+    ("nfet_01v8/1", "0", ["nfet_01v8/1", "nfet_01v8/2", "nfet_01v8/3", "nfet_01v8/4"]),
+])
+def test_op_without_convergence_is_a_miss_and_forms_no_ratio(nfet_run, subject, vector, unformed):
+    # Take the op of one vector at 1.28 V out of the run, as a retry that never converged leaves it; the first block,
+    # at 1.80 V, holds the gate terms
+    reason = "gmin stepping failed (log line 9: Warning: Dynamic gmin stepping failed)"
+
+    def change(name, instances, outcome):
+        label = label_of(instances, subject, vector)
+        for key in [key for key in outcome.values if key.startswith(f"{label}_") and key.endswith("_p1")]:
+            del outcome.values[key]
+        outcome.failed["p1_" + label] = [reason]
+
+    quick, planned, outcomes = synthetic(nfet_run, change)
+    frame, orders = stacks.analyse(quick, planned, outcomes)
+    sample = pd.DataFrame(columns=stacks.SAMPLE_COLUMNS)
+    missed = stacks.misses(orders, sample)
+    key = f"miss:stack-op:{subject}/{vector}:tt_025C_1v28"
+    print(f"{key}   {missed.get(key)}")
+    assert list(missed) == [key]
+    assert missed[key] == f"the op converged in no retry down to gmin=1e-20 itl1=10000: {reason}"
+    here = frame[frame.supply_v == 1.28]
+    assert here[(here.subject == subject) & (here.vector == vector)].empty
+    assert not frame[(frame.supply_v == 1.8) & (frame.subject == subject) & (frame.vector == vector)].empty
+
+    # Check that no ratio of the stacks that need the op is formed, and that the others are
+    frame = here
+    for depth in (1, 2, 3, 4):
+        other = f"nfet_01v8/{depth}"
+        ratios = set(frame[(frame.subject == other) & (frame.vector == "0" * depth)].quantity)
+        assert ("s_n" in ratios) == (other not in unformed), other
+        assert ("i_channel_a" in ratios) == (other != subject), other
+    assert ("nfet_01v8/4" in set(orders[orders.supply_v == 1.28].subject)) == (subject != "nfet_01v8/4")
+    frame, _ = stacks.analyse(quick, planned, outcomes)
+    paths = stacks.current_paths(frame, quick)
+    paths = paths[paths.supply_v == 1.28]
+    assert subject not in set(paths.subject)
+    deep = paths[paths.subject == "nfet_01v8/3"].iloc[0]
+    assert (deep.s_n != deep.s_n) == (subject == "nfet_01v8/1")
+    text = stacks.report(frame, orders, paths, sample, quick)
+    assert f"  {subject} {vector}: {reason}; not formed: " in text
+    print(text[text.index("== tt, 1.28 V, 25 C =="):][:1500])
+
+
+@pytest.mark.parametrize("share, fails", [(1.01, True), (0.99, False), (-1.01, True), (-0.99, False)])
+def test_bulk_mismatch_fails_the_analysis_and_names_the_device(nfet_run, share, fails):
+    # Move the bulk source of device 2 of the all-off two-stack just past or just short of the limit, either way
+    def change(name, instances, outcome):
+        label = label_of(instances, "nfet_01v8/2", "00")
+        values = {key.removeprefix(f"{label}_").removesuffix("_p0"): value for key, value in outcome.values.items()
+                  if key.startswith(f"{label}_") and key.endswith("_p0")}
+        terms = mechanism.device_terms(values, "m2", "nfet_01v8/2")
+        limit = mechanism.resolution_limit(values["i_drain_a"], CURRENT)
+        outcome.values[f"{label}_i_bulk2_a_p0"] = mechanism.bulk_sum(terms) + share * limit
+
+    if not fails:
+        stacks.analyse(*synthetic(nfet_run, change))
+        print(f"bulk source {share:+} of the limit from its terms: accepted")
+        return
+    with pytest.raises(pool.StudyError) as raised:
+        stacks.analyse(*synthetic(nfet_run, change))
+    print(raised.value)
+    assert "nfet_01v8/2 vector 00 at tt, 1.8 V, 25 C, device 2: the bulk source reads" in str(raised.value)
+
+
+@pytest.mark.parametrize("damage, message", [("gate", "gate term s0_m1_igs_gate reads 1e-21 A"),
+                                             ("garbled gate", "term s0_m1_igd_gate reads 'nan'"),
+                                             ("missing", "printed no m1_isub")])
+def test_gate_term_or_missing_term_fails_the_analysis(nfet_run, damage, message):
+    def change(name, instances, outcome):
+        if damage == "gate":
+            outcome.values["s0_m1_igs_gate"] = 1e-21
+        elif damage == "garbled gate":
+            outcome.values["s0_m1_igd_gate"] = "nan"
+        else:
+            del outcome.values[f"{label_of(instances, 'nfet_01v8/4', '0000')}_m1_isub_p0"]
+
+    with pytest.raises(pool.StudyError, match=re.escape(message)) as raised:
+        stacks.analyse(*synthetic(nfet_run, change))
+    print(raised.value)
