@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import pandas as pd
 
 from . import config as configmod
-from . import convergence, decks, diffusion, mechanism, pool, results
+from . import convergence, decks, diffusion, mechanism, pool, results, states
 from .devices import FLAVOURS
 from .errors import ConfigError
 from .modelfile import undefined
@@ -357,16 +357,40 @@ def terminals(stack):
             for k in range(1, stack.depth + 1)]
 
 
-def split_stack(stack, supply, values, terms, floor, min_step, what):
+def rail_reading(stack, values):
+    """Current at the terminals at 0 V, which by current conservation is the supply reading: an nfet stack's bottom
+    source and bulk, a pfet stack's bottom drain."""
+    if stack.flavour.polarity == "n":
+        return values["i_source_a"] + values["i_bulk_a"]
+    return values["i_drain_a"]
+
+
+def split_stack(stack, supply, values, terms, floor, min_step, what, well_misses):
     """The split of an all-off stack's supply reading by mechanism, its resolution, and the drain-source voltage of
-    each device. Refuses a device whose bulk source its terms do not explain, and a split that misses the reading."""
+    each device.
+
+    Each device's bulk source is held against its terms where a junction of the device has at least min_step across
+    it. An nfet's bulk source sits at 0 V, and one that its terms do not explain is refused. A pfet's n-well source
+    sits at the supply, where a source reads in steps of about 2^-58 A (README, section Leakage by mechanism), so one
+    past the limit is named in well_misses, by device. The split is held against the rail reading, which is read at
+    0 V, within the readings' own share of the cells study, because the terms come from the op's last iterate.
+    """
     reading = leakage(stack, values)
-    for k in range(1, stack.depth + 1):
-        mechanism.check_bulk(values[body_quantity(stack, k)], [terms[f"m{k}"]], reading, floor, f"{what}, device {k}")
     voltages = dict(zip(["supply", *(f"n{k}" for k in range(1, stack.depth)), "rail"], levels(stack, supply, values)))
     devices = terminals(stack)
+    bulk_level = 0.0 if stack.flavour.polarity == "n" else supply
+    for k, device in enumerate(devices, 1):
+        bias = max(abs(voltages[device.drain] - bulk_level), abs(voltages[device.source] - bulk_level))
+        if bias < min_step:
+            continue
+        try:
+            mechanism.check_bulk(values[body_quantity(stack, k)], [terms[f"m{k}"]], reading, floor, f"{what}, device {k}")
+        except mechanism.MechanismError as error:
+            if stack.flavour.polarity == "n":
+                raise
+            well_misses[k] = str(error).split(": ", 1)[1]
     totals, crossing = mechanism.split(devices, terms, voltages, "supply")
-    mechanism.check_sum(totals, reading, floor, what)
+    mechanism.check_sum(totals, rail_reading(stack, values), floor, what, states.READING_SHARE)
     vds = {device.name: voltages[device.drain] - voltages[device.source] for device in devices}
     verdict = results.BELOW if abs(reading) < floor else results.RESOLVED
     judged = mechanism.judge(totals, reading, verdict, [vds[name] for name in crossing], floor, min_step)
@@ -384,7 +408,7 @@ def analyse(config, planned, outcomes):
     """
     limits = configmod.tolerances()["node_order"]
     floor, min_step = limits["min_current_a"], limits["min_step_v"]
-    rows, orders, devices, problems, failed_ops = [], [], [], [], {}
+    rows, orders, devices, problems, failed_ops, well_misses = [], [], [], [], {}, {}
     for (section, _name, instances, deck), outcome in zip(planned, outcomes):
         # Check the gate terms, once per flavour and section
         first, probes = deck.blocks[0]
@@ -436,7 +460,10 @@ def analyse(config, planned, outcomes):
                     printed = {key: outcome.values[f"{instance.label}_{key}_p{index}"] for key in instance.terms
                                if f"{instance.label}_{key}_p{index}" in outcome.values}
                     terms = {f"m{k}": mechanism.device_terms(printed, f"m{k}", what) for k in range(1, stack.depth + 1)}
-                    totals, split_judged, vds = split_stack(stack, supply, values, terms, floor, min_step, what)
+                    found = {}
+                    totals, split_judged, vds = split_stack(stack, supply, values, terms, floor, min_step, what, found)
+                    for k, text in found.items():
+                        well_misses[f"miss:stack-well:{stack.subject}/{vector}:{point_name(section, supply, temp)}:m{k}"] = text
                 except mechanism.MechanismError as error:
                     problems.append(str(error))
                     continue
@@ -492,6 +519,7 @@ def analyse(config, planned, outcomes):
                          + (f"\n  and {len(problems) - 40} more" if len(problems) > 40 else ""))
     orders = pd.DataFrame(orders, columns=ORDER_COLUMNS)
     orders.attrs["failed_ops"] = failed_ops
+    orders.attrs["well_misses"] = well_misses
     orders.attrs["options"] = config.options
     orders.attrs["devices"] = pd.DataFrame(devices, columns=MECHANISM_COLUMNS)
     frame = results.table(rows)
@@ -659,7 +687,7 @@ point_name = convergence.point_name
 def misses(orders, sample):
     """{pending key: measured figures} of every op of the matrix that converged in no retry, every failed node
     order and every sample point outside its bound or without convergence."""
-    found = {}
+    found = dict(orders.attrs["well_misses"])
     last = last_retry(orders.attrs["options"])
     for (subject, vector, section, supply, temp), reason in failed_ops(orders).items():
         found[f"miss:stack-op:{subject}/{vector}:{point_name(section, supply, temp)}"] = (
