@@ -48,14 +48,17 @@ def characterise(config, outputs):
               if corner["name"] in config.lib_corners]
     drawn = time.monotonic()
     figures = cellfigures.cell_figures(frame, cell_list, config, folder, f"pileguard cells, {stamp}")
-    print(f"cells: drew {len(figures)} figures in {time.monotonic() - drawn:.1f} s")
+    split_figures = cellfigures.mechanism_figures(frame, cell_list, config, folder, f"pileguard cells, {stamp}")
+    print(f"cells: drew {len(figures) + len(split_figures)} figures in {time.monotonic() - drawn:.1f} s")
     text = f"pileguard cells, {stamp}\n\n" + states.report(frame, cell_list, detail, [path.name for path in figures])
     (folder / "report.txt").write_text(text)
     print(text, end="")
 
     # Name each n-well reading past its limit as a row for signoff/pending
     (folder / "mechanism_misses.txt").write_text("".join(f"{key}   {text}\n" for key, text in tally.misses.items()))
-    (folder / "mechanism.txt").write_text(f"pileguard cells, {stamp}\n\n" + mechanism.report(frame, cell_list, tally))
+    (folder / "mechanism.txt").write_text(f"pileguard cells, {stamp}\n\n" + mechanism.report(frame, cell_list, tally)
+                                          + "\nEach state's current stacked by mechanism, one figure per cell and section:\n"
+                                          + "".join(f"  {path.name}\n" for path in split_figures))
     print(f"cells: split every state by mechanism in build/cells/mechanism.txt; {len(tally.misses)} VPB readings lie "
           "past their limit, named in build/cells/mechanism_misses.txt")
     ran = sum(not outcome.cached for outcome in outcomes)
