@@ -491,15 +491,26 @@ def analyse(config, planned, outcomes):
                 single = currents.get(single_stack, {}).get(single_stack.off_vector)
                 if single is None:
                     continue
+                # Form no ratio from a supply current under the resolution floor, as a cold pfet_g5v0d10v5 draws
+                # a few aA of either sign at -40 C
+                formed = {vector: current for vector, current in by_vector.items() if abs(current) >= floor}
+                if abs(single) < floor:
+                    formed = {}
                 try:
-                    xs = stacking(stack.depth, single, by_vector)
+                    xs = stacking(stack.depth, single, formed) if formed else {}
                 except ValueError as error:
                     problems.append(f"{stack.subject} at {at}: {error}")
                     continue
                 for vector in stack.leaking():
                     if vector in xs:
                         add(stack.subject, vector, "xs", xs[vector])
+                    elif vector in by_vector:
+                        add(stack.subject, vector, "xs", math.nan, results.BELOW)
                 if stack.off_vector not in by_vector:
+                    continue
+                if stack.off_vector not in formed:
+                    add(stack.subject, stack.off_vector, "s_n", math.nan, results.BELOW)
+                    add(stack.subject, stack.off_vector, "s_n_channel", math.nan, results.BELOW)
                     continue
 
                 values = measured[stack, stack.off_vector]
