@@ -281,14 +281,14 @@ def test_rerun_from_the_cache_with_zero_difference(project_copy, capsys):
     code = cli.main(["stacks", "--config", str(STACKS_QUICK)])
     first = {path.name: path.read_bytes() for path in sorted((project_copy / "build" / "stacks").iterdir())}
     assert {"stacks.csv", "node_order.csv", "paths.csv", "convergence.csv", "report.txt", "sn_tt.png"} <= set(first)
-    assert "stacks: 4 decks, 0 from the cache, 4 to run" in capsys.readouterr().out
+    assert "stacks: 6 decks, 0 from the cache, 6 to run" in capsys.readouterr().out
     print(f"exit {code}, misses:\n{first['misses.txt'].decode()}")
     assert code == (1 if first["misses.txt"] else 0)
 
     # Rerun with nothing changed
     print("running it again")
     assert cli.main(["stacks", "--config", str(STACKS_QUICK)]) == code
-    assert "stacks: 4 decks, 4 from the cache, 0 to run" in capsys.readouterr().out
+    assert "stacks: 6 decks (0 run, 6 from the cache)" in capsys.readouterr().out
     again = {path.name: path.read_bytes() for path in sorted((project_copy / "build" / "stacks").iterdir())}
     assert again == first
 
