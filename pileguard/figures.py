@@ -218,7 +218,7 @@ def xs_figure(values, config, section, stamp, path):
             by_pattern = {on_pattern(stack, vector): vector for vector in stack.vectors()}
             xs = []
             for pattern in patterns:
-                value = values.get(stack, by_pattern[pattern], section, supply, temp, "xs")
+                value = values.get(stack, by_pattern[pattern], section, supply, temp, "xs", unresolved=True)
                 if value is None:
                     xs.append(math.nan)
                     continue
@@ -256,7 +256,8 @@ def factor_figure(values, starving, config, section, stamp, path):
     for axis, (temp, supply) in zip(axes, points):
         for name in config.devices:
             stacks = [Stack(FLAVOURS[name], depth) for depth in config.depths]
-            supplied = [values.get(stack, stack.off_vector, section, supply, temp, "s_n") for stack in stacks]
+            supplied = [values.get(stack, stack.off_vector, section, supply, temp, "s_n", unresolved=True)
+                        for stack in stacks]
             supplied = [math.nan if value is None else value for value in supplied]
             axis.plot(config.depths, supplied, **look(name), linestyle="-", linewidth=1.2, markersize=6)
             channel = [(stack.depth, values.get(stack, stack.off_vector, section, supply, temp, "s_n_channel",

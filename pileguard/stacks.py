@@ -361,6 +361,10 @@ def split_stack(stack, supply, values, terms, floor, min_step, what):
     """The split of an all-off stack's supply reading by mechanism, its resolution, and the drain-source voltage of
     each device. Refuses a device whose bulk source its terms do not explain, and a split that misses the reading."""
     reading = leakage(stack, values)
+
+    # Hold each device's bulk source against its terms. Both i_bulkK_a and i_wellK_a read +bulk_sum: in one small deck
+    # of the all-off nfet_01v8 and pfet_01v8_hvt two-stacks at tt, 1.80 V and 25 C, device 2 read 0.194 and 1499.8 fA
+    # against bulk sums of 0.194 and 1499.9 fA.
     for k in range(1, stack.depth + 1):
         mechanism.check_bulk(values[body_quantity(stack, k)], [terms[f"m{k}"]], reading, floor, f"{what}, device {k}")
     voltages = dict(zip(["supply", *(f"n{k}" for k in range(1, stack.depth)), "rail"], levels(stack, supply, values)))
@@ -464,15 +468,25 @@ def analyse(config, planned, outcomes):
                 single = currents.get(single_stack, {}).get(single_stack.off_vector)
                 if single is None:
                     continue
+
+                # Form no ratio of a supply current under the floor, which can read 0 A or below
+                under = {vector for vector, current in by_vector.items() if abs(single) < floor or abs(current) < floor}
                 try:
-                    xs = stacking(stack.depth, single, by_vector)
+                    xs = stacking(stack.depth, single, {vector: current for vector, current in by_vector.items()
+                                                        if vector not in under}) if abs(single) >= floor else {}
                 except ValueError as error:
                     problems.append(f"{stack.subject} at {at}: {error}")
                     continue
                 for vector in stack.leaking():
                     if vector in xs:
                         add(stack.subject, vector, "xs", xs[vector])
+                    elif vector in under:
+                        add(stack.subject, vector, "xs", math.nan, results.BELOW)
                 if stack.off_vector not in by_vector:
+                    continue
+                if stack.off_vector in under:
+                    add(stack.subject, stack.off_vector, "s_n", math.nan, results.BELOW)
+                    add(stack.subject, stack.off_vector, "s_n_channel", math.nan, results.BELOW)
                     continue
 
                 values = measured[stack, stack.off_vector]
@@ -707,6 +721,7 @@ def report(frame, orders, paths, sample, config):
              f"and {RELATIVE_RESOLUTION:g} of the stack's supply current,",
              f"or set by a voltage under {limits['node_order']['min_step_v']:g} V, is below resolution: "
              "its raw value is printed and no ratio is formed from it.",
+             f"No S_n or Xs is formed from a supply current under {limits['node_order']['min_current_a']:g} A (marked 'below').",
              "An op that converged in no retry gives no values, and no ratio is formed from it (marked 'no op')."]
     failed = failed_ops(orders)
     frame = frame[frame.study == STUDY]
@@ -771,7 +786,12 @@ def report(frame, orders, paths, sample, config):
                 for depth in depths:
                     stack = Stack(FLAVOURS[name], depth)
                     xs = value(stack, stack.off_vector, "xs")
-                    text += f" {'no op':>8}" if xs is None else f" {xs:8.4g}"
+                    if xs is None:
+                        text += f" {'no op':>8}"
+                    elif resolved(stack, stack.off_vector, "xs") == results.BELOW:
+                        text += f" {'below':>8}"
+                    else:
+                        text += f" {xs:8.4g}"
                 lines.append(text.rstrip())
             lines.append("* not below the paper's bound   s starved (see below)   below: the channel factor is not formed")
 

@@ -825,3 +825,20 @@ def test_gate_term_or_missing_term_fails_the_analysis(nfet_run, damage, message)
     with pytest.raises(pool.StudyError, match=re.escape(message)) as raised:
         stacks.analyse(*synthetic(nfet_run, change))
     print(raised.value)
+
+
+@pytest.mark.parametrize("current, formed", [(0.99e-16, False), (1.01e-16, True), (-0.99e-16, False), (-1.01e-16, None)])
+def test_xs_of_a_supply_current_at_the_floor(nfet_run, current, formed):
+    # Set the supply current of vector 01 of the two-stack just under or just over 100 aA in size
+    def change(name, instances, outcome):
+        outcome.values[f"{label_of(instances, 'nfet_01v8/2', '01')}_i_drain_a_p0"] = current
+
+    if formed is None:
+        with pytest.raises(pool.StudyError, match="vector 01 draws -1.01e-16 A, so its Xs is undefined"):
+            stacks.analyse(*synthetic(nfet_run, change))
+        return
+    frame, _ = stacks.analyse(*synthetic(nfet_run, change))
+    row = frame[(frame.subject == "nfet_01v8/2") & (frame.vector == "01") & (frame.quantity == "xs")
+                & (frame.supply_v == 1.8)].iloc[0]
+    print(f"vector 01 at {current:g} A: Xs {row.value:.4g}, {row.resolution}")
+    assert (row.resolution == results.BELOW and row.value != row.value) != formed

@@ -174,7 +174,9 @@ Each stack flavour is drawn at its W and L, as is every flavour and size of the 
 
 ## Stack matrix
 
-`pileguard stacks` builds off stacks of each flavour in `devices` at each depth of `stacks.depths`, and simulates every gate vector at each section, supply and stack temperature. The 1.8 V devices take the sizes of the hd _1 cells (nfet W = 0.65 um, pfet W = 1.0 um, L = 0.15 um), and the 5 V devices W = 1.0 um and L = 0.5 um. An nfet stack has its top drain at the supply and its bottom source and bulk at 0 V. A pfet stack has its top source and n-well at the supply and its bottom drain at 0 V. Every outer terminal has its own zero-volt source. Each device carries the diffusion area and perimeter of `cells/sky130_fd_pr_diffusion.csv`, the contacted side of magic's generated device at the stack's two ends and the side that the hd cells share at its internal nodes (see Diffusion geometry). One deck per section carries the whole default matrix, 588 devices. `configs/stack_temperatures.toml` runs the matrix at -40, 25, 100 and 125 C, and it does not pass. In a run of `pileguard stacks --config configs/stack_temperatures.toml` at commit 20def02 the three matrix decks of eight operating points took 159 to 172 s each on two workers of a shared machine. Their ops at 25, 100 and 125 C converged, but the ops at -40 C failed at both supplies in every section, and failed again when solved alone at the same options, as did ops at -40 C of the convergence sample. The run was stopped in its second retry level. Two other deck layouts were tried at tt and -40 C alone, with a one-off change of the stack decks that is not kept. With each flavour in a deck of its own (`deck.max_devices = 98`) the ops of the nfet_01v8, pfet_01v8_hvt and pfet_g5v0d10v5 decks failed at the deck's options at both supplies, and those of the two pfet flavours at both supplies and of nfet_01v8 at 1.28 V failed again with ten times the `itl1`. With each stack powered for its own op alone, as the convergence sample does, the one section took 560 s, and 6 of its 360 ops failed, 2 of them still with ten times the `itl1`. Once a deck no longer paid for a model load (commit 5c0dbfd), two more layouts were tried at -40 C in all three sections, again with a one-off change: one deck per stack with every vector powered at once left ops of the nfet_01v8, pfet_01v8_hvt and pfet_g5v0d10v5 three- and four-stacks without convergence at the deck's options, and most of them still with ten times the `itl1`. One deck per stack with each vector powered for its own op alone left only the pfet_01v8_hvt three- and four-stacks, with 7 ops still failing at ten times the `itl1`, and that run was stopped before the smaller `gmin` levels ended. The matrix is therefore not characterised at -40 C.
+`pileguard stacks` builds off stacks of each flavour in `devices` at each depth of `stacks.depths`, and simulates every gate vector at each section, supply and stack temperature. The default temperatures are -40, 25 and 100 C, those of the cells study, because the factors move with temperature, and `configs/stack_temperatures.toml` adds 125 C. The 1.8 V devices take the sizes of the hd _1 cells (nfet W = 0.65 um, pfet W = 1.0 um, L = 0.15 um), and the 5 V devices W = 1.0 um and L = 0.5 um. An nfet stack has its top drain at the supply and its bottom source and bulk at 0 V. A pfet stack has its top source and n-well at the supply and its bottom drain at 0 V. Every outer terminal has its own zero-volt source. Each device carries the diffusion area and perimeter of `cells/sky130_fd_pr_diffusion.csv`, the contacted side of magic's generated device at the stack's two ends and the side that the hd cells share at its internal nodes (see Diffusion geometry).
+
+Each stack at each vector has a supply of its own, which is switched on for its own op alone, and one deck per section holds every stack of one flavour (98 devices at depths 1 to 4). `deck.max_devices` caps the devices of one deck. A deck of every stack of a section powered at once did not converge at -40 C. Of the layouts with each vector powered alone, one deck per flavour was run against one deck per stack on the decks of tt at -40 C, on two workers with the pool's four retry levels, at commit 56931f1. One deck per flavour left 1 of 360 ops failing at every retry in 89 s, and one deck per stack 2 in 109 s. In the run of `pileguard stacks` on the default configuration at commit 56931f1, the 18 matrix decks took 3.5 to 21.6 s each in their first pass, and the study took 10 min 16 s on two workers. Of its 1169 s of deck time, 167 s went to the first pass of all 36 decks, 158 s to the retries of the matrix's ops at -40 C and 844 s to those of the convergence sample at -40 C.
 
 `build/stacks/stacks.csv` is a long table like `states.csv`. A vector gives the gate levels from the supply side, so an nfet stack is all off at `0000` and a pfet stack at `1111`.
 
@@ -190,16 +192,22 @@ Each stack flavour is drawn at its W and L, as is every flavour and size of the 
 | `xs` | `n * I_1 / I_n` of a vector, the paper's equation 3 with W_tot = n W, I_1 being the single device's leakage |
 | `s_n` | the all-off current over the single device's, the paper's S_xn (section 3.1) |
 | `s_n_channel` | the same for the channel current, left without a value where a channel current is below resolution |
+| `i_channel_a` | of an all-off stack, BSIM4's `id` of the device at the supply |
+| `i_gidl_a`, `i_junction_a`, `i_impact_a` | of an all-off stack, the GIDL, junction and impact-ionisation current of the diffusions that the supply feeds directly |
 
-The nfet bulk is not part of the leakage: it sits at 0 V, delivers no power, and returns part of the drain current of a deep stack. The pfet n-well is part of it. `build/stacks/paths.csv` and `report.txt` give, for each all-off stack, the supply current, the channel current, the body current in all and per device, S_n of the supply and of the channel current, and the voltage across the device at the channel end. In a run of `pileguard stacks` on the default configuration at commit 5570646 (SHA-256 `0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1`), the all-off nfet_01v8 four-stack at tt, 1.80 V and 25 C draws 4.136 fA, of which 2.665 fA passes the channel and 1.471 fA returns through the bulk. Its supply S_2 to S_4 are 0.086, 0.048 and 0.036, and its channel S_2 to S_4 0.077, 0.037 and 0.024. The supply factors lie above the channel factors by the bulk current, which grows with depth while the channel current falls. `tests/test_stacks.py::test_bulk_split_of_nfet_4_stack_against_a_second_deck` splits that bulk current by junction, and the user guide page `doc/stacks.rst` gives the split.
+The nfet bulk is not part of the leakage: it sits at 0 V, delivers no power, and returns part of the drain current of a deep stack. The pfet n-well is part of it. `build/stacks/paths.csv` and `report.txt` give, for each all-off stack, the supply current, the channel current, the body current in all and per device, S_n of the supply and of the channel current, and the voltage across the device at the channel end.
 
-A channel or per-device body current is below resolution when its size is under the larger of 100 aA and 1e-5 of the stack's supply current, or when the voltage that sets it is under 10 uV (the least drain-source step along the stack for the channel, the larger junction bias for a device). Such a value is written raw with `below` in the `resolution` column, and no ratio, sum or diff move is formed from it. A stack whose device at the channel end has under 160 uV across it is reported as starved, because its channel current then follows that voltage, not stacking.
+The all-off vector of every stack also prints BSIM4's own terms of each device (`id`, `igidl`, `igisl`, `ibd`, `ibs`, `isub`), and the single device of each flavour its gate terms once per section, which must read 0. Each device's bulk source must equal `isub + igidl + igisl - ibd - ibs` of that device, and the four split terms must sum to the supply current, each within the larger of 100 aA and 1e-5 of the supply current. A miss of either fails the study and names the stack, vector, point and device. Note that `i_channel_a` is taken at the supply end and `i_source_a` of an nfet stack at its rail end, and both are kept. The report gives the split of every all-off stack in fA. The run at commit 56931f1 failed these checks in 30 all-off pfet stacks at 25 and 100 C, 24 splits and 6 bulk sources, by 0.1 fA to 101 fA, and so wrote no outputs. The pfet_01v8 three-stack at tt, 1.80 V and 25 C splits to 2469.58 fA against 2470.68 fA. Alone in a small deck at the matrix's options its top source reads 1123.23 fA against 1122.12 fA of `id`, and at `reltol=1e-5` the two lie within 0.6 aA.
+
+A channel or per-device body current is below resolution when its size is under the larger of 100 aA and 1e-5 of the stack's supply current, or when the voltage that sets it is under 10 uV (the least drain-source step along the stack for the channel, the larger junction bias for a device). Such a value is written raw with `below` in the `resolution` column, and no ratio, sum or diff move is formed from it. No S_n or Xs is formed from a supply current under 100 aA. A stack whose device at the channel end has under 160 uV across it is reported as starved, because its channel current then follows that voltage, not stacking.
 
 The all-off vector of each stack deeper than one is judged for node order, as in figure 1 of the paper. Its node voltages must fall from the supply through node 1 to node n-1 and the rail. The order is judged where every step is at least 10 uV and the channel current is above 100 aA, the locked `[node_order]` limits of `configs/tolerances.toml`. Below either limit the solver decides the order, so the stack is reported as not judged, with its steps and current. `build/stacks/node_order.csv` holds each verdict with its steps.
 
-The study also runs the all-off vector of every stack once more, in one small deck per section at `gmin=1e-21 itl1=10000 reltol=1e-5`, each stack powered for its own op alone, and holds each all-off leakage of the matrix to it within the locked `[convergence]` bound, 0.5% above 100 aA. The comparisons are in `build/stacks/convergence.csv`. A failed node order or a comparison outside the bound is a miss. The study writes each miss into `build/stacks/misses.txt` as a row for `signoff/pending`, such as `miss:stack-convergence:pfet_g5v0d10v5/4:tt_025C_1v28` with its measured currents, and exits 1. In the run of commit 5570646, 13 of the 144 points miss, all pfet_g5v0d10v5 stacks of 0.12 to 3.1 fA at tt, ff and ss, by 6.9 to 42.5 aA (0.55 to 17.9%), and these rows stand on `signoff/pending`. `.ci/run` passes only when the misses of the default matrix are exactly the `miss:stack-` rows of `signoff/pending`.
+The study also runs the all-off vector of every stack once more at `gmin=1e-21 itl1=10000 reltol=1e-5`, in the layout of the matrix, and holds each all-off leakage of the matrix to it within the locked `[convergence]` bound, 0.5% above 100 aA. The comparisons are in `build/stacks/convergence.csv`.
 
-`build/stacks/report.txt` gives, for each section, supply and temperature, the S_n of the supply and of the channel current and the Xs of every flavour and depth beside the paper's S_x2 < 1/8, S_x3 < 1/20 and S_x4 < 1/45, which are reported and are not pass marks. It also gives the current paths of every all-off stack, the starved stacks and the node order verdicts. Each section has three figures, `nodes_SECTION.png` (node voltages of the deepest all-off stacks), `xs_SECTION.png` (Xs per vector, grouped by the number of on devices) and `sn_SECTION.png` (S_n of the supply and of the channel current against depth). The user guide page `doc/stacks.rst` shows them.
+An op that no retry solves gives no values. Its vector is left out of the long table at that point, and every ratio that needs it is not formed there, which the report says. A miss is such an op of the matrix (`miss:stack-op:pfet_01v8_hvt/4/1111:tt_n40C_1v28`), a failed node order (`miss:stack-order:`), a sample point outside its bound or a sample op that converged in no retry (`miss:stack-convergence:`). The study writes each miss into `build/stacks/misses.txt` as a row for `signoff/pending` with its measured text, and exits 1. In the run of commit 56931f1 two ops of the matrix failed at every retry, the all-off pfet_01v8_hvt four-stack at -40 C and 1.28 V at tt and ss, and 26 ops of the sample at -40 C, but the run stopped at its mechanism checks before it wrote them. `.ci/run` passes only when the misses of the default matrix are exactly the `miss:stack-` rows of `signoff/pending`.
+
+`build/stacks/report.txt` gives, for each section, supply and temperature, the S_n of the supply and of the channel current and the Xs of every flavour and depth beside the paper's S_x2 < 1/8, S_x3 < 1/20 and S_x4 < 1/45, which are reported and are not pass marks. It also gives the current paths and the split of every all-off stack, the starved stacks, the node order verdicts and the ops without convergence. Each section has three figures, `nodes_SECTION.png` (node voltages of the deepest all-off stacks), `xs_SECTION.png` (Xs per vector, grouped by the number of on devices) and `sn_SECTION.png` (S_n of the supply and of the channel current against depth). The user guide page `doc/stacks.rst` describes them.
 
 ## Diff
 
