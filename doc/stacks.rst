@@ -3,7 +3,7 @@ Stack matrix
 
 ``pileguard stacks`` measures off stacks of one to four devices of six sky130 device flavours at every gate vector. It gives the stacking factors S_n and Xs, the order of the node voltages along the all-off stack, and the split of the all-off leakage by mechanism, as they are used in "Topological Analysis for Leakage Prediction of Digital Circuits" (Jiang, Tiwari, de la Iglesia, Sinha). The study runs at the sections tt, ff and ss, at the nominal supply of 1.80 V and the reduced supply of 1.28 V, and at -40, 25 and 100 C, the temperatures of the cells study, because the factors move with temperature. ``configs/stack_temperatures.toml`` adds 125 C.
 
-The run of the default matrix at commit ``56931f1`` ran every deck and then stopped at the mechanism checks of 30 all-off pfet stacks (see Leakage by mechanism), so it wrote no tables, report or figures. This page therefore quotes no figure of the default matrix. Its numbers come from the tests and the one-off runs that each paragraph names, all on ngspice with the version line ``** ngspice-45 : Circuit level simulation program``.
+The run of the default matrix at commit ``56931f1`` ran every deck and then stopped at 42 failed checks. Twelve were the S_n and Xs of the pfet_g5v0d10v5 stacks at -40 C and 1.80 V, whose single device drew under 0 A, and since commit ``24bf440`` no ratio is formed from such a current (see S_n and Xs). The other 30 are the mechanism checks of all-off pfet stacks (see Leakage by mechanism). Run again at commit ``1e754a9`` with every deck served from the cache of the first run, the study stopped at those 30 checks alone. Neither run wrote tables, a report or figures, so this page quotes no figure of the default matrix. Its numbers come from the tests and the one-off runs that each paragraph names, all on ngspice with the version line ``** ngspice-45 : Circuit level simulation program``.
 
 What the study builds
 ---------------------
@@ -100,7 +100,7 @@ The supply feeds an nfet stack's top drain, which leaks into the p-well, and eve
 
 ``tests/test_stacks.py::test_split_of_nfet_2_stack_sums_to_its_supply_reading`` runs the all-off nfet_01v8 two-stack alone at tt, 1.80 V and 25 C. The supply feeds only the top drain, so the split is the top device's ``id``, ``igidl``, ``-ibd`` and ``isub``, and their sum lies within 1e-16 A of the drain current.
 
-The run of the default matrix at commit ``56931f1`` failed these checks in 30 all-off pfet stacks, all at 25 or 100 C: 24 splits that miss the supply current and 6 bulk sources that miss their terms. The largest miss is the pfet_01v8 three-stack at ss, 1.28 V and 100 C, whose split sums to 71.573 pA against 71.674 pA from the supply. At tt, 1.80 V and 25 C the pfet_01v8 three-stack splits to 2469.58 fA against 2470.68 fA, 1.1 fA apart. In a small deck of that stack alone at the matrix's options, its top source reads 1123.23 fA against 1122.12 fA of ``id`` of its top device, so the gap lies between the source and ``id``. The same deck at ``reltol=1e-5`` instead of 2e-3 brought the top source and ``id`` within 0.6 aA, and the split within 2.1 aA of the supply current. The study keeps the limit and stops at these stacks.
+The run of the default matrix at commit ``1e754a9`` failed these checks in 30 all-off pfet stacks, all at 25 or 100 C: 24 splits that miss the supply current and 6 bulk sources that miss their terms. The largest miss is the pfet_01v8 three-stack at ss, 1.28 V and 100 C, whose split sums to 71.573 pA against 71.674 pA from the supply. At tt, 1.80 V and 25 C the pfet_01v8 three-stack splits to 2469.58 fA against 2470.68 fA, 1.1 fA apart. In a small deck of that stack alone at the matrix's options, its top source reads 1123.23 fA against 1122.12 fA of ``id`` of its top device, so the gap lies between the source and ``id``. The same deck at ``reltol=1e-5`` instead of 2e-3 brought the top source and ``id`` within 0.6 aA, and the split within 2.1 aA of the supply current. The study keeps the limit and stops at these stacks.
 
 Resolution
 ----------

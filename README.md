@@ -197,7 +197,7 @@ Each stack at each vector has a supply of its own, which is switched on for its 
 
 The nfet bulk is not part of the leakage: it sits at 0 V, delivers no power, and returns part of the drain current of a deep stack. The pfet n-well is part of it. `build/stacks/paths.csv` and `report.txt` give, for each all-off stack, the supply current, the channel current, the body current in all and per device, S_n of the supply and of the channel current, and the voltage across the device at the channel end.
 
-The all-off vector of every stack also prints BSIM4's own terms of each device (`id`, `igidl`, `igisl`, `ibd`, `ibs`, `isub`), and the single device of each flavour its gate terms once per section, which must read 0. Each device's bulk source must equal `isub + igidl + igisl - ibd - ibs` of that device, and the four split terms must sum to the supply current, each within the larger of 100 aA and 1e-5 of the supply current. A miss of either fails the study and names the stack, vector, point and device. Note that `i_channel_a` is taken at the supply end and `i_source_a` of an nfet stack at its rail end, and both are kept. The report gives the split of every all-off stack in fA. The run at commit 56931f1 failed these checks in 30 all-off pfet stacks at 25 and 100 C, 24 splits and 6 bulk sources, by 0.1 fA to 101 fA, and so wrote no outputs. The pfet_01v8 three-stack at tt, 1.80 V and 25 C splits to 2469.58 fA against 2470.68 fA. Alone in a small deck at the matrix's options its top source reads 1123.23 fA against 1122.12 fA of `id`, and at `reltol=1e-5` the two lie within 0.6 aA.
+The all-off vector of every stack also prints BSIM4's own terms of each device (`id`, `igidl`, `igisl`, `ibd`, `ibs`, `isub`), and the single device of each flavour its gate terms once per section, which must read 0. Each device's bulk source must equal `isub + igidl + igisl - ibd - ibs` of that device, and the four split terms must sum to the supply current, each within the larger of 100 aA and 1e-5 of the supply current. A miss of either fails the study and names the stack, vector, point and device. Note that `i_channel_a` is taken at the supply end and `i_source_a` of an nfet stack at its rail end, and both are kept. The report gives the split of every all-off stack in fA. The run at commit 56931f1 failed these checks in 30 all-off pfet stacks at 25 and 100 C, 24 splits and 6 bulk sources, by 0.1 fA to 101 fA, and so wrote no outputs. It also failed the S_n and Xs of the pfet_g5v0d10v5 stacks at -40 C and 1.80 V, whose single device drew under 0 A. Since commit 24bf440 no ratio is formed from such a current, and the same decks, served from the cache at commit 1e754a9, stop at the 30 mechanism checks alone. The pfet_01v8 three-stack at tt, 1.80 V and 25 C splits to 2469.58 fA against 2470.68 fA. Alone in a small deck at the matrix's options its top source reads 1123.23 fA against 1122.12 fA of `id`, and at `reltol=1e-5` the two lie within 0.6 aA.
 
 A channel or per-device body current is below resolution when its size is under the larger of 100 aA and 1e-5 of the stack's supply current, or when the voltage that sets it is under 10 uV (the least drain-source step along the stack for the channel, the larger junction bias for a device). Such a value is written raw with `below` in the `resolution` column, and no ratio, sum or diff move is formed from it. No S_n or Xs is formed from a supply current under 100 aA. A stack whose device at the channel end has under 160 uV across it is reported as starved, because its channel current then follows that voltage, not stacking.
 
