@@ -262,7 +262,7 @@ def test_depths_in_order():
 
 
 def test_stack_temperatures():
-    assert config.load().stack_temperatures == (25.0,)
+    assert config.load().stack_temperatures == (-40.0, 25.0, 100.0)
     with pytest.raises(ConfigError, match="stacks.temperatures: temperature -41 C is outside -40 to 125 C"):
         config.load(overrides={"stacks": {"temperatures": [-41]}})
     with pytest.raises(ConfigError, match="stacks.temperatures lists a value twice"):
