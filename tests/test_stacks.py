@@ -692,7 +692,7 @@ def test_split_of_nfet_2_stack_sums_to_its_supply_reading(session_cache):
     outcome, = pool.run_decks([deck], 1, session_cache, label="split deck")
     values = {key.removeprefix(f"{instance.label}_").removesuffix("_p0"): value for key, value in outcome.values.items()}
     terms = {f"m{k}": mechanism.device_terms(values, f"m{k}", "nfet_01v8/2") for k in (1, 2)}
-    totals, judged, vds = stacks.split_stack(stack, 1.8, values, terms, CURRENT, STEP, "nfet_01v8/2")
+    totals, judged, vds = stacks.split_stack(stack, 1.8, values, terms, CURRENT, STEP, "nfet_01v8/2", {})
 
     # By hand: the top device's channel, and its drain junction, GIDL and impact current, which the supply feeds
     top = terms["m1"]
