@@ -116,6 +116,7 @@ def stacks_study(arguments, outputs):
     folder = outputs.folder("stacks")
     results.write(frame, folder / "stacks.csv", [stamp])
     results.write_rows(orders, folder / "node_order.csv", [stamp])
+    results.write_rows(orders.attrs["devices"], folder / "mechanism.csv", [stamp], stacks.MECHANISM_COLUMNS)
     results.write_rows(sample, folder / "convergence.csv", [stamp])
     paths = stacks.current_paths(frame, config)
     results.write_rows(paths, folder / "paths.csv", [stamp])

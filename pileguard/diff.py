@@ -369,7 +369,9 @@ def run_sides(studies, configs):
                 where[deck.text, deck.init] = len(unique), side
                 unique.append(dataclasses.replace(deck, name=f"{side} {deck.name}"))
     workers = min(config.workers for config in configs.values())
-    outcomes = pool.run_decks(unique, workers, label="diff")
+    # Keep an op that no retry solves, which the stack matrix leaves out of its table at -40 C; the cells study has
+    # no such rule, so a cells deck with one stops the diff
+    outcomes = pool.run_decks(unique, workers, label="diff", keep_failed_ops=True)
 
     tables, counts = {}, {side: [0, 0, 0] for side in configs}
     for (study, side), (decks, analyse) in plans.items():
@@ -377,6 +379,9 @@ def run_sides(studies, configs):
         for deck in decks:
             index, owner = where[deck.text, deck.init]
             mine.append(outcomes[index])
+            if study == "cells" and outcomes[index].failed:
+                raise pool.StudyError(f"the {side} cells deck {deck.name} has ops that converged in no retry: "
+                                      f"{', '.join(sorted(outcomes[index].failed))}")
             counts[side][0] += 1
             counts[side][1] += owner == side and not outcomes[index].cached
             counts[side][2] += owner != side

@@ -88,16 +88,20 @@ def lookup(frame):
 
 
 def stack_data(frame, config, gmin):
-    """A datum per all-off stack deeper than one whose channel current and its single device's are resolved."""
+    """A datum per all-off stack deeper than one whose channel current and its single device's are resolved; an op
+    that converged in no retry (frame.attrs["failed_ops"], as the stack matrix leaves it) gives none."""
     from .devices import FLAVOURS
     from .stacks import STUDY, Stack
 
+    failed = frame.attrs.get("failed_ops", {})
     table = lookup(frame[frame.study == STUDY])
     rows = []
     for section in config.sections:
         for temp, supply in config.stack_points():
             for name in config.devices:
                 single = Stack(FLAVOURS[name], 1)
+                if (single.subject, single.off_vector, section, float(supply), float(temp)) in failed:
+                    continue
                 key = (STUDY, single.subject, single.off_vector, section, supply, temp, "i_channel_a")
                 if key not in table:
                     raise ValueError(f"the stacks table lacks i_channel_a of {single.subject} at {section}, "
@@ -105,6 +109,9 @@ def stack_data(frame, config, gmin):
                 one, one_verdict = table[key]
                 for depth in (d for d in config.depths if d in DEPTHS):
                     stack = Stack(FLAVOURS[name], depth)
+                    # An op that converged in no retry has no row and gives no datum; the stack matrix names it
+                    if (stack.subject, stack.off_vector, section, float(supply), float(temp)) in failed:
+                        continue
                     key = (STUDY, stack.subject, stack.off_vector, section, supply, temp, "i_channel_a")
                     if key not in table:
                         raise ValueError(f"the stacks table lacks i_channel_a of {stack.subject} at {section}, "

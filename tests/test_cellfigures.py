@@ -139,11 +139,16 @@ def test_cells_study_names_the_figures_it_drew(quick_run, session_cache, project
     # Check that the report names every figure in the folder, and no other
     folder = project_copy / "build" / "cells"
     text = (folder / "report.txt").read_text()
-    drawn = sorted(path.name for path in folder.glob("*.png"))
+    drawn = sorted(path.name for path in folder.glob("xs_*.png"))
     named = [line.strip() for line in text.split("one figure per cell\nand section:\n")[1].splitlines()]
     print("named:", " ".join(named))
     assert named == [f"xs_{cell.name}_tt.png" for cell in cells]
     assert sorted(named) == drawn
+
+    # Check that the mechanism report names every figure of the split
+    split = (folder / "mechanism.txt").read_text().split("one figure per cell and section:\n")[1].split()
+    assert split == [f"mechanism_{cell.name}_tt.png" for cell in cells]
+    assert sorted(split) == sorted(path.name for path in folder.glob("mechanism_*.png"))
     rows = [line.split()[0] for line in text.splitlines() if re.match(r"\S+\s+tt\s+1\.80\s+25 ", line)]
     assert rows == [cell.name for cell in cells]
 
