@@ -32,7 +32,7 @@ The decks run at the configuration's ``options``, by default ``gmin=1e-18 itl1=1
 Deck layout
 -----------
 
-A deck that powers every stack of a section at once converges at 25, 100 and 125 C, but its ops at -40 C failed at every retry level. Powering each vector alone removes most of those failures. Two layouts of that kind were run on the decks of tt at -40 C and both supplies, through the study's pool on two workers with its four retry levels, with the plan of commit ``56931f1``:
+A deck that powers every stack of a section at once converges at 25, 100 and 125 C, but its ops at -40 C failed at every retry level. Powering each vector alone removes most of those failures. Two layouts of that kind were run on the decks of tt at -40 C and both supplies, through the study's pool on two workers with its four retry levels, with the code of commit ``56931f1``:
 
 ==========================  =====  ==============================  ==========
  Layout                      Ops    Ops failing at every retry      Time (s)

@@ -144,16 +144,20 @@ def xs_figures(values, cell, config, folder, stamp):
     return paths
 
 
-def cell_figures(frame, cells, config, folder, stamp):
-    """One Xs figure per cell and section, named xs_CELL_SECTION.png; their paths in cell, then section order."""
-    values = Xs(frame)
+def per_cell(draw, values, cells, config, folder, stamp):
+    """The paths of the figures that draw gives for each cell, in cell order."""
     paths = []
 
     # Draw under matplotlib's own defaults, whatever matplotlibrc the machine holds
     with matplotlib.style.context("default"):
         for cell in cells:
-            paths += xs_figures(values, cell, config, folder, stamp)
+            paths += draw(values, cell, config, folder, stamp)
     return paths
+
+
+def cell_figures(frame, cells, config, folder, stamp):
+    """One Xs figure per cell and section, named xs_CELL_SECTION.png; their paths in cell, then section order."""
+    return per_cell(xs_figures, Xs(frame), cells, config, folder, stamp)
 
 
 class Split:
@@ -350,11 +354,4 @@ def split_figures(split, cell, config, folder, stamp):
 def mechanism_figures(frame, cells, config, folder, stamp):
     """One figure of the supply current split by mechanism per cell and section, named mechanism_CELL_SECTION.png;
     their paths in cell, then section order."""
-    split = Split(frame)
-    paths = []
-
-    # Draw under matplotlib's own defaults, whatever matplotlibrc the machine holds
-    with matplotlib.style.context("default"):
-        for cell in cells:
-            paths += split_figures(split, cell, config, folder, stamp)
-    return paths
+    return per_cell(split_figures, Split(frame), cells, config, folder, stamp)

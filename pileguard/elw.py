@@ -87,6 +87,15 @@ def lookup(frame):
     return table
 
 
+def channel(table, study, subject, vector, section, supply, temp):
+    """(current, resolution) of the channel current of one subject, vector and point, refused where it is missing."""
+    key = (study, subject, vector, section, supply, temp, "i_channel_a")
+    if key not in table:
+        raise ValueError(f"the {study} table lacks i_channel_a of {subject} at {vector}, {section}, {supply:.2f} V, "
+                         f"{temp:g} C")
+    return table[key]
+
+
 def stack_data(frame, config, gmin):
     """A datum per all-off stack deeper than one whose channel current and its single device's are resolved; an op
     that converged in no retry (frame.attrs["failed_ops"], as the stack matrix leaves it) gives none."""
@@ -102,21 +111,13 @@ def stack_data(frame, config, gmin):
                 single = Stack(FLAVOURS[name], 1)
                 if (single.subject, single.off_vector, section, float(supply), float(temp)) in failed:
                     continue
-                key = (STUDY, single.subject, single.off_vector, section, supply, temp, "i_channel_a")
-                if key not in table:
-                    raise ValueError(f"the stacks table lacks i_channel_a of {single.subject} at {section}, "
-                                     f"{supply:.2f} V, {temp:g} C")
-                one, one_verdict = table[key]
+                one, one_verdict = channel(table, STUDY, single.subject, single.off_vector, section, supply, temp)
                 for depth in (d for d in config.depths if d in DEPTHS):
                     stack = Stack(FLAVOURS[name], depth)
                     # An op that converged in no retry has no row and gives no datum; the stack matrix names it
                     if (stack.subject, stack.off_vector, section, float(supply), float(temp)) in failed:
                         continue
-                    key = (STUDY, stack.subject, stack.off_vector, section, supply, temp, "i_channel_a")
-                    if key not in table:
-                        raise ValueError(f"the stacks table lacks i_channel_a of {stack.subject} at {section}, "
-                                         f"{supply:.2f} V, {temp:g} C")
-                    current, verdict = table[key]
+                    current, verdict = channel(table, STUDY, stack.subject, stack.off_vector, section, supply, temp)
                     if results.BELOW in (one_verdict, verdict):
                         continue
                     rows.append(datum(name, section, supply, temp, gmin, depth, f"stack {stack.subject}",
@@ -137,14 +138,8 @@ def gate_data(frame, config, cells, gmin):
             model, w, l = chain_device(cell, polarity, pins)
             reference = device_subject(model, w, l)
             for section, temp, supply in points:
-                found = []
-                for subject, vector_here in ((reference, "0"), (cell.name, vector)):
-                    key = (STUDY, subject, vector_here, section, supply, temp, "i_channel_a")
-                    if key not in table:
-                        raise ValueError(f"the states table lacks i_channel_a of {subject} at {vector_here}, {section}, "
-                                         f"{supply:.2f} V, {temp:g} C")
-                    found.append(table[key])
-                (one, one_verdict), (current, verdict) = found
+                one, one_verdict = channel(table, STUDY, reference, "0", section, supply, temp)
+                current, verdict = channel(table, STUDY, cell.name, vector, section, supply, temp)
                 if results.BELOW in (one_verdict, verdict):
                     continue
                 rows.append(datum(model.removeprefix("sky130_fd_pr__"), section, supply, temp, gmin, len(pins),

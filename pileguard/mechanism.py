@@ -7,8 +7,7 @@ from dataclasses import dataclass
 import pandas as pd
 
 from . import config as configmod
-from . import cells as cellmod
-from . import decks, pool, results, states
+from . import pool, results, states
 from .pool import StudyError
 
 # BSIM4's terms of a device, by ngspice's names: the channel current (ngspice has no ids, and asking for it loses the
@@ -232,20 +231,6 @@ def gate_probes(devices, models):
                  for device, model in zip(devices, models) for term in GATE_TERMS)
 
 
-def mechanism_deck(config, section, cells, part, instances, points, gates):
-    """One mechanism deck of the states and reference devices in instances at points."""
-    control, blocks = states.stepped_control(points, instances, once=gates)
-    slots = list(dict.fromkeys(instance.slot for instance in instances if instance.kind == "cell"))
-    used = {slot.cell.full: slot.cell for slot in slots}
-    lines = [line for slot in slots for line in slot.lines]
-    lines += [line for instance in instances if instance.kind == "device" for line in instance.lines]
-    text = decks.render(
-        "mechanism", section=section, model_file=config.model_file, options=config.options,
-        legend=decks.legend(points), subcircuits="".join(cellmod.subckt_text(cell) for cell in used.values()),
-        supply=decks.number(points[0][1]), instances="\n".join(lines) + "\n", points="\n".join(control))
-    return decks.Deck(f"mechanism-{section}-{part}", text, decks.block_keys(blocks), config.spiceinit(), blocks)
-
-
 def plan(config, cells):
     """(section, part, instances, points, deck) of every mechanism deck: the cells study's states, slots and
     reference devices at its points, each device printed with its terms.
@@ -269,7 +254,8 @@ def plan(config, cells):
             for device, model in zip(devices, models):
                 device.probes = reference_probes(device, model)
             instances += devices
-            deck = mechanism_deck(config, section, cells, part, instances, points, gate_probes(devices, models))
+            deck = states.leakage_deck(config, section, cells, part, instances, points, name="mechanism",
+                                       once=gate_probes(devices, models), template="mechanism")
             planned.append((section, part, instances, points, deck))
     return planned
 

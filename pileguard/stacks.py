@@ -725,6 +725,19 @@ def femto(value):
     return f"{value * 1e15:10.4g}"
 
 
+def all_off_rows(config, lost, row):
+    """A report line per all-off stack of every flavour and depth, from row, or 'no op' where its op failed."""
+    lines = []
+    for name in config.devices:
+        for depth in config.depths:
+            stack = Stack(FLAVOURS[name], depth)
+            if (stack.subject, stack.off_vector) in lost:
+                lines.append(f"{stack.subject:20} {'no op':>10}")
+                continue
+            lines.append(row(stack).rstrip())
+    return lines
+
+
 def factor_text(value, resolved, bound, starving=False):
     """S_n as printed: '*' where it is not below the paper's bound, 's' for a starved stack, 'below' below resolution."""
     if resolved == results.BELOW:
@@ -821,40 +834,25 @@ def report(frame, orders, paths, sample, config):
             lines.append("supply, in all and per device from the supply side; a value marked b is below resolution.")
             lines.append(f"{'all-off stack':20} {'supply':>10} {'channel':>11} {'body':>10}"
                          + "".join(f" {'device ' + str(k):>11}" for k in range(1, depth + 1)))
-            for name in config.devices:
-                for depth_here in config.depths:
-                    stack = Stack(FLAVOURS[name], depth_here)
-                    vector = stack.off_vector
-                    if (stack.subject, vector) in lost:
-                        lines.append(f"{stack.subject:20} {'no op':>10}")
-                        continue
+            def shown(stack, quantity):
+                mark = "b" if resolved(stack, stack.off_vector, quantity) == results.BELOW else " "
+                return f"{femto(value(stack, stack.off_vector, quantity))}{mark}"
 
-                    def shown(quantity):
-                        mark = "b" if resolved(stack, vector, quantity) == results.BELOW else " "
-                        return f"{femto(value(stack, vector, quantity))}{mark}"
+            def path_row(stack):
+                return (f"{stack.subject:20} {femto(value(stack, stack.off_vector, 'i_leak_a'))} {shown(stack, 'i_source_a')} "
+                        f"{femto(value(stack, stack.off_vector, body_quantity(stack)))}"
+                        + "".join(f" {shown(stack, body_quantity(stack, k))}" for k in range(1, stack.depth + 1)))
 
-                    text = (f"{stack.subject:20} {femto(value(stack, vector, 'i_leak_a'))} {shown('i_source_a')} "
-                            f"{femto(value(stack, vector, body_quantity(stack)))}")
-                    text += "".join(f" {shown(body_quantity(stack, k))}" for k in range(1, depth_here + 1))
-                    lines.append(text.rstrip())
+            lines += all_off_rows(config, lost, path_row)
 
             # Split of the all-off stacks by mechanism
             lines.append("")
             lines.append("Split of the all-off supply current by mechanism, from BSIM4's terms of each device, fA. The")
             lines.append("channel is the id of the device at the supply; a value marked b is below resolution.")
             lines.append(f"{'all-off stack':20} {'supply':>10}" + "".join(f" {mechanism.NAMES[q]:>11}" for q in mechanism.SPLIT))
-            for name in config.devices:
-                for depth_here in config.depths:
-                    stack = Stack(FLAVOURS[name], depth_here)
-                    vector = stack.off_vector
-                    if (stack.subject, vector) in lost:
-                        lines.append(f"{stack.subject:20} {'no op':>10}")
-                        continue
-                    text = f"{stack.subject:20} {femto(value(stack, vector, 'i_leak_a'))}"
-                    for quantity in mechanism.SPLIT:
-                        mark = "b" if resolved(stack, vector, quantity) == results.BELOW else " "
-                        text += f" {femto(value(stack, vector, quantity))}{mark}"
-                    lines.append(text.rstrip())
+            lines += all_off_rows(config, lost, lambda stack: f"{stack.subject:20} "
+                                  f"{femto(value(stack, stack.off_vector, 'i_leak_a'))}"
+                                  + "".join(f" {shown(stack, quantity)}" for quantity in mechanism.SPLIT))
 
             # Starved stacks
             lines.append("")

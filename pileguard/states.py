@@ -186,23 +186,25 @@ def stepped_control(points, instances, only=None, once=()):
     return lines, tuple(blocks)
 
 
-def leakage_deck(config, section, cells, part, instances, points=None, name="cells", only=None):
+def leakage_deck(config, section, cells, part, instances, points=None, name="cells", only=None, once=(),
+                 template="cell_leakage"):
     """The leakage deck of the states and reference devices in instances at points, the configuration's own where
     none are given.
 
     Each cell has one circuit instance, powered for its own states alone. Two instances of cells powered at once
     kept the op of a cold stacked state from converging in any deck tried, while an unpowered cell sits at 0 V and
     does not disturb it. ngspice solves each op afresh, so a state's value at one point is the same number in every
-    deck of the same cells and options, whatever other points the deck holds.
+    deck of the same cells and options, whatever other points the deck holds. once goes to stepped_control, and
+    template names the deck template, as the mechanism decks set them.
     """
     points = config.points() if points is None else list(points)
-    control, blocks = stepped_control(points, instances, only)
+    control, blocks = stepped_control(points, instances, only, once)
     slots = list(dict.fromkeys(instance.slot for instance in instances if instance.kind == "cell"))
     used = {slot.cell.full: slot.cell for slot in slots}
     lines = [line for slot in slots for line in slot.lines]
     lines += [line for instance in instances if instance.kind == "device" for line in instance.lines]
     text = decks.render(
-        "cell_leakage", section=section, model_file=config.model_file, options=config.options,
+        template, section=section, model_file=config.model_file, options=config.options,
         legend=decks.legend(points), subcircuits="".join(cellmod.subckt_text(cell) for cell in used.values()),
         supply=decks.number(points[0][1]), instances="\n".join(lines) + "\n", points="\n".join(control))
     return decks.Deck(f"{name}-{section}-{part}", text, decks.block_keys(blocks), config.spiceinit(), blocks)

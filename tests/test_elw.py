@@ -124,7 +124,7 @@ def test_s_x2_of_nfet_01v8_by_hand(stack_run):
     by_hand = currents["nfet_01v8/2"] / currents["nfet_01v8/1"]
     fitted = elw.fit(pd.DataFrame(elw.stack_data(frame, quick, 1e-18), columns=elw.DATA_COLUMNS))
     here = fitted[(fitted.flavour == "nfet_01v8") & (fitted.depth == 2) & (fitted.temp_c == 25)]
-    print(f"nfet_01v8: I_1 {currents['nfet_01v8/1']:.6g} A, I_2 {currents['nfet_01v8/2']:.6g} A, S_x2 by hand "
+    print(f"nfet_01v8: I_1 {currents['nfet_01v8/1']:.6g} A, I_2 {currents['nfet_01v8/2']:.6g} A, S_x2 from the two currents "
           f"{by_hand:.6g}, fitted {here.s_x.iloc[0]:.6g}")
     assert here.s_x.iloc[0] == pytest.approx(by_hand, rel=1e-9)
     assert 0 < by_hand < 1

@@ -210,7 +210,7 @@ def test_state_below_resolution_leaves_every_term_below():
 # Runs
 
 def test_split_of_a_measured_state_sums_to_its_readings(mechanism_run, quick_run):
-    # nand2_1 at 00, tt, 1.80 V, 25 C: the sum of the four terms taken by hand
+    # nand2_1 at 00, tt, 1.80 V, 25 C: the four terms added up here
     _, cells, planned, frame, *_ = mechanism_run
     split = state_rows(frame, "nand2_1", "00")
     total = split["i_channel_a"] + split["i_gidl_a"] + split["i_junction_a"] + split["i_impact_a"]

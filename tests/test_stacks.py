@@ -694,7 +694,7 @@ def test_split_of_nfet_2_stack_sums_to_its_supply_reading(session_cache):
     terms = {f"m{k}": mechanism.device_terms(values, f"m{k}", "nfet_01v8/2") for k in (1, 2)}
     totals, judged, vds = stacks.split_stack(stack, 1.8, values, terms, CURRENT, STEP, "nfet_01v8/2", {})
 
-    # By hand: the top device's channel, and its drain junction, GIDL and impact current, which the supply feeds
+    # Hand sum: the top device's channel, and its drain junction, GIDL and impact current, which the supply feeds
     top = terms["m1"]
     hand = top["id"] + top["igidl"] - top["ibd"] + top["isub"]
     print(f"id {top['id'] * 1e15:.5g} fA + igidl {top['igidl'] * 1e15:.5g} fA - ibd {top['ibd'] * 1e15:.5g} fA "
