@@ -8,6 +8,7 @@ import pytest
 
 from pileguard import cells, cli, config, diff, liberty, ngspice, results, states
 from pileguard.config import ConfigError
+from conftest import QUICK
 from pileguard.diff import DiffError, Pairing, judge, pair_values
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -352,3 +353,21 @@ def test_configuration_compared_with_itself(project_copy, capsys):
 
     # Expecting a move, the same run fails
     assert cli.main(["diff", same, same, "--study", "cells", "--expect", "moved"]) == 1
+
+
+def test_cells_deck_with_an_op_that_no_retry_solves_stops_the_diff(monkeypatch):
+    # The diff keeps such ops for the stack matrix, which leaves them out of its table; the cells study has no such
+    # rule, so its deck must stop the diff
+    from pileguard.pool import Outcome, StudyError
+
+    loaded = config.load([QUICK])
+    seen = {}
+
+    def run_decks(decks, workers, cache=None, label="decks", keep_failed_ops=False):
+        seen["keep"] = keep_failed_ops
+        return [Outcome(deck, "key", values={}, failed={"p0_s0": ["gmin stepping failed"]}) for deck in decks]
+
+    monkeypatch.setattr(diff.pool, "run_decks", run_decks)
+    with pytest.raises(StudyError, match="ops that converged in no retry: p0_s0"):
+        diff.run_sides(["cells"], {"before": loaded, "after": loaded})
+    assert seen["keep"] is True
