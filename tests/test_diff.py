@@ -332,12 +332,12 @@ def test_configuration_compared_with_itself(project_copy, capsys):
     printed = capsys.readouterr().out
     print(printed)
 
-    # Both sides hold the same decks, so each runs once
+    # Both sides hold the same decks, so each runs once: one cells deck and a stack deck per flavour
     summary = re.search(r"diff: (\d+) quantities compared, 0 moved, \d+ below resolution, 0 unpaired, 0 matched twice; "
                         r"before (\d+) decks \((\d+) run\); after (\d+) decks \(0 run, (\d+) the same as before's\)",
                         printed)
     assert summary, "no summary line with nothing moved and each deck run once"
-    assert int(summary[1]) > 0 and int(summary[2]) == int(summary[4]) == int(summary[5]) == 2
+    assert int(summary[1]) > 0 and int(summary[2]) == int(summary[4]) == int(summary[5]) == 3
     folder = project_copy / "build" / "diff"
     moved = pd.read_csv(folder / "moved.csv", comment="#")
     compared = pd.read_csv(folder / "compared.csv", comment="#")
@@ -348,8 +348,8 @@ def test_configuration_compared_with_itself(project_copy, capsys):
     # Again, every deck from the cache
     assert cli.main(["diff", same, same]) == 0
     printed = capsys.readouterr().out
-    assert "before 2 decks (0 run); after 2 decks (0 run, 2 the same as before's)" in printed
-    assert "diff: 2 decks, 2 from the cache, 0 to run" in printed
+    assert "before 3 decks (0 run); after 3 decks (0 run, 3 the same as before's)" in printed
+    assert "diff: 3 decks, 3 from the cache, 0 to run" in printed
 
     # Expecting a move, the same run fails
     assert cli.main(["diff", same, same, "--study", "cells", "--expect", "moved"]) == 1

@@ -7,3 +7,4 @@ lib_corners = ["tt_025C_1v80"]
 
 [stacks]
 depths = [1, 2]
+temperatures = [25]
