@@ -106,3 +106,51 @@ The paper finds Xs almost independent of which devices are on while their number
    :alt: Xs per vector of nand4_1 at tt
 
    Xs per vector of nand4_1 at tt, 1.80 V and 1.28 V, -40, 25 and 100 C, with 31 states below resolution left out. Made by ``pileguard lib`` at commit ``5570646``, configuration ``default``, SHA-256 ``0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1``, ngspice ``** ngspice-45 : Circuit level simulation program``.
+
+Leakage by mechanism
+--------------------
+
+The study runs every state again in a mechanism deck, which prints BSIM4's own terms of every device, and splits each state's current into channel, GIDL, junction and impact-ionisation current (README, section Leakage by mechanism). The channel current is the ``id`` of the off device nearest the supply, and the other three are the terms of the diffusions that the supply feeds directly. The figures and tables below come from the run of ``pileguard lib`` at commit ``6dd239c`` with the configuration ``default``, SHA-256 ``3f8cd5936ccb40031a69ab0000da8c8ca8541fc66961fcd73c4e03e8ed740178``. Its mechanism decks print the same terminal readings as its leakage decks (``tests/test_mechanism.py`` holds the two equal), and its Table 1 of the supply current at tt, 1.80 V and 25 C reads as the table above.
+
+The table gives the split of nand4_1 at tt, 1.80 V and 25 C in fA, with (b) marking a term below resolution. With the output high, the off nfet at the output carries the channel current, and the drain junctions at the output add 0.69 to 2.10 fA, more where more nfets are on and their diffusions join the output. At 1111 the four off pfets carry 18.3 fA of channel current, and the GIDL of their drains at the output, 5996 fA, sets the state's leakage.
+
+========  ==========  ==========  ============  ==========  ==============
+Vector    Supply      Channel     GIDL          Junction    Impact
+========  ==========  ==========  ============  ==========  ==============
+0000      4.332       3.546       0 (b)         0.6942      0.001476 (b)
+0001      5.675       4.903       0 (b)         0.6942      0.002154 (b)
+0010      5.764       4.991       0 (b)         0.6942      0.002199 (b)
+0011      9.975       9.207       0 (b)         0.6942      0.004485 (b)
+0100      6.057       5.284       0 (b)         0.6942      0.00235 (b)
+0101      10.32       9.546       0 (b)         0.6942      0.004678 (b)
+0110      10.66       9.884       0 (b)         0.6942      0.004871 (b)
+0111      114         113.1       0 (b)         0.6942      0.08161 (b)
+1000      6.034       4.741       0 (b)         1.228       0.0005494 (b)
+1001      10.15       8.85        0 (b)         1.228       0.001049 (b)
+1010      10.45       9.176       0 (b)         1.228       0.001089 (b)
+1011      87.47       86.19       0 (b)         1.228       0.01078 (b)
+1100      10.51       8.806       0 (b)         1.665       0.000818 (b)
+1101      84.88       83.16       0 (b)         1.665       0.007974 (b)
+1110      83.97       81.8        0 (b)         2.102       0.006917 (b)
+1111      6015        18.28       5996          0.5341      0.0001055 (b)
+========  ==========  ==========  ============  ==========  ==============
+
+Beside Table 1 of the supply current, the report ``build/cells/mechanism.txt`` gives Table 1 of the channel current, which is the quantity of the paper's stacking factor: Xs = I_ref / I_channel with I_ref the sum of the reference devices' ``id``. At tt, 1.80 V and 25 C, with the vector of each extreme in parentheses:
+
+==========  ==================  ====================  ==================  ========================
+Cell        Supply least Xs     Supply greatest Xs    Channel least Xs    Channel greatest Xs
+==========  ==================  ====================  ==================  ========================
+inv_1       1.076 (1)           14.21 (0)             1.04 (0)            25.75 (1)
+nand2_1     1.076 (11)          331.1 (00)            2.081 (01)          25.77 (tie of 00, 11)
+nand4_1     1.076 (1111)        1494 (0000)           4.162 (0111)        132.8 (0000)
+nor3_1      3.227 (tie of 4)    87.5 (100)            1.04 (000)          1810 (111)
+a21oi_1     3.227 (tie of 4)    40.1 (110)            1.561 (010)         471.4 (111)
+o211ai_1    1.435 (tie of 2)    877.1 (0000)          2.886 (0011)        76.34 (0000)
+==========  ==================  ====================  ==================  ========================
+
+The GIDL of off pfets whose drain sits at the low output sets the supply current of the output-low states, and on the supply current the least Xs of inv_1, nand2_1 and nand4_1, 1.076, falls at the state whose pfets are all off. On the channel current alone, nand4_1's greatest Xs is 132.8 at 0000 against 1494 on the supply current, and nor3_1's is 1810 at 111, its three off pfets in series.
+
+.. figure:: figures/mechanism_nand4_1_tt.png
+   :alt: Supply current of nand4_1 by mechanism at tt
+
+   Supply current of every state of nand4_1 by mechanism at tt, 1.80 V and 1.28 V, -40, 25 and 100 C, terms below resolution left out. Made by ``pileguard lib`` at commit ``6dd239c`` with the configuration ``default``, SHA-256 ``3f8cd5936ccb40031a69ab0000da8c8ca8541fc66961fcd73c4e03e8ed740178``, ngspice ``** ngspice-45 : Circuit level simulation program``.

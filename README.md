@@ -302,6 +302,6 @@ The planted fault `tests/faults/table_axes_swapped.patch` exchanges the supply a
 
 ## Checks and CI
 
-`bash .ci/run` installs the Python environment, extracts the diffusion tables and requires the committed bytes, runs `make test`, builds the libraries afresh, runs the default stack matrix twice and the leakage table twice (each second time wholly from the cache, which must write the same bytes), runs the diff of 25 C against 100 C on the default cells with `--expect moved`, runs `signoff run signoff/pileguard.toml` whole, prints `signoff/pending`, and fails when signoff fails or an accuracy row (`acc_*`) stands on the pending list. It needs the machine's magic, ngspice, OpenSTA, Yosys and signoff.
+`bash .ci/run` installs the Python environment, extracts the diffusion tables and requires the committed bytes, runs `make test`, builds the libraries afresh and requires the n-well misses of the mechanism decks to be exactly the `miss:bulk-vpb:` rows of `signoff/pending`, runs the default stack matrix twice (its misses must be exactly the `miss:stack-` rows), fits the stacking factors with `pileguard elw fit` from the cache, runs the leakage table twice (each second run wholly from the cache, which must write the same bytes), runs the diff of 25 C against 100 C on the default cells with `--expect moved`, runs `signoff run signoff/pileguard.toml` whole, prints `signoff/pending`, and fails when signoff fails or an accuracy row (`acc_*`) stands on the pending list. It needs the machine's magic, ngspice, OpenSTA, Yosys and signoff.
 
 Design decisions and the faults found before the first line was written are in `doc/design_review.rst`.
