@@ -269,6 +269,8 @@ The review's check converged nand4_1 at 0000, tt, 1.80 V and -40 C with ``abstol
 
 The supply reading of a cold state is the solver's rounding, not a current of the devices. ``tests/test_resolution.py`` reads nand4_1 at 0111, tt, 1.80 V and -40 C in a deck of its own and in the deck of the six cells. VGND and VNB read the same in both, while VPB reads 11 and 8 whole steps of 2^-57 A (76.33 and 55.51 aA) and BSIM4's own well terms of the pfets sum to about 1e-30 A. The pfet model cards of the kit set ``rbodymod = 1`` with body resistors of 50 ohm, so VPB reaches each well through a resistor at the supply's potential. No run here shows that these resistors set the step.
 
+Found while building the mechanism decks: a zero-volt source whose nodes sit at the supply cannot be held to its devices' terms at the stack matrix's resolution. In the run of ``pileguard cells`` at commit ``ff2140d`` (configuration ``default``, SHA-256 ``0ef8f40c40116125169300269ebb0be326afda88246559b83960a7ccc12ac2b1``) all 455 VNB readings that were judged agreed with their nfets' ``isub + igidl + igisl - ibd - ibs`` within the larger of 100 aA and 1e-5 of the state's current, and 52 of 317 VPB readings did not, by 1.0e-16 to 1.16e-15 A. On nor3_1 and nand4_1 at tt and 25 C the VPB differences stayed the same with ``reltol=1e-4`` and with ``abstol=1e-18``. A one-off deck of nor3_1 with its ground node moved to the supply brought its VPB readings within 3e-18 A of the terms and left VNB 4e-17 A off them, and the same move left every op at -40 C without convergence, so the decks keep the rail as ground. The larger differences, up to 4e-4 of the reading at 100 C, also separate a state's four split terms from its supply reading, and in the stack matrix the pfet_01v8 three-stack at tt, 1.80 V and 25 C read 1.11 fA more at its top source than the ``id`` of its top device, which a deck at ``reltol=1e-5`` brought within 0.6 aA. The study therefore names each VPB and n-well miss as a row of ``signoff/pending`` (``miss:bulk-vpb:``, ``miss:stack-well:``), fails on a VNB or nfet bulk miss, and holds the split against the rail reading within the share of the cells' reading rule (README, section Leakage by mechanism).
+
 Repairs after the third landing
 -------------------------------
 
