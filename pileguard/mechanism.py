@@ -329,8 +329,12 @@ def analyse(config, cells, planned, outcomes):
     tally = Tally()
     for (section, part, instances, points, deck), outcome in zip(planned, outcomes):
         values = outcome.values
-        tally.check("gate terms", check_gate, {key: values[key] for key, _ in deck.blocks[0][1] if key.endswith("_gate")},
-                    f"mechanism deck {deck.name}")
+        gate = {key: values.get(key) for key, _ in deck.blocks[0][1] if key.endswith("_gate")}
+        references = sum(instance.kind == "device" for instance in instances)
+        if len(gate) != len(GATE_TERMS) * references:
+            tally.problems.append(f"mechanism deck {deck.name} prints {len(gate)} gate terms, not "
+                                  f"{len(GATE_TERMS) * references}")
+        tally.check("gate terms", check_gate, gate, f"mechanism deck {deck.name}")
 
         for index, (temp, supply) in enumerate(points):
             at = f"{section}, {supply:g} V, {temp:g} C"

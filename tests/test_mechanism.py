@@ -1,4 +1,5 @@
 # Leakage by mechanism
+import dataclasses
 import math
 
 import pandas as pd
@@ -297,3 +298,13 @@ def test_channel_table_one_stands_beside_the_supply_one(mechanism_run, quick_run
     # draw within 1% of it, so the greatest Xs is a tie of both
     print(f"greatest channel Xs of nand2_1: {nand2[5]}")
     assert "00" in nand2[5][0].split(states.TIE)
+
+
+def test_deck_without_its_gate_terms_fails_the_study(mechanism_run):
+    quick, cells, planned, *_, outcomes = mechanism_run
+    section, part, instances, points, deck = planned[0]
+    name, probes = deck.blocks[0]
+    stripped = dataclasses.replace(deck, blocks=((name, tuple(p for p in probes if not p[0].endswith("_gate"))),
+                                                 *deck.blocks[1:]))
+    with pytest.raises(StudyError, match="prints 0 gate terms, not 6"):
+        mechanism.analyse(quick, cells, [(section, part, instances, points, stripped)], outcomes)
