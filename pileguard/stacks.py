@@ -403,8 +403,9 @@ def analyse(config, planned, outcomes):
 
     An op that converged at no retry gives no values, and no ratio is formed from it; orders.attrs["failed_ops"]
     maps its (subject, vector, section, supply, temp) to its failure, and orders.attrs["devices"] holds the terms.
-    A gate term that is not 0, a bulk source that its device's terms do not explain, or a split that misses its
-    supply reading fails the study.
+    A gate term that is not 0, an nfet bulk source that its device's terms do not explain, or a split that misses
+    its rail reading fails the study; an n-well source past its limit is a named miss (split_stack), which
+    orders.attrs["well_misses"] holds.
     """
     limits = configmod.tolerances()["node_order"]
     floor, min_step = limits["min_current_a"], limits["min_step_v"]
