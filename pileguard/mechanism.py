@@ -8,6 +8,7 @@ import pandas as pd
 
 from . import config as configmod
 from . import pool, results, states
+from .convergence import point_name
 from .pool import StudyError
 
 # BSIM4's terms of a device, by ngspice's names: the channel current (ngspice has no ids, and asking for it loses the
@@ -26,7 +27,12 @@ RELATIVE_RESOLUTION = 1e-5
 
 class MechanismError(ValueError):
     """A device's terms that fail a check of the mechanism study: a bulk source that its devices' terms do not
-    explain, a gate term that is not 0, or a split that does not sum to its supply reading."""
+    explain, a gate term that is not 0, or a split that does not sum to its supply reading. detail is the message
+    without the place that it names."""
+
+    def __init__(self, what, detail):
+        super().__init__(f"{what}: {detail}")
+        self.detail = detail
 
 
 @dataclass(frozen=True)
@@ -55,7 +61,7 @@ def number_check(values, what):
     checked = {}
     for key, value in values.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise MechanismError(f"{what}: term {key} reads {value!r}, not a finite number")
+            raise MechanismError(what, f"term {key} reads {value!r}, not a finite number")
         checked[key] = float(value)
     return checked
 
@@ -65,7 +71,7 @@ def device_terms(values, name, what):
     wanted = {term: f"{name.lower()}_{term}" for term in TERMS}
     missing = [key for key in wanted.values() if key not in values]
     if missing:
-        raise MechanismError(f"{what}: the mechanism deck printed no {missing[0]}")
+        raise MechanismError(what, f"the mechanism deck printed no {missing[0]}")
     return number_check({term: values[key] for term, key in wanted.items()}, f"{what}, device {name}")
 
 
@@ -85,23 +91,34 @@ def check_bulk(reading, terms, supply_reading, floor, what):
     resolution limit of the supply reading. terms is a list of device term maps; returns the difference."""
     numbers = number_check({"bulk reading": reading, "supply reading": supply_reading, "floor": floor}, what)
     if not numbers["floor"] > 0:
-        raise MechanismError(f"{what}: the bulk check needs a floor above 0, not {floor!r}")
+        raise MechanismError(what, f"the bulk check needs a floor above 0, not {floor!r}")
     if not terms:
-        raise MechanismError(f"{what}: no device terms to hold the bulk reading against")
+        raise MechanismError(what, f"no device terms to hold the bulk reading against")
     total = sum(bulk_sum(device) for device in terms)
     apart = abs(numbers["bulk reading"] - total)
     limit = resolution_limit(numbers["supply reading"], numbers["floor"])
     if apart > limit:
-        raise MechanismError(f"{what}: the bulk source reads {reading:.6g} A and its devices' bulk terms sum to "
+        raise MechanismError(what, f"the bulk source reads {reading:.6g} A and its devices' bulk terms sum to "
                              f"{total:.6g} A, {apart:.3g} A apart, past {limit:.3g} A")
     return apart
+
+
+def deck_gate(deck, outcome, devices):
+    """Refuse a deck whose first block does not print the gate terms of its devices, or prints one that is not 0."""
+    first, probes = deck.blocks[0]
+    gate = {key: outcome.values.get(key) for key, _ in probes if key.endswith("_gate")}
+    if first in outcome.failed:
+        raise MechanismError(f"deck {deck.name}", "the op of its first block failed, so it printed no gate terms")
+    if len(gate) != len(GATE_TERMS) * devices:
+        raise MechanismError(f"deck {deck.name}", f"prints {len(gate)} gate terms, not {len(GATE_TERMS) * devices}")
+    check_gate(gate, f"deck {deck.name}")
 
 
 def check_gate(values, what):
     """Refuse any gate term that does not read exactly 0."""
     for key, value in number_check(values, what).items():
         if value != 0:
-            raise MechanismError(f"{what}: gate term {key} reads {value:.6g} A; the sky130 models set igcmod and igbmod "
+            raise MechanismError(what, f"gate term {key} reads {value:.6g} A; the sky130 models set igcmod and igbmod "
                                  "to 0, so it must read 0")
 
 
@@ -172,7 +189,7 @@ def check_sum(totals, supply_reading, floor, what, share=None):
     apart = abs(total - supply_reading)
     limit = resolution_limit(supply_reading, floor) if share is None else max(floor, share * max(abs(total), abs(supply_reading)))
     if apart > limit:
-        raise MechanismError(f"{what}: the split sums to {total:.6g} A and the reading is {supply_reading:.6g} A, "
+        raise MechanismError(what, f"the split sums to {total:.6g} A and the reading is {supply_reading:.6g} A, "
                              f"{apart:.3g} A apart, past {limit:.3g} A")
     return apart
 
@@ -329,12 +346,7 @@ def analyse(config, cells, planned, outcomes):
     tally = Tally()
     for (section, part, instances, points, deck), outcome in zip(planned, outcomes):
         values = outcome.values
-        gate = {key: values.get(key) for key, _ in deck.blocks[0][1] if key.endswith("_gate")}
-        references = sum(instance.kind == "device" for instance in instances)
-        if len(gate) != len(GATE_TERMS) * references:
-            tally.problems.append(f"mechanism deck {deck.name} prints {len(gate)} gate terms, not "
-                                  f"{len(GATE_TERMS) * references}")
-        tally.check("gate terms", check_gate, gate, f"mechanism deck {deck.name}")
+        tally.check("gate terms", deck_gate, deck, outcome, sum(instance.kind == "device" for instance in instances))
 
         for index, (temp, supply) in enumerate(points):
             at = f"{section}, {supply:g} V, {temp:g} C"
@@ -379,7 +391,7 @@ def analyse(config, cells, planned, outcomes):
                         check_bulk(*arguments)
                     except MechanismError as error:
                         point = point_name(section, supply, temp)
-                        tally.misses[f"miss:bulk-vpb:{cell.name}/{instance.vector}:{point}"] = str(error).split(": ", 1)[1]
+                        tally.misses[f"miss:bulk-vpb:{cell.name}/{instance.vector}:{point}"] = error.detail
 
                 # Split of the supply's current
                 terminals = cell_terminals(cell, instance.vector)
@@ -405,12 +417,6 @@ def analyse(config, cells, planned, outcomes):
         raise StudyError(f"the mechanism decks failed {count} checks:\n  " + "\n  ".join(tally.problems[:40])
                          + (f"\n  and {count - 40} more" if count > 40 else ""))
     return results.table(rows), pd.DataFrame(devices, columns=DEVICE_COLUMNS), tally
-
-
-def point_name(section, supply, temp):
-    from .convergence import point_name as named
-
-    return named(section, supply, temp)
 
 
 def channel_table_one(cells, instances, channels, split_of, section, supply, temp, floor, tally):

@@ -388,7 +388,7 @@ def split_stack(stack, supply, values, terms, floor, min_step, what, well_misses
         except mechanism.MechanismError as error:
             if stack.flavour.polarity == "n":
                 raise
-            well_misses[k] = str(error).split(": ", 1)[1]
+            well_misses[k] = error.detail
     totals, crossing = mechanism.split(devices, terms, voltages, "supply")
     mechanism.check_sum(totals, rail_reading(stack, values), floor, what, states.READING_SHARE)
     vds = {device.name: voltages[device.drain] - voltages[device.source] for device in devices}
@@ -411,17 +411,11 @@ def analyse(config, planned, outcomes):
     floor, min_step = limits["min_current_a"], limits["min_step_v"]
     rows, orders, devices, problems, failed_ops, well_misses = [], [], [], [], {}, {}
     for (section, _name, instances, deck), outcome in zip(planned, outcomes):
-        # Check the gate terms, once per flavour and section
-        first, probes = deck.blocks[0]
-        gate = {key: outcome.values.get(key) for key, _ in probes if key.endswith("_gate")}
-        if first in outcome.failed or len(gate) != len(mechanism.GATE_TERMS):
-            problems.append(f"deck {deck.name} printed no gate terms, because the op of its first block failed"
-                            if first in outcome.failed else f"deck {deck.name} prints no gate terms")
-        else:
-            try:
-                mechanism.check_gate(gate, f"deck {deck.name}")
-            except mechanism.MechanismError as error:
-                problems.append(str(error))
+        # Check the gate terms of the flavour's single device, once per section
+        try:
+            mechanism.deck_gate(deck, outcome, 1)
+        except mechanism.MechanismError as error:
+            problems.append(str(error))
 
         for index, (temp, supply) in enumerate(config.stack_points()):
             def add(subject, vector, quantity, number, resolved=results.UNJUDGED):
