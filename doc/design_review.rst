@@ -9,7 +9,7 @@ The design review of the bench found eight faults before any code was written, e
  1      tight tolerances turn a large deck into a transient op         high      ``tests/test_ngspice_log.py``, ``tests/test_convergence.py``
  2      an nfet stack's bulk source summed with its drain              high      ``tests/test_states.py``, ``tests/test_stacks.py``
  3      two subcircuits of one name in the twin deck                   high      ``tests/test_twin.py``, the spec row ``acc_twin``
- 4      the kit median cannot pass at the hot corners                  high      not built (kit comparison)
+ 4      the kit median cannot pass at the hot corners                  high      not built (kit comparison); tt_025C_1v80 already misses
  5      one adder copy per vector needs about 60 GB                    high      not built (block estimate)
  6      the 1 pA floor decides almost every playback comparison        medium    ``tests/test_playback.py``, the spec row ``acc_playback_fine``
  7      cold hvt stacks lie below the simulator's resolution           medium    ``tests/test_stacks.py``
@@ -50,7 +50,7 @@ Failing case: with the kit's own cell SPICE the median state error against the s
 
 Fix: the kit comparison applies only at written corners that the kit ships, tt_025C_1v80 on the class bound with its measured split by supply terminal and flavour. The hot corners stay out of the written library.
 
-Covered by: not built. The leakage table covers both hot corners (ff at 1.95 V and 100 C, ss at 1.60 V and 100 C), and their libraries stay out until the kit comparison decides them. Since the spec rows ``acc_twin``, ``acc_playback`` and ``acc_playback_fine`` judge every corner, signoff fails a ``present`` row of a corner that has no library, so those rows have left ``signoff/pending``, and the comparison that decides the corners stands there as ``unbuilt:kit-comparison``, whose reason names them.
+Covered by: not built. The written tt_025C_1v80 library already misses the class bound. The leakage table covers both hot corners (ff at 1.95 V and 100 C, ss at 1.60 V and 100 C), and their libraries stay out until the kit comparison decides them. Since the spec rows ``acc_twin``, ``acc_playback`` and ``acc_playback_fine`` judge every corner, signoff fails a ``present`` row of a corner that has no library, so those rows have left ``signoff/pending``, and the comparison that decides the corners stands there as ``unbuilt:kit-comparison``, whose reason names them.
 
 5. Memory of the block deck
 ---------------------------

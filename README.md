@@ -245,7 +245,7 @@ An op that no retry solves gives no values. Its vector is left out of the long t
 
 ## Liberty
 
-`pileguard lib` writes one library per corner of `lib_corners`, with the kit's cell names and LEF areas, pg pins, the function, input capacitance measured as charge over swing, one `leakage_power` group per input state with `related_pg_pin : VPWR` and the power from all supplies, and `cell_leakage_power` as the mean of the states. The libraries carry no timing tables yet. No library is written at ff_100C_1v95 or ss_100C_1v60 yet. The leakage table covers both, but their libraries stay out until the kit comparison decides them, and that comparison is not built (`unbuilt:kit-comparison` on `signoff/pending`, whose reason names the two corners). signoff still runs the twin and playback checks there. The committed samples in `lib/` are copies of `build/lib/` made by `make samples`, and signoff's `rebuilt` check holds them equal.
+`pileguard lib` writes one library per corner of `lib_corners`, with the kit's cell names and LEF areas, pg pins, the function, input capacitance measured as charge over swing on the generated netlist, which holds the devices alone and none of the wiring of the kit's layout, one `leakage_power` group per input state with `related_pg_pin : VPWR` and the power from all supplies, and `cell_leakage_power` as the mean of the states. The libraries carry no timing tables yet. No library is written at ff_100C_1v95 or ss_100C_1v60 yet. The leakage table covers both, but their libraries stay out until the kit comparison decides them, and that comparison is not built (`unbuilt:kit-comparison` on `signoff/pending`, whose reason names the two corners). The states of the written tt_025C_1v80 library already lie farther from the shipped hd leakage_power, at the median, than the specification's 25% bound and the 50% class bound. signoff still runs the twin and playback checks at both hot corners. The committed samples in `lib/` are copies of `build/lib/` made by `make samples`, and signoff's `rebuilt` check holds them equal.
 
 ## Twin check
 
